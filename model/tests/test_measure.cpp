@@ -1,0 +1,814 @@
+// Measurement unit tests
+#include "measure.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <random>
+#include <sstream>
+#include <sys/wait.h>
+#include <unistd.h>
+
+using namespace measure;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+struct TestFailure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+std::vector<std::pair<std::string, std::function<void()>>>& registry()
+{
+    static std::vector<std::pair<std::string, std::function<void()>>> tests;
+    return tests;
+}
+
+struct Registrar {
+    Registrar(const char* name, std::function<void()> body) { registry().emplace_back(name, body); }
+};
+
+#define TEST(name)                                 \
+    void name();                                   \
+    Registrar registrar_##name(#name, name);       \
+    void name()
+
+#define CHECK(condition)                                                                  \
+    do {                                                                                  \
+        if (!(condition))                                                                 \
+            throw TestFailure("line " + std::to_string(__LINE__) + ": " #condition);      \
+    } while (0)
+
+#define CHECK_NEAR(actual, expected, tolerance)                                                       \
+    do {                                                                                              \
+        double actual_value = (actual);                                                               \
+        double expected_value = (expected);                                                           \
+        if (!(std::fabs(actual_value - expected_value) <= (tolerance))) {                             \
+            std::ostringstream message;                                                               \
+            message.precision(12);                                                                    \
+            message << "line " << __LINE__ << ": " #actual " = " << actual_value << ", expected "     \
+                    << expected_value << " within " << (tolerance);                                   \
+            throw TestFailure(message.str());                                                         \
+        }                                                                                             \
+    } while (0)
+
+#define CHECK_THROWS(expression, type)                                                               \
+    do {                                                                                             \
+        bool thrown = false;                                                                         \
+        try {                                                                                        \
+            (void)(expression);                                                                      \
+        } catch (const type&) {                                                                      \
+            thrown = true;                                                                           \
+        }                                                                                            \
+        if (!thrown)                                                                                 \
+            throw TestFailure("line " + std::to_string(__LINE__) + ": no " #type " from " #expression); \
+    } while (0)
+
+std::string command_path;
+std::string folder;
+
+// Sample a signal on a uniform grid
+Waveform sampled(double duration, double step, const std::vector<std::string>& names,
+                 const std::function<std::vector<double>(double)>& signal)
+{
+    Waveform waveform;
+    waveform.names = names;
+    waveform.columns.resize(names.size());
+    std::size_t count = static_cast<std::size_t>(std::llround(duration / step));
+    for (std::size_t k = 0; k <= count; ++k) {
+        double time = k * step;
+        std::vector<double> values = signal(time);
+        waveform.columns[0].push_back(time);
+        for (std::size_t i = 0; i < values.size(); ++i)
+            waveform.columns[i + 1].push_back(values[i]);
+    }
+    return waveform;
+}
+
+// Square wave between 0 and 1.8 V with 20 ps edges, rising at delay + k * period
+double square(double time, double period, double delay)
+{
+    double phase = std::fmod(time - delay + 100 * period, period);
+    double edge = 20e-12;
+    if (phase < edge)
+        return 1.8 * phase / edge;
+    if (phase < period / 2)
+        return 1.8;
+    if (phase < period / 2 + edge)
+        return 1.8 * (1.0 - (phase - period / 2) / edge);
+    return 0.0;
+}
+
+std::string write_file(const std::string& name, const std::string& text)
+{
+    std::string path = folder + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::string write_waveform(const std::string& name, const Waveform& waveform)
+{
+    std::ostringstream text;
+    text.precision(15);
+    for (const std::string& column : waveform.names)
+        text << " " << column;
+    text << "\n";
+    for (std::size_t k = 0; k < waveform.time().size(); ++k) {
+        for (const auto& column : waveform.columns)
+            text << " " << column[k];
+        text << "\n";
+    }
+    return write_file(name, text.str());
+}
+
+struct Outcome {
+    int status;
+    std::string output;
+};
+
+// Run the command and collect its stdout and exit code
+Outcome run_command(const std::string& arguments)
+{
+    if (command_path.empty())
+        throw TestFailure("no path to lanemeasure given");
+    std::string line = command_path + " " + arguments + " 2>/dev/null";
+    FILE* pipe = popen(line.c_str(), "r");
+    if (!pipe)
+        throw TestFailure("cannot run " + line);
+    std::string output;
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    int status = pclose(pipe);
+    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
+}
+
+double figure(const std::string& output, const std::string& name)
+{
+    std::istringstream lines(output);
+    std::string line;
+    std::string prefix = name + " = ";
+    while (std::getline(lines, line))
+        if (line.rfind(prefix, 0) == 0)
+            return std::stod(line.substr(prefix.size()));
+    throw TestFailure("no '" + name + "' in output");
+}
+
+// Edge times
+
+TEST(rising_edges_of_delayed_sine)
+{
+    double freq = 100e6;
+    double delay = 1.234e-9;
+    Waveform waveform = sampled(100e-9, 25e-12, {"time", "v(a)"}, [&](double t) {
+        return std::vector<double>{0.9 + 0.8 * std::sin(2 * pi * freq * (t - delay))};
+    });
+    std::vector<double> edges = crossings(waveform.time(), waveform.column("v(a)"), 0.9, true, {});
+    CHECK(edges.size() == 10);
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        CHECK_NEAR(edges[k], delay + k / freq, 0.1e-12);
+}
+
+TEST(falling_edges_of_delayed_sine)
+{
+    double freq = 100e6;
+    double delay = 1.234e-9;
+    Waveform waveform = sampled(100e-9, 25e-12, {"time", "v(a)"}, [&](double t) {
+        return std::vector<double>{0.9 + 0.8 * std::sin(2 * pi * freq * (t - delay))};
+    });
+    std::vector<double> edges = crossings(waveform.time(), waveform.column("v(a)"), 0.9, false, {});
+    CHECK(edges.size() == 10);
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        CHECK_NEAR(edges[k], delay + (k + 0.5) / freq, 0.1e-12);
+}
+
+TEST(threshold_moves_ramp_crossing)
+{
+    // Ramp 0 to 1.8 V over 100 ps from 1 ns, sampled coarsely
+    Waveform waveform;
+    waveform.names = {"time", "v(a)"};
+    waveform.columns = {{0, 1e-9, 1.1e-9, 2e-9}, {0, 0, 1.8, 1.8}};
+    CHECK_NEAR(crossings(waveform.time(), waveform.column("v(a)"), 0.45, true, {})[0], 1.025e-9, 1e-16);
+    CHECK_NEAR(crossings(waveform.time(), waveform.column("v(a)"), 1.35, true, {})[0], 1.075e-9, 1e-16);
+    CHECK(crossings(waveform.time(), waveform.column("v(a)"), 0.9, false, {}).empty());
+}
+
+TEST(midpoint_threshold_of_offset_sine)
+{
+    Waveform waveform = sampled(100e-9, 10e-12, {"time", "v(a)"}, [](double t) {
+        return std::vector<double>{0.7 + 0.5 * std::sin(2 * pi * 50e6 * t)};
+    });
+    CHECK_NEAR(midpoint_threshold(waveform.time(), waveform.column("v(a)"), {}), 0.7, 1e-6);
+}
+
+TEST(window_bounds_edges)
+{
+    Waveform waveform = sampled(100e-9, 10e-12, {"time", "v(a)"}, [](double t) {
+        return std::vector<double>{square(t, 10e-9, 0.5e-9)};
+    });
+    std::vector<double> edges = crossings(waveform.time(), waveform.column("v(a)"), 0.9, true, {20e-9, 50e-9});
+    CHECK(edges.size() == 3);
+    CHECK_NEAR(edges[0], 20.51e-9, 1e-15);
+    CHECK_NEAR(edges[2], 40.51e-9, 1e-15);
+}
+
+// Frequency
+
+TEST(mean_frequency_of_square_wave)
+{
+    double period = 1.0 / 350e6;
+    Waveform waveform = sampled(200e-9, 5e-12, {"time", "v(a)"}, [&](double t) {
+        return std::vector<double>{square(t, period, 0.3e-9)};
+    });
+    std::vector<double> edges = crossings(waveform.time(), waveform.column("v(a)"), 0.9, true, {});
+    CHECK_NEAR(mean_frequency(edges), 350e6, 350e6 * 1e-5);
+}
+
+TEST(frequency_needs_three_edges)
+{
+    CHECK_THROWS(mean_frequency({1e-9, 2e-9}), MeasureError);
+    CHECK_NEAR(mean_frequency({1e-9, 2e-9, 3e-9}), 1e9, 1e-3);
+}
+
+// Phase error
+
+TEST(phase_sign_follows_feedback_lead)
+{
+    double period = 40e-9;
+    Waveform waveform = sampled(400e-9, 5e-12, {"time", "v(ref)", "v(early)", "v(late)"}, [&](double t) {
+        return std::vector<double>{square(t, period, 2e-9), square(t, period, 2e-9 - 50e-12),
+                                   square(t, period, 2e-9 + 30e-12)};
+    });
+    std::vector<double> reference = crossings(waveform.time(), waveform.column("v(ref)"), 0.9, true, {});
+    std::vector<double> early = crossings(waveform.time(), waveform.column("v(early)"), 0.9, true, {});
+    std::vector<double> late = crossings(waveform.time(), waveform.column("v(late)"), 0.9, true, {});
+    PhaseSummary lead = summarize_phase(phase_errors(reference, early), 10);
+    PhaseSummary lag = summarize_phase(phase_errors(reference, late), 10);
+    CHECK(lead.pairs == 10);
+    CHECK_NEAR(lead.first_ps, 50.0, 0.01);
+    CHECK_NEAR(lead.last_ps, 50.0, 0.01);
+    CHECK_NEAR(lag.first_ps, -30.0, 0.01);
+    CHECK_NEAR(lag.max_abs_last_ps, 30.0, 0.01);
+}
+
+TEST(phase_pairs_nearest_edge)
+{
+    std::vector<double> reference{100e-9, 140e-9, 180e-9};
+
+    // Pair with the later edge when it is nearer, then with the earlier one
+    CHECK_NEAR(phase_errors(reference, {75e-9, 115e-9, 155e-9, 195e-9})[1], -15e-9, 1e-18);
+    CHECK_NEAR(phase_errors(reference, {85e-9, 125e-9, 165e-9, 205e-9})[1], 15e-9, 1e-18);
+}
+
+TEST(phase_worst_of_last_pairs_both_orders)
+{
+    // Keep an early large error outside the last three pairs
+    std::vector<std::vector<double>> cases{{900e-12, 1e-12, -7e-12, 5e-12},
+                                           {900e-12, 1e-12, 5e-12, -7e-12},
+                                           {900e-12, 7e-12, -5e-12, 1e-12},
+                                           {900e-12, -5e-12, 7e-12, 1e-12}};
+    for (const auto& errors : cases) {
+        PhaseSummary summary = summarize_phase(errors, 3);
+        CHECK_NEAR(summary.max_abs_last_ps, 7.0, 1e-9);
+        CHECK_NEAR(summary.first_ps, 900.0, 1e-9);
+        CHECK_NEAR(summary.last_ps, errors.back() * 1e12, 1e-9);
+        CHECK(summary.pairs == 4);
+    }
+}
+
+TEST(phase_needs_enough_pairs)
+{
+    CHECK_THROWS(summarize_phase({1e-12, 2e-12}, 3), MeasureError);
+    CHECK_THROWS(phase_errors({1e-9}, {}), MeasureError);
+    CHECK_THROWS(phase_errors({}, {1e-9}), MeasureError);
+}
+
+// Reference spur
+
+// Samples on an uneven grid, like a simulator's own steps
+Waveform uneven(double duration, const std::function<double(double)>& signal)
+{
+    std::mt19937 generator(7);
+    std::uniform_real_distribution<double> step(8e-12, 24e-12);
+    Waveform waveform;
+    waveform.names = {"time", "v(out)"};
+    waveform.columns.resize(2);
+    for (double time = 0.0; time < duration; time += step(generator)) {
+        waveform.columns[0].push_back(time);
+        waveform.columns[1].push_back(signal(time));
+    }
+    waveform.columns[0].push_back(duration);
+    waveform.columns[1].push_back(signal(duration));
+    return waveform;
+}
+
+TEST(spur_of_phase_modulated_carrier)
+{
+    // Phase modulation index 0.02 puts both sidebands near -40 dBc
+    double carrier = 350e6;
+    double offset = 25e6;
+    double index = 0.02;
+    double amplitude = 0.6;
+    Waveform waveform = uneven(200e-9, [&](double t) {
+        return 0.9 + amplitude * std::cos(2 * pi * carrier * t + index * std::sin(2 * pi * offset * t));
+    });
+    Spur result = spur(waveform.time(), waveform.column("v(out)"), carrier, offset, {20e-9, 180e-9});
+    double sideband = 20 * std::log10(std::cyl_bessel_j(1.0, index) / std::cyl_bessel_j(0.0, index));
+    CHECK_NEAR(sideband, -40.0, 0.01);
+    CHECK_NEAR(result.lower_dbc, sideband, 0.05);
+    CHECK_NEAR(result.upper_dbc, sideband, 0.05);
+    CHECK_NEAR(result.spur_dbc, sideband, 0.05);
+    CHECK_NEAR(result.carrier_dbv, 20 * std::log10(amplitude * std::cyl_bessel_j(0.0, index) / std::sqrt(2.0)), 0.01);
+}
+
+TEST(spur_takes_larger_sideband_both_orders)
+{
+    double carrier = 350e6;
+    double offset = 25e6;
+    double strong = std::pow(10.0, -40.0 / 20);
+    double weak = std::pow(10.0, -46.0 / 20);
+    for (bool lower_strong : {true, false}) {
+        double lower = lower_strong ? strong : weak;
+        double upper = lower_strong ? weak : strong;
+        Waveform waveform = uneven(160e-9, [&](double t) {
+            return std::cos(2 * pi * carrier * t) + lower * std::cos(2 * pi * (carrier - offset) * t + 1.0) +
+                   upper * std::sin(2 * pi * (carrier + offset) * t);
+        });
+        Spur result = spur(waveform.time(), waveform.column("v(out)"), carrier, offset, {});
+        CHECK_NEAR(result.lower_dbc, lower_strong ? -40.0 : -46.0, 0.05);
+        CHECK_NEAR(result.upper_dbc, lower_strong ? -46.0 : -40.0, 0.05);
+        CHECK_NEAR(result.spur_dbc, -40.0, 0.05);
+        CHECK_NEAR(result.carrier_dbv, 20 * std::log10(1 / std::sqrt(2.0)), 0.01);
+    }
+}
+
+TEST(spur_rejects_short_or_uneven_window)
+{
+    Waveform waveform = uneven(200e-9, [](double t) { return std::cos(2 * pi * 350e6 * t); });
+    const std::vector<double>& time = waveform.time();
+    const std::vector<double>& values = waveform.column("v(out)");
+    CHECK_THROWS(spur(time, values, 350e6, 25e6, {0.0, 40e-9}), MeasureError);
+    CHECK_THROWS(spur(time, values, 350e6, 25e6, {0.0, 130e-9}), MeasureError);
+    CHECK_THROWS(spur(time, values, 350e6, 25e6, {0.0, 240e-9}), MeasureError);
+    spur(time, values, 350e6, 25e6, {0.0, 80e-9});
+}
+
+// Supply power
+
+TEST(power_of_constant_supply)
+{
+    Waveform waveform = sampled(10e-9, 0.1e-9, {"time", "v(vdd)", "i(vsupply)"}, [](double) {
+        return std::vector<double>{1.8, -2.5e-3};
+    });
+    double power = average_power(waveform.time(), waveform.column("v(vdd)"), waveform.column("i(vsupply)"), {});
+    CHECK_NEAR(power, 4.5e-3, 1e-12);
+
+    // Current out of the + node flips the sign
+    for (double& current : waveform.columns[2])
+        current = -current;
+    power = average_power(waveform.time(), waveform.column("v(vdd)"), waveform.column("i(vsupply)"), {});
+    CHECK_NEAR(power, -4.5e-3, 1e-12);
+}
+
+TEST(power_averages_over_window)
+{
+    // Current grows linearly, so the mean over [2 ns, 6 ns] is its value at 4 ns
+    Waveform waveform;
+    waveform.names = {"time", "v(vdd)", "i(vsupply)"};
+    waveform.columns = {{0, 1e-9, 3e-9, 7e-9, 10e-9}, {1.8, 1.8, 1.8, 1.8, 1.8}, {0, -1e-3, -3e-3, -7e-3, -10e-3}};
+    double power = average_power(waveform.time(), waveform.column("v(vdd)"), waveform.column("i(vsupply)"),
+                                 {2e-9, 6e-9});
+    CHECK_NEAR(power, 1.8 * 4e-3, 1e-12);
+    CHECK_THROWS(average_power(waveform.time(), waveform.column("v(vdd)"), waveform.column("i(vsupply)"),
+                               {2e-9, 11e-9}),
+                 MeasureError);
+}
+
+// Divider frames
+
+std::vector<double> clock_edges(std::size_t count, double period)
+{
+    std::vector<double> edges;
+    for (std::size_t k = 0; k < count; ++k)
+        edges.push_back(k * period);
+    return edges;
+}
+
+// Feedback rises a little after the clock edge that ends each frame
+std::vector<double> feedback_edges(const std::vector<int>& lengths, double period)
+{
+    std::vector<double> edges{20e-12};
+    int count = 0;
+    for (int length : lengths) {
+        count += length;
+        edges.push_back(count * period + 20e-12);
+    }
+    return edges;
+}
+
+TEST(frames_count_clock_edges)
+{
+    double period = 1.0 / 700e6;
+    std::vector<int> lengths{14, 14, 15, 13, 16, 12};
+    std::vector<Frame> result = frames(clock_edges(200, period), feedback_edges(lengths, period));
+    CHECK(result.size() == lengths.size());
+    for (std::size_t i = 0; i < lengths.size(); ++i)
+        CHECK(result[i].length == lengths[i]);
+    CHECK_NEAR(result[2].start, 28 * period + 20e-12, 1e-18);
+    CHECK_NEAR(result[2].end, 43 * period + 20e-12, 1e-18);
+}
+
+TEST(frames_include_start_and_exclude_end)
+{
+    std::vector<Frame> result = frames({0, 1, 2, 3, 4, 5, 6, 7, 8}, {2, 5, 8});
+    CHECK(result.size() == 2);
+    CHECK(result[0].length == 3);
+    CHECK(result[1].length == 3);
+    CHECK_THROWS(frames({0, 1, 2}, {1}), MeasureError);
+}
+
+TEST(frames_from_waveform)
+{
+    // Divide a 700 MHz clock by 14, then by 15 from 190 ns
+    double period = 1.0 / 700e6;
+    std::vector<int> lengths;
+    for (int count = 0; count * period < 380e-9;) {
+        int length = count * period < 190e-9 ? 14 : 15;
+        lengths.push_back(length);
+        count += length;
+    }
+    std::vector<double> rises = feedback_edges(lengths, period);
+    Waveform waveform = sampled(400e-9, 20e-12, {"time", "v(clk)", "v(fb)"}, [&](double t) {
+        double feedback = 0.0;
+        for (double rise : rises)
+            feedback = std::max(feedback, square(t, 1.0, rise) * (t >= rise && t < rise + 2e-9));
+        return std::vector<double>{square(t, period, 0.0), feedback};
+    });
+    std::vector<double> clock = crossings(waveform.time(), waveform.column("v(clk)"), 0.9, true, {});
+    std::vector<double> feedback = crossings(waveform.time(), waveform.column("v(fb)"), 0.9, true, {});
+    std::vector<Frame> result = frames(clock, feedback);
+    CHECK(result.size() == lengths.size());
+    for (std::size_t i = 0; i < result.size(); ++i)
+        CHECK(result[i].length == lengths[i]);
+    CHECK(ratio_errors(result, 14, 15, 195e-9) == 0);
+    CHECK(ratio_errors(result, 14) == 9);
+}
+
+std::vector<Frame> frames_of(const std::vector<int>& lengths)
+{
+    return frames(clock_edges(400, 1.0), feedback_edges(lengths, 1.0));
+}
+
+TEST(ratio_errors_at_one_ratio)
+{
+    CHECK(ratio_errors(frames_of({14, 14, 14, 14}), 14) == 0);
+    CHECK(ratio_errors(frames_of({14, 15, 14, 13, 14}), 14) == 2);
+    CHECK(ratio_errors(frames_of({14, 15, 14, 13, 14}), 15) == 4);
+    CHECK_THROWS(ratio_errors(frames_of({14, 14, 14}), 14), MeasureError);
+}
+
+TEST(ratio_errors_across_change)
+{
+    // Frames start at 0, 14, 28, 42 and so on, with the change at 40
+    CHECK(ratio_errors(frames_of({14, 14, 14, 16, 16, 16}), 14, 16, 40) == 0);
+
+    // The frame that straddles the change may take either ratio
+    CHECK(ratio_errors(frames_of({14, 14, 16, 16, 16}), 14, 16, 40) == 0);
+
+    // Flag the old ratio after the change and a new ratio before it
+    CHECK(ratio_errors(frames_of({14, 14, 14, 14, 16, 16}), 14, 16, 40) == 1);
+    CHECK(ratio_errors(frames_of({16, 14, 14, 16, 16}), 14, 16, 40) == 1);
+
+    // Flag an old-ratio frame after the first new one
+    CHECK(ratio_errors(frames_of({14, 14, 16, 14, 16, 16}), 14, 16, 40) == 1);
+
+    // Flag any other length
+    CHECK(ratio_errors(frames_of({14, 14, 13, 16, 16, 16}), 14, 16, 40) == 1);
+    CHECK(ratio_errors(frames_of({14, 14, 14, 16, 17, 16}), 14, 16, 40) == 1);
+}
+
+TEST(ratio_change_needs_new_frame)
+{
+    CHECK_THROWS(ratio_errors(frames_of({14, 14, 14, 14, 14}), 14, 16, 40), MeasureError);
+    CHECK_THROWS(ratio_errors(frames_of({14, 14, 16}), 14, 16, 20), MeasureError);
+}
+
+// Band tables
+
+const char* two_bands =
+    "# band vctrl freq_hz\n"
+    "3 0.45 800e6\n"
+    "3 1.05 500e6   # slow end\n"
+    "\n"
+    "3 0.75 650e6\n"
+    "4 0.45 900e6\n"
+    "4 0.75 750e6\n"
+    "4 1.05 600e6\n";
+
+TEST(band_table_sorts_and_skips_comments)
+{
+    BandTable table = parse_band_table(two_bands);
+    CHECK(table.size() == 2);
+    CHECK(table.at(3).size() == 3);
+    CHECK_NEAR(table.at(3)[1].vctrl, 0.75, 1e-12);
+    CHECK_NEAR(table.at(3)[2].freq, 500e6, 1e-3);
+}
+
+TEST(band_table_rejects_garbled_lines)
+{
+    CHECK_THROWS(parse_band_table("3 0.45\n3 0.6 1e9\n"), MeasureError);
+    CHECK_THROWS(parse_band_table("3 0.45 abc\n3 0.6 1e9\n"), MeasureError);
+    CHECK_THROWS(parse_band_table("3.5 0.45 1e9\n3.5 0.6 1e9\n"), MeasureError);
+    CHECK_THROWS(parse_band_table("3 0.45 1e9\n"), MeasureError);
+    CHECK_THROWS(parse_band_table("# nothing\n"), MeasureError);
+    CHECK_THROWS(parse_band_table(""), MeasureError);
+}
+
+TEST(pickband_nearest_band_both_orders)
+{
+    // At 0.6 V band 3 runs at 725 MHz and band 4 at 825 MHz
+    BandPick pick = pick_band(parse_band_table(two_bands), 760e6, 0.6);
+    CHECK(pick.band == 3);
+    CHECK_NEAR(pick.vctrl_lock, 0.53, 1e-12);
+    CHECK_NEAR(pick.kring_hz_per_v, 500e6, 1e-3);
+    pick = pick_band(parse_band_table(two_bands), 790e6, 0.6);
+    CHECK(pick.band == 4);
+    CHECK_NEAR(pick.vctrl_lock, 0.67, 1e-12);
+    CHECK_NEAR(pick.kring_hz_per_v, 500e6, 1e-3);
+}
+
+TEST(pickband_slope_of_locking_segment)
+{
+    BandTable table = parse_band_table("0 0.4 900e6\n0 0.6 700e6\n0 0.8 600e6\n");
+    BandPick pick = pick_band(table, 650e6, 0.6);
+    CHECK(pick.band == 0);
+    CHECK_NEAR(pick.vctrl_lock, 0.7, 1e-12);
+    CHECK_NEAR(pick.kring_hz_per_v, 500e6, 1e-3);
+    pick = pick_band(table, 800e6, 0.6);
+    CHECK_NEAR(pick.vctrl_lock, 0.5, 1e-12);
+    CHECK_NEAR(pick.kring_hz_per_v, 1000e6, 1e-3);
+}
+
+TEST(pickband_target_outside_span)
+{
+    CHECK_THROWS(pick_band(parse_band_table(two_bands), 950e6, 0.6), SpanError);
+    CHECK_THROWS(pick_band(parse_band_table(two_bands), 450e6, 0.6), SpanError);
+}
+
+TEST(kring_at_ends_and_median)
+{
+    // Quadratic tuning curve f = 1 GHz - 400 MHz/V^2 * v^2
+    std::ostringstream text;
+    for (double vctrl : {0.4, 0.6, 0.8, 1.0, 1.2})
+        text << "2 " << vctrl << " " << 1e9 - 400e6 * vctrl * vctrl << "\n";
+    BandGain gain = band_gains(parse_band_table(text.str())).at(2);
+    CHECK_NEAR(gain.low.freq, 1e9 - 400e6 * 0.16, 1e-3);
+    CHECK_NEAR(gain.mid.freq, 1e9 - 400e6 * 0.64, 1e-3);
+    CHECK_NEAR(gain.high.freq, 1e9 - 400e6 * 1.44, 1e-3);
+    CHECK_NEAR(gain.low.kring, 800e6 * 0.5, 1e-2);
+    CHECK_NEAR(gain.mid.kring, 800e6 * 0.8, 1e-2);
+    CHECK_NEAR(gain.high.kring, 800e6 * 1.1, 1e-2);
+    CHECK_THROWS(band_gains(parse_band_table("1 0.4 1e9\n1 0.6 9e8\n")), MeasureError);
+}
+
+TEST(coverage_least_overlap_both_orders)
+{
+    // Ring spans in MHz, divided by two: band 0 300-360, band 1 340-390, band 2 380-420
+    const char* narrow_first = "0 0.4 720e6\n0 1 600e6\n1 0.4 780e6\n1 1 680e6\n2 0.4 840e6\n2 1 760e6\n";
+    Coverage result = coverage(parse_band_table(narrow_first), 2.0);
+    CHECK_NEAR(result.low, 300e6, 1e-3);
+    CHECK_NEAR(result.high, 420e6, 1e-3);
+    CHECK_NEAR(result.overlap, 10e6, 1e-3);
+
+    // Band 0 290-350, band 1 340-380, band 2 360-420
+    const char* narrow_last = "0 0.4 700e6\n0 1 580e6\n1 0.4 760e6\n1 1 680e6\n2 0.4 840e6\n2 1 720e6\n";
+    result = coverage(parse_band_table(narrow_last), 2.0);
+    CHECK_NEAR(result.low, 290e6, 1e-3);
+    CHECK_NEAR(result.high, 420e6, 1e-3);
+    CHECK_NEAR(result.overlap, 10e6, 1e-3);
+}
+
+TEST(coverage_stops_at_gap)
+{
+    // Band 0 280-330, band 1 340-380, band 2 370-410, so the gap is negative overlap
+    const char* table = "0 0.4 660e6\n0 1 560e6\n1 0.4 760e6\n1 1 680e6\n2 0.4 820e6\n2 1 740e6\n";
+    Coverage result = coverage(parse_band_table(table), 2.0);
+    CHECK_NEAR(result.low, 340e6, 1e-3);
+    CHECK_NEAR(result.high, 410e6, 1e-3);
+    CHECK_NEAR(result.overlap, -10e6, 1e-3);
+
+    // Nothing reaches 350 MHz
+    CHECK_THROWS(coverage(parse_band_table("0 0.4 660e6\n0 1 560e6\n"), 2.0), MeasureError);
+}
+
+TEST(coverage_overlap_only_near_range)
+{
+    // Output spans in MHz: 200-240, 250-290, 280-360, 340-420 and 430-480
+    // Only bands 2 and 3 both reach into the range, so the gaps and overlaps outside it are left out.
+    const char* table = "0 0.4 480e6\n0 1 400e6\n1 0.4 580e6\n1 1 500e6\n2 0.4 720e6\n2 1 560e6\n"
+                        "3 0.4 840e6\n3 1 680e6\n4 0.4 960e6\n4 1 860e6\n";
+    Coverage result = coverage(parse_band_table(table), 2.0);
+    CHECK_NEAR(result.low, 250e6, 1e-3);
+    CHECK_NEAR(result.high, 420e6, 1e-3);
+    CHECK_NEAR(result.overlap, 20e6, 1e-3);
+}
+
+// Bad input
+
+TEST(wrdata_reads_columns)
+{
+    std::string path = write_file("good.txt", " time v(i_p) i(vsupply)\n 0 0.1 -1e-3\n 1e-9 0.2 -2e-3\n\n 2e-9 0.3 -3e-3\n");
+    Waveform waveform = read_wrdata(path);
+    CHECK(waveform.time().size() == 3);
+    CHECK_NEAR(waveform.column("v(i_p)")[2], 0.3, 1e-15);
+    CHECK_NEAR(waveform.column("i(vsupply)")[1], -2e-3, 1e-15);
+    CHECK_THROWS(waveform.column("v(i_n)"), MeasureError);
+}
+
+TEST(wrdata_rejects_bad_files)
+{
+    CHECK_THROWS(read_wrdata(folder + "/absent.txt"), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("empty.txt", "")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("blank.txt", "\n  \n")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("header.txt", " time v(a)\n")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("short_row.txt", " time v(a)\n 0 1\n 1e-9\n 2e-9 1\n")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("long_row.txt", " time v(a)\n 0 1\n 1e-9 1 1\n")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("garbled.txt", " time v(a)\n 0 1\n 1e-9 1.2x\n")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("nan.txt", " time v(a)\n 0 1\n 1e-9 nan\n")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("backward.txt", " time v(a)\n 0 1\n 2e-9 1\n 1e-9 1\n")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("repeat.txt", " time v(a)\n 0 1\n 1e-9 1\n 1e-9 1\n")), MeasureError);
+    CHECK_THROWS(read_wrdata(write_file("no_time.txt", " v(a) v(b)\n 0 1\n 1e-9 1\n")), MeasureError);
+    Waveform twice = read_wrdata(write_file("twice.txt", " time v(a) v(a)\n 0 1 2\n 1e-9 1 2\n"));
+    CHECK_THROWS(twice.column("v(a)"), MeasureError);
+}
+
+TEST(window_outside_data_fails)
+{
+    Waveform waveform = sampled(10e-9, 0.1e-9, {"time", "v(a)"}, [](double t) {
+        return std::vector<double>{square(t, 2e-9, 0.0)};
+    });
+    CHECK(crossings(waveform.time(), waveform.column("v(a)"), 0.9, true, {-1e-9, 5e-9}).size() == 3);
+    CHECK_THROWS(crossings(waveform.time(), waveform.column("v(a)"), 0.9, true, {11e-9, 12e-9}), MeasureError);
+    CHECK_THROWS(crossings(waveform.time(), waveform.column("v(a)"), 0.9, true, {5e-9, 4e-9}), MeasureError);
+    CHECK_THROWS(midpoint_threshold(waveform.time(), waveform.column("v(a)"), {5.01e-9, 5.05e-9}), MeasureError);
+}
+
+// Command line
+
+TEST(command_frames_and_ratio_errors)
+{
+    double period = 1.0 / 700e6;
+    std::vector<double> rises = feedback_edges({15, 15, 15, 15, 15}, period);
+    Waveform waveform = sampled(120e-9, 20e-12, {"time", "v(clk)", "v(fb)"}, [&](double t) {
+        double feedback = 0.0;
+        for (double rise : rises)
+            feedback = std::max(feedback, square(t, 1.0, rise) * (t >= rise && t < rise + 2e-9));
+        return std::vector<double>{square(t, period, 0.0), feedback};
+    });
+    std::string path = write_waveform("divider.txt", waveform);
+    Outcome result = run_command("frames " + path + " 'v(clk)' 'v(fb)'");
+    CHECK(result.status == 0);
+    CHECK(result.output == "15\n15\n15\n15\n15\nframes = 5\n");
+    result = run_command("ratio_errors " + path + " 'v(clk)' 'v(fb)' --expect 14");
+    CHECK(result.status == 0);
+    CHECK(result.output == "ratio_errors = 5\nframes = 5\n");
+    result = run_command("ratio_errors " + path + " 'v(clk)' 'v(fb)' --expect 15 --threshold 0.9");
+    CHECK(result.status == 0);
+    CHECK(result.output == "ratio_errors = 0\nframes = 5\n");
+
+    // Too few frames in the window, a missing column and a half-given change
+    result = run_command("ratio_errors " + path + " 'v(clk)' 'v(fb)' --expect 15 --to 60e-9");
+    CHECK(result.status == 2 && result.output.empty());
+    result = run_command("ratio_errors " + path + " 'v(clk)' 'v(nofb)' --expect 15");
+    CHECK(result.status == 2 && result.output.empty());
+    result = run_command("ratio_errors " + path + " 'v(clk)' 'v(fb)' --expect 15 --then 16");
+    CHECK(result.status == 2 && result.output.empty());
+}
+
+TEST(command_freq_edges_phase)
+{
+    Waveform waveform = sampled(100e-9, 5e-12, {"time", "v(ref)", "v(fb)"}, [](double t) {
+        return std::vector<double>{square(t, 10e-9, 1e-9), square(t, 10e-9, 1e-9 + 40e-12)};
+    });
+    std::string path = write_waveform("clocks.txt", waveform);
+    Outcome result = run_command("freq " + path + " 'v(ref)' --from 0 --to 95e-9");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "freq_hz"), 100e6, 1.0);
+    result = run_command("edges " + path + " 'v(ref)' --falling --from 10e-9 --to 30e-9");
+    CHECK(result.status == 0);
+    std::istringstream lines(result.output);
+    double first = 0, second = 0, third = 0;
+    lines >> first >> second;
+    CHECK(!(lines >> third));
+    CHECK_NEAR(first, 16.01e-9, 1e-15);
+    CHECK_NEAR(second, 26.01e-9, 1e-15);
+    result = run_command("phase " + path + " 'v(ref)' 'v(fb)' --last 5");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "first_ps"), -40.0, 0.01);
+    CHECK_NEAR(figure(result.output, "max_abs_last_ps"), 40.0, 0.01);
+    CHECK(figure(result.output, "pairs") == 10);
+    result = run_command("freq " + path + " 'v(ref)' --from 0 --to 15e-9");
+    CHECK(result.status == 2 && result.output.empty());
+    result = run_command("phase " + path + " 'v(ref)' 'v(fb)' --last 11");
+    CHECK(result.status == 2 && result.output.empty());
+}
+
+TEST(command_power_spur)
+{
+    Waveform waveform = sampled(10e-9, 0.1e-9, {"time", "v(vdd)", "i(vdd)", "v(vdda)", "i(vdda)"}, [](double) {
+        return std::vector<double>{1.8, -1e-3, 1.8, -0.5e-3};
+    });
+    std::string path = write_waveform("supplies.txt", waveform);
+    Outcome result = run_command("power " + path + " --supply 'v(vdd):i(vdd)' --supply 'v(vdda):i(vdda)'");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "power_mw"), 2.7, 1e-9);
+    result = run_command("power " + path + " --supply 'v(vdd)'");
+    CHECK(result.status == 2 && result.output.empty());
+
+    Waveform carrier = sampled(80e-9, 10e-12, {"time", "v(out)"}, [](double t) {
+        return std::vector<double>{std::cos(2 * pi * 350e6 * t) + 0.01 * std::cos(2 * pi * 375e6 * t)};
+    });
+    path = write_waveform("carrier.txt", carrier);
+    result = run_command("spur " + path + " 'v(out)' --carrier 350e6 --offset 25e6");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "spur_dbc"), -40.0, 0.05);
+    CHECK_NEAR(figure(result.output, "upper_dbc"), -40.0, 0.05);
+    CHECK(figure(result.output, "lower_dbc") < -80.0);
+    result = run_command("spur " + path + " 'v(out)' --carrier 350e6 --offset 25e6 --to 40e-9");
+    CHECK(result.status == 2 && result.output.empty());
+}
+
+TEST(command_band_tables)
+{
+    std::string path = write_file("bands.txt", two_bands);
+    Outcome result = run_command("pickband " + path + " --target 790e6 --preset 0.6");
+    CHECK(result.status == 0);
+    CHECK(figure(result.output, "band") == 4);
+    CHECK_NEAR(figure(result.output, "vctrl_lock"), 0.67, 1e-9);
+    CHECK_NEAR(figure(result.output, "kring_hz_per_v"), 500e6, 1.0);
+    result = run_command("pickband " + path + " --target 950e6 --preset 0.6");
+    CHECK(result.status == 3 && result.output.empty());
+    result = run_command("kring " + path);
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "kring_b4_mid_mhz_per_v"), 500.0, 1e-6);
+    CHECK_NEAR(figure(result.output, "f_b3_high_mhz"), 500.0, 1e-6);
+    result = run_command("coverage " + path + " --divide 2");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "fout_low_mhz"), 250.0, 1e-6);
+    CHECK_NEAR(figure(result.output, "fout_high_mhz"), 450.0, 1e-6);
+    CHECK_NEAR(figure(result.output, "overlap_mhz"), 100.0, 1e-6);
+    result = run_command("coverage " + folder + "/absent.txt --divide 2");
+    CHECK(result.status == 2 && result.output.empty());
+}
+
+TEST(command_rejects_bad_input)
+{
+    std::string empty = write_file("command_empty.txt", "");
+    std::string garbled = write_file("command_garbled.txt", " time v(a)\n 0 0\n 1e-9 1.8\n 2e-9 zero\n");
+    for (const std::string& arguments :
+         {"frames " + folder + "/absent.txt 'v(a)' 'v(b)'", "freq " + empty + " 'v(a)'", "freq " + garbled + " 'v(a)'",
+          std::string("nosuch"), std::string(""), "freq " + garbled, "freq " + garbled + " 'v(a)' --bogus 1"}) {
+        Outcome result = run_command(arguments);
+        if (result.status != 2 || !result.output.empty())
+            throw TestFailure("'" + arguments + "' gave exit " + std::to_string(result.status));
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc > 1)
+        command_path = argv[1];
+
+    // Write test files in a folder of their own
+    char pattern[] = "/tmp/test_measure.XXXXXX";
+    if (!mkdtemp(pattern)) {
+        std::cerr << "cannot make a temporary folder\n";
+        return 1;
+    }
+    folder = pattern;
+
+    int passed = 0;
+    int failed = 0;
+    for (const auto& [name, body] : registry()) {
+        try {
+            body();
+            std::cout << "pass " << name << std::endl;
+            ++passed;
+        } catch (const std::exception& error) {
+            std::cout << "FAIL " << name << ": " << error.what() << std::endl;
+            ++failed;
+        }
+    }
+
+    std::string remove = "rm -rf '" + folder + "'";
+    if (std::system(remove.c_str()) != 0)
+        std::cerr << "cannot remove " << folder << "\n";
+    std::cout << passed << " passed, " << failed << " failed" << std::endl;
+    return failed == 0 ? 0 : 1;
+}

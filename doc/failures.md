@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures are from schematic runs at the corner named.
+
+## Clock path
+
+- **qdiv transconductor bias.** With the gates biased at 0.9 V the tails had no headroom, because the nfet threshold with body effect is 0.65 to 0.7 V. The transconductors and quads are now lvt, and vbias comes from a replica (0.96 V at typical, 1.10 V at slow, 0.85 V at fast).
+- **qdiv did not divide.** Small quads (lvt 6/0.15) and a 969 Ω quad-source resistor gave a loop gain below 1. The quads are now 24/0.3 and the resistor is 2.6 kΩ.
+- **qdiv I/Q spread with mismatch.** Small quads and short loads gave 1.2° rms of I/Q error over mismatch. Wider quads and two long load resistors in parallel bring it to about 0.4° rms.
+- **divbias start-up.** The bias took over 200 ns to start, because 2.4 pF sat on the PMOS gate node behind a weak start-up device. Smaller mirrors and a start-up device to vss bring it to about 25 ns.
+- **divbias code switches.** NMOS switches at sources of 0.8 to 1.0 V starved the mirror branches. The switches are lvt and en gates the PMOS gate node instead.
+- **qdiv at the slow corner.** The constant-gm current rises at slow and the replica pushed vbias to 1.30 V, so the transconductors entered triode and the divider stopped. A smaller replica resistor holds vbias at 1.10 V.
+- **Symmetric start.** A perfectly symmetric divider never leaves its balanced state in simulation. Benches start it from a small current kick or from mismatch.
+- **clkbuf at a high input common mode.** The self-biased complementary amplifier gave no output at a 1.5 V input common mode, because its PMOS half turned off and the bias collapsed. The inputs are now AC-coupled through cap_mim_m3_1 onto an inverter trip-point bias through res_high_po.
+- **clkbuf high-pass corner.** The input resistors were sized for 2 kΩ per square, but res_high_po is about 325 Ω per square at that width, which put the corner near 85 MHz. A 60 µm resistor (61 kΩ) moves it near 25 MHz.
+- **clkbuf duty cycle.** The fall delay was 70 ps longer than the rise delay, giving 52 to 54% duty. A wider first-inverter NMOS gives 49.1 to 50.8% at 400 MHz.
+
+## Feedback divider
+
+- **fbdiv run time.** The bench took 11.6 CPU-minutes at typical, 88% of it in fbcount's cells. Fewer cells (mc from gates, one reset flop, complex gates) took fbcount from 364 to 230 transistors, and KLU with device bypass and shorter runs did the rest.
+
+## Phase detector, pump and filter
+
+- **MIM multiplier.** The kit's MIM and res_high_po models ignore mult, so C1 would have been 2 pF. The filter repeats the 2 pF unit with m=39, which the model honours.
+- **Narrow-width mirror error.** An NMOS of W = 2 against one of W = 8 mirrored about 20% off, giving 5.7% up/down mismatch at trim 7. Every ratioed source now uses equal finger widths through nf.
+- **Preset offset.** The same narrow-width effect in the preset buffer's output mirrors put the preset 23 mV low. The output devices now use nf.
+- **Unit-current follower.** The follower's drain sat below its source, so its amplifier saturated and Icp was 7.7 µA. The resistor is now fed from a PMOS copy, with the amplifier driving a common-source NMOS.
+- **Clamp oscillation.** The undegenerated clamp amplifier oscillated by ±120 mV against the filter's R·C2 pole near 9 MHz. A degenerated pair (50 kΩ), 0.7 pF on the gate and 15 kΩ in the driver source make it stable without a 0.3 V overshoot.
+- **Clamp leakage.** Low-threshold clamp drivers leaked microamps at the window ends. Standard-threshold drivers and thresholds at 26/120 and 74/120 of vdd bring the leakage at slow to 6.7 nA.
+
+## Monitor
+
+- **Single XOR gate.** The two-stack imbalance read −2.6° at typical and 400 MHz and moved 2.8° from slow to fast. An XNOR followed by an inverter whose imbalance opposes it leaves a 0.6° spread.
+- **Comparator latch.** A NAND set-reset latch on the StrongARM outputs loaded them unequally by state, so the comparator repeated its last decision at ±2 mV. Isolation inverters and a NOR latch fix it.
+- **Tap kickback.** The bare ladder tap took 19.6 mV of kickback. A 0.2 pF MIM on the tap brings it to 1.8 mV.
+- **Monitor bench step.** A 50 ps maximum step moved the reading by up to 0.3°. Monitor runs use 20 ps.
+
+## Loop bring-up
+

@@ -10,8 +10,7 @@ done
 
 root=$PWD
 measure=$root/build/bin/lanemeasure
-stdcells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-for file in "$measure" "$stdcells" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/circuits/lanepll.spice"; do
+for file in "$measure" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/circuits/lanepll.spice"; do
   if [ ! -e "$file" ]; then
     echo "bench: $file is missing (run make first)" >&2
     exit 2
@@ -75,7 +74,7 @@ clockpath_sweep() {
       echo "alter vband1 dc = $(level $(( band & 2 )))"
       echo "alter vband2 dc = $(level $(( band & 4 )))"
       echo "alter vvctrl dc = $vctrl"
-      echo "tran 20p 70n 0 20p"
+      echo "tran 20p 80n 0 20p"
       echo "wrdata $SIGNOFF_DIR/${name}_$index.dat v(xdut.p0) v(i_p) v(q_p)"
       echo "destroy all"
       index=$((index + 1))
@@ -103,11 +102,11 @@ clockpath_sweep() {
   done
 }
 
-# Frequency of one column over the last 30 ns, or 0 where it has too few edges
+# Frequency of one column from 45 to 80 ns, or 0 where it has too few edges
 point_frequency() {
   local data=$1 column=$2 text status
   set +e
-  text=$("$measure" freq "$data" "$column" --from 40e-9 --to 70e-9 2>&1)
+  text=$("$measure" freq "$data" "$column" --from 45e-9 --to 80e-9 2>&1)
   status=$?
   set -e
   if [ $status -eq 0 ]; then

@@ -6,11 +6,10 @@ rref ref_source ref 200
 * Hold the codes and enables that the controller would set
 vring_en ring_en_source 0 pwl(0 0 1n 0 1.1n {vdd})
 vdiv_en div_en_source 0 pwl(0 0 1n 0 1.1n {vdd})
-vcp_en cp_en_source 0 pwl(0 0 190n 0 190.1n {vdd})
+* fb_rstn rises on the reference edge at 140 ns, as the controller releases it
 vfb_rstn fb_rstn_source 0 pwl(0 0 140n 0 140.1n {vdd})
 rring_en ring_en_source ring_en 1k
 rdiv_en div_en_source div_en 1k
-rcp_en cp_en_source cp_en 1k
 rfb_rstn fb_rstn_source fb_rstn 1k
 vpreset preset_source 0 dc 0
 rpreset preset_source preset 1k

@@ -23,6 +23,6 @@ echo "bench: tuning table in $table" >&2
 # Coverage of the output, from points where the output is the ring divided by two
 awk '$4 > 0 { print $1, $2, $3 }' "$table" > "$SIGNOFF_DIR/tuning.valid"
 "$measure" coverage "$SIGNOFF_DIR/tuning.valid" --divide 2
-"$measure" kring "$SIGNOFF_DIR/tuning.valid"
+"$measure" kring "$SIGNOFF_DIR/tuning.valid" --at "$preset"
 echo "tuning_points = ${#points[@]}"
 echo "tuning_undivided_points = $(awk '$4 == 0' "$table" | wc -l)"

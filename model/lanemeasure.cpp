@@ -20,7 +20,7 @@ const char* usage =
     "       lanemeasure frames FILE CLK FB [--threshold V] [--from T] [--to T]\n"
     "       lanemeasure ratio_errors FILE CLK FB --expect N [--then M --at T] [--threshold V] [--from T] [--to T]\n"
     "       lanemeasure pickband TABLE --target F --preset V\n"
-    "       lanemeasure kring TABLE\n"
+    "       lanemeasure kring TABLE [--at V]\n"
     "       lanemeasure coverage TABLE --divide D\n";
 
 struct Arguments {
@@ -228,14 +228,16 @@ int run(int argc, char** argv)
     }
 
     if (command == "kring") {
-        Arguments arguments = parse(argc, argv, 1, {}, {});
-        for (const auto& [band, gain] : band_gains(read_band_table(arguments.positional[0]))) {
+        Arguments arguments = parse(argc, argv, 1, {"at"}, {});
+        double at = arguments.has("at") ? arguments.number("at") : std::numeric_limits<double>::quiet_NaN();
+        std::string middle = arguments.has("at") ? "at_" : "mid_";
+        for (const auto& [band, gain] : band_gains(read_band_table(arguments.positional[0]), at)) {
             std::string prefix = "_b" + std::to_string(band) + "_";
             print("kring" + prefix + "low_mhz_per_v", gain.low.kring * 1e-6);
-            print("kring" + prefix + "mid_mhz_per_v", gain.mid.kring * 1e-6);
+            print("kring" + prefix + middle + "mhz_per_v", gain.mid.kring * 1e-6);
             print("kring" + prefix + "high_mhz_per_v", gain.high.kring * 1e-6);
             print("f" + prefix + "low_mhz", gain.low.freq * 1e-6);
-            print("f" + prefix + "mid_mhz", gain.mid.freq * 1e-6);
+            print("f" + prefix + middle + "mhz", gain.mid.freq * 1e-6);
             print("f" + prefix + "high_mhz", gain.high.freq * 1e-6);
         }
         return 0;

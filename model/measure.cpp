@@ -442,7 +442,7 @@ BandPick pick_band(const BandTable& table, double target, double preset)
     return pick;
 }
 
-std::map<int, BandGain> band_gains(const BandTable& table)
+std::map<int, BandGain> band_gains(const BandTable& table, double at)
 {
     std::map<int, BandGain> gains;
     for (const auto& [band, points] : table) {
@@ -452,9 +452,15 @@ std::map<int, BandGain> band_gains(const BandTable& table)
             return std::fabs((points[b].freq - points[a].freq) / (points[b].vctrl - points[a].vctrl));
         };
 
-        // Use one-sided slopes at the ends and a central one at the median point
+        // Use one-sided slopes at the ends and a central one at the middle point
         std::size_t last = points.size() - 1;
         std::size_t median = last / 2;
+        if (!std::isnan(at)) {
+            median = 1;
+            for (std::size_t index = 1; index < last; ++index)
+                if (std::fabs(points[index].vctrl - at) < std::fabs(points[median].vctrl - at))
+                    median = index;
+        }
         gains[band] = {{points[0].freq, slope(0, 1)},
                        {points[median].freq, slope(median - 1, median + 1)},
                        {points[last].freq, slope(last - 1, last)}};

@@ -116,7 +116,8 @@ struct Coverage {
 BandTable read_band_table(const std::string& path);
 BandTable parse_band_table(const std::string& text);
 BandPick pick_band(const BandTable& table, double target, double preset);
-std::map<int, BandGain> band_gains(const BandTable& table);
+// The middle point is the one nearest vctrl = at, or the median where at is NaN
+std::map<int, BandGain> band_gains(const BandTable& table, double at = std::numeric_limits<double>::quiet_NaN());
 Coverage coverage(const BandTable& table, double divide);
 
 }  // namespace measure

@@ -575,6 +575,19 @@ TEST(kring_at_ends_and_median)
     CHECK_THROWS(band_gains(parse_band_table("1 0.4 1e9\n1 0.6 9e8\n")), MeasureError);
 }
 
+TEST(kring_at_a_named_point)
+{
+    // The same curve; the middle point is the one nearest 0.65 V, not the median
+    std::ostringstream text;
+    for (double vctrl : {0.4, 0.6, 0.8, 1.0, 1.2})
+        text << "2 " << vctrl << " " << 1e9 - 400e6 * vctrl * vctrl << "\n";
+    BandGain gain = band_gains(parse_band_table(text.str()), 0.65).at(2);
+    CHECK_NEAR(gain.mid.freq, 1e9 - 400e6 * 0.36, 1e-3);
+    CHECK_NEAR(gain.mid.kring, 800e6 * 0.6, 1e-2);
+    gain = band_gains(parse_band_table(text.str()), 0.95).at(2);
+    CHECK_NEAR(gain.mid.kring, 800e6 * 1.0, 1e-2);
+}
+
 TEST(coverage_least_overlap_both_orders)
 {
     // Ring spans in MHz, divided by two: band 0 300-360, band 1 340-390, band 2 380-420

@@ -15,6 +15,16 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **clkbuf high-pass corner.** The input resistors were sized for 2 kΩ per square, but res_high_po is about 325 Ω per square at that width, which put the corner near 85 MHz. A 60 µm resistor (61 kΩ) moves it near 25 MHz.
 - **clkbuf duty cycle.** The fall delay was 70 ps longer than the rise delay, giving 52 to 54% duty. A wider first-inverter NMOS gives 49.1 to 50.8% at 400 MHz.
 
+## Ring
+
+- **Replica headroom.** The replica could not pull its output down to vctrl, leaving the tail bias near 1.4 to 1.55 V, because a 6 µm input pair and 1.5 µm tails per unit were in triode. The pair is now 12 µm and the tails are wider.
+- **Band 7 at the fast end.** Band 7 at vctrl = 0.45 V saturated the replica (80 mV above vctrl at typical, 127 mV at slow). Tails of 8 µm per unit leave 36 mV of error at slow.
+- **Amplifier tail.** A replica amplifier tail biased from vctrl starved at the top of the window, and at slow and −40 °C the input pair lost its headroom and the ring stopped. A fixed tail of about 70 µA switched by en and a 20/0.5 lvt input pair fix both.
+- **Load switches.** With 4 µm of switch per unit, band 7 at slow reached only 814 MHz. The switches are now 5.6 µm per unit.
+- **Start-up.** The ring started only from numerical imbalance, after about 28 ns at typical and with no guarantee. A small device in stage 1, timed by res_high_po and cap_mim_m3_1, steers tail current into n1 for about 20 ns after en rises.
+- **Ring bench window.** A measurement window that opened before the ring started counted noise crossings and gave false frequencies at slow. Frequency is now measured after start-up only.
+- **Divider load.** The bands were sized with 150 fF on every phase, but the divider's AC-coupled inputs present only about 15 fF, so in the clock path the ring ran at 1.59 GHz on band 2 instead of 706 MHz. Every phase now carries 133 fF of MIM to vdd inside the ring, so the band plan holds with the real load.
+
 ## Feedback divider
 
 - **fbdiv run time.** The bench took 11.6 CPU-minutes at typical, 88% of it in fbcount's cells. Fewer cells (mc from gates, one reset flop, complex gates) took fbcount from 364 to 230 transistors, and KLU with device bypass and shorter runs did the rest.
@@ -36,4 +46,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Monitor bench step.** A 50 ps maximum step moved the reading by up to 0.3°. Monitor runs use 20 ps.
 
 ## Loop bring-up
+
+The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), and one transistor block was swapped in per stage at the typical corner, band 3, trim 4 and vctrl preset to 0.75 V.
+
+- **Stage 0, behavioural integrator.** The oscillator's phase integrator was a current into a capacitor, which has no DC solution, so the operating point failed and the loop never started. The current is now zero at the operating point, and a 1 PΩ resistor gives the node a DC path. Stage 0 then locked, from a 3.87 ns step to 12 ps over the last ten reference cycles.
+- **Stage 1, pump enable.** With the transistor pump the phase error stayed near 4 ns for 1.4 µs before the loop acted, because en switched the pump's bias amplifiers, which take 1.8 µs to settle. The bias now stays on. Stage 1 then locked like stage 0 (57 ps over the last ten reference cycles), with en gating the steering switches through logic.
+- **Stage 2, phase detector.** With the transistor PFD the loop settled to a static phase error of −106 ps, over the 100 ps limit. The gates that combined en with up and dn put unequal delays (a NAND against a NOR) in front of the main and dump switches, so the up and down charges differed by about 3.5 fC a cycle. The PFD's own complementary outputs now drive the switches directly, as designed, and en opens a static series device in each branch into vctrl. Stage 2 then settled to −13 ps (19 ps over the last ten reference cycles).
+- **Phase detector state at start.** While the counters are held in reset, every reference edge leaves up asserted, so a pump enabled together with the counters would pump for a whole reference period. The pump is enabled one reference period after fb_rstn rises, once the first feedback edge has reset the detector, and the reference is delayed only after that edge.
 

@@ -2,22 +2,14 @@
 # Feedback divider bench: clkbuf, prescaler and fbcount on transistors
 set -euo pipefail
 
-# Check the sign-off environment
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP PDK_ROOT; do
-  if [ -z "${!name:-}" ]; then
-    echo "fbdiv: $name is not set; run the bench through the sign-off command" >&2
-    exit 2
-  fi
-done
-root=$PWD
-measure=$root/build/bin/lanemeasure
+source "$(dirname "$0")/common.sh"
+
+# The PFD input load is a kit cell that none of the blocks uses
 stdcells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-for file in "$measure" "$stdcells" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
-  if [ ! -e "$file" ]; then
-    echo "fbdiv: $file is missing (run make first)" >&2
-    exit 2
-  fi
-done
+if [ ! -e "$stdcells" ]; then
+  echo "fbdiv: $stdcells is missing" >&2
+  exit 2
+fi
 cd "$SIGNOFF_DIR"
 
 # Clock at the divider's output levels
@@ -111,19 +103,11 @@ write_deck() {
   } > "$name.sp"
 }
 
-# Run one deck and fail on any ngspice error
-run_deck() {
+# Run one deck and check that it wrote its data
+run_divider() {
   local name=$1
-  echo "fbdiv: ngspice $name.sp at $SIGNOFF_CORNER" >&2
   rm -f "$name.dat"
-  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-    echo "fbdiv: ngspice failed on $name.sp, see $SIGNOFF_DIR/$name.log" >&2
-    exit 1
-  fi
-  if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector|singular matrix' "$name.log"; then
-    echo "fbdiv: ngspice reported an error in $SIGNOFF_DIR/$name.log" >&2
-    exit 1
-  fi
+  run_deck "$SIGNOFF_DIR/$name.sp"
   if [ ! -s "$name.dat" ]; then
     echo "fbdiv: ngspice wrote no data for $name" >&2
     exit 1
@@ -158,7 +142,7 @@ for entry in "12 000" "13 001" "14 010" "15 011" "16 100"; do
   frequency=$((ratio * 25))
   stop=$((reset_release + 5 * frame))
   write_deck "ratio$ratio" "$bits" "$bits" "$frequency" "$frequency" "$stop" "$stop"
-  run_deck "ratio$ratio"
+  run_divider "ratio$ratio"
   count_errors "ratio$ratio" --expect "$ratio"
 done
 
@@ -168,7 +152,7 @@ done
 change=$((reset_release + 18 + 3 * frame / 2))
 stop=$((change + 15 * frame / 4))
 write_deck change 011 100 375 400 "$change" "$stop"
-run_deck change
+run_divider change
 if ! edges=$("$measure" edges change.dat 'v(fb)' --threshold "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')"); then
   echo "fbdiv: lanemeasure failed on change.dat" >&2
   exit 1

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - A symmetric-load ring runs at f proportional to Vov, so Kring is 1.2 to 1.6 GHz/V at 700 MHz, and a pump and filter sized for 300 MHz/V put the crossover at 4 to 8 MHz with too little phase margin. Plain pfet loads are off at the window's slow end.
      - high
      - Loads are pfet_01v8_lvt. The crossover is Icp·R·fref/(2π·Vov). Icp is 12 to 33 µA, R is 9 kΩ, C1 is 78 pF and C2 is 2.0 pF.
-     - Bench ``tuning`` prints Kring per band at both window ends and the median point. The bandwidth and margin rows wait for the model (``lanepll:spec:bandwidth_low``, ``bandwidth_high``, ``phase_margin``).
+     - Bench ``tuning`` prints Kring per band at both window ends and at the preset (about 600 to 950 MHz/V at typical, below the first estimate), and bench ``loop`` sets the trim from the Kring it measures at lock. The bandwidth and margin rows wait for the model (``lanepll:spec:bandwidth_low``, ``bandwidth_high``, ``phase_margin``).
    * - R2
      - At vdd − 0.5 V the lvt loads sit at threshold, a mid-window preset reads every band slow, band 7 misses 800 MHz at slow, and the fast corner drives the divider far above its range.
      - high
@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - C2
      - A band chosen cold at slow process on the 400 MHz channel reaches its clamp when the die warms to 125 °C.
      - high
-     - See the row's entry below the table.
-     - See below.
+     - Each band spans more than 2:1 across the window and adjacent bands overlap by at least 200 MHz at the ring, so a band chosen at either temperature extreme still reaches its channel at the other.
+     - One ring run outside sign-off at ss and 1.71 V, at −40 and 125 °C: every channel was reached, with the least margin (2.4%) on 800 MHz chosen hot. Not yet a row of bench ``tuning`` (``case_cold_band``).
    * - C3
      - At the fast corner a binary search tries band 4 above 1 GHz, the dividers miss edges, the count reads low, and the search climbs to band 7.
      - high

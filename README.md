@@ -18,7 +18,30 @@ Every block is a hand-written ngspice subcircuit in circuits/, and circuits/lane
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from one `signoff run` of signoff/lanepll.toml at the three sign-off corners: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). The bench that prints each figure is named in the last column.
+
+| Figure | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| Lowest output frequency covered (MHz) | at most 300 | 130.3 | 128.9 | 168.2 | tuning |
+| Highest output frequency covered (MHz) | at least 400 | 568.1 | 403.8 | 820.2 | tuning |
+| Least overlap of adjacent bands (MHz) | at least 10 | 170.9 | 107.8 | 274.1 | tuning |
+| Feedback frames of the wrong length | 0 | 0 | 0 | 0 | fbdiv |
+| Phase step at the start of the loop run (ps) | at least 1000 | 1974 | 1968 | 1983 | loop |
+| Largest phase error, last ten reference cycles (ps) | at most 100 | 875, missed | 862, missed | 1434, missed | loop |
+| Reference spur at the I output (dBc) | at most −32 | −33.0 | −39.4 | −35.5 | loop |
+| Supply power in the loop (mW) | at most 40 at typical | 14.4 | 15.1 | 13.5 | loop |
+
+The loop bench picks the band nearest 700 MHz at the preset, finds the locked vctrl from the ring's own tuning and sets the pump trim from the Kring it measures there. It then runs the whole transistor loop for 1.8 µs from those presets on channel N = 14, with the reference delayed so that the feedback leads it by 2 ns.
+
+| Loop run | Typical | Slow | Fast |
+|---|---|---|---|
+| Band, trim | 2, 7 | 6, 7 | 0, 6 |
+| vctrl preset (V) | 0.606 | 0.545 | 0.774 |
+| Kring at lock (MHz/V) | 705 | 640 | 924 |
+| First feedback edge after the releasing reference edge (ns) | 16.3 | 15.0 | 11.8 |
+| CPU seconds, time points | 2089, 72839 | 1874, 70000 | 2334, 81804 |
+
+The loop settles from the 2 ns step towards a static phase error of about 830 ps at typical, so the two lock rows are missed. The cause is not found yet. In the bring-up deck, the transistor PFD, pump and filter with a behavioural ring and divider settled to −13 ps.
 
 Figures from the model, the qdiv bench, the monitor bench and the extracted divider are not available yet; signoff/pending lists each one with its reason.
 
@@ -26,7 +49,7 @@ Figures from the model, the qdiv bench, the monitor bench and the extracted divi
 
 The machine needs ngspice 45, g++ and make, the SKY130 PDK under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-To build the measurement code and run the whole transistor loop at the typical corner (about 40 CPU-minutes), printing its figures:
+To build the measurement code and run the whole transistor loop at the typical corner (about 45 CPU-minutes), printing its figures:
 
     make loop
 

@@ -20,7 +20,7 @@ The controller is the SystemVerilog logic that starts the PLL, selects its band 
 
 ## Start-up
 
-In reset every enable is low, fb_rstn is low and preset is high. Start-up raises ring_en, div_en and cp_en in turn, sets the ratio, and releases fb_rstn on a clk_ref edge, so the first feedback edge comes a fixed time after the reference. The pump must be enabled only once the first feedback edge has reset the phase detector, because the detector holds up from every reference edge that arrives while the counters are held in reset. The transistor loop bench uses the same order: fb_rstn rises on a reference edge and cp_en one reference period and 10 ns later.
+In reset every enable is low, fb_rstn is low and preset is high. Start-up raises ring_en, div_en and cp_en in turn, sets the ratio, and releases fb_rstn on a clk_ref edge, so the first feedback edge comes a fixed time after the reference. The pump must be enabled only once the first feedback edge has reset the phase detector, because the detector holds up from every reference edge that arrives while the counters are held in reset. The first feedback edge comes a fixed time after the reference edge that releases fb_rstn (first_fb_offset_ps in bench loop), so the controller can enable the pump on the next falling edge of clk_ref. Bench loop enables it 5 ns after the first feedback edge.
 
 ## Band search
 

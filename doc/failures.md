@@ -10,7 +10,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **divbias start-up.** The bias took over 200 ns to start, because 2.4 pF sat on the PMOS gate node behind a weak start-up device. Smaller mirrors and a start-up device to vss bring it to about 25 ns.
 - **divbias code switches.** NMOS switches at sources of 0.8 to 1.0 V starved the mirror branches. The switches are lvt and en gates the PMOS gate node instead.
 - **qdiv at the slow corner.** The constant-gm current rises at slow and the replica pushed vbias to 1.30 V, so the transconductors entered triode and the divider stopped. A smaller replica resistor holds vbias at 1.10 V.
-- **Symmetric start.** A perfectly symmetric divider never leaves its balanced state in simulation. Benches start it from a small current kick or from mismatch.
+- **Symmetric start.** A perfectly symmetric divider never leaves its balanced state in simulation. In the clock path at the slow corner it had often not started 40 ns after the ring, so the tuning bench read 17 of 56 points as undivided. A 400 fF MIM and a 100 kΩ res_high_po now turn an lvt device on oip on for a few tens of nanoseconds as nbias rises, with a matching dummy on oin, and the divider starts at every point tried.
 - **clkbuf at a high input common mode.** The self-biased complementary amplifier gave no output at a 1.5 V input common mode, because its PMOS half turned off and the bias collapsed. The inputs are now AC-coupled through cap_mim_m3_1 onto an inverter trip-point bias through res_high_po.
 - **clkbuf high-pass corner.** The input resistors were sized for 2 kΩ per square, but res_high_po is about 325 Ω per square at that width, which put the corner near 85 MHz. A 60 µm resistor (61 kΩ) moves it near 25 MHz.
 - **clkbuf duty cycle.** The fall delay was 70 ps longer than the rise delay, giving 52 to 54% duty. A wider first-inverter NMOS gives 49.1 to 50.8% at 400 MHz.
@@ -53,4 +53,7 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Stage 1, pump enable.** With the transistor pump the phase error stayed near 4 ns for 1.4 µs before the loop acted, because en switched the pump's bias amplifiers, which take 1.8 µs to settle. The bias now stays on. Stage 1 then locked like stage 0 (57 ps over the last ten reference cycles), with en gating the steering switches through logic.
 - **Stage 2, phase detector.** With the transistor PFD the loop settled to a static phase error of −106 ps, over the 100 ps limit. The gates that combined en with up and dn put unequal delays (a NAND against a NOR) in front of the main and dump switches, so the up and down charges differed by about 3.5 fC a cycle. The PFD's own complementary outputs now drive the switches directly, as designed, and en opens a static series device in each branch into vctrl. Stage 2 then settled to −13 ps (19 ps over the last ten reference cycles).
 - **Phase detector state at start.** While the counters are held in reset, every reference edge leaves up asserted, so a pump enabled together with the counters would pump for a whole reference period. The pump is enabled one reference period after fb_rstn rises, once the first feedback edge has reset the detector, and the reference is delayed only after that edge.
+- **Stage 4, feedback timing at start.** The first feedback edge comes 12.3 ns after the reference edge that releases fb_rstn, not one reference period after it, because the counters leave reset at their terminal count. With the reference delayed by a fixed 4 ns, the detector paired the wrong edges. Bench loop now runs the first 210 ns once without the pump, finds the first two feedback edges, and delays the reference so that the second feedback edge leads it by 2 ns.
+- **Transistor loop run time.** The whole transistor loop (about 1,000 transistors) costs 20 ms of CPU per time point, so 3 µs at 50 points per ring cycle ran past 45 minutes at typical. Bench loop now takes a 2 ns step and runs 1.8 µs, with the KLU solver and device bypass, which costs 31 to 39 CPU-minutes a corner.
+- **Stage 4, static phase error (open).** The whole transistor loop settles from the 2 ns step towards a static phase error of about 830 ps at typical (875 ps over the last ten reference cycles), and 862 ps at slow and 1434 ps at fast. That is the error at which the down pulse outlasts the up pulse by enough charge to cancel about 0.7 µA drawn from vctrl, but no DC path of that size from vctrl has been found. Stage 2, with the same PFD, pump and filter and a behavioural ring and divider, settled to −13 ps. The lock rows stay open until the cause is found.
 

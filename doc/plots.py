@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+# Plots for the README from a sign-off run folder
+#
+# Usage: python3 doc/plots.py RUN_FOLDER   (for example build/signoff/lanepll)
+# Writes doc/tuning_typical.png and doc/lock_typical.png. Needs matplotlib.
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+run = Path(sys.argv[1])
+doc = Path(__file__).parent
+measure = doc.parent / "build" / "bin" / "lanemeasure"
+
+
+def read_table(path):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    return [(int(row[0]), float(row[1]), float(row[2]), float(row[3])) for row in rows]
+
+
+def read_wrdata(path, names):
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    columns = [header.index(name) for name in names]
+    values = [[float(line.split()[index]) for index in columns] for line in lines[1:] if line.strip()]
+    return list(zip(*values))
+
+
+def edges(path, column):
+    text = subprocess.run([str(measure), "edges", str(path), column, "--threshold", "0.9"],
+                          check=True, capture_output=True, text=True).stdout
+    return [float(value) for value in text.split()]
+
+
+# Plot the output frequency of every band over the window
+print("plots: tuning curves")
+table = read_table(run / "spec/tuning/typical/tuning.table")
+figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+for band in range(8):
+    points = sorted((vctrl, output / 1e6) for number, vctrl, ring, output in table if number == band and output > 0)
+    axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=f"band {band}")
+axes.axhspan(300, 400, color="0.9")
+axes.set_xlabel("vctrl (V)")
+axes.set_ylabel("I output (MHz)")
+axes.set_title("Clock path tuning, typical, schematic", fontsize=10)
+axes.legend(fontsize=6, ncol=2)
+figure.tight_layout()
+figure.savefig(doc / "tuning_typical.png")
+
+# Plot the phase error and vctrl of the transistor loop
+print("plots: lock transient")
+data = run / "spec/loop/typical/loop.dat"
+reference = edges(data, "v(ref)")
+feedback = edges(data, "v(fb)")
+start = 0.16e-6
+pairs = []
+for time in reference:
+    if time > start:
+        nearest = min(feedback, key=lambda edge: abs(edge - time))
+        pairs.append((time * 1e6, (time - nearest) * 1e12))
+time, vctrl = read_wrdata(data, ["time", "v(vctrl)"])
+figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+top.plot([p[0] for p in pairs], [p[1] for p in pairs], marker=".")
+top.axhspan(-100, 100, color="0.9")
+top.set_ylabel("phase error (ps)")
+top.set_title("Transistor loop, typical, N = 14, schematic", fontsize=10)
+bottom.plot([t * 1e6 for t in time], vctrl, linewidth=0.5)
+bottom.set_xlabel("time (us)")
+bottom.set_ylabel("vctrl (V)")
+figure.tight_layout()
+figure.savefig(doc / "lock_typical.png")
+print("plots: done")

@@ -41,7 +41,7 @@ The loop bench picks the band nearest 700 MHz at the preset, finds the locked vc
 | First feedback edge after the releasing reference edge (ns) | 16.3 | 15.0 | 11.8 |
 | CPU seconds, time points | 2089, 72839 | 1874, 70000 | 2334, 81804 |
 
-The loop settles from the 2 ns step towards a static phase error of about 830 ps at typical, so the two lock rows are missed. The cause is not found yet. In the bring-up deck, the transistor PFD, pump and filter with a behavioural ring and divider settled to −13 ps.
+The loop comes down from the 2 ns step only to 845 ps at typical by the end of the run, so the two lock rows are missed. The cause is ngspice's device bypass, which the loop deck uses for speed: it makes the oscillating ring draw a spurious 0.26 µA from vctrl, which only gates reach (doc/failures.md). Without bypass the bring-up deck, with a behavioural ring and divider, settled to −13 ps.
 
 Figures from the model, the qdiv bench, the monitor bench and the extracted divider are not available yet; signoff/pending lists each one with its reason.
 
@@ -69,3 +69,8 @@ One bench at one corner runs with `make tuning CORNER=slow` (likewise fbdiv and 
 | signoff/ | lanepll.toml, the locked limits lanepll.limits.toml, and pending |
 | tests/faults/ | Deliberate test-bug patches that the sign-off plants in a copy |
 | doc/ | design_review.rst, failures.md and controller.md |
+
+## References
+
+- Fu Haipeng, Ren Junyan, Li Wei and Li Ning, "Harmonic-suppressed quadrature-input frequency divider for OFDM systems", Journal of Semiconductors 32(12), 2011, section 2, for the four Miller loops of qdiv.
+- Tang Lu, Wang Zhigong, He Xiaohu, Li Zhiqun, Xu Yong, Li Wei and Guo Feng, "Low jitter, dual-modulus prescalers for RF receivers", Chinese Journal of Semiconductors 28(12), 2007, sections 2 to 4, for the prescaler and the program and swallow counters.

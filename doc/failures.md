@@ -55,5 +55,5 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Phase detector state at start.** While the counters are held in reset, every reference edge leaves up asserted, so a pump enabled together with the counters would pump for a whole reference period. The pump is enabled one reference period after fb_rstn rises, once the first feedback edge has reset the detector, and the reference is delayed only after that edge.
 - **Stage 4, feedback timing at start.** The first feedback edge comes 12.3 ns after the reference edge that releases fb_rstn, not one reference period after it, because the counters leave reset at their terminal count. With the reference delayed by a fixed 4 ns, the detector paired the wrong edges. Bench loop now runs the first 210 ns once without the pump, finds the first two feedback edges, and delays the reference so that the second feedback edge leads it by 2 ns.
 - **Transistor loop run time.** The whole transistor loop (about 1,000 transistors) costs 20 ms of CPU per time point, so 3 µs at 50 points per ring cycle ran past 45 minutes at typical. Bench loop now takes a 2 ns step and runs 1.8 µs, with the KLU solver and device bypass, which costs 31 to 39 CPU-minutes a corner.
-- **Stage 4, static phase error (open).** The whole transistor loop settles from the 2 ns step towards a static phase error of about 830 ps at typical (875 ps over the last ten reference cycles), and 862 ps at slow and 1434 ps at fast. That is the error at which the down pulse outlasts the up pulse by enough charge to cancel about 0.7 µA drawn from vctrl, but no DC path of that size from vctrl has been found. Stage 2, with the same PFD, pump and filter and a behavioural ring and divider, settled to −13 ps. The lock rows stay open until the cause is found.
+- **Stage 4, phase error at the end of the run (open).** The whole transistor loop comes down from the 2 ns step only to 845 ps at typical by 1.8 µs (875 ps over the last ten reference cycles), and ends 862 ps off at slow and 1434 ps off at fast. Between pump pulses vctrl relaxes through R, but C1 charges far more slowly than the net down charge of each cycle would move it, so something draws current from vctrl. The cause is ngspice's device bypass, which bench loop used for speed: the ring alone on band 2, with vctrl held by a source, draws an average 0.26 µA from vctrl with bypass and 1.5 nA without it (trap) or 0.8 nA (gear), although only gates sit on vctrl. 0.26 µA to 0.5 µA through the pump's 33 µA is the phase error seen. Stage 2, with no bypass, settled to −13 ps. The fix is to run the loop deck without bypass, which costs about a quarter more CPU time. It is not yet in bench loop, because the whole loop has not been rerun with it, so the lock rows stay open.
 

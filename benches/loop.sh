@@ -48,6 +48,7 @@ step_time=$(awk -v n="$ring_target" 'BEGIN { printf "%.4e", 1 / (n * 50) }')
 threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 # Write a loop deck: reference edges from the fifth on delayed by DELAY, pump enabled at ENABLE
+# Device bypass is off here: with it the oscillating ring draws a false 0.26 uA from vctrl, which only gates reach.
 write_loop() {
   local name=$1 stop_time=$2 delay=$3 enable=$4 edges
   edges=$(awk -v d="$delay" -v v="$vdd" -v end="$stop_time" 'BEGIN {
@@ -62,7 +63,7 @@ write_loop() {
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
     echo ".include \"$root/circuits/lanepll.spice\""
-    echo ".options method=trap klu bypass=1"
+    echo ".options method=trap klu"
     echo "vref ref_source 0 pwl($edges)"
     echo "vcp_en cp_en_source 0 pwl(0 0 $enable 0 $(awk -v t="$enable" 'BEGIN { print t + 1e-10 }') $vdd)"
     echo "rcp_en cp_en_source cp_en 1k"

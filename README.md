@@ -18,7 +18,7 @@ Every block is a hand-written ngspice subcircuit in circuits/, and circuits/lane
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run` of signoff/lanepll.toml at the three sign-off corners: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). The bench that prints each figure is named in the last column.
+Every figure below is from the schematic (no block is drawn yet), from one `signoff run` of signoff/lanepll.toml at the three sign-off corners, except the loop figures, which are from `signoff sim` runs of bench loop as committed (without device bypass) at each corner: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). The bench that prints each figure is named in the last column.
 
 | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -26,9 +26,9 @@ Every figure below is from the schematic (no block is drawn yet), from one `sign
 | Highest output frequency covered (MHz) | at least 400 | 568.1 | 403.8 | 820.2 | tuning |
 | Least overlap of adjacent bands (MHz) | at least 10 | 170.9 | 107.8 | 274.1 | tuning |
 | Feedback frames of the wrong length | 0 | 0 | 0 | 0 | fbdiv |
-| Phase step at the start of the loop run (ps) | at least 1000 | 1974 | 1968 | 1983 | loop |
-| Largest phase error, last ten reference cycles (ps) | at most 100 | 875, missed | 862, missed | 1434, missed | loop |
-| Reference spur at the I output (dBc) | at most −32 | −33.0 | −39.4 | −35.5 | loop |
+| Phase step at the start of the loop run (ps) | at least 1000 | 1981 | 1981 | 1988 | loop |
+| Largest phase error, last ten reference cycles (ps) | at most 100 | 35 | 309, missed | 15 | loop |
+| Reference spur at the I output (dBc) | at most −32 | −65.8 | −43.3 | −57.7 | loop |
 | Supply power in the loop (mW) | at most 40 at typical | 14.4 | 15.1 | 13.5 | loop |
 
 The loop bench picks the band nearest 700 MHz at the preset, finds the locked vctrl from the ring's own tuning and sets the pump trim from the Kring it measures there. It then runs the whole transistor loop for 1.8 µs from those presets on channel N = 14, with the reference delayed so that the feedback leads it by 2 ns.
@@ -38,10 +38,15 @@ The loop bench picks the band nearest 700 MHz at the preset, finds the locked vc
 | Band, trim | 2, 7 | 6, 7 | 0, 6 |
 | vctrl preset (V) | 0.606 | 0.545 | 0.774 |
 | Kring at lock (MHz/V) | 705 | 640 | 924 |
-| First feedback edge after the releasing reference edge (ns) | 16.3 | 15.0 | 11.8 |
-| CPU seconds, time points | 2089, 72839 | 1874, 70000 | 2334, 81804 |
+| First feedback edge after the releasing reference edge (ns) | 19.6 | 15.8 | 22.9 |
+| CPU seconds, time points | 2363, 72774 | 2112, 70081 | 2813, 81799 |
 
-The loop comes down from the 2 ns step only to 845 ps at typical by the end of the run, so the two lock rows are missed. The cause is ngspice's device bypass, which the loop deck uses for speed: it makes the oscillating ring draw a spurious 0.26 µA from vctrl, which only gates reach (doc/failures.md). Without bypass the bring-up deck, with a behavioural ring and divider, settled to −13 ps.
+The loop settles from the 2 ns step to 32 ps at typical and 15 ps at fast by the end of the 1.8 µs run. At slow it is still settling at the end of the run (309 ps over the last ten reference cycles, −180 ps at the end), so the row lock stays open. The loop deck runs without ngspice's device bypass, which made the oscillating ring draw a false 0.26 µA from vctrl and left the loop 875 ps off (doc/failures.md). The lock plot below is from the run with bypass.
+
+![Output frequency of every band over the control window, typical, schematic](doc/tuning_typical.png)
+![Phase error and vctrl of the transistor loop, typical, schematic](doc/lock_typical.png)
+
+Both plots are made by doc/plots.py from the run folder of that sign-off run (build/signoff/lanepll).
 
 Figures from the model, the qdiv bench, the monitor bench and the extracted divider are not available yet; signoff/pending lists each one with its reason.
 

@@ -54,7 +54,7 @@ Figures from the model, the qdiv bench, the monitor bench and the extracted divi
 
 The machine needs ngspice 45, g++ and make, the SKY130 PDK under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-To build the measurement code and run the whole transistor loop at the typical corner (about 45 CPU-minutes), printing its figures:
+To build the measurement code and run the whole transistor loop at the typical corner (about 50 CPU-minutes), printing its figures:
 
     make loop
 

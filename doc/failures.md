@@ -55,5 +55,5 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Phase detector state at start.** While the counters are held in reset, every reference edge leaves up asserted, so a pump enabled together with the counters would pump for a whole reference period. The pump is enabled one reference period after fb_rstn rises, once the first feedback edge has reset the detector, and the reference is delayed only after that edge.
 - **Stage 4, feedback timing at start.** The first feedback edge comes 12.3 ns after the reference edge that releases fb_rstn, not one reference period after it, because the counters leave reset at their terminal count. With the reference delayed by a fixed 4 ns, the detector paired the wrong edges. Bench loop now runs the first 210 ns once without the pump, finds the first two feedback edges, and delays the reference so that the second feedback edge leads it by 2 ns.
 - **Transistor loop run time.** The whole transistor loop (about 1,000 transistors) costs 20 ms of CPU per time point, so 3 µs at 50 points per ring cycle ran past 45 minutes at typical. Bench loop now takes a 2 ns step and runs 1.8 µs, with the KLU solver and device bypass, which costs 31 to 39 CPU-minutes a corner.
-- **Stage 4, phase error at the end of the run.** With device bypass, which bench loop used for speed, the whole transistor loop came down from the 2 ns step only to 845 ps at typical by 1.8 µs, and ended 862 ps off at slow and 1434 ps off at fast. Between pump pulses C1 charged far more slowly than the net down charge of each cycle would move it, so something drew current from vctrl. The ring alone on band 2, with vctrl held by a source, drew an average 0.26 µA from vctrl with bypass and 1.5 nA without it (trap) or 0.8 nA (gear), although only gates sit on vctrl, so the current was an artefact of bypass. The loop deck now runs without bypass, which costs about a fifth more CPU time. The loop then ends 35 ps off at typical, 309 ps at slow and 15 ps at fast over the last ten reference cycles. At slow it is still settling at 1.8 µs.
+- **Stage 4, phase error at the end of the run.** With device bypass, which bench loop used for speed, the whole transistor loop came down from the 2 ns step only to 845 ps at typical by 1.8 µs, and ended 862 ps off at slow and 1434 ps off at fast. Between pump pulses C1 charged far more slowly than the net down charge of each cycle would move it, so something drew current from vctrl. The ring alone on band 2, with vctrl held by a source, drew an average 0.26 µA from vctrl with bypass and 1.5 nA without it (trap) or 0.8 nA (gear), although only gates sit on vctrl, so the current was an artefact of bypass. The loop deck now runs without bypass, which costs about a fifth more CPU time. The clock-path sweeps and bench fbdiv keep bypass, because they read only edge times and bypass moved one tuning point's frequency by 0.04%. The loop then ends 35 ps off at typical, 309 ps at slow and 15 ps at fast over the last ten reference cycles. At slow it is still settling at 1.8 µs.
 

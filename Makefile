@@ -3,17 +3,30 @@
 CONFIG = signoff/lanepll.toml
 CORNER ?= typical
 SIM = signoff sim $(CONFIG)
+RTL = $(wildcard rtl/*.sv)
 
 all:
 	$(MAKE) -C model
 
-# Unit tests of the measurement code
-test: all
+# Reset test of the controller in Icarus
+build/rtl/reset_test: $(RTL) rtl/tests/reset_test.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL) rtl/tests/reset_test.sv
+
+rtl-test: build/rtl/reset_test
+	vvp -n build/rtl/reset_test
+
+# Unit tests of the model and the measurement code, and the reset test
+test: all rtl-test
 	$(MAKE) -C model test
 
 # One bench at one corner, while designing
-tuning fbdiv loop: all
+tuning fbdiv model settle loop: all
 	$(SIM) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER) -j 1
+
+# Logic bench, with no corner
+logic: all
+	$(SIM) logic --out build/sim/logic -j 1
 
 # Loop bring-up with behavioural stand-ins, STAGE 0 to 4
 bringup: all
@@ -26,4 +39,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all test tuning fbdiv loop bringup check clean
+.PHONY: all rtl-test test tuning fbdiv model settle loop logic bringup check clean

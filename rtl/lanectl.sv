@@ -1,0 +1,494 @@
+// Lane PLL controller
+
+module lanectl (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       clk_fb,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    output logic       ring_en,
+    output logic       div_en,
+    output logic       cp_en,
+    output logic       fb_rstn,
+    output logic [2:0] band,
+    output logic [2:0] trim,
+    output logic       preset,
+    input  logic       qorder,
+    output logic       qswap,
+    output logic [2:0] divbias,
+    output logic       m4,
+    output logic [1:0] a,
+    output logic [4:0] ladder_code,
+    output logic       cmp_clk,
+    input  logic       cmp_out,
+    output logic       lock,
+    output logic       lol,
+    output logic       cal_fail
+);
+
+  // Start-up times in clk_ref cycles after reset
+  localparam logic [7:0] DIVIDER_TIME = 8'd4;
+  localparam logic [7:0] COUNTER_TIME = 8'd12;
+  localparam logic [7:0] ORDER_TIME = 8'd16;
+
+  // Channel change times after the write
+  localparam logic [7:0] RATIO_TIME = 8'd4;
+  localparam logic [7:0] RELEASE_TIME = 8'd8;
+  localparam logic [7:0] CHANGE_DONE = 8'd12;
+
+  // Search and lock timing
+  localparam logic [7:0] SETTLE_LAST = 8'd15;
+  localparam logic [7:0] WINDOW_LAST = 8'd255;
+  localparam logic [7:0] TRIM_LAST = 8'd3;
+  localparam logic [4:0] ACQUIRE_WINDOWS = 5'd16;
+  localparam logic [11:0] TARGET = 12'd256;
+
+  localparam logic [2:0] TRIM_RESET = 3'd4;
+  localparam logic [2:0] DIVBIAS_DEFAULT = 3'd4;
+
+  typedef enum logic [3:0] {
+    STARTUP,
+    SEARCH_SETTLE,
+    SEARCH_WINDOW,
+    SEARCH_DECIDE,
+    LOAD_TRIM,
+    ACQUIRE,
+    LOCKED,
+    CAL_FAILED,
+    REFERENCE_WAIT,
+    CHANGE
+  } state_t;
+
+  logic        rst_ref_n;
+  logic        rst_fb_n;
+  logic [11:0] count;
+  logic        ref_ok;
+  logic        qorder_sync;
+  logic        cmp_out_sync;
+
+  logic        hold_on_lol;
+  logic        band_override;
+  logic        trim_override;
+  logic        divbias_override;
+  logic        swap_override;
+  logic        swap_value;
+  logic [4:0]  ratio;
+  logic        ratio_m4;
+  logic [1:0]  ratio_a;
+  logic [2:0]  band_set;
+  logic [2:0]  trim_set;
+  logic [2:0]  divbias_set;
+  logic [23:0] trim_table;
+  logic        restart_request;
+  logic        ratio_change;
+  logic        monitor_start;
+  logic [4:0]  monitor_result;
+  logic        monitor_done;
+
+  state_t      state;
+  logic [7:0]  timer;
+  logic [2:0]  band_reg;
+  logic [2:0]  trim_reg;
+  logic [11:0] previous_count;
+  logic [4:0]  windows;
+  logic        preset_reg;
+  logic        lock_reg;
+  logic        lol_reg;
+  logic        loop_closed;
+  logic        searching;
+  logic        searching_status;
+  logic        relock;
+  logic        resume_loop;
+  logic        qorder_latched;
+  logic        change_pending;
+  logic        restart_pending;
+
+  logic [11:0] window_count;
+  logic        done;
+  logic        lock_met;
+  logic        lol_met;
+  logic        mark_start;
+  logic        mark_end;
+  logic        history_clear;
+  logic        track;
+
+  logic        loop_running;
+  logic        accepts_command;
+  logic        reference_lost;
+  logic        change_now;
+  logic        restart_now;
+  logic        search_now;
+  logic        close_now;
+  logic        resume_now;
+  logic        reached;
+  logic        nearer_below;
+
+  // Synchronise resets and inputs
+  lanectl_resetsync ref_reset (
+      .clk       (clk_ref),
+      .rst_n     (rst_n),
+      .rst_sync_n(rst_ref_n)
+  );
+
+  lanectl_resetsync fb_reset (
+      .clk       (clk_fb),
+      .rst_n     (rst_n),
+      .rst_sync_n(rst_fb_n)
+  );
+
+  lanectl_sync qorder_synchroniser (
+      .clk  (clk_ref),
+      .rst_n(rst_ref_n),
+      .d    (qorder),
+      .q    (qorder_sync)
+  );
+
+  lanectl_sync cmp_out_synchroniser (
+      .clk  (clk_ref),
+      .rst_n(rst_ref_n),
+      .d    (cmp_out),
+      .q    (cmp_out_sync)
+  );
+
+  // Count feedback edges and watch the reference
+  lanectl_fbcount fbcount (
+      .clk_fb   (clk_fb),
+      .rst_fb_n (rst_fb_n),
+      .clk_ref  (clk_ref),
+      .rst_ref_n(rst_ref_n),
+      .count    (count)
+  );
+
+  lanectl_refwatch refwatch (
+      .clk_ref    (clk_ref),
+      .rst_ref_n  (rst_ref_n),
+      .clk_fb     (clk_fb),
+      .rst_fb_n   (rst_fb_n),
+      .ref_ok     (ref_ok)
+  );
+
+  // Hold the registers and run the monitor
+  lanectl_regs regs (
+      .clk_ref         (clk_ref),
+      .rst_ref_n       (rst_ref_n),
+      .reg_addr        (reg_addr),
+      .reg_wdata       (reg_wdata),
+      .reg_we          (reg_we),
+      .reg_rdata       (reg_rdata),
+      .hold_on_lol     (hold_on_lol),
+      .band_override   (band_override),
+      .trim_override   (trim_override),
+      .divbias_override(divbias_override),
+      .swap_override   (swap_override),
+      .swap_value      (swap_value),
+      .ratio           (ratio),
+      .band_set        (band_set),
+      .trim_set        (trim_set),
+      .divbias_set     (divbias_set),
+      .trim_table      (trim_table),
+      .restart_request (restart_request),
+      .ratio_change    (ratio_change),
+      .monitor_start   (monitor_start),
+      .lock            (lock),
+      .lol             (lol),
+      .cal_fail        (cal_fail),
+      .qswap           (qswap),
+      .qorder_latched  (qorder_latched),
+      .preset          (preset),
+      .searching       (searching_status),
+      .band            (band),
+      .trim            (trim),
+      .monitor_result  (monitor_result),
+      .monitor_done    (monitor_done)
+  );
+
+  lanectl_sar sar (
+      .clk_ref    (clk_ref),
+      .rst_ref_n  (rst_ref_n),
+      .start      (monitor_start),
+      .decision   (cmp_out_sync),
+      .ladder_code(ladder_code),
+      .cmp_clk    (cmp_clk),
+      .result     (monitor_result),
+      .done       (monitor_done)
+  );
+
+  // Count windows and judge lock
+  lanectl_lock lock_detector (
+      .clk_ref     (clk_ref),
+      .rst_ref_n   (rst_ref_n),
+      .count       (count),
+      .mark_start  (mark_start),
+      .mark_end    (mark_end),
+      .clear       (history_clear),
+      .track       (track),
+      .window_count(window_count),
+      .done        (done),
+      .lock_met    (lock_met),
+      .lol_met     (lol_met)
+  );
+
+  // Decode N into M and A
+  always_comb begin
+    case (ratio)
+      5'd12: {ratio_m4, ratio_a} = 3'b0_00;
+      5'd13: {ratio_m4, ratio_a} = 3'b0_01;
+      5'd15: {ratio_m4, ratio_a} = 3'b0_11;
+      5'd16: {ratio_m4, ratio_a} = 3'b1_00;
+      default: {ratio_m4, ratio_a} = 3'b0_10;
+    endcase
+  end
+
+  // Compare a band that reaches the target with the band below
+  assign reached = window_count >= TARGET;
+  assign nearer_below = (TARGET - previous_count) < (window_count - TARGET);
+
+  // Decide the transitions shared by several states
+  always_comb begin
+    case (state)
+      SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_DECIDE, LOAD_TRIM, ACQUIRE, LOCKED: loop_running = 1'b1;
+      default: loop_running = 1'b0;
+    endcase
+
+    accepts_command = ref_ok && (loop_running || state == CAL_FAILED || state == REFERENCE_WAIT);
+    reference_lost = loop_running && !ref_ok;
+    change_now = accepts_command && change_pending;
+    restart_now = accepts_command && restart_pending && !change_pending;
+    close_now = state == LOAD_TRIM && timer == TRIM_LAST;
+    resume_now = state == REFERENCE_WAIT && ref_ok && resume_loop;
+
+    search_now = restart_now
+        || (state == STARTUP && timer == ORDER_TIME)
+        || (state == CHANGE && timer == CHANGE_DONE)
+        || (state == REFERENCE_WAIT && ref_ok && !resume_loop)
+        || (state == LOCKED && done && lol_met && !hold_on_lol);
+
+    mark_start = close_now || resume_now || (state == SEARCH_SETTLE && timer == SETTLE_LAST);
+    mark_end = timer == WINDOW_LAST && (state == SEARCH_WINDOW || state == ACQUIRE || state == LOCKED);
+    track = state == LOCKED;
+    history_clear = close_now || resume_now
+        || (state == ACQUIRE && done && lock_met)
+        || (state == LOCKED && done && lol_met);
+  end
+
+  // Step the sequencer
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      state           <= STARTUP;
+      timer           <= '0;
+      ring_en         <= 1'b0;
+      div_en          <= 1'b0;
+      cp_en           <= 1'b0;
+      fb_rstn         <= 1'b0;
+      preset_reg      <= 1'b1;
+      lock_reg        <= 1'b0;
+      lol_reg         <= 1'b0;
+      cal_fail        <= 1'b0;
+      loop_closed     <= 1'b0;
+      searching       <= 1'b0;
+      relock          <= 1'b0;
+      resume_loop     <= 1'b0;
+      band_reg        <= '0;
+      trim_reg        <= TRIM_RESET;
+      previous_count  <= '0;
+      windows         <= '0;
+      m4              <= 1'b0;
+      a               <= 2'd2;
+      qorder_latched  <= 1'b0;
+      change_pending  <= 1'b0;
+      restart_pending <= 1'b0;
+    end else begin
+      timer <= timer + 8'd1;
+      if (ratio_change) change_pending <= 1'b1;
+      if (restart_request) restart_pending <= 1'b1;
+
+      case (state)
+        // Raise the enables in turn, then read the order detector
+        STARTUP: begin
+          if (timer == 8'd0) ring_en <= 1'b1;
+          if (timer == DIVIDER_TIME) begin
+            div_en         <= 1'b1;
+            m4             <= ratio_m4;
+            a              <= ratio_a;
+            change_pending <= 1'b0;
+          end
+          if (timer == COUNTER_TIME) fb_rstn <= 1'b1;
+          if (timer == ORDER_TIME) qorder_latched <= qorder_sync;
+        end
+
+        // Let the trial band settle, then count one window
+        SEARCH_SETTLE: begin
+          if (timer == SETTLE_LAST) begin
+            state <= SEARCH_WINDOW;
+            timer <= '0;
+          end
+        end
+
+        SEARCH_WINDOW: begin
+          if (timer == WINDOW_LAST) state <= SEARCH_DECIDE;
+        end
+
+        // Keep the nearer band, or climb one band
+        SEARCH_DECIDE: begin
+          if (done) begin
+            timer <= '0;
+            if (reached) begin
+              if (band_reg != 3'd0 && nearer_below) band_reg <= band_reg - 3'd1;
+              state <= LOAD_TRIM;
+            end else if (band_reg == 3'd7) begin
+              state <= LOAD_TRIM;
+            end else begin
+              previous_count <= window_count;
+              band_reg       <= band_reg + 3'd1;
+              state          <= SEARCH_SETTLE;
+            end
+          end
+        end
+
+        // Load the band's trim, then release preset and enable the pump
+        LOAD_TRIM: begin
+          if (timer == 8'd0) trim_reg <= trim_table[3*band_reg+:3];
+          if (close_now) begin
+            preset_reg  <= 1'b0;
+            cp_en       <= 1'b1;
+            loop_closed <= 1'b1;
+            searching   <= 1'b0;
+            relock      <= 1'b0;
+            windows     <= '0;
+            timer       <= '0;
+            state       <= ACQUIRE;
+          end
+        end
+
+        // Wait for lock, or give up after the last window
+        ACQUIRE: begin
+          if (mark_end && windows != ACQUIRE_WINDOWS) windows <= windows + 5'd1;
+          if (done) begin
+            if (lock_met) begin
+              lock_reg <= 1'b1;
+              lol_reg  <= 1'b0;
+              state    <= LOCKED;
+            end else if (!relock && windows == ACQUIRE_WINDOWS) begin
+              cal_fail    <= 1'b1;
+              preset_reg  <= 1'b1;
+              cp_en       <= 1'b0;
+              loop_closed <= 1'b0;
+              state       <= CAL_FAILED;
+            end
+          end
+        end
+
+        // Watch the accumulated error
+        LOCKED: begin
+          if (done && lol_met) begin
+            lock_reg <= 1'b0;
+            lol_reg  <= 1'b1;
+            if (hold_on_lol) begin
+              relock  <= 1'b1;
+              windows <= '0;
+              state   <= ACQUIRE;
+            end
+          end
+        end
+
+        // Hold until a restart or a channel change
+        CAL_FAILED: ;
+
+        // Resume the held loop once the reference is back
+        REFERENCE_WAIT: begin
+          if (resume_now) begin
+            relock  <= 1'b1;
+            windows <= '0;
+            timer   <= '0;
+            state   <= ACQUIRE;
+          end
+        end
+
+        // Change m4 and a with the counters held
+        CHANGE: begin
+          if (timer == RATIO_TIME) begin
+            m4             <= ratio_m4;
+            a              <= ratio_a;
+            change_pending <= 1'b0;
+          end
+          if (timer == RELEASE_TIME) fb_rstn <= 1'b1;
+        end
+
+        // Leave an unused state through a new search
+        default: begin
+          resume_loop <= 1'b0;
+          state       <= REFERENCE_WAIT;
+        end
+      endcase
+
+      // Apply the shared transitions, which take priority over the state's own
+      if (reference_lost) begin
+        state       <= REFERENCE_WAIT;
+        lock_reg    <= 1'b0;
+        searching   <= 1'b0;
+        resume_loop <= loop_closed && hold_on_lol;
+        if (loop_closed) lol_reg <= 1'b1;
+        if (!(loop_closed && hold_on_lol)) begin
+          preset_reg  <= 1'b1;
+          cp_en       <= 1'b0;
+          loop_closed <= 1'b0;
+        end
+      end else if (change_now) begin
+        state       <= CHANGE;
+        timer       <= '0;
+        lock_reg    <= 1'b0;
+        lol_reg     <= 1'b0;
+        cal_fail    <= 1'b0;
+        preset_reg  <= 1'b1;
+        cp_en       <= 1'b0;
+        fb_rstn     <= 1'b0;
+        loop_closed <= 1'b0;
+        searching   <= 1'b0;
+      end else if (search_now) begin
+        timer           <= '0;
+        searching       <= 1'b1;
+        preset_reg      <= 1'b1;
+        cp_en           <= 1'b0;
+        lock_reg        <= 1'b0;
+        cal_fail        <= 1'b0;
+        loop_closed     <= 1'b0;
+        restart_pending <= 1'b0;
+        if (restart_now) lol_reg <= 1'b0;
+        if (band_override) begin
+          band_reg <= band_set;
+          state    <= LOAD_TRIM;
+        end else begin
+          band_reg <= '0;
+          state    <= SEARCH_SETTLE;
+        end
+      end
+    end
+  end
+
+  // Register the analog controls
+  // The searching flag is delayed with them, so STATUS matches the band in use.
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      band             <= '0;
+      trim             <= TRIM_RESET;
+      divbias          <= DIVBIAS_DEFAULT;
+      qswap            <= 1'b0;
+      searching_status <= 1'b0;
+    end else begin
+      band             <= band_override ? band_set : band_reg;
+      trim             <= trim_override ? trim_set : trim_reg;
+      divbias          <= divbias_override ? divbias_set : DIVBIAS_DEFAULT;
+      qswap            <= swap_override ? swap_value : qorder_latched;
+      searching_status <= searching;
+    end
+  end
+
+  // Apply the reference loss at once
+  // ref_ok falls with ref_missing while clk_ref may be stopped, and rises only on clk_ref.
+  assign preset = preset_reg || !ref_ok;
+  assign lock = lock_reg && ref_ok;
+  assign lol = lol_reg || (loop_closed && !ref_ok);
+
+endmodule

@@ -1,49 +1,160 @@
 # Controller
 
-The controller is the SystemVerilog logic that starts the PLL, selects its band and pump trim, watches lock and reads the quadrature monitor. It runs on the 25 MHz reference (clk_ref). It is not built yet, so it stands in signoff/pending under the key `controller`, and the loop benches drive its outputs as sources with real edges. This page holds the rules it must keep, so that the logic bench can check each of them when the logic is written.
+The controller is the SystemVerilog logic that starts the PLL, selects its band and pump trim, watches lock and reads the quadrature monitor. Its sources are in rtl/, one module per file, with `lanectl` as the top module. It runs on the 25 MHz reference (clk_ref). Feedback edges are counted in their own clock domain (clk_fb) and brought over by a Gray-coded synchroniser, and a second counter in that domain notices a missing reference.
+
+| Module | Function |
+|---|---|
+| lanectl | Top level and sequencer |
+| lanectl_regs | Register block |
+| lanectl_fbcount | Feedback edge counter in the clk_fb domain, Gray-coded transfer to clk_ref |
+| lanectl_refwatch | Reference loss detector in the clk_fb domain, with its toggle synchroniser |
+| lanectl_lock | Window counts, lock and loss-of-lock decisions |
+| lanectl_sar | Successive approximation of the monitor |
+| lanectl_resetsync | Reset synchroniser, asynchronous assertion and synchronous release |
+| lanectl_sync | Two-flop synchroniser |
 
 ## Ports
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
-| clk_ref, rst_n | in | 1 | Reference clock and asynchronous reset, released synchronously |
-| clk_fb | in | 1 | Feedback clock from fbcount |
-| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | Register write port |
-| reg_rdata | out | 8 | Register read port |
-| ring_en, div_en, cp_en, fb_rstn | out | 1 | Analog enables and the counter reset |
-| band, trim, divbias | out | 3 each | Ring band, pump trim, divider bias code |
-| preset | out | 1 | Holds vctrl at vdd - 1.2 V |
-| m4, a | out | 1, 2 | Feedback ratio |
-| ladder_code, cmp_clk | out | 5, 1 | Monitor ladder tap and comparator clock |
-| cmp_out | in | 1 | Monitor comparator decision |
+| clk_ref | in | 1 | 25 MHz reference clock |
+| rst_n | in | 1 | Asynchronous reset, released synchronously in each clock domain |
+| clk_fb | in | 1 | Feedback clock from fbcount, rising edges counted |
+| reg_addr | in | 4 | Register address |
+| reg_wdata | in | 8 | Write data |
+| reg_we | in | 1 | Write strobe, sampled on the rising edge of clk_ref |
+| reg_rdata | out | 8 | Read data for reg_addr, combinational from the registers |
+| ring_en, div_en, cp_en | out | 1 each | Enables of the ring, the divider bias and the charge pump |
+| fb_rstn | out | 1 | Counter reset, active low |
+| band | out | 3 | Ring band |
+| trim | out | 3 | Pump current trim |
+| preset | out | 1 | Holds vctrl at the pump's vdd/3 tap |
+| qorder | in | 1 | Order detector, 1 when Q leads I at the divider output |
+| qswap | out | 1 | Swaps the Q pair |
+| divbias | out | 3 | Divider bias code |
+| m4 | out | 1 | Selects M = 4, else M = 3 |
+| a | out | 2 | Swallow count A |
+| ladder_code | out | 5 | Monitor ladder tap |
+| cmp_clk | out | 1 | Monitor comparator clock, 3.125 MHz (clk_ref / 8) while a read runs |
+| cmp_out | in | 1 | Comparator decision, 1 when the XOR average is above the ladder tap |
 | lock, lol, cal_fail | out | 1 each | Status |
+
+Every output except reg_rdata, preset, lock and lol comes straight from a flip-flop on clk_ref. preset, lock and lol also carry the reference-loss override described below, and reg_rdata is a multiplexer on reg_addr.
+
+The ratio is N = 4M + A, so m4 and a take these values:
+
+| N | Output (MHz) | m4 | a |
+|---|---|---|---|
+| 12 | 300 | 0 | 0 |
+| 13 | 325 | 0 | 1 |
+| 14 | 350 | 0 | 2 |
+| 15 | 375 | 0 | 3 |
+| 16 | 400 | 1 | 0 |
+
+## Registers
+
+Unused bits and addresses 12 to 15 read as 0.
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 restart (write 1 to rerun the band search, reads 0), 1 hold_on_lol, 2 band_override, 3 trim_override, 4 divbias_override, 5 swap_override, 6 swap_value | 0 |
+| 1 | RATIO | [4:0] N, 12 to 16 | 14 |
+| 2 | BAND_SET | [2:0] band used while band_override is set | 0 |
+| 3 | TRIM_SET | [2:0] trim used while trim_override is set | 4 |
+| 4 | DIVBIAS_SET | [2:0] divider bias code used while divbias_override is set | 4 |
+| 5 | MONITOR | Write bit 0 = 1 to start a read. Read [4:0] result code, bit 7 done | 0 |
+| 6 | STATUS | Read only. 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder as latched at start-up, 5 preset, 6 searching | 0x20 |
+| 7 | STATE | Read only. [2:0] band in use, [6:4] trim in use | 0x40 |
+| 8 to 11 | TRIM_TABLE | Register 8 + k holds the trim of band 2k in [2:0] and of band 2k + 1 in [6:4] | 0x44 |
+
+A write of a valid N that differs from the one in RATIO is a channel change. A write of an invalid N, or of the N already there, is ignored. The band, trim, divider bias and swap overrides act on their outputs one clk_ref cycle after the write. While band_override is set, a search keeps the band in BAND_SET without trying any band. The trim table resets to 4 for every band, so you must write it (from `lanemodel trimtable` at the corner) before the first search whose bandwidth matters. The searching bit of STATUS changes in the same cycle as the band output, so a band read while searching is a trial band.
+
+The register block leaves reset two clk_ref edges after rst_n rises, so a write is accepted from the third rising edge on.
 
 ## Start-up
 
-In reset every enable is low, fb_rstn is low and preset is high. Start-up raises ring_en, div_en and cp_en in turn, sets the ratio, and releases fb_rstn on a clk_ref edge, so the first feedback edge comes a fixed time after the reference. The pump must be enabled only once the first feedback edge has reset the phase detector, because the detector holds up from every reference edge that arrives while the counters are held in reset. The first feedback edge comes a fixed time after the reference edge that releases fb_rstn (first_fb_offset_ps in bench loop), so the controller can enable the pump on the next falling edge of clk_ref. Bench loop enables it 5 ns after the first feedback edge.
+In reset every enable is low, fb_rstn is low, preset is high, lock, lol and cal_fail are low, divbias is 4 and m4 and a encode N = 14. The internal reset releases on the second rising edge of clk_ref after rst_n rises. The sequencer then raises the enables in turn, at the rising edges of clk_ref counted from the next one.
+
+| Edge | Action |
+|---|---|
+| 0 | ring_en rises |
+| 4 | div_en rises, and m4 and a take the N in RATIO |
+| 12 | fb_rstn rises on this rising edge of clk_ref, so the first feedback edge comes a fixed time after it |
+| 16 | qorder, through a two-flop synchroniser, is latched, qswap follows it, and the band search begins |
+
+qswap is the latched qorder unless swap_override is set, in which case it is swap_value.
+
+The pump stays disabled (cp_en low) and preset stays high through the whole search, so the phase detector's state while the counters are held in reset never reaches vctrl.
 
 ## Band search
 
-The search holds preset and counts clk_fb against 256 reference cycles for each trial band. It searches upwards from band 0 and stops at the first band whose count reaches the target, then keeps the nearer of that band and the one below. A band faster than the channel's is therefore never tried, so a divider that misses edges above its range cannot make the search climb to band 7. The trim comes from the per-band table in the registers, and preset is released after the trim is loaded.
+The search holds preset and counts clk_fb against a window of 256 clk_ref cycles for each trial band, with the target of 256 edges. Each trial sets the band, waits 16 clk_ref cycles for the ring and the counter synchroniser to settle, and then counts one window. The search starts at band 0 and climbs one band at a time. It stops at the first band whose count reaches 256 and keeps the nearer of that band and the band below, judged by the distance of each count from 256. On a tie it keeps the band that reached the target. A band faster than the first one that reaches the target is never tried, so a divider that misses edges above its range cannot make the search climb to band 7. If no band reaches 256, band 7 is kept and the loop is tried on it.
+
+Each trial takes 273 clk_ref cycles, so a search through all eight bands takes 2188 clk_ref cycles (87.5 µs) from its start until preset falls.
+
+The trim of the kept band is then loaded from the trim table. Three clk_ref cycles after the load, preset falls and cp_en rises in the same cycle, and lock detection begins.
 
 ## Lock and loss of lock
 
-The count difference between clk_fb and the target is accumulated across windows of 256 reference cycles and never cleared while the loop runs. Lock is declared when the accumulated difference stays within ±1 over four windows. Loss of lock is declared once it passes ±2, when a window sees no feedback edge, or when the reference is missing. A loop that slips even 1% off frequency therefore reports loss of lock within a few windows.
+After preset falls, the controller counts feedback edges over windows of 256 clk_ref cycles that follow each other without a gap, because each window starts at the sample that ended the last one. The quantisation error of one window is therefore cancelled by the next, and the sum of counts over consecutive windows is exact to one edge. The difference of each count from 256 is kept for the last four windows.
 
-A counter in the feedback domain detects a missing reference. Its flag clears lock and sets lol asynchronously, so both change while clk_ref is still stopped, and asserts preset. The override is released synchronously to clk_ref after the reference returns.
+Lock is asserted at the end of a window when the sum of the last four differences is within ±1 and each of those four windows saw at least one feedback edge. The earliest lock therefore comes four windows (41 µs) after preset falls.
 
-If lock is not reached within 16 windows after a search, or the target lies outside every band, cal_fail is set, the nearest band is held with preset asserted, and no search restarts until a register write.
+Once locked, the differences accumulate from zero. Loss of lock clears lock and sets lol at the end of the window in which the accumulated difference passes ±2, or in which no feedback edge arrived. A loop held 1% slow loses 2.56 edges a window, so lol rises at the end of the first or second window. Loss of lock also follows a missing reference, as described below.
+
+Loss of lock restarts the band search unless hold_on_lol is set. With hold_on_lol set, band, trim, preset and cp_en stay as they are and lock detection restarts without a time limit. lol stays set until lock is asserted again, a restart is written or a channel change begins.
+
+## Calibration failure
+
+If lock is not reached within 16 windows after preset falls, cal_fail is set, the band is held, preset is asserted and cp_en falls. Nothing restarts until you write CTRL with restart set or write a new N. Either write clears cal_fail and runs a fresh search.
+
+## Reference loss
+
+The clk_ref domain drives a toggle that changes every second clk_ref cycle, a square wave at a quarter of the reference frequency. It is synchronised into the clk_fb domain, where a counter counts feedback edges since the toggle last changed. After 8 feedback edges without a change the counter raises ref_missing. Below 3.5 times the reference, the sampled toggle stays constant for 8 feedback edges only when the feedback runs within about 6% of a quarter of the reference (or of a smaller fraction such as an eighth), where it aliases with the toggle. That is a ring at 212 MHz or below, and the lowest output in the tuning results of the README (schematic, 128.9 MHz at slow) puts the ring at 258 MHz. A toggle that changed every cycle would alias in the same way with the feedback near half the reference, where a slow band can run during the search.
+
+ref_missing clears a flag in the clk_ref domain (ref_ok) asynchronously, and that flag is released through a reset synchroniser two clk_ref edges after ref_missing falls. While ref_ok is low, preset is forced high, lock is forced low and, if the loop was closed (after preset fell, before a search or cal_fail), lol is forced high. With the reference stopped while locked, lock and lol therefore change about ten feedback cycles (400 ns) after the last reference edge, while clk_ref is still stopped.
+
+At the first clk_ref edge after the reference returns, the sequencer sees ref_ok low, and it clears lock and sets lol in its own registers, so both stay where the override put them. Once ref_ok rises, the override is released on that clk_ref edge and the band search restarts. With hold_on_lol set and the loop closed, preset falls there instead, cp_en stays high and lock detection restarts on the same band and trim.
 
 ## Channel change
 
-Any register write that changes N clears lock, asserts preset, holds fb_rstn low while m4 and a change, then runs the band search and loads the trim for the new band before preset is released. The old band and trim are never kept across a channel change, so the bandwidth stays within the limit of the specification on the new channel.
+A write that changes N clears lock, lol and cal_fail, asserts preset, drops cp_en and lowers fb_rstn on the second clk_ref edge after the write. Four clk_ref cycles later m4 and a take the new N, four cycles after that fb_rstn rises on a clk_ref edge, and four cycles later the band search and trim load run afresh. The old band and trim are never kept across a channel change, so the bandwidth is set for the new channel. A change written during start-up before div_en rises is taken with the start-up itself, and one written later in start-up or during a channel change is carried out once that finishes.
+
+## Monitor read
+
+A write of 1 to bit 0 of MONITOR clears done and starts a read. The successive approximation drives ladder_code to 16 (the tap at 0.9 V) and waits 64 clk_ref cycles for the ladder and the XOR average to settle. It then resolves the five bits most significant first, 8 clk_ref cycles each. Each bit drives the trial code with cmp_clk low for 4 cycles and then raises cmp_clk for 4 cycles. The bit is kept when cmp_out, read through a two-flop synchroniser at the end of the high phase, is 1. After the fifth bit the code goes to MONITOR[4:0] and to ladder_code, and done is set. A read ends 105 clk_ref cycles (4.2 µs) after the write, and the result is the largest code whose tap lies below the average. A start during a read begins a new read.
+
+## Clock domains and reset
+
+rst_n asserts every flip-flop asynchronously, in both clock domains. Each domain releases it through its own two-flop reset synchroniser, so the clk_fb domain leaves reset on the second feedback edge after rst_n rises. The Gray-coded count is 12 bits wide, and the binary count is recovered from it after a two-flop synchroniser on clk_ref. Window counts up to 4095 are therefore exact, which covers a feedback clock up to 16 times the reference. qorder and cmp_out each pass a two-flop synchroniser on clk_ref.
+
+A simulator that starts with rst_n already low gives no falling edge, so the asynchronous reset acts only at the next clock edge. Run clk_ref for a few cycles with rst_n low, or drive rst_n from high to low, before you release it.
+
+## Building and testing
+
+The sources build without a warning in these three tools:
+
+    verilator --lint-only -Wall --top-module lanectl rtl/*.sv
+    iverilog -g2012 -Wall -o build/rtl/lanectl rtl/*.sv
+    TMPDIR=/tmp yosys -p 'read_slang rtl/*.sv --top lanectl; synth -top lanectl'
+
+Yosys reports no warning of its own. Its ABC step prints "Warning: The network is combinational", which ABC prints for any design that Yosys hands it, a one-flop counter included.
+
+The reset test runs in Icarus with `sh rtl/tests/reset_test.sh`, which builds it into build/rtl and runs it:
+
+    iverilog -g2012 -o build/rtl/reset_test rtl/*.sv rtl/tests/reset_test.sv
+    vvp -n build/rtl/reset_test
+
+It holds rst_n low with both clocks stopped and with both running, releases it each way, and asserts it again in the middle of a search. It checks every output for X or Z each nanosecond, checks the reset values and every register address, and checks that ring_en, div_en and fb_rstn rise in that order, fb_rstn on a clk_ref edge, with cp_en low and preset high. It prints each check and ends with a line `N passed, M failed`, and a failure ends the run through $fatal with a non-zero exit.
 
 ## Checks that the logic bench must hold
+
+The logic bench closes the controller around the loop model (`lanemodel logic tests/cases/logic`).
 
 | Case | Check |
 |---|---|
 | Reference stopped for 20 us while locked | lock falls and lol rises within a few feedback cycles while clk_ref is stopped; both recover after it returns |
-| Fast corner, 300 MHz channel, dividers that miss edges above 1 GHz | the search never tries a band above the one it keeps |
+| Fast corner, 300 MHz channel, dividers that miss edges above 1 GHz | the search tries no band above the first one whose count reaches the target |
 | Output held 1% slow at the vctrl clamp | lol rises within four windows |
 | N written from 16 to 12 while locked | lock clears, one search runs, the trim of the new band is loaded |
 | Target 1% and 10% beyond band 7 and below band 0 | one search, cal_fail, preset held, no lock |

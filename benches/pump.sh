@@ -1,0 +1,337 @@
+# Pump and filter measurements for the loop model
+
+# Read one "name = value" line that ngspice printed, failing unless it is a number
+pump_value() {
+  local log=$1 name=$2 value
+  value=$(awk -v name="$name" '$1 == name && $2 == "=" { value = $3 } END { print value }' "$log")
+  if ! awk -v v="$value" 'BEGIN { exit !(v ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) }'; then
+    echo "bench: no number for $name in $log" >&2
+    exit 1
+  fi
+  printf '%s' "$value"
+}
+
+# Fail unless a log is free of failed measures
+pump_check_measures() {
+  if grep -Eiq 'meas.*fail|fail.*meas' "$1"; then
+    echo "bench: a measure failed in $1" >&2
+    grep -Ei 'meas.*fail|fail.*meas' "$1" | head -3 | sed 's/^/bench:   /' >&2
+    exit 1
+  fi
+}
+
+# Deck head shared by the pump decks
+pump_deck_head() {
+  echo "* $1 at $SIGNOFF_CORNER"
+  echo ".include \"$SIGNOFF_HEADER\""
+  echo ".include \"$SIGNOFF_NETLIST\""
+  echo "vsupply vdd 0 {vdd}"
+}
+
+# Drive one control input from a source through a resistor
+pump_drive() {
+  local name=$1 level=$2 resistance=$3
+  echo "v$name ${name}_source 0 dc $level"
+  echo "r$name ${name}_source $name $resistance"
+}
+
+# Static currents, leakage, preset and clamps in one DC deck
+# Pump a holds vctrl at a bench source. Pump b drives its own filter, so the preset and the clamps set its vctrl (free).
+# The sweeps take ten steps between the recorded points, because wider steps sent every point into gmin stepping.
+pump_static() {
+  local deck=$SIGNOFF_DIR/pump_static.sp data=$SIGNOFF_DIR/pump_static.dat
+  local trim bit state
+  {
+    pump_deck_head "Pump static currents"
+    echo ".options bypass=0"
+    for name in up dn; do
+      pump_drive $name 0 200
+      pump_drive ${name}b "$vdd" 200
+    done
+    for bit in 0 1 2; do
+      pump_drive trim$bit 0 1k
+    done
+    pump_drive en_a "$vdd" 1k
+    pump_drive preset_a 0 1k
+    echo "vvctrl vctrl 0 dc $pump_low"
+    echo "Xpump_a vdd 0 up upb dn dnb trim0 trim1 trim2 preset_a en_a vctrl chargepump"
+    pump_drive en_b 0 1k
+    pump_drive preset_b "$vdd" 1k
+    pump_drive free_off 0 200
+    pump_drive free_on "$vdd" 200
+    echo "Xpump_b vdd 0 free_off free_on free_off free_on trim0 trim1 trim2 preset_b en_b free chargepump"
+    echo "Xfilter_b vdd 0 free loopfilter"
+    echo "ipush free 0 dc 0"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set numdgt=10"
+    echo "set appendwrite"
+
+    # Preset with the pump disabled, as the controller holds it
+    echo "op"
+    echo "let preset_vctrl = v(free)"
+    echo "let preset_tap = v(xpump_b.ref_preset)"
+    echo "print preset_vctrl preset_tap"
+
+    # Clamps against a small current each way
+    echo "alter vpreset_b dc = 0"
+    echo "alter ven_b dc = $vdd"
+    echo "alter ipush dc = $pump_push"
+    echo "op"
+    echo "let clamp_low = v(free)"
+    echo "print clamp_low"
+    echo "alter ipush dc = -$pump_push"
+    echo "op"
+    echo "let clamp_high = v(free)"
+    echo "print clamp_high"
+
+    # Park pump b on its preset, since a clamp holding its node slows every later operating point
+    echo "alter ipush dc = 0"
+    echo "alter ven_b dc = 0"
+    echo "alter vpreset_b dc = $vdd"
+
+    # Sweep each trim with up, then dn asserted
+    for trim in 0 1 2 3 4 5 6 7; do
+      for bit in 0 1 2; do
+        state=$(( (trim >> bit) & 1 ))
+        echo "alter vtrim$bit dc = $(level $state)"
+      done
+      echo "alter vup dc = $vdd"
+      echo "alter vupb dc = 0"
+      echo "dc vvctrl $pump_low $pump_sweep_end $pump_fine"
+      echo "wrdata $data i(vvctrl)"
+      echo "alter vup dc = 0"
+      echo "alter vupb dc = $vdd"
+      echo "alter vdn dc = $vdd"
+      echo "alter vdnb dc = 0"
+      echo "dc vvctrl $pump_low $pump_sweep_end $pump_fine"
+      echo "wrdata $data i(vvctrl)"
+      echo "alter vdn dc = 0"
+      echo "alter vdnb dc = $vdd"
+    done
+
+    # Leakage with both switches off at the largest trim
+    echo "dc vvctrl $pump_low $pump_sweep_end $pump_fine"
+    echo "wrdata $data i(vvctrl)"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  rm -f "$data"
+  run_deck "$deck"
+}
+
+# Write the static records, checking the sweep grid and the current signs
+pump_static_records() {
+  local params=$1 log=$SIGNOFF_DIR/pump_static.log data=$SIGNOFF_DIR/pump_static.dat
+  local preset tap clamp_low clamp_high
+  preset=$(pump_value "$log" preset_vctrl)
+  tap=$(pump_value "$log" preset_tap)
+  clamp_low=$(pump_value "$log" clamp_low)
+  clamp_high=$(pump_value "$log" clamp_high)
+  echo "bench: preset holds vctrl at $preset V (tap $tap V), clamps at $clamp_low and $clamp_high V" >&2
+  echo "preset $preset" >> "$params"
+  echo "clamp $clamp_low $clamp_high" >> "$params"
+  if [ ! -s "$data" ]; then
+    echo "bench: the static sweeps wrote no data" >&2
+    exit 1
+  fi
+  awk -v low="$pump_low" -v step="$pump_step" -v out="$params" '
+    function fail(text) { print "bench: " text > "/dev/stderr"; failed = 1; exit 1 }
+    NF != 2 { fail("unparsed line in the static sweeps: " $0) }
+    {
+      row = NR - 1; sweep = int(row / 41); fine = row % 41
+      if (sweep > 16) fail("more than 17 static sweeps")
+      expected = low + step * fine / 10
+      if ($1 - expected > 1e-6 || expected - $1 > 1e-6) fail("sweep " sweep " row " fine " is at " $1 " V, not " expected)
+      if (fine % 10 != 0) next
+      point = fine / 10
+      vctrl[point] = $1; current[sweep, point] = $2
+    }
+    END {
+      if (failed) exit 1
+      if (NR != 697) fail("the static sweeps gave " NR " rows, not 697")
+      for (trim = 0; trim < 8; trim++)
+        for (point = 0; point < 5; point++) {
+          up = -current[2 * trim, point]; down = current[2 * trim + 1, point]
+          if (!(up > 0) || !(down > 0)) fail("trim " trim " at " vctrl[point] " V gives up " up " A and dn " down " A")
+          printf "pump %d %.4f %.6e %.6e\n", trim, vctrl[point], up, down >> out
+          mismatch = 2 * (up - down) / (up + down); if (mismatch < 0) mismatch = -mismatch
+          if (mismatch > worst) worst = mismatch
+        }
+      for (point = 0; point < 5; point++)
+        printf "leak %.4f %.6e\n", vctrl[point], current[16, point] >> out
+      printf "bench: worst up/dn mismatch over the window %.2f%%\n", 100 * worst > "/dev/stderr"
+    }' "$data" || exit 1
+}
+
+# Filter elements fitted from its admittance at 100 Hz and at three loop frequencies
+# At 100 Hz the admittance is the total capacitance. At each higher frequency its conductance and
+# susceptance give R and C1 in closed form, and the fits must agree, so a changed topology fails.
+pump_filter() {
+  local params=$1 deck=$SIGNOFF_DIR/pump_filter.sp data=$SIGNOFF_DIR/pump_filter.dat fit
+  {
+    pump_deck_head "Loop filter admittance"
+    echo "Xfilter vdd 0 vctrl loopfilter"
+    echo "itest 0 vctrl dc 0 ac 1"
+    echo "rhold vctrl 0 1e13"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set numdgt=10"
+    echo "set appendwrite"
+    for frequency in 100 3e5 1e6 3e6; do
+      echo "ac lin 1 $frequency $frequency"
+      echo "let admittance = 1 / v(vctrl)"
+      echo "let conductance = real(admittance)"
+      echo "let susceptance = imag(admittance)"
+      echo "wrdata $data conductance susceptance"
+    done
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  rm -f "$data"
+  run_deck "$deck"
+  fit=$(awk '
+    function fail(text) { print "bench: " text > "/dev/stderr"; failed = 1; exit 1 }
+    NF != 3 { fail("unparsed line in the filter admittance: " $0) }
+    { frequency[NR] = $1; conductance[NR] = $2; susceptance[NR] = $3 }
+    END {
+      if (failed) exit 1
+      if (NR != 4) fail("the filter run gave " NR " points, not 4")
+      pi = 3.14159265358979
+      total = susceptance[1] / (2 * pi * frequency[1])
+      if (!(total > 0)) fail("no capacitance at " frequency[1] " Hz")
+      for (i = 2; i <= 4; i++) {
+        w = 2 * pi * frequency[i]
+        if (!(conductance[i] > 0)) fail("no conductance at " frequency[i] " Hz")
+        x = (w * total - susceptance[i]) / conductance[i]
+        c1[i] = (total - susceptance[i] / w) * (1 + x * x) / (x * x)
+        r[i] = x / (w * c1[i])
+        if (!(c1[i] > 0) || !(r[i] > 0) || !(c1[i] < total)) fail("no fit at " frequency[i] " Hz")
+      }
+      for (i = 2; i <= 4; i++)
+        if (r[i] / r[3] > 1.02 || r[3] / r[i] > 1.02 || c1[i] / c1[3] > 1.02 || c1[3] / c1[i] > 1.02)
+          fail(sprintf("fits disagree: R %.4g and %.4g Ohm, C1 %.4g and %.4g F", r[i], r[3], c1[i], c1[3]))
+      printf "%.6e %.6e %.6e\n", r[3], c1[3], total - c1[3]
+    }' "$data") || exit 1
+  echo "bench: filter R, C1, C2 = $fit" >&2
+  echo "filter $fit" >> "$params"
+}
+
+# Width of the up and dn pulses for coincident reference and feedback edges
+pump_overlap() {
+  local params=$1 deck=$SIGNOFF_DIR/pump_overlap.sp log=$SIGNOFF_DIR/pump_overlap.log up down
+  local edges
+  edges=$(awk -v v="$vdd" 'BEGIN { printf "0 0 2n 0 2.1n %s 12n %s 12.1n 0 22n 0 22.1n %s 32n %s 32.1n 0", v, v, v, v }')
+  {
+    pump_deck_head "Phase detector reset overlap"
+    echo ".options method=trap bypass=0"
+    echo "vedge edge 0 pwl($edges)"
+    echo "rref edge ref 200"
+    echo "rfb edge fb 200"
+    for bit in 0 1 2; do
+      pump_drive trim$bit "$vdd" 1k
+    done
+    pump_drive en "$vdd" 1k
+    pump_drive preset 0 1k
+    echo "vvctrl vctrl 0 dc $pump_middle"
+    echo "Xpfd vdd 0 ref fb up upb dn dnb pfd"
+    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset en vctrl chargepump"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "tran 2p 30n 0 5p"
+    echo "meas tran up_width trig v(up) val=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') td=20n rise=1 targ v(up) val=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') td=20n fall=1"
+    echo "meas tran dn_width trig v(dn) val=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') td=20n rise=1 targ v(dn) val=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') td=20n fall=1"
+    echo "print up_width dn_width"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  pump_check_measures "$log"
+  up=$(pump_value "$log" up_width)
+  down=$(pump_value "$log" dn_width)
+  echo "bench: up and dn pulses of $up s and $down s" >&2
+  awk -v u="$up" -v d="$down" 'BEGIN { exit !(u > 0 && d > 0 && u < 5e-9 && d < 5e-9) }' || {
+    echo "bench: the reset pulses are not between 0 and 5 ns" >&2
+    exit 1
+  }
+  echo "pfd_overlap $(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.4e", (u + d) / 2 }')" >> "$params"
+}
+
+# Output noise current with up asserted at the largest trim in mid-window
+# A noiseless resistor to a source holds vctrl, and ngspice refers the vctrl noise to the test current source.
+# The source is raised by the sink current, read from the static run, so vctrl sits at mid-window.
+pump_noise() {
+  local params=$1 deck=$SIGNOFF_DIR/pump_noise.sp log=$SIGNOFF_DIR/pump_noise.log up hold vctrl density
+  up=$(awk -v v="$pump_middle" '$1 == "pump" && $2 == 7 && $3 - v < 1e-6 && v - $3 < 1e-6 { print $4 }' "$params")
+  if [ -z "$up" ]; then
+    echo "bench: no trim 7 current at $pump_middle V for the noise run" >&2
+    exit 1
+  fi
+  hold=$(awk -v v="$pump_middle" -v i="$up" 'BEGIN { printf "%.6f", v + i * 1e5 }')
+  {
+    pump_deck_head "Pump output noise"
+    echo ".options bypass=0"
+    pump_drive up "$vdd" 200
+    pump_drive upb 0 200
+    pump_drive dn 0 200
+    pump_drive dnb "$vdd" 200
+    for bit in 0 1 2; do
+      pump_drive trim$bit "$vdd" 1k
+    done
+    pump_drive en "$vdd" 1k
+    pump_drive preset 0 1k
+    echo "vhold hold 0 dc $hold"
+    echo "rhold hold vctrl 100k noisy=0"
+    echo "itest 0 vctrl dc 0 ac 1"
+    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset en vctrl chargepump"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "op"
+    echo "let noise_vctrl = v(vctrl)"
+    echo "print noise_vctrl"
+    echo "noise v(vctrl) itest lin 1 1e6 1e6"
+    echo "setplot noise1"
+    echo "let noise_density = inoise_spectrum"
+    echo "print noise_density"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  vctrl=$(pump_value "$log" noise_vctrl)
+  awk -v v="$vctrl" -v m="$pump_middle" 'BEGIN { exit !(v - m < 0.02 && m - v < 0.02) }' || {
+    echo "bench: the noise run holds vctrl at $vctrl V, not $pump_middle V" >&2
+    exit 1
+  }
+  density=$(pump_value "$log" noise_density)
+  awk -v d="$density" 'BEGIN { exit !(d > 0) }' || {
+    echo "bench: the pump noise density is $density" >&2
+    exit 1
+  }
+  echo "bench: pump noise $density A/rtHz at 1 MHz, vctrl $vctrl V" >&2
+  echo "pump_in2 $(awk -v d="$density" 'BEGIN { printf "%.4e", d * d }')" >> "$params"
+}
+
+# Measure the pump and filter and append their records to a parameter file
+measure_pump_filter() {
+  local params=$1
+  if [ -z "$params" ] || ! touch "$params"; then
+    echo "bench: measure_pump_filter needs a writable parameter file" >&2
+    exit 1
+  fi
+  pump_low=0.45
+  pump_high=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')
+  pump_step=$(awk -v a="$pump_low" -v b="$pump_high" 'BEGIN { printf "%.6f", (b - a) / 4 }')
+  pump_fine=$(awk -v s="$pump_step" 'BEGIN { printf "%.7f", s / 10 }')
+  pump_sweep_end=$(awk -v a="$pump_low" -v s="$pump_step" 'BEGIN { printf "%.6f", a + 4.0001 * s }')
+  pump_middle=$(awk -v a="$pump_low" -v s="$pump_step" 'BEGIN { printf "%.4f", a + 2 * s }')
+  pump_push=1e-6
+
+  echo "# pump, leak, preset and clamp from pump_static, filter from pump_filter, pfd_overlap from pump_overlap, pump_in2 from pump_noise (trim 7, up asserted, $pump_middle V), schematic at $SIGNOFF_CORNER" >> "$params"
+  pump_static
+  pump_static_records "$params"
+  pump_filter "$params"
+  pump_overlap "$params"
+  pump_noise "$params"
+}

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
 #include <set>
 
@@ -15,6 +16,8 @@ const char* usage =
     "usage: lanemeasure freq FILE COLUMN [--threshold V] [--from T] [--to T]\n"
     "       lanemeasure edges FILE COLUMN [--threshold V] [--falling] [--from T] [--to T]\n"
     "       lanemeasure phase FILE REF FB [--threshold V] [--from T] [--to T] [--last K]\n"
+    "       lanemeasure cycles FILE REF FB --sample COLUMN --out ROWS [--before T] [--threshold V] [--from T] [--to T]\n"
+    "       lanemeasure sign_errors FILE REF COLUMN --rises T0:T1 [--falls T0:T1] --before T --after T [--threshold V]\n"
     "       lanemeasure spur FILE COLUMN --carrier F0 --offset FOFF [--from T] [--to T]\n"
     "       lanemeasure power FILE --supply VCOL:ICOL [--supply VCOL:ICOL ...] [--from T] [--to T]\n"
     "       lanemeasure frames FILE CLK FB [--threshold V] [--from T] [--to T]\n"
@@ -91,8 +94,9 @@ Arguments parse(int argc, char** argv, std::size_t positional_count, const std::
     }
     if (arguments.positional.size() != positional_count)
         throw MeasureError("expected " + std::to_string(positional_count) + " arguments after the subcommand");
+    const std::set<std::string> repeatable{"supply", "rises", "falls"};
     for (const auto& [name, value] : arguments.options)
-        if (name != "supply" && arguments.options.count(name) > 1)
+        if (!repeatable.count(name) && arguments.options.count(name) > 1)
             throw MeasureError("--" + name + " given twice");
     return arguments;
 }
@@ -111,6 +115,25 @@ std::vector<double> column_edges(const Waveform& waveform, const std::string& na
     double threshold = arguments.has("threshold") ? arguments.number("threshold")
                                                   : midpoint_threshold(waveform.time(), values, window);
     return crossings(waveform.time(), values, threshold, rising, window);
+}
+
+// Read a window of expected sign given as FROM:TO
+SignWindow sign_window(const std::string& option, const std::string& text, int sign)
+{
+    std::size_t colon = text.find(':');
+    if (colon == std::string::npos)
+        throw MeasureError("--" + option + " needs FROM:TO, got '" + text + "'");
+    SignWindow window{0.0, 0.0, sign};
+    std::string from = text.substr(0, colon);
+    std::string to = text.substr(colon + 1);
+    char* end = nullptr;
+    window.from = std::strtod(from.c_str(), &end);
+    if (from.empty() || *end != '\0' || !std::isfinite(window.from))
+        throw MeasureError("--" + option + ": not a number: '" + from + "'");
+    window.to = std::strtod(to.c_str(), &end);
+    if (to.empty() || *end != '\0' || !std::isfinite(window.to))
+        throw MeasureError("--" + option + ": not a number: '" + to + "'");
+    return window;
 }
 
 std::vector<Frame> column_frames(const Waveform& waveform, const Arguments& arguments)
@@ -184,6 +207,48 @@ int run(int argc, char** argv)
         print("last_ps", summary.last_ps);
         print("max_abs_last_ps", summary.max_abs_last_ps);
         std::printf("pairs = %zu\n", summary.pairs);
+        return 0;
+    }
+
+    if (command == "cycles") {
+        Arguments arguments =
+            parse(argc, argv, 3, {"threshold", "from", "to", "sample", "out", "before"}, {});
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        std::vector<double> reference = column_edges(waveform, arguments.positional[1], arguments, true);
+        std::vector<double> feedback = column_edges(waveform, arguments.positional[2], arguments, true);
+        double before = arguments.has("before") ? arguments.number("before") : 0.0;
+        std::vector<Cycle> result =
+            cycle_errors(reference, feedback, waveform.time(), waveform.column(arguments.text("sample")), before);
+
+        // Write every row before printing the count, so a failed write prints nothing
+        std::ofstream out(arguments.text("out"));
+        out.precision(12);
+        for (std::size_t k = 0; k < result.size(); ++k)
+            out << k << ' ' << result[k].error << ' ' << result[k].value << '\n';
+        out.close();
+        if (!out)
+            throw MeasureError("cannot write " + arguments.text("out"));
+        std::printf("cycles = %zu\n", result.size());
+        return 0;
+    }
+
+    if (command == "sign_errors") {
+        Arguments arguments = parse(argc, argv, 3, {"threshold", "rises", "falls", "before", "after"}, {});
+        if (!arguments.has("rises") && !arguments.has("falls"))
+            throw MeasureError("give --rises or --falls");
+        std::vector<SignWindow> windows;
+        for (const auto& [option, sign] : {std::pair<std::string, int>{"rises", 1}, {"falls", -1}}) {
+            auto [first, stop] = arguments.options.equal_range(option);
+            for (auto entry = first; entry != stop; ++entry)
+                windows.push_back(sign_window(option, entry->second, sign));
+        }
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        std::vector<double> reference = column_edges(waveform, arguments.positional[1], arguments, true);
+        SignCheck check = sign_errors(reference, waveform.time(), waveform.column(arguments.positional[2]), windows,
+                                      arguments.number("before"), arguments.number("after"));
+        std::printf("sign_errors = %d\n", check.errors);
+        std::printf("cycles = %d\n", check.cycles);
+        print("least_move_mv", check.least_move * 1e3);
         return 0;
     }
 

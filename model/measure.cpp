@@ -206,6 +206,64 @@ PhaseSummary summarize_phase(const std::vector<double>& errors, std::size_t last
     return {errors.front() * 1e12, errors.back() * 1e12, worst * 1e12, errors.size()};
 }
 
+std::vector<Cycle> cycle_errors(const std::vector<double>& reference_edges, const std::vector<double>& feedback_edges,
+                                const std::vector<double>& time, const std::vector<double>& values, double before)
+{
+    if (!(before >= 0.0))
+        throw MeasureError("the sampling lead must not be negative");
+    if (time.size() < 2 || values.size() != time.size())
+        throw MeasureError("sampled column does not match the time points");
+    std::vector<double> errors = phase_errors(reference_edges, feedback_edges);
+    std::vector<Cycle> result;
+    for (std::size_t k = 0; k < errors.size(); ++k) {
+        double reference = reference_edges[k];
+        double when = reference - before;
+        if (when < time.front() || when > time.back())
+            throw MeasureError("sample before the reference edge at " + std::to_string(reference) +
+                               " s lies outside the data");
+        result.push_back({reference, errors[k], value_at(time, values, when)});
+    }
+    return result;
+}
+
+SignCheck sign_errors(const std::vector<double>& reference_edges, const std::vector<double>& time,
+                      const std::vector<double>& values, const std::vector<SignWindow>& windows, double before,
+                      double after)
+{
+    if (!(before > 0.0) || !(after > 0.0))
+        throw MeasureError("the times before and after each edge must be positive");
+    if (windows.empty())
+        throw MeasureError("no window of expected sign");
+    if (time.size() < 2 || values.size() != time.size())
+        throw MeasureError("sampled column does not match the time points");
+    SignCheck check{0, 0, std::numeric_limits<double>::infinity()};
+    for (const SignWindow& window : windows) {
+        if (!(window.from < window.to))
+            throw MeasureError("window start is not before its end");
+        if (window.sign != 1 && window.sign != -1)
+            throw MeasureError("expected sign must be 1 or -1");
+        int judged = 0;
+        for (double edge : reference_edges) {
+            if (edge < window.from || edge > window.to)
+                continue;
+            if (edge - before < time.front() || edge + after > time.back())
+                throw MeasureError("samples around the edge at " + std::to_string(edge) + " s lie outside the data");
+
+            // Take the move in the expected direction, so a wrong sign is negative
+            double move = window.sign * (value_at(time, values, edge + after) - value_at(time, values, edge - before));
+            if (!(move > 0.0))
+                ++check.errors;
+            check.least_move = std::min(check.least_move, move);
+            ++judged;
+        }
+        if (judged == 0)
+            throw MeasureError("no reference edge in the window from " + std::to_string(window.from) + " to " +
+                               std::to_string(window.to) + " s");
+        check.cycles += judged;
+    }
+    return check;
+}
+
 double hann_amplitude(const std::vector<double>& samples, double sample_period, double frequency)
 {
     // Run the Goertzel recursion on the windowed samples

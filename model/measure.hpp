@@ -55,6 +55,35 @@ std::vector<double> phase_errors(const std::vector<double>& reference_edges,
                                  const std::vector<double>& feedback_edges);
 PhaseSummary summarize_phase(const std::vector<double>& errors, std::size_t last);
 
+// Phase error per reference cycle, with a column sampled before each comparison
+struct Cycle {
+    double reference;
+    double error;
+    double value;
+};
+
+// The column is sampled at each reference edge, less before
+std::vector<Cycle> cycle_errors(const std::vector<double>& reference_edges, const std::vector<double>& feedback_edges,
+                                const std::vector<double>& time, const std::vector<double>& values, double before);
+
+// Direction of a control voltage's move at each reference edge
+struct SignWindow {
+    double from;
+    double to;
+    int sign;
+};
+
+struct SignCheck {
+    int errors;
+    int cycles;
+    double least_move;
+};
+
+// Compares the value after each edge with the value before it; a zero move counts as an error
+SignCheck sign_errors(const std::vector<double>& reference_edges, const std::vector<double>& time,
+                      const std::vector<double>& values, const std::vector<SignWindow>& windows, double before,
+                      double after);
+
 // Reference spur
 struct Spur {
     double carrier_dbv;

@@ -287,6 +287,111 @@ TEST(phase_needs_enough_pairs)
     CHECK_THROWS(phase_errors({}, {1e-9}), MeasureError);
 }
 
+// Phase error per cycle
+
+TEST(cycle_errors_both_signs_and_samples)
+{
+    // Feedback leads by 2 ns, then lags by 0.5 ns; the sampled column is a ramp of 1 V per microsecond
+    std::vector<double> reference{40e-9, 80e-9, 120e-9};
+    std::vector<double> feedback{38e-9, 78e-9, 120.5e-9};
+    std::vector<double> time{0.0, 200e-9};
+    std::vector<double> ramp{0.0, 0.2};
+    std::vector<Cycle> cycles = cycle_errors(reference, feedback, time, ramp, 1e-9);
+    CHECK(cycles.size() == 3);
+    CHECK_NEAR(cycles[0].error, 2e-9, 1e-18);
+    CHECK_NEAR(cycles[2].error, -0.5e-9, 1e-18);
+    CHECK_NEAR(cycles[1].reference, 80e-9, 1e-18);
+    CHECK_NEAR(cycles[0].value, 0.039, 1e-12);
+    CHECK_NEAR(cycles[2].value, 0.119, 1e-12);
+    CHECK_NEAR(cycle_errors(reference, feedback, time, ramp, 0.0)[1].value, 0.08, 1e-12);
+}
+
+TEST(cycle_errors_reject_bad_input)
+{
+    std::vector<double> time{0.0, 200e-9};
+    std::vector<double> ramp{0.0, 0.2};
+    CHECK_THROWS(cycle_errors({40e-9}, {38e-9}, time, ramp, -1e-9), MeasureError);
+    CHECK_THROWS(cycle_errors({40e-9}, {38e-9}, time, ramp, 41e-9), MeasureError);
+    CHECK_THROWS(cycle_errors({40e-9}, {}, time, ramp, 1e-9), MeasureError);
+    CHECK_THROWS(cycle_errors({40e-9}, {38e-9}, time, {0.0}, 1e-9), MeasureError);
+}
+
+// Correction sign
+
+// Control voltage that steps by each move 1 ns after the reference edge at 40 ns * (k + 1)
+Waveform stepped_control(const std::vector<double>& moves)
+{
+    Waveform waveform;
+    waveform.names = {"time", "v(vctrl)"};
+    waveform.columns.resize(2);
+    double level = 0.6;
+    waveform.columns[0].push_back(0.0);
+    waveform.columns[1].push_back(level);
+    for (std::size_t k = 0; k < moves.size(); ++k) {
+        double edge = 40e-9 * (k + 1);
+        waveform.columns[0].push_back(edge + 1e-9);
+        waveform.columns[1].push_back(level);
+        level += moves[k];
+        waveform.columns[0].push_back(edge + 1.5e-9);
+        waveform.columns[1].push_back(level);
+    }
+    waveform.columns[0].push_back(40e-9 * (moves.size() + 1));
+    waveform.columns[1].push_back(level);
+    return waveform;
+}
+
+TEST(sign_errors_count_wrong_moves)
+{
+    // Three rises then three falls, judged against windows of the right and the swapped sign
+    Waveform waveform = stepped_control({4e-3, 3e-3, 5e-3, -4e-3, -2e-3, -6e-3});
+    std::vector<double> edges{40e-9, 80e-9, 120e-9, 160e-9, 200e-9, 240e-9};
+    const std::vector<double>& time = waveform.time();
+    const std::vector<double>& vctrl = waveform.column("v(vctrl)");
+    SignCheck right = sign_errors(edges, time, vctrl, {{30e-9, 130e-9, 1}, {150e-9, 250e-9, -1}}, 2e-9, 5e-9);
+    CHECK(right.errors == 0);
+    CHECK(right.cycles == 6);
+    CHECK_NEAR(right.least_move, 2e-3, 1e-12);
+    SignCheck swapped = sign_errors(edges, time, vctrl, {{30e-9, 130e-9, -1}, {150e-9, 250e-9, 1}}, 2e-9, 5e-9);
+    CHECK(swapped.errors == 6);
+    CHECK_NEAR(swapped.least_move, -6e-3, 1e-12);
+
+    // One wrong move among rises, a zero move, and a move that comes after the sampling window
+    Waveform mixed = stepped_control({4e-3, -1e-3, 0.0});
+    SignCheck check = sign_errors({40e-9, 80e-9, 120e-9}, mixed.time(), mixed.column("v(vctrl)"),
+                                  {{30e-9, 130e-9, 1}}, 2e-9, 5e-9);
+    CHECK(check.errors == 2);
+    CHECK_NEAR(check.least_move, -1e-3, 1e-12);
+    check = sign_errors({40e-9}, mixed.time(), mixed.column("v(vctrl)"), {{30e-9, 50e-9, 1}}, 2e-9, 0.5e-9);
+    CHECK(check.errors == 1);
+}
+
+TEST(sign_errors_least_move_both_orders)
+{
+    for (const auto& moves : {std::vector<double>{5e-3, 2e-3}, std::vector<double>{2e-3, 5e-3}}) {
+        Waveform waveform = stepped_control(moves);
+        SignCheck check = sign_errors({40e-9, 80e-9}, waveform.time(), waveform.column("v(vctrl)"),
+                                      {{0.0, 100e-9, 1}}, 2e-9, 5e-9);
+        CHECK(check.errors == 0);
+        CHECK_NEAR(check.least_move, 2e-3, 1e-12);
+    }
+}
+
+TEST(sign_errors_reject_bad_input)
+{
+    Waveform waveform = stepped_control({4e-3, -4e-3});
+    const std::vector<double>& time = waveform.time();
+    const std::vector<double>& vctrl = waveform.column("v(vctrl)");
+    std::vector<double> edges{40e-9, 80e-9};
+    CHECK_THROWS(sign_errors(edges, time, vctrl, {{100e-9, 110e-9, 1}}, 2e-9, 5e-9), MeasureError);
+    CHECK_THROWS(sign_errors(edges, time, vctrl, {}, 2e-9, 5e-9), MeasureError);
+    CHECK_THROWS(sign_errors(edges, time, vctrl, {{30e-9, 50e-9, 1}}, 0.0, 5e-9), MeasureError);
+    CHECK_THROWS(sign_errors(edges, time, vctrl, {{30e-9, 50e-9, 1}}, 2e-9, -5e-9), MeasureError);
+    CHECK_THROWS(sign_errors(edges, time, vctrl, {{30e-9, 50e-9, 0}}, 2e-9, 5e-9), MeasureError);
+    CHECK_THROWS(sign_errors(edges, time, vctrl, {{50e-9, 30e-9, 1}}, 2e-9, 5e-9), MeasureError);
+    CHECK_THROWS(sign_errors(edges, time, vctrl, {{70e-9, 90e-9, -1}}, 2e-9, 50e-9), MeasureError);
+    CHECK_THROWS(sign_errors({1e-9}, time, vctrl, {{0.0, 10e-9, 1}}, 2e-9, 5e-9), MeasureError);
+}
+
 // Reference spur
 
 // Samples on an uneven grid, like a simulator's own steps
@@ -776,6 +881,61 @@ TEST(command_band_tables)
     CHECK_NEAR(figure(result.output, "overlap_mhz"), 100.0, 1e-6);
     result = run_command("coverage " + folder + "/absent.txt --divide 2");
     CHECK(result.status == 2 && result.output.empty());
+}
+
+TEST(command_cycles_and_sign_errors)
+{
+    // Feedback leads by 100 ps; vctrl rises 3 mV after the first two reference edges and falls 3 mV after the rest
+    double period = 40e-9;
+    Waveform waveform = sampled(200e-9, 10e-12, {"time", "v(ref)", "v(fb)", "v(vctrl)"}, [&](double t) {
+        double vctrl = 0.6;
+        for (int k = 0; k < 4; ++k)
+            if (t > 20e-9 + k * period + 1e-9)
+                vctrl += (k < 2 ? 3e-3 : -3e-3);
+        return std::vector<double>{square(t, period, 20e-9), square(t, period, 20e-9 - 100e-12), vctrl};
+    });
+    std::string path = write_waveform("inlock.txt", waveform);
+    std::string rows = folder + "/inlock.rows";
+    Outcome result = run_command("cycles " + path + " 'v(ref)' 'v(fb)' --sample 'v(vctrl)' --out " + rows +
+                                 " --threshold 0.9 --from 10e-9");
+    CHECK(result.status == 0);
+    CHECK(figure(result.output, "cycles") == 5);
+    std::ifstream file(rows);
+    int cycle = -1;
+    double error = 0, vctrl = 0;
+    file >> cycle >> error >> vctrl;
+    CHECK(cycle == 0);
+    CHECK_NEAR(error, 100e-12, 0.01e-12);
+    CHECK_NEAR(vctrl, 0.6, 1e-9);
+    file >> cycle >> error >> vctrl >> cycle >> error >> vctrl;
+    CHECK(cycle == 2);
+    CHECK_NEAR(vctrl, 0.606, 1e-9);
+
+    result = run_command("sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9:70e-9 --falls 90e-9:150e-9 "
+                         "--before 2e-9 --after 5e-9");
+    CHECK(result.status == 0);
+    CHECK(figure(result.output, "sign_errors") == 0);
+    CHECK(figure(result.output, "cycles") == 4);
+    CHECK_NEAR(figure(result.output, "least_move_mv"), 3.0, 1e-6);
+    result = run_command("sign_errors " + path + " 'v(ref)' 'v(vctrl)' --falls 10e-9:70e-9 --rises 90e-9:110e-9 "
+                         "--rises 120e-9:150e-9 --before 2e-9 --after 5e-9");
+    CHECK(result.status == 0);
+    CHECK(figure(result.output, "sign_errors") == 4);
+
+    // A missing column or option, a garbled window and an empty window fail
+    for (const std::string& arguments :
+         {"cycles " + path + " 'v(ref)' 'v(fb)' --sample 'v(nothing)' --out " + rows,
+          "cycles " + path + " 'v(ref)' 'v(fb)' --sample 'v(vctrl)'",
+          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9:70e-9 --before 2e-9",
+          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --before 2e-9 --after 5e-9",
+          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9-70e-9 --before 2e-9 --after 5e-9",
+          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9:x --before 2e-9 --after 5e-9",
+          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 61e-9:62e-9 --before 2e-9 --after 5e-9",
+          "sign_errors " + path + " 'v(ref)' 'v(none)' --rises 10e-9:70e-9 --before 2e-9 --after 5e-9"}) {
+        Outcome failed = run_command(arguments);
+        if (failed.status != 2 || !failed.output.empty())
+            throw TestFailure("'" + arguments + "' gave exit " + std::to_string(failed.status));
+    }
 }
 
 TEST(command_rejects_bad_input)

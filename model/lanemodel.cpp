@@ -1,0 +1,963 @@
+// Lane loop model command
+#include "analysis.hpp"
+#include "controller.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace loopmodel;
+
+namespace {
+
+const char* usage =
+    "usage: lanemodel search PARAMS --ratio N [--trim-table T0,...,T7]\n"
+    "       lanemodel step PARAMS --ratio N --band B --trim T --vctrl V --zero V0 --error E0 --cycles K [--out FILE]\n"
+    "       lanemodel compare MODEL_FILE SPICE_FILE\n"
+    "       lanemodel analyse PARAMS [--noise FILE] [--temp C] [--reference-floor DBC] [--reference-flicker DBC]\n"
+    "                         [--trim-table T0,...,T7]\n"
+    "       lanemodel trimtable PARAMS\n"
+    "       lanemodel logic CASES_FOLDER\n"
+    "\n"
+    "step starts at the first compared pair of edges (cycle 0) with the filter at --vctrl and --zero,\n"
+    "the pump enabled and the phase detector idle. The feedback edge of that pair is the divider's\n"
+    "terminal count, and the counter restarts there, so the next feedback edge follows 2N ring cycles\n"
+    "later at the band's frequency for the filter's vctrl. The reference edge comes E0 after the\n"
+    "feedback edge (E0 = t_ref - t_fb, positive when the feedback leads), and later reference edges\n"
+    "follow at exact 1/fref. Cycle k pairs the k-th reference edge with the k-th feedback edge, and\n"
+    "vctrl in each row is taken at that reference edge.\n"
+    "\n"
+    "search and analyse write --trim-table into the controller's TRIM_TABLE registers after reset;\n"
+    "without it the controller keeps its reset table.\n"
+    "\n"
+    "analyse takes the temperature from --temp, or from the corner name (typical 27 C,\n"
+    "slow 125 C, fast -40 C). The reference noise defaults, -150 dBc/Hz floor and -120 dBc/Hz at\n"
+    "1 kHz, are assumed levels of a 25 MHz crystal oscillator, not measured ones.\n";
+
+// Jitter band and the supply ripple of the specification
+const double jitter_low_hz = 10e3;
+const double jitter_high_hz = 12.5e6;
+const double ripple_v = 0.02;
+const double ripple_hz = 10e6;
+
+// Crossover aimed at by the trim table
+const double bandwidth_aim_hz = 1.4e6;
+
+// Reference cycles a search may take before it counts as stuck, and cycles in a lock window
+const long search_cycle_limit = 40000;
+const long window_cycles = 256;
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+
+    bool has(const std::string& name) const { return options.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        auto found = options.find(name);
+        if (found == options.end())
+            throw UsageError("missing --" + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        std::string value = text(name);
+        char* end = nullptr;
+        double result = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || !std::isfinite(result))
+            throw UsageError("--" + name + ": not a number: '" + value + "'");
+        return result;
+    }
+
+    int whole(const std::string& name, int low, int high) const
+    {
+        double value = number(name);
+        if (value != std::floor(value) || value < low || value > high)
+            throw UsageError("--" + name + " must be a whole number from " + std::to_string(low) + " to " +
+                             std::to_string(high));
+        return static_cast<int>(value);
+    }
+};
+
+// Split the command line into positionals and valued options
+Arguments parse(int argc, char** argv, std::size_t positional_count, const std::set<std::string>& valued)
+{
+    Arguments arguments;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) {
+            arguments.positional.push_back(word);
+            continue;
+        }
+        std::string name = word.substr(2);
+        if (!valued.count(name))
+            throw UsageError("unknown option " + word);
+        if (i + 1 >= argc)
+            throw UsageError(word + " needs a value");
+        if (arguments.options.count(name))
+            throw UsageError(word + " given twice");
+        arguments.options[name] = argv[++i];
+    }
+    if (arguments.positional.size() != positional_count)
+        throw UsageError("expected " + std::to_string(positional_count) + " arguments after the subcommand");
+    return arguments;
+}
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.10g\n", name.c_str(), value);
+}
+
+double cpu_seconds()
+{
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
+}
+
+ControllerOutputs ratio_outputs(ControllerOutputs outputs, int ratio)
+{
+    outputs.m4 = ratio == 16;
+    outputs.a = ratio == 16 ? 0 : ratio - 12;
+    return outputs;
+}
+
+// Lock point of one channel on a band
+struct LockPoint {
+    int band;
+    int trim;
+    double vctrl;
+    double kring;
+    double icp;
+};
+
+double mean_pump(const Parameters& parameters, int trim, double vctrl)
+{
+    return 0.5 * (parameters.pump_up.at(trim).value(vctrl) + parameters.pump_down.at(trim).value(vctrl));
+}
+
+LockPoint lock_point(const Parameters& parameters, int ratio, int band, int trim)
+{
+    const Curve& ring = parameters.ring.at(band);
+    LockPoint point;
+    point.band = band;
+    point.trim = trim;
+    point.vctrl = ring.solve(2.0 * ratio * parameters.fref);
+    point.kring = std::fabs(ring.slope(point.vctrl));
+    point.icp = mean_pump(parameters, trim, point.vctrl);
+    return point;
+}
+
+LoopPoint loop_point(const Parameters& parameters, const LockPoint& lock, int ratio)
+{
+    return {lock.icp, parameters.r, parameters.c1, parameters.c2, lock.kring, ratio, parameters.fref};
+}
+
+// Format a detail line from up to four numbers
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+// Controller closed around the model, with its status traced edge by edge
+class Session {
+public:
+    Session(const Parameters& parameters, const Conditions& conditions)
+        : controller_(make_verilated_controller()),
+          bench_(parameters, conditions, *controller_)
+    {
+        bench_.loop.observe = [this](ClockEdge edge) { watch(edge); };
+    }
+
+    // Reset, then set the ratio while the start-up sequence can still take it without a second search
+    // The register block leaves reset two clk_ref edges after rst_n, through its synchroniser.
+    void start(int ratio)
+    {
+        bench_.reset(4);
+        released_ = time();
+        bench_.cycles(2);
+        if (ratio != bench_.read(reg_ratio))
+            bench_.write(reg_ratio, ratio);
+        if (bench_.read(reg_ratio) != ratio)
+            throw std::runtime_error("the controller did not take N = " + std::to_string(ratio));
+    }
+
+    // Run reference cycles until done() holds, checking after each one
+    bool run_until(const std::function<bool()>& done, long limit)
+    {
+        for (long cycle = 0; cycle < limit; ++cycle) {
+            if (done())
+                return true;
+            bench_.cycles(1);
+        }
+        return done();
+    }
+
+    bool locked_within(long limit)
+    {
+        return run_until([this] { return outputs().lock || outputs().cal_fail; }, limit) && outputs().lock;
+    }
+
+    void windows(double count) { bench_.cycles(static_cast<long>(count * window_cycles)); }
+    void write(int address, int data) { bench_.write(address, data); }
+    int read(int address) { return bench_.read(address); }
+    double time() const { return bench_.loop.time(); }
+    const ControllerOutputs& outputs() const { return bench_.outputs(); }
+    Loop& loop() { return bench_.loop; }
+    ClosedLoop& bench() { return bench_; }
+
+    // Trace since the last clear
+    int searches = 0;
+    int highest_band_searched = -1;
+    bool lock_seen = false;
+    double lock_rise = never;
+    double lol_rise = never;
+    double cal_fail_rise = never;
+    bool preset_fell_after_cal_fail = false;
+
+    void clear_trace()
+    {
+        searches = 0;
+        highest_band_searched = -1;
+        lock_seen = false;
+        lock_rise = lol_rise = cal_fail_rise = never;
+        preset_fell_after_cal_fail = false;
+    }
+
+    double released() const { return released_; }
+
+    // Program the trim table, two bands a register, where a table is given
+    void write_trims(const std::vector<int>& trims)
+    {
+        for (std::size_t k = 0; k + 1 < trims.size(); k += 2) {
+            int address = reg_trim_table + static_cast<int>(k / 2);
+            int word = trims[k] | trims[k + 1] << 4;
+            bench_.write(address, word);
+            if (bench_.read(address) != word)
+                throw std::runtime_error("the controller did not take trim table register " + std::to_string(address));
+        }
+    }
+
+    // Phase error at the last reference edge but one, whose feedback edge has surely come
+    double last_error() const
+    {
+        const std::vector<double>& edges = bench_.loop.reference_edges;
+        double reference = edges.at(edges.size() - 2);
+        double best = never;
+        for (double feedback : bench_.loop.feedback_edges)
+            if (std::fabs(reference - feedback) < std::fabs(best))
+                best = reference - feedback;
+        return best;
+    }
+
+private:
+    void watch(ClockEdge edge)
+    {
+        const ControllerOutputs& now = bench_.outputs();
+        if (now.lock && !previous_.lock && lock_rise == never)
+            lock_rise = time();
+        if (now.lol && !previous_.lol && lol_rise == never)
+            lol_rise = time();
+        if (now.cal_fail && !previous_.cal_fail && cal_fail_rise == never)
+            cal_fail_rise = time();
+        if (cal_fail_rise != never && !now.preset)
+            preset_fell_after_cal_fail = true;
+        lock_seen = lock_seen || now.lock;
+        previous_ = now;
+
+        // Poll the search flag on falling clk_ref, away from register writes
+        ControllerInputs& inputs = bench_.loop.inputs();
+        if (edge != ClockEdge::reference_fall || inputs.reg_we || polling_)
+            return;
+        polling_ = true;
+        int address = inputs.reg_addr;
+        bool searching = bench_.read(reg_status) & status_searching;
+        inputs.reg_addr = address;
+        bench_.loop.evaluate_now();
+        polling_ = false;
+        // The band output follows the search's band register one cycle late
+        if (searching && !searching_)
+            ++searches;
+        if (searching && searching_)
+            highest_band_searched = std::max(highest_band_searched, bench_.outputs().band);
+        searching_ = searching;
+    }
+
+    std::unique_ptr<Controller> controller_;
+    ClosedLoop bench_;
+    ControllerOutputs previous_;
+    bool searching_ = false;
+    bool polling_ = false;
+    double released_ = 0.0;
+};
+
+// Trims of bands 0 to 7 from --trim-table T0,T1,...,T7, or none to keep the controller's own table
+std::vector<int> trim_table(const Arguments& arguments)
+{
+    if (!arguments.has("trim-table"))
+        return {};
+    std::vector<int> trims;
+    std::string text = arguments.text("trim-table") + ",";
+    for (std::size_t start = 0, comma; (comma = text.find(',', start)) != std::string::npos; start = comma + 1) {
+        std::string word = text.substr(start, comma - start);
+        if (word.size() != 1 || word[0] < '0' || word[0] > '7')
+            throw UsageError("--trim-table takes eight trims of 0 to 7, separated by commas");
+        trims.push_back(word[0] - '0');
+    }
+    if (trims.size() != 8)
+        throw UsageError("--trim-table takes eight trims of 0 to 7, separated by commas");
+    return trims;
+}
+
+// Controller's own search from reset, to lock or cal_fail
+struct SearchResult {
+    bool locked = false;
+    bool cal_fail = false;
+    int band = 0;
+    int trim = 0;
+    double lock_time = 0.0;
+};
+
+SearchResult search(const Parameters& parameters, const Conditions& conditions, int ratio,
+                    const std::vector<int>& trims)
+{
+    Session session(parameters, conditions);
+    session.start(ratio);
+    session.write_trims(trims);
+    session.run_until([&] { return session.outputs().lock || session.outputs().cal_fail; }, search_cycle_limit);
+
+    SearchResult result;
+    result.locked = session.outputs().lock;
+    result.cal_fail = session.outputs().cal_fail;
+    result.band = session.outputs().band;
+    result.trim = session.outputs().trim;
+    result.lock_time = session.lock_rise - session.released();
+    if (!result.locked && !result.cal_fail)
+        throw std::runtime_error("N = " + std::to_string(ratio) + ": neither lock nor cal_fail within " +
+                                 std::to_string(search_cycle_limit) + " reference cycles");
+    return result;
+}
+
+int run_search(int argc, char** argv)
+{
+    Arguments arguments = parse(argc, argv, 1, {"ratio", "trim-table"});
+    Parameters parameters = read_parameters(arguments.positional[0]);
+    parameters.require(loop_keys);
+    int ratio = arguments.whole("ratio", 12, 16);
+
+    std::fprintf(stderr, "lanemodel: search N = %d at %s\n", ratio, parameters.corner.c_str());
+    SearchResult result = search(parameters, Conditions{}, ratio, trim_table(arguments));
+    print("band", result.band);
+    print("trim", result.trim);
+    print("cal_fail", result.cal_fail ? 1 : 0);
+    if (result.cal_fail) {
+        std::fprintf(stderr, "lanemodel: N = %d ended in cal_fail, so it has no lock point\n", ratio);
+        return 3;
+    }
+    LockPoint lock = lock_point(parameters, ratio, result.band, result.trim);
+    print("vctrl_lock", lock.vctrl);
+    print("kring_hz_per_v", lock.kring);
+    print("icp_a", lock.icp);
+    print("lock_time_s", result.lock_time);
+    print("search_cpu_s", cpu_seconds());
+    return 0;
+}
+
+int run_step(int argc, char** argv)
+{
+    Arguments arguments =
+        parse(argc, argv, 1, {"ratio", "band", "trim", "vctrl", "zero", "error", "cycles", "out"});
+    Parameters parameters = read_parameters(arguments.positional[0]);
+    parameters.require(loop_keys);
+    int ratio = arguments.whole("ratio", 12, 16);
+    int cycles = arguments.whole("cycles", 10, 1000000);
+    double step = arguments.number("error");
+    if (std::fabs(step) >= 0.5 / parameters.fref)
+        throw UsageError("--error must be within half a reference period");
+
+    // Hold the controller's outputs with the pump running
+    ControllerOutputs drive;
+    drive.ring_en = drive.div_en = drive.cp_en = drive.fb_rstn = true;
+    drive.preset = false;
+    drive.band = arguments.whole("band", 0, 7);
+    drive.trim = arguments.whole("trim", 0, 7);
+    drive = ratio_outputs(drive, ratio);
+
+    // Place the first compared pair of edges at the start
+    Loop loop(parameters, Conditions{});
+    loop.hold(drive);
+    loop.start(0.0, arguments.number("vctrl"), arguments.number("zero"));
+    double reference = std::max(step, 0.0);
+    loop.schedule_reference(reference);
+    loop.force_feedback_edge(reference - step);
+
+    double limit = (cycles + 2) / parameters.fref;
+    bool complete = loop.run_edges(ClockEdge::reference_rise, cycles, limit) &&
+                    loop.run_edges(ClockEdge::feedback_rise, cycles - loop.edges(ClockEdge::feedback_rise), limit);
+    if (!complete || loop.feedback_edges.size() < static_cast<std::size_t>(cycles))
+        throw std::runtime_error("the loop gave fewer than " + std::to_string(cycles) + " pairs of edges");
+
+    // Pair the edges in order
+    std::vector<double> errors;
+    for (int k = 0; k < cycles; ++k)
+        errors.push_back(loop.reference_edges[k] - loop.feedback_edges[k]);
+    if (arguments.has("out")) {
+        std::ofstream out(arguments.text("out"));
+        if (!out)
+            throw UsageError("cannot write " + arguments.text("out"));
+        out.precision(12);
+        for (int k = 0; k < cycles; ++k)
+            out << k << ' ' << errors[k] << ' ' << loop.vctrl_at_reference[k] << '\n';
+        if (!out)
+            throw UsageError("cannot write " + arguments.text("out"));
+    }
+
+    double worst = 0.0;
+    for (int k = cycles - 10; k < cycles; ++k)
+        worst = std::max(worst, std::fabs(errors[k]));
+    print("step_ps", errors.front() * 1e12);
+    print("lock_error_ps", worst * 1e12);
+    print("final_error_ps", errors.back() * 1e12);
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
+int run_compare(int argc, char** argv)
+{
+    Arguments arguments = parse(argc, argv, 2, {});
+    StepMismatch mismatch =
+        step_mismatch(read_error_rows(arguments.positional[0]), read_error_rows(arguments.positional[1]));
+    print("step_mismatch_pct", mismatch.percent);
+    print("cycles", static_cast<double>(mismatch.cycles));
+    return 0;
+}
+
+double temperature_kelvin(const Parameters& parameters, const Arguments& arguments)
+{
+    if (arguments.has("temp"))
+        return arguments.number("temp") + 273.15;
+    static const std::map<std::string, double> corners = {{"typical", 27.0}, {"slow", 125.0}, {"fast", -40.0}};
+    auto found = corners.find(parameters.corner);
+    if (found == corners.end())
+        throw UsageError("corner '" + parameters.corner + "' has no known temperature; give --temp");
+    return found->second + 273.15;
+}
+
+// Search every channel, keeping the band and trim that each locks with
+struct Channel {
+    int ratio;
+    SearchResult search;
+};
+
+std::vector<Channel> search_channels(const Parameters& parameters, const std::vector<int>& trims)
+{
+    std::vector<Channel> channels;
+    for (int ratio = 12; ratio <= 16; ++ratio) {
+        std::fprintf(stderr, "lanemodel: search N = %d\n", ratio);
+        channels.push_back({ratio, search(parameters, Conditions{}, ratio, trims)});
+    }
+    return channels;
+}
+
+int run_analyse(int argc, char** argv)
+{
+    Arguments arguments =
+        parse(argc, argv, 1, {"noise", "temp", "reference-floor", "reference-flicker", "trim-table"});
+    Parameters parameters = read_parameters(arguments.positional[0]);
+    parameters.require(loop_keys);
+    parameters.require(noise_keys);
+    double temp_k = temperature_kelvin(parameters, arguments);
+
+    NoiseInputs noise;
+    noise.ring_f0_hz = parameters.ring_f0;
+    noise.isf_rms = parameters.ring_isf_rms;
+    noise.isf_dc = parameters.ring_isf_dc;
+    noise.qmax_c = parameters.ring_qmax;
+    noise.nodes = parameters.ring_nodes;
+    noise.in2_white = parameters.ring_in2_white;
+    noise.in2_flicker = parameters.ring_in2_flicker;
+    noise.pump_in2 = parameters.pump_in2;
+    noise.duty = parameters.pfd_overlap * parameters.fref;
+    noise.reference_floor_dbc = arguments.has("reference-floor") ? arguments.number("reference-floor") : -150.0;
+    noise.reference_flicker_dbc_1khz =
+        arguments.has("reference-flicker") ? arguments.number("reference-flicker") : -120.0;
+
+    // Analyse each channel at the lock point of its own search
+    bool complete = true;
+    double bw_min = never, bw_max = -never, pm_min = never;
+    Jitter worst{-1.0, 0.0, 0.0, 0.0, 0.0};
+    LoopPoint worst_point{};
+    for (const Channel& channel : search_channels(parameters, trim_table(arguments))) {
+        std::string name = "channel_" + std::to_string(channel.ratio);
+        print(name + "_band", channel.search.band);
+        print(name + "_trim", channel.search.trim);
+        if (channel.search.cal_fail) {
+            std::fprintf(stderr, "lanemodel: N = %d ended in cal_fail; its bandwidth, margin and jitter are not given\n",
+                         channel.ratio);
+            print(name + "_cal_fail", 1);
+            complete = false;
+            continue;
+        }
+        LockPoint lock = lock_point(parameters, channel.ratio, channel.search.band, channel.search.trim);
+        LoopPoint point = loop_point(parameters, lock, channel.ratio);
+        Crossover cross = crossover(point);
+        Jitter jitter = integrated_jitter(point, noise, jitter_low_hz, jitter_high_hz, temp_k, "");
+        print(name + "_vctrl_lock", lock.vctrl);
+        print(name + "_bw_mhz", cross.fc_hz / 1e6);
+        print(name + "_pm_deg", cross.pm_deg);
+        print(name + "_jitter_ps", jitter.total_ps);
+        bw_min = std::min(bw_min, cross.fc_hz);
+        bw_max = std::max(bw_max, cross.fc_hz);
+        pm_min = std::min(pm_min, cross.pm_deg);
+        if (jitter.total_ps > worst.total_ps) {
+            worst = jitter;
+            worst_point = point;
+        }
+    }
+
+    // Give the figures over every channel only when every channel locked
+    print("supply_jitter_pp_ps", supply_jitter_pp_ps(parameters.pushing_hz_per_v, ripple_v, parameters.pushing_f0, ripple_hz));
+    if (!complete) {
+        std::fprintf(stderr, "lanemodel: not every channel locked, so the figures over all channels are not given\n");
+        return 3;
+    }
+    print("bw_min_mhz", bw_min / 1e6);
+    print("bw_max_mhz", bw_max / 1e6);
+    print("pm_min_deg", pm_min);
+    print("jitter_ps", worst.total_ps);
+    print("jitter_ring_ps", worst.ring_ps);
+    print("jitter_resistor_ps", worst.resistor_ps);
+    print("jitter_pump_ps", worst.pump_ps);
+    print("jitter_reference_ps", worst.reference_ps);
+    if (arguments.has("noise"))
+        integrated_jitter(worst_point, noise, jitter_low_hz, jitter_high_hz, temp_k, arguments.text("noise"));
+    print("analyse_cpu_s", cpu_seconds());
+    return 0;
+}
+
+int run_trimtable(int argc, char** argv)
+{
+    Arguments arguments = parse(argc, argv, 1, {});
+    Parameters parameters = read_parameters(arguments.positional[0]);
+    parameters.require(loop_keys);
+
+    // Find the channels that each band serves
+    std::map<int, std::vector<int>> served;
+    for (const Channel& channel : search_channels(parameters, {}))
+        if (!channel.search.cal_fail)
+            served[channel.search.band].push_back(channel.ratio);
+
+    for (int band = 0; band < 8; ++band) {
+        // Take the band's lock points, or its mid-window point with the nearest whole ratio
+        // The gain of a mid-window point is scaled by that ratio over the exact one, since fc goes as Kring / N.
+        std::vector<LockPoint> points;
+        std::vector<int> ratios;
+        for (int ratio : served[band]) {
+            points.push_back(lock_point(parameters, ratio, band, 0));
+            ratios.push_back(ratio);
+        }
+        if (points.empty()) {
+            const Curve& ring = parameters.ring.at(band);
+            double middle = 0.5 * (parameters.window_low + parameters.window_high);
+            double exact = ring.value(middle) / (2.0 * parameters.fref);
+            int ratio = std::max(1, static_cast<int>(std::lround(exact)));
+            points.push_back({band, 0, middle, std::fabs(ring.slope(middle)) * ratio / exact, 0.0});
+            ratios.push_back(ratio);
+        }
+
+        // Pick the trim whose worst crossover lies nearest the aim on a log scale
+        int best_trim = 0;
+        double best_distance = never;
+        double best_fc = 0.0;
+        for (int trim = 0; trim < 8; ++trim) {
+            double distance = -1.0;
+            double fc_far = 0.0;
+            for (std::size_t i = 0; i < points.size(); ++i) {
+                LockPoint lock = points[i];
+                lock.trim = trim;
+                lock.icp = mean_pump(parameters, trim, lock.vctrl);
+                double fc = crossover(loop_point(parameters, lock, ratios[i])).fc_hz;
+                double off = std::fabs(std::log(fc / bandwidth_aim_hz));
+                if (off > distance) {
+                    distance = off;
+                    fc_far = fc;
+                }
+            }
+            if (distance < best_distance) {
+                best_distance = distance;
+                best_trim = trim;
+                best_fc = fc_far;
+            }
+        }
+        print("trim_band_" + std::to_string(band), best_trim);
+        print("trim_band_" + std::to_string(band) + "_bw_mhz", best_fc / 1e6);
+        print("trim_band_" + std::to_string(band) + "_channels", static_cast<double>(served[band].size()));
+    }
+    return 0;
+}
+
+// Logic bench
+
+struct CaseResult {
+    bool pass;
+    std::string detail;
+};
+
+// Reference cycles allowed for start-up, search and lock: eight trial bands and sixteen windows
+const long lock_limit = 8 * (window_cycles + 40) + 18 * window_cycles;
+
+CaseResult start_and_lock(const Parameters& parameters, int ratio)
+{
+    Session session(parameters, Conditions{});
+    session.start(ratio);
+    if (!session.locked_within(lock_limit))
+        return {false, format("no lock within %.0f reference cycles (cal_fail %.0f, band %.0f)", lock_limit,
+                              session.outputs().cal_fail, session.outputs().band)};
+    double lock_time = session.lock_rise - session.released();
+    int band = session.outputs().band;
+    if (session.searches != 1)
+        return {false, format("%.0f searches before lock, not one", session.searches)};
+
+    // Hold lock for eight more windows with the order right
+    session.clear_trace();
+    session.windows(8);
+    if (!session.outputs().lock || session.lol_rise != never)
+        return {false, "lock did not hold for eight windows after it was reached"};
+    if (!session.loop().i_leads_q())
+        return {false, "Q leads I after the swap"};
+    double error = session.last_error();
+    return {true, format("band %.0f, trim %.0f, lock %.1f us after reset, phase error %.1f ps", band,
+                         session.outputs().trim, lock_time * 1e6, error * 1e12)};
+}
+
+CaseResult reference_stopped(const Parameters& parameters)
+{
+    // Lock, then stop the reference for 20 us
+    Conditions conditions;
+    Session session(parameters, conditions);
+    session.start(14);
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock before the reference stopped"};
+    session.windows(1);
+    double stop = session.time() + 1e-6;
+    session.loop().conditions().reference_stop_from = stop;
+    session.loop().conditions().reference_stop_to = stop + 20e-6;
+
+    // Read the status 2 us into the stop and just before the reference returns
+    session.clear_trace();
+    session.loop().run_until(stop + 2e-6);
+    bool early_lock = session.outputs().lock;
+    bool early_lol = session.outputs().lol;
+    double lol_delay = session.lol_rise - stop;
+    session.loop().run_until(stop + 19.9e-6);
+    const ControllerOutputs& late = session.outputs();
+    double vctrl = session.loop().filter().vctrl;
+    if (early_lock || !early_lol || late.lock || !late.lol || !late.preset)
+        return {false, format("while stopped: lock %.0f, lol %.0f at 2 us; lock %.0f, lol %.0f at 19.9 us", early_lock,
+                              early_lol, late.lock, late.lol) +
+                           format(", preset %.0f", late.preset)};
+
+    // Recover after the reference returns
+    session.clear_trace();
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock after the reference returned"};
+    return {true, format("lol %.2f us after the stop, vctrl %.3f V at its end, lock again %.1f us after it returned",
+                         lol_delay * 1e6, vctrl, (session.lock_rise - stop - 20e-6) * 1e6)};
+}
+
+CaseResult divider_limit(const Parameters& parameters)
+{
+    Conditions conditions;
+    conditions.divider_max_hz = 1e9;
+    Session session(parameters, conditions);
+    session.start(12);
+    bool locked = session.locked_within(lock_limit);
+    int band = session.outputs().band;
+
+    // Find the first band that reaches the channel at the preset with an ideal divider
+    double target = 2.0 * 12 * parameters.fref;
+    int reaching = -1;
+    int above = 0;
+    for (const auto& [number, ring] : parameters.ring) {
+        double frequency = ring.value(parameters.preset);
+        above += frequency > conditions.divider_max_hz;
+        if (reaching < 0 && frequency >= target)
+            reaching = number;
+    }
+    std::string detail = format("band %.0f kept, highest band tried %.0f, first band reaching the channel %.0f, "
+                                "%.0f bands above 1 GHz at the preset",
+                                band, session.highest_band_searched, reaching, above);
+
+    // The search may try the first reaching band and keep the one below, never climb past it
+    if (reaching >= 0 && session.highest_band_searched > reaching)
+        return {false, "search climbed past the first band that reaches the channel: " + detail};
+    if (reaching >= 0 && band != reaching && band != reaching - 1)
+        return {false, "kept band is neither the first reaching band nor the one below: " + detail};
+    if (!locked)
+        return {false, "no lock: " + detail};
+    return {true, detail};
+}
+
+CaseResult held_slow(const Parameters& parameters)
+{
+    Session session(parameters, Conditions{});
+    session.start(14);
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock before the ring was held slow"};
+    session.windows(2);
+    if (!session.outputs().lock)
+        return {false, "lock did not hold before the ring was held slow"};
+
+    // Cap the ring 1% below the channel, so the loop ends at the clamp
+    double target = 2.0 * 14 * parameters.fref;
+    session.loop().conditions().ring_ceiling_hz = 0.99 * target;
+    double change = session.time();
+    session.clear_trace();
+    session.run_until([&] { return session.lol_rise != never; }, 6 * window_cycles);
+    double delay = (session.lol_rise - change) * parameters.fref / window_cycles;
+    if (session.lol_rise == never)
+        return {false, "no lol within six windows"};
+    if (delay > 4.0)
+        return {false, format("lol %.2f windows after the ring was held slow, later than four", delay)};
+    return {true, format("lol %.2f windows after the ring was capped at 0.99 of %.0f MHz, vctrl %.3f V", delay,
+                         target / 1e6, session.loop().filter().vctrl)};
+}
+
+CaseResult channel_change(const Parameters& parameters)
+{
+    // Give every band its own trim, so the check can tell the bands' trims apart
+    const std::vector<int> trims = {1, 2, 3, 4, 5, 6, 7, 0};
+    Session session(parameters, Conditions{});
+    session.start(16);
+    session.write_trims(trims);
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock on N = 16"};
+    session.windows(2);
+    int old_band = session.outputs().band;
+
+    // Write N = 12 and watch the sequence
+    session.clear_trace();
+    session.write(reg_ratio, 12);
+    bool cleared = session.run_until([&] { return !session.outputs().lock; }, 8);
+    bool locked = session.locked_within(lock_limit);
+    int band = session.outputs().band;
+    int table_trim = trims[band];
+    std::string detail = format("band %.0f to %.0f, %.0f search, trim %.0f", old_band, band, session.searches,
+                                session.outputs().trim) +
+                         format(" (table %.0f)", table_trim);
+    if (!cleared)
+        return {false, "lock still set eight cycles after the write: " + detail};
+    if (session.searches != 1)
+        return {false, "searches after the write not one: " + detail};
+    if (session.outputs().trim != table_trim)
+        return {false, "trim is not the new band's: " + detail};
+    if (!locked || session.loop().ratio() != 12)
+        return {false, "no lock on N = 12: " + detail};
+    return {true, detail};
+}
+
+CaseResult out_of_range(const Parameters& parameters, int ratio, double scale, const std::string& where)
+{
+    Conditions conditions;
+    conditions.ring_scale = scale;
+    Session session(parameters, conditions);
+    session.start(ratio);
+    session.run_until([&] { return session.outputs().cal_fail || session.outputs().lock; }, lock_limit);
+
+    // Watch for eight more windows that nothing restarts
+    session.windows(8);
+    std::string detail = format("ring scaled by %.4f, %.0f search, band %.0f held, cal_fail %.0f", scale,
+                                session.searches, session.outputs().band, session.outputs().cal_fail) +
+                         format(", preset %.0f", session.outputs().preset);
+    if (session.lock_seen)
+        return {false, "lock was asserted " + where + ": " + detail};
+    if (session.searches != 1)
+        return {false, "searches not one: " + detail};
+    if (!session.outputs().cal_fail)
+        return {false, "no cal_fail: " + detail};
+    if (!session.outputs().preset || session.preset_fell_after_cal_fail)
+        return {false, "preset not held after cal_fail: " + detail};
+    return {true, detail};
+}
+
+CaseResult divider_bias(const Parameters& parameters)
+{
+    Session session(parameters, Conditions{});
+    session.start(14);
+    session.bench().cycles(40);
+    int before = session.outputs().divbias;
+
+    // Override to 6, then clear the override
+    session.write(reg_divbias_set, 6);
+    session.write(reg_ctrl, ctrl_divbias_override);
+    session.bench().cycles(2);
+    int overridden = session.outputs().divbias;
+    session.write(reg_ctrl, 0);
+    session.bench().cycles(2);
+    int restored = session.outputs().divbias;
+    std::string detail = format("divbias %.0f, %.0f with the override to 6, %.0f after it", before, overridden, restored);
+    bool pass = before == 4 && overridden == 6 && restored == 4;
+    return {pass, detail};
+}
+
+CaseResult monitor_read(const Parameters& parameters, double error_deg)
+{
+    Conditions conditions;
+    conditions.quadrature_error_deg = error_deg;
+    Session session(parameters, conditions);
+    session.start(14);
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock before the read"};
+
+    // Start a read and wait for done
+    session.write(reg_monitor, 1);
+    bool done = session.run_until([&] { return (session.read(reg_monitor) & 0x80) != 0; }, 200);
+    int code = session.read(reg_monitor) & 0x1f;
+    double expected = 16.0 + error_deg;
+    std::string detail = format("code %.0f for %+.0f degrees (16 + e = %.0f)", code, error_deg, expected);
+    if (!done)
+        return {false, "no done within 200 reference cycles"};
+    return {std::fabs(code - expected) <= 1.0, detail};
+}
+
+CaseResult reversed_order(const Parameters& parameters)
+{
+    Conditions conditions;
+    conditions.ring_reversed = true;
+    Session session(parameters, conditions);
+    session.start(14);
+    session.bench().cycles(40);
+    int status = session.read(reg_status);
+    std::string detail = format("qswap %.0f, STATUS qorder %.0f, I leads Q %.0f", session.outputs().qswap,
+                                (status & status_qorder) != 0, session.loop().i_leads_q());
+    return {session.outputs().qswap && session.loop().i_leads_q(), detail};
+}
+
+CaseResult swap_override(const Parameters& parameters)
+{
+    Session session(parameters, Conditions{});
+    session.start(14);
+    session.bench().cycles(40);
+    bool latched = session.outputs().qswap;
+
+    // Force the swap on, then off, then release the override
+    session.write(reg_ctrl, ctrl_swap_override | ctrl_swap_value);
+    session.bench().cycles(2);
+    bool forced_on = session.outputs().qswap;
+    session.write(reg_ctrl, ctrl_swap_override);
+    session.bench().cycles(2);
+    bool forced_off = session.outputs().qswap;
+    session.write(reg_ctrl, 0);
+    session.bench().cycles(2);
+    bool released = session.outputs().qswap;
+    std::string detail = format("qswap %.0f latched, %.0f forced on, %.0f forced off", latched, forced_on, forced_off) +
+                         format(", %.0f released", released);
+    return {!latched && forced_on && !forced_off && !released, detail};
+}
+
+int run_logic(int argc, char** argv)
+{
+    Arguments arguments = parse(argc, argv, 1, {});
+    std::string folder = arguments.positional[0];
+    Parameters typical = read_parameters(folder + "/typical.params");
+    Parameters fast = read_parameters(folder + "/fast.params");
+    typical.require(loop_keys);
+    fast.require(loop_keys);
+
+    // Scale factors that put band 7 at its fast clamp below N = 16, and band 0 at its slow clamp above N = 12
+    double top = typical.ring.at(7).value(typical.clamp_low);
+    double bottom = typical.ring.at(0).value(typical.clamp_high);
+    double highest = 2.0 * 16 * typical.fref;
+    double lowest = 2.0 * 12 * typical.fref;
+
+    std::vector<std::pair<std::string, std::function<CaseResult()>>> cases;
+    for (int ratio = 12; ratio <= 16; ++ratio)
+        cases.emplace_back("start_lock_n" + std::to_string(ratio), [&, ratio] { return start_and_lock(typical, ratio); });
+    cases.emplace_back("reference_stopped_20us", [&] { return reference_stopped(typical); });
+    cases.emplace_back("fast_n12_divider_drops_edges_above_1ghz", [&] { return divider_limit(fast); });
+    cases.emplace_back("ring_capped_1pct_slow_n14", [&] { return held_slow(typical); });
+    cases.emplace_back("channel_change_n16_to_n12", [&] { return channel_change(typical); });
+    cases.emplace_back("ring_scaled_n16_1pct_beyond_band7",
+                       [&] { return out_of_range(typical, 16, highest / (1.01 * top), "beyond band 7"); });
+    cases.emplace_back("ring_scaled_n16_10pct_beyond_band7",
+                       [&] { return out_of_range(typical, 16, highest / (1.10 * top), "beyond band 7"); });
+    cases.emplace_back("ring_scaled_n12_1pct_below_band0",
+                       [&] { return out_of_range(typical, 12, 1.01 * lowest / bottom, "below band 0"); });
+    cases.emplace_back("ring_scaled_n12_10pct_below_band0",
+                       [&] { return out_of_range(typical, 12, 1.10 * lowest / bottom, "below band 0"); });
+    cases.emplace_back("divider_bias_override", [&] { return divider_bias(typical); });
+    cases.emplace_back("monitor_read_minus8_deg", [&] { return monitor_read(typical, -8.0); });
+    cases.emplace_back("monitor_read_0_deg", [&] { return monitor_read(typical, 0.0); });
+    cases.emplace_back("monitor_read_plus8_deg", [&] { return monitor_read(typical, 8.0); });
+    cases.emplace_back("ring_order_reversed", [&] { return reversed_order(typical); });
+    cases.emplace_back("swap_override", [&] { return swap_override(typical); });
+
+    // Run every case, a crash or a thrown error counting as a miss
+    int failures = 0;
+    for (const auto& [name, body] : cases) {
+        CaseResult result{false, ""};
+        try {
+            result = body();
+        } catch (const std::exception& error) {
+            result = {false, std::string("error: ") + error.what()};
+        }
+        if (!result.pass)
+            ++failures;
+        std::printf("case %s: %s %s\n", name.c_str(), result.pass ? "pass" : "MISS", result.detail.c_str());
+        std::fflush(stdout);
+    }
+    print("failures", failures);
+    print("cases", static_cast<double>(cases.size()));
+    print("logic_cpu_s", cpu_seconds());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    std::string command = argv[1];
+    try {
+        if (command == "search")
+            return run_search(argc, argv);
+        if (command == "step")
+            return run_step(argc, argv);
+        if (command == "compare")
+            return run_compare(argc, argv);
+        if (command == "analyse")
+            return run_analyse(argc, argv);
+        if (command == "trimtable")
+            return run_trimtable(argc, argv);
+        if (command == "logic")
+            return run_logic(argc, argv);
+        std::cerr << "lanemodel: unknown subcommand " << command << "\n" << usage;
+        return 2;
+    } catch (const UsageError& error) {
+        std::cerr << "lanemodel: " << error.what() << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "lanemodel: " << error.what() << "\n";
+        return 1;
+    }
+}

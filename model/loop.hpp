@@ -1,0 +1,167 @@
+// Event-driven loop
+#pragma once
+
+#include "controller.hpp"
+#include "params.hpp"
+
+#include <functional>
+#include <limits>
+#include <string>
+#include <vector>
+
+namespace loopmodel {
+
+const double never = std::numeric_limits<double>::infinity();
+
+// What a case changes in the loop around the blocks as measured
+struct Conditions {
+    double ring_scale = 1.0;
+    double ring_ceiling_hz = never;
+    double divider_max_hz = never;
+    bool ring_reversed = false;
+    double quadrature_error_deg = 0.0;
+    double reference_stop_from = never;
+    double reference_stop_to = never;
+    std::vector<double> reference_offsets;
+};
+
+// Charge on the filter, constant current between the pump's switching instants
+struct FilterState {
+    double vctrl;
+    double zero;
+};
+
+struct Filter {
+    double r, c1, c2;
+};
+
+FilterState filter_step(const Filter& filter, const FilterState& state, double current, double dt);
+
+enum class ClockEdge { reference_rise, reference_fall, feedback_rise, feedback_fall };
+
+class Loop {
+public:
+    Loop(const Parameters& parameters, const Conditions& conditions);
+
+    // Start the loop at time t with the filter charged to vctrl and zero
+    void start(double t, double vctrl, double zero);
+
+    // First reference edge, and a feedback edge forced at t with the counter restarting there
+    void schedule_reference(double first_edge);
+    void force_feedback_edge(double t);
+
+    // Hold the controller's outputs, or evaluate a controller at every clock edge
+    void hold(const ControllerOutputs& drive);
+    void attach(Controller* controller);
+
+    // Advance the loop
+    void run_until(double t_end);
+    bool run_edges(ClockEdge edge, long count, double time_limit);
+
+    // Evaluate the controller without a clock edge, as a register read does
+    void evaluate_now();
+
+    double time() const { return time_; }
+    const FilterState& filter() const { return state_; }
+    const ControllerOutputs& drive() const { return drive_; }
+    ControllerInputs& inputs() { return inputs_; }
+    Conditions& conditions() { return conditions_; }
+    long edges(ClockEdge edge) const { return edge_counts_[static_cast<int>(edge)]; }
+    int ratio() const { return ratio_; }
+    bool i_leads_q() const { return conditions_.ring_reversed == drive_.qswap; }
+
+    double ring_frequency(double vctrl) const;
+    double pump_current(double vctrl) const;
+    double monitor_average() const;
+    double ladder_tap() const;
+
+    // Edge times and vctrl at each reference edge
+    std::vector<double> reference_edges;
+    std::vector<double> feedback_edges;
+    std::vector<double> vctrl_at_reference;
+
+    // Called after every clock edge, once the controller has answered
+    std::function<void(ClockEdge)> observe;
+
+    // Longest step of the filter and phase integration
+    double max_step = 1e-9;
+
+private:
+    double count_rate(double vctrl) const;
+    FilterState filter_at(const FilterState& from, double current, double dt) const;
+    double count_after(const FilterState& from, double current, double dt) const;
+    bool advance(double t_target);
+    void clock(ClockEdge edge);
+    void apply(const ControllerOutputs& outputs);
+    void reference_rise();
+    void feedback_rise();
+    double reference_time(long index) const;
+    long next_reference_index() const;
+    void run(double t_end, const std::function<bool()>& done);
+    bool in_stop(double t) const;
+
+    const Parameters& parameters_;
+    Conditions conditions_;
+    Filter filter_;
+    FilterState state_{0.0, 0.0};
+    double time_ = 0.0;
+
+    // Reference
+    double reference_start_ = 0.0;
+    long reference_index_ = 0;
+    double reference_fall_ = never;
+
+    // Divider and PFD
+    int ratio_ = 14;
+    double count_ = 0.0;
+    bool feedback_high_ = false;
+    double forced_feedback_ = never;
+    bool up_ = false;
+    bool down_ = false;
+    double pfd_reset_ = never;
+
+    // Controller
+    Controller* controller_ = nullptr;
+    ControllerInputs inputs_;
+    ControllerOutputs drive_;
+    long edge_counts_[4] = {0, 0, 0, 0};
+};
+
+// Controller closed around the loop, the register port driven while clk_ref is low
+class ClosedLoop {
+public:
+    ClosedLoop(const Parameters& parameters, const Conditions& conditions, Controller& controller);
+
+    void reset(long cycles);
+    void write(int address, int data);
+    int read(int address);
+    bool cycles(long count);
+    bool fall();
+
+    const ControllerOutputs& outputs() const { return loop.drive(); }
+
+    Loop loop;
+
+private:
+    double stop_length() const;
+
+    const Parameters& parameters_;
+    Conditions conditions_;
+};
+
+// Phase error rows "cycle error_s ..." and their comparison
+struct ErrorRow {
+    long cycle;
+    double error;
+};
+
+struct StepMismatch {
+    double percent;
+    long cycles;
+};
+
+std::vector<ErrorRow> parse_error_rows(const std::string& text, const std::string& source);
+std::vector<ErrorRow> read_error_rows(const std::string& path);
+StepMismatch step_mismatch(const std::vector<ErrorRow>& model, const std::vector<ErrorRow>& spice);
+
+}  // namespace loopmodel

@@ -3,10 +3,10 @@
 set -euo pipefail
 source "$(dirname "$0")/common.sh"
 
-# List every band at six window points and the preset
+# List every band at six window points and the pump's preset tap (5/12 of vdd)
 low=0.45
 high=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')
-preset=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 1.2 }')
+preset=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 5 / 12 }')
 points=()
 for band in 0 1 2 3 4 5 6 7; do
   for step in 0 1 2 3 4 5; do

@@ -15,10 +15,11 @@ XMt2_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 
 * Divide the supply for the references
 * The clamp taps sit just outside the window over the whole supply range, so the clamps stay off at the window ends.
-* The preset tap is a third of vdd, which is vdd - 1.2 V at 1.8 V and within 60 mV of it at the supply limits.
+* The preset tap is 5/12 of vdd, the middle of the window to within 8 mV over the supply range. A search at
+* mid-window leaves vctrl near the middle at lock, where the ring's gain spreads least over bands and corners.
 XRl1 vdd ref_high vss sky130_fd_pr__res_high_po w=0.35 l=68.38 $ 46/120 of vdd
-XRl2 ref_high ref_preset vss sky130_fd_pr__res_high_po w=0.35 l=50.29 $ 34/120 of vdd
-XRl3 ref_preset ref_low vss sky130_fd_pr__res_high_po w=0.35 l=20.14 $ 14/120 of vdd
+XRl2 ref_high ref_preset vss sky130_fd_pr__res_high_po w=0.35 l=35.215 $ 24/120 of vdd
+XRl3 ref_preset ref_low vss sky130_fd_pr__res_high_po w=0.35 l=35.215 $ 24/120 of vdd
 XRl4 ref_low vss vss sky130_fd_pr__res_high_po w=0.35 l=38.23 $ 26/120 of vdd
 
 * Bias the amplifier tails

@@ -45,6 +45,10 @@ module lanectl_regs (
 
   localparam logic [4:0] RATIO_RESET = 5'd14;
   localparam logic [2:0] TRIM_RESET = 3'd4;
+
+  // Trim of each band, band 7 first, from the loop model at the three corners
+  // It holds the crossover within 1.15 to 1.75 MHz on every channel with the preset at mid-window.
+  localparam logic [23:0] TRIM_TABLE_RESET = {3'd3, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd0};
   localparam logic [2:0] DIVBIAS_RESET = 3'd4;
 
   logic       ratio_valid;
@@ -66,7 +70,7 @@ module lanectl_regs (
       band_set        <= '0;
       trim_set        <= TRIM_RESET;
       divbias_set     <= DIVBIAS_RESET;
-      trim_table      <= {8{TRIM_RESET}};
+      trim_table      <= TRIM_TABLE_RESET;
       restart_request <= 1'b0;
       ratio_change    <= 1'b0;
       monitor_start   <= 1'b0;

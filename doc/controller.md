@@ -28,7 +28,7 @@ The controller is the SystemVerilog logic that starts the PLL, selects its band 
 | fb_rstn | out | 1 | Counter reset, active low |
 | band | out | 3 | Ring band |
 | trim | out | 3 | Pump current trim |
-| preset | out | 1 | Holds vctrl at the pump's vdd/3 tap |
+| preset | out | 1 | Holds vctrl at the pump's preset tap (5/12 of vdd, mid-window) |
 | qorder | in | 1 | Order detector, 1 when Q leads I at the divider output |
 | qswap | out | 1 | Swaps the Q pair |
 | divbias | out | 3 | Divider bias code |

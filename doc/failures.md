@@ -32,11 +32,13 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 ## Phase detector, pump and filter
 
 - **MIM multiplier.** The kit's MIM and res_high_po models ignore mult, so C1 would have been 2 pF. The filter repeats the 2 pF unit with m=39, which the model honours.
-- **Narrow-width mirror error.** An NMOS of W = 2 against one of W = 8 mirrored about 20% off, giving 5.7% up/down mismatch at trim 7. Every ratioed source now uses equal finger widths through nf.
-- **Preset offset.** The same narrow-width effect in the preset buffer's output mirrors put the preset 23 mV low. The output devices now use nf.
+- **Width-dependent threshold.** Current sources of equal finger width but different nf still mirrored up to 12% apart, because the kit shifts a device's threshold with its total width. That gave 8.7% up/down mismatch at trim 3 and left the preset 13 mV low at typical. Every pump and preset source is now a row of identical devices, which brings the mismatch to 0.23% or less over the window at the three corners and the preset to 2 mV low.
 - **Unit-current follower.** The follower's drain sat below its source, so its amplifier saturated and Icp was 7.7 µA. The resistor is now fed from a PMOS copy, with the amplifier driving a common-source NMOS.
 - **Clamp oscillation.** The undegenerated clamp amplifier oscillated by ±120 mV against the filter's R·C2 pole near 9 MHz. A degenerated pair (50 kΩ), 0.7 pF on the gate and 15 kΩ in the driver source make it stable without a 0.3 V overshoot.
 - **Clamp leakage.** Low-threshold clamp drivers leaked microamps at the window ends. Standard-threshold drivers and thresholds at 26/120 and 74/120 of vdd bring the leakage at slow to 6.7 nA.
+- **Pump trim range.** The first cut's 12.4 to 34 µA put the crossover at 0.83 MHz at typical on N = 16 and 2.14 MHz at fast on N = 12, outside the 1.15 to 1.75 MHz that the phase margin needs. The pump now gives 4 + trim cells of vdd/3 over 91 kΩ, 25 to 70 µA at typical, in steps of a quarter of the trim-0 current or less.
+- **Clamp strength.** With up to 86 µA at fast, clamp outputs of four times their drivers let vctrl run to 0.26 V at slow and 1.61 V at fast. Outputs of eight times the driver, with 1.4 pF on each clamp gate, hold it within 10 mV.
+- **Replica amplifier at the low clamp.** The up current oscillated at about 9 MHz, 0.46 V peak to peak at fast, because fast vctrl steps reached nbias through the replica amplifier and its Miller capacitor. A 200 kΩ and 2 pF low-pass on the amplifier's vctrl input removes it.
 
 ## Monitor
 

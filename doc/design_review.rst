@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - A symmetric-load ring runs at f proportional to Vov, so Kring is 1.2 to 1.6 GHz/V at 700 MHz, and a pump and filter sized for 300 MHz/V put the crossover at 4 to 8 MHz with too little phase margin. Plain pfet loads are off at the window's slow end.
      - high
      - Loads are pfet_01v8_lvt. The crossover is Icp·R·fref/(2π·Vov). Icp is 12 to 33 µA, R is 9 kΩ, C1 is 78 pF and C2 is 2.0 pF.
-     - Bench ``tuning`` prints Kring per band at both window ends and at the preset (about 600 to 950 MHz/V at typical, below the first estimate), and bench ``loop`` sets the trim from the Kring it measures at lock. The bandwidth and margin rows wait for the model (``lanepll:spec:bandwidth_low``, ``bandwidth_high``, ``phase_margin``).
+     - The model's rows bandwidth_low, bandwidth_high and phase_margin at every corner (bench ``model``), after the controller's own search and trim on every channel. Bench ``tuning`` prints Kring per band at the window ends and at the preset.
    * - R2
      - At vdd − 0.5 V the lvt loads sit at threshold, a mid-window preset reads every band slow, band 7 misses 800 MHz at slow, and the fast corner drives the divider far above its range.
      - high
      - The window is 0.45 V to vdd − 0.75 V, the preset is vdd − 1.2 V, and the bands are sized at the corners. Coverage counts only points where the output is the ring divided by two.
-     - Bench ``tuning`` at every corner (rows range_low, range_high, band_overlap). The logic case with every band slow waits for the controller.
+     - Bench ``tuning`` at every corner (rows range_low, range_high, band_overlap). Logic cases ``ring_scaled_n16_1pct_beyond_band7`` and ``ring_scaled_n16_10pct_beyond_band7`` read every band below the target.
    * - R3
      - At N = 15 a swallow flag that clears one edge late gives 14-cycle frames, and a ratio change can load a mixed frame.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The metal3 plates of the filter add about 0.3 pF from vctrl to substrate, so vctrl stops following vdd at 10 MHz and the ring's supply jitter exceeds 100 ps.
      - high
      - Both filter capacitors have their metal3 plate on vdd, and 25 fF from vctrl to vss stands in the schematic for the layout's stray capacitance.
-     - The pushing run and the supply_jitter row wait for the model (``lanepll:spec:supply_jitter``).
+     - The supply_jitter row from the ring's pushing, measured with the pump and the loaded filter at 10 MHz (bench ``model``). The run without the stray capacitor and the transistor ripple run are not built (``ripple_run``).
    * - R5
      - The ring swings from vdd down to vctrl, which puts the divider's transconductors in triode for over half of every cycle.
      - medium
@@ -41,32 +41,67 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - A target just beyond band 7 leaves every status bit low forever, or restarts the search every 41 µs.
      - medium
      - Lock must come within 16 windows after a search, or cal_fail is set, the nearest band is held with preset asserted, and no search restarts until a register write.
-     - Logic bench cases, waiting for the controller (``controller``, ``lanepll:spec:logic_bench``).
+     - Logic cases ``ring_scaled_n16_1pct_beyond_band7``, ``ring_scaled_n16_10pct_beyond_band7``, ``ring_scaled_n12_1pct_below_band0`` and ``ring_scaled_n12_10pct_below_band0`` (bench ``logic``): one search, cal_fail, preset held and no lock in each.
    * - R7
      - With the reference stopped, the pump drives vctrl to its rail and the ring stalls while lock stays high.
      - medium
      - The pump clamps vctrl to the window, and a feedback-domain counter clears lock and sets lol.
-     - The pump's clamp is part of the chargepump block. The logic case waits for the controller (``controller``).
+     - The pump's clamps hold vctrl within 10 mV of their taps at full current (pump bench runs at slow and fast). Logic case ``reference_stopped_20us``. The transistor run with the reference stopped at fast is not built (``reference_stop_run``).
    * - R8
      - Nothing drives the enables or the counter reset, so the first feedback edge falls anywhere in the reference period.
      - medium
      - The controller drives ring_en, div_en, cp_en and fb_rstn and releases fb_rstn on a reference edge. The pump is enabled only after the first feedback edge has reset the phase detector.
-     - Bench ``loop`` prints the first feedback edge's offset from the reference (first_fb_offset_ps). The reset test waits for the controller.
+     - The Icarus reset test (``make rtl-test``) checks every output in reset and the order of the enables after it. Benches ``settle`` and ``loop`` print the first feedback edge's offset from the releasing reference edge.
    * - R9
      - The first bench table adds up to about 250 CPU-minutes, over the 30-minute aim.
      - medium
      - The loop runs 3 µs and faults are aimed at short benches.
-     - CI prints each bench's CPU seconds, and bench ``loop`` prints its CPU seconds and time steps.
+     - CI prints each bench's seconds and the CPU seconds of each simulation part. The loop's two-run form (R13) replaces the slow and fast whole-loop runs.
    * - R10
      - The monitor and I/Q budgets summed to exactly their limits, and the XOR's unequal drive into a small averaging resistor reads 1.1° off at slow.
      - medium
      - The first averaging resistor is at least 50 kΩ, and each budget leaves 15% of its limit unallocated.
      - The monitor bench waits (``lanepll:spec:monitor_error``).
+   * - R11
+     - The pump's preset tap (vdd/3) is not the vdd − 1.2 V that the benches assumed, and at slow band 7 reaches 800 MHz only 12 mV inside the window's end.
+     - high
+     - Every bench takes the preset from the pump's tap. The tap is now 5/12 of vdd, the middle of the window, so every channel locks within about half a band of mid-window, where the gain spreads least (see R12). A band that does not reach the channel at the preset is still kept when it is the nearer one. Band 7 at slow is not yet strengthened.
+     - Benches ``tuning``, ``model``, ``settle`` and ``loop`` take the measured tap. Band 7's margin at slow, the channel-reach row and the cold band are open (``channel_reach``, ``case_cold_band``).
+   * - R12
+     - The pump's full trim gives 0.83 to 2.14 MHz over the channels and corners, outside 1.15 to 1.75 MHz.
+     - high
+     - The pump gives 4 + trim cells of vdd/3 over 91 kΩ (25 to 70 µA at typical). A preset at mid-window and a per-band trim table, reset from the loop model at the three corners, hold the crossover on every channel.
+     - Rows bandwidth_low, bandwidth_high and phase_margin from bench ``model`` at every corner, after the controller's own search and trim. Fault ``trim2_segment_always_on`` moves bandwidth_high.
+   * - R13
+     - The whole transistor loop is still settling at slow after 1.8 µs and costs 35 to 47 CPU-minutes a corner.
+     - high
+     - Bench ``settle`` gives the two-run form at every corner: a settling run with the oscillator and dividers behavioural and fitted to the block runs of the corner, then ten reference cycles of the whole transistor loop started in lock with a reference offset of each sign. The whole loop runs at typical only.
+     - Rows lock, phase_step, lock_count, lock_sign, ref_spur and model_agreement_settle (bench ``settle``, every corner); lock_typical, phase_step_typical, power and model_agreement (bench ``loop``, typical).
+   * - R14
+     - The prescaler loads i_p with about 14 µm of gate, the dummies on the other outputs with 3 µm.
+     - medium
+     - Each dummy is to be a copy of the prescaler's clocked input devices in every bench that holds the buffers.
+     - Open (``prescaler_load``).
+   * - R15
+     - The divider's output order follows the ring's, so I leads Q for one ring order only.
+     - medium
+     - An order detector and a swap of the Q pair, set by the controller. The controller latches qorder after start-up and drives qswap, with a register override.
+     - Logic cases ``ring_order_reversed`` and ``swap_override``. The transistor detector and swap and the iq_sequence row are open (``order_detector``, ``lanepll:spec:iq_sequence``).
+   * - R16
+     - With mismatch on, the first cut's buffers spread the differential I/Q crossing at the spine from 84.8° to 95.2°.
+     - high
+     - The buffers are to be redesigned so that their timing is set by devices sized for matching.
+     - Open (``lanepll:spec:iq_error``).
+   * - R17
+     - The ring moves by 189 MHz/V of supply at 10 MHz, about 171 ps peak to peak for 20 mV of ripple against 80 ps.
+     - high
+     - The ring's tails and replica are to hold the tail current against vdd at 10 MHz.
+     - Row supply_jitter from bench ``model`` at every corner, from the pushing measured with the pump and filter attached (open with its figure). The transistor ripple run is open (``ripple_run``).
    * - C1
      - A lost reference cannot clear lock, because the synchroniser, lock and lol all run on the lost clock.
      - medium
      - The feedback-domain missing-reference flag clears lock and sets lol asynchronously, and is released synchronously to clk_ref after the reference returns.
-     - Rule in doc/controller.md. Logic case ``case_reference_loss`` waits for the controller.
+     - Logic case ``reference_stopped_20us``: lol rises while clk_ref is stopped, and lock returns after it.
    * - C2
      - A band chosen cold at slow process on the 400 MHz channel reaches its clamp when the die warms to 125 °C.
      - high
@@ -76,17 +111,17 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - At the fast corner a binary search tries band 4 above 1 GHz, the dividers miss edges, the count reads low, and the search climbs to band 7.
      - high
      - The search runs upwards from band 0 and stops at the first band that reaches the target, so faster bands are never tried.
-     - Rule in doc/controller.md. Logic case ``case_search_upwards`` waits for the controller.
+     - Logic case ``fast_n12_divider_drops_edges_above_1ghz``: the search never passes the first band that reaches the channel.
    * - C4
      - An output held 1% slow counts 253 of 256 edges per window, inside ±4, so lock stays high while the loop slips.
      - medium
      - The count difference accumulates across windows. Lock needs ±1 over four windows and loss of lock is declared past ±2.
-     - Rule in doc/controller.md. Logic case ``case_slow_drift`` waits for the controller.
+     - Logic case ``ring_capped_1pct_slow_n14``: lol within four windows.
    * - C5
      - A channel change from 400 to 300 MHz keeps the old band and trim, so the bandwidth rises to 2.3 MHz at a corner.
      - medium
      - A write that changes N clears lock, asserts preset, changes the ratio with fb_rstn low, and reruns the search and the trim.
-     - Rule in doc/controller.md. Logic case ``case_channel_change`` waits for the controller.
+     - Logic case ``channel_change_n16_to_n12``: lock clears, one search runs and the new band's trim is loaded.
    * - C6
      - The sequence row counts an error when the output does not follow the input order, so a divider whose order reverses with the ring passes, and one that keeps a fixed order fails.
      - medium

@@ -39,6 +39,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Pump trim range.** The first cut's 12.4 to 34 µA put the crossover at 0.83 MHz at typical on N = 16 and 2.14 MHz at fast on N = 12, outside the 1.15 to 1.75 MHz that the phase margin needs. The pump now gives 4 + trim cells of vdd/3 over 91 kΩ, 25 to 70 µA at typical, in steps of a quarter of the trim-0 current or less.
 - **Clamp strength.** With up to 86 µA at fast, clamp outputs of four times their drivers let vctrl run to 0.26 V at slow and 1.61 V at fast. Outputs of eight times the driver, with 1.4 pF on each clamp gate, hold it within 10 mV.
 - **Replica amplifier at the low clamp.** The up current oscillated at about 9 MHz, 0.46 V peak to peak at fast, because fast vctrl steps reached nbias through the replica amplifier and its Miller capacitor. A 200 kΩ and 2 pF low-pass on the amplifier's vctrl input removes it.
+- **Preset near the window's fast end.** With the search at vdd/3 the kept band locks wherever its curve meets the channel, so the ring's gain at lock ran from about 450 MHz/V (typical, 600 MHz, vctrl 0.54 V) to 930 MHz/V (fast, 600 MHz on band 0, vctrl 0.88 V). No per-band trim could hold both, and the model put the crossover at 2.1 MHz at fast on N = 12 with the best table. The preset tap is now 5/12 of vdd, the middle of the window, so every channel locks within half a band of mid-window, and one per-band table holds the crossover between 1.15 and 1.61 MHz at the three corners (loop model with the block runs of each corner).
 
 ## Monitor
 

@@ -37,7 +37,8 @@ pump_drive() {
 
 # Static currents, leakage, preset and clamps in one DC deck
 # Pump a holds vctrl at a bench source. Pump b drives its own filter, so the preset and the clamps set its vctrl (free).
-# The sweeps take ten steps between the recorded points, because wider steps sent every point into gmin stepping.
+# The sweeps step straight between the recorded points. Under the sign-off's HSPICE compatibility mode every
+# point with dn asserted goes through gmin stepping whatever the step, so finer steps only cost time.
 pump_static() {
   local deck=$SIGNOFF_DIR/pump_static.sp data=$SIGNOFF_DIR/pump_static.dat
   local trim bit state
@@ -140,17 +141,15 @@ pump_static_records() {
     function fail(text) { print "bench: " text > "/dev/stderr"; failed = 1; exit 1 }
     NF != 2 { fail("unparsed line in the static sweeps: " $0) }
     {
-      row = NR - 1; sweep = int(row / 41); fine = row % 41
+      row = NR - 1; sweep = int(row / 5); point = row % 5
       if (sweep > 16) fail("more than 17 static sweeps")
-      expected = low + step * fine / 10
-      if ($1 - expected > 1e-6 || expected - $1 > 1e-6) fail("sweep " sweep " row " fine " is at " $1 " V, not " expected)
-      if (fine % 10 != 0) next
-      point = fine / 10
+      expected = low + step * point
+      if ($1 - expected > 1e-6 || expected - $1 > 1e-6) fail("sweep " sweep " row " point " is at " $1 " V, not " expected)
       vctrl[point] = $1; current[sweep, point] = $2
     }
     END {
       if (failed) exit 1
-      if (NR != 697) fail("the static sweeps gave " NR " rows, not 697")
+      if (NR != 85) fail("the static sweeps gave " NR " rows, not 85")
       for (trim = 0; trim < 8; trim++)
         for (point = 0; point < 5; point++) {
           up = -current[2 * trim, point]; down = current[2 * trim + 1, point]
@@ -323,7 +322,7 @@ measure_pump_filter() {
   pump_low=0.45
   pump_high=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')
   pump_step=$(awk -v a="$pump_low" -v b="$pump_high" 'BEGIN { printf "%.6f", (b - a) / 4 }')
-  pump_fine=$(awk -v s="$pump_step" 'BEGIN { printf "%.7f", s / 10 }')
+  pump_fine=$pump_step
   pump_sweep_end=$(awk -v a="$pump_low" -v s="$pump_step" 'BEGIN { printf "%.6f", a + 4.0001 * s }')
   pump_middle=$(awk -v a="$pump_low" -v s="$pump_step" 'BEGIN { printf "%.4f", a + 2 * s }')
   pump_push=1e-6

@@ -28,7 +28,7 @@ XMb1 nbias0 nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMb2 pbias0 nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb3 pbias0 pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Force a third of vdd across the unit resistor
+* Force the preset tap (5/12 of vdd) across the unit resistor
 XMr_tail r_src pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA
 XMr1 r_mir ref_preset r_src vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr2 r_gate r_sense r_src vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,14 +38,14 @@ XCr r_gate vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF dominant pole
 XMr_drive pbias r_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to lower the loop gain
 XMp_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ one cell
 XMr_copy r_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XRu r_sense vss vss sky130_fd_pr__res_high_po w=0.35 l=90.5 $ 91 kOhm, 6.6 uA a cell at 1.8 V
+XRu r_sense vss vss sky130_fd_pr__res_high_po w=0.35 l=113.1 $ 114 kOhm, 6.6 uA a cell at 1.8 V
 Cwire_rsense r_sense vss 2f $ wire estimate
 Cwire_pbias pbias vss 5f $ wire estimate
 
 * Source the down current
 * en opens only the branches into vctrl. The bias loops stay on, so the pump acts within a gate delay of en rising.
 * Every source is a row of identical cells. The kit shifts a device's threshold with its total width, so segments of equal finger width but different nf mirrored up to 12% apart.
-XMp_base1 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four cells of vdd/3 over Ru, about 25 uA at 1.8 V
+XMp_base1 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four cells of the preset tap over Ru, about 25 uA at 1.8 V
 XMp_base2 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_base3 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_base4 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16

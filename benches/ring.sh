@@ -216,8 +216,9 @@ measure_ring_noise() {
   # Kick p0 every few periods at the kicks' own fractions of the period, taken seven apart, so a small error in the
   # first run's period spreads over the cycle instead of piling the kicks onto a few phases
   # Each kick is a 4 fC trapezoid, 5 ps edges and 20 ps flat, small against the node's charge swing.
-  # The kicks start at 90 ns, because the crossing train still bends by a picosecond until about 80 ns.
-  first=90e-9
+  # The kicks start at 130 ns, because the crossing train still bends by a picosecond until about 80 ns at typical,
+  # and later at slow, where the ring starts near 27 ns.
+  first=130e-9
   step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 200 }')
   stop=$(awk -v a="$first" -v p="$period" -v n="$kicks" -v s="$spacing" 'BEGIN { printf "%.4e", a + (n + 1) * s * p }')
   awk -v a="$first" -v p="$period" -v n="$kicks" -v s="$spacing" -v q="$charge" 'BEGIN {

@@ -2,7 +2,7 @@
 # Plots for the README from a sign-off run folder
 #
 # Usage: python3 doc/plots.py RUN_FOLDER   (for example build/signoff/lanepll)
-# Writes doc/tuning_typical.png and doc/lock_typical.png. Needs matplotlib.
+# Writes doc/tuning_typical.png, doc/lock_typical.png, doc/settle.png and doc/noise_typical.png. Needs matplotlib.
 import subprocess
 import sys
 from pathlib import Path
@@ -73,4 +73,42 @@ bottom.set_xlabel("time (us)")
 bottom.set_ylabel("vctrl (V)")
 figure.tight_layout()
 figure.savefig(doc / "lock_typical.png")
+
+
+def read_rows(path):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return [(int(row[0]), float(row[1])) for row in rows]
+
+
+# Plot the settling runs against the model at every corner
+print("plots: settling runs")
+figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+for corner, colour in (("typical", "C0"), ("slow", "C1"), ("fast", "C2")):
+    folder = run / "spec/settle" / corner
+    spice = read_rows(folder / "settle.rows")
+    model = read_rows(folder / "model_step.rows")
+    axes.plot([c for c, e in spice], [e * 1e12 for c, e in spice], color=colour, label=f"{corner}, transistor PFD and pump")
+    axes.plot([c for c, e in model], [e * 1e12 for c, e in model], color=colour, linestyle="--", label=f"{corner}, model")
+axes.axhspan(-100, 100, color="0.9")
+axes.set_xlabel("reference cycle")
+axes.set_ylabel("phase error (ps)")
+axes.set_title("Settling run against the loop model, N = 14", fontsize=10)
+axes.legend(fontsize=6)
+figure.tight_layout()
+figure.savefig(doc / "settle.png")
+
+# Plot the output phase noise by source
+print("plots: phase noise by source")
+lines = (run / "spec/model/typical/noise.table").read_text().splitlines()
+names = lines[0].split()
+columns = list(zip(*[[float(value) for value in line.split()] for line in lines[1:] if line.strip()]))
+figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+for index, name in enumerate(names[1:], start=1):
+    axes.semilogx(columns[0], columns[index], label=name.replace("_dbc", ""))
+axes.set_xlabel("offset (Hz)")
+axes.set_ylabel("phase noise (dBc/Hz)")
+axes.set_title("Output phase noise by source, typical, model (estimate)", fontsize=10)
+axes.legend(fontsize=7)
+figure.tight_layout()
+figure.savefig(doc / "noise_typical.png")
 print("plots: done")

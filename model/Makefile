@@ -16,7 +16,7 @@ $(BUILD)/%.o: %.cpp measure.hpp | $(BUILD)
 $(BUILD)/loop.o $(BUILD)/params.o $(BUILD)/lanemodel.o: loop.hpp params.hpp controller.hpp analysis.hpp
 $(BUILD)/analysis.o: analysis.hpp
 
-$(BUILD)/test_%.o: tests/test_%.cpp measure.hpp loop.hpp params.hpp controller.hpp analysis.hpp | $(BUILD)
+$(BUILD)/test_%.o: tests/test_%.cpp tests/check.hpp measure.hpp loop.hpp params.hpp controller.hpp analysis.hpp | $(BUILD)
 	$(CXX) $(CXXFLAGS) -I. -c $< -o $@
 
 $(BIN)/lanemeasure: $(BUILD)/lanemeasure.o $(BUILD)/measure.o | $(BIN)

@@ -11,64 +11,16 @@
 #include <unistd.h>
 #include <vector>
 
+#include "check.hpp"
+
 using namespace loopmodel;
 
 namespace {
 
 const double pi = 3.14159265358979323846;
 
-struct TestFailure : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-std::vector<std::pair<std::string, std::function<void()>>>& registry()
-{
-    static std::vector<std::pair<std::string, std::function<void()>>> tests;
-    return tests;
-}
-
-struct Registrar {
-    Registrar(const char* name, std::function<void()> body) { registry().emplace_back(name, body); }
-};
-
-#define TEST(name)                                 \
-    void name();                                   \
-    Registrar registrar_##name(#name, name);       \
-    void name()
-
-#define CHECK(condition)                                                                  \
-    do {                                                                                  \
-        if (!(condition))                                                                 \
-            throw TestFailure("line " + std::to_string(__LINE__) + ": " #condition);      \
-    } while (0)
-
-#define CHECK_NEAR(actual, expected, tolerance)                                                       \
-    do {                                                                                              \
-        double actual_value = (actual);                                                               \
-        double expected_value = (expected);                                                           \
-        if (!(std::fabs(actual_value - expected_value) <= (tolerance))) {                             \
-            std::ostringstream message;                                                               \
-            message.precision(12);                                                                    \
-            message << "line " << __LINE__ << ": " #actual " = " << actual_value << ", expected "     \
-                    << expected_value << " within " << (tolerance);                                   \
-            throw TestFailure(message.str());                                                         \
-        }                                                                                             \
-    } while (0)
-
 #define CHECK_RELATIVE(actual, expected, fraction) \
     CHECK_NEAR(actual, expected, std::fabs(expected) * (fraction))
-
-#define CHECK_THROWS(expression)                                                                     \
-    do {                                                                                             \
-        bool thrown = false;                                                                         \
-        try {                                                                                        \
-            (void)(expression);                                                                      \
-        } catch (const AnalysisError&) {                                                             \
-            thrown = true;                                                                           \
-        }                                                                                            \
-        if (!thrown)                                                                                 \
-            throw TestFailure("line " + std::to_string(__LINE__) + ": no AnalysisError from " #expression); \
-    } while (0)
 
 std::string folder;
 
@@ -345,7 +297,7 @@ TEST(noise_table_rows)
     CHECK_NEAR(rows[20][5], 10.0 * std::log10(sum), 1e-3);
 
     // Fail on a folder that does not exist
-    CHECK_THROWS(integrated_jitter(point, noise, 10e3, 12.5e6, 300.0, folder + "/missing/noise.txt"));
+    CHECK_THROWS(integrated_jitter(point, noise, 10e3, 12.5e6, 300.0, folder + "/missing/noise.txt"), AnalysisError);
 }
 
 TEST(supply_jitter_hand_example)
@@ -366,43 +318,43 @@ TEST(bad_inputs_throw)
     // Loop point
     LoopPoint bad = point;
     bad.icp_a = -40e-6;
-    CHECK_THROWS(crossover(bad));
+    CHECK_THROWS(crossover(bad), AnalysisError);
     bad = point;
     bad.kring_hz_per_v = nan;
-    CHECK_THROWS(crossover(bad));
+    CHECK_THROWS(crossover(bad), AnalysisError);
     bad = point;
     bad.c2_f = 0.0;
-    CHECK_THROWS(transfers(bad, 1e6));
+    CHECK_THROWS(transfers(bad, 1e6), AnalysisError);
     bad = point;
     bad.ratio = 0;
-    CHECK_THROWS(crossover(bad));
+    CHECK_THROWS(crossover(bad), AnalysisError);
 
     // Noise
     NoiseInputs noisy = noise;
     noisy.qmax_c = 0.0;
-    CHECK_THROWS(ring_phase_noise(noisy, 1e6));
-    CHECK_THROWS(integrated_jitter(point, noisy, 10e3, 12.5e6, 300.0, ""));
+    CHECK_THROWS(ring_phase_noise(noisy, 1e6), AnalysisError);
+    CHECK_THROWS(integrated_jitter(point, noisy, 10e3, 12.5e6, 300.0, ""), AnalysisError);
     noisy = noise;
     noisy.in2_white = nan;
-    CHECK_THROWS(integrated_jitter(point, noisy, 10e3, 12.5e6, 300.0, ""));
+    CHECK_THROWS(integrated_jitter(point, noisy, 10e3, 12.5e6, 300.0, ""), AnalysisError);
     noisy = noise;
     noisy.duty = 1.5;
-    CHECK_THROWS(integrated_jitter(point, noisy, 10e3, 12.5e6, 300.0, ""));
+    CHECK_THROWS(integrated_jitter(point, noisy, 10e3, 12.5e6, 300.0, ""), AnalysisError);
     noisy = noise;
     noisy.reference_floor_dbc = nan;
-    CHECK_THROWS(integrated_jitter(point, noisy, 10e3, 12.5e6, 300.0, ""));
+    CHECK_THROWS(integrated_jitter(point, noisy, 10e3, 12.5e6, 300.0, ""), AnalysisError);
 
     // Limits and temperature
-    CHECK_THROWS(integrated_jitter(point, noise, 12.5e6, 10e3, 300.0, ""));
-    CHECK_THROWS(integrated_jitter(point, noise, 0.0, 12.5e6, 300.0, ""));
-    CHECK_THROWS(integrated_jitter(point, noise, 10e3, 12.5e6, 0.0, ""));
-    CHECK_THROWS(ring_phase_noise(noise, -1e6));
+    CHECK_THROWS(integrated_jitter(point, noise, 12.5e6, 10e3, 300.0, ""), AnalysisError);
+    CHECK_THROWS(integrated_jitter(point, noise, 0.0, 12.5e6, 300.0, ""), AnalysisError);
+    CHECK_THROWS(integrated_jitter(point, noise, 10e3, 12.5e6, 0.0, ""), AnalysisError);
+    CHECK_THROWS(ring_phase_noise(noise, -1e6), AnalysisError);
 
     // Supply jitter
-    CHECK_THROWS(supply_jitter_pp_ps(0.0, 0.02, 700e6, 10e6));
-    CHECK_THROWS(supply_jitter_pp_ps(nan, 0.02, 700e6, 10e6));
-    CHECK_THROWS(supply_jitter_pp_ps(189e6, 0.02, 0.0, 10e6));
-    CHECK_THROWS(supply_jitter_pp_ps(189e6, -0.02, 700e6, 10e6));
+    CHECK_THROWS(supply_jitter_pp_ps(0.0, 0.02, 700e6, 10e6), AnalysisError);
+    CHECK_THROWS(supply_jitter_pp_ps(nan, 0.02, 700e6, 10e6), AnalysisError);
+    CHECK_THROWS(supply_jitter_pp_ps(189e6, 0.02, 0.0, 10e6), AnalysisError);
+    CHECK_THROWS(supply_jitter_pp_ps(189e6, -0.02, 700e6, 10e6), AnalysisError);
 }
 
 int main()

@@ -12,61 +12,14 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include "check.hpp"
+
 using namespace measure;
 
 namespace {
 
 const double pi = 3.14159265358979323846;
 
-struct TestFailure : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-std::vector<std::pair<std::string, std::function<void()>>>& registry()
-{
-    static std::vector<std::pair<std::string, std::function<void()>>> tests;
-    return tests;
-}
-
-struct Registrar {
-    Registrar(const char* name, std::function<void()> body) { registry().emplace_back(name, body); }
-};
-
-#define TEST(name)                                 \
-    void name();                                   \
-    Registrar registrar_##name(#name, name);       \
-    void name()
-
-#define CHECK(condition)                                                                  \
-    do {                                                                                  \
-        if (!(condition))                                                                 \
-            throw TestFailure("line " + std::to_string(__LINE__) + ": " #condition);      \
-    } while (0)
-
-#define CHECK_NEAR(actual, expected, tolerance)                                                       \
-    do {                                                                                              \
-        double actual_value = (actual);                                                               \
-        double expected_value = (expected);                                                           \
-        if (!(std::fabs(actual_value - expected_value) <= (tolerance))) {                             \
-            std::ostringstream message;                                                               \
-            message.precision(12);                                                                    \
-            message << "line " << __LINE__ << ": " #actual " = " << actual_value << ", expected "     \
-                    << expected_value << " within " << (tolerance);                                   \
-            throw TestFailure(message.str());                                                         \
-        }                                                                                             \
-    } while (0)
-
-#define CHECK_THROWS(expression, type)                                                               \
-    do {                                                                                             \
-        bool thrown = false;                                                                         \
-        try {                                                                                        \
-            (void)(expression);                                                                      \
-        } catch (const type&) {                                                                      \
-            thrown = true;                                                                           \
-        }                                                                                            \
-        if (!thrown)                                                                                 \
-            throw TestFailure("line " + std::to_string(__LINE__) + ": no " #type " from " #expression); \
-    } while (0)
 
 std::string command_path;
 std::string folder;

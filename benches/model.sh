@@ -1,0 +1,448 @@
+#!/usr/bin/env bash
+# Loop model, settling run and transistor loop
+set -euo pipefail
+mode=${1:-}
+case "$mode" in
+  model | settle | loop) ;;
+  *)
+    echo "usage: bash benches/model.sh model|settle|loop" >&2
+    exit 2
+    ;;
+esac
+source "$(dirname "$0")/common.sh"
+source "$root/benches/pump.sh"
+source "$root/benches/ring.sh"
+lanemodel=$root/build/bin/lanemodel
+if [ ! -x "$lanemodel" ]; then
+  echo "bench: $lanemodel is missing (run make first)" >&2
+  exit 2
+fi
+
+ratio=14
+fref=25e6
+ring_target=$(awk -v n=$ratio -v f=$fref 'BEGIN { printf "%.6e", 2 * n * f }')
+threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+params=$SIGNOFF_DIR/model.params
+
+# Report the CPU seconds that ngspice and the other children used since the last mark
+# times runs in this shell, since a subshell's own children are not the bench's.
+cpu_mark=0
+mark_cpu() {
+  local name=$1 now
+  times > "$SIGNOFF_DIR/cpu.times"
+  now=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' \
+    "$SIGNOFF_DIR/cpu.times")
+  echo "bench: $name took $(awk -v a="$now" -v b="$cpu_mark" 'BEGIN { printf "%.1f", a - b }') CPU seconds" >&2
+  echo "${name}_cpu_s = $(awk -v a="$now" -v b="$cpu_mark" 'BEGIN { printf "%.1f", a - b }')"
+  cpu_mark=$now
+}
+
+# Run lanemodel, stopping the bench when it fails
+run_model() {
+  local text
+  if ! text=$("$lanemodel" "$@"); then
+    echo "bench: lanemodel $1 failed" >&2
+    exit 1
+  fi
+  printf '%s\n' "$text"
+}
+
+# Transient analysis seconds of one deck's log
+analysis_seconds() {
+  local value
+  value=$(awk '/Total analysis time/ { value = $NF } END { print value }' "$1")
+  if [ -z "$value" ]; then
+    echo "bench: no analysis time in $1" >&2
+    exit 1
+  fi
+  printf '%s' "$value"
+}
+
+# Value of a named column at a time, interpolated in a wrdata file
+value_at() {
+  local data=$1 column=$2 when=$3
+  awk -v name="$column" -v t="$when" '
+    NR == 1 { for (i = 1; i <= NF; i++) if ($i == name) index_ = i; if (!index_) exit 1; next }
+    $1 >= t { if (NR == 2) exit 1; printf "%.6f", last + ($index_ - last) * (t - before) / ($1 - before); found = 1; exit }
+    { before = $1; last = $index_ }
+    END { if (!found) exit 1 }' "$data" || {
+    echo "bench: no $column at $when s in $data" >&2
+    exit 1
+  }
+}
+
+# Build the model parameters from the block runs at this corner
+{
+  echo "# Loop model parameters at $SIGNOFF_CORNER, measured by bench $mode"
+  echo "corner $SIGNOFF_CORNER"
+  echo "vdd $vdd"
+  echo "fref $fref"
+  echo "window 0.45 $(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')"
+} > "$params"
+measure_pump_filter "$params"
+measure_ring_table "$params"
+mark_cpu measure
+
+# Take the band, trim and lock point of the 700 MHz channel from the controller's own search
+search=$(run_model search "$params" --ratio $ratio)
+if [ "$(figure cal_fail "$search")" != 0 ]; then
+  echo "bench: the model's search ends in cal_fail at N = $ratio" >&2
+  exit 1
+fi
+band=$(figure band "$search")
+trim=$(figure trim "$search")
+vctrl_lock=$(figure vctrl_lock "$search")
+echo "bench: the search picks band $band, trim $trim, vctrl $vctrl_lock V" >&2
+echo "search_band = $band"
+echo "search_trim = $trim"
+echo "search_vctrl_lock_v = $vctrl_lock"
+
+# Refine the lock point of that band on the transistor clock path
+# One clock-path run holds three plateaus 30 mV apart, slow to fast, so the ring starts once. The first is read
+# only after 150 ns, because at the slow corner the ring is still 0.5% fast at 50 ns and settles near 120 ns.
+refine_vctrl() {
+  local schedule=$SIGNOFF_DIR/refine.schedule picked
+  awk -v b="$band" -v v="$vctrl_lock" 'BEGIN {
+    t = 0
+    for (k = 1; k >= -1; k--) {
+      settle = (k == 1) ? 150e-9 : 12e-9
+      printf "%d %.4f %.4e %.4e %.4e\n", b, v + 0.03 * k, t, t + settle, t + settle + 8e-9
+      t += settle + 8e-9
+    }
+  }' > "$schedule"
+  ring_plateau_deck refine "$schedule" "$(awk 'END { printf "%.4e", $5 }' "$schedule")" 20p
+  ring_plateau_frequencies "$SIGNOFF_DIR/refine.dat" "$schedule" "$SIGNOFF_DIR/refine.table"
+  if ! picked=$("$measure" pickband "$SIGNOFF_DIR/refine.table" --target "$ring_target" --preset "$vctrl_lock"); then
+    echo "bench: band $band does not reach $ring_target Hz within 30 mV of the model's lock point" >&2
+    exit 1
+  fi
+  vctrl_preset=$(figure vctrl_lock "$picked")
+  echo "vctrl_preset_v = $vctrl_preset"
+  mark_cpu refine
+}
+
+# Reference edges every 40 ns from 20 ns until STOP
+reference_pwl() {
+  awk -v v="$vdd" -v end="$1" 'BEGIN {
+    printf "0 0"
+    for (t = 20e-9; t < end; t += 40e-9)
+      printf " %.5e 0 %.5e %s %.5e %s %.5e 0", t - 5e-11, t + 5e-11, v, t + 20e-9 - 5e-11, v, t + 20e-9 + 5e-11
+  }'
+}
+
+# Write and run a whole transistor loop deck, placing the reference on the feedback edges as it runs
+# fb_rstn rises with the reference edge at 140 ns. The run stops at the first feedback edge after it and enables the
+# pump 5 ns later, once that edge has reset the phase detector. It stops again at the second feedback edge, from
+# which the reference edges follow every 40 ns, each shifted by the next of OFFSETS, and it ends LENGTH after that edge.
+# Device bypass stays off: with it the oscillating ring draws a false 0.26 uA from vctrl, which only gates reach.
+write_loop() {
+  local name=$1 length=$2 offsets=$3 step_time count index edges=""
+  step_time=$(awk -v n="$ring_target" 'BEGIN { printf "%.4e", 1 / (n * 50) }')
+  count=$(awk -v list="$offsets" 'BEGIN { print split(list, offset, " ") }')
+  for index in $(seq 0 $((count - 1))); do
+    edges+=" \$&rise${index} 0 \$&top${index} $vdd \$&fall${index} $vdd \$&bottom${index} 0"
+  done
+  {
+    echo "* Transistor loop at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".include \"$root/circuits/lanepll.spice\""
+    echo ".options method=trap klu"
+    echo "vref ref_source 0 pwl($(reference_pwl 1.5e-7))"
+    echo "vcp_en cp_en_source 0 pwl(0 0 1 0 1.1 $vdd)"
+    echo "rcp_en cp_en_source cp_en 1k"
+    for bit in 0 1 2; do
+      echo "vband$bit band${bit}_source 0 dc $(level $(( band & (1 << bit) )))"
+      echo "rband$bit band${bit}_source band$bit 1k"
+      echo "vtrim$bit trim${bit}_source 0 dc $(level $(( trim & (1 << bit) )))"
+      echo "rtrim$bit trim${bit}_source trim$bit 1k"
+    done
+    echo ".ic v(vctrl)=$vctrl_preset v(xpll.xfilter.zero)=$vctrl_preset"
+    cat "$root/benches/loop_bench.sp"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(ref) v(fb) v(i_p) v(vctrl) v(xpll.xfilter.zero) v(vdd) vsupply#branch"
+
+    # Enable the pump after the first feedback edge
+    echo "stop when time > 1.41e-7 when v(fb) > $threshold"
+    echo "tran $step_time $(awk -v l="$length" 'BEGIN { printf "%.4e", 2.3e-7 + l }') 0 $step_time"
+    echo "meas tran first_fb when v(fb)=$threshold rise=1 from=1.41e-7"
+    echo "let enable = first_fb + 5e-9"
+    echo "let enable_top = enable + 1e-10"
+    echo "alter @vcp_en[pwl] = [ 0 0 \$&enable 0 \$&enable_top $vdd ]"
+    echo "delete all"
+
+    # Place the reference edges from the second feedback edge on
+    echo "let limit = first_fb + 2e-8"
+    echo "stop when time > \$&limit when v(fb) > $threshold"
+    echo "resume"
+    echo "meas tran second_fb when v(fb)=$threshold rise=1 from=\$&limit"
+    awk -v list="$offsets" 'BEGIN {
+      count = split(list, offset, " ")
+      for (k = 0; k < count; k++) {
+        t = 40e-9 * k + offset[k + 1]
+        printf "let rise%d = second_fb + %.5e\nlet top%d = second_fb + %.5e\n", k, t - 5e-11, k, t + 5e-11
+        printf "let fall%d = second_fb + %.5e\nlet bottom%d = second_fb + %.5e\n", k, t + 20e-9 - 5e-11, k, t + 20e-9 + 5e-11
+      }
+    }'
+    echo "alter @vref[pwl] = [ $(reference_pwl 1.5e-7)$edges ]"
+    echo "delete all"
+    echo "let finish = second_fb + $length"
+    echo "stop when time > \$&finish"
+    echo "resume"
+    echo "rusage all"
+    echo "echo feedback_edges \$&first_fb \$&second_fb \$&enable"
+    echo "wrdata $SIGNOFF_DIR/$name.dat v(ref) v(fb) v(i_p) v(vctrl) v(xpll.xfilter.zero) v(vdd) i(vsupply)"
+    echo ".endc"
+    echo ".end"
+  } > "$SIGNOFF_DIR/$name.sp"
+  run_deck "$SIGNOFF_DIR/$name.sp"
+
+  # Read back where the feedback edges fell
+  read -r first_fb second_fb enable < <(awk '$1 == "feedback_edges" { print $2, $3, $4 }' "$SIGNOFF_DIR/$name.log")
+  if [ -z "${enable:-}" ]; then
+    echo "bench: $name.log does not say where the feedback edges fell" >&2
+    exit 1
+  fi
+  echo "${name}_first_fb_offset_ps = $(awk -v t="$first_fb" 'BEGIN { printf "%.1f", (t - 140e-9) * 1e12 }')"
+}
+
+# Run lanemodel step from a run's first compared pair, and compare the two
+# The filter's state is read at that pair's feedback edge, where the model starts.
+compare_model() {
+  local data=$1 rows=$2 zero_column=$3 from=$4 first_error first_reference first_feedback vctrl zero cycles
+  first_error=$(awk 'NR == 1 { print $2 }' "$rows")
+  first_reference=$("$measure" edges "$data" 'v(ref)' --threshold "$threshold" --from "$from" | sed -n 1p)
+  if [ -z "$first_reference" ]; then
+    echo "bench: no reference edge after $from s in $data" >&2
+    exit 1
+  fi
+  first_feedback=$(awk -v r="$first_reference" -v e="$first_error" 'BEGIN { printf "%.6e", r - e }')
+  vctrl=$(value_at "$data" 'v(vctrl)' "$first_feedback")
+  zero=$(value_at "$data" "$zero_column" "$first_feedback")
+  cycles=$(wc -l < "$rows")
+  echo "bench: model step from vctrl $vctrl V, zero $zero V, error $first_error s, $cycles cycles" >&2
+  model_step=$(run_model step "$params" --ratio $ratio --band "$band" --trim "$trim" --vctrl "$vctrl" --zero "$zero" \
+    --error "$first_error" --cycles "$cycles" --out "$SIGNOFF_DIR/model_step.rows")
+  local comparison
+  comparison=$(run_model compare "$SIGNOFF_DIR/model_step.rows" "$rows")
+  echo "model_lock_error_ps = $(figure lock_error_ps "$model_step")"
+  echo "step_mismatch_pct = $(figure step_mismatch_pct "$comparison")"
+  echo "compared_cycles = $(figure cycles "$comparison")"
+}
+
+# Gate capacitance that the stopped ring puts on vctrl at the lock point
+# The behavioural oscillator carries it, so the filter sees the load of the ring it stands for.
+ring_gate_load() {
+  local deck=$SIGNOFF_DIR/ring_gate.sp
+  {
+    echo "* Ring gate load on vctrl at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo "vsupply vdd 0 {vdd}"
+    echo "vvctrl vctrl 0 dc $vctrl_lock ac 1"
+    for bit in 0 1 2; do
+      echo "vband$bit band$bit 0 dc $(level $(( band & (1 << bit) )))"
+    done
+    echo "Xring vdd 0 vctrl band0 band1 band2 0 p0 n0 p1 n1 p2 n2 p3 n3 ring"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "ac lin 1 1e6 1e6"
+    echo "let load = abs(imag(i(vvctrl))) / (2 * pi * 1e6)"
+    echo "echo ring_gate_load \$&load"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  gate_load=$(awk '$1 == "ring_gate_load" { print $2 }' "${deck%.sp}.log")
+  if ! awk -v c="$gate_load" 'BEGIN { exit !(c > 1e-15 && c < 1e-11) }'; then
+    echo "bench: ring gate load '$gate_load' F is not a capacitance" >&2
+    exit 1
+  fi
+  echo "ring_gate_load_ff = $(awk -v c="$gate_load" 'BEGIN { printf "%.1f", c * 1e15 }')"
+}
+
+# Settling run: phase detector, pump and filter on transistors, the oscillator and dividers behavioural
+# The oscillator runs at the feedback rate, the ring's table for the band divided by 2N, and starts with its
+# feedback edges STEP ahead of the reference. The pump is enabled after the first pair of edges.
+settle_run() {
+  local step=2e-9 cycles=100 enable=25e-9 curve=$SIGNOFF_DIR/settle_curve.table stop controls rates phase
+  awk -v b="$band" '$1 == "ring" && $2 == b { print $3, $4 }' "$params" | sort -g > "$curve"
+  if [ "$(wc -l < "$curve")" -lt 4 ]; then
+    echo "bench: fewer than 4 ring points for band $band in $params" >&2
+    exit 1
+  fi
+  controls=$(awk '{ printf "%s%s", (NR > 1 ? " " : ""), $1 }' "$curve")
+  rates=$(awk -v n=$ratio '{ printf "%s%.9e", (NR > 1 ? " " : ""), $2 / (2 * n) }' "$curve")
+  ring_gate_load
+
+  # d_osc rises at half its cycle, so its starting phase puts the first rise at 20 ns - STEP
+  phase=$(awk -v f=$fref -v s=$step 'BEGIN { x = 0.5 - (20e-9 - s) * f; x -= int(x); if (x < 0) x += 1; printf "%.6f", 360 * x }')
+  stop=$(awk -v k=$cycles 'BEGIN { printf "%.5e", 60e-9 + 40e-9 * k + 10e-9 }')
+  {
+    echo "* Settling run at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".options method=trap klu"
+    echo "vref ref_source 0 pwl($(reference_pwl "$stop"))"
+    echo "vcp_en cp_en_source 0 pwl(0 0 $enable 0 $(awk -v t=$enable 'BEGIN { print t + 1e-10 }') $vdd)"
+    for bit in 0 1 2; do
+      echo "vtrim$bit trim${bit}_source 0 dc $(level $(( trim & (1 << bit) )))"
+      echo "rtrim$bit trim${bit}_source trim$bit 1k"
+    done
+    cat "$root/benches/settle_bench.sp"
+    echo ".model oscillator d_osc(cntl_array=[$controls] freq_array=[$rates] duty_cycle=0.5 init_phase=$phase"
+    echo "+ rise_delay=1e-12 fall_delay=1e-12)"
+    echo "Cring vctrl vdd $gate_load"
+    echo ".ic v(vctrl)=$vctrl_lock v(xfilter.zero)=$vctrl_lock"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(ref) v(fb) v(vctrl) v(xfilter.zero)"
+    echo "tran 20p $stop 0 200p"
+    echo "rusage all"
+    echo "wrdata $SIGNOFF_DIR/settle.dat v(ref) v(fb) v(vctrl) v(xfilter.zero)"
+    echo ".endc"
+    echo ".end"
+  } > "$SIGNOFF_DIR/settle.sp"
+  run_deck "$SIGNOFF_DIR/settle.sp"
+  echo "settle_analysis_s = $(analysis_seconds "$SIGNOFF_DIR/settle.log")"
+  mark_cpu settle
+
+  # Phase error of every reference edge after the pump is enabled
+  local from phase_text pairs
+  from=$(awk -v t=$enable 'BEGIN { print t + 1e-9 }')
+  phase_text=$("$measure" phase "$SIGNOFF_DIR/settle.dat" 'v(ref)' 'v(fb)' --threshold "$threshold" --from "$from" --last 10)
+  pairs=$(figure pairs "$phase_text")
+  if [ "$pairs" -lt "$cycles" ]; then
+    echo "bench: the settling run gave $pairs pairs of edges, fewer than $cycles" >&2
+    exit 1
+  fi
+  "$measure" cycles "$SIGNOFF_DIR/settle.dat" 'v(ref)' 'v(fb)' --sample 'v(vctrl)' --out "$SIGNOFF_DIR/settle.rows" \
+    --threshold "$threshold" --from "$from" > /dev/null
+  echo "step_ps = $(figure first_ps "$phase_text")"
+  echo "lock_error_ps = $(figure max_abs_last_ps "$phase_text")"
+  echo "settle_final_error_ps = $(figure last_ps "$phase_text")"
+  echo "settle_cycles = $pairs"
+
+  compare_model "$SIGNOFF_DIR/settle.dat" "$SIGNOFF_DIR/settle.rows" 'v(xfilter.zero)' "$from"
+  mark_cpu settle_model
+}
+
+# Ten reference cycles of the whole transistor loop started in lock
+# The reference sits on the feedback edges, then comes OFFSET late for five cycles and OFFSET early for five.
+# A late reference means an early feedback edge, so dn must pulse and vctrl rise, and the reverse.
+inlock_run() {
+  local offset=300e-12 offsets data=$SIGNOFF_DIR/inlock.dat
+  refine_vctrl
+  offsets=$(awk -v d=$offset 'BEGIN { for (k = 0; k < 10; k++) printf "%s%s", (k ? " " : ""), (k < 5 ? d : -d) }')
+  write_loop inlock 380e-9 "$offsets"
+  echo "inlock_analysis_s = $(analysis_seconds "$SIGNOFF_DIR/inlock.log")"
+  mark_cpu inlock
+
+  # Count frames from the first feedback edge after the pump is enabled
+  local frames
+  frames=$("$measure" ratio_errors "$data" 'v(i_p)' 'v(fb)' --expect $ratio --threshold "$threshold" --from "$enable")
+  echo "count_errors = $(figure ratio_errors "$frames")"
+  echo "inlock_frames = $(figure frames "$frames")"
+
+  # Judge the direction of vctrl at each reference edge
+  local rises falls signs
+  rises=$(awk -v s="$second_fb" 'BEGIN { printf "%.5e:%.5e", s - 10e-9, s + 170e-9 }')
+  falls=$(awk -v s="$second_fb" 'BEGIN { printf "%.5e:%.5e", s + 190e-9, s + 370e-9 }')
+  signs=$("$measure" sign_errors "$data" 'v(ref)' 'v(vctrl)' --rises "$rises" --falls "$falls" \
+    --before 2e-9 --after 5e-9 --threshold "$threshold")
+  if [ "$(figure cycles "$signs")" -ne 10 ]; then
+    echo "bench: $(figure cycles "$signs") reference edges judged, not 10" >&2
+    exit 1
+  fi
+  echo "sign_errors = $(figure sign_errors "$signs")"
+  echo "inlock_least_move_mv = $(figure least_move_mv "$signs")"
+  "$measure" phase "$data" 'v(ref)' 'v(fb)' --threshold "$threshold" --from "$enable" --last 10 |
+    sed -n 's/^\(first\|last\|max_abs_last\)_ps/inlock_&/p'
+
+  # Spur over the ten cycles, from 25 ns before the first reference edge
+  local spur
+  spur=$("$measure" spur "$data" 'v(i_p)' --carrier "$(awk -v n=$ratio -v f=$fref 'BEGIN { print n * f }')" \
+    --offset $fref --from "$(awk -v s="$second_fb" 'BEGIN { printf "%.5e", s - 25e-9 }')" \
+    --to "$(awk -v s="$second_fb" 'BEGIN { printf "%.5e", s + 375e-9 }')")
+  echo "spur_dbc = $(figure spur_dbc "$spur")"
+}
+
+# Whole transistor loop from a phase step, feedback leading
+loop_run() {
+  local step=2e-9 length=1.6e-6 offsets data=$SIGNOFF_DIR/loop.dat
+  refine_vctrl
+
+  # Shift every reference edge by the step, so the second feedback edge leads the first compared one
+  offsets=$(awk -v s=$step -v l="$length" 'BEGIN { for (k = 0; 40e-9 * k < l; k++) printf "%s%s", (k ? " " : ""), s }')
+  write_loop loop "$length" "$offsets"
+  echo "loop_cpu_s = $(analysis_seconds "$SIGNOFF_DIR/loop.log")"
+  awk '/Transient timepoints/ { print "loop_steps = " $NF }' "$SIGNOFF_DIR/loop.log"
+  mark_cpu loop_run
+
+  # Phase error from the enabled pump on
+  local from phase_text end
+  from=$(awk -v t="$enable" 'BEGIN { print t + 1e-9 }')
+  phase_text=$("$measure" phase "$data" 'v(ref)' 'v(fb)' --threshold "$threshold" --from "$from" --last 10)
+  echo "step_ps = $(figure first_ps "$phase_text")"
+  echo "lock_error_ps = $(figure max_abs_last_ps "$phase_text")"
+  echo "loop_final_error_ps = $(figure last_ps "$phase_text")"
+  "$measure" cycles "$data" 'v(ref)' 'v(fb)' --sample 'v(vctrl)' --out "$SIGNOFF_DIR/loop.rows" \
+    --threshold "$threshold" --from "$from" > /dev/null
+
+  # Spur and power over the last microsecond
+  local spur power
+  end=$(awk -v s="$second_fb" -v l="$length" 'BEGIN { printf "%.5e", s + l - 1e-9 }')
+  from=$(awk -v e="$end" 'BEGIN { printf "%.5e", e - 1e-6 }')
+  spur=$("$measure" spur "$data" 'v(i_p)' --carrier "$(awk -v n=$ratio -v f=$fref 'BEGIN { print n * f }')" \
+    --offset $fref --from "$from" --to "$end")
+  echo "spur_dbc = $(figure spur_dbc "$spur")"
+  power=$("$measure" power "$data" --supply 'v(vdd):i(vsupply)' --from "$from" --to "$end")
+  echo "power_mw = $(figure power_mw "$power")"
+
+  # Model from the same start, and its speed against the transient
+  compare_model "$data" "$SIGNOFF_DIR/loop.rows" 'v(xpll.xfilter.zero)' "$(awk -v t="$enable" 'BEGIN { print t + 1e-9 }')"
+  local speedup
+  speedup=$(awk -v a="$(analysis_seconds "$SIGNOFF_DIR/loop.log")" -v b="$(figure cpu_s "$model_step")" \
+    'BEGIN { if (!(b > 0)) exit 1; printf "%.0f", a / b }') || {
+    echo "bench: lanemodel step reported no CPU time" >&2
+    exit 1
+  }
+  echo "model_speedup = $speedup"
+  mark_cpu loop_model
+}
+
+# Model figures at the 700 MHz channel's lock point, and the linear loop over every channel
+model_run() {
+  measure_ring_noise "$params" "$band" "$vctrl_lock"
+  measure_ring_pushing "$params" "$band" "$vctrl_lock"
+  mark_cpu noise
+  local analysis name
+  analysis=$(run_model analyse "$params" --noise "$SIGNOFF_DIR/noise.table")
+  for name in bw_min_mhz bw_max_mhz pm_min_deg jitter_ps supply_jitter_pp_ps; do
+    figure "$name" "$analysis" > /dev/null
+  done
+  printf '%s\n' "$analysis" | awk '$2 == "=" {
+      if ($3 !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) { print "bench: lanemodel analyse gave " $0 > "/dev/stderr"; bad = 1 }
+      else print
+    }
+    END { exit bad }'
+  mark_cpu analyse
+}
+
+case "$mode" in
+  model) model_run ;;
+  settle)
+    settle_run
+    inlock_run
+    ;;
+  loop) loop_run ;;
+esac
+cpu_mark=0
+mark_cpu bench

@@ -40,6 +40,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Clamp strength.** With up to 86 µA at fast, clamp outputs of four times their drivers let vctrl run to 0.26 V at slow and 1.61 V at fast. Outputs of eight times the driver, with 1.4 pF on each clamp gate, hold it within 10 mV.
 - **Replica amplifier at the low clamp.** The up current oscillated at about 9 MHz, 0.46 V peak to peak at fast, because fast vctrl steps reached nbias through the replica amplifier and its Miller capacitor. A 200 kΩ and 2 pF low-pass on the amplifier's vctrl input removes it.
 - **Preset near the window's fast end.** With the search at vdd/3 the kept band locks wherever its curve meets the channel, so the ring's gain at lock ran from about 450 MHz/V (typical, 600 MHz, vctrl 0.54 V) to 930 MHz/V (fast, 600 MHz on band 0, vctrl 0.88 V). No per-band trim could hold both, and the model put the crossover at 2.1 MHz at fast on N = 12 with the best table. The preset tap is now 5/12 of vdd, the middle of the window, so every channel locks within half a band of mid-window, and one per-band table holds the crossover between 1.15 and 1.61 MHz at the three corners (loop model with the block runs of each corner).
+- **Unit current from the preset tap.** The pump forces its preset tap across the unit resistor, so moving the tap from vdd/3 to 5/12 of vdd raised every pump current by 25% (32 to 88 µA at typical) and would have put the crossover near 2 MHz. The unit resistor grew from 91 to 114 kΩ, which restores 25.8 to 70.7 µA.
+- **Pump sweeps under the compatibility mode.** The sign-off runs ngspice in its HSPICE compatibility mode, where every DC point with dn asserted goes through gmin stepping. The static sweeps, with ten steps between the recorded points, took 9 CPU-minutes a corner there against 20 s outside it. They now step straight between the recorded points, with identical currents.
 
 ## Monitor
 
@@ -60,3 +62,6 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Transistor loop run time.** The whole transistor loop (about 1,000 transistors) costs 20 ms of CPU per time point, so 3 µs at 50 points per ring cycle ran past 45 minutes at typical. Bench loop now takes a 2 ns step and runs 1.8 µs, with the KLU solver and device bypass, which costs 31 to 39 CPU-minutes a corner.
 - **Stage 4, phase error at the end of the run.** With device bypass, which bench loop used for speed, the whole transistor loop came down from the 2 ns step only to 845 ps at typical by 1.8 µs, and ended 862 ps off at slow and 1434 ps off at fast. Between pump pulses C1 charged far more slowly than the net down charge of each cycle would move it, so something drew current from vctrl. The ring alone on band 2, with vctrl held by a source, drew an average 0.26 µA from vctrl with bypass and 1.5 nA without it (trap) or 0.8 nA (gear), although only gates sit on vctrl, so the current was an artefact of bypass. The loop deck now runs without bypass, which costs about a fifth more CPU time. The clock-path sweeps and bench fbdiv keep bypass, because they read only edge times and bypass moved one tuning point's frequency by 0.04%. The loop then ends 35 ps off at typical, 309 ps at slow and 15 ps at fast over the last ten reference cycles. At slow it is still settling at 1.8 µs.
 
+## Sign-off runs
+
+- **Tuning bench time limit.** With eight benches running at once, the clock-path sweep took 27 to 29 minutes at typical and slow and ran past the 30-minute limit at fast, so range_low, range_high and band_overlap got no figure at fast. The tuning bench now has 60 minutes a corner, and the whole loop is listed first so that the longest run starts first.

@@ -121,11 +121,11 @@ refine_vctrl() {
   mark_cpu refine
 }
 
-# Reference edges every 40 ns from 20 ns until STOP
+# Reference edges every 40 ns from FIRST (20 ns unless given) until STOP
 reference_pwl() {
-  awk -v v="$vdd" -v end="$1" 'BEGIN {
+  awk -v v="$vdd" -v end="$1" -v first="${2:-20e-9}" 'BEGIN {
     printf "0 0"
-    for (t = 20e-9; t < end; t += 40e-9)
+    for (t = first; t < end; t += 40e-9)
       printf " %.5e 0 %.5e %s %.5e %s %.5e 0", t - 5e-11, t + 5e-11, v, t + 20e-9 - 5e-11, v, t + 20e-9 + 5e-11
   }'
 }
@@ -266,10 +266,11 @@ ring_gate_load() {
 }
 
 # Settling run: phase detector, pump and filter on transistors, the oscillator and dividers behavioural
-# The oscillator runs at the feedback rate, the ring's table for the band divided by 2N, and starts with its
-# feedback edges STEP ahead of the reference. The pump is enabled after the first pair of edges.
+# The oscillator runs at the feedback rate, the ring's table for the band divided by 2N. Its phase starts at zero, so
+# its first feedback edge comes half a cycle in, at 20 ns, and the reference follows STEP later. The pump is enabled
+# after that first pair of edges.
 settle_run() {
-  local step=2e-9 cycles=100 enable=25e-9 curve=$SIGNOFF_DIR/settle_curve.table stop controls rates phase
+  local step=2e-9 cycles=100 curve=$SIGNOFF_DIR/settle_curve.table first stop enable controls rates
   awk -v b="$band" '$1 == "ring" && $2 == b { print $3, $4 }' "$params" | sort -g > "$curve"
   if [ "$(wc -l < "$curve")" -lt 4 ]; then
     echo "bench: fewer than 4 ring points for band $band in $params" >&2
@@ -279,30 +280,30 @@ settle_run() {
   rates=$(awk -v n=$ratio '{ printf "%s%.9e", (NR > 1 ? " " : ""), $2 / (2 * n) }' "$curve")
   ring_gate_load
 
-  # d_osc rises at half its cycle, so its starting phase puts the first rise at 20 ns - STEP
-  phase=$(awk -v f=$fref -v s=$step 'BEGIN { x = 0.5 - (20e-9 - s) * f; x -= int(x); if (x < 0) x += 1; printf "%.6f", 360 * x }')
-  stop=$(awk -v k=$cycles 'BEGIN { printf "%.5e", 60e-9 + 40e-9 * k + 10e-9 }')
+  first=$(awk -v s=$step 'BEGIN { printf "%.5e", 20e-9 + s }')
+  enable=$(awk -v f="$first" 'BEGIN { printf "%.5e", f + 5e-9 }')
+  stop=$(awk -v f="$first" -v k=$cycles 'BEGIN { printf "%.5e", f + 40e-9 * (k + 1) + 10e-9 }')
   {
     echo "* Settling run at $SIGNOFF_CORNER"
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
     echo ".options method=trap klu"
-    echo "vref ref_source 0 pwl($(reference_pwl "$stop"))"
-    echo "vcp_en cp_en_source 0 pwl(0 0 $enable 0 $(awk -v t=$enable 'BEGIN { print t + 1e-10 }') $vdd)"
+    echo "vref ref_source 0 pwl($(reference_pwl "$stop" "$first"))"
+    echo "vcp_en cp_en_source 0 pwl(0 0 $enable 0 $(awk -v t="$enable" 'BEGIN { print t + 1e-10 }') $vdd)"
     for bit in 0 1 2; do
       echo "vtrim$bit trim${bit}_source 0 dc $(level $(( trim & (1 << bit) )))"
       echo "rtrim$bit trim${bit}_source trim$bit 1k"
     done
     cat "$root/benches/settle_bench.sp"
-    echo ".model oscillator d_osc(cntl_array=[$controls] freq_array=[$rates] duty_cycle=0.5 init_phase=$phase"
-    echo "+ rise_delay=1e-12 fall_delay=1e-12)"
+    echo ".model oscillator square(cntl_array=[$controls] freq_array=[$rates]"
+    echo "+ out_low=0 out_high=$vdd duty_cycle=0.5 rise_time=30p fall_time=30p)"
     echo "Cring vctrl vdd $gate_load"
     echo ".ic v(vctrl)=$vctrl_lock v(xfilter.zero)=$vctrl_lock"
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "set numdgt=12"
+    echo "set numdgt=16"
     echo "save v(ref) v(fb) v(vctrl) v(xfilter.zero)"
     echo "tran 20p $stop 0 200p"
     echo "rusage all"
@@ -337,8 +338,10 @@ settle_run() {
 # Ten reference cycles of the whole transistor loop started in lock
 # The reference sits on the feedback edges, then comes OFFSET late for five cycles and OFFSET early for five.
 # A late reference means an early feedback edge, so dn must pulse and vctrl rise, and the reverse.
+# OFFSET is 500 ps because the loop takes out three quarters of it in four cycles, and at 300 ps the fifth cycle
+# moved vctrl by only 0.04 mV at typical.
 inlock_run() {
-  local offset=300e-12 offsets data=$SIGNOFF_DIR/inlock.dat
+  local offset=500e-12 offsets data=$SIGNOFF_DIR/inlock.dat
   refine_vctrl
   offsets=$(awk -v d=$offset 'BEGIN { for (k = 0; k < 10; k++) printf "%s%s", (k ? " " : ""), (k < 5 ? d : -d) }')
   write_loop inlock 380e-9 "$offsets"

@@ -11,9 +11,7 @@ Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump
 Xfilter vdd 0 vctrl loopfilter
 
 * Oscillator and dividers
-* d_osc runs at the feedback rate and queues its own edges, so they fall exactly where its phase says.
-* The bench supplies the oscillator model and the ring's gate load on vctrl.
-afeedback vctrl feedback_digital oscillator
-afeedback_edge [feedback_digital] [fb_source] feedback_edge
-.model feedback_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 t_rise=30p t_fall=30p)
+* The analog square model runs at the feedback rate and sets a breakpoint at each of its edges. The digital d_osc
+* drifted from its own phase by 0.3% of a cycle per cycle while vctrl moved, so it is not used.
+afeedback vctrl fb_source oscillator
 rfb fb_source fb 200

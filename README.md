@@ -18,7 +18,7 @@ Every analog block is a hand-written ngspice subcircuit in circuits/, and circui
 
 ## Results
 
-Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit 1f2b5a4 (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. No block is drawn yet, so no figure is extracted. The tuning figures at fast are the exception: in that sign-off run the tuning bench at fast ran past its 30-minute limit under the load of the other benches and gave no figure, so they come from `signoff sim signoff/lanepll.toml tuning --corner fast` at commit 561413d, and the tuning bench now has an hour a corner.
+Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit 1f2b5a4 (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. No block is drawn yet, so no figure is extracted. The rows of bench settle come from `signoff sim signoff/lanepll.toml settle` at each corner with the bench of commit a02eb0d (its settling run drives an analog square oscillator in place of the earlier d_osc, whose edges drifted from its phase while vctrl moved). The tuning figures at fast are the exception: in that sign-off run the tuning bench at fast ran past its 30-minute limit under the load of the other benches and gave no figure, so they come from `signoff sim signoff/lanepll.toml tuning --corner fast` at commit 561413d, and the tuning bench now has an hour a corner.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -31,12 +31,12 @@ Every figure below comes from one sign-off run, the `signoff run` of `make check
 | Least phase margin after trim (°) | at least 55 | 60.1 | 58.9 | 59.8 | model | model |
 | Integrated jitter, 10 kHz to 12.5 MHz (ps rms) | at most 15 at typical (stretch 10) | 10.7 | 10.6 | 12.5 | model estimate | model |
 | Supply jitter, 20 mV at 10 MHz (ps pk-pk) | at most 80 | 121, missed | 219, missed | 117, missed | model | model |
-| Phase step at the start of the settling run (ps) | at least 1000 | 1900 | 1924 | 1909 | schematic, settling run | settle |
-| Largest phase error, last ten reference cycles (ps) | at most 100 | 45.0 | 15.5 | 52.9 | schematic, settling run | settle |
-| Model against the settling run (% of the step) | at most 20 | 16.1 | 13.1 | 18.6 | model and schematic | settle |
+| Phase step at the start of the settling run (ps) | at least 1000 | 1912 | 1933 | 1918 | schematic, settling run | settle |
+| Largest phase error, last ten reference cycles (ps) | at most 100 | 40.6 | 7.6 | 56.2 | schematic, settling run | settle |
+| Model against the settling run (% of the step) | at most 20 | 6.6 | 6.4 | 6.8 | model and schematic | settle |
 | Feedback frames of the wrong length, in lock | 0 | 0 | 0 | 0 | schematic, whole loop | settle |
 | Corrections of the wrong sign, in lock | 0 | 0 | 0 | 0 | schematic, whole loop | settle |
-| Reference spur at the I output (dBc) | at most −32 | -42.5 | -46.4 | -46.7 | schematic, whole loop | settle |
+| Reference spur at the I output (dBc) | at most −32 | -37.8 | -41.8 | -40.4 | schematic, whole loop | settle |
 | Phase step at the start of the whole loop run (ps) | at least 1000 at typical | 2000 | – | – | schematic, whole loop | loop |
 | Largest phase error of the whole loop, last ten cycles (ps) | at most 100 at typical | 18.6 | – | – | schematic, whole loop | loop |
 | Model against the whole loop (% of the step) | at most 20 at typical | 6.3 | – | – | model and schematic | loop |
@@ -56,15 +56,15 @@ The loop benches start from the controller's own choice. In bench model, bench s
 | vctrl preset after the clock-path refinement (V) | 0.753 | 0.606 | 0.776 |
 | Jitter by source: ring, resistor, pump, reference (ps) | 7.4, 3.1, 7.0, 0.9 | 5.5, 3.4, 8.4, 0.8 | 10.9, 2.5, 5.5, 0.8 |
 | Bench model CPU seconds | 566 | 511 | 599 |
-| Bench settle CPU seconds: all, settling run, in-lock run | 1320, 140, 871 | 1216, 144, 788 | 1515, 128, 1031 |
+| Bench settle CPU seconds: all, settling run, in-lock run | 1384, 148, 870 | 1227, 148, 743 | 1514, 164, 970 |
 | Bench loop CPU seconds: all, whole-loop transient, model (search and step) | 3023, 2775, 1.6 | | |
 | CPU of the whole-loop transient over that of the model's step from the same start | 443,387 | | |
 
-The settling run keeps the kit PFD, the transistor pump and the loop filter, and replaces the ring, divider, buffers and counters by a phase integrator fitted to the ring table of that corner. The in-lock run is the whole transistor loop (circuits/lanepll.spice), started with the feedback edges on the reference, then ten reference cycles with the reference 300 ps late for five and 300 ps early for five.
+The settling run keeps the kit PFD, the transistor pump and the loop filter, and replaces the ring, divider, buffers and counters by a phase integrator fitted to the ring table of that corner. The in-lock run is the whole transistor loop (circuits/lanepll.spice), started with the feedback edges on the reference, then ten reference cycles with the reference 500 ps late for five and 500 ps early for five. The spur is read over those ten cycles, so the offsets' own pump pulses are in it, and it is pessimistic against the −50 dBc of the whole loop's last microsecond in bench loop.
 
 ![Output frequency of every band over the control window, typical, schematic](doc/tuning_typical.png)
 ![Phase error and vctrl of the whole transistor loop, typical, schematic](doc/lock_typical.png)
-![Settling runs against the loop model at every corner](doc/settle.png)
+![Settling runs against the loop model at every corner, from the sign-off run of commit 1f2b5a4 with the earlier d_osc oscillator](doc/settle.png)
 ![Output phase noise by source, typical, model estimate](doc/noise_typical.png)
 
 The plots are made by doc/plots.py from the run folder of that sign-off run.

@@ -64,4 +64,6 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 
 ## Sign-off runs
 
+- **Settling oscillator.** The settling run's first behavioural oscillator, XSPICE d_osc behind a dac_bridge, drifted from its own phase by about 0.3% of a cycle per cycle while vctrl moved, so the settling run under-reacted and differed from the model by 13 to 18.6% of the step. The analog square model stays within 1 ps of an exact phase integrator and brings the difference to 6.4 to 6.8%.
+- **In-lock refinement.** At slow the ring runs 0.75% fast 40 ns after enable and settles near 120 ns, so a vctrl preset refined from an early plateau left the in-lock run 250 ps a cycle off lock. The refinement now reads its first plateau after 150 ns.
 - **Tuning bench time limit.** With eight benches running at once, the clock-path sweep took 27 to 29 minutes at typical and slow and ran past the 30-minute limit at fast, so range_low, range_high and band_overlap got no figure at fast. The tuning bench now has 60 minutes a corner, and the whole loop is listed first so that the longest run starts first.

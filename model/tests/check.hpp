@@ -2,6 +2,9 @@
 #pragma once
 
 #include <cmath>
+#include <cstdlib>
+#include <iostream>
+#include <stdlib.h>
 #include <functional>
 #include <sstream>
 #include <stdexcept>
@@ -60,5 +63,36 @@ struct Registrar {
         if (!thrown)                                                                                 \
             throw TestFailure("line " + std::to_string(__LINE__) + ": no " #type " from " #expression); \
     } while (0)
+
+// Run every registered test in a temporary folder of its own, then remove the folder
+int run_tests(const std::string& name, std::string& folder)
+{
+    std::string pattern = "/tmp/" + name + ".XXXXXX";
+    if (!mkdtemp(pattern.data())) {
+        std::cerr << "cannot make a temporary folder\n";
+        return 1;
+    }
+    folder = pattern;
+
+    int passed = 0;
+    int failed = 0;
+    for (const auto& [test, body] : registry()) {
+        std::cout << "test " << test << std::endl;
+        try {
+            body();
+            std::cout << "pass " << test << std::endl;
+            ++passed;
+        } catch (const std::exception& error) {
+            std::cout << "FAIL " << test << ": " << error.what() << std::endl;
+            ++failed;
+        }
+    }
+
+    std::string remove = "rm -rf '" + folder + "'";
+    if (std::system(remove.c_str()) != 0)
+        std::cerr << "cannot remove " << folder << "\n";
+    std::cout << passed << " passed, " << failed << " failed" << std::endl;
+    return failed == 0 ? 0 : 1;
+}
 
 }  // namespace

@@ -359,30 +359,5 @@ TEST(bad_inputs_throw)
 
 int main()
 {
-    // Write test files in a folder of their own
-    char pattern[] = "/tmp/test_analysis.XXXXXX";
-    if (!mkdtemp(pattern)) {
-        std::cerr << "cannot make a temporary folder\n";
-        return 1;
-    }
-    folder = pattern;
-
-    int passed = 0;
-    int failed = 0;
-    for (const auto& [name, body] : registry()) {
-        try {
-            body();
-            std::cout << "pass " << name << std::endl;
-            ++passed;
-        } catch (const std::exception& error) {
-            std::cout << "FAIL " << name << ": " << error.what() << std::endl;
-            ++failed;
-        }
-    }
-
-    std::string remove = "rm -rf '" + folder + "'";
-    if (std::system(remove.c_str()) != 0)
-        std::cerr << "cannot remove " << folder << "\n";
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return run_tests("test_analysis", folder);
 }

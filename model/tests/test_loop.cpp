@@ -559,32 +559,5 @@ int main(int argc, char** argv)
 {
     if (argc > 1)
         command_path = argv[1];
-
-    // Write test files in a folder of their own
-    char pattern[] = "/tmp/test_loop.XXXXXX";
-    if (!mkdtemp(pattern)) {
-        std::cerr << "cannot make a temporary folder\n";
-        return 1;
-    }
-    folder = pattern;
-
-    int passed = 0;
-    int failed = 0;
-    for (const auto& [name, body] : registry()) {
-        std::cout << "test " << name << std::endl;
-        try {
-            body();
-            std::cout << "pass " << name << std::endl;
-            ++passed;
-        } catch (const std::exception& error) {
-            std::cout << "FAIL " << name << ": " << error.what() << std::endl;
-            ++failed;
-        }
-    }
-
-    std::string remove = "rm -rf '" + folder + "'";
-    if (std::system(remove.c_str()) != 0)
-        std::cerr << "cannot remove " << folder << "\n";
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return run_tests("test_loop", folder);
 }

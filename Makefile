@@ -21,8 +21,12 @@ test: all rtl-test
 	$(MAKE) -C model test
 
 # One bench at one corner, while designing
-tuning fbdiv model settle loop: all
+tuning fbdiv ripple model settle loop: all
 	$(SIM) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER) -j 1
+
+# Divider path over its ten mismatch samples at one corner
+qdiv: all
+	$(SIM) $@ --corner $(CORNER) --samples 10 --out build/sim/$@-$(CORNER) -j 1
 
 # Logic bench, with no corner
 logic: all
@@ -39,4 +43,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test tuning fbdiv model settle loop logic bringup check clean
+.PHONY: all rtl-test test tuning fbdiv ripple qdiv model settle loop logic bringup check clean

@@ -19,13 +19,15 @@ vdbias0 dbias0_source 0 0
 rdbias2 dbias2_source dbias2 1k
 rdbias1 dbias1_source dbias1 1k
 rdbias0 dbias0_source dbias0 1k
+vqswap qswap_source 0 0
+rqswap qswap_source qswap 1k
 
 * Enables rise with real edges, so the ring starts as it does in the loop
 venable enable_source 0 pwl(0 0 1n 0 1.1n {vdd})
 renable_ring enable_source ring_en 1k
 renable_div enable_source div_en 1k
 
-Xdut vdd 0 vctrl band0 band1 band2 ring_en div_en dbias0 dbias1 dbias2 i_p i_n q_p q_n clockpath
+Xdut vdd 0 vctrl band0 band1 band2 ring_en div_en dbias0 dbias1 dbias2 qswap qorder i_p i_n q_p q_n clockpath
 
 * Spine and prescaler loads
 XCspine_ip i_p 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -19,6 +19,8 @@ vdbias1 dbias1_source 0 dc 0
 rdbias1 dbias1_source dbias1 1k
 vdbias0 dbias0_source 0 dc 0
 rdbias0 dbias0_source dbias0 1k
+vqswap qswap_source 0 dc 0
+rqswap qswap_source qswap 1k
 vm4 m4_source 0 dc 0
 rm4 m4_source m4 1k
 va1 a1_source 0 dc {vdd}
@@ -39,7 +41,7 @@ vcmp_clk cmp_clk_source 0 dc 0
 rcmp_clk cmp_clk_source cmp_clk 1k
 
 Xpll vdd 0 ref ring_en div_en cp_en fb_rstn band0 band1 band2 trim0 trim1 trim2 preset
-+ dbias0 dbias1 dbias2 m4 a0 a1 lad0 lad1 lad2 lad3 lad4 cmp_clk cmp_out i_p i_n q_p q_n fb vctrl lanepll
++ dbias0 dbias1 dbias2 qswap qorder m4 a0 a1 lad0 lad1 lad2 lad3 lad4 cmp_clk cmp_out i_p i_n q_p q_n fb vctrl lanepll
 
 * Spine loads
 XCspine_ip i_p 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

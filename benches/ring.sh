@@ -22,9 +22,9 @@ ring_cpu() {
 
 # Clock-path deck holding a list of band:vctrl plateaus in one run
 # Each plateau is "band vctrl start measure_from end" in the schedule file.
-ring_plateau_deck() {
-  local name=$1 schedule=$2 stop=$3 step=$4 stimulus=$SIGNOFF_DIR/$1_stimulus.sp
-  local vctrl_pwl band_pwl=()
+# Clock-path stimulus that steps vctrl and the band bits through the plateaus of a schedule
+plateau_stimulus() {
+  local schedule=$1 out=$2 vctrl_pwl band_pwl=()
   vctrl_pwl=$(awk '{ if (NR == 1) printf "0 %s", $2; else if ($2 != last) printf " %.4e %s %.4e %s", $3, last, $3 + 2e-10, $2; last = $2 }' "$schedule")
   for bit in 0 1 2; do
     band_pwl[$bit]=$(awk -v bit=$bit -v v="$vdd" '{
@@ -32,7 +32,12 @@ ring_plateau_deck() {
       if (NR == 1) printf "0 %s", level; else if (level != last) printf " %.4e %s %.4e %s", $3, last, $3 + 1e-10, level
       last = level }' "$schedule")
   done
-  ring_stimulus "$stimulus" "$vctrl_pwl" "${band_pwl[0]}" "${band_pwl[1]}" "${band_pwl[2]}"
+  ring_stimulus "$out" "$vctrl_pwl" "${band_pwl[0]}" "${band_pwl[1]}" "${band_pwl[2]}"
+}
+
+ring_plateau_deck() {
+  local name=$1 schedule=$2 stop=$3 step=$4 stimulus=$SIGNOFF_DIR/$1_stimulus.sp
+  plateau_stimulus "$schedule" "$stimulus"
   {
     echo "* Ring plateaus on the clock path at $SIGNOFF_CORNER"
     echo ".include \"$SIGNOFF_HEADER\""
@@ -58,38 +63,15 @@ ring_plateau_deck() {
 }
 
 # Ring frequency of each plateau from both crossings of p0 - n0, written as "band vctrl hz"
-# A plateau without a full period, whose periods spread by over 1%, or whose vctrl missed its level by 2 mV, fails.
+# A plateau without a full period, whose periods spread by over 1%, or whose vctrl missed its level by 2 mV, fails,
+# and so does one with fewer than 50 steps a cycle where the time step STEP is given.
 ring_plateau_frequencies() {
-  local data=$1 schedule=$2 out=$3 rising falling
-  rising=$("$measure" edges "$data" ring_diff --threshold 0) || { echo "bench: no ring edges in $data" >&2; exit 1; }
-  falling=$("$measure" edges "$data" ring_diff --threshold 0 --falling) || { echo "bench: no ring edges in $data" >&2; exit 1; }
-  awk -v rising="$rising" -v falling="$falling" -v data="$data" '
-    BEGIN {
-      nr = split(rising, r, "\n"); nf = split(falling, f, "\n")
-      while ((getline line < data) > 0) {
-        if (line ~ /^ *time/) continue
-        split(line, field); time[++rows] = field[1]; control[rows] = field[3]
-      }
-    }
-    function span(edges, count, from, to,    i, first, last, n) {
-      n = 0
-      for (i = 1; i <= count; i++) if (edges[i] >= from && edges[i] <= to) {
-        if (n == 0) first = edges[i]; else { period = edges[i] - last; if (!periods || period < shortest) shortest = period; if (!periods || period > longest) longest = period; periods++ }
-        last = edges[i]; n++
-      }
-      return (n > 1) ? last - first : 0
-    }
-    {
-      periods = 0
-      total = span(r, nr, $4, $5) + span(f, nf, $4, $5)
-      if (periods < 1) { printf "bench: band %d at %s V has no full period in its window\n", $1, $2 > "/dev/stderr"; bad = 1; next }
-      if (longest - shortest > 0.01 * total / periods) { printf "bench: band %d at %s V has not settled, periods %.4g to %.4g s\n", $1, $2, shortest, longest > "/dev/stderr"; bad = 1; next }
-      sum = 0; n = 0
-      for (i = 1; i <= rows; i++) if (time[i] >= $4 && time[i] <= $5) { sum += control[i]; n++ }
-      if (n == 0 || (sum / n - $2) ^ 2 > 4e-6) { printf "bench: vctrl missed %s V for band %d\n", $2, $1 > "/dev/stderr"; bad = 1; next }
-      printf "%d %s %.6e\n", $1, $2, periods / total
-    }
-    END { exit bad }' "$schedule" > "$out" || exit 1
+  local data=$1 schedule=$2 out=$3 step=${4:-}
+  "$measure" ring_plateaus "$data" "$schedule" --ring ring_diff --vctrl 'v(vctrl)' --threshold 0 --out "$out" \
+    ${step:+--step "$step"} > /dev/null || {
+    echo "bench: plateau frequencies of $(basename "$data") failed" >&2
+    exit 1
+  }
 }
 
 # Ring frequency table over every band, the control window and the preset
@@ -101,44 +83,46 @@ measure_ring_table() {
   preset=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 5 / 12 }')
   echo "bench: ring table over $low to $high V and the preset $preset V" >&2
 
-  # Probe the fastest point
-  printf '7 %s 0 3.2e-8 4e-8\n' "$low" > "$SIGNOFF_DIR/ring_probe.schedule"
-  ring_plateau_deck ring_probe "$SIGNOFF_DIR/ring_probe.schedule" 40n 20p
+  # Probe the slowest band at both window ends, then the fastest point
+  # The ring starts near 30 ns, so the first plateau settles for 45 ns.
+  printf '0 %s 0 4.5e-8 5.5e-8\n0 %s 5.5e-8 6.5e-8 7.2e-8\n7 %s 7.2e-8 8.2e-8 8.8e-8\n' "$high" "$low" "$low" \
+    > "$SIGNOFF_DIR/ring_probe.schedule"
+  ring_plateau_deck ring_probe "$SIGNOFF_DIR/ring_probe.schedule" 88n 20p
   ring_plateau_frequencies "$SIGNOFF_DIR/ring_probe.dat" "$SIGNOFF_DIR/ring_probe.schedule" "$SIGNOFF_DIR/ring_probe.table"
-  fastest=$(awk '{ print $3 }' "$SIGNOFF_DIR/ring_probe.table")
+  local slow_high slow_low
+  read -r slow_high slow_low fastest < <(awk '{ f[NR] = $3 } END { print f[1], f[2], f[3] }' "$SIGNOFF_DIR/ring_probe.table")
   step=$(awk -v f="$fastest" 'BEGIN { printf "%.3e", 1 / (51 * f) }')
-  echo "bench: fastest point $fastest Hz, time step $step s" >&2
+  echo "bench: band 0 at $slow_high Hz and $slow_low Hz at the window ends, fastest point $fastest Hz, time step $step s" >&2
 
   # Schedule every band at each level, levels from slow to fast, bands down and up in turn
   # A rise in vctrl slews the tail bias for over 10 ns, so the schedule has none. Band changes and falls in vctrl
-  # settle within 6.5 periods of the fastest point (8 ns at slow), and the windows hold one and a half periods of
-  # the level's slowest band, so both are set in periods of the fastest point and the run costs the same at every
-  # corner.
-  awk -v low="$low" -v high="$high" -v preset="$preset" -v unit="$(awk -v f="$fastest" 'BEGIN { print 1 / f }')" 'BEGIN {
+  # settle within 6.5 periods of the fastest point (8 ns at slow). Each window holds two periods of band 0 at its
+  # level, read from the line between the two probes of band 0, since the bands now span over four to one.
+  awk -v low="$low" -v high="$high" -v preset="$preset" -v unit="$(awk -v f="$fastest" 'BEGIN { print 1 / f }')" \
+      -v slow_high="$slow_high" -v slow_low="$slow_low" 'BEGIN {
     for (k = 0; k < 4; k++) level[k + 1] = sprintf("%.4f", high - (high - low) * k / 3)
     n = 4
     for (k = 1; k <= n && level[k] + 0 > preset + 0; k++) {}
     for (j = n; j >= k; j--) level[j + 1] = level[j]
     level[k] = preset; n++
     t = 0
-    for (k = 1; k <= n; k++)
+    for (k = 1; k <= n; k++) {
+      slowest = slow_high + (slow_low - slow_high) * (high - level[k]) / (high - low)
+      window = 2 / slowest
+      if (window < 3.5 * unit) window = 3.5 * unit
       for (i = 0; i < 8; i++) {
         band = (k % 2) ? 7 - i : i
-        settle = (t == 0) ? 37e-9 : 6.5 * unit
-        window = ((k == 1) ? 8 : (k == 2) ? 4.5 : 3.5) * unit
+        settle = (t == 0) ? 45e-9 : 6.5 * unit
         printf "%d %s %.4e %.4e %.4e\n", band, level[k], t, t + settle, t + settle + window
         t += settle + window
       }
+    }
   }' > "$schedule"
   stop=$(awk 'END { printf "%.4e", $5 }' "$schedule")
 
   # Run and measure every plateau
   ring_plateau_deck ring_table "$schedule" "$stop" "$step"
-  ring_plateau_frequencies "$SIGNOFF_DIR/ring_table.dat" "$schedule" "$SIGNOFF_DIR/ring_table.table"
-  if ! awk -v s="$step" '$3 * s > 1 / 50 { exit 1 }' "$SIGNOFF_DIR/ring_table.table"; then
-    echo "bench: a plateau ran faster than 50 steps a cycle at $step s" >&2
-    exit 1
-  fi
+  ring_plateau_frequencies "$SIGNOFF_DIR/ring_table.dat" "$schedule" "$SIGNOFF_DIR/ring_table.table" "$step"
   {
     echo "# ring table: clock-path run ring_table at $SIGNOFF_CORNER, netlist $(basename "$SIGNOFF_NETLIST"), ring frequency at p0"
     sort -k1,1n -k2,2gr "$SIGNOFF_DIR/ring_table.table" | awk '{ print "ring", $1, $2, $3 }'
@@ -257,152 +241,40 @@ measure_ring_noise() {
   # The white part is averaged with the squared ISF as weight. The flicker part is the plain mean, and the ISF's
   # dc value is that of the ISF times the flicker amplitude's modulation over the cycle (normalised to its mean),
   # since a flicker source that is on only while p0 is low sees far more than the plain ISF's dc value.
-  awk -v nodes=8 -v p="$period" -v corner="$SIGNOFF_CORNER" -v netlist="$(basename "$SIGNOFF_NETLIST")" '
-    FILENAME ~ /summary$/ { value[$1] = $2; next }
-    {
-      points++; sensitivity[points] = $2; cap += $5
-      flicker_at[points] = ($3 - $4) / (1 / 1e5 - 1 / 1e7); if (flicker_at[points] < 0) flicker_at[points] = 0
-      white_at = $4 - flicker_at[points] / 1e7
-      shared_flicker_at = ($6 - $7) / (1 / 1e5 - 1 / 1e7); if (shared_flicker_at < 0) shared_flicker_at = 0
-      weight += $2 ^ 2; white += $2 ^ 2 * white_at; shared_white += $2 ^ 2 * ($7 - shared_flicker_at / 1e7)
-      flicker += flicker_at[points]; shared_flicker += shared_flicker_at
-    }
-    END {
-      if (points < 8 || weight <= 0) exit 1
-      white /= weight; shared_white /= weight; flicker /= points; shared_flicker /= points; cap /= points
-      if (flicker <= 0 || white <= 0) { print "bench: noise current does not fall from 100 kHz to 10 MHz" > "/dev/stderr"; exit 1 }
-      qmax = cap * value["swing"]
-      for (k = 1; k <= points; k++) modulated += sensitivity[k] * qmax * sqrt(flicker_at[k] / flicker)
-      printf "bench: ISF dc %.5f alone, %.5f with the flicker modulation\n", value["dc"] * qmax, modulated / points > "/dev/stderr"
-      printf "# ring noise: runs ring_kicks (ISF, %d kicks) and ring_noise (.noise at %d held points) at %s, ring alone with dummy loads, netlist %s\n", value["kicks"], points, corner, netlist
-      printf "ring_f0 %.6e\nring_isf_rms %.5f\nring_isf_dc %.5f\nring_qmax %.5e\nring_nodes %d\nring_in2_white %.5e\nring_in2_flicker %.5e\n",
-        1 / p, value["rms"] * qmax, modulated / points, qmax, nodes, white, flicker
-      printf "# of which the replica and bias, shared by every stage: white %.5e A2/Hz, flicker %.5e A2\n", shared_white, shared_flicker
-    }' "$SIGNOFF_DIR/ring_isf.summary" "$SIGNOFF_DIR/ring_held.table" > "$SIGNOFF_DIR/ring_noise.records" || {
+  local text kicks_used points dc_alone dc white flicker
+  text=$("$measure" ring_noise "$SIGNOFF_DIR/ring_isf.summary" "$SIGNOFF_DIR/ring_held.table" --period "$period" \
+    --nodes 8 --out "$SIGNOFF_DIR/ring_noise.inputs") || {
     echo "bench: ring noise records failed" >&2
     exit 1
   }
+  kicks_used=$(figure kicks "$text") || exit 1
+  points=$(figure points "$text") || exit 1
+  dc_alone=$(figure isf_dc_alone "$text") || exit 1
+  dc=$(figure isf_dc "$text") || exit 1
+  white=$(figure white_1mhz_dbc "$text") || exit 1
+  flicker=$(figure flicker_1mhz_dbc "$text") || exit 1
+  printf 'bench: ISF dc %.5f alone, %.5f with the flicker modulation\n' "$dc_alone" "$dc" >&2
+  {
+    echo "# ring noise: runs ring_kicks (ISF, $kicks_used kicks) and ring_noise (.noise at $points held points) at $SIGNOFF_CORNER, ring alone with dummy loads, netlist $(basename "$SIGNOFF_NETLIST")"
+    cat "$SIGNOFF_DIR/ring_noise.inputs"
+  } > "$SIGNOFF_DIR/ring_noise.records"
   cat "$SIGNOFF_DIR/ring_noise.records" >> "$params"
 
   # Report the phase noise that the inputs imply at 1 MHz
-  awk '{ v[$1] = $2 } END {
-    offset = 1e6; pi = 3.14159265358979
-    white = v["ring_nodes"] * v["ring_isf_rms"] ^ 2 * v["ring_in2_white"] / (8 * pi ^ 2 * v["ring_qmax"] ^ 2 * offset ^ 2)
-    flicker = v["ring_nodes"] * v["ring_isf_dc"] ^ 2 * v["ring_in2_flicker"] / offset / (8 * pi ^ 2 * v["ring_qmax"] ^ 2 * offset ^ 2)
-    printf "bench: ring phase noise at 1 MHz, estimate: %.1f dBc/Hz from white noise, %.1f dBc/Hz from flicker\n", 10 * log(white) / log(10), 10 * log(flicker) / log(10) > "/dev/stderr" }' "$SIGNOFF_DIR/ring_noise.records"
+  printf 'bench: ring phase noise at 1 MHz, estimate: %.1f dBc/Hz from white noise, %.1f dBc/Hz from flicker\n' \
+    "$white" "$flicker" >&2
 }
 
 # ISF of p0 from the kick run, as phase shift per charge (rad/C) against the phase of each kick
 # Writes PREFIX.samples (phase, rad/C), PREFIX.summary (rms, dc, swing, kicks) and PREFIX.levels, twelve points of the
 # last cycle before the first kick (phase, rad/C there, p0, n0, p3, n3).
 ring_isf() {
-  local data=$1 kicks=$2 period=$3 prefix=$4 rising falling
-  rising=$("$measure" edges "$data" ring_diff --threshold 0) || { echo "bench: no ring edges in $data" >&2; exit 1; }
-  falling=$("$measure" edges "$data" ring_diff --threshold 0 --falling) || { echo "bench: no ring edges in $data" >&2; exit 1; }
-  awk -v rising="$rising" -v falling="$falling" -v period="$period" -v data="$data" -v prefix="$prefix" '
-    function solve(n,    i, j, k, pivot, factor, swap) {
-      for (i = 1; i <= n; i++) {
-        pivot = i
-        for (j = i + 1; j <= n; j++) if ((a[j, i] ^ 2) > (a[pivot, i] ^ 2)) pivot = j
-        if (a[pivot, i] == 0) return 0
-        for (k = 1; k <= n + 1; k++) { swap = a[i, k]; a[i, k] = a[pivot, k]; a[pivot, k] = swap }
-        for (j = 1; j <= n; j++) if (j != i) {
-          factor = a[j, i] / a[i, i]
-          for (k = i; k <= n + 1; k++) a[j, k] -= factor * a[i, k]
-        }
-      }
-      for (i = 1; i <= n; i++) x[i] = a[i, n + 1] / a[i, i]
-      return 1
-    }
-    BEGIN {
-      pi = 3.14159265358979
-      nr = split(rising, r, "\n"); nf = split(falling, f, "\n")
-      for (i = 1; i <= nr; i++) { edge[i] = r[i]; kind[i] = 1 }
-      for (i = 1; i <= nf; i++) { edge[nr + i] = f[i]; kind[nr + i] = 2 }
-      edges = nr + nf
-    }
-    { kicks++; centre[kicks] = $1 + 15e-12; charge[kicks] = $2 }
-    END {
-      if (kicks < 8) { print "bench: too few kicks" > "/dev/stderr"; exit 1 }
-
-      # Fit each kick: crossing = offset of its direction + period * count + step after the kick
-      for (i = 1; i <= kicks; i++) {
-        from = (i == 1) ? centre[i] - 4 * period : centre[i - 1] + 1.5 * period
-        to = (i == kicks) ? centre[i] + 5 * period : centre[i + 1] - 0.1 * period
-        for (j = 1; j <= 4; j++) for (k = 1; k <= 5; k++) a[j, k] = 0
-        delete origin; used = 0; pre = 0; post = 0
-        for (e = 1; e <= edges; e++) {
-          t = edge[e]
-          if (t < from || t > to || (t > centre[i] - 0.1 * period && t < centre[i] + 1.5 * period)) continue
-          if (!(kind[e] in origin) || t < origin[kind[e]]) origin[kind[e]] = t
-        }
-        for (e = 1; e <= edges; e++) {
-          t = edge[e]
-          if (t < from || t > to || (t > centre[i] - 0.1 * period && t < centre[i] + 1.5 * period)) continue
-          v[1] = (kind[e] == 1); v[2] = (kind[e] == 2)
-          v[3] = int((t - origin[kind[e]]) / period + 0.5)
-          v[4] = (t > centre[i])
-          if (v[4]) post++; else pre++
-          for (j = 1; j <= 4; j++) { for (k = 1; k <= 4; k++) a[j, k] += v[j] * v[k]; a[j, 5] += v[j] * t }
-          used++
-        }
-        if (pre < 3 || post < 3 || !solve(4)) { printf "bench: kick %d has %d crossings before and %d after\n", i, pre, post > "/dev/stderr"; exit 1 }
-        fitted = x[3]
-
-        # Check that the crossings around the kick lie on the fitted train
-        residual = 0
-        for (e = 1; e <= edges; e++) {
-          t = edge[e]
-          if (t < from || t > to || (t > centre[i] - 0.1 * period && t < centre[i] + 1.5 * period)) continue
-          residual += (t - x[kind[e]] - fitted * int((t - origin[kind[e]]) / period + 0.5) - x[4] * (t > centre[i])) ^ 2
-        }
-        if (sqrt(residual / used) > 5e-14) { printf "bench: kick %d at %.4g s sits on an unsettled cycle, %.3g s off the fit\n", i, centre[i], sqrt(residual / used) > "/dev/stderr"; exit 1 }
-        phase[i] = (centre[i] - origin[1]) / fitted; phase[i] -= int(phase[i]); if (phase[i] < 0) phase[i] += 1
-        sensitivity[i] = -2 * pi * x[4] / fitted / charge[i]
-      }
-
-      # Sort by phase and integrate the periodic ISF
-      for (i = 1; i <= kicks; i++) order[i] = i
-      for (i = 2; i <= kicks; i++) for (j = i; j > 1 && phase[order[j]] < phase[order[j - 1]]; j--) { swap = order[j]; order[j] = order[j - 1]; order[j - 1] = swap }
-      mean = 0; square = 0
-      for (i = 1; i <= kicks; i++) {
-        this = order[i]; following = order[i % kicks + 1]
-        width = phase[following] - phase[this] + (i == kicks)
-        mean += width * (sensitivity[this] + sensitivity[following]) / 2
-        square += width * (sensitivity[this] ^ 2 + sensitivity[following] ^ 2) / 2
-        printf "%.5f %.6e\n", phase[this], sensitivity[this] > (prefix ".samples")
-      }
-
-      # Read the waveform before the first kick
-      while ((getline line < data) > 0) {
-        if (line ~ /^ *time/) continue
-        n = split(line, field)
-        if (field[1] > centre[1] - 0.1 * period) break
-        rows++; time[rows] = field[1]; for (k = 3; k <= n; k++) column[rows, k] = field[k]
-        if (field[1] > centre[1] - 4 * period) { if (!seen || field[3] > high) high = field[3]; if (!seen || field[3] < low) low = field[3]; seen = 1 }
-      }
-      printf "rms %.6e\ndc %.6e\nswing %.5f\nkicks %d\n", sqrt(square), mean, high - low, kicks > (prefix ".summary")
-
-      # Sample twelve levels over the last full cycle before the first kick
-      last = 0
-      for (e = 1; e <= nr; e++) if (r[e] < centre[1] - 1.1 * period) last = r[e]
-      if (last == 0) { print "bench: no full cycle before the first kick" > "/dev/stderr"; exit 1 }
-      row = 1
-      for (k = 0; k < 12; k++) {
-        t = last + k * period / 12
-        while (row < rows && time[row + 1] < t) row++
-        w = (t - time[row]) / (time[row + 1] - time[row])
-        fraction = k / 12
-        for (i = 1; i <= kicks && phase[order[i]] < fraction; i++) {}
-        below = (i == 1) ? order[kicks] : order[i - 1]; above = (i > kicks) ? order[1] : order[i]
-        span = phase[above] - phase[below]; if (span <= 0) span += 1
-        offset = fraction - phase[below]; if (offset < 0) offset += 1
-        value = sensitivity[below] + (sensitivity[above] - sensitivity[below]) * offset / span
-        printf "%.5f %.6e", fraction, value > (prefix ".levels")
-        for (c = 3; c <= 6; c++) printf " %.6f", column[row, c] + w * (column[row + 1, c] - column[row, c]) > (prefix ".levels")
-        printf "\n" > (prefix ".levels")
-      }
-    }' "$kicks" || exit 1
+  local data=$1 kicks=$2 period=$3 prefix=$4
+  "$measure" ring_isf "$data" "$kicks" --ring ring_diff --held 'v(p0),v(n0),v(p3),v(n3)' --threshold 0 \
+    --period "$period" --prefix "$prefix" > /dev/null || {
+    echo "bench: ISF of $(basename "$data") failed" >&2
+    exit 1
+  }
 }
 
 # Noise current into p0 at held levels, and the node capacitance at the ring frequency
@@ -451,23 +323,32 @@ ring_held_noise() {
   # part of each in2 from devices that every stage shares (replica, amplifier, divbias, sources)
   # Stage 0 and the dummy load on p0 are the node's own sources. Stages 1 and 2 drive no current into p0,
   # and stage 3's noise flows into the sources that hold p3 and n3.
-  awk 'FILENAME == ARGV[1] { phase[FNR - 1] = $1; sensitivity[FNR - 1] = $2; points++; next }
-    $1 == "held_noise" { point = $2; band = ($3 < 1e6) ? "low" : "high"; next }
-    $1 == "held_cap" { cap[$2] = $3; point = ""; next }
-    point != "" && $1 == "onoise_spectrum" && $2 == "=" { total[point, band] = $3 ^ 2 }
-    point != "" && $1 ~ /^onoise[._]/ && $2 == "=" && ($1 ~ /xring\.xms0_/ || $1 ~ /xload_p0/) {
-      name = $1; if (name ~ /\.msky130_fd_pr__[a-z0-9_]+\./ || name ~ /_thermal$|_1overf$/) next
-      own[point, band] += $3 ^ 2 }
-    END {
-      for (k = 0; k < points; k++) {
-        if (!((k, "low") in total) || !((k, "high") in total) || !(k in cap) || total[k, "low"] <= 0 || cap[k] <= 0) {
-          printf "bench: held point %d gave no noise or capacitance\n", k > "/dev/stderr"; exit 1
-        }
-        printf "%s %s %.6e %.6e %.6e %.6e %.6e\n", phase[k], sensitivity[k], total[k, "low"], total[k, "high"], cap[k],
-          total[k, "low"] - own[k, "low"], total[k, "high"] - own[k, "high"]
-      }
-    }' \
-    "$levels" "${deck%.sp}.log" > "$SIGNOFF_DIR/ring_held.table" || exit 1
+  "$measure" ring_held "$levels" "${deck%.sp}.log" --out "$SIGNOFF_DIR/ring_held.table" > /dev/null || {
+    echo "bench: held noise of $(basename "${deck%.sp}.log") failed" >&2
+    exit 1
+  }
+}
+
+# Clock-path stimulus with a sine on vdd and the control voltage left to the pump and filter
+# Logic-high controls are taken from the rippling vdd through their source resistance, as a gate on the same supply
+# would drive them.
+ripple_stimulus() {
+  local out=$1 band=$2 amplitude=$3 frequency=$4 reference bit
+  sed -e "/^vvctrl \|^rvctrl \|^XCvctrl /d" \
+      -e "s/^vsupply .*/vsupply vdd 0 dc {vdd} sin({vdd} $amplitude $frequency)/" \
+      -e "s/^venable .*/venable enable_source vdd pwl(0 {-vdd} 1n {-vdd} 1.1n 0)/" \
+      -e "s/^vdbias2 .*/vdbias2 dbias2_source vdd dc 0/" \
+      "$root/benches/clockpath_bench.sp" > "$out"
+  for bit in 0 1 2; do
+    reference=0
+    if [ $(( band & (1 << bit) )) -ne 0 ]; then reference=vdd; fi
+    sed -i "s/^vband$bit .*/vband$bit band${bit}_source $reference dc 0/" "$out"
+  done
+  if [ "$(grep -c '^vvctrl \|^rvctrl \|^XCvctrl ' "$out")" -ne 0 ] \
+     || [ "$(grep -c "^vsupply vdd 0 dc {vdd} sin\|^venable enable_source vdd \|^vdbias2 dbias2_source vdd \|^vband[012] band[012]_source \(0\|vdd\) dc 0$" "$out")" -ne 6 ]; then
+    echo "bench: clockpath_bench.sp does not have the sources that the ripple runs replace" >&2
+    exit 1
+  fi
 }
 
 # Supply pushing of the ring at 10 MHz, with the idle pump and the loop filter on vctrl
@@ -482,22 +363,7 @@ measure_ring_pushing() {
   # Take 52 steps a cycle of the ring alone, which runs a few percent faster than the clock path
   step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 52 }')
 
-  # Replace the clock path's supply, control voltage and logic sources
-  sed -e "/^vvctrl \|^rvctrl \|^XCvctrl /d" \
-      -e "s/^vsupply .*/vsupply vdd 0 dc {vdd} sin({vdd} $ripple $frequency)/" \
-      -e "s/^venable .*/venable enable_source vdd pwl(0 {-vdd} 1n {-vdd} 1.1n 0)/" \
-      -e "s/^vdbias2 .*/vdbias2 dbias2_source vdd dc 0/" \
-      "$root/benches/clockpath_bench.sp" > "$stimulus"
-  for bit in 0 1 2; do
-    reference=0
-    if [ $(( band & (1 << bit) )) -ne 0 ]; then reference=vdd; fi
-    sed -i "s/^vband$bit .*/vband$bit band${bit}_source $reference dc 0/" "$stimulus"
-  done
-  if [ "$(grep -c '^vvctrl \|^rvctrl \|^XCvctrl ' "$stimulus")" -ne 0 ] \
-     || [ "$(grep -c "^vsupply vdd 0 dc {vdd} sin\|^venable enable_source vdd \|^vdbias2 dbias2_source vdd \|^vband[012] band[012]_source \(0\|vdd\) dc 0$" "$stimulus")" -ne 6 ]; then
-    echo "bench: clockpath_bench.sp does not have the sources that the pushing run replaces" >&2
-    exit 1
-  fi
+  ripple_stimulus "$stimulus" "$band" "$ripple" "$frequency"
 
   # Attach the idle pump, at trim 4 with up and dn low, and the filter
   {
@@ -534,42 +400,18 @@ measure_ring_pushing() {
 
   # Fit the period-by-period frequency from 80 ns to a constant, a drift and the ripple tone
   # Before 80 ns the ring is still settling from its start, which a fit from 60 ns reads as 3% less pushing.
-  local rising falling fit
-  rising=$("$measure" edges "$SIGNOFF_DIR/ring_pushing.dat" ring_diff --threshold 0 --from "$start") || exit 1
-  falling=$("$measure" edges "$SIGNOFF_DIR/ring_pushing.dat" ring_diff --threshold 0 --falling --from "$start") || exit 1
-  fit=$(printf '%s\n' "$rising" "" "$falling" | awk -v fm="$frequency" -v step="$step" -v middle="$(awk -v a="$start" -v b="$stop" 'BEGIN { print (a + b) / 2 }')" '
-    function solve(n,    i, j, k, pivot, factor, swap) {
-      for (i = 1; i <= n; i++) {
-        pivot = i
-        for (j = i + 1; j <= n; j++) if ((a[j, i] ^ 2) > (a[pivot, i] ^ 2)) pivot = j
-        if (a[pivot, i] == 0) return 0
-        for (k = 1; k <= n + 1; k++) { swap = a[i, k]; a[i, k] = a[pivot, k]; a[pivot, k] = swap }
-        for (j = 1; j <= n; j++) if (j != i) {
-          factor = a[j, i] / a[i, i]
-          for (k = i; k <= n + 1; k++) a[j, k] -= factor * a[i, k]
-        }
-      }
-      for (i = 1; i <= n; i++) x[i] = a[i, n + 1] / a[i, i]
-      return 1
-    }
-    BEGIN { pi = 3.14159265358979 }
-    /^$/ { last = ""; next }
-    {
-      if (last != "") {
-        t = ($1 + last) / 2; f = 1 / ($1 - last)
-        v[1] = 1; v[2] = t - middle; v[3] = sin(2 * pi * fm * t); v[4] = cos(2 * pi * fm * t)
-        for (j = 1; j <= 4; j++) { for (k = 1; k <= 4; k++) a[j, k] += v[j] * v[k]; a[j, 5] += v[j] * f }
-        samples++; if (f > fastest) fastest = f; if (first == "" || t < first) first = t; if (t > final) final = t
-      }
-      last = $1
-    }
-    END {
-      if (samples < 100 || (final - first) * fm < 2 || !solve(4)) { printf "bench: %d periods over %.3g s are too few for the fit\n", samples, final - first > "/dev/stderr"; exit 1 }
-      if (fastest * step > 1 / 50) { print "bench: the ring ran faster than 50 steps a cycle" > "/dev/stderr"; exit 1 }
-      printf "%.6e %.6e %d %.4g\n", sqrt(x[3] ^ 2 + x[4] ^ 2), x[1], samples, (final - first) * fm
-    }') || exit 1
-  read -r amplitude centre samples periods <<< "$fit"
-  echo "bench: ring pushing fit over $samples periods, $periods ripple periods: $amplitude Hz at $centre Hz" >&2
+  local fit
+  fit=$("$measure" ring_pushing "$SIGNOFF_DIR/ring_pushing.dat" ring_diff --threshold 0 --from "$start" \
+    --middle "$(awk -v a="$start" -v b="$stop" 'BEGIN { print (a + b) / 2 }')" --tone "$frequency" --step "$step") || {
+    echo "bench: ring pushing fit failed" >&2
+    exit 1
+  }
+  amplitude=$(figure tone_hz "$fit") || exit 1
+  centre=$(figure centre_hz "$fit") || exit 1
+  samples=$(figure periods "$fit") || exit 1
+  periods=$(figure tone_cycles "$fit") || exit 1
+  printf 'bench: ring pushing fit over %d periods, %.4g ripple periods: %.6e Hz at %.6e Hz\n' \
+    "$samples" "$periods" "$amplitude" "$centre" >&2
   {
     echo "# ring pushing: clock-path run ring_pushing at $SIGNOFF_CORNER with the idle pump and the loop filter, $ripple V at $frequency Hz on vdd, netlist $(basename "$SIGNOFF_NETLIST")"
     awk -v a="$amplitude" -v r="$ripple" -v c="$centre" 'BEGIN { printf "pushing %.5e %.6e\n", a / r, c }'

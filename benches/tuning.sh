@@ -2,27 +2,214 @@
 # Ring, divider and buffer tuning over bands and the control window
 set -euo pipefail
 source "$(dirname "$0")/common.sh"
+source "$root/benches/ring.sh"
 
-# List every band at six window points and the pump's preset tap (5/12 of vdd)
 low=0.45
 high=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')
 preset=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 5 / 12 }')
+top=0.5000
+grid=$(awk -v a="$low" -v b="$high" 'BEGIN { for (k = 0; k < 6; k++) printf "%.4f ", a + (b - a) * k / 5 }')
+echo "bench: window $low to $high V, preset $preset V, band 7 also at $top V" >&2
+
+# Run the clock path once over a schedule of plateaus at one temperature, writing ring_diff, v(i_p) and v(vctrl)
+# The temperature goes in after the corner's header, where it replaces the header's own .temp.
+tuning_deck() {
+  local name=$1 schedule=$2 step=$3 temp=$4 stimulus=$SIGNOFF_DIR/$1_stimulus.sp stop
+  stop=$(awk 'END { printf "%.4e", $5 }' "$schedule")
+  plateau_stimulus "$schedule" "$stimulus"
+  {
+    echo "* Clock-path tuning plateaus at $SIGNOFF_CORNER, $temp C"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".temp $temp"
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".include \"$root/circuits/lanepll.spice\""
+    echo ".options method=trap klu bypass=1"
+    echo ".include \"$stimulus\""
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(xdut.p0) v(xdut.n0) v(i_p) v(vctrl)"
+    echo "tran $step $stop 0 $step"
+    echo "rusage all"
+    echo "let ring_diff = v(xdut.p0) - v(xdut.n0)"
+    echo "wrdata $SIGNOFF_DIR/$name.dat ring_diff v(i_p) v(vctrl)"
+    echo ".endc"
+    echo ".end"
+  } > "$SIGNOFF_DIR/$name.sp"
+  run_deck "$SIGNOFF_DIR/$name.sp"
+  ring_cpu "$name"
+
+  # Check that ngspice ran at the temperature asked for
+  if ! grep -q "Doing analysis at TEMP = $(awk -v t="$temp" 'BEGIN { printf "%.6f", t }')" "$SIGNOFF_DIR/$name.log"; then
+    echo "bench: $name did not run at $temp C" >&2
+    exit 1
+  fi
+
+  # Measure every plateau into "band vctrl ring_hz output_hz" rows, 0 where there is no steady or divided clock
+  "$measure" plateaus "$SIGNOFF_DIR/$name.dat" "$schedule" --ring ring_diff --output 'v(i_p)' --vctrl 'v(vctrl)' \
+    --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --out "$SIGNOFF_DIR/$name.table" >&2 || {
+    echo "bench: plateaus of $name failed" >&2
+    exit 1
+  }
+  [ "$name" = tuning_probe ] || awk -v name="$name" '$3 == 0 { printf "bench: %s: band %d at %s V has no steady ring\n", name, $1, $2 }
+    $3 > 0 && $4 == 0 { printf "bench: %s: band %d at %s V gives no output at half the ring\n", name, $1, $2 }' \
+    "$SIGNOFF_DIR/$name.table" >&2
+}
+
+# Check that every plateau of a run had 50 steps a cycle
+tuning_steps() {
+  local name=$1 step=$2
+  if ! awk -v s="$step" '$3 * s > 1 / 50 { exit 1 }' "$SIGNOFF_DIR/$name.table"; then
+    echo "bench: a plateau of $name ran faster than 50 steps a cycle at $step s" >&2
+    exit 1
+  fi
+}
+
+# Schedule "band:vctrl:estimate_hz" points as plateaus, levels from slow to fast, each band list taken from the end
+# nearer the last band
+# A rise in vctrl slews the ring's tail bias for over 10 ns, so the schedule has none. Band changes and falls in
+# vctrl settle within 5 periods of the fastest point (the ring's periods then spread by 0.2% at typical), and the
+# first plateau gets 80 ns for the start, since the divider runs off half the ring until about 45 ns at typical
+# and past 58 ns at slow. Each window
+# holds 3 periods of its point's estimate, so at least one whole output period.
+tuning_schedule() {
+  local unit=$1 settle=$2
+  shift 2
+  printf '%s\n' "$@" | tr ':' ' ' | sort -k2,2gr -k1,1n | awk -v unit="$unit" -v change="$settle" '
+    { band[NR] = $1; level[NR] = $2; estimate[NR] = $3; points = NR }
+    END {
+      t = 0; current = 7; first = 1
+      while (first <= points) {
+        for (last = first; last < points && level[last + 1] == level[first]; last++) {}
+        if (current >= 4) { from = last; to = first; by = -1 } else { from = first; to = last; by = 1 }
+        for (i = from; by * i <= by * to; i += by) {
+          settle = (t == 0) ? 80e-9 : change
+          window = 3 / estimate[i]
+          printf "%d %s %.4e %.4e %.4e\n", band[i], level[i], t, t + settle, t + settle + window
+          t += settle + window; current = band[i]
+        }
+        first = last + 1
+      }
+    }'
+}
+
+# Probe the four corners of the table
+# They give the time step (51 steps a cycle of the fastest point) and each point's estimate, interpolated in log
+# frequency over band and vctrl. Both curves bend so that the interpolation reads low (by up to a quarter inside
+# the table at typical), and the estimate is cut by a further 5%. Only the ring's frequencies are used, so the
+# probe's short windows may leave the output undivided.
+printf '7 %s 0 5e-8 5.8e-8\n0 %s 5.8e-8 7e-8 8.2e-8\n0 %s 8.2e-8 9e-8 9.6e-8\n7 %s 9.6e-8 1.02e-7 1.06e-7\n' \
+  "$high" "$high" "$low" "$low" > "$SIGNOFF_DIR/tuning_probe.schedule"
+tuning_deck tuning_probe "$SIGNOFF_DIR/tuning_probe.schedule" 25p "$SIGNOFF_TEMP"
+read -r slow_high fast_high fast_low slow_low < <(awk '
+  { f[$1 " " ($2 + 0 > 0.45 ? "high" : "low")] = $3 }
+  END { print f["0 high"], f["7 high"], f["7 low"], f["0 low"] }' "$SIGNOFF_DIR/tuning_probe.table")
+if ! awk -v a="$slow_high" -v b="$fast_high" -v c="$fast_low" -v d="$slow_low" 'BEGIN { exit !(a > 0 && b > 0 && c > 0 && d > 0) }'; then
+  echo "bench: the probe found no steady ring at a corner of the table" >&2
+  exit 1
+fi
+step=$(awk -v f="$fast_low" 'BEGIN { printf "%.3e", 1 / (51 * f) }')
+unit=$(awk -v f="$fast_low" 'BEGIN { print 1 / f }')
+echo "bench: probe band 0 $slow_low to $slow_high Hz, band 7 $fast_low to $fast_high Hz, time step $step s" >&2
+estimate() {
+  awk -v b="$1" -v v="$2" -v low="$low" -v high="$high" -v a="$slow_low" -v c="$slow_high" -v d="$fast_low" -v e="$fast_high" 'BEGIN {
+    x = b / 7; y = (v - low) / (high - low)
+    printf "%.4e", 0.95 * exp((1 - x) * ((1 - y) * log(a) + y * log(c)) + x * ((1 - y) * log(d) + y * log(e))) }'
+}
+
+# Sweep every band at the six window points, the preset and band 7 at the top point, in one run
 points=()
 for band in 0 1 2 3 4 5 6 7; do
-  for step in 0 1 2 3 4 5; do
-    points+=("$band:$(awk -v a="$low" -v b="$high" -v k="$step" 'BEGIN { printf "%.4f", a + (b - a) * k / 5 }')")
+  for vctrl in $grid $preset; do
+    points+=("$band:$vctrl:$(estimate "$band" "$vctrl")")
   done
-  points+=("$band:$preset")
 done
+points+=("7:$top:$(estimate 7 "$top")")
+tuning_schedule "$unit" "$(awk -v u="$unit" 'BEGIN { print 5 * u }')" "${points[@]}" > "$SIGNOFF_DIR/tuning.schedule"
+tuning_deck tuning "$SIGNOFF_DIR/tuning.schedule" "$step" "$SIGNOFF_TEMP"
+tuning_steps tuning "$step"
 
-# Sweep the clock path
-table=$SIGNOFF_DIR/tuning.table
-clockpath_sweep tuning "$table" "${points[@]}"
+# Split off band 7 at the top point
+table=$SIGNOFF_DIR/tuning.grid
+awk -v top="$top" '!($1 == 7 && $2 == top + 0)' "$SIGNOFF_DIR/tuning.table" > "$table"
+band7=$(awk -v top="$top" '$1 == 7 && $2 == top + 0 { printf "%.2f", $3 / 1e6 }' "$SIGNOFF_DIR/tuning.table")
+if [ -z "$band7" ]; then
+  echo "bench: no point for band 7 at $top V" >&2
+  exit 1
+fi
 echo "bench: tuning table in $table" >&2
 
 # Coverage of the output, from points where the output is the ring divided by two
 awk '$4 > 0 { print $1, $2, $3 }' "$table" > "$SIGNOFF_DIR/tuning.valid"
 "$measure" coverage "$SIGNOFF_DIR/tuning.valid" --divide 2
 "$measure" kring "$SIGNOFF_DIR/tuning.valid" --at "$preset"
-echo "tuning_points = ${#points[@]}"
+echo "tuning_points = $(wc -l < "$table")"
 echo "tuning_undivided_points = $(awk '$4 == 0' "$table" | wc -l)"
+echo "tuning_unsteady_points = $(awk '$3 == 0' "$table" | wc -l)"
+echo "band7_ring_mhz = $band7"
+
+# Pick each channel's band at the preset and find its lock point
+reach=$("$measure" reach "$table" --low "$low" --high "$high" --preset "$preset") || {
+  echo "bench: reach failed on $table" >&2
+  exit 1
+}
+printf '%s\n' "$reach"
+figure channel_reach_misses "$reach" > /dev/null
+bands=$(printf '%s\n' "$reach" | sed -n 's/^channel_[0-9]*_band = \([0-7]\)$/\1/p' | sort -nu)
+
+# Measure the picked bands at both window ends at the other temperature extremes
+# These points jump across the whole window, and the buffers' coupled inverters then take over 10 ns to settle
+# at the output, so each gets 30 ns.
+# The ends decide whether a band reaches its channel there, and the lock point between them follows the band's
+# curve at the corner's temperature. The estimates allow the ring to run three times slower when colder (ss at
+# -40 C runs band 7 at 0.96 V at 147 MHz against 390 MHz at 125 C) and 50% slower when hotter, and the time step
+# allows it to run 10% faster when colder and 40% faster when hotter.
+others=()
+for temp in -40 125; do
+  if [ "$(awk -v a="$temp" -v b="$SIGNOFF_TEMP" 'BEGIN { print (a == b) }')" = 1 ]; then
+    continue
+  fi
+  label=$( [ "$temp" = -40 ] && echo cold || echo hot )
+  if [ -z "$bands" ]; then
+    echo "bench: no channel has a band to take to $temp C" >&2
+    exit 1
+  fi
+  points=()
+  fastest=0
+  for band in $bands; do
+    for vctrl in "$low" "$high"; do
+      frequency=$(awk -v b="$band" -v v="$vctrl" '$1 == b && $2 == v + 0 { print $3 }' "$table")
+      points+=("$band:$vctrl:$(awk -v f="$frequency" -v slowest="$slow_high" -v slower="$( [ "$label" = cold ] && echo 3 || echo 1.5 )" \
+        'BEGIN { printf "%.4e", (f > 0 ? f : slowest) / slower }')")
+      fastest=$(awk -v a="$fastest" -v f="$frequency" 'BEGIN { print (f > a) ? f : a }')
+    done
+  done
+  tuning_schedule "$(awk -v f="$fastest" 'BEGIN { print 1.2 / f }')" 30e-9 "${points[@]}" > "$SIGNOFF_DIR/tuning_$label.schedule"
+  other_step=$(awk -v f="$fastest" -v faster="$( [ "$label" = cold ] && echo 1.1 || echo 1.4 )" 'BEGIN { printf "%.3e", 1 / (51 * faster * f) }')
+  tuning_deck "tuning_$label" "$SIGNOFF_DIR/tuning_$label.schedule" "$other_step" "$temp"
+  tuning_steps "tuning_$label" "$other_step"
+
+  # Check that the temperature moved the ring
+  read -r shift_pct largest_pct < <(awk 'NR == FNR { f[$1 " " $2 + 0] = $3; next }
+    $3 > 0 && f[$1 " " $2 + 0] > 0 { change = ($3 - f[$1 " " $2 + 0]) / f[$1 " " $2 + 0]; total += change; n++; if (change ^ 2 > largest ^ 2) largest = change }
+    END { if (n > 0) printf "%.2f %.2f\n", 100 * total / n, 100 * largest; else print "0 0" }' "$table" "$SIGNOFF_DIR/tuning_$label.table")
+  echo "bench: the ring at $temp C runs $shift_pct% from $SIGNOFF_TEMP C on the picked bands (at most $largest_pct%)" >&2
+  if awk -v s="$largest_pct" 'BEGIN { exit !(s * s < 0.01) }'; then
+    echo "bench: the ring did not move at $temp C, so the temperature did not take effect" >&2
+    exit 1
+  fi
+  echo "${label}_temp_c = $temp"
+  echo "${label}_shift_pct = $shift_pct"
+  others+=(--"$label" "$SIGNOFF_DIR/tuning_$label.table")
+done
+echo "tuning_temp_c = $SIGNOFF_TEMP"
+
+# Check the picked bands at the other temperatures
+reach=$("$measure" reach "$table" --low "$low" --high "$high" --preset "$preset" "${others[@]}") || {
+  echo "bench: reach at the other temperatures failed" >&2
+  exit 1
+}
+figure cold_band_misses "$reach" > /dev/null
+printf '%s\n' "$reach" | grep -E '^(channel_[0-9]+_(cold|hot)_|cold_band_)'

@@ -100,4 +100,6 @@ XCkick nbias kick sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, differentiates 
 XRkick kick vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ about 100 kOhm, pulse of some tens of ns
 XMkick oip kick vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt to turn on from the small pulse
 XMkick_dummy oin vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the kick's drain load
+XMkick_dummy_qp oqp vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gives Q the same drain load
+XMkick_dummy_qn oqn vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends qdiv

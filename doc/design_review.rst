@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The metal3 plates of the filter add about 0.3 pF from vctrl to substrate, so vctrl stops following vdd at 10 MHz and the ring's supply jitter exceeds 100 ps.
      - high
      - Both filter capacitors have their metal3 plate on vdd, and 25 fF from vctrl to vss stands in the schematic for the layout's stray capacitance.
-     - The supply_jitter row from the ring's pushing, measured with the pump and the loaded filter at 10 MHz (bench ``model``). The run without the stray capacitor and the transistor ripple run are not built (``ripple_run``).
+     - The supply_jitter row from the ring's pushing, measured with the pump and the loaded filter at 10 MHz (bench ``model``), and row ripple_run, a transistor run of the clock path with the pump, the filter and the ripple at every corner (bench ``ripple``). The run without the stray capacitor is not built.
    * - R5
      - The ring swings from vdd down to vctrl, which puts the divider's transconductors in triode for over half of every cycle.
      - medium
      - The ring phases are AC-coupled through cap_mim_m3_1 onto gates biased at about 0.9 V by divbias through res_high_po.
-     - Bench ``tuning`` drives the divider from the ring itself. The I/Q rows wait for the qdiv bench (``lanepll:spec:iq_error``).
+     - Bench ``tuning`` drives the divider from the ring itself. Bench ``qdiv`` drives it at the ring's levels through the ring's source resistance and load (rows iq_error and iq_sequence, ten mismatch samples at every corner).
    * - R6
      - A target just beyond band 7 leaves every status bit low forever, or restarts the search every 41 µs.
      - medium
@@ -65,12 +65,12 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R11
      - The pump's preset tap (vdd/3) is not the vdd − 1.2 V that the benches assumed, and at slow band 7 reaches 800 MHz only 12 mV inside the window's end.
      - high
-     - Every bench takes the preset from the pump's tap. The tap is now 5/12 of vdd, the middle of the window, so every channel locks within about half a band of mid-window, where the gain spreads least (see R12). A band that does not reach the channel at the preset is still kept when it is the nearer one. Band 7 at slow is not yet strengthened.
-     - Benches ``tuning``, ``model``, ``settle`` and ``loop`` take the measured tap. Band 7's margin at slow, the channel-reach row and the cold band are open (``channel_reach``, ``case_cold_band``).
+     - Every bench takes the preset from the pump's tap. The tap is now 5/12 of vdd, the middle of the window, so every channel locks within about half a band of mid-window, where the gain spreads least (see R12). A band that does not reach the channel at the preset is still kept when it is the nearer one. The band segments were resized with the ring's supply fix (R17), and band 7 at slow reaches about 870 MHz at 0.50 V.
+     - Bench ``tuning`` at every corner: row top_band_reach (band 7 with vctrl 50 mV inside the window's fast end, at least 820 MHz), row channel_reach (the band that the search rule picks at the preset reaches each channel inside the window) and row cold_band (that band still reaches its channel at the other temperature extreme).
    * - R12
      - The pump's full trim gives 0.83 to 2.14 MHz over the channels and corners, outside 1.15 to 1.75 MHz.
      - high
-     - The pump gives 4 + trim cells of vdd/3 over 91 kΩ (25 to 70 µA at typical). A preset at mid-window and a per-band trim table, reset from the loop model at the three corners, hold the crossover on every channel.
+     - The pump gives 4 + trim cells of the preset tap (5/12 of vdd) over 114 kΩ, 25.8 to 70.7 µA at typical. A preset at mid-window and a per-band trim table, reset from the loop model at the three corners, hold the crossover on every channel.
      - Rows bandwidth_low, bandwidth_high and phase_margin from bench ``model`` at every corner, after the controller's own search and trim. Fault ``trim2_segment_always_on`` moves bandwidth_high.
    * - R13
      - The whole transistor loop is still settling at slow after 1.8 µs and costs 35 to 47 CPU-minutes a corner.
@@ -80,23 +80,23 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R14
      - The prescaler loads i_p with about 14 µm of gate, the dummies on the other outputs with 3 µm.
      - medium
-     - Each dummy is to be a copy of the prescaler's clocked input devices in every bench that holds the buffers.
-     - Open (``prescaler_load``).
+     - clockload is a copy of the prescaler's twelve clocked devices and its clock wire, and sits on i_n, q_p and q_n in the loop and on all four outputs in benches ``tuning``, ``ripple`` and ``qdiv``. A clock-path deck at slow with the real prescaler on one output and clockload on its twin gave crossings 0.3 to 0.5 ps apart, against 2 ps with the first dummies.
+     - Bench ``qdiv`` with the copied loads (rows iq_error and iq_sequence). The slow-corner comparison deck is a design run outside sign-off.
    * - R15
      - The divider's output order follows the ring's, so I leads Q for one ring order only.
      - medium
-     - An order detector and a swap of the Q pair, set by the controller. The controller latches qorder after start-up and drives qswap, with a register override.
-     - Logic cases ``ring_order_reversed`` and ``swap_override``. The transistor detector and swap and the iq_sequence row are open (``order_detector``, ``lanepll:spec:iq_sequence``).
+     - A kit flip-flop clocked by i_p samples q_p on the spine, and transmission gates after the divider swap the Q pair (the I pair passes through gates of the same size, so both positions load the divider alike). The controller latches qorder XOR the swap in use after start-up and drives qswap, with a register override.
+     - Bench ``qdiv`` at every corner, both input orders and both skews, with the controller's choice of swap emulated from the detector's reading (rows iq_sequence and iq_error; it also prints detector_errors). Logic cases ``ring_order_reversed`` and ``swap_override``.
    * - R16
      - With mismatch on, the first cut's buffers spread the differential I/Q crossing at the spine from 84.8° to 95.2°.
      - high
-     - The buffers are to be redesigned so that their timing is set by devices sized for matching.
-     - Open (``lanepll:spec:iq_error``).
+     - Each buffer is two DC-coupled resistor-loaded pairs with long tails from one shared bias, then a pair of AC-coupled self-biased inverters held complementary by a weak latch, so an inverter's offset moves its duty cycle rather than its delay.
+     - Bench ``qdiv``: rows iq_error (and the stretch row) at the differential crossings of the buffered outputs, rising and falling, with mismatch in every device of the path, ten samples at every corner at 600 and 800 MHz.
    * - R17
      - The ring moves by 189 MHz/V of supply at 10 MHz, about 171 ps peak to peak for 20 mV of ripple against 80 ps.
      - high
-     - The ring's tails and replica are to hold the tail current against vdd at 10 MHz.
-     - Row supply_jitter from bench ``model`` at every corner, from the pushing measured with the pump and filter attached (open with its figure). The transistor ripple run is open (``ripple_run``).
+     - The tails were in triode, so their current followed vdd. The input pairs are lvt, the tails twice as wide, the base loads have no switch and the band switches are twice as wide, which brings the pushing to 55 to 74 MHz/V with the pump and filter attached. The rest comes mostly from the 3% of the ripple that vctrl does not follow through the filter.
+     - Row supply_jitter from bench ``model`` at every corner, from the pushing measured with the pump and filter attached, and row ripple_run from the transistor clock path with the ripple (bench ``ripple``).
    * - C1
      - A lost reference cannot clear lock, because the synchroniser, lock and lol all run on the lost clock.
      - medium
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - A band chosen cold at slow process on the 400 MHz channel reaches its clamp when the die warms to 125 °C.
      - high
      - Each band spans more than 2:1 across the window and adjacent bands overlap by at least 200 MHz at the ring, so a band chosen at either temperature extreme still reaches its channel at the other.
-     - One ring run outside sign-off at ss and 1.71 V, at −40 and 125 °C: every channel was reached, with the least margin (2.4%) on 800 MHz chosen hot. Not yet a row of bench ``tuning`` (``case_cold_band``).
+     - Row cold_band of bench ``tuning`` at every corner: the bands that the search rule picks at the corner's temperature are run at the other temperature extreme (both at typical), and each must reach its channel inside the window.
    * - C3
      - At the fast corner a binary search tries band 4 above 1 GHz, the dividers miss edges, the count reads low, and the search climbs to band 7.
      - high
@@ -126,4 +126,4 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The sequence row counts an error when the output does not follow the input order, so a divider whose order reverses with the ring passes, and one that keeps a fixed order fails.
      - medium
      - The qdiv bench counts errors against one fixed output order (I leads Q) for both input orders.
-     - Waits for the qdiv bench (``lanepll:spec:iq_sequence``).
+     - Row iq_sequence of bench ``qdiv``: both input orders, each with the swap that the detector's reading sets, must give I leading Q.

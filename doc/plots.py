@@ -2,7 +2,8 @@
 # Plots for the README from a sign-off run folder
 #
 # Usage: python3 doc/plots.py RUN_FOLDER   (for example build/signoff/lanepll)
-# Writes doc/tuning_typical.png, doc/lock_typical.png, doc/settle.png and doc/noise_typical.png. Needs matplotlib.
+# Writes doc/tuning.png, doc/iq_spread.png, doc/lock_typical.png, doc/settle.png and doc/noise_typical.png. Needs
+# matplotlib.
 import subprocess
 import sys
 from pathlib import Path
@@ -36,20 +37,55 @@ def edges(path, column):
     return [float(value) for value in text.split()]
 
 
-# Plot the output frequency of every band over the window
+# Plot the output frequency of every band over the window at each corner
 print("plots: tuning curves")
-table = read_table(run / "spec/tuning/typical/tuning.table")
-figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-for band in range(8):
-    points = sorted((vctrl, output / 1e6) for number, vctrl, ring, output in table if number == band and output > 0)
-    axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=f"band {band}")
-axes.axhspan(300, 400, color="0.9")
-axes.set_xlabel("vctrl (V)")
-axes.set_ylabel("I output (MHz)")
-axes.set_title("Clock path tuning, typical, schematic", fontsize=10)
-axes.legend(fontsize=6, ncol=2)
+figure, panels = plt.subplots(1, 3, figsize=(9, 3.4), dpi=100, sharey=True)
+for axes, corner in zip(panels, ("typical", "slow", "fast")):
+    table = read_table(run / f"spec/tuning/{corner}/tuning.grid")
+    for band in range(8):
+        points = sorted((vctrl, output / 1e6) for number, vctrl, ring, output in table if number == band and output > 0)
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=f"band {band}")
+    axes.axhspan(300, 400, color="0.9")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_title(f"{corner}, schematic", fontsize=10)
+panels[0].set_ylabel("I output (MHz)")
+panels[0].legend(fontsize=6, ncol=2)
 figure.tight_layout()
-figure.savefig(doc / "tuning_typical.png")
+figure.savefig(doc / "tuning.png")
+
+
+def figures(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2:
+            try:
+                values[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                pass
+    return values
+
+
+# Plot the I/Q phase of every mismatch sample at each corner and ring frequency
+print("plots: I/Q spread over samples")
+figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+labels = []
+for index, (corner, fin) in enumerate((c, f) for c in ("typical", "slow", "fast") for f in ("600000000.0", "800000000.0")):
+    folders = sorted((run / "spec/qdiv").glob(f"{corner}_fin_{fin}_sample_*"))
+    for offset, folder in enumerate(folders):
+        values = figures(folder / "command.log")
+        x = index + (offset - (len(folders) - 1) / 2) * 0.06
+        axes.plot([x, x], [values["iq_phase_min_deg"], values["iq_phase_max_deg"]], color=f"C{index // 2}", linewidth=2)
+    labels.append(f"{corner}\n{float(fin) / 1e6:.0f} MHz")
+for limit, style in ((2.5, "-"), (1.5, ":")):
+    for sign in (1, -1):
+        axes.axhline(90 + sign * limit, color="0.5", linestyle=style, linewidth=0.8)
+axes.set_xticks(range(len(labels)))
+axes.set_xticklabels(labels, fontsize=7)
+axes.set_ylabel("Q after I (deg)")
+axes.set_title("I/Q phase at the spine, ten mismatch samples, both orders and skews, schematic", fontsize=9)
+figure.tight_layout()
+figure.savefig(doc / "iq_spread.png")
 
 # Plot the phase error and vctrl of the transistor loop
 print("plots: lock transient")

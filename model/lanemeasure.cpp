@@ -1,5 +1,8 @@
 // Lane clock measurement command
 #include "measure.hpp"
+#include "ringfit.hpp"
+#include "text.hpp"
+#include "tuning.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -7,6 +10,7 @@
 #include <fstream>
 #include <iostream>
 #include <set>
+#include <sstream>
 
 using namespace measure;
 
@@ -20,11 +24,34 @@ const char* usage =
     "       lanemeasure sign_errors FILE REF COLUMN --rises T0:T1 [--falls T0:T1] --before T --after T [--threshold V]\n"
     "       lanemeasure spur FILE COLUMN --carrier F0 --offset FOFF [--from T] [--to T]\n"
     "       lanemeasure power FILE --supply VCOL:ICOL [--supply VCOL:ICOL ...] [--from T] [--to T]\n"
+    "       lanemeasure quadrature FILE FIRST SECOND [--threshold V] [--falling] [--from T] [--to T]\n"
+    "       lanemeasure duty FILE COLUMN [--threshold V] [--from T] [--to T]\n"
+    "       lanemeasure tie FILE COLUMN [--threshold V] [--from T] [--to T] [--tone F]\n"
+    "       lanemeasure iqcases TABLE\n"
+    "       lanemeasure searchband TABLE --target F\n"
     "       lanemeasure frames FILE CLK FB [--threshold V] [--from T] [--to T]\n"
     "       lanemeasure ratio_errors FILE CLK FB --expect N [--then M --at T] [--threshold V] [--from T] [--to T]\n"
     "       lanemeasure pickband TABLE --target F --preset V\n"
+    "       lanemeasure plateaus FILE SCHEDULE --ring COLUMN --output COLUMN --vctrl COLUMN --threshold V --out TABLE\n"
+    "       lanemeasure reach TABLE --low V --high V --preset V [--cold TABLE] [--hot TABLE]\n"
     "       lanemeasure kring TABLE [--at V]\n"
+    "       lanemeasure ring_plateaus FILE SCHEDULE --ring COLUMN --vctrl COLUMN --threshold V --out TABLE [--step T]\n"
+    "       lanemeasure ring_isf FILE KICKS --ring COLUMN --held COLUMN,... --threshold V --period T --prefix PREFIX\n"
+    "       lanemeasure ring_held LEVELS LOG --out TABLE\n"
+    "       lanemeasure ring_noise SUMMARY HELD --period T --nodes N --out RECORDS\n"
+    "       lanemeasure ring_pushing FILE COLUMN --threshold V --from T [--to T] --middle T --tone F --step T\n"
     "       lanemeasure coverage TABLE --divide D\n";
+
+// Number of an option's value
+// Unlike a number in a file, a value that underflows is taken as it comes.
+double option_number(const std::string& option, const std::string& value)
+{
+    char* end = nullptr;
+    double result = std::strtod(value.c_str(), &end);
+    if (value.empty() || *end != '\0' || !std::isfinite(result))
+        throw MeasureError("--" + option + ": not a number: '" + value + "'");
+    return result;
+}
 
 struct Arguments {
     std::vector<std::string> positional;
@@ -41,15 +68,7 @@ struct Arguments {
         return found->second;
     }
 
-    double number(const std::string& name) const
-    {
-        std::string value = text(name);
-        char* end = nullptr;
-        double result = std::strtod(value.c_str(), &end);
-        if (value.empty() || *end != '\0' || !std::isfinite(result))
-            throw MeasureError("--" + name + ": not a number: '" + value + "'");
-        return result;
-    }
+    double number(const std::string& name) const { return option_number(name, text(name)); }
 
     int whole(const std::string& name) const
     {
@@ -123,17 +142,46 @@ SignWindow sign_window(const std::string& option, const std::string& text, int s
     std::size_t colon = text.find(':');
     if (colon == std::string::npos)
         throw MeasureError("--" + option + " needs FROM:TO, got '" + text + "'");
-    SignWindow window{0.0, 0.0, sign};
-    std::string from = text.substr(0, colon);
-    std::string to = text.substr(colon + 1);
-    char* end = nullptr;
-    window.from = std::strtod(from.c_str(), &end);
-    if (from.empty() || *end != '\0' || !std::isfinite(window.from))
-        throw MeasureError("--" + option + ": not a number: '" + from + "'");
-    window.to = std::strtod(to.c_str(), &end);
-    if (to.empty() || *end != '\0' || !std::isfinite(window.to))
-        throw MeasureError("--" + option + ": not a number: '" + to + "'");
-    return window;
+    return {option_number(option, text.substr(0, colon)), option_number(option, text.substr(colon + 1)), sign};
+}
+
+// Rising and falling crossings of one column at a given threshold
+std::pair<std::vector<double>, std::vector<double>> both_crossings(const Waveform& waveform, const std::string& name,
+                                                                   double threshold, const Window& window)
+{
+    const std::vector<double>& values = waveform.column(name);
+    return {crossings(waveform.time(), values, threshold, true, window),
+            crossings(waveform.time(), values, threshold, false, window)};
+}
+
+// Write a whole file, failing where the write does not complete
+void write_output(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+    out.close();
+    if (!out)
+        throw MeasureError("cannot write " + path);
+}
+
+// Print whether a channel was reached and where
+void print_reach(const std::string& prefix, const tuning::Reach& reach)
+{
+    std::printf("%sreached = %d\n", prefix.c_str(), reach.reached ? 1 : 0);
+    if (reach.reached)
+        print(prefix + "vctrl", reach.vctrl);
+}
+
+// Print the count of channels missed and the least margin of those reached
+void print_misses(const std::string& name, const std::vector<tuning::Reach>& reaches)
+{
+    int misses = 0;
+    for (const tuning::Reach& reach : reaches)
+        misses += !reach.reached;
+    std::printf("%s_misses = %d\n", name.c_str(), misses);
+    double margin = tuning::least_margin(reaches);
+    if (!std::isnan(margin))
+        print(name + "_margin_mv", margin * 1e3);
 }
 
 std::vector<Frame> column_frames(const Waveform& waveform, const Arguments& arguments)
@@ -221,13 +269,11 @@ int run(int argc, char** argv)
             cycle_errors(reference, feedback, waveform.time(), waveform.column(arguments.text("sample")), before);
 
         // Write every row before printing the count, so a failed write prints nothing
-        std::ofstream out(arguments.text("out"));
-        out.precision(12);
+        std::ostringstream rows;
+        rows.precision(12);
         for (std::size_t k = 0; k < result.size(); ++k)
-            out << k << ' ' << result[k].error << ' ' << result[k].value << '\n';
-        out.close();
-        if (!out)
-            throw MeasureError("cannot write " + arguments.text("out"));
+            rows << k << ' ' << result[k].error << ' ' << result[k].value << '\n';
+        write_output(arguments.text("out"), rows.str());
         std::printf("cycles = %zu\n", result.size());
         return 0;
     }
@@ -308,12 +354,229 @@ int run(int argc, char** argv)
         return 0;
     }
 
+    if (command == "plateaus") {
+        Arguments arguments = parse(argc, argv, 2, {"ring", "output", "vctrl", "threshold", "out"}, {});
+        std::vector<Plateau> schedule = read_schedule(arguments.positional[1]);
+        tuning::Table table =
+            tuning::measure_plateaus(read_wrdata(arguments.positional[0]), schedule, arguments.text("ring"),
+                                     arguments.text("output"), arguments.text("vctrl"), arguments.number("threshold"));
+
+        // Write the table before printing the counts, so a failed write prints nothing
+        write_output(arguments.text("out"), tuning::format_table(table));
+        int undivided = 0;
+        int unsteady = 0;
+        for (const auto& [band, points] : table)
+            for (const tuning::TablePoint& point : points) {
+                undivided += point.output == 0.0;
+                unsteady += point.ring == 0.0;
+            }
+        std::printf("plateaus = %zu\n", schedule.size());
+        std::printf("undivided = %d\n", undivided);
+        std::printf("unsteady = %d\n", unsteady);
+        return 0;
+    }
+
+    if (command == "reach") {
+        Arguments arguments = parse(argc, argv, 1, {"low", "high", "preset", "cold", "hot"}, {});
+        tuning::ControlWindow window{arguments.number("low"), arguments.number("high")};
+        if (!(window.low < window.high))
+            throw MeasureError("--low must lie below --high");
+        tuning::Table table = tuning::read_table(arguments.positional[0]);
+        std::vector<tuning::Channel> channels =
+            tuning::channels(table, {12, 13, 14, 15, 16}, 25e6, arguments.number("preset"), window);
+
+        // Print each channel's band and lock point at the table's own temperature
+        std::vector<tuning::Reach> reaches;
+        for (const tuning::Channel& channel : channels) {
+            std::string prefix = "channel_" + std::to_string(channel.ratio) + "_";
+            if (channel.search.band < 0)
+                std::cerr << "lanemeasure: the search for N = " << channel.ratio << " meets band "
+                          << channel.search.stopped_at << " undivided at the preset\n";
+            else
+                std::printf("%sband = %d\n", prefix.c_str(), channel.search.band);
+            print_reach(prefix, channel.reach);
+            reaches.push_back(channel.reach);
+        }
+        print_misses("channel_reach", reaches);
+
+        // Check the same bands at the other temperatures
+        if (arguments.has("cold") || arguments.has("hot")) {
+            std::vector<tuning::Reach> others;
+            for (const std::string label : {"cold", "hot"}) {
+                if (!arguments.has(label))
+                    continue;
+                for (const tuning::OtherReach& entry :
+                     tuning::other_reach(channels, table, tuning::read_table(arguments.text(label)), window)) {
+                    print_reach("channel_" + std::to_string(entry.ratio) + "_" + label + "_", entry.reach);
+                    others.push_back(entry.reach);
+                }
+            }
+            print_misses("cold_band", others);
+        }
+        return 0;
+    }
+
     if (command == "coverage") {
         Arguments arguments = parse(argc, argv, 1, {"divide"}, {});
         Coverage result = coverage(read_band_table(arguments.positional[0]), arguments.number("divide"));
         print("fout_low_mhz", result.low * 1e-6);
         print("fout_high_mhz", result.high * 1e-6);
         print("overlap_mhz", result.overlap * 1e-6);
+        return 0;
+    }
+
+    if (command == "ring_plateaus") {
+        Arguments arguments = parse(argc, argv, 2, {"ring", "vctrl", "threshold", "out", "step"}, {});
+        std::vector<Plateau> schedule = read_schedule(arguments.positional[1]);
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        auto [rising, falling] = both_crossings(waveform, arguments.text("ring"), arguments.number("threshold"), {});
+        std::vector<ringfit::PlateauFrequency> plateaus = ringfit::plateau_frequencies(
+            rising, falling, waveform.time(), waveform.column(arguments.text("vctrl")), schedule);
+
+        // Write the table before checking the time step, which the table's frequencies set
+        write_output(arguments.text("out"), ringfit::format_plateaus(plateaus));
+        if (arguments.has("step"))
+            ringfit::check_steps(plateaus, arguments.number("step"));
+        std::printf("plateaus = %zu\n", plateaus.size());
+        return 0;
+    }
+
+    if (command == "ring_isf") {
+        Arguments arguments = parse(argc, argv, 2, {"ring", "held", "threshold", "period", "prefix"}, {});
+        std::vector<ringfit::Kick> kicks = ringfit::read_kicks(arguments.positional[1]);
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        auto [rising, falling] = both_crossings(waveform, arguments.text("ring"), arguments.number("threshold"), {});
+        double period = arguments.number("period");
+        if (rising.empty() || falling.empty())
+            throw MeasureError("no ring edges in " + arguments.positional[0]);
+        ringfit::Isf isf = ringfit::integrate_isf(ringfit::kick_responses(rising, falling, kicks, period));
+
+        // Take the swing from the first held column
+        std::vector<std::string> held;
+        std::istringstream list(arguments.text("held"));
+        for (std::string name; std::getline(list, name, ',');)
+            held.push_back(name);
+        if (held.empty())
+            throw MeasureError("--held names no column");
+        double swing = ringfit::swing_before(waveform, held.front(), kicks.front().time, period);
+        std::vector<ringfit::HeldLevel> levels =
+            ringfit::cycle_levels(isf, rising, kicks.front().time, period, waveform, held);
+
+        // Write every file before printing the counts, so a failed write prints nothing
+        std::string prefix = arguments.text("prefix");
+        write_output(prefix + ".samples", ringfit::format_samples(isf));
+        write_output(prefix + ".summary", ringfit::format_summary(isf, swing, kicks.size()));
+        write_output(prefix + ".levels", ringfit::format_levels(levels));
+        std::printf("kicks = %zu\n", kicks.size());
+        print("isf_rms", isf.rms);
+        print("isf_dc", isf.dc);
+        print("swing_v", swing);
+        return 0;
+    }
+
+    if (command == "ring_held") {
+        Arguments arguments = parse(argc, argv, 2, {"out"}, {});
+        std::vector<ringfit::HeldRow> levels = ringfit::read_levels(arguments.positional[0]);
+        std::vector<ringfit::HeldNoise> noise =
+            ringfit::parse_noise_log(read_text(arguments.positional[1]), levels.size());
+        write_output(arguments.text("out"), ringfit::format_held(levels, noise));
+        std::printf("points = %zu\n", levels.size());
+        return 0;
+    }
+
+    if (command == "ring_noise") {
+        Arguments arguments = parse(argc, argv, 2, {"period", "nodes", "out"}, {});
+        ringfit::NoiseSummary summary = ringfit::read_noise_summary(arguments.positional[0]);
+        ringfit::RingNoise noise =
+            ringfit::weigh_noise(summary, ringfit::read_held(arguments.positional[1]), arguments.number("period"));
+        int nodes = arguments.whole("nodes");
+        if (nodes < 1)
+            throw MeasureError("--nodes must be at least 1");
+        write_output(arguments.text("out"), ringfit::format_noise(noise, nodes));
+        ringfit::PhaseNoise estimate = ringfit::phase_noise(noise, nodes, 1e6);
+        std::printf("kicks = %d\n", summary.kicks);
+        std::printf("points = %zu\n", noise.points);
+        print("isf_dc_alone", noise.isf_dc_alone);
+        print("isf_dc", noise.isf_dc);
+        print("white_1mhz_dbc", estimate.white_dbc);
+        print("flicker_1mhz_dbc", estimate.flicker_dbc);
+        return 0;
+    }
+
+    if (command == "ring_pushing") {
+        Arguments arguments = parse(argc, argv, 2, {"threshold", "from", "to", "middle", "tone", "step"}, {});
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        auto [rising, falling] =
+            both_crossings(waveform, arguments.positional[1], arguments.number("threshold"), arguments.window());
+        ringfit::ToneFit fit =
+            ringfit::fit_tone({rising, falling}, arguments.number("tone"), arguments.number("middle"));
+        ringfit::check_tone_steps(fit, arguments.number("step"));
+        print("tone_hz", fit.amplitude);
+        print("centre_hz", fit.centre);
+        std::printf("periods = %d\n", fit.periods);
+        print("tone_cycles", fit.tone_cycles);
+        return 0;
+    }
+
+    if (command == "quadrature") {
+        Arguments arguments = parse(argc, argv, 3, window_options, {"falling"});
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        bool rising = !arguments.flags.count("falling");
+        Quadrature result = quadrature(column_edges(waveform, arguments.positional[1], arguments, rising),
+                                       column_edges(waveform, arguments.positional[2], arguments, rising));
+        print("phase_deg", result.phase_deg);
+        print("phase_least_deg", result.least_deg);
+        print("phase_most_deg", result.most_deg);
+        print("period_ps", result.period * 1e12);
+        std::printf("cycles = %zu\n", result.cycles);
+        return 0;
+    }
+
+    if (command == "duty") {
+        Arguments arguments = parse(argc, argv, 2, window_options, {});
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        Duty result = duty_cycle(column_edges(waveform, arguments.positional[1], arguments, true),
+                                 column_edges(waveform, arguments.positional[1], arguments, false));
+        print("duty_pct", result.fraction * 100.0);
+        std::printf("cycles = %zu\n", result.cycles);
+        return 0;
+    }
+
+    if (command == "tie") {
+        Arguments arguments = parse(argc, argv, 2, {"threshold", "from", "to", "tone"}, {});
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        std::vector<double> edges = column_edges(waveform, arguments.positional[1], arguments, true);
+        IntervalError result = interval_error(edges);
+        double deviation = arguments.has("tone") ? tone_deviation(edges, arguments.number("tone")) : 0.0;
+        print("tie_pp_ps", result.peak_to_peak * 1e12);
+        print("tie_rms_ps", result.rms * 1e12);
+        print("period_ps", result.period * 1e12);
+        std::printf("edges = %zu\n", result.edges);
+        if (arguments.has("tone"))
+            print("deviation_hz", deviation);
+        return 0;
+    }
+
+    if (command == "iqcases") {
+        Arguments arguments = parse(argc, argv, 1, {}, {});
+        QuadratureSummary summary = summarize_quadrature(parse_quadrature_cases(read_text(arguments.positional[0])));
+        print("iq_error_deg", summary.iq_error_deg);
+        std::printf("sequence_errors = %d\n", summary.sequence_errors);
+        std::printf("detector_errors = %d\n", summary.detector_errors);
+        print("iq_phase_min_deg", summary.phase_min_deg);
+        print("iq_phase_max_deg", summary.phase_max_deg);
+        print("duty_min_pct", summary.duty_min_pct);
+        print("duty_max_pct", summary.duty_max_pct);
+        std::printf("cases = %zu\n", summary.cases);
+        return 0;
+    }
+
+    if (command == "searchband") {
+        Arguments arguments = parse(argc, argv, 1, {"target"}, {});
+        std::vector<double> freq = parse_search_table(read_text(arguments.positional[0]));
+        int band = search_band(freq, arguments.number("target"));
+        std::printf("band = %d\n", band);
+        print("band_freq_hz", freq[band]);
         return 0;
     }
 

@@ -36,7 +36,7 @@ Loop::Loop(const Parameters& parameters, const Conditions& conditions)
     : parameters_(parameters), conditions_(conditions), filter_{parameters.r, parameters.c1, parameters.c2}
 {
     parameters.require(loop_keys);
-    inputs_.qorder = conditions_.ring_reversed;
+    inputs_.qorder = spine_reversed();
 }
 
 void Loop::start(double t, double vctrl, double zero)
@@ -75,7 +75,7 @@ void Loop::evaluate_now()
 {
     if (!controller_)
         return;
-    inputs_.qorder = conditions_.ring_reversed;
+    inputs_.qorder = spine_reversed();
     apply(controller_->evaluate(inputs_));
 }
 

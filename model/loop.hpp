@@ -70,6 +70,9 @@ public:
     int ratio() const { return ratio_; }
     bool i_leads_q() const { return conditions_.ring_reversed == drive_.qswap; }
 
+    // Order detector on the spine, after the Q swap
+    bool spine_reversed() const { return !i_leads_q(); }
+
     double ring_frequency(double vctrl) const;
     double pump_current(double vctrl) const;
     double monitor_average() const;

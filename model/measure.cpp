@@ -2,38 +2,17 @@
 #include "measure.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <iterator>
-#include <sstream>
+
+#include "text.hpp"
 
 namespace measure {
 
 namespace {
 
 const double pi = 3.14159265358979323846;
-
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
-double parse_number(const std::string& text, const std::string& where)
-{
-    errno = 0;
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-        throw MeasureError(where + ": not a number: '" + text + "'");
-    return value;
-}
 
 // Clip the window to the data and check that it is usable
 // Edges need no data outside the window, but a resampled or averaged window must lie inside the data.
@@ -50,11 +29,6 @@ Window clip(const std::vector<double>& time, const Window& window, bool covered)
     if (window.to < time.front() || window.from > time.back())
         throw MeasureError("window lies outside the data");
     return {std::max(window.from, time.front()), std::min(window.to, time.back())};
-}
-
-double interpolate(double x0, double y0, double x1, double y1, double x)
-{
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
 }
 
 // Interpolate a column linearly at a time inside the data
@@ -75,7 +49,39 @@ double decibels(double ratio)
     return 20.0 * std::log10(std::max(ratio, 1e-20));
 }
 
+// Solve a small linear system by Gauss-Jordan elimination with partial pivoting
+std::vector<double> solve(std::vector<std::vector<double>> matrix, std::vector<double> right)
+{
+    std::size_t size = right.size();
+    for (std::size_t i = 0; i < size; ++i) {
+        std::size_t pivot = i;
+        for (std::size_t j = i + 1; j < size; ++j)
+            if (std::fabs(matrix[j][i]) > std::fabs(matrix[pivot][i]))
+                pivot = j;
+        if (matrix[pivot][i] == 0.0)
+            throw MeasureError("singular fit");
+        std::swap(matrix[i], matrix[pivot]);
+        std::swap(right[i], right[pivot]);
+        for (std::size_t j = 0; j < size; ++j) {
+            if (j == i)
+                continue;
+            double factor = matrix[j][i] / matrix[i][i];
+            for (std::size_t k = i; k < size; ++k)
+                matrix[j][k] -= factor * matrix[i][k];
+            right[j] -= factor * right[i];
+        }
+    }
+    for (std::size_t i = 0; i < size; ++i)
+        right[i] /= matrix[i][i];
+    return right;
+}
+
 }  // namespace
+
+double interpolate(double x0, double y0, double x1, double y1, double x)
+{
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+}
 
 const std::vector<double>& Waveform::column(const std::string& name) const
 {
@@ -170,6 +176,78 @@ double mean_frequency(const std::vector<double>& edges)
     if (edges.size() < 3)
         throw MeasureError("fewer than 3 edges for a frequency");
     return (edges.size() - 1) / (edges.back() - edges.front());
+}
+
+std::vector<Plateau> parse_schedule(const std::string& text)
+{
+    std::vector<Plateau> schedule;
+    for (const auto& [where, fields] : rows(text)) {
+        if (fields.size() != 5)
+            throw MeasureError(where + ": expected 'band vctrl start from to'");
+        Plateau plateau{parse_whole(fields[0], where, 0, 7), fields[1], parse_number(fields[1], where),
+                        parse_number(fields[2], where), parse_number(fields[3], where), parse_number(fields[4], where)};
+        if (!(plateau.start <= plateau.from && plateau.from < plateau.to))
+            throw MeasureError(where + ": the plateau's times are not in order");
+        if (!schedule.empty() && plateau.start < schedule.back().to)
+            throw MeasureError(where + ": the plateau starts before the last one ends");
+        schedule.push_back(plateau);
+    }
+    if (schedule.empty())
+        throw MeasureError("empty schedule");
+    return schedule;
+}
+
+std::vector<Plateau> read_schedule(const std::string& path)
+{
+    return parse_file(path, parse_schedule);
+}
+
+WholePeriods whole_periods(const std::vector<double>& rising, const std::vector<double>& falling,
+                           const Window& window)
+{
+    // Sum the span from the first to the last edge of each polarity
+    double total = 0.0;
+    double shortest = std::numeric_limits<double>::infinity();
+    double longest = 0.0;
+    int count = 0;
+    for (const std::vector<double>* edges : {&rising, &falling}) {
+        bool started = false;
+        double first = 0.0;
+        double last = 0.0;
+        for (double edge : *edges) {
+            if (edge < window.from || edge > window.to)
+                continue;
+            if (!started) {
+                first = edge;
+                started = true;
+            } else {
+                if (!(edge > last))
+                    throw MeasureError("edges are not in time order");
+                shortest = std::min(shortest, edge - last);
+                longest = std::max(longest, edge - last);
+                ++count;
+            }
+            last = edge;
+        }
+        total += last - first;
+    }
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    if (count == 0)
+        return {nan, 0, nan, nan, nan};
+    double mean = total / count;
+    return {1.0 / mean, count, shortest, longest, (longest - shortest) / mean};
+}
+
+bool holds_level(const std::vector<double>& time, const std::vector<double>& values, const Plateau& plateau)
+{
+    double sum = 0.0;
+    int samples = 0;
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= plateau.from && time[i] <= plateau.to) {
+            sum += values[i];
+            ++samples;
+        }
+    return samples > 0 && std::fabs(sum / samples - plateau.vctrl) <= 2e-3;
 }
 
 std::vector<double> phase_errors(const std::vector<double>& reference_edges,
@@ -401,34 +479,265 @@ int ratio_errors(const std::vector<Frame>& frames, int expect, int then, double 
     return errors;
 }
 
+Quadrature quadrature(const std::vector<double>& first_edges, const std::vector<double>& second_edges)
+{
+    if (first_edges.size() < 3)
+        throw MeasureError("fewer than 3 edges of the first clock for a quadrature");
+
+    // Take the one edge of the second clock inside each cycle of the first
+    std::vector<double> phases;
+    for (std::size_t k = 1; k < first_edges.size(); ++k) {
+        double start = first_edges[k - 1];
+        double end = first_edges[k];
+        if (!(end > start))
+            throw MeasureError("edges of the first clock do not increase");
+        auto first = std::lower_bound(second_edges.begin(), second_edges.end(), start);
+        auto stop = std::lower_bound(second_edges.begin(), second_edges.end(), end);
+        if (stop - first != 1)
+            throw MeasureError("cycle " + std::to_string(k) + " of the first clock holds " +
+                               std::to_string(stop - first) + " edges of the second, not 1");
+        phases.push_back(360.0 * (*first - start) / (end - start));
+    }
+
+    // Unwrap against the first cycle, so phases on both sides of 0 deg average correctly
+    Quadrature result{0.0, 0.0, 0.0, 0.0, phases.size()};
+    for (double& phase : phases) {
+        if (phase - phases.front() > 180.0)
+            phase -= 360.0;
+        else if (phase - phases.front() < -180.0)
+            phase += 360.0;
+    }
+    double sum = 0.0;
+    for (double phase : phases)
+        sum += phase;
+    double mean = sum / phases.size();
+    double turn = 360.0 * std::floor(mean / 360.0);
+    result.phase_deg = mean - turn;
+    result.least_deg = *std::min_element(phases.begin(), phases.end()) - turn;
+    result.most_deg = *std::max_element(phases.begin(), phases.end()) - turn;
+    result.period = (first_edges.back() - first_edges.front()) / phases.size();
+    return result;
+}
+
+Duty duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling)
+{
+    if (rising.size() < 2)
+        throw MeasureError("fewer than 2 rising edges for a duty cycle");
+
+    // Take the one falling edge inside each period
+    double sum = 0.0;
+    for (std::size_t k = 1; k < rising.size(); ++k) {
+        double start = rising[k - 1];
+        double end = rising[k];
+        if (!(end > start))
+            throw MeasureError("rising edges do not increase");
+        auto first = std::upper_bound(falling.begin(), falling.end(), start);
+        auto stop = std::lower_bound(falling.begin(), falling.end(), end);
+        if (stop - first != 1)
+            throw MeasureError("period " + std::to_string(k) + " holds " + std::to_string(stop - first) +
+                               " falling edges, not 1");
+        sum += (*first - start) / (end - start);
+    }
+    return {sum / (rising.size() - 1), rising.size() - 1};
+}
+
+IntervalError interval_error(const std::vector<double>& edges)
+{
+    if (edges.size() < 4)
+        throw MeasureError("fewer than 4 edges for an interval error");
+
+    // Fit edge time against edge count, centred for precision
+    double count = edges.size();
+    double middle = (count - 1) / 2;
+    double mean_time = 0.0;
+    for (double edge : edges)
+        mean_time += edge;
+    mean_time /= count;
+    double covariance = 0.0;
+    double variance = 0.0;
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        covariance += (k - middle) * (edges[k] - mean_time);
+        variance += (k - middle) * (k - middle);
+    }
+    double period = covariance / variance;
+    if (!(period > 0.0))
+        throw MeasureError("edges do not advance");
+
+    // Check every interval, since a missing or extra edge shifts the count
+    for (std::size_t k = 1; k < edges.size(); ++k) {
+        double interval = edges[k] - edges[k - 1];
+        if (interval < 0.5 * period || interval > 1.5 * period)
+            throw MeasureError("interval " + std::to_string(k) + " is " + std::to_string(interval / period) +
+                               " periods, an edge is missing or extra");
+    }
+
+    double lowest = std::numeric_limits<double>::infinity();
+    double highest = -lowest;
+    double square = 0.0;
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        double residual = edges[k] - mean_time - period * (k - middle);
+        lowest = std::min(lowest, residual);
+        highest = std::max(highest, residual);
+        square += residual * residual;
+    }
+    return {highest - lowest, std::sqrt(square / count), period, edges.size()};
+}
+
+double tone_deviation(const std::vector<double>& edges, double tone)
+{
+    if (!(tone > 0.0))
+        throw MeasureError("tone must be positive");
+    if (edges.size() < 8)
+        throw MeasureError("fewer than 8 edges for a tone fit");
+    double middle = 0.5 * (edges.front() + edges.back());
+    if ((edges.back() - edges.front()) * tone < 2.0)
+        throw MeasureError("edges span fewer than 2 periods of the tone");
+
+    // Fit each period's frequency, placed at its midpoint, to a constant, a drift and the tone
+    std::vector<std::vector<double>> normal(4, std::vector<double>(4, 0.0));
+    std::vector<double> right(4, 0.0);
+    for (std::size_t k = 1; k < edges.size(); ++k) {
+        double interval = edges[k] - edges[k - 1];
+        if (!(interval > 0.0))
+            throw MeasureError("edges do not increase");
+        double when = 0.5 * (edges[k] + edges[k - 1]);
+        double angle = 2.0 * pi * tone * when;
+        double basis[4] = {1.0, when - middle, std::sin(angle), std::cos(angle)};
+        for (int i = 0; i < 4; ++i) {
+            for (int j = 0; j < 4; ++j)
+                normal[i][j] += basis[i] * basis[j];
+            right[i] += basis[i] / interval;
+        }
+    }
+    std::vector<double> fit = solve(normal, right);
+    return std::hypot(fit[2], fit[3]);
+}
+
+std::vector<QuadratureCase> parse_quadrature_cases(const std::string& text)
+{
+    std::vector<QuadratureCase> cases;
+    for (const auto& [where, fields] : rows(text)) {
+        if (fields.size() != 7)
+            throw MeasureError(where + ": expected 'case order_read phase_swap_low phase_rising phase_falling duty_i duty_q'");
+        QuadratureCase entry{fields[0], 0, 0.0, 0.0, 0.0, 0.0, 0.0};
+        if (fields[1] != "0" && fields[1] != "1")
+            throw MeasureError(where + ": the order reading is not 0 or 1");
+        entry.order_read = fields[1] == "1";
+        entry.phase_swap_low_deg = parse_number(fields[2], where);
+        entry.phase_rising_deg = parse_number(fields[3], where);
+        entry.phase_falling_deg = parse_number(fields[4], where);
+        entry.duty_i_pct = parse_number(fields[5], where);
+        entry.duty_q_pct = parse_number(fields[6], where);
+        for (double phase : {entry.phase_swap_low_deg, entry.phase_rising_deg, entry.phase_falling_deg})
+            if (phase < 0.0 || phase >= 360.0)
+                throw MeasureError(where + ": phase outside 0 to 360 deg");
+        for (double duty : {entry.duty_i_pct, entry.duty_q_pct})
+            if (!(duty > 0.0 && duty < 100.0))
+                throw MeasureError(where + ": duty cycle outside 0 to 100%");
+        cases.push_back(entry);
+    }
+    if (cases.empty())
+        throw MeasureError("no quadrature case");
+    return cases;
+}
+
+QuadratureSummary summarize_quadrature(const std::vector<QuadratureCase>& cases)
+{
+    if (cases.empty())
+        throw MeasureError("no quadrature case");
+    QuadratureSummary summary{0.0, 0, 0, 360.0, 0.0, 100.0, 0.0, cases.size()};
+    for (const QuadratureCase& entry : cases) {
+        // Count I leading Q as a Q edge within half a cycle after the I edge, at both crossings
+        bool ordered = true;
+        for (double phase : {entry.phase_rising_deg, entry.phase_falling_deg}) {
+            ordered = ordered && phase > 0.0 && phase < 180.0;
+            summary.iq_error_deg = std::max(summary.iq_error_deg, std::fabs(phase - 90.0));
+            summary.phase_min_deg = std::min(summary.phase_min_deg, phase);
+            summary.phase_max_deg = std::max(summary.phase_max_deg, phase);
+        }
+        if (!ordered)
+            ++summary.sequence_errors;
+        bool q_leads = entry.phase_swap_low_deg > 180.0;
+        if (entry.order_read != static_cast<int>(q_leads))
+            ++summary.detector_errors;
+        summary.duty_min_pct = std::min({summary.duty_min_pct, entry.duty_i_pct, entry.duty_q_pct});
+        summary.duty_max_pct = std::max({summary.duty_max_pct, entry.duty_i_pct, entry.duty_q_pct});
+    }
+    return summary;
+}
+
+BandSearch climb_bands(int bands, double target, const std::function<double(int)>& band_freq)
+{
+    if (bands < 1)
+        throw MeasureError("no band to search");
+    if (!(target > 0.0))
+        throw MeasureError("target must be positive");
+    double below = 0.0;
+    for (int band = 0; band < bands; ++band) {
+        double freq = band_freq(band);
+        if (!(freq > 0.0))
+            return {-1, band};
+        if (freq < target) {
+            below = freq;
+            continue;
+        }
+
+        // Keep the band below only where it is strictly nearer
+        // The controller compares counts of 256 reference cycles, which this compares as frequencies, so a tie
+        // keeps the band that reached the target.
+        if (band > 0 && target - below < freq - target)
+            return {band - 1, -1};
+        return {band, -1};
+    }
+    return {bands - 1, -1};
+}
+
+int search_band(const std::vector<double>& band_freq, double target)
+{
+    BandSearch search = climb_bands(static_cast<int>(band_freq.size()), target,
+                                    [&](int band) { return band_freq[band]; });
+    if (search.band < 0)
+        throw MeasureError("band " + std::to_string(search.stopped_at) + " has no frequency");
+    return search.band;
+}
+
+std::vector<double> parse_search_table(const std::string& text)
+{
+    std::map<int, TuningPoint> points;
+    for (const auto& [where, fields] : rows(text)) {
+        if (fields.size() != 3)
+            throw MeasureError(where + ": expected 'band vctrl freq_hz'");
+        int band = parse_whole(fields[0], where, 0, 1000);
+        if (points.count(band))
+            throw MeasureError(where + ": band " + fields[0] + " appears twice");
+        points[band] = {parse_number(fields[1], where), parse_number(fields[2], where)};
+    }
+    if (points.empty())
+        throw MeasureError("empty band list");
+
+    // Check for one control voltage and no missing band
+    std::vector<double> freq;
+    for (const auto& [band, point] : points) {
+        if (band != static_cast<int>(freq.size()))
+            throw MeasureError("band " + std::to_string(freq.size()) + " is missing");
+        if (point.vctrl != points.begin()->second.vctrl)
+            throw MeasureError("band " + std::to_string(band) + " is at another control voltage");
+        freq.push_back(point.freq);
+    }
+    return freq;
+}
+
 BandTable parse_band_table(const std::string& text)
 {
     BandTable table;
-    std::istringstream stream(text);
-    std::string line;
-    std::size_t line_number = 0;
-    while (std::getline(stream, line)) {
-        ++line_number;
-        std::string where = "line " + std::to_string(line_number);
-
-        // Drop comments and blank lines
-        std::size_t hash = line.find('#');
-        if (hash != std::string::npos)
-            line.erase(hash);
-        std::vector<std::string> fields = split(line);
-        if (fields.empty())
-            continue;
+    for (const auto& [where, fields] : rows(text)) {
         if (fields.size() != 3)
             throw MeasureError(where + ": expected 'band vctrl freq_hz'");
-
-        // Read the band as a whole number
-        double band = parse_number(fields[0], where);
-        if (band != std::floor(band) || band < 0 || band > 1000)
-            throw MeasureError(where + ": band is not a whole number");
+        int band = parse_whole(fields[0], where, 0, 1000);
         double freq = parse_number(fields[2], where);
         if (!(freq > 0.0))
             throw MeasureError(where + ": frequency is not positive");
-        table[static_cast<int>(band)].push_back({parse_number(fields[1], where), freq});
+        table[band].push_back({parse_number(fields[1], where), freq});
     }
     if (table.empty())
         throw MeasureError("empty band table");
@@ -448,16 +757,7 @@ BandTable parse_band_table(const std::string& text)
 
 BandTable read_band_table(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError(path + ": cannot open");
-    std::ostringstream text;
-    text << file.rdbuf();
-    try {
-        return parse_band_table(text.str());
-    } catch (const MeasureError& error) {
-        throw MeasureError(path + ": " + error.what());
-    }
+    return parse_file(path, parse_band_table);
 }
 
 BandPick pick_band(const BandTable& table, double target, double preset)

@@ -1,6 +1,7 @@
 // Waveform measurements
 #pragma once
 
+#include <functional>
 #include <limits>
 #include <map>
 #include <stdexcept>
@@ -36,12 +37,47 @@ struct Window {
 
 Waveform read_wrdata(const std::string& path);
 
+// Straight line through (x0, y0) and (x1, y1), at x
+double interpolate(double x0, double y0, double x1, double y1, double x);
+
 // Edges and frequency
 double midpoint_threshold(const std::vector<double>& time, const std::vector<double>& values,
                           const Window& window);
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& values,
                               double threshold, bool rising, const Window& window);
 double mean_frequency(const std::vector<double>& edges);
+
+// Plateaus of one run: a band:vctrl level held from start, measured from from to to
+// The control voltage keeps its schedule text, which a table may repeat.
+struct Plateau {
+    int band;
+    std::string vctrl_text;
+    double vctrl;
+    double start;
+    double from;
+    double to;
+};
+
+// Rows of "band vctrl start from to", each plateau starting where the last one ends or later
+std::vector<Plateau> parse_schedule(const std::string& text);
+std::vector<Plateau> read_schedule(const std::string& path);
+
+// Frequency from the whole periods of each polarity inside a window, so an uneven duty cycle cannot bias it
+// Spread is the longest less the shortest period over their mean. A window without a full period gives a count of
+// 0 and NaN for the rest.
+struct WholePeriods {
+    double freq;
+    int count;
+    double shortest;
+    double longest;
+    double spread;
+};
+
+WholePeriods whole_periods(const std::vector<double>& rising, const std::vector<double>& falling,
+                           const Window& window);
+
+// Whether the mean of a column's samples inside the plateau's window lies within 2 mV of its level
+bool holds_level(const std::vector<double>& time, const std::vector<double>& values, const Plateau& plateau);
 
 // Phase error between reference and feedback
 struct PhaseSummary {
@@ -148,5 +184,83 @@ BandPick pick_band(const BandTable& table, double target, double preset);
 // The middle point is the one nearest vctrl = at, or the median where at is NaN
 std::map<int, BandGain> band_gains(const BandTable& table, double at = std::numeric_limits<double>::quiet_NaN());
 Coverage coverage(const BandTable& table, double divide);
+
+// Quadrature between two clocks, from their rising crossings
+// Each cycle of the first clock holds exactly one edge of the second, whose phase after the first is in degrees.
+struct Quadrature {
+    double phase_deg;
+    double least_deg;
+    double most_deg;
+    double period;
+    std::size_t cycles;
+};
+
+Quadrature quadrature(const std::vector<double>& first_edges, const std::vector<double>& second_edges);
+
+// Mean share of each period spent high, from rising and falling crossings
+struct Duty {
+    double fraction;
+    std::size_t cycles;
+};
+
+Duty duty_cycle(const std::vector<double>& rising, const std::vector<double>& falling);
+
+// Time interval error of successive edges after a linear fit of edge time against edge count
+struct IntervalError {
+    double peak_to_peak;
+    double rms;
+    double period;
+    std::size_t edges;
+};
+
+IntervalError interval_error(const std::vector<double>& edges);
+
+// Peak frequency deviation at a tone, fitted to the period-by-period frequency
+double tone_deviation(const std::vector<double>& edges, double tone);
+
+// Quadrature cases of the divider path
+// Each case gives the order detector's reading and the phase of Q after I at the outputs, both with the swap low,
+// then the phases at the rising and at the falling crossings and the single-ended duty cycles of I and Q once the
+// swap is set from the reading.
+struct QuadratureCase {
+    std::string name;
+    int order_read;
+    double phase_swap_low_deg;
+    double phase_rising_deg;
+    double phase_falling_deg;
+    double duty_i_pct;
+    double duty_q_pct;
+};
+
+struct QuadratureSummary {
+    double iq_error_deg;
+    int sequence_errors;
+    int detector_errors;
+    double phase_min_deg;
+    double phase_max_deg;
+    double duty_min_pct;
+    double duty_max_pct;
+    std::size_t cases;
+};
+
+std::vector<QuadratureCase> parse_quadrature_cases(const std::string& text);
+QuadratureSummary summarize_quadrature(const std::vector<QuadratureCase>& cases);
+
+// Band search of the controller
+// The search climbs from band 0 to the first band that reaches the target, and keeps the band below where that one
+// is strictly nearer. It reads each band's frequency only as it climbs. At a band without a frequency it stops and
+// keeps no band (-1), giving the band where it stopped.
+struct BandSearch {
+    int band;
+    int stopped_at;
+};
+
+BandSearch climb_bands(int bands, double target, const std::function<double(int)>& band_freq);
+
+// The same search over frequencies indexed by band, failing at a band without one
+int search_band(const std::vector<double>& band_freq, double target);
+
+// Band frequencies from "band vctrl freq_hz" lines that hold each band from 0 upward once, at one vctrl
+std::vector<double> parse_search_table(const std::string& text);
 
 }  // namespace measure

@@ -315,7 +315,8 @@ module lanectl (
             change_pending <= 1'b0;
           end
           if (timer == COUNTER_TIME) fb_rstn <= 1'b1;
-          if (timer == ORDER_TIME) qorder_latched <= qorder_sync;
+          // The detector reads the spine, after the swap, so the swap in use is taken out
+          if (timer == ORDER_TIME) qorder_latched <= qorder_sync ^ qswap;
         end
 
         // Let the trial band settle, then count one window

@@ -47,8 +47,9 @@ module lanectl_regs (
   localparam logic [2:0] TRIM_RESET = 3'd4;
 
   // Trim of each band, band 7 first, from the loop model at the three corners
-  // It holds the crossover within 1.15 to 1.75 MHz on every channel with the preset at mid-window.
-  localparam logic [23:0] TRIM_TABLE_RESET = {3'd3, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd0};
+  // It holds the crossover within 1.35 to 1.70 MHz on every channel with the preset at mid-window. The trims sit at
+  // the low end, because an extracted ring runs slower and with less gain than the schematic's.
+  localparam logic [23:0] TRIM_TABLE_RESET = {3'd1, 3'd0, 3'd0, 3'd0, 3'd0, 3'd0, 3'd0, 3'd0};
   localparam logic [2:0] DIVBIAS_RESET = 3'd4;
 
   logic       ratio_valid;

@@ -9,20 +9,14 @@
 #include <iostream>
 #include <random>
 #include <sstream>
-#include <sys/wait.h>
-#include <unistd.h>
 
-#include "check.hpp"
+#include "command.hpp"
 
 using namespace measure;
 
 namespace {
 
 const double pi = 3.14159265358979323846;
-
-
-std::string command_path;
-std::string folder;
 
 // Sample a signal on a uniform grid
 Waveform sampled(double duration, double step, const std::vector<std::string>& names,
@@ -56,13 +50,6 @@ double square(double time, double period, double delay)
     return 0.0;
 }
 
-std::string write_file(const std::string& name, const std::string& text)
-{
-    std::string path = folder + "/" + name;
-    std::ofstream(path) << text;
-    return path;
-}
-
 std::string write_waveform(const std::string& name, const Waveform& waveform)
 {
     std::ostringstream text;
@@ -76,39 +63,6 @@ std::string write_waveform(const std::string& name, const Waveform& waveform)
         text << "\n";
     }
     return write_file(name, text.str());
-}
-
-struct Outcome {
-    int status;
-    std::string output;
-};
-
-// Run the command and collect its stdout and exit code
-Outcome run_command(const std::string& arguments)
-{
-    if (command_path.empty())
-        throw TestFailure("no path to lanemeasure given");
-    std::string line = command_path + " " + arguments + " 2>/dev/null";
-    FILE* pipe = popen(line.c_str(), "r");
-    if (!pipe)
-        throw TestFailure("cannot run " + line);
-    std::string output;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        output += buffer;
-    int status = pclose(pipe);
-    return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
-}
-
-double figure(const std::string& output, const std::string& name)
-{
-    std::istringstream lines(output);
-    std::string line;
-    std::string prefix = name + " = ";
-    while (std::getline(lines, line))
-        if (line.rfind(prefix, 0) == 0)
-            return std::stod(line.substr(prefix.size()));
-    throw TestFailure("no '" + name + "' in output");
 }
 
 // Edge times
@@ -688,6 +642,361 @@ TEST(coverage_overlap_only_near_range)
     CHECK_NEAR(result.overlap, 20e6, 1e-3);
 }
 
+// Quadrature, duty cycle and interval error
+
+// Pulse between 0 and 1.8 V with 20 ps edges, high for a share of each period from delay + k * period
+double pulse(double time, double period, double delay, double share)
+{
+    double phase = std::fmod(time - delay + 100 * period, period);
+    double edge = 20e-12;
+    double high = share * period;
+    if (phase < edge)
+        return 1.8 * phase / edge;
+    if (phase < high)
+        return 1.8;
+    if (phase < high + edge)
+        return 1.8 * (1.0 - (phase - high) / edge);
+    return 0.0;
+}
+
+// Edges every period from delay, each moved by the next of the offsets in turn
+std::vector<double> edge_train(double period, double delay, std::size_t count, const std::vector<double>& offsets)
+{
+    std::vector<double> edges;
+    for (std::size_t k = 0; k < count; ++k)
+        edges.push_back(delay + k * period + (offsets.empty() ? 0.0 : offsets[k % offsets.size()]));
+    return edges;
+}
+
+TEST(quadrature_of_sampled_clocks_both_orders)
+{
+    // Q rises 92.5 deg after I at 350 MHz
+    double period = 1.0 / 350e6;
+    Waveform waveform = sampled(60e-9, 5e-12, {"time", "v(i)", "v(q)"}, [&](double t) {
+        return std::vector<double>{square(t, period, 0.3e-9), square(t, period, 0.3e-9 + period * 92.5 / 360)};
+    });
+    std::vector<double> i = crossings(waveform.time(), waveform.column("v(i)"), 0.9, true, {});
+    std::vector<double> q = crossings(waveform.time(), waveform.column("v(q)"), 0.9, true, {});
+    std::vector<double> q_falling = crossings(waveform.time(), waveform.column("v(q)"), 0.9, false, {});
+    Quadrature result = quadrature(i, q);
+    CHECK_NEAR(result.phase_deg, 92.5, 0.01);
+    CHECK_NEAR(result.least_deg, 92.5, 0.01);
+    CHECK_NEAR(result.most_deg, 92.5, 0.01);
+    CHECK_NEAR(result.period, period, 1e-15);
+    CHECK(result.cycles == i.size() - 1);
+
+    // Read I after Q, and a falling Q edge half a cycle later
+    CHECK_NEAR(quadrature(q, i).phase_deg, 267.5, 0.01);
+    CHECK_NEAR(quadrature(i, q_falling).phase_deg, 272.5, 0.01);
+}
+
+TEST(quadrature_mean_least_most_both_orders)
+{
+    double period = 2.5e-9;
+    std::vector<double> i = edge_train(period, 1e-9, 5, {});
+    for (const std::vector<double>& extra : {std::vector<double>{0, 1, 2, 3}, std::vector<double>{3, 2, 1, 0}}) {
+        std::vector<double> offsets;
+        for (double degrees : extra)
+            offsets.push_back(degrees / 360 * period);
+        Quadrature result = quadrature(i, edge_train(period, 1e-9 + period / 4, 4, offsets));
+        CHECK_NEAR(result.phase_deg, 91.5, 1e-9);
+        CHECK_NEAR(result.least_deg, 90.0, 1e-9);
+        CHECK_NEAR(result.most_deg, 93.0, 1e-9);
+        CHECK(result.cycles == 4);
+    }
+}
+
+TEST(quadrature_averages_across_zero)
+{
+    // Q rises 0.4 deg after the I edges of even cycles and 0.2 deg before those that end odd cycles
+    double period = 2.5e-9;
+    std::vector<double> i = edge_train(period, 1e-9, 7, {});
+    std::vector<double> q;
+    for (std::size_t k = 0; k < 6; k += 2) {
+        q.push_back(i[k] + 0.4 / 360 * period);
+        q.push_back(i[k + 2] - 0.2 / 360 * period);
+    }
+    Quadrature result = quadrature(i, q);
+    CHECK_NEAR(result.phase_deg, 0.1, 1e-9);
+    CHECK_NEAR(result.least_deg, -0.2, 1e-9);
+    CHECK_NEAR(result.most_deg, 0.4, 1e-9);
+}
+
+TEST(quadrature_rejects_missing_or_extra_edges)
+{
+    double period = 2.5e-9;
+    std::vector<double> i = edge_train(period, 1e-9, 6, {});
+    std::vector<double> q = edge_train(period, 1e-9 + period / 4, 5, {});
+    CHECK_NEAR(quadrature(i, q).phase_deg, 90.0, 1e-9);
+    std::vector<double> missing = q;
+    missing.erase(missing.begin() + 2);
+    CHECK_THROWS(quadrature(i, missing), MeasureError);
+    CHECK_THROWS(quadrature(i, edge_train(period / 2, 1e-9 + period / 8, 10, {})), MeasureError);
+    CHECK_THROWS(quadrature(i, {}), MeasureError);
+    CHECK_THROWS(quadrature({1e-9, 3.5e-9}, q), MeasureError);
+    CHECK_THROWS(quadrature({1e-9, 3.5e-9, 3.5e-9, 6e-9}, q), MeasureError);
+}
+
+TEST(duty_of_pulse_and_its_inverse)
+{
+    double period = 1.0 / 400e6;
+    Waveform waveform = sampled(40e-9, 5e-12, {"time", "v(a)", "v(b)"}, [&](double t) {
+        double level = pulse(t, period, 0.2e-9, 0.4);
+        return std::vector<double>{level, 1.8 - level};
+    });
+    for (const auto& [name, share] : {std::pair<std::string, double>{"v(a)", 0.4}, {"v(b)", 0.6}}) {
+        const std::vector<double>& values = waveform.column(name);
+        Duty result = duty_cycle(crossings(waveform.time(), values, 0.9, true, {}),
+                                 crossings(waveform.time(), values, 0.9, false, {}));
+        CHECK_NEAR(result.fraction, share, 1e-4);
+        CHECK(result.cycles >= 14);
+    }
+}
+
+TEST(duty_rejects_missing_or_extra_edges)
+{
+    std::vector<double> rising{1e-9, 3.5e-9, 6e-9};
+    CHECK_NEAR(duty_cycle(rising, {2e-9, 4.5e-9}).fraction, 0.4, 1e-12);
+    CHECK_THROWS(duty_cycle(rising, {2e-9}), MeasureError);
+    CHECK_THROWS(duty_cycle(rising, {2e-9, 3e-9, 4.5e-9}), MeasureError);
+    CHECK_THROWS(duty_cycle(rising, {}), MeasureError);
+    CHECK_THROWS(duty_cycle({1e-9}, {2e-9}), MeasureError);
+}
+
+TEST(interval_error_of_known_pattern_both_signs)
+{
+    // The pattern is even about the middle edge, so the fit keeps the period and pp is 4 * 10 ps
+    double period = 1.0 / 350e6;
+    for (double sign : {1.0, -1.0}) {
+        std::vector<double> offsets;
+        for (double unit : {-1, 0, 0, 0, 3, 0, 0, 0, -1})
+            offsets.push_back(sign * unit * 10e-12);
+        IntervalError result = interval_error(edge_train(period, 5e-9, 9, offsets));
+        CHECK_NEAR(result.peak_to_peak, 40e-12, 1e-16);
+        CHECK_NEAR(result.period, period, 1e-16);
+        CHECK_NEAR(result.rms, std::sqrt(882.0 / 729.0) * 10e-12, 1e-16);
+        CHECK(result.edges == 9);
+    }
+    CHECK_NEAR(interval_error(edge_train(period, 5e-9, 20, {})).peak_to_peak, 0.0, 1e-16);
+}
+
+TEST(interval_error_rejects_missing_edges)
+{
+    std::vector<double> edges = edge_train(2.5e-9, 1e-9, 10, {});
+    std::vector<double> missing = edges;
+    missing.erase(missing.begin() + 4);
+    CHECK_THROWS(interval_error(missing), MeasureError);
+    CHECK_THROWS(interval_error({1e-9, 2e-9, 3e-9}), MeasureError);
+    CHECK_THROWS(interval_error({4e-9, 3e-9, 2e-9, 1e-9}), MeasureError);
+}
+
+// Edges of a clock at f0 frequency-modulated by a tone
+std::vector<double> modulated_edges(double f0, double tone, double deviation, double duration)
+{
+    std::vector<double> edges;
+    for (std::size_t k = 1; k < duration * f0; ++k) {
+        // Solve 2 pi f0 t + (deviation / tone) sin(2 pi tone t) = 2 pi k by Newton steps
+        double t = k / f0;
+        for (int step = 0; step < 20; ++step) {
+            double value = f0 * t + deviation / tone / (2 * pi) * std::sin(2 * pi * tone * t) - k;
+            double slope = f0 + deviation * std::cos(2 * pi * tone * t);
+            t -= value / slope;
+        }
+        edges.push_back(t);
+    }
+    return edges;
+}
+
+TEST(tone_deviation_of_modulated_clock)
+{
+    CHECK_NEAR(tone_deviation(modulated_edges(700e6, 10e6, 4e6, 300e-9), 10e6), 4e6, 0.01e6);
+    CHECK_NEAR(tone_deviation(modulated_edges(350e6, 10e6, 1e6, 300e-9), 10e6), 1e6, 0.01e6);
+    CHECK_NEAR(tone_deviation(modulated_edges(700e6, 10e6, 0.0, 300e-9), 10e6), 0.0, 1e3);
+    CHECK_THROWS(tone_deviation(modulated_edges(700e6, 10e6, 4e6, 150e-9), 10e6), MeasureError);
+    CHECK_THROWS(tone_deviation(modulated_edges(700e6, 10e6, 4e6, 300e-9), 0.0), MeasureError);
+}
+
+// Quadrature cases and band search
+
+TEST(quadrature_cases_worst_both_orders)
+{
+    const char* rows[] = {"after/5 0 90.5 91.7 90.3 51.0 49.5\n", "after/-5 0 89.9 89.4 89.8 50.2 48.9\n",
+                          "before/5 1 270.2 88.6 89.2 52.1 50.0\n", "before/-5 1 269.8 90.2 90.4 50.5 50.1\n"};
+    std::string forward = std::string(rows[0]) + rows[1] + rows[2] + rows[3];
+    std::string backward = std::string(rows[3]) + rows[2] + rows[1] + rows[0];
+    for (const std::string& text : {forward, backward}) {
+        QuadratureSummary summary = summarize_quadrature(parse_quadrature_cases(text));
+        CHECK_NEAR(summary.iq_error_deg, 1.7, 1e-12);
+        CHECK(summary.sequence_errors == 0);
+        CHECK(summary.detector_errors == 0);
+        CHECK_NEAR(summary.phase_min_deg, 88.6, 1e-12);
+        CHECK_NEAR(summary.phase_max_deg, 91.7, 1e-12);
+        CHECK_NEAR(summary.duty_min_pct, 48.9, 1e-12);
+        CHECK_NEAR(summary.duty_max_pct, 52.1, 1e-12);
+        CHECK(summary.cases == 4);
+    }
+}
+
+TEST(quadrature_cases_count_order_and_detector_errors)
+{
+    // Q leads I at the output of the second case, and the last two readings disagree with the outputs
+    QuadratureSummary summary = summarize_quadrature(parse_quadrature_cases(
+        "a 0 90 90.5 90.5 50 50\nb 1 270 269.0 269.0 50 50\nc 1 90 90 90 50 50\nd 0 271 271 271 50 50\n"));
+    CHECK(summary.sequence_errors == 2);
+    CHECK(summary.detector_errors == 2);
+    CHECK_NEAR(summary.iq_error_deg, 181.0, 1e-12);
+}
+
+TEST(quadrature_cases_judge_falling_crossings_both_orders)
+{
+    // The falling crossings of the second case carry the worst error, and a wrong order at the falling crossings
+    // alone counts once
+    std::string first = "a 0 90.2 90.4 90.1 50 50\n";
+    std::string second = "b 0 89.9 89.7 87.9 50 50\n";
+    for (const std::string& text : {first + second, second + first}) {
+        QuadratureSummary summary = summarize_quadrature(parse_quadrature_cases(text));
+        CHECK_NEAR(summary.iq_error_deg, 2.1, 1e-9);
+        CHECK_NEAR(summary.phase_min_deg, 87.9, 1e-12);
+        CHECK_NEAR(summary.phase_max_deg, 90.4, 1e-12);
+        CHECK(summary.sequence_errors == 0);
+    }
+    QuadratureSummary flipped = summarize_quadrature(parse_quadrature_cases("c 0 90 91 269 50 50\n"));
+    CHECK(flipped.sequence_errors == 1);
+}
+
+TEST(quadrature_cases_reject_garbled_rows)
+{
+    CHECK_THROWS(parse_quadrature_cases(""), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("# none\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 90 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 2 90 90 90 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 360 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 -1 90 90 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 90 0 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 ninety 50 50\n"), MeasureError);
+}
+
+TEST(search_band_keeps_nearer_band_both_orders)
+{
+    std::vector<double> freq{560e6, 600e6, 640e6, 680e6, 720e6, 760e6, 800e6, 840e6};
+    CHECK(search_band(freq, 705e6) == 4);
+    CHECK(search_band(freq, 695e6) == 3);
+    CHECK(search_band(freq, 700e6) == 4);
+    CHECK(search_band(freq, 500e6) == 0);
+    CHECK(search_band(freq, 900e6) == 7);
+    CHECK(search_band(freq, 840e6) == 7);
+    CHECK_THROWS(search_band({}, 700e6), MeasureError);
+    CHECK_THROWS(search_band({560e6, 0.0, 640e6}, 700e6), MeasureError);
+}
+
+TEST(search_table_needs_every_band_once)
+{
+    std::vector<double> freq = parse_search_table("# band vctrl freq\n1 0.75 640e6\n0 0.75 600e6\n2 0.75 700e6\n");
+    CHECK(freq.size() == 3);
+    CHECK_NEAR(freq[1], 640e6, 1e-3);
+    CHECK_THROWS(parse_search_table("0 0.75 600e6\n2 0.75 700e6\n"), MeasureError);
+    CHECK_THROWS(parse_search_table("0 0.75 600e6\n0 0.75 610e6\n"), MeasureError);
+    CHECK_THROWS(parse_search_table("0 0.75 600e6\n1 0.70 640e6\n"), MeasureError);
+    CHECK_THROWS(parse_search_table("0 0.75\n"), MeasureError);
+    CHECK_THROWS(parse_search_table(""), MeasureError);
+}
+
+TEST(climb_reads_bands_only_as_it_climbs)
+{
+    // Band 2 has no frequency, so a target above band 1 stops there and nothing past it is read
+    std::vector<double> freq{560e6, 600e6, 0.0, 680e6};
+    int highest = -1;
+    auto read = [&](int band) {
+        highest = std::max(highest, band);
+        return freq[band];
+    };
+    BandSearch search = climb_bands(4, 590e6, read);
+    CHECK(search.band == 1 && search.stopped_at == -1);
+    CHECK(highest == 1);
+    search = climb_bands(4, 650e6, read);
+    CHECK(search.band == -1 && search.stopped_at == 2);
+    CHECK(highest == 2);
+    CHECK_THROWS(climb_bands(0, 650e6, read), MeasureError);
+    CHECK_THROWS(climb_bands(4, 0.0, read), MeasureError);
+}
+
+// Plateaus
+
+TEST(schedule_reads_plateaus)
+{
+    std::vector<Plateau> schedule = parse_schedule("# band vctrl start from to\n3 0.75 0 3.7e-8 4.5e-8\n\n"
+                                                   "4 0.75 4.5e-8 5.2e-8 6e-8\n");
+    CHECK(schedule.size() == 2);
+    CHECK(schedule[1].band == 4);
+    CHECK_NEAR(schedule[0].vctrl, 0.75, 1e-12);
+    CHECK_NEAR(schedule[1].from, 5.2e-8, 1e-20);
+
+    // The control voltage keeps its text
+    schedule = parse_schedule("7 1.0500 0 3.7e-8 4.4e-8\n\n6 0.4500 4.4e-8 5e-8 5.6e-8\n");
+    CHECK(schedule.size() == 2);
+    CHECK(schedule[1].band == 6);
+    CHECK(schedule[0].vctrl_text == "1.0500");
+    CHECK_NEAR(schedule[1].vctrl, 0.45, 0);
+    CHECK_NEAR(schedule[1].to, 5.6e-8, 0);
+}
+
+TEST(schedule_rejects_garbled_input)
+{
+    CHECK_THROWS(parse_schedule(""), MeasureError);
+    CHECK_THROWS(parse_schedule("3 0.75 0 3.7e-8\n"), MeasureError);
+    CHECK_THROWS(parse_schedule("3 0.7x5 0 3.7e-8 4.5e-8\n"), MeasureError);
+    CHECK_THROWS(parse_schedule("7 1.05 0 3.7e-8 x\n"), MeasureError);
+    CHECK_THROWS(parse_schedule("8 0.75 0 3.7e-8 4.5e-8\n"), MeasureError);
+    CHECK_THROWS(parse_schedule("9 1.05 0 3.7e-8 4e-8\n"), MeasureError);
+    CHECK_THROWS(parse_schedule("3 0.75 0 4.5e-8 3.7e-8\n"), MeasureError);
+    CHECK_THROWS(parse_schedule("7 1.05 0 4e-8 3.7e-8\n"), MeasureError);
+    CHECK_THROWS(parse_schedule("3 0.75 0 3.7e-8 4.5e-8\n4 0.75 4e-8 5e-8 6e-8\n"), MeasureError);
+    CHECK_THROWS(read_schedule(folder + "/missing.schedule"), MeasureError);
+}
+
+TEST(whole_periods_inside_the_window)
+{
+    // A 1 GHz clock with a 30% duty cycle, and edges outside the window that must be left out
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (int k = 0; k < 20; ++k) {
+        rising.push_back(k * 1e-9);
+        falling.push_back(k * 1e-9 + 0.3e-9);
+    }
+    rising.push_back(20.5e-9);
+    WholePeriods result = whole_periods(rising, falling, {4.9e-9, 10.1e-9});
+    CHECK_NEAR(result.freq, 1e9, 1e-3);
+    CHECK(result.count == 9);
+    CHECK_NEAR(result.spread, 0.0, 1e-9);
+
+    // Spread one period by 2%
+    rising[7] += 0.02e-9;
+    result = whole_periods(rising, falling, {4.9e-9, 10.1e-9});
+    CHECK_NEAR(result.spread, 0.04, 1e-6);
+    CHECK_NEAR(result.shortest, 0.98e-9, 1e-18);
+    CHECK_NEAR(result.longest, 1.02e-9, 1e-18);
+
+    // A window without a full period gives none, and edges out of order fail
+    result = whole_periods(rising, falling, {4.9e-9, 5.2e-9});
+    CHECK(result.count == 0 && std::isnan(result.freq));
+    CHECK(whole_periods({}, {}, {0.0, 1e-8}).count == 0);
+    CHECK_THROWS(whole_periods({1e-9, 3e-9, 2e-9}, {}, {0.0, 1e-8}), MeasureError);
+}
+
+TEST(level_held_within_2_mv_either_way)
+{
+    std::vector<double> time{0.0, 10e-9, 30e-9, 40e-9};
+    Plateau plateau{3, "0.4500", 0.45, 0.0, 5e-9, 35e-9};
+    for (double miss : {-1.9e-3, 1.9e-3})
+        CHECK(holds_level(time, {0.0, 0.45 + miss, 0.45 + miss, 0.0}, plateau));
+    for (double miss : {-2.1e-3, 2.1e-3})
+        CHECK(!holds_level(time, {0.0, 0.45 + miss, 0.45 + miss, 0.0}, plateau));
+
+    // A window between the samples holds none
+    Plateau between{3, "0.4500", 0.45, 0.0, 12e-9, 28e-9};
+    CHECK(!holds_level(time, {0.45, 0.45, 0.45, 0.45}, between));
+}
+
 // Bad input
 
 TEST(wrdata_reads_columns)
@@ -876,39 +1185,80 @@ TEST(command_cycles_and_sign_errors)
     CHECK(figure(result.output, "sign_errors") == 4);
 
     // A missing column or option, a garbled window and an empty window fail
-    for (const std::string& arguments :
-         {"cycles " + path + " 'v(ref)' 'v(fb)' --sample 'v(nothing)' --out " + rows,
-          "cycles " + path + " 'v(ref)' 'v(fb)' --sample 'v(vctrl)'",
-          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9:70e-9 --before 2e-9",
-          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --before 2e-9 --after 5e-9",
-          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9-70e-9 --before 2e-9 --after 5e-9",
-          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9:x --before 2e-9 --after 5e-9",
-          "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 61e-9:62e-9 --before 2e-9 --after 5e-9",
-          "sign_errors " + path + " 'v(ref)' 'v(none)' --rises 10e-9:70e-9 --before 2e-9 --after 5e-9"}) {
-        Outcome failed = run_command(arguments);
-        if (failed.status != 2 || !failed.output.empty())
-            throw TestFailure("'" + arguments + "' gave exit " + std::to_string(failed.status));
-    }
+    check_failures({"cycles " + path + " 'v(ref)' 'v(fb)' --sample 'v(nothing)' --out " + rows,
+                    "cycles " + path + " 'v(ref)' 'v(fb)' --sample 'v(vctrl)'",
+                    "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9:70e-9 --before 2e-9",
+                    "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --before 2e-9 --after 5e-9",
+                    "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9-70e-9 --before 2e-9 --after 5e-9",
+                    "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 10e-9:x --before 2e-9 --after 5e-9",
+                    "sign_errors " + path + " 'v(ref)' 'v(vctrl)' --rises 61e-9:62e-9 --before 2e-9 --after 5e-9",
+                    "sign_errors " + path + " 'v(ref)' 'v(none)' --rises 10e-9:70e-9 --before 2e-9 --after 5e-9"});
 }
 
 TEST(command_rejects_bad_input)
 {
     std::string empty = write_file("command_empty.txt", "");
     std::string garbled = write_file("command_garbled.txt", " time v(a)\n 0 0\n 1e-9 1.8\n 2e-9 zero\n");
-    for (const std::string& arguments :
-         {"frames " + folder + "/absent.txt 'v(a)' 'v(b)'", "freq " + empty + " 'v(a)'", "freq " + garbled + " 'v(a)'",
-          std::string("nosuch"), std::string(""), "freq " + garbled, "freq " + garbled + " 'v(a)' --bogus 1"}) {
-        Outcome result = run_command(arguments);
-        if (result.status != 2 || !result.output.empty())
-            throw TestFailure("'" + arguments + "' gave exit " + std::to_string(result.status));
-    }
+    check_failures({"frames " + folder + "/absent.txt 'v(a)' 'v(b)'", "freq " + empty + " 'v(a)'",
+                    "freq " + garbled + " 'v(a)'", "nosuch", "", "freq " + garbled,
+                    "freq " + garbled + " 'v(a)' --bogus 1"});
+}
+
+TEST(command_quadrature_duty_tie)
+{
+    // Differential I and Q around 0 V, Q 93 deg after I, and a single-ended pulse high for 45%
+    double period = 1.0 / 400e6;
+    Waveform waveform = sampled(30e-9, 5e-12, {"time", "idiff", "qdiff", "v(i_p)"}, [&](double t) {
+        return std::vector<double>{square(t, period, 0.5e-9) - 0.9, square(t, period, 0.5e-9 + period * 93 / 360) - 0.9,
+                                   pulse(t, period, 0.5e-9, 0.45)};
+    });
+    std::string path = write_waveform("command_quadrature.txt", waveform);
+    Outcome result = run_command("quadrature " + path + " idiff qdiff --threshold 0 --from 10e-9 --to 30e-9");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "phase_deg"), 93.0, 0.01);
+    CHECK_NEAR(figure(result.output, "period_ps"), 2500.0, 0.01);
+    result = run_command("quadrature " + path + " qdiff idiff --threshold 0");
+    CHECK_NEAR(figure(result.output, "phase_deg"), 267.0, 0.01);
+    result = run_command("duty " + path + " 'v(i_p)' --threshold 0.9 --from 10e-9");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "duty_pct"), 45.0, 0.01);
+    result = run_command("tie " + path + " idiff --threshold 0");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "tie_pp_ps"), 0.0, 0.01);
+    CHECK_NEAR(figure(result.output, "period_ps"), 2500.0, 0.01);
+
+    // Fail on a missing column, a short window, a garbled file and a window without a tone period
+    std::string garbled = write_file("command_quadrature_garbled.txt", " time idiff qdiff\n 0 0 0\n 1e-9 x 1\n");
+    check_failures({"quadrature " + path + " idiff nosuch --threshold 0", "quadrature " + path + " idiff --threshold 0",
+                    "quadrature " + path + " idiff qdiff --threshold 0 --from 20e-9 --to 24e-9",
+                    "quadrature " + garbled + " idiff qdiff", "duty " + path + " nosuch", "duty " + garbled + " idiff",
+                    "tie " + path + " idiff --threshold 0 --tone 10e6", "tie " + garbled + " idiff"});
+}
+
+TEST(command_iqcases_and_searchband)
+{
+    std::string cases = write_file("command_cases.txt", "after/5 0 90.5 91.7 90.1 51.0 49.5\nbefore/5 1 270.2 88.6 89.9 52.1 50.0\n");
+    Outcome result = run_command("iqcases " + cases);
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "iq_error_deg"), 1.7, 1e-9);
+    CHECK_NEAR(figure(result.output, "sequence_errors"), 0, 0);
+    CHECK_NEAR(figure(result.output, "detector_errors"), 0, 0);
+    CHECK_NEAR(figure(result.output, "duty_min_pct"), 49.5, 1e-9);
+    std::string bands = write_file("command_search.txt", "0 0.75 620e6\n1 0.75 680e6\n2 0.75 730e6\n");
+    result = run_command("searchband " + bands + " --target 700e6");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "band"), 1, 0);
+    CHECK_NEAR(figure(result.output, "band_freq_hz"), 680e6, 1e-3);
+
+    std::string garbled = write_file("command_cases_garbled.txt", "after/5 0 90.5 91.7 90.1 51.0\n");
+    std::string gap = write_file("command_search_gap.txt", "0 0.75 620e6\n2 0.75 730e6\n");
+    check_failures({"iqcases " + garbled, "iqcases " + folder + "/absent.txt", "searchband " + gap + " --target 700e6",
+                    "searchband " + bands, "searchband " + bands + " --target fast"});
 }
 
 }  // namespace
 
 int main(int argc, char** argv)
 {
-    if (argc > 1)
-        command_path = argv[1];
-    return run_tests("test_measure", folder);
+    return run_command_tests("test_measure", argc, argv);
 }

@@ -14,7 +14,7 @@ module reset_test;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
-  logic       qorder = 1'b1;
+  logic       qorder;
   logic       cmp_out = 1'b0;
 
   logic [7:0] reg_rdata;
@@ -35,6 +35,9 @@ module reset_test;
   bit counter_off_edge = 1'b0;
 
   lanectl dut (.*);
+
+  // Read the order on the spine, after the swap, of a divider whose order is reversed
+  assign qorder = !qswap;
 
   assign outputs = {reg_rdata, ring_en, div_en, cp_en, fb_rstn, band, trim, preset, qswap,
                     divbias, m4, a, ladder_code, cmp_clk, lock, lol, cal_fail};

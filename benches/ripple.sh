@@ -1,0 +1,118 @@
+#!/usr/bin/env bash
+# Clock path time interval error with supply ripple, at the lock point of the 700 MHz ring channel
+set -euo pipefail
+source "$(dirname "$0")/common.sh"
+source "$root/benches/ring.sh"
+
+ratio=14
+fref=25e6
+ripple=0.02
+tone=10e6
+target=$(awk -v n=$ratio -v f=$fref 'BEGIN { printf "%.6e", 2 * n * f }')
+preset=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 5 / 12 }')
+echo "bench: ripple run at $SIGNOFF_CORNER for a $target Hz ring" >&2
+
+# Run every band at the pump's preset, upward from band 0, and apply the controller's search rule
+# Band changes settle within 8 ns at every corner, and each window holds three periods of band 0.
+schedule=$SIGNOFF_DIR/search.schedule
+awk -v preset="$preset" 'BEGIN {
+  t = 0
+  for (band = 0; band < 8; band++) {
+    settle = (band == 0) ? 37e-9 : 8e-9
+    printf "%d %s %.4e %.4e %.4e\n", band, preset, t, t + settle, t + settle + 6e-9
+    t += settle + 6e-9
+  }
+}' > "$schedule"
+ring_plateau_deck search "$schedule" "$(awk 'END { printf "%.4e", $5 }' "$schedule")" 18p
+ring_plateau_frequencies "$SIGNOFF_DIR/search.dat" "$schedule" "$SIGNOFF_DIR/search.table"
+search=$("$measure" searchband "$SIGNOFF_DIR/search.table" --target "$target") || exit 1
+band=$(figure band "$search")
+band_freq=$(figure band_freq_hz "$search")
+echo "bench: the search picks band $band, $band_freq Hz at the preset $preset V" >&2
+
+# Take a second plateau of that band 80 mV toward the target, and interpolate vctrl for the target
+# The ring speeds up as vctrl falls.
+other=$(awk -v p="$preset" -v f="$band_freq" -v t="$target" 'BEGIN { printf "%.4f", (f < t) ? p - 0.08 : p + 0.08 }')
+printf '%d %s 0 3.7e-8 4.5e-8\n' "$band" "$other" > "$SIGNOFF_DIR/lock.schedule"
+ring_plateau_deck lock "$SIGNOFF_DIR/lock.schedule" 45n 18p
+ring_plateau_frequencies "$SIGNOFF_DIR/lock.dat" "$SIGNOFF_DIR/lock.schedule" "$SIGNOFF_DIR/lock.table"
+other_freq=$(awk '{ print $3 }' "$SIGNOFF_DIR/lock.table")
+vctrl=$(awk -v a="$preset" -v fa="$band_freq" -v b="$other" -v fb="$other_freq" -v t="$target" 'BEGIN {
+  if (fa == fb) exit 1
+  printf "%.4f", a + (t - fa) * (b - a) / (fb - fa) }') || {
+  echo "bench: band $band does not move between $preset and $other V" >&2
+  exit 1
+}
+if ! awk -v v="$vctrl" -v a="$preset" -v b="$other" 'BEGIN { exit !((v - a) * (v - b) <= 0) }'; then
+  echo "bench: vctrl $vctrl V for $target Hz lies outside the plateaus at $preset and $other V, so it is extrapolated" >&2
+fi
+echo "bench: band $band locks at vctrl $vctrl V ($other_freq Hz at $other V)" >&2
+
+# Clock path with the idle pump and the filter, with and without ripple on vdd
+# Device bypass stays off, because vctrl is a high-impedance node. The step is 52 steps of the
+# 700 MHz ring, and the edges are read from 90 ns, once the buffers' coupling has settled from the start.
+step=$(awk -v f="$target" 'BEGIN { printf "%.4e", 1 / (52 * f) }')
+start=90e-9
+ripple_run() {
+  local name=$1 amplitude=$2 stop=$3 stimulus=$SIGNOFF_DIR/$1_stimulus.sp
+  ripple_stimulus "$stimulus" "$band" "$amplitude" "$tone"
+  {
+    echo "* Clock path with supply ripple at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".include \"$root/circuits/lanepll.spice\""
+    echo ".options method=trap klu"
+    echo ".include \"$stimulus\""
+    for pin in up dn preset trim0 trim1; do
+      echo "r$pin $pin 0 1k"
+    done
+    for pin in upb dnb trim2 cp_en; do
+      echo "r$pin $pin vdd 1k"
+    done
+    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump"
+    echo "Xfilter vdd 0 vctrl loopfilter"
+    echo ".ic v(vctrl)=$vctrl v(xfilter.zero)=$vctrl"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(xdut.p0) v(xdut.n0) v(i_p) v(i_n) v(vctrl) v(vdd)"
+    echo "tran $step $stop 0 $step"
+    echo "rusage all"
+    echo "let ring_diff = v(xdut.p0) - v(xdut.n0)"
+    echo "let idiff = v(i_p) - v(i_n)"
+    echo "wrdata $SIGNOFF_DIR/$name.dat ring_diff idiff v(vctrl) v(vdd)"
+    echo ".endc"
+    echo ".end"
+  } > "$SIGNOFF_DIR/$name.sp"
+  run_deck "$SIGNOFF_DIR/$name.sp"
+  ring_cpu "$name"
+}
+
+# Read the interval error over two ripple periods, and a few nanoseconds more so that the ring's edges span both
+ripple_stop=$(awk -v a="$start" -v f="$tone" 'BEGIN { printf "%.4e", a + 2 / f + 4e-9 }')
+ripple_run ripple "$ripple" "$ripple_stop"
+output=$("$measure" tie "$SIGNOFF_DIR/ripple.dat" idiff --threshold 0 --from "$start" --to "$ripple_stop") || exit 1
+ring=$("$measure" tie "$SIGNOFF_DIR/ripple.dat" ring_diff --threshold 0 --from "$start" --to "$ripple_stop" --tone "$tone") || exit 1
+echo "bench: output $(figure edges "$output") edges, ring $(figure edges "$ring") edges from $start to $ripple_stop s" >&2
+if ! awk -v p="$(figure period_ps "$ring")" -v s="$step" 'BEGIN { exit !(s / (p * 1e-12) <= 1 / 50) }'; then
+  echo "bench: the ring ran faster than 50 steps a cycle" >&2
+  exit 1
+fi
+
+# Repeat without ripple over 60 ns
+quiet_stop=$(awk -v a="$start" 'BEGIN { printf "%.4e", a + 60e-9 }')
+ripple_run quiet 0 "$quiet_stop"
+quiet=$("$measure" tie "$SIGNOFF_DIR/quiet.dat" idiff --threshold 0 --from "$start" --to "$quiet_stop") || exit 1
+
+echo "tie_pp_ps = $(figure tie_pp_ps "$output")"
+echo "tie_rms_ps = $(figure tie_rms_ps "$output")"
+echo "tie_quiet_pp_ps = $(figure tie_pp_ps "$quiet")"
+echo "ring_tie_pp_ps = $(figure tie_pp_ps "$ring")"
+echo "ring_pushing_mhz_per_v = $(awk -v d="$(figure deviation_hz "$ring")" -v r="$ripple" 'BEGIN { printf "%.2f", d / r / 1e6 }')"
+echo "ring_mhz = $(awk -v p="$(figure period_ps "$ring")" 'BEGIN { printf "%.3f", 1e6 / p }')"
+echo "band = $band"
+echo "vctrl_v = $vctrl"
+times > "$SIGNOFF_DIR/cpu.times"
+echo "cpu_s = $(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' "$SIGNOFF_DIR/cpu.times")"

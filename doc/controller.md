@@ -29,7 +29,7 @@ The controller is the SystemVerilog logic that starts the PLL, selects its band 
 | band | out | 3 | Ring band |
 | trim | out | 3 | Pump current trim |
 | preset | out | 1 | Holds vctrl at the pump's preset tap (5/12 of vdd, mid-window) |
-| qorder | in | 1 | Order detector, 1 when Q leads I at the divider output |
+| qorder | in | 1 | Order detector on the spine, after the Q swap, 1 when Q leads I there |
 | qswap | out | 1 | Swaps the Q pair |
 | divbias | out | 3 | Divider bias code |
 | m4 | out | 1 | Selects M = 4, else M = 3 |
@@ -65,9 +65,9 @@ Unused bits and addresses 12 to 15 read as 0.
 | 5 | MONITOR | Write bit 0 = 1 to start a read. Read [4:0] result code, bit 7 done | 0 |
 | 6 | STATUS | Read only. 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder as latched at start-up, 5 preset, 6 searching | 0x20 |
 | 7 | STATE | Read only. [2:0] band in use, [6:4] trim in use | 0x40 |
-| 8 to 11 | TRIM_TABLE | Register 8 + k holds the trim of band 2k in [2:0] and of band 2k + 1 in [6:4] | 0x44 |
+| 8 to 11 | TRIM_TABLE | Register 8 + k holds the trim of band 2k in [2:0] and of band 2k + 1 in [6:4] | 0x00, 0x00, 0x00, 0x10 |
 
-A write of a valid N that differs from the one in RATIO is a channel change. A write of an invalid N, or of the N already there, is ignored. The band, trim, divider bias and swap overrides act on their outputs one clk_ref cycle after the write. While band_override is set, a search keeps the band in BAND_SET without trying any band. The trim table resets to 4 for every band, so you must write it (from `lanemodel trimtable` at the corner) before the first search whose bandwidth matters. The searching bit of STATUS changes in the same cycle as the band output, so a band read while searching is a trial band.
+A write of a valid N that differs from the one in RATIO is a channel change. A write of an invalid N, or of the N already there, is ignored. The band, trim, divider bias and swap overrides act on their outputs one clk_ref cycle after the write. While band_override is set, a search keeps the band in BAND_SET without trying any band. The trim table resets to trim 0 for bands 0 to 6 and trim 1 for band 7, which the loop model finds to hold the crossover between 1.35 and 1.70 MHz on every channel at the three corners. You can rewrite it (from `lanemodel trimtable` at your corner) before the first search. The searching bit of STATUS changes in the same cycle as the band output, so a band read while searching is a trial band.
 
 The register block leaves reset two clk_ref edges after rst_n rises, so a write is accepted from the third rising edge on.
 
@@ -80,7 +80,7 @@ In reset every enable is low, fb_rstn is low, preset is high, lock, lol and cal_
 | 0 | ring_en rises |
 | 4 | div_en rises, and m4 and a take the N in RATIO |
 | 12 | fb_rstn rises on this rising edge of clk_ref, so the first feedback edge comes a fixed time after it |
-| 16 | qorder, through a two-flop synchroniser, is latched, qswap follows it, and the band search begins |
+| 16 | qorder, through a two-flop synchroniser and XOR the swap in use, is latched as the divider's own order, qswap follows it, and the band search begins |
 
 qswap is the latched qorder unless swap_override is set, in which case it is swap_value.
 

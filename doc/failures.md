@@ -14,6 +14,10 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **clkbuf at a high input common mode.** The self-biased complementary amplifier gave no output at a 1.5 V input common mode, because its PMOS half turned off and the bias collapsed. The inputs are now AC-coupled through cap_mim_m3_1 onto an inverter trip-point bias through res_high_po.
 - **clkbuf high-pass corner.** The input resistors were sized for 2 kΩ per square, but res_high_po is about 325 Ω per square at that width, which put the corner near 85 MHz. A 60 µm resistor (61 kΩ) moves it near 25 MHz.
 - **clkbuf duty cycle.** The fall delay was 70 ps longer than the rise delay, giving 52 to 54% duty. A wider first-inverter NMOS gives 49.1 to 50.8% at 400 MHz.
+- **clkbuf mismatch at the spine.** The AC-coupled self-biased amplifier with minimum-length inverters took about 400 ps from input to spine, and device mismatch moved that delay by up to 25 ps, so the differential I/Q crossings spread from −2.9° to +4.7° over ten seeds (typical, 400 MHz, divider path with mismatch in every device). Two DC-coupled resistor-loaded pairs with long tails from one shared bias now drive a pair of self-biased inverters held complementary by a weak latch, which brings the spine within 1.64° over ten seeds at every corner at 300 and 400 MHz, rising and falling crossings both counted.
+- **Prescaler load.** The dummies on i_n, q_p and q_n carried 3 µm of gate against the prescaler's 14 µm, so at slow the crossing of i_p came 2 ps later than that of a dummy-loaded output driven by an identical buffer. clockload now copies the prescaler's twelve clocked devices and its clock wire, and the two crossings differ by 0.3 to 0.5 ps at slow.
+- **Start-kick symmetry.** The divider's start device and its dummy put 2 µm of lvt drain on oip and oin and nothing on oqp and oqn. Two more dummies now load the Q outputs the same way.
+- **Output order.** The divider's output order follows the ring's, so with the ring's order reversed Q led I by 90°. A flip-flop clocked by i_p samples q_p (with three load flip-flops so that every spine output carries one clock pin and one data pin), and transmission gates after the divider swap the Q pair, with always-on and held-off gates of the same size in the I pair so that both positions load the divider alike.
 
 ## Ring
 
@@ -23,6 +27,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Load switches.** With 4 µm of switch per unit, band 7 at slow reached only 814 MHz. The switches are now 5.6 µm per unit.
 - **Start-up.** The ring started only from numerical imbalance, after about 28 ns at typical and with no guarantee. A small device in stage 1, timed by res_high_po and cap_mim_m3_1, steers tail current into n1 for about 20 ns after en rises.
 - **Ring bench window.** A measurement window that opened before the ring started counted noise crossings and gave false frequencies at slow. Frequency is now measured after start-up only.
+- **Supply pushing.** The tail sources ran at the edge of saturation, so their current followed the tail node and with it vdd (22 %/V at typical, 52 %/V at slow, against 8.5 and 5.4 %/V in the replica, whose tail sits higher), and the always-on load switches, gated at vss, changed their drop with vdd. The ring moved by 130 to 240 MHz/V of supply at 10 MHz, which gave 121 to 219 ps of supply jitter against 80 ps. lvt input pairs, tails twice as wide, no switch on the base loads and band switches twice as wide bring the pushing to 55 to 74 MHz/V with the pump and filter attached, of which about 35 to 42 MHz/V is the 3% of the ripple that vctrl does not follow through the filter. Curing the triode tails also raised the ring's gain at lock by about a quarter, so the pump's trim table moved down by one step.
+- **Band range after the pushing fix.** The stronger tails made the ring 10 to 20% faster, and at fast band 0 ran at 829 MHz at the preset, so 600 MHz locked near the window's slow end at about 1300 MHz/V. The base segment is now 5 units and the band segments 1.2, 2.4 and 4.8 units, so band 0 at fast runs at 633 MHz at the preset while band 7 at slow still reaches 876 MHz at 0.50 V.
+- **Ring start with the wider tails.** The tail bias node carries about 4 pF of gates, which the amplifier's 70 µA tail slewed for 45 ns before the ring started. The tail is now about 126 µA, and the ring starts near 29 ns at typical.
+- **Replica amplifier at ff and 125 °C.** With a lvt 4/2 mirror at 140 µA, both amplifier inputs fell into triode at the window's fast end and the replica sat 234 mV below vctrl. An 8/1 lvt mirror keeps it within 18 mV.
+- **Band inverters.** After the load switches doubled, a change from band 4 to band 3 took more than 6.5 periods of the fastest point to settle. The band-bit inverters are four times stronger.
 - **Divider load.** The bands were sized with 150 fF on every phase, but the divider's AC-coupled inputs present only about 15 fF, so in the clock path the ring ran at 1.59 GHz on band 2 instead of 706 MHz. Every phase now carries 133 fF of MIM to vdd inside the ring, so the band plan holds with the real load.
 
 ## Feedback divider
@@ -66,4 +75,6 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 
 - **Settling oscillator.** The settling run's first behavioural oscillator, XSPICE d_osc behind a dac_bridge, drifted from its own phase by about 0.3% of a cycle per cycle while vctrl moved, so the settling run under-reacted and differed from the model by 13 to 18.6% of the step. The analog square model stays within 1 ps of an exact phase integrator and brings the difference to 6.4 to 6.8%.
 - **In-lock refinement.** At slow the ring runs 0.75% fast 40 ns after enable and settles near 120 ns, so a vctrl preset refined from an early plateau left the in-lock run 250 ps a cycle off lock. The refinement now reads its first plateau after 150 ns.
+- **Ring table windows.** After the band range widened to over four to one, the ring table's windows, set in periods of the fastest point, held less than one period of band 0 at the window's slow end, and bench model stopped with no figure. Two more probe plateaus read band 0 at both window ends, and each level's window now holds two periods of band 0 there.
+- **Tuning at the other temperature.** The cold-band run at slow jumped from the window's slow end to its fast end, and the new buffers' coupled inverters took over 10 ns to settle, so the divided output read 2259 ps against the ring's 2278 ps and band 7 at 0.45 V counted as undivided. Each point of the other-temperature runs now settles for 30 ns.
 - **Tuning bench time limit.** With eight benches running at once, the clock-path sweep took 27 to 29 minutes at typical and slow and ran past the 30-minute limit at fast, so range_low, range_high and band_overlap got no figure at fast. The tuning bench now has 60 minutes a corner, and the whole loop is listed first so that the longest run starts first.

@@ -354,17 +354,21 @@ inlock_run() {
   echo "count_errors = $(figure ratio_errors "$frames")"
   echo "inlock_frames = $(figure frames "$frames")"
 
-  # Judge the direction of vctrl at each reference edge
-  local rises falls signs
-  rises=$(awk -v s="$second_fb" 'BEGIN { printf "%.5e:%.5e", s - 10e-9, s + 170e-9 }')
-  falls=$(awk -v s="$second_fb" 'BEGIN { printf "%.5e:%.5e", s + 190e-9, s + 370e-9 }')
-  signs=$("$measure" sign_errors "$data" 'v(ref)' 'v(vctrl)' --rises "$rises" --falls "$falls" \
-    --before 2e-9 --after 5e-9 --threshold "$threshold")
-  if [ "$(figure cycles "$signs")" -ne 10 ]; then
-    echo "bench: $(figure cycles "$signs") reference edges judged, not 10" >&2
+  # Judge the direction of vctrl at each reference edge against the phase error there
+  # The loop takes back most of each 500 ps offset within its five cycles, and at slow the error of the last cycle
+  # crossed zero, so the sign is read from the error itself, not from the offset. An error within 5 ps of zero is
+  # not judged, and at least eight of the ten edges must be.
+  local signs
+  signs=$("$measure" sign_errors "$data" 'v(ref)' 'v(vctrl)' --feedback 'v(fb)' \
+    --from "$(awk -v s="$second_fb" 'BEGIN { printf "%.5e", s - 10e-9 }')" \
+    --to "$(awk -v s="$second_fb" 'BEGIN { printf "%.5e", s + 370e-9 }')" \
+    --before 2e-9 --after 5e-9 --dead 5e-12 --threshold "$threshold")
+  if [ "$(( $(figure cycles "$signs") + $(figure unjudged "$signs") ))" -ne 10 ] || [ "$(figure cycles "$signs")" -lt 8 ]; then
+    echo "bench: $(figure cycles "$signs") of the ten reference edges judged" >&2
     exit 1
   fi
   echo "sign_errors = $(figure sign_errors "$signs")"
+  echo "inlock_unjudged_edges = $(figure unjudged "$signs")"
   echo "inlock_least_move_mv = $(figure least_move_mv "$signs")"
   "$measure" phase "$data" 'v(ref)' 'v(fb)' --threshold "$threshold" --from "$enable" --last 10 |
     sed -n 's/^\(first\|last\|max_abs_last\)_ps/inlock_&/p'

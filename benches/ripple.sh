@@ -91,23 +91,25 @@ ripple_run() {
 }
 
 # Read the interval error over two ripple periods, and a few nanoseconds more so that the ring's edges span both
+# The same run without ripple serves as the reference, edge by edge, because at slow the start still drifts the
+# edges by about 13 ps over this span, which a straight line does not take out.
 ripple_stop=$(awk -v a="$start" -v f="$tone" 'BEGIN { printf "%.4e", a + 2 / f + 4e-9 }')
 ripple_run ripple "$ripple" "$ripple_stop"
-output=$("$measure" tie "$SIGNOFF_DIR/ripple.dat" idiff --threshold 0 --from "$start" --to "$ripple_stop") || exit 1
-ring=$("$measure" tie "$SIGNOFF_DIR/ripple.dat" ring_diff --threshold 0 --from "$start" --to "$ripple_stop" --tone "$tone") || exit 1
+ripple_run quiet 0 "$ripple_stop"
+window=(--threshold 0 --from "$start" --to "$ripple_stop")
+output=$("$measure" tie "$SIGNOFF_DIR/ripple.dat" idiff "${window[@]}" --against "$SIGNOFF_DIR/quiet.dat") || exit 1
+alone=$("$measure" tie "$SIGNOFF_DIR/ripple.dat" idiff "${window[@]}") || exit 1
+ring=$("$measure" tie "$SIGNOFF_DIR/ripple.dat" ring_diff "${window[@]}" --tone "$tone" --against "$SIGNOFF_DIR/quiet.dat") || exit 1
+quiet=$("$measure" tie "$SIGNOFF_DIR/quiet.dat" idiff "${window[@]}") || exit 1
 echo "bench: output $(figure edges "$output") edges, ring $(figure edges "$ring") edges from $start to $ripple_stop s" >&2
 if ! awk -v p="$(figure period_ps "$ring")" -v s="$step" 'BEGIN { exit !(s / (p * 1e-12) <= 1 / 50) }'; then
   echo "bench: the ring ran faster than 50 steps a cycle" >&2
   exit 1
 fi
 
-# Repeat without ripple over 60 ns
-quiet_stop=$(awk -v a="$start" 'BEGIN { printf "%.4e", a + 60e-9 }')
-ripple_run quiet 0 "$quiet_stop"
-quiet=$("$measure" tie "$SIGNOFF_DIR/quiet.dat" idiff --threshold 0 --from "$start" --to "$quiet_stop") || exit 1
-
 echo "tie_pp_ps = $(figure tie_pp_ps "$output")"
 echo "tie_rms_ps = $(figure tie_rms_ps "$output")"
+echo "tie_alone_pp_ps = $(figure tie_pp_ps "$alone")"
 echo "tie_quiet_pp_ps = $(figure tie_pp_ps "$quiet")"
 echo "ring_tie_pp_ps = $(figure tie_pp_ps "$ring")"
 echo "ring_pushing_mhz_per_v = $(awk -v d="$(figure deviation_hz "$ring")" -v r="$ripple" 'BEGIN { printf "%.2f", d / r / 1e6 }')"

@@ -22,11 +22,13 @@ const char* usage =
     "       lanemeasure phase FILE REF FB [--threshold V] [--from T] [--to T] [--last K]\n"
     "       lanemeasure cycles FILE REF FB --sample COLUMN --out ROWS [--before T] [--threshold V] [--from T] [--to T]\n"
     "       lanemeasure sign_errors FILE REF COLUMN --rises T0:T1 [--falls T0:T1] --before T --after T [--threshold V]\n"
+    "       lanemeasure sign_errors FILE REF COLUMN --feedback FB --from T --to T --before T --after T --dead T\n"
+    "                               [--threshold V]\n"
     "       lanemeasure spur FILE COLUMN --carrier F0 --offset FOFF [--from T] [--to T]\n"
     "       lanemeasure power FILE --supply VCOL:ICOL [--supply VCOL:ICOL ...] [--from T] [--to T]\n"
     "       lanemeasure quadrature FILE FIRST SECOND [--threshold V] [--falling] [--from T] [--to T]\n"
     "       lanemeasure duty FILE COLUMN [--threshold V] [--from T] [--to T]\n"
-    "       lanemeasure tie FILE COLUMN [--threshold V] [--from T] [--to T] [--tone F]\n"
+    "       lanemeasure tie FILE COLUMN [--threshold V] [--from T] [--to T] [--tone F] [--against FILE]\n"
     "       lanemeasure iqcases TABLE\n"
     "       lanemeasure searchband TABLE --target F\n"
     "       lanemeasure frames FILE CLK FB [--threshold V] [--from T] [--to T]\n"
@@ -51,6 +53,15 @@ double option_number(const std::string& option, const std::string& value)
     if (value.empty() || *end != '\0' || !std::isfinite(result))
         throw MeasureError("--" + option + ": not a number: '" + value + "'");
     return result;
+}
+
+// Whether an option is on the command line, to choose between two forms of a subcommand
+bool has_option(int argc, char** argv, const std::string& name)
+{
+    for (int index = 2; index < argc; ++index)
+        if (name == argv[index])
+            return true;
+    return false;
 }
 
 struct Arguments {
@@ -275,6 +286,25 @@ int run(int argc, char** argv)
             rows << k << ' ' << result[k].error << ' ' << result[k].value << '\n';
         write_output(arguments.text("out"), rows.str());
         std::printf("cycles = %zu\n", result.size());
+        return 0;
+    }
+
+    if (command == "sign_errors" && has_option(argc, argv, "--feedback")) {
+        Arguments arguments = parse(argc, argv, 3, {"threshold", "feedback", "from", "to", "before", "after", "dead"}, {});
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        Arguments edges_only = arguments;
+        edges_only.options.erase("from");
+        edges_only.options.erase("to");
+        std::vector<double> reference = column_edges(waveform, arguments.positional[1], edges_only, true);
+        std::vector<double> feedback = column_edges(waveform, arguments.text("feedback"), edges_only, true);
+        PhaseSignCheck check = sign_errors_by_phase(reference, feedback, waveform.time(),
+                                                    waveform.column(arguments.positional[2]), arguments.number("from"),
+                                                    arguments.number("to"), arguments.number("before"),
+                                                    arguments.number("after"), arguments.number("dead"));
+        std::printf("sign_errors = %d\n", check.errors);
+        std::printf("cycles = %d\n", check.cycles);
+        std::printf("unjudged = %d\n", check.unjudged);
+        print("least_move_mv", check.least_move * 1e3);
         return 0;
     }
 
@@ -543,10 +573,14 @@ int run(int argc, char** argv)
     }
 
     if (command == "tie") {
-        Arguments arguments = parse(argc, argv, 2, {"threshold", "from", "to", "tone"}, {});
+        Arguments arguments = parse(argc, argv, 2, {"threshold", "from", "to", "tone", "against"}, {});
         Waveform waveform = read_wrdata(arguments.positional[0]);
         std::vector<double> edges = column_edges(waveform, arguments.positional[1], arguments, true);
         IntervalError result = interval_error(edges);
+        if (arguments.has("against")) {
+            Waveform reference = read_wrdata(arguments.text("against"));
+            result = interval_error_against(edges, column_edges(reference, arguments.positional[1], arguments, true));
+        }
         double deviation = arguments.has("tone") ? tone_deviation(edges, arguments.number("tone")) : 0.0;
         print("tie_pp_ps", result.peak_to_peak * 1e12);
         print("tie_rms_ps", result.rms * 1e12);

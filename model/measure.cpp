@@ -342,6 +342,54 @@ SignCheck sign_errors(const std::vector<double>& reference_edges, const std::vec
     return check;
 }
 
+PhaseSignCheck sign_errors_by_phase(const std::vector<double>& reference_edges,
+                                    const std::vector<double>& feedback_edges, const std::vector<double>& time,
+                                    const std::vector<double>& values, double from, double to, double before,
+                                    double after, double dead)
+{
+    if (!(before > 0.0) || !(after > 0.0) || !(dead >= 0.0))
+        throw MeasureError("the times before and after each edge must be positive, the dead band not negative");
+    if (!(from < to))
+        throw MeasureError("window start is not before its end");
+    if (time.size() < 2 || values.size() != time.size())
+        throw MeasureError("sampled column does not match the time points");
+    if (feedback_edges.empty())
+        throw MeasureError("no feedback edge");
+    PhaseSignCheck check{0, 0, 0, std::numeric_limits<double>::infinity()};
+    for (std::size_t k = 0; k < reference_edges.size(); ++k) {
+        double edge = reference_edges[k];
+        if (edge < from || edge > to)
+            continue;
+        if (edge - before < time.front() || edge + after > time.back())
+            throw MeasureError("samples around the edge at " + std::to_string(edge) + " s lie outside the data");
+
+        // Pair the edge with the nearest feedback edge, which must lie within half a reference period
+        double nearest = feedback_edges.front();
+        for (double feedback : feedback_edges)
+            if (std::fabs(feedback - edge) < std::fabs(nearest - edge))
+                nearest = feedback;
+        double spacing = k + 1 < reference_edges.size() ? reference_edges[k + 1] - edge : edge - reference_edges[k - 1];
+        if (std::fabs(nearest - edge) > 0.5 * spacing)
+            throw MeasureError("no feedback edge within half a period of the reference edge at " + std::to_string(edge) +
+                               " s");
+        double error = edge - nearest;
+        if (std::fabs(error) <= dead) {
+            ++check.unjudged;
+            continue;
+        }
+
+        // Take the move in the direction that the error calls for, so a wrong sign is negative
+        double move = (error > 0.0 ? 1.0 : -1.0) * (value_at(time, values, edge + after) - value_at(time, values, edge - before));
+        if (!(move > 0.0))
+            ++check.errors;
+        check.least_move = std::min(check.least_move, move);
+        ++check.cycles;
+    }
+    if (check.cycles + check.unjudged == 0)
+        throw MeasureError("no reference edge in the window");
+    return check;
+}
+
 double hann_amplitude(const std::vector<double>& samples, double sample_period, double frequency)
 {
     // Run the Goertzel recursion on the windowed samples
@@ -581,6 +629,51 @@ IntervalError interval_error(const std::vector<double>& edges)
         square += residual * residual;
     }
     return {highest - lowest, std::sqrt(square / count), period, edges.size()};
+}
+
+IntervalError interval_error_against(const std::vector<double>& edges, const std::vector<double>& reference)
+{
+    IntervalError own = interval_error(reference);
+    double start = 0.0;
+    for (std::size_t k = 0; k < reference.size(); ++k)
+        start += reference[k] - own.period * k;
+    start /= reference.size();
+    if (edges.empty())
+        throw MeasureError("no edge to set against the reference run");
+
+    // Find the constant offset between the runs, a fraction of a period, from the edges' phases on the reference line
+    // The two runs can start a good part of a period apart, since the ripple moves the start.
+    double sine = 0.0;
+    double cosine = 0.0;
+    for (double edge : edges) {
+        double phase = 2 * M_PI * (edge - start) / own.period;
+        sine += std::sin(phase);
+        cosine += std::cos(phase);
+    }
+    double offset = std::atan2(sine, cosine) / (2 * M_PI);
+
+    // Pair each edge with the reference edge of its count, allowing unpaired ones only at the ends of the span
+    std::vector<double> corrected;
+    bool ended = false;
+    for (double edge : edges) {
+        double count = std::round((edge - start) / own.period - offset);
+        if (count < 0 || count >= static_cast<double>(reference.size())) {
+            if (!corrected.empty())
+                ended = true;
+            continue;
+        }
+        if (ended)
+            throw MeasureError("an edge inside the span has no partner in the reference run");
+        std::size_t index = static_cast<std::size_t>(count);
+        if (std::fabs(edge - reference[index] - offset * own.period) > 0.25 * own.period)
+            throw MeasureError("the edge at " + std::to_string(edge) + " s does not follow the reference run");
+        double drift = reference[index] - start - own.period * index;
+        corrected.push_back(edge - drift);
+    }
+    if (corrected.size() + 2 < std::min(edges.size(), reference.size()))
+        throw MeasureError("only " + std::to_string(corrected.size()) + " of " + std::to_string(edges.size()) +
+                           " edges pair with the reference run");
+    return interval_error(corrected);
 }
 
 double tone_deviation(const std::vector<double>& edges, double tone)

@@ -120,6 +120,21 @@ SignCheck sign_errors(const std::vector<double>& reference_edges, const std::vec
                       const std::vector<double>& values, const std::vector<SignWindow>& windows, double before,
                       double after);
 
+// Correction after each reference edge against the phase error there
+// The error is the reference edge less the nearest feedback edge, and the value must move with its sign (vctrl
+// rises when the feedback leads). Edges whose error is within dead of zero are not judged.
+struct PhaseSignCheck {
+    int errors;
+    int cycles;
+    int unjudged;
+    double least_move;
+};
+
+PhaseSignCheck sign_errors_by_phase(const std::vector<double>& reference_edges,
+                                    const std::vector<double>& feedback_edges, const std::vector<double>& time,
+                                    const std::vector<double>& values, double from, double to, double before,
+                                    double after, double dead);
+
 // Reference spur
 struct Spur {
     double carrier_dbv;
@@ -214,6 +229,12 @@ struct IntervalError {
 };
 
 IntervalError interval_error(const std::vector<double>& edges);
+
+// Interval error of edges against those of a reference run that differs only in the stimulus
+// The runs may sit a constant fraction of a period apart. Each edge is paired with the reference edge of its count,
+// and the reference's own departure from its straight line is taken out, so a drift common to both runs (a start
+// still settling) drops out. Unpaired edges are allowed only at the ends of the span.
+IntervalError interval_error_against(const std::vector<double>& edges, const std::vector<double>& reference);
 
 // Peak frequency deviation at a tone, fitted to the period-by-period frequency
 double tone_deviation(const std::vector<double>& edges, double tone);

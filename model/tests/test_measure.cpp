@@ -272,6 +272,38 @@ TEST(sign_errors_count_wrong_moves)
     CHECK(check.errors == 1);
 }
 
+TEST(sign_errors_by_phase_follow_the_error)
+{
+    // Three rises then three falls, with feedback edges that lead, lead, lag, lag, lead and sit 2 ps off
+    Waveform waveform = stepped_control({4e-3, 3e-3, -5e-3, -4e-3, 2e-3, -6e-3});
+    std::vector<double> reference{40e-9, 80e-9, 120e-9, 160e-9, 200e-9, 240e-9};
+    std::vector<double> feedback{39.5e-9, 79.9e-9, 120.3e-9, 160.02e-9, 199.976e-9, 239.998e-9};
+    const std::vector<double>& time = waveform.time();
+    const std::vector<double>& vctrl = waveform.column("v(vctrl)");
+    PhaseSignCheck check = sign_errors_by_phase(reference, feedback, time, vctrl, 30e-9, 250e-9, 2e-9, 5e-9, 5e-12);
+    CHECK(check.errors == 0);
+    CHECK(check.cycles == 5);
+    CHECK(check.unjudged == 1);
+    CHECK_NEAR(check.least_move, 2e-3, 1e-12);
+
+    // The same moves against swapped errors are all wrong, and the order of the feedback list does not matter
+    std::vector<double> swapped;
+    for (std::size_t k = 0; k < reference.size(); ++k)
+        swapped.push_back(2 * reference[k] - feedback[k]);
+    std::vector<double> backward(swapped.rbegin(), swapped.rend());
+    for (const std::vector<double>& edges : {swapped, backward}) {
+        PhaseSignCheck wrong = sign_errors_by_phase(reference, edges, time, vctrl, 30e-9, 250e-9, 2e-9, 5e-9, 5e-12);
+        CHECK(wrong.errors == 5);
+        CHECK_NEAR(wrong.least_move, -5e-3, 1e-12);
+    }
+
+    // A feedback edge half a period away, no edge in the window, or a dead band below zero fails
+    CHECK_THROWS(sign_errors_by_phase(reference, {61e-9}, time, vctrl, 30e-9, 50e-9, 2e-9, 5e-9, 5e-12), MeasureError);
+    CHECK_THROWS(sign_errors_by_phase(reference, feedback, time, vctrl, 41e-9, 79e-9, 2e-9, 5e-9, 5e-12), MeasureError);
+    CHECK_THROWS(sign_errors_by_phase(reference, feedback, time, vctrl, 30e-9, 250e-9, 2e-9, 5e-9, -1e-12), MeasureError);
+    CHECK_THROWS(sign_errors_by_phase(reference, {}, time, vctrl, 30e-9, 250e-9, 2e-9, 5e-9, 5e-12), MeasureError);
+}
+
 TEST(sign_errors_least_move_both_orders)
 {
     for (const auto& moves : {std::vector<double>{5e-3, 2e-3}, std::vector<double>{2e-3, 5e-3}}) {
@@ -788,6 +820,51 @@ TEST(interval_error_rejects_missing_edges)
     CHECK_THROWS(interval_error(missing), MeasureError);
     CHECK_THROWS(interval_error({1e-9, 2e-9, 3e-9}), MeasureError);
     CHECK_THROWS(interval_error({4e-9, 3e-9, 2e-9, 1e-9}), MeasureError);
+}
+
+TEST(interval_error_against_reference_removes_common_drift)
+{
+    // Both runs settle along the same curve, and only the first carries a 30 ps peak cosine over two periods of 20
+    // edges, even about the middle so that the fitted line keeps it: the samples nearest its peaks sit 9 deg off them
+    double period = 1.0 / 350e6;
+    std::vector<double> reference;
+    std::vector<double> rippled;
+    for (int k = 0; k < 40; ++k) {
+        double drift = 2e-12 * k - 0.4e-12 * k * k;
+        reference.push_back(1e-9 + period * k + drift);
+        rippled.push_back(reference.back() + 30e-12 * std::cos(2 * 3.14159265358979 * (k - 19.5) / 20));
+    }
+    IntervalError plain = interval_error(rippled);
+    IntervalError against = interval_error_against(rippled, reference);
+    CHECK(plain.peak_to_peak > 75e-12);
+    CHECK_NEAR(against.peak_to_peak, 60e-12 * std::cos(3.14159265358979 / 20), 0.01e-12);
+    CHECK(against.edges == 40);
+
+    // Swapping the runs gives the same swing with the opposite sign
+    CHECK_NEAR(interval_error_against(reference, rippled).peak_to_peak, 60e-12 * std::cos(3.14159265358979 / 20), 0.01e-12);
+
+    // An edge missing at an end of either run is left out, one missing inside fails
+    std::vector<double> shorter(rippled.begin() + 1, rippled.end());
+    CHECK(interval_error_against(shorter, reference).edges == 39);
+    std::vector<double> clipped(reference.begin(), reference.end() - 1);
+    CHECK(interval_error_against(rippled, clipped).edges == 39);
+    std::vector<double> holed = rippled;
+    holed.erase(holed.begin() + 20);
+    holed.erase(holed.begin() + 20);
+    holed.erase(holed.begin() + 20);
+    CHECK_THROWS(interval_error_against(holed, reference), MeasureError);
+    CHECK_THROWS(interval_error_against(rippled, {1e-9, 2e-9, 3e-9}), MeasureError);
+
+    // A run that starts 0.4 or 0.6 of a period later gives nearly the same figure: the edge that falls off an end
+    // breaks the pattern's symmetry about the middle, which moves the fitted line a little
+    for (double fraction : {0.4, 0.6}) {
+        std::vector<double> later;
+        for (double edge : rippled)
+            later.push_back(edge + fraction * period);
+        IntervalError moved = interval_error_against(later, reference);
+        CHECK_NEAR(moved.peak_to_peak, 60e-12, 1.5e-12);
+        CHECK(moved.edges >= 39);
+    }
 }
 
 // Edges of a clock at f0 frequency-modulated by a tone

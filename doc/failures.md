@@ -77,4 +77,6 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **In-lock refinement.** At slow the ring runs 0.75% fast 40 ns after enable and settles near 120 ns, so a vctrl preset refined from an early plateau left the in-lock run 250 ps a cycle off lock. The refinement now reads its first plateau after 150 ns.
 - **Ring table windows.** After the band range widened to over four to one, the ring table's windows, set in periods of the fastest point, held less than one period of band 0 at the window's slow end, and bench model stopped with no figure. Two more probe plateaus read band 0 at both window ends, and each level's window now holds two periods of band 0 there.
 - **Tuning at the other temperature.** The cold-band run at slow jumped from the window's slow end to its fast end, and the new buffers' coupled inverters took over 10 ns to settle, so the divided output read 2259 ps against the ring's 2278 ps and band 7 at 0.45 V counted as undivided. Each point of the other-temperature runs now settles for 30 ns.
+- **Sign check in lock.** The in-lock run judged each correction against the sign of the reference offset applied in that cycle. With the ring's higher gain the loop took back 68% of the 500 ps offset within five cycles at slow and its last error crossed zero (+24.7 ps against an offset of −500 ps), so a correct 0.08 mV move counted as a wrong sign. Each correction is now judged against the phase error measured at its reference edge, and an error within 5 ps of zero is not judged.
+- **Ripple run drift.** At slow the clock path's edges still drift by 34 ps peak to peak over the ripple run's window as the start settles, which a straight-line fit leaves in the interval error, so the run read 92 ps against the 54 ps that the ring's pushing (58.9 MHz/V) implies. The same run without ripple now serves as the reference, edge by edge, and the figure is 63 ps.
 - **Tuning bench time limit.** With eight benches running at once, the clock-path sweep took 27 to 29 minutes at typical and slow and ran past the 30-minute limit at fast, so range_low, range_high and band_overlap got no figure at fast. The tuning bench now has 60 minutes a corner, and the whole loop is listed first so that the longest run starts first.

@@ -383,7 +383,7 @@ inlock_run() {
 
 # Whole transistor loop from a phase step, feedback leading
 loop_run() {
-  local step=2e-9 length=1.6e-6 offsets data=$SIGNOFF_DIR/loop.dat
+  local step=2e-9 length=1.4e-6 offsets data=$SIGNOFF_DIR/loop.dat
   refine_vctrl
 
   # Shift every reference edge by the step, so the second feedback edge leads the first compared one

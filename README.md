@@ -1,6 +1,6 @@
 # erdmark-quad: quadrature lane clock PLL on SKY130
 
-erdmark-quad is a transistor-level clock multiplier for the lanes of a multi-lane serial receiver. From a 25 MHz reference it delivers differential I and Q clocks at 300 to 400 MHz in 25 MHz steps to a clock spine, from a 1.8 V ± 5% supply over −40 to 125 °C. A four-stage replica-biased ring runs at twice the output frequency, and a quadrature-input Miller divide-by-2 halves it and sets the I/Q phase. Feedback is taken from the I output through a TSPC 4/5 prescaler and program and swallow counters, and a tri-state PFD drives a current-steering charge pump into a second-order filter whose capacitors return to vdd. An XOR monitor reads the quadrature error against a ratiometric ladder.
+erdmark-quad is a transistor-level clock multiplier for the lanes of a multi-lane serial receiver. From a 25 MHz reference it delivers differential I and Q clocks at 300 to 400 MHz in 25 MHz steps to a clock spine, from a 1.8 V ± 5% supply over −40 to 125 °C. A four-stage replica-biased ring runs at twice the output frequency, and a quadrature-input Miller divide-by-2 halves it and sets the I/Q phase. An order detector on the spine and a swap of the Q pair keep I leading Q whichever way the ring runs, and four buffers drive the 200 fF spine lines, each loaded alike by the prescaler or a copy of its clocked devices. Feedback is taken from the I output through a TSPC 4/5 prescaler and program and swallow counters, and a tri-state PFD drives a current-steering charge pump into a second-order filter whose capacitors return to vdd. An XOR monitor reads the quadrature error against a ratiometric ladder.
 
 ```
             +-----+ up/dn +------------+ vctrl +------------------+  p0/n0, p2/n2 +------+   +--------+
@@ -18,62 +18,80 @@ Every analog block is a hand-written ngspice subcircuit in circuits/, and circui
 
 ## Results
 
-Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit 1f2b5a4 (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. No block is drawn yet, so no figure is extracted. The rows of bench settle come from `signoff sim signoff/lanepll.toml settle` at each corner with the bench of commit a02eb0d (its settling run drives an analog square oscillator in place of the earlier d_osc, whose edges drifted from its phase while vctrl moved). The tuning figures at fast are the exception: in that sign-off run the tuning bench at fast ran past its 30-minute limit under the load of the other benches and gave no figure, so they come from `signoff sim signoff/lanepll.toml tuning --corner fast` at commit 561413d, and the tuning bench now has an hour a corner.
+Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit 3aac679 (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. No block is drawn yet, so no figure is extracted. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Two benches changed after that run, and their figures come from `signoff sim signoff/lanepll.toml` runs of the final benches at commit e356cf2. The ripple rows come from bench ripple at each corner, which now takes the interval error against the same run without ripple, because at slow the start still drifted the edges by 34 ps over the window (the sign-off run read 77, 92 and 77 ps at typical, slow and fast). The in-lock sign at slow comes from bench settle at slow, which now judges each correction against the phase error measured at its reference edge: the sign-off run judged it against the applied offset and counted as wrong a 0.08 mV move made at +25 ps of error, after the loop had taken back most of a −500 ps offset. Bench loop now runs 1.4 µs after the step, not the 1.6 µs of that run (its last ten cycles there were within 29 ps), to keep the whole sign-off inside CI's two hours, so its figures here are from the longer run.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Lowest output frequency covered (MHz) | at most 300 | 130.3 | 128.9 | 168.2 | schematic | tuning |
-| Highest output frequency covered (MHz) | at least 400 | 568.1 | 403.8 | 820.2 | schematic | tuning |
-| Least overlap of adjacent bands (MHz) | at least 10 | 170.9 | 107.8 | 274.1 | schematic | tuning |
+| Lowest output frequency covered (MHz) | at most 300 | 109.5 | 95.0 | 140.3 | schematic | tuning |
+| Highest output frequency covered (MHz) | at least 400 | 654.4 | 456.1 | 956.7 | schematic | tuning |
+| Least overlap of adjacent bands (MHz) | at least 10 | 182.2 | 167.5 | 296.4 | schematic | tuning |
+| Band 7 at vctrl 0.50 V, ring (MHz) | at least 820 (own row) | 1239 | 864 | 1826 | schematic | tuning |
+| Channels whose searched band misses them in the window | 0 (own row) | 0 | 0 | 0 | schematic | tuning |
+| Least distance of a lock point from the window's ends (mV) |  | 267 | 113 | 313 | schematic | tuning |
+| Channels missed at the other temperature extreme | 0 (own row) | 0 | 0 | 0 | schematic | tuning |
+| Least distance from the window's ends there (mV) |  | 251 | 55 | 205 | schematic | tuning |
 | Feedback frames of the wrong length | 0 | 0 | 0 | 0 | schematic | fbdiv |
-| Least loop bandwidth after trim (MHz) | at least 1.0 | 1.46 | 1.20 | 1.20 | model | model |
-| Greatest loop bandwidth after trim (MHz) | at most 2.0 | 1.62 | 1.61 | 1.65 | model | model |
-| Least phase margin after trim (°) | at least 55 | 60.1 | 58.9 | 59.8 | model | model |
-| Integrated jitter, 10 kHz to 12.5 MHz (ps rms) | at most 15 at typical (stretch 10) | 10.7 | 10.6 | 12.5 | model estimate | model |
-| Supply jitter, 20 mV at 10 MHz (ps pk-pk) | at most 80 | 121, missed | 219, missed | 117, missed | model | model |
-| Phase step at the start of the settling run (ps) | at least 1000 | 1912 | 1933 | 1918 | schematic, settling run | settle |
-| Largest phase error, last ten reference cycles (ps) | at most 100 | 40.6 | 7.6 | 56.2 | schematic, settling run | settle |
-| Model against the settling run (% of the step) | at most 20 | 6.6 | 6.4 | 6.8 | model and schematic | settle |
+| Worst I/Q error over all samples, 300 and 400 MHz (°, runs) | at most 2.5 (stretch 1.5) | 1.80 (20) | 1.89 (20) | 1.86 (20) | schematic, ten mismatch samples | qdiv |
+| Cases not giving I leading Q | 0 | 0 | 0 | 0 | schematic | qdiv |
+| Order detector readings that disagree with the outputs | | 0 | 0 | 0 | schematic | qdiv |
+| Duty cycle of i_p and q_p at the spine (%) | | 49.0 to 49.8 | 49.5 to 50.5 | 48.7 to 49.7 | schematic | qdiv |
+| Least loop bandwidth after trim (MHz) | at least 1.0 | 1.40 | 1.35 | 1.35 | model | model |
+| Greatest loop bandwidth after trim (MHz) | at most 2.0 | 1.58 | 1.70 | 1.56 | model | model |
+| Least phase margin after trim (°) | at least 55 | 60.4 | 57.8 | 60.3 | model | model |
+| Integrated jitter, 10 kHz to 12.5 MHz (ps rms) | at most 15 at typical (stretch 10) | 11.6 | 13.8 | 12.8 | model estimate | model |
+| Ring supply pushing at 10 MHz, pump and filter attached (MHz/V) |  | 68 | 55 | 74 | schematic | model |
+| Supply jitter, 20 mV at 10 MHz (ps pk-pk) | at most 80 | 62 | 50 | 67 | model | model |
+| Time interval error of the I output, 20 mV at 10 MHz (ps pk-pk) | at most 80 (own row) | 69 | 63 | 73 | schematic, clock path | ripple |
+| The same without ripple (ps pk-pk) |  | 12.5 | 34.4 | 5.1 | schematic, clock path | ripple |
+| Phase step at the start of the settling run (ps) | at least 1000 | 1897 | 1907 | 1903 | schematic, settling run | settle |
+| Largest phase error, last ten reference cycles (ps) | at most 100 | 51.5 | 31.7 | 50.9 | schematic, settling run | settle |
+| Model against the settling run (% of the step) | at most 20 | 7.0 | 7.1 | 6.8 | model and schematic | settle |
 | Feedback frames of the wrong length, in lock | 0 | 0 | 0 | 0 | schematic, whole loop | settle |
 | Corrections of the wrong sign, in lock | 0 | 0 | 0 | 0 | schematic, whole loop | settle |
-| Reference spur at the I output (dBc) | at most −32 | -37.8 | -41.8 | -40.4 | schematic, whole loop | settle |
-| Phase step at the start of the whole loop run (ps) | at least 1000 at typical | 2000 | – | – | schematic, whole loop | loop |
-| Largest phase error of the whole loop, last ten cycles (ps) | at most 100 at typical | 18.6 | – | – | schematic, whole loop | loop |
-| Model against the whole loop (% of the step) | at most 20 at typical | 6.3 | – | – | model and schematic | loop |
-| Supply power in lock (mW) | at most 40 at typical | 13.4 | – | – | schematic, whole loop | loop |
+| Reference spur at the I output (dBc) | at most −32 | -38.2 | -41.5 | -36.4 | schematic, whole loop | settle |
+| Phase step at the start of the whole loop run (ps) | at least 1000 at typical | 2001 | – | – | schematic, whole loop | loop |
+| Largest phase error of the whole loop, last ten cycles (ps) | at most 100 at typical | 20.7 | – | – | schematic, whole loop | loop |
+| Model against the whole loop (% of the step) | at most 20 at typical | 3.5 | – | – | model and schematic | loop |
+| Supply power in lock (mW) | at most 40 at typical | 17.5 | – | – | schematic, whole loop | loop |
 | Logic bench failures, cases | 0, at least 10 | 0, 19 | | | model and controller | logic |
 
-A dash marks a figure that the bench does not give at that corner: bench loop runs at typical only.
+A dash marks a figure that the bench does not give at that corner: bench loop runs at typical only. The I/Q figures count the rising and the falling differential crossings of the buffered outputs (i_p − i_n against q_p − q_n), with 5° of input skew of either sign and both input orders, each with the swap that the order detector's reading sets. The number of runs follows the worst I/Q error: ten mismatch samples at each of the two ring frequencies.
 
-Phase noise and jitter are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is computed from its impulse sensitivity function (24 charge kicks in one transient) and the noise currents of .noise at 12 bias points of its cycle. The pump noise comes from .noise of the pump, the resistor's from 4kTR, and the reference is an assumed crystal (−150 dBc/Hz floor, −120 dBc/Hz at 1 kHz), not a measurement.
+| I/Q phase at the spine (° of Q after I) | Typical | Slow | Fast |
+|---|---|---|---|
+| 300 MHz output | 88.84 to 91.76, worst error 1.76, 1 of 10 samples over 1.5 | 88.74 to 91.87, worst error 1.87, 1 of 10 samples over 1.5 | 88.90 to 91.57, worst error 1.57, 1 of 10 samples over 1.5 |
+| 400 MHz output | 88.72 to 91.80, worst error 1.80, 1 of 10 samples over 1.5 | 88.50 to 91.89, worst error 1.89, 3 of 10 samples over 1.5 | 88.76 to 91.86, worst error 1.86, 1 of 10 samples over 1.5 |
+
+Phase noise and jitter are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is computed from its impulse sensitivity function (24 charge kicks in one transient) and the noise currents of .noise at 12 bias points of its cycle. The pump noise comes from .noise of the pump, the resistor's from 4kTR, and the reference is an assumed crystal (−150 dBc/Hz floor, −120 dBc/Hz at 1 kHz), not a measurement. The ripple run's time interval error is a deterministic response to the ripple in a noiseless transient, not random jitter.
 
 The loop benches start from the controller's own choice. In bench model, bench settle and bench loop the Verilated controller searches the band in the loop model at the corner, with the pump's measured preset tap, and loads the trim of that band from its reset table. Bench settle and bench loop then refine the vctrl preset by one short clock-path run.
 
 | Loop run | Typical | Slow | Fast |
 |---|---|---|---|
-| Band, from the controller's search in the model | 4 | 7 | 0 |
-| Trim, from the controller's table | 1 | 3 | 0 |
-| vctrl preset after the clock-path refinement (V) | 0.753 | 0.606 | 0.776 |
-| Jitter by source: ring, resistor, pump, reference (ps) | 7.4, 3.1, 7.0, 0.9 | 5.5, 3.4, 8.4, 0.8 | 10.9, 2.5, 5.5, 0.8 |
-| Bench model CPU seconds | 566 | 511 | 599 |
-| Bench settle CPU seconds: all, settling run, in-lock run | 1384, 148, 870 | 1227, 148, 743 | 1514, 164, 970 |
-| Bench loop CPU seconds: all, whole-loop transient, model (search and step) | 3023, 2775, 1.6 | | |
-| CPU of the whole-loop transient over that of the model's step from the same start | 443,387 | | |
+| Band, from the controller's search in the model | 4 | 7 | 1 |
+| Trim, from the controller's table | 0 | 1 | 0 |
+| vctrl preset after the clock-path refinement (V) | 0.749 | 0.659 | 0.822 |
+| Jitter by source: ring, resistor, pump, reference (ps) | 6.7, 3.8, 8.6, 0.9 | 6.2, 4.6, 11.4, 0.9 | 11.0, 2.7, 5.9, 0.9 |
+| Bench model CPU seconds | 1016 | 961 | 1130 |
+| Bench settle CPU seconds: all, settling run, in-lock run | 1940, 168, 1072 | 1759, 157, 956 | 2116, 157, 1212 |
+| Bench loop CPU seconds: all, whole-loop transient, model (search and step) | 3728.3, 3186.1, 2.1 | | |
+| Bench ripple CPU seconds | 634 | 564 | 737 |
 
-The settling run keeps the kit PFD, the transistor pump and the loop filter, and replaces the ring, divider, buffers and counters by a phase integrator fitted to the ring table of that corner. The in-lock run is the whole transistor loop (circuits/lanepll.spice), started with the feedback edges on the reference, then ten reference cycles with the reference 500 ps late for five and 500 ps early for five. The spur is read over those ten cycles, so the offsets' own pump pulses are in it, and it is pessimistic against the −50 dBc of the whole loop's last microsecond in bench loop.
+The settling run keeps the kit PFD, the transistor pump and the loop filter, and replaces the ring, divider, buffers and counters by a phase integrator fitted to the ring table of that corner. The in-lock run is the whole transistor loop (circuits/lanepll.spice), started with the feedback edges on the reference, then ten reference cycles with the reference 500 ps late for five and 500 ps early for five. The spur is read over those ten cycles, so the offsets' own pump pulses are in it.
 
-![Output frequency of every band over the control window, typical, schematic](doc/tuning_typical.png)
+![Output frequency of every band over the control window at each corner, schematic](doc/tuning.png)
+![I/Q phase at the spine over ten mismatch samples at each corner and frequency, schematic](doc/iq_spread.png)
 ![Phase error and vctrl of the whole transistor loop, typical, schematic](doc/lock_typical.png)
-![Settling runs against the loop model at every corner, from the sign-off run of commit 1f2b5a4 with the earlier d_osc oscillator](doc/settle.png)
+![Settling runs against the loop model at every corner](doc/settle.png)
 ![Output phase noise by source, typical, model estimate](doc/noise_typical.png)
 
 The plots are made by doc/plots.py from the run folder of that sign-off run.
 
-Figures from the qdiv bench, the monitor bench, the controller's flow and the extracted divider are not available yet. signoff/pending lists each open item with its reason, and the supply-jitter row is missed (see below).
+Figures from the monitor bench, the controller's flow and the extracted divider are not available yet. signoff/pending lists each open item with its reason.
 
 ### Limits still missed
 
-The supply jitter misses its 80 ps limit at every corner, because the ring's frequency moves with vdd at 10 MHz (review finding R17). The ring's tails and replica are to be hardened against the supply next, so the row stays pending with its figure after one attempt.
+No binding row is missed. Two stretch rows, which gate nothing, are missed. The integrated jitter is 11.6 ps at typical against the stretch 10 ps, because the pump's share grew when its trim came down with the ring's higher gain. The I/Q error exceeds the stretch 1.5° in 8 of the 60 divider runs (worst 1.89°). Design runs of the divider path outside sign-off put the buffers' own share at up to 1.4° on one edge, against the 0.5° that the budget gives them.
 
 ## Getting started
 
@@ -83,11 +101,11 @@ To build the model and the measurement code and run the unit tests and the contr
 
     make test
 
-To build from source, run the tests and the whole sign-off (about an hour on eight cores):
+To build from source, run the tests and the whole sign-off (just under two hours on eight cores):
 
     make check
 
-One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, fbdiv, model and loop), and `make logic` runs the controller's cases against the loop model. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
+One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, fbdiv, ripple, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
 
 The model can be run on its own from a parameter file that a bench wrote (SIGNOFF_DIR/model.params):
 
@@ -105,8 +123,8 @@ The model can be run on its own from a parameter file that a bench wrote (SIGNOF
 |---|---|
 | circuits/ | One subcircuit per block, and the top level lanepll.spice |
 | rtl/ | The controller, one module per file, and its Icarus reset test in rtl/tests/ |
-| benches/ | The command benches of the sign-off (tuning.sh, fbdiv.sh, model.sh for benches model, settle and loop, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/ |
-| model/ | The loop model (lanemodel), the measurement code (lanemeasure) and their unit tests |
+| benches/ | The command benches of the sign-off (tuning.sh, fbdiv.sh, qdiv.sh, ripple.sh, model.sh for benches model, settle and loop, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/ |
+| model/ | The loop model (lanemodel), the measurement code (lanemeasure: measure, ringfit and tuning) and their unit tests |
 | signoff/ | lanepll.toml, the locked limits lanepll.limits.toml and qdiv.limits.toml, and pending |
 | tests/cases/ | Parameter files of the logic bench, with their generator |
 | tests/faults/ | Deliberate test-bug patches that the sign-off plants in a copy |

@@ -37,8 +37,10 @@ bringup: all
 	bash benches/dev/bringup.sh $(STAGE) build/bringup
 
 # Unit tests, then the whole sign-off
+# The sign-off gives each fault an equal share of its cores, so one core more than the machine has lets the three
+# corners of each fault run side by side.
 check: test
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $$(( $$(nproc) + 1 ))
 
 clean:
 	rm -rf build

@@ -351,6 +351,20 @@ ripple_stimulus() {
   fi
 }
 
+# Idle pump at trim 4, up and dn low and enabled, and the loop filter on vctrl, started at VCTRL
+idle_pump_elements() {
+  local start=$1 pin
+  for pin in up dn preset trim0 trim1; do
+    echo "r$pin $pin 0 1k"
+  done
+  for pin in upb dnb trim2 cp_en; do
+    echo "r$pin $pin vdd 1k"
+  done
+  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump"
+  echo "Xfilter vdd 0 vctrl loopfilter"
+  echo ".ic v(vctrl)=$start v(xfilter.zero)=$start"
+}
+
 # Supply pushing of the ring at 10 MHz, with the idle pump and the loop filter on vctrl
 # Logic-high controls are taken from the rippling vdd through their source resistance, as a gate on the same supply
 # would drive them. Device bypass stays off, because vctrl is a high-impedance node.
@@ -373,15 +387,7 @@ measure_ring_pushing() {
     echo ".include \"$root/circuits/lanepll.spice\""
     echo ".options method=trap klu"
     echo ".include \"$stimulus\""
-    for name in up dn preset trim0 trim1; do
-      echo "r$name $name 0 1k"
-    done
-    for name in upb dnb trim2 cp_en; do
-      echo "r$name $name vdd 1k"
-    done
-    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump"
-    echo "Xfilter vdd 0 vctrl loopfilter"
-    echo ".ic v(vctrl)=$vctrl v(xfilter.zero)=$vctrl"
+    idle_pump_elements "$vctrl"
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_singlescale"

@@ -63,15 +63,7 @@ ripple_run() {
     echo ".include \"$root/circuits/lanepll.spice\""
     echo ".options method=trap klu"
     echo ".include \"$stimulus\""
-    for pin in up dn preset trim0 trim1; do
-      echo "r$pin $pin 0 1k"
-    done
-    for pin in upb dnb trim2 cp_en; do
-      echo "r$pin $pin vdd 1k"
-    done
-    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump"
-    echo "Xfilter vdd 0 vctrl loopfilter"
-    echo ".ic v(vctrl)=$vctrl v(xfilter.zero)=$vctrl"
+    idle_pump_elements "$vctrl"
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_singlescale"

@@ -37,10 +37,11 @@ bringup: all
 	bash benches/dev/bringup.sh $(STAGE) build/bringup
 
 # Unit tests, then the whole sign-off
-# The sign-off gives each fault an equal share of its cores, so one core more than the machine has lets the three
-# corners of each fault run side by side.
+# The sign-off starts its runs in the order of the locked rows, which puts the whole transistor loop (the longest run)
+# behind the sixty divider runs. With three jobs a core it starts within the first quarter hour and shares the cores
+# with the rest, and each of the three faults gets a third of the jobs, so its corners run side by side.
 check: test
-	signoff run $(CONFIG) -j $$(( $$(nproc) + 1 ))
+	signoff run $(CONFIG) -j $$(( 3 * $$(nproc) ))
 
 clean:
 	rm -rf build

@@ -382,8 +382,10 @@ inlock_run() {
 }
 
 # Whole transistor loop from a phase step, feedback leading
+# It runs 1.2 us after the step: in the 1.6 us run of the loop at typical the largest error of cycles 21 to 30 was
+# 59 ps, against 146 ps at the undershoot near cycle 12.
 loop_run() {
-  local step=2e-9 length=1.4e-6 offsets data=$SIGNOFF_DIR/loop.dat
+  local step=2e-9 length=1.2e-6 offsets data=$SIGNOFF_DIR/loop.dat
   refine_vctrl
 
   # Shift every reference edge by the step, so the second feedback edge leads the first compared one
@@ -403,10 +405,10 @@ loop_run() {
   "$measure" cycles "$data" 'v(ref)' 'v(fb)' --sample 'v(vctrl)' --out "$SIGNOFF_DIR/loop.rows" \
     --threshold "$threshold" --from "$from" > /dev/null
 
-  # Spur and power over the last microsecond
+  # Spur and power over the last ten reference cycles, the same cycles as the lock error
   local spur power
   end=$(awk -v s="$second_fb" -v l="$length" 'BEGIN { printf "%.5e", s + l - 1e-9 }')
-  from=$(awk -v e="$end" 'BEGIN { printf "%.5e", e - 1e-6 }')
+  from=$(awk -v e="$end" 'BEGIN { printf "%.5e", e - 4e-7 }')
   spur=$("$measure" spur "$data" 'v(i_p)' --carrier "$(awk -v n=$ratio -v f=$fref 'BEGIN { print n * f }')" \
     --offset $fref --from "$from" --to "$end")
   echo "spur_dbc = $(figure spur_dbc "$spur")"

@@ -18,7 +18,7 @@ Every analog block is a hand-written ngspice subcircuit in circuits/, and circui
 
 ## Results
 
-Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit 3aac679 (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. No block is drawn yet, so no figure is extracted. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Two benches changed after that run, and their figures come from `signoff sim signoff/lanepll.toml` runs of the final benches at commit e356cf2. The ripple rows come from bench ripple at each corner, which now takes the interval error against the same run without ripple, because at slow the start still drifted the edges by 34 ps over the window (the sign-off run read 77, 92 and 77 ps at typical, slow and fast). The in-lock sign at slow comes from bench settle at slow, which now judges each correction against the phase error measured at its reference edge: the sign-off run judged it against the applied offset and counted as wrong a 0.08 mV move made at +25 ps of error, after the loop had taken back most of a −500 ps offset. Bench loop now runs 1.4 µs after the step, not the 1.6 µs of that run (its last ten cycles there were within 29 ps), to keep the whole sign-off inside CI's two hours, so its figures here are from the longer run.
+Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit 3aac679 (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. No block is drawn yet, so no figure is extracted. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Two benches changed after that run, and their figures come from `signoff sim signoff/lanepll.toml` runs of the final benches at commit e356cf2. The ripple rows come from bench ripple at each corner, which now takes the interval error against the same run without ripple, because at slow the start still drifted the edges by 34 ps over the window (the sign-off run read 77, 92 and 77 ps at typical, slow and fast). The in-lock sign at slow comes from bench settle at slow, which now judges each correction against the phase error measured at its reference edge: the sign-off run judged it against the applied offset and counted as wrong a 0.08 mV move made at +25 ps of error, after the loop had taken back most of a −500 ps offset. Bench loop now runs 1.2 µs after the step, not the 1.6 µs of that run, and reads the spur and the power over its last ten reference cycles, not the last microsecond, to keep the whole sign-off inside CI's two hours, so its figures here are from the longer run. Read with the bench's own measurement code from the recorded waveform of that run, cut at 1.2 µs after the step, the last ten cycles were within 59.2 ps, the power 17.46 mW and the spur −49.8 dBc.
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ To build the model and the measurement code and run the unit tests and the contr
 
     make test
 
-To build from source, run the tests and the whole sign-off (just under two hours on eight cores):
+To build from source, run the tests and the whole sign-off (over an hour on eight cores; `make check` runs three sign-off jobs a core, so that the whole transistor loop, which the locked rows put behind the sixty divider runs, starts early):
 
     make check
 

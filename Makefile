@@ -21,7 +21,7 @@ test: all rtl-test
 	$(MAKE) -C model test
 
 # One bench at one corner, while designing
-tuning fbdiv ripple model settle loop: all
+tuning temperature fbdiv ripple model settle loop: all
 	$(SIM) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER) -j 1
 
 # Divider path over its ten mismatch samples at one corner
@@ -37,13 +37,12 @@ bringup: all
 	bash benches/dev/bringup.sh $(STAGE) build/bringup
 
 # Unit tests, then the whole sign-off
-# The sign-off starts its runs in the order of the locked rows, which puts the whole transistor loop (the longest run)
-# behind the sixty divider runs. With three jobs a core it starts within the first quarter hour and shares the cores
-# with the rest, and each of the three faults gets a third of the jobs, so its corners run side by side.
+# The sign-off gives each fault an equal share of its cores, so one core more than the machine has lets the three
+# corners of each fault run side by side. More jobs than that slow every run: at three a core each took 45% more CPU.
 check: test
-	signoff run $(CONFIG) -j $$(( 3 * $$(nproc) ))
+	signoff run $(CONFIG) -j $$(( $$(nproc) + 1 ))
 
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test tuning fbdiv ripple qdiv model settle loop logic bringup check clean
+.PHONY: all rtl-test test tuning temperature fbdiv ripple qdiv model settle loop logic bringup check clean

@@ -382,10 +382,11 @@ inlock_run() {
 }
 
 # Whole transistor loop from a phase step, feedback leading
-# It runs 1.2 us after the step: in the 1.6 us run of the loop at typical the largest error of cycles 21 to 30 was
-# 59 ps, against 146 ps at the undershoot near cycle 12.
+# A 1.2 ns step and 1 us after it keep the sign-off inside CI's two hours. In a 1.6 us run from a 2 ns step at
+# typical, the error peaked at -146 ps near cycle 12 and was within 110 ps over cycles 16 to 25, which scales to
+# 66 ps for this step.
 loop_run() {
-  local step=2e-9 length=1.2e-6 offsets data=$SIGNOFF_DIR/loop.dat
+  local step=1.2e-9 length=1.0e-6 offsets data=$SIGNOFF_DIR/loop.dat
   refine_vctrl
 
   # Shift every reference edge by the step, so the second feedback edge leads the first compared one

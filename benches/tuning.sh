@@ -1,6 +1,17 @@
 #!/usr/bin/env bash
 # Ring, divider and buffer tuning over bands and the control window
+# Bench tuning runs the sweep at the corner's temperature. Bench temperature runs the same sweep, then takes the bands
+# that it picks to the other temperature extremes. They are two benches because the sign-off queues runs in the order
+# of the rows, and the rows of the second are the project's own, which come after the whole transistor loop.
 set -euo pipefail
+mode=${1:-tuning}
+case "$mode" in
+  tuning | temperature) ;;
+  *)
+    echo "usage: bash benches/tuning.sh [tuning|temperature]" >&2
+    exit 2
+    ;;
+esac
 source "$(dirname "$0")/common.sh"
 source "$root/benches/ring.sh"
 
@@ -158,6 +169,10 @@ reach=$("$measure" reach "$table" --low "$low" --high "$high" --preset "$preset"
 printf '%s\n' "$reach"
 figure channel_reach_misses "$reach" > /dev/null
 bands=$(printf '%s\n' "$reach" | sed -n 's/^channel_[0-9]*_band = \([0-7]\)$/\1/p' | sort -nu)
+echo "tuning_temp_c = $SIGNOFF_TEMP"
+if [ "$mode" = tuning ]; then
+  exit 0
+fi
 
 # Measure the picked bands at both window ends at the other temperature extremes
 # These points jump across the whole window, and the buffers' coupled inverters then take over 10 ns to settle
@@ -204,7 +219,6 @@ for temp in -40 125; do
   echo "${label}_shift_pct = $shift_pct"
   others+=(--"$label" "$SIGNOFF_DIR/tuning_$label.table")
 done
-echo "tuning_temp_c = $SIGNOFF_TEMP"
 
 # Check the picked bands at the other temperatures
 reach=$("$measure" reach "$table" --low "$low" --high "$high" --preset "$preset" "${others[@]}") || {

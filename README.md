@@ -18,7 +18,7 @@ Every analog block is a hand-written ngspice subcircuit in circuits/, and circui
 
 ## Results
 
-Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit 3aac679 (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. No block is drawn yet, so no figure is extracted. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Two benches changed after that run, and their figures come from `signoff sim signoff/lanepll.toml` runs of the final benches at commit e356cf2. The ripple rows come from bench ripple at each corner, which now takes the interval error against the same run without ripple, because at slow the start still drifted the edges by 34 ps over the window (the sign-off run read 77, 92 and 77 ps at typical, slow and fast). The in-lock sign at slow comes from bench settle at slow, which now judges each correction against the phase error measured at its reference edge: the sign-off run judged it against the applied offset and counted as wrong a 0.08 mV move made at +25 ps of error, after the loop had taken back most of a −500 ps offset. Bench loop now starts from a 1.2 ns step, not 2 ns, runs 1.0 µs after it, not 1.6 µs, and reads the spur and the power over its last ten reference cycles, not the last microsecond, to keep the whole sign-off inside CI's two hours, so its figures here are from the longer run of the larger step. In that run the error was within 110 ps over cycles 16 to 25, which scales to 66 ps for the smaller step; the whole run was not repeated. The tuning bench's runs at the other temperature extremes moved to a bench of their own, temperature, which repeats the sweep and is queued after the whole loop; its figures here are those of the tuning bench of that run.
+Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. No block is drawn yet, so no figure is extracted. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature repeats the tuning sweep and takes the picked bands to the other temperature extremes; both keep the whole sign-off inside CI's two hours (doc/failures.md).
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -28,8 +28,8 @@ Every figure below comes from one sign-off run, the `signoff run` of `make check
 | Band 7 at vctrl 0.50 V, ring (MHz) | at least 820 (own row) | 1239 | 864 | 1826 | schematic | tuning |
 | Channels whose searched band misses them in the window | 0 (own row) | 0 | 0 | 0 | schematic | tuning |
 | Least distance of a lock point from the window's ends (mV) |  | 267 | 113 | 313 | schematic | tuning |
-| Channels missed at the other temperature extreme | 0 (own row) | 0 | 0 | 0 | schematic | tuning (now temperature) |
-| Least distance from the window's ends there (mV) |  | 251 | 55 | 205 | schematic | tuning (now temperature) |
+| Channels missed at the other temperature extreme | 0 (own row) | 0 | 0 | 0 | schematic | temperature |
+| Least distance from the window's ends there (mV) |  | 251 | 55 | 205 | schematic | temperature |
 | Feedback frames of the wrong length | 0 | 0 | 0 | 0 | schematic | fbdiv |
 | Worst I/Q error over all samples, 300 and 400 MHz (°, runs) | at most 2.5 (stretch 1.5) | 1.80 (20) | 1.89 (20) | 1.86 (20) | schematic, ten mismatch samples | qdiv |
 | Cases not giving I leading Q | 0 | 0 | 0 | 0 | schematic | qdiv |
@@ -49,9 +49,9 @@ Every figure below comes from one sign-off run, the `signoff run` of `make check
 | Feedback frames of the wrong length, in lock | 0 | 0 | 0 | 0 | schematic, whole loop | settle |
 | Corrections of the wrong sign, in lock | 0 | 0 | 0 | 0 | schematic, whole loop | settle |
 | Reference spur at the I output (dBc) | at most −32 | -38.2 | -41.5 | -36.4 | schematic, whole loop | settle |
-| Phase step at the start of the whole loop run (ps) | at least 1000 at typical | 2001 | – | – | schematic, whole loop | loop |
-| Largest phase error of the whole loop, last ten cycles (ps) | at most 100 at typical | 20.7 | – | – | schematic, whole loop | loop |
-| Model against the whole loop (% of the step) | at most 20 at typical | 3.5 | – | – | model and schematic | loop |
+| Phase step at the start of the whole loop run (ps) | at least 1000 at typical | 1201 | – | – | schematic, whole loop | loop |
+| Largest phase error of the whole loop, last ten cycles (ps) | at most 100 at typical | 39.3 | – | – | schematic, whole loop | loop |
+| Model against the whole loop (% of the step) | at most 20 at typical | 2.4 | – | – | model and schematic | loop |
 | Supply power in lock (mW) | at most 40 at typical | 17.5 | – | – | schematic, whole loop | loop |
 | Logic bench failures, cases | 0, at least 10 | 0, 19 | | | model and controller | logic |
 
@@ -72,10 +72,10 @@ The loop benches start from the controller's own choice. In bench model, bench s
 | Trim, from the controller's table | 0 | 1 | 0 |
 | vctrl preset after the clock-path refinement (V) | 0.749 | 0.659 | 0.822 |
 | Jitter by source: ring, resistor, pump, reference (ps) | 6.7, 3.8, 8.6, 0.9 | 6.2, 4.6, 11.4, 0.9 | 11.0, 2.7, 5.9, 0.9 |
-| Bench model CPU seconds | 1016 | 961 | 1130 |
-| Bench settle CPU seconds: all, settling run, in-lock run | 1940, 168, 1072 | 1759, 157, 956 | 2116, 157, 1212 |
-| Bench loop CPU seconds: all, whole-loop transient, model (search and step) | 3728.3, 3186.1, 2.1 | | |
-| Bench ripple CPU seconds | 634 | 564 | 737 |
+| Bench model CPU seconds | 1059 | 981 | 1171 |
+| Bench settle CPU seconds: all, settling run, in-lock run | 1943, 164, 1080 | 1833, 164, 1013 | 2241, 143, 1325 |
+| Bench loop CPU seconds: all, whole-loop transient, model (search and step) | 2885.7, 2207.7, 1.0 | | |
+| Bench ripple CPU seconds | 699 | 635 | 826 |
 
 The settling run keeps the kit PFD, the transistor pump and the loop filter, and replaces the ring, divider, buffers and counters by a phase integrator fitted to the ring table of that corner. The in-lock run is the whole transistor loop (circuits/lanepll.spice), started with the feedback edges on the reference, then ten reference cycles with the reference 500 ps late for five and 500 ps early for five. The spur is read over those ten cycles, so the offsets' own pump pulses are in it.
 
@@ -101,7 +101,7 @@ To build the model and the measurement code and run the unit tests and the contr
 
     make test
 
-To build from source, run the tests and the whole sign-off (about an hour and a half on eight cores):
+To build from source, run the tests and the whole sign-off (98 minutes on eight cores for the run above: 82 for the specification rows, 13 for the faults):
 
     make check
 

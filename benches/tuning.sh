@@ -168,11 +168,11 @@ reach=$("$measure" reach "$table" --low "$low" --high "$high" --preset "$preset"
 }
 printf '%s\n' "$reach"
 figure channel_reach_misses "$reach" > /dev/null
-bands=$(printf '%s\n' "$reach" | sed -n 's/^channel_[0-9]*_band = \([0-7]\)$/\1/p' | sort -nu)
 echo "tuning_temp_c = $SIGNOFF_TEMP"
 if [ "$mode" = tuning ]; then
   exit 0
 fi
+bands=$(printf '%s\n' "$reach" | sed -n 's/^channel_[0-9]*_band = \([0-7]\)$/\1/p' | sort -nu)
 
 # Measure the picked bands at both window ends at the other temperature extremes
 # These points jump across the whole window, and the buffers' coupled inverters then take over 10 ns to settle

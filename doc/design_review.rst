@@ -55,8 +55,8 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R9
      - The first bench table adds up to about 250 CPU-minutes, over the 30-minute aim.
      - medium
-     - The loop runs 3 µs and faults are aimed at short benches.
-     - CI prints each bench's seconds and the CPU seconds of each simulation part. The loop's two-run form (R13) replaces the slow and fast whole-loop runs.
+     - The whole loop runs 1.0 µs after a 1.2 ns step, faults are aimed at short benches, and runs that only the project's own rows read (bench ``temperature``) are benches of their own, which the sign-off queues after the whole loop.
+     - CI prints each bench's seconds and the CPU seconds of each simulation part. The loop's two-run form (R13) replaces the slow and fast whole-loop runs. The .ci/run of commit a1d6f8e in a clean clone took 98 minutes, so the 30-minute aim is still missed.
    * - R10
      - The monitor and I/Q budgets summed to exactly their limits, and the XOR's unequal drive into a small averaging resistor reads 1.1° off at slow.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The pump's preset tap (vdd/3) is not the vdd − 1.2 V that the benches assumed, and at slow band 7 reaches 800 MHz only 12 mV inside the window's end.
      - high
      - Every bench takes the preset from the pump's tap. The tap is now 5/12 of vdd, the middle of the window, so every channel locks within about half a band of mid-window, where the gain spreads least (see R12). A band that does not reach the channel at the preset is still kept when it is the nearer one. The band segments were resized with the ring's supply fix (R17), and band 7 at slow reaches about 870 MHz at 0.50 V.
-     - Bench ``tuning`` at every corner: row top_band_reach (band 7 with vctrl 50 mV inside the window's fast end, at least 820 MHz), row channel_reach (the band that the search rule picks at the preset reaches each channel inside the window) and row cold_band (that band still reaches its channel at the other temperature extreme).
+     - Bench ``tuning`` at every corner: row top_band_reach (band 7 with vctrl 50 mV inside the window's fast end, at least 820 MHz), row channel_reach (the band that the search rule picks at the preset reaches each channel inside the window); bench ``temperature`` at every corner: row cold_band (that band still reaches its channel at the other temperature extreme).
    * - R12
      - The pump's full trim gives 0.83 to 2.14 MHz over the channels and corners, outside 1.15 to 1.75 MHz.
      - high
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - A band chosen cold at slow process on the 400 MHz channel reaches its clamp when the die warms to 125 °C.
      - high
      - Each band spans more than 2:1 across the window and adjacent bands overlap by at least 200 MHz at the ring, so a band chosen at either temperature extreme still reaches its channel at the other.
-     - Row cold_band of bench ``tuning`` at every corner: the bands that the search rule picks at the corner's temperature are run at the other temperature extreme (both at typical), and each must reach its channel inside the window.
+     - Row cold_band of bench ``temperature`` at every corner: the bands that the search rule picks at the corner's temperature are run at the other temperature extreme (both at typical), and each must reach its channel inside the window.
    * - C3
      - At the fast corner a binary search tries band 4 above 1 GHz, the dividers miss edges, the count reads low, and the search climbs to band 7.
      - high

@@ -1,6 +1,8 @@
 # Quadrature lane clock PLL
 
 CONFIG = signoff/lanepll.toml
+DRAWN = signoff/qdiv.toml
+PYTHON_EXE ?= python3
 CORNER ?= typical
 SIM = signoff sim $(CONFIG)
 RTL = $(wildcard rtl/*.sv)
@@ -20,12 +22,19 @@ rtl-test: build/rtl/reset_test
 test: all rtl-test
 	$(MAKE) -C model test
 
+# Divider layout, built from its script
+layout: build/gds/qdiv.gds
+
+build/gds/qdiv.gds: layout/qdiv.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/qdiv.py $@
+
 # One bench at one corner, while designing
-tuning temperature fbdiv ripple model settle loop: all
+tuning temperature fbdiv ripple model settle loop: all layout
 	$(SIM) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER) -j 1
 
 # Divider path over its ten mismatch samples at one corner
-qdiv: all
+qdiv: all layout
 	$(SIM) $@ --corner $(CORNER) --samples 10 --out build/sim/$@-$(CORNER) -j 1
 
 # Logic bench, with no corner
@@ -39,10 +48,14 @@ bringup: all
 # Unit tests, then the whole sign-off
 # The sign-off gives each fault an equal share of its cores, so one core more than the machine has lets the three
 # corners of each fault run side by side. More jobs than that slow every run: at three a core each took 45% more CPU.
-check: test
-	signoff run $(CONFIG) -j $$(( $$(nproc) + 1 ))
+# The drawn divider's own configuration runs first, since the loop's configuration simulates its extraction too.
+check: test layout
+	status=0; \
+	signoff run $(DRAWN) -j $$(( $$(nproc) + 1 )) || status=1; \
+	signoff run $(CONFIG) -j $$(( $$(nproc) + 1 )) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test tuning temperature fbdiv ripple qdiv model settle loop logic bringup check clean
+.PHONY: all rtl-test test layout tuning temperature fbdiv ripple qdiv model settle loop logic bringup check clean

@@ -16,21 +16,37 @@ if [ "$(grep -c '^vshift shift 0 \|^vqswap qswap_source 0 ' "$stimulus")" -ne 2 
   exit 1
 fi
 fin=$SIGNOFF_FIN
+
+# Take the rest of the path from its schematics where the configuration holds the divider alone
+path_blocks=()
+if [ "${1:-}" = drawn ]; then
+  cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  for file in "$cells" "$root"/circuits/{divbias,qswap,clkbuf,orderdet,clockload}.spice; do
+    if [ ! -e "$file" ]; then
+      echo "bench: $file is missing" >&2
+      exit 2
+    fi
+    path_blocks+=("$file")
+  done
+elif [ -n "${1:-}" ]; then
+  echo "bench: unknown mode $1" >&2
+  exit 2
+fi
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 period=$(awk -v f="$fin" 'BEGIN { printf "%.6e", 2 / f }')
 echo "bench: divider path at $SIGNOFF_CORNER, seed ${SIGNOFF_SEED:-none}, fin $fin Hz" >&2
 
 # Schedule each input order as one run holding its two skews, with the swap low
-# The buffered outputs start near 25 ns at typical and 42 ns at slow, and settle within about 15 ns of that or of a
-# skew step. The detector is read 52 ns into the run and 8 ns after the skew step. Where it reads high in either
+# The buffered outputs of the extracted divider start near 26 ns at typical and 46 ns at slow (800 MHz), and settle
+# within about 15 ns of that or of a skew step. The detector is read 62 ns into the run and 8 ns after the skew step. Where it reads high in either
 # case, the run is repeated from the start with the swap that each reading sets, so that no swap lands mid-case and
 # upsets the buffers' coupling. A 20 ps step with interpolated crossings reads the phase within 0.02 deg of a 5 ps
 # step (typical, 800 MHz).
-read_first=52e-9
-read_early=60e-9
-end_first=64e-9
-read_second=72e-9
-end_second=86e-9
+read_first=62e-9
+read_early=70e-9
+end_first=74e-9
+read_second=82e-9
+end_second=96e-9
 reading_span=$(awk -v p="$period" 'BEGIN { printf "%.6e", 3 * p }')
 span=$(awk -v p="$period" 'BEGIN { printf "%.6e", 4 * p }')
 deck=$SIGNOFF_DIR/qdiv.sp
@@ -38,6 +54,9 @@ deck=$SIGNOFF_DIR/qdiv.sp
   echo "* Divider path quadrature at $SIGNOFF_CORNER"
   echo ".include \"$SIGNOFF_HEADER\""
   echo ".include \"$SIGNOFF_NETLIST\""
+  for file in "${path_blocks[@]}"; do
+    echo ".include \"$file\""
+  done
   echo ".include \"$root/circuits/lanepll.spice\""
   echo ".options method=trap klu"
   echo ".include \"$stimulus\""

@@ -11,10 +11,6 @@ XRb_gip gip vbias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, corner fa
 XRb_gin gin vbias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, corner far below the ring band
 XRb_gqp gqp vbias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, corner far below the ring band
 XRb_gqn gqn vbias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, corner far below the ring band
-Cwire_gip gip vss 2f $ wire estimate
-Cwire_gin gin vss 2f $ wire estimate
-Cwire_gqp gqp vss 2f $ wire estimate
-Cwire_gqn gqn vss 2f $ wire estimate
 
 * Load the I and Q outputs
 XRl_oipa vdd oip vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ two in parallel, about 780 Ohm, long for matching
@@ -25,10 +21,6 @@ XRl_oqpa vdd oqp vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ two in parallel, a
 XRl_oqpb vdd oqp vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 XRl_oqna vdd oqn vss sky130_fd_pr__res_high_po w=1.41 l=5.6 $ two in parallel, about 780 Ohm, long for matching
 XRl_oqnb vdd oqn vss sky130_fd_pr__res_high_po w=1.41 l=5.6
-Cwire_oip oip vss 5f $ wire estimate
-Cwire_oin oin vss 5f $ wire estimate
-Cwire_oqp oqp vss 5f $ wire estimate
-Cwire_oqn oqn vss 5f $ wire estimate
 
 * Mix I input with I output into I
 XMq1a oip oip a1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ lvt for headroom, area for offset
@@ -41,10 +33,6 @@ XMg1n b1 gin s1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XRdeg1 s1p s1n vss sky130_fd_pr__res_high_po w=1.41 l=1.0 $ split tails, so no DC drop
 XMt1p s1p nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ four times the divbias diode
 XMt1n s1n nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
-Cwire_a1 a1 vss 2f $ wire estimate
-Cwire_b1 b1 vss 2f $ wire estimate
-Cwire_s1p s1p vss 2f $ wire estimate
-Cwire_s1n s1n vss 2f $ wire estimate
 
 * Mix I input with swapped Q output into Q
 XMq2a oqp oqn a2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ lvt for headroom, area for offset
@@ -57,10 +45,6 @@ XMg2n b2 gin s2n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XRdeg2 s2p s2n vss sky130_fd_pr__res_high_po w=1.41 l=1.0 $ split tails, so no DC drop
 XMt2p s2p nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ four times the divbias diode
 XMt2n s2n nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
-Cwire_a2 a2 vss 2f $ wire estimate
-Cwire_b2 b2 vss 2f $ wire estimate
-Cwire_s2p s2p vss 2f $ wire estimate
-Cwire_s2n s2n vss 2f $ wire estimate
 
 * Mix Q input with Q output into I
 XMq3a oip oqp a3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ lvt for headroom, area for offset
@@ -73,10 +57,6 @@ XMg3n b3 gqn s3n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XRdeg3 s3p s3n vss sky130_fd_pr__res_high_po w=1.41 l=1.0 $ split tails, so no DC drop
 XMt3p s3p nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ four times the divbias diode
 XMt3n s3n nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
-Cwire_a3 a3 vss 2f $ wire estimate
-Cwire_b3 b3 vss 2f $ wire estimate
-Cwire_s3p s3p vss 2f $ wire estimate
-Cwire_s3n s3n vss 2f $ wire estimate
 
 * Mix Q input with I output into Q
 XMq4a oqp oip a4 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ lvt for headroom, area for offset
@@ -89,15 +69,12 @@ XMg4n b4 gqn s4n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XRdeg4 s4p s4n vss sky130_fd_pr__res_high_po w=1.41 l=1.0 $ split tails, so no DC drop
 XMt4p s4p nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ four times the divbias diode
 XMt4n s4n nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
-Cwire_a4 a4 vss 2f $ wire estimate
-Cwire_b4 b4 vss 2f $ wire estimate
-Cwire_s4p s4p vss 2f $ wire estimate
-Cwire_s4n s4n vss 2f $ wire estimate
 
 * Kick the I output once the bias rises
 * A symmetric divider can rest in its balanced state, so a current pulse into oip picks a start.
 XCkick nbias kick sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, differentiates the bias rise
-XRkick kick vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ about 100 kOhm, pulse of some tens of ns
+XRkick_a kick kick_mid vss sky130_fd_pr__res_high_po w=0.35 l=45 $ about 100 kOhm in two segments, pulse of some tens of ns
+XRkick_b kick_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=45
 XMkick oip kick vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt to turn on from the small pulse
 XMkick_dummy oin vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the kick's drain load
 XMkick_dummy_qp oqp vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gives Q the same drain load

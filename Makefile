@@ -37,6 +37,11 @@ tuning temperature fbdiv ripple model settle loop: all layout
 qdiv: all layout
 	$(SIM) $@ --corner $(CORNER) --samples 10 --out build/sim/$@-$(CORNER) -j 1
 
+# Monitor read and the divider path read by the monitor, one corner and clock frequency, apart from the sign-off run
+FCLK ?= 400e6
+monitor monitor_path: all layout
+	signoff sim benches/monitor.toml $@ --corner $(CORNER) --at fclk=$(FCLK) --out build/sim/$@-$(CORNER)-$(FCLK) -j 1
+
 # Logic bench, with no corner
 logic: all
 	$(SIM) logic --out build/sim/logic -j 1
@@ -48,14 +53,16 @@ bringup: all
 # Unit tests, then the whole sign-off
 # The sign-off gives each fault an equal share of its cores, so one core more than the machine has lets the three
 # corners of each fault run side by side. More jobs than that slow every run: at three a core each took 45% more CPU.
-# The drawn divider's own configuration runs first, since the loop's configuration simulates its extraction too.
+# The drawn divider's own configuration runs beside the loop's on two more jobs, and its report follows.
 check: test layout
 	status=0; \
-	signoff run $(DRAWN) -j $$(( $$(nproc) + 1 )) || status=1; \
+	signoff run $(DRAWN) -j 2 > build/drawn-check.log 2>&1 & drawn=$$!; \
 	signoff run $(CONFIG) -j $$(( $$(nproc) + 1 )) || status=1; \
+	wait $$drawn || status=1; \
+	cat build/drawn-check.log; \
 	exit $$status
 
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test layout tuning temperature fbdiv ripple qdiv model settle loop logic bringup check clean
+.PHONY: all rtl-test test layout tuning temperature fbdiv ripple qdiv model settle loop monitor monitor_path logic bringup check clean

@@ -1,6 +1,6 @@
 * Quadrature lane clock PLL top level
 
-* Divider path: divider, bias, order detector, Q swap and output buffers
+* Divider path: divider, bias, order detector, pair exchange and output buffers
 .subckt divpath vdd vss ip in qp qn div_en dbias0 dbias1 dbias2 qswap qorder vbias i_p i_n q_p q_n
 Xbias vdd vss div_en dbias0 dbias1 dbias2 nbias vbias divbias
 Xqdiv vdd vss ip in qp qn nbias vbias dip din dqp dqn qdiv

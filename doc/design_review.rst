@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R15
      - The divider's output order follows the ring's, so I leads Q for one ring order only.
      - medium
-     - A kit flip-flop clocked by i_p samples q_p on the spine, and transmission gates after the divider swap the Q pair (the I pair passes through gates of the same size, so both positions load the divider alike). The controller latches qorder XOR the swap in use after start-up and drives qswap, with a register override.
+     - A kit flip-flop clocked by i_p samples q_p on the spine, and transmission gates after the divider exchange the I and Q pairs (each input and output carries one gate that is on and one that is off, so both positions load the divider alike). The first cut inverted the Q pair instead, which put the divider's output duty error into the I/Q phase (doc/failures.md). The controller latches qorder XOR the swap in use after start-up and drives qswap, with a register override.
      - Bench ``qdiv`` at every corner, both input orders and both skews, with the controller's choice of swap emulated from the detector's reading (rows iq_sequence and iq_error; it also prints detector_errors). Logic cases ``ring_order_reversed`` and ``swap_override``.
    * - R16
      - With mismatch on, the first cut's buffers spread the differential I/Q crossing at the spine from 84.8° to 95.2°.

@@ -191,10 +191,10 @@ def write(cell_name, path):
 COLUMN = 17.6
 AXIS = 2 * COLUMN
 BUS_TOP = {"oip": 7.0, "oin": 7.8, "oqp": 8.6, "oqn": 9.4}
-BUS_BOTTOM = {"nbias": -18.8, "gip": -19.6, "gin": -20.4, "gqp": -21.2, "gqn": -22.0, "vbias": -22.8}
+BUS_BOTTOM = {"nbias": -18.8, "gip": -20.0, "gin": -21.2, "gqp": -22.4, "gqn": -23.6, "vbias": -24.8}
 BUS = {**BUS_TOP, **BUS_BOTTOM}
 LEFT, RIGHT = -2.0, 2 * AXIS + 2.0
-TAPS = {"top": (10.0, 10.5), "quad": (-4.1, -3.6), "tail": (-18.0, -17.5), "bottom": (-42.5, -42.0)}
+TAPS = {"top": (10.0, 10.5), "quad": (-4.1, -3.6), "tail": (-18.0, -17.5), "bottom": (-44.5, -44.0)}
 
 
 def drop(x, y, net):
@@ -278,14 +278,14 @@ def half(nets, kicked):
 
     # Coupling capacitors and gate bias resistors
     for row, (cap_x, net, port, resistor_x, resistor_y) in enumerate(
-            ((13.0, *nets["near_cap"], 2.0, -24.5), (2.0, *nets["far_cap"], 3.22, -26.0))):
-        mim(cap_x, -37.0, 8.5)
+            ((13.0, *nets["near_cap"], 2.0, -26.5), (2.0, *nets["far_cap"], 3.22, -28.0))):
+        mim(cap_x, -39.0, 8.5)
         xc = cap_x + 4.25
-        box("m4", xc - 0.5, -28.6, xc + 0.5, -22.8)
-        via(3, xc, -23.0)
+        box("m4", xc - 0.5, -30.6, xc + 0.5, -24.8)
+        via(3, xc, -25.0)
         via(2, xc, BUS[net])
-        box("m3", xc - 0.2, -23.2, xc + 0.2, BUS[net] + 0.2)
-        label("m3", cap_x - 0.1, -32.75, port)
+        box("m3", xc - 0.2, -25.2, xc + 0.2, BUS[net] + 0.2)
+        label("m3", cap_x - 0.1, -34.75, port)
         bias, gate = hpo(resistor_x, resistor_y - 0.175, 0.35, 20, horizontal=True)[::-1]
         for (xh, yh), target in ((gate, net), (bias, "vbias")):
             stack(xh, yh, 3)
@@ -293,8 +293,8 @@ def half(nets, kicked):
             box("m3", xh - 0.2, yh - 0.2, xh + 0.2, BUS[target] + 0.2)
 
     # Kick capacitor, top plate on the bias
-    mim(AXIS - 7.0, -37.0, 14.0)
-    box("m4", 31.75, -23.2, 32.15, -18.6)
+    mim(AXIS - 7.0, -39.0, 14.0)
+    box("m4", 31.75, -25.2, 32.15, -18.6)
     via(3, 31.95, BUS["nbias"])
 
 
@@ -326,16 +326,16 @@ def build():
     label("m1", LEFT + 0.3, 0, "vss")
 
     # Kick net from the capacitor plate up the axis to the kick gate
-    box("m3", AXIS - 0.2, -22.9, AXIS + 0.2, 13.665)
+    box("m3", AXIS - 0.2, -24.9, AXIS + 0.2, 13.665)
     via(2, AXIS, 13.465)
     box("m2", 33.72, 13.265, AXIS + 0.2, 13.665)
 
     # Kick resistor, two 45 um segments in series down to vss
-    rows = [hpo(AXIS - 24.58, y - 0.175, 0.35, 45, horizontal=True) for y in (-39.5, -41.0)]
+    rows = [hpo(AXIS - 24.58, y - 0.175, 0.35, 45, horizontal=True) for y in (-41.5, -43.0)]
     wire("m1", [rows[0][1], rows[1][1]], 0.35)
     wire("m1", [rows[1][0], (rows[1][0][0], TAPS["bottom"][1])], 0.35)
     stack(*rows[0][0], 3)
-    wire("m3", [rows[0][0], (29.0, -39.5), (29.0, -37.0)], 0.4)
+    wire("m3", [rows[0][0], (29.0, -41.5), (29.0, -39.0)], 0.4)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # erdmark-quad: quadrature lane clock PLL on SKY130
 
-erdmark-quad is a transistor-level clock multiplier for the lanes of a multi-lane serial receiver. From a 25 MHz reference it delivers differential I and Q clocks at 300 to 400 MHz in 25 MHz steps to a clock spine, from a 1.8 V ± 5% supply over −40 to 125 °C. A four-stage replica-biased ring runs at twice the output frequency, and a quadrature-input Miller divide-by-2 halves it and sets the I/Q phase. An order detector on the spine and a swap of the Q pair keep I leading Q whichever way the ring runs, and four buffers drive the 200 fF spine lines, each loaded alike by the prescaler or a copy of its clocked devices. Feedback is taken from the I output through a TSPC 4/5 prescaler and program and swallow counters, and a tri-state PFD drives a current-steering charge pump into a second-order filter whose capacitors return to vdd. An XOR monitor reads the quadrature error against a ratiometric ladder.
+erdmark-quad is a transistor-level clock multiplier for the lanes of a multi-lane serial receiver. From a 25 MHz reference it delivers differential I and Q clocks at 300 to 400 MHz in 25 MHz steps to a clock spine, from a 1.8 V ± 5% supply over −40 to 125 °C. A four-stage replica-biased ring runs at twice the output frequency, and a quadrature-input Miller divide-by-2 halves it and sets the I/Q phase. An order detector on the spine and an exchange of the I and Q pairs keep I leading Q whichever way the ring runs, and four buffers drive the 200 fF spine lines, each loaded alike by the prescaler or a copy of its clocked devices. Feedback is taken from the I output through a TSPC 4/5 prescaler and program and swallow counters, and a tri-state PFD drives a current-steering charge pump into a second-order filter whose capacitors return to vdd. An XOR monitor reads the quadrature error against a ratiometric ladder.
 
 ```
             +-----+ up/dn +------------+ vctrl +------------------+  p0/n0, p2/n2 +------+   +--------+
@@ -95,7 +95,7 @@ No binding row is missed. Two stretch rows, which gate nothing, are missed. The 
 
 ## Getting started
 
-The machine needs ngspice 45, g++, make, Verilator and Icarus Verilog, the SKY130 PDK under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The machine needs ngspice 45, g++, make, Verilator and Icarus Verilog, Magic, netgen and KLayout, a Python with the klayout module (named by PYTHON_EXE), the SKY130 PDK under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 To build the model and the measurement code and run the unit tests and the controller's reset test in Icarus:
 
@@ -125,10 +125,11 @@ The model can be run on its own from a parameter file that a bench wrote (SIGNOF
 | rtl/ | The controller, one module per file, and its Icarus reset test in rtl/tests/ |
 | benches/ | The command benches of the sign-off (tuning.sh for benches tuning and temperature, fbdiv.sh, qdiv.sh, ripple.sh, model.sh for benches model, settle and loop, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/ |
 | model/ | The loop model (lanemodel), the measurement code (lanemeasure: measure, ringfit and tuning) and their unit tests |
-| signoff/ | lanepll.toml, the locked limits lanepll.limits.toml and qdiv.limits.toml, and pending |
+| layout/ | The klayout.db script that draws qdiv (qdiv.py) and the one that takes its picture (png.py) |
+| signoff/ | lanepll.toml, the drawn divider's qdiv.toml, the locked limits lanepll.limits.toml and qdiv.limits.toml, and pending |
 | tests/cases/ | Parameter files of the logic bench, with their generator |
 | tests/faults/ | Deliberate test-bug patches that the sign-off plants in a copy |
-| doc/ | controller.md, design_review.rst, failures.md and the plots |
+| doc/ | datasheet.md with its table generator datasheet_table.py, controller.md, design_review.rst, failures.md and the plots |
 
 ## References
 

@@ -29,8 +29,8 @@ The controller is the SystemVerilog logic that starts the PLL, selects its band 
 | band | out | 3 | Ring band |
 | trim | out | 3 | Pump current trim |
 | preset | out | 1 | Holds vctrl at the pump's preset tap (5/12 of vdd, mid-window) |
-| qorder | in | 1 | Order detector on the spine, after the Q swap, 1 when Q leads I there |
-| qswap | out | 1 | Swaps the Q pair |
+| qorder | in | 1 | Order detector on the spine, after the pair exchange, 1 when Q leads I there |
+| qswap | out | 1 | Exchanges the I and Q pairs |
 | divbias | out | 3 | Divider bias code |
 | m4 | out | 1 | Selects M = 4, else M = 3 |
 | a | out | 2 | Swallow count A |

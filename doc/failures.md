@@ -18,6 +18,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Prescaler load.** The dummies on i_n, q_p and q_n carried 3 µm of gate against the prescaler's 14 µm, so at slow the crossing of i_p came 2 ps later than that of a dummy-loaded output driven by an identical buffer. clockload now copies the prescaler's twelve clocked devices and its clock wire, and the two crossings differ by 0.3 to 0.5 ps at slow.
 - **Start-kick symmetry.** The divider's start device and its dummy put 2 µm of lvt drain on oip and oin and nothing on oqp and oqn. Two more dummies now load the Q outputs the same way.
 - **Output order.** The divider's output order follows the ring's, so with the ring's order reversed Q led I by 90°. A flip-flop clocked by i_p samples q_p (with three load flip-flops so that every spine output carries one clock pin and one data pin), and transmission gates after the divider swap the Q pair, with always-on and held-off gates of the same size in the I pair so that both positions load the divider alike.
+- **Extracted divider lock range.** The first layout ran the gate buses at 0.8 µm pitch, so each gate net carried 27 fF of wiring (5.6 fF to its partner and 6.4 fF to nbias). At fast and 125 °C with band 1 at the window's slow end, the divider then ran on its own at 486 MHz instead of locking to half of the ring's 416 MHz, and bench temperature counted three channels at fast as missed (sign-off run of commit 7c7efcf). The same deck with the gate nets' wiring removed divided to 218 MHz, so the injection through the coupling capacitors had become too weak. The gate buses are now at 1.2 µm pitch, with the capacitors and resistors below them 2 µm lower, which brings each gate net to 24.5 fF (3.8 fF to its partner). The deck then divides to 209.7 MHz from 419.4 MHz.
+- **Q pair inversion.** With the extracted divider, mismatch sample 2 gave 2.45 to 2.59° of I/Q error at typical and slow (sign-off run of commit 7c7efcf, bench qdiv), all in the reversed ring order with the swap set. The divider's differential outputs ran at 50.39% (I) and 50.56% (Q) duty there, and inverting the Q pair turned Q's falling edges into its rising ones, so the 1% duty difference split the rising and falling crossings to 92.5° and 89.9°. The swap now exchanges the I and Q pairs, which keeps every edge's sense, and the same sample reads 89.40° rising and 88.47° falling (typical, 800 MHz ring, one run of that sample's deck).
+- **Extracted divider start.** The drawn divider carries 387 fF of wiring, against the 60 fF of the schematic's estimates, and at slow with an 800 MHz ring its buffered outputs began to toggle 46 ns into the run instead of about 42 ns (signoff run of signoff/qdiv.toml, extracted). Bench qdiv read the detector 52 ns in, so the window before that reading held fewer than three edges and the run gave no figure. The readings now come 10 ns later.
 
 ## Ring
 

@@ -1,0 +1,200 @@
+# Quadrature lane clock PLL datasheet
+
+This IP is the quadrature lane clock of a multi-lane serial receiver on SKY130. From a 25 MHz reference it delivers differential I and Q clocks at 300 to 400 MHz, in 25 MHz steps, to a clock spine shared by the lanes. It runs from one 1.8 V supply, and every choice in it is made for supply rejection first, because the lanes sit beside busy digital logic.
+
+A four-stage differential ring with symmetric loads and replica bias runs at twice the output frequency (600 to 800 MHz), with three band bits that switch binary tail segments. A quadrature-input Miller divide-by-2 of four balanced loops halves it and sets the I/Q phase, so the output phase accuracy does not depend on the ring's. An order detector on the spine and an exchange of the I and Q pairs keep I leading Q whichever way the ring runs. Four CMOS buffers each drive one 200 fF spine line. The feedback is taken from the I output through a TSPC 4/5 prescaler and program and swallow counters (N = 4M + A = 12 to 16). A tri-state PFD drives a current-steering charge pump with a 3-bit current trim into a second-order passive filter whose capacitors return to vdd. An XOR of I and Q, averaged on kit RC, is compared with a 5-bit ratiometric ladder to read the quadrature error.
+
+The IP has two parts. The analog part is the ngspice subcircuit `lanepll` in circuits/lanepll.spice, built from one hand-written subcircuit per block. The controller is the SystemVerilog module `lanectl` in rtl/, clocked by the reference. It starts the blocks, searches the band, loads the pump trim of that band, detects lock, loss of lock and a lost reference, and reads the monitor. doc/controller.md describes its timing in full.
+
+## Ports
+
+The analog part has these ports. Every logic input and output swings between vss and vdd.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| vdd, vss | supply | 1 each | 1.8 V supply and ground |
+| ref | in | 1 | 25 MHz reference into the phase detector |
+| i_p, i_n | out | 1 each | Differential I clock, 300 to 400 MHz. i_p also clocks the prescaler inside the IP, and i_n carries a copy of its clocked devices |
+| q_p, q_n | out | 1 each | Differential Q clock, 90° after I. Each carries a copy of the prescaler's clocked devices, so the four outputs are loaded alike |
+| fb | out | 1 | Feedback clock, the I output divided by N, to clk_fb of the controller |
+| vctrl | analog | 1 | Control voltage on the loop filter. Leave it unloaded, because any load on it enters the loop |
+| ring_en, div_en, cp_en | in | 1 each | Enables of the ring, the divider bias and the charge pump |
+| fb_rstn | in | 1 | Reset of the feedback counters, active low |
+| band0, band1, band2 | in | 3 | Ring band, band0 least significant |
+| trim0, trim1, trim2 | in | 3 | Pump current trim, trim0 least significant |
+| preset | in | 1 | Holds vctrl at the pump's preset tap (5/12 of vdd, the middle of the control window) |
+| dbias0, dbias1, dbias2 | in | 3 | Divider bias current code, dbias0 least significant |
+| qswap | in | 1 | Exchanges the I and Q pairs |
+| qorder | out | 1 | Order detector, 1 when Q leads I at the spine |
+| m4 | in | 1 | Selects M = 4, else M = 3 |
+| a0, a1 | in | 2 | Swallow count A, a0 least significant |
+| lad0 to lad4 | in | 5 | Monitor ladder tap, lad0 least significant |
+| cmp_clk | in | 1 | Monitor comparator clock |
+| cmp_out | out | 1 | Monitor comparator decision |
+
+The controller has these ports. Connect each analog control to the controller port of the same meaning (band to band0 to band2, trim to trim0 to trim2, divbias to dbias0 to dbias2, a to a0 and a1, ladder_code to lad0 to lad4), fb to clk_fb, and the same reference to clk_ref and ref.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | 25 MHz reference clock |
+| rst_n | in | 1 | Asynchronous reset, released synchronously in each clock domain |
+| clk_fb | in | 1 | Feedback clock from fb |
+| reg_addr | in | 4 | Register address |
+| reg_wdata | in | 8 | Write data |
+| reg_we | in | 1 | Write strobe, sampled on the rising edge of clk_ref |
+| reg_rdata | out | 8 | Read data of reg_addr, combinational |
+| ring_en, div_en, cp_en, fb_rstn | out | 1 each | Enables and counter reset |
+| band | out | 3 | Ring band |
+| trim | out | 3 | Pump current trim |
+| preset | out | 1 | Holds vctrl at the preset tap |
+| qorder | in | 1 | Order detector reading |
+| qswap | out | 1 | Exchange of the I and Q pairs |
+| divbias | out | 3 | Divider bias code |
+| m4, a | out | 1, 2 | Feedback ratio |
+| ladder_code | out | 5 | Monitor ladder tap |
+| cmp_clk | out | 1 | Comparator clock, 3.125 MHz while a read runs |
+| cmp_out | in | 1 | Comparator decision, 1 when the XOR average is above the tap |
+| lock, lol, cal_fail | out | 1 each | Lock, loss of lock and calibration failure |
+
+## Registers
+
+You reach the registers through reg_addr, reg_wdata and reg_we on clk_ref. A write is accepted from the third rising edge of clk_ref after rst_n rises. Unused bits and addresses 12 to 15 read as 0.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | read and write | 0 restart (write 1 to rerun the band search, reads 0), 1 hold_on_lol, 2 band_override, 3 trim_override, 4 divbias_override, 5 swap_override, 6 swap_value | 0x00 |
+| 1 | RATIO | read and write | [4:0] N, 12 to 16. An invalid N or the N already there is ignored | 0x0E (N = 14) |
+| 2 | BAND_SET | read and write | [2:0] band used while band_override is set | 0x00 |
+| 3 | TRIM_SET | read and write | [2:0] trim used while trim_override is set | 0x04 |
+| 4 | DIVBIAS_SET | read and write | [2:0] divider bias code used while divbias_override is set | 0x04 |
+| 5 | MONITOR | write bit 0, read | Write bit 0 = 1 to start a read. Reads [4:0] result code and bit 7 done | 0x00 |
+| 6 | STATUS | read only | 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder latched at start-up, 5 preset, 6 searching | 0x20 |
+| 7 | STATE | read only | [2:0] band in use, [6:4] trim in use | 0x40 |
+| 8 to 11 | TRIM_TABLE | read and write | Register 8 + k holds the trim of band 2k in [2:0] and of band 2k + 1 in [6:4] | 0x00, 0x00, 0x00, 0x10 |
+
+The channel is set by N (output = N × 25 MHz), with m4 and a taken from it.
+
+| N | Output (MHz) | Ring (MHz) | m4 | a |
+|---|---|---|---|---|
+| 12 | 300 | 600 | 0 | 0 |
+| 13 | 325 | 650 | 0 | 1 |
+| 14 | 350 | 700 | 0 | 2 |
+| 15 | 375 | 750 | 0 | 3 |
+| 16 | 400 | 800 | 1 | 0 |
+
+## Operation
+
+After reset the controller raises ring_en, div_en and fb_rstn in turn, reads the order detector and sets qswap, then searches the band with preset held. The search climbs from band 0, counting the feedback against 256 reference cycles for each band, and keeps the nearer of the first band that reaches the target and the band below. It loads that band's trim from TRIM_TABLE, releases preset and enables the pump. Lock is asserted once the feedback count over four windows of 256 reference cycles (41 µs) is within one edge of the target. A search through all eight bands takes 87.5 µs. If lock is not reached within 16 windows, cal_fail is set and the loop waits, with preset held, for you to write CTRL.restart or a new N.
+
+To change channel, write the new N to RATIO. Lock clears, the counters are reloaded and a fresh search and trim load run. The reset trim table holds the crossover between 1.35 and 1.70 MHz on every channel at the three corners in the loop model. You can rewrite it (for example from `lanemodel trimtable` at your corner) before the first search.
+
+To read the quadrature error, write 1 to MONITOR bit 0 and wait 4.2 µs for bit 7 (done). The result is the largest ladder code whose tap lies below the XOR average. Code 16 is the tap at half the supply, where the average sits with I and Q exactly in quadrature, and one code is about 1° of error. The accuracy of this reading is not measured yet (see the results).
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.8 V ± 5% (1.71 to 1.89 V) |
+| Temperature | −40 to 125 °C |
+| Reference | 25 MHz, on ref and clk_ref |
+| Output frequency | 300 to 400 MHz in 25 MHz steps (N = 12 to 16) |
+| Ring frequency | 600 to 800 MHz |
+| Load | One 200 fF spine line on each of i_p, i_n, q_p and q_n |
+| Supply ripple for the supply-jitter row | 20 mV peak at 10 MHz |
+| Control window | vctrl from 0.45 V to vdd − 0.75 V |
+
+Every figure is taken at three sign-off corners.
+
+| Corner | Process | Supply (V) | Temperature (°C) | Resistors and capacitors |
+|---|---|---|---|---|
+| Typical | tt | 1.80 | 27 | nominal |
+| Slow | ss | 1.71 | 125 | high |
+| Fast | ff | 1.89 | −40 | low |
+
+## Results
+
+Every value in the table below comes from the sign-off run of commit 2788bbe, a whole `signoff run signoff/lanepll.toml` in a fresh clone on schematic netlists. Every binding row that it measured is met. Its verdict is OPEN, because four rows are not measured yet and stand on the pending list with their reasons.
+
+The table is generated by doc/datasheet_table.py from that run's values.csv, with the rows and limits of signoff/lanepll.toml and the reasons of signoff/pending (`python3 doc/datasheet_table.py RUN/values.csv`). Rerun the script for a new run instead of editing the rows by hand.
+
+The Source column says how each value was made:
+
+- schematic is an ngspice run of the schematic netlists, with junction areas and estimated wire loads.
+- model is the loop model, the event-driven C++ simulation of the loop around the Verilated controller. It takes gain per band, pump current, leakage and noise from transistor block runs of the same bench at that corner. Bandwidth, phase margin, integrated jitter and supply jitter are model figures, and so are the logic bench's, which closes the controller's loops around the model.
+- schematic, settling run is the first run of the specification's two-run form. The phase detector, pump and filter are transistors, and the ring, divider, buffers and counters are behavioural models fitted to the clock-path runs at that corner.
+- model against schematic compares the model's phase-step response with a transistor run.
+- extracted will replace schematic in every row whose bench holds the divider, once the drawn divider replaces its schematic. No row is extracted yet.
+
+A dash marks a corner at which the row is not judged, because the specification sets jitter and power at typical, the whole transistor loop runs at typical only, and the logic bench runs once. Where a corner has several runs, the cell gives the worst and their number: ten fixed-seed mismatch samples at each ring frequency of 600 and 800 MHz (outputs of 300 and 400 MHz), each covering 5° of input skew of either sign and both input orders. Margin is the distance of the worst corner from the limit, negative where the limit is missed. Rows marked "own row" are the project's own rows, and the others are the specification's.
+
+| Figure | Limit | Typical | Slow | Fast | Margin | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Low end of the output range that the bands cover without a gap inside the control window | at most 300 MHz | 109.5 | 95.0 | 140.3 | 159.7 MHz | schematic | tuning |
+| High end of the output range that the bands cover without a gap inside the control window | at least 400 MHz | 654.4 | 456.1 | 956.7 | 56.1 MHz | schematic | tuning |
+| Least overlap at the output of adjacent bands that reach into 300 to 400 MHz | at least 10 MHz | 182.2 | 167.5 | 296.4 | 157.5 MHz | schematic | tuning |
+| Least loop bandwidth after trim, over channels | at least 1 MHz | 1.40 | 1.35 | 1.35 | 0.353 MHz | model | model |
+| Greatest loop bandwidth after trim, over channels | at most 2 MHz | 1.58 | 1.70 | 1.56 | 0.299 MHz | model | model |
+| Least phase margin after trim, over channels | at least 55° | 60.4 | 57.8 | 60.3 | 2.79° | model | model |
+| Integrated jitter, 10 kHz to 12.5 MHz, rms (estimate) | at most 15 ps | 11.6 | – | – | 3.38 ps | model | model |
+| Integrated jitter, stretch goal | at most 10 ps (stretch) | 11.6 | – | – | -1.62 ps | model | model |
+| Jitter for 20 mV peak supply ripple at 10 MHz, peak to peak | at most 80 ps | 61.9 | 50.2 | 67.2 | 12.8 ps | model | model |
+| Feedback frames of the wrong length over all five ratios and a ratio change | at most 0 | 0 | 0 | 0 | 0 | schematic | fbdiv |
+| Reference spur at the I output, whole transistor loop started in lock | at most -32 dBc | -38.2 | -41.5 | -36.4 | 4.43 dBc | schematic | settle |
+| I/Q phase error with 5 deg input skew of either sign, both input orders | at most 2.5° | 1.80 (20 runs) | 1.89 (20 runs) | 1.86 (20 runs) | 0.607° | schematic | qdiv |
+| I/Q phase error, stretch goal | at most 1.5° (stretch) | 1.80 (20 runs) | 1.89 (20 runs) | 1.86 (20 runs) | -0.393° | schematic | qdiv |
+| Cases whose output order is not I leading Q, over both input orders and both skews | at most 0 | 0 (20 runs) | 0 (20 runs) | 0 (20 runs) | 0 | schematic | qdiv |
+| Monitor reading error for injected errors from -8 to +8 deg | at most 2° | not measured yet | not measured yet | not measured yet | – | not measured yet, because the monitor bench with the controller's SAR through d_cosim is not built yet | monitor |
+| Supply power in lock | at most 40 mW | 17.5 | – | – | 22.5 mW | schematic | loop |
+| Largest phase error over the last ten reference cycles, transistor loop | at most 100 ps | 39.3 | – | – | 60.7 ps | schematic | loop |
+| Phase error at the start of the whole transistor loop run | at least 1000 ps | 1200.6 | – | – | 200.6 ps | schematic | loop |
+| Largest phase error over the last ten reference cycles of the settling run (oscillator and dividers behavioural, fitted at the corner) | at most 100 ps | 51.5 | 31.7 | 50.9 | 48.5 ps | schematic, settling run | settle |
+| Phase error at the start of the settling run | at least 1000 ps | 1896.7 | 1907.0 | 1902.8 | 896.7 ps | schematic, settling run | settle |
+| Feedback frames of the wrong length in ten reference cycles of the whole transistor loop started in lock | at most 0 | 0 | 0 | 0 | 0 | schematic | settle |
+| Corrections of the wrong sign for reference offsets of either sign, whole transistor loop started in lock | at most 0 | 0 | 0 | 0 | 0 | schematic | settle |
+| Largest model-to-transistor difference in the phase-step response, share of the step | at most 20% | 2.36 | – | – | 17.6% | model against schematic | loop |
+| Largest difference between the model and the settling run in the phase-step response, share of the step | at most 20% | 7.02 | 7.09 | 6.79 | 12.9% | model against schematic | settle |
+| Failed checks of the self-checking logic bench | at most 0 | 0 | – | – | 0 | model | logic |
+| Cases run by the logic bench | at least 10 | 19 | – | – | 9 | model | logic |
+| Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | not measured yet | not measured yet | not measured yet | – | not measured yet, because the controller's OpenROAD flow is not built yet | flow |
+| Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | not measured yet | not measured yet | not measured yet | – | not measured yet, because the controller's OpenROAD flow is not built yet | flow |
+| Routing and antenna violations of the routed logic | at most 0 | not measured yet | not measured yet | not measured yet | – | not measured yet, because the controller's OpenROAD flow is not built yet | flow |
+| Ring frequency of band 7 with vctrl 50 mV inside the window's fast end | at least 820 MHz (own row) | 1239.4 | 864.2 | 1826.4 | 44.2 MHz | schematic | tuning |
+| Channels whose band, picked by the controller's search rule at the pump's preset, misses the channel inside the window | at most 0 (own row) | 0 | 0 | 0 | 0 | schematic | tuning |
+| Channels whose band, picked at the corner's temperature, misses the channel inside the window at the other temperature extreme | at most 0 (own row) | 0 | 0 | 0 | 0 | schematic | temperature |
+| Peak-to-peak time interval error of the differential I output, clock path with pump and filter, 20 mV at 10 MHz on vdd | at most 80 ps (own row) | 69.3 | 62.9 | 73.1 | 6.88 ps | schematic | ripple |
+
+Four rows are not measured yet. The monitor reading error needs the monitor bench, which runs the controller's successive approximation against the transistor XOR, ladder and comparator, and that bench is not built yet. The setup slack, hold slack and routing rows need the controller's OpenROAD flow, which is not built yet either.
+
+The specification judges its binding rows at the slow corner after extraction. No block is extracted yet, so every figure here is a schematic or model figure, and the rows that hold the divider will be rerun on its extracted netlist.
+
+Two stretch rows are missed, and they gate nothing. The integrated jitter is 11.6 ps against the stretch 10 ps, and the I/Q error exceeds the stretch 1.5° in 8 of the 60 divider runs (worst 1.89° at slow).
+
+Jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is computed from its impulse sensitivity function and the device noise of .noise at points of its cycle. The pump noise comes from .noise of the pump and the filter resistor's from 4kTR, and the reference is an assumed crystal, not a measurement. The supply jitter and the time interval error of the ripple run are deterministic responses to the ripple, not random jitter.
+
+## Plots
+
+The plots are drawn by doc/plots.py from a sign-off run folder, and they have not been redrawn from the sign-off run of commit 2788bbe. lock_typical.png comes from the sign-off run of commit a1d6f8e, and the other four from the sign-off run of commit 3aac679. The circuits and the controller are the same in those runs as in commit 2788bbe, but some benches have changed since, so a plot can differ slightly from the table.
+
+![Output frequency of every band over the control window at each corner, schematic](tuning.png)
+
+![Phase error and vctrl of the whole transistor loop after a phase step, typical, N = 14, schematic](lock_typical.png)
+
+![Settling runs at every corner against the loop model, N = 14, schematic settling run and model](settle.png)
+
+![Output phase noise by source, typical, model estimate](noise_typical.png)
+
+![I/Q phase at the spine over ten mismatch samples at each corner and frequency, schematic](iq_spread.png)
+
+## Drawn divider
+
+The quadrature divider (qdiv) is the one drawn block. It is drawn by a klayout.db script, symmetric between the I and Q halves. Magic checks its DRC and netgen its LVS, and the capacitance-only extraction then replaces the schematic in every bench that holds the divider. The divider will also get its own configuration, signoff/qdiv.toml, which holds the row of signoff/qdiv.limits.toml on the extracted divider alone. The layout is not finished yet, so none of these figures is measured.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Cell area | | not measured yet | layout |
+| Wiring capacitance of the divider's nets | | not measured yet | extracted |
+| DRC errors | 0 | not run yet | layout |
+| LVS | match | not run yet | layout and schematic |
+| I/Q phase error of the extracted divider with 5° input skew of either sign, both input orders | at most 2.5° | not measured yet | extracted |
+
+![Layout of the drawn divider, qdiv](qdiv_layout.png)

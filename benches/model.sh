@@ -3,9 +3,9 @@
 set -euo pipefail
 mode=${1:-}
 case "$mode" in
-  model | settle | loop) ;;
+  model | settle | loop | pump) ;;
   *)
-    echo "usage: bash benches/model.sh model|settle|loop" >&2
+    echo "usage: bash benches/model.sh model|settle|loop|pump" >&2
     exit 2
     ;;
 esac
@@ -79,8 +79,46 @@ value_at() {
   echo "fref $fref"
   echo "window 0.45 $(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')"
 } > "$params"
-measure_pump_filter "$params"
-measure_ring_table "$params"
+
+# Check the pump's trim steps alone, without the ring
+# Each trim code adds one cell to the four of the base, so code k gives (4 + k)/4 of the code-0 current.
+if [ "$mode" = pump ]; then
+  measure_pump_filter "$params"
+  awk '$1 == "pump" { up[$2, $3] = $4; down[$2, $3] = $5; level[$3] = 1 }
+    END {
+      for (v in level) {
+        if (!((0, v) in up)) { bad = 1; continue }
+        for (k = 0; k < 8; k++) {
+          if (!((k, v) in up)) { bad = 1; continue }
+          for (side = 0; side < 2; side++) {
+            got = side ? down[k, v] : up[k, v]
+            want = (side ? down[0, v] : up[0, v]) * (4 + k) / 4
+            error = 100 * (got - want) / want
+            if (error < 0) error = -error
+            if (error > worst) worst = error
+          }
+          points++
+        }
+      }
+      if (bad || points != 40) { print "bench: the pump table lacks a trim code or level" > "/dev/stderr"; exit 1 }
+      printf "trim_step_error_pct = %.4f\n", worst
+      printf "pump_points = %d\n", points
+    }' "$params"
+  mark_cpu measure
+  exit 0
+fi
+
+# Measure the pump and the ring side by side
+# They share nothing and every bench waits for both, so the pump's decks run in a second process.
+rm -f "$params.pump" "$params.ring"
+measure_pump_filter "$params.pump" &
+pump_job=$!
+measure_ring_table "$params.ring"
+if ! wait "$pump_job"; then
+  echo "bench: the pump measurement failed" >&2
+  exit 1
+fi
+cat "$params.pump" "$params.ring" >> "$params"
 mark_cpu measure
 
 # Take the band, trim and lock point of the 700 MHz channel from the controller's own search

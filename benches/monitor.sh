@@ -193,8 +193,7 @@ else
   stop=$((first_write + slot * reference_period + 10))
   build_host 1
 
-  # Read the order detector with the swap low, as the divider bench does
-  # The buffered outputs have settled 52 ns into the run at every corner.
+  # Read the order detector 62 ns in with the swap low, as the divider bench does
   deck=$SIGNOFF_DIR/monitor_order.sp
   {
     echo "* Divider order at $SIGNOFF_CORNER"
@@ -211,7 +210,7 @@ else
       echo "alter vshift dc = $((90 * order))"
       echo "alter vqswap dc = 0"
       echo "save v(qorder)"
-      echo "tran 20p 52n 0 20p"
+      echo "tran 20p 62n 0 20p"
       echo "let reading = v(qorder)[length(v(qorder)) - 1]"
       echo "echo monitor_order $order \$&reading"
       echo "destroy all"

@@ -61,17 +61,17 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The monitor and I/Q budgets summed to exactly their limits, and the XOR's unequal drive into a small averaging resistor reads 1.1° off at slow.
      - medium
      - The first averaging resistor is at least 50 kΩ, and each budget leaves 15% of its limit unallocated.
-     - The monitor bench waits (``lanepll:spec:monitor_error``).
+     - Bench ``monitor`` in benches/monitor.toml, run apart from the sign-off run because a run costs one to two CPU-hours; only a two-read run at typical has finished (``lanepll:spec:monitor_error``).
    * - R11
      - The pump's preset tap (vdd/3) is not the vdd − 1.2 V that the benches assumed, and at slow band 7 reaches 800 MHz only 12 mV inside the window's end.
      - high
-     - Every bench takes the preset from the pump's tap. The tap is now 5/12 of vdd, the middle of the window, so every channel locks within about half a band of mid-window, where the gain spreads least (see R12). A band that does not reach the channel at the preset is still kept when it is the nearer one. The band segments were resized with the ring's supply fix (R17), and band 7 at slow reaches about 870 MHz at 0.50 V.
+     - Every bench takes the preset from the pump's tap. The tap is now 5/12 of vdd, the middle of the window, so every channel locks within about half a band of mid-window, where the gain spreads least (see R12). A band that does not reach the channel at the preset is still kept when it is the nearer one. The band segments were resized with the ring's supply fix (R17), and band 7 at slow reaches about 870 MHz at 0.50 V on the schematic divider. The drawn divider adds about 9 fF of wiring to each ring phase.
      - Bench ``tuning`` at every corner: row top_band_reach (band 7 with vctrl 50 mV inside the window's fast end, at least 820 MHz), row channel_reach (the band that the search rule picks at the preset reaches each channel inside the window); bench ``temperature`` at every corner: row cold_band (that band still reaches its channel at the other temperature extreme).
    * - R12
      - The pump's full trim gives 0.83 to 2.14 MHz over the channels and corners, outside 1.15 to 1.75 MHz.
      - high
      - The pump gives 4 + trim cells of the preset tap (5/12 of vdd) over 114 kΩ, 25.8 to 70.7 µA at typical. A preset at mid-window and a per-band trim table, reset from the loop model at the three corners, hold the crossover on every channel.
-     - Rows bandwidth_low, bandwidth_high and phase_margin from bench ``model`` at every corner, after the controller's own search and trim. Fault ``trim2_segment_always_on`` moves bandwidth_high.
+     - Rows bandwidth_low, bandwidth_high and phase_margin from bench ``model`` at every corner, after the controller's own search and trim. Fault ``trim2_segment_always_on`` doubles the pump current at trim 0, which moves bandwidth_high, and the own row pump_trim_steps of bench ``pump`` catches it in a few minutes.
    * - R13
      - The whole transistor loop is still settling at slow after 1.8 µs and costs 35 to 47 CPU-minutes a corner.
      - high

@@ -105,7 +105,7 @@ To build from source, run the tests and the whole sign-off (98 minutes on eight 
 
     make check
 
-One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
+One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). The monitor benches run apart from the sign-off run, because one monitor run costs one to two CPU-hours: `make monitor CORNER=slow FCLK=300e6` and `make monitor_path CORNER=typical`. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
 
 The model can be run on its own from a parameter file that a bench wrote (SIGNOFF_DIR/model.params):
 

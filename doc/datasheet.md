@@ -185,16 +185,33 @@ The plots are drawn by doc/plots.py from a sign-off run folder, and they have no
 
 ![I/Q phase at the spine over ten mismatch samples at each corner and frequency, schematic](iq_spread.png)
 
+## Monitor
+
+The monitor reads the quadrature error as the average of an XOR of i_p and q_p, which is vdd·(0.5 + e/180°) for an error e, against a 32-tap ladder that spans 0.9 V ± 160 mV ratiometrically. Code c means that the average lies between taps c and c + 1, so a read gives e as the middle of that interval, (c − 15.5)° with 1° per code, and the reading carries up to 0.5° of quantisation.
+
+Bench monitor (benches/monitor.sh) runs xoravg, the ladder and the comparator on transistors with the controller in Icarus through d_cosim. A bench-side host (benches/monitor_host.sv) writes MONITOR and reads the code back through reg_rdata, with one input vector (clk_ref, cmp_out) and one output vector (ladder code, cmp_clk) that kit buffers drive into the ladder and comparator. i_p and q_p come from sources through 200 Ω, each loaded by its 200 fF spine and a copy of the prescaler's clocked devices, and the nine errors from −8 to +8° are read in one transient. Bench monitor_path drives the divider path (extracted divider, buffers, order detector and pair exchange) with the ring's phases in both orders and compares the reading with the differential I/Q error measured in the same run.
+
+Both benches are in benches/monitor.toml and run apart from the sign-off run (`make monitor CORNER=slow FCLK=300e6`, `make monitor_path CORNER=typical`). A monitor run holds nine reads of 4.2 µs at the output clock rate on about 230 transistors, which ngspice takes at about 68 time points a cycle and 6 ms a point (a 1 µs run at typical and 400 MHz), so one run costs one to two CPU-hours. The six runs of row monitor_error therefore do not fit in CI beside the other rows, and signoff/pending lists the row. Only a two-read run of the bench at typical and 400 MHz has finished: +8° read as code 24 (8.5°) and −8° as code 7 (−8.5°), with the average at 8.69° and −7.72°, so 0.5° of reading error. The full nine-read runs at every corner and both frequencies, and every monitor_path run, have not finished.
+
 ## Drawn divider
 
-The quadrature divider (qdiv) is the one drawn block. It is drawn by a klayout.db script, symmetric between the I and Q halves. Magic checks its DRC and netgen its LVS, and the capacitance-only extraction then replaces the schematic in every bench that holds the divider. The divider will also get its own configuration, signoff/qdiv.toml, which holds the row of signoff/qdiv.limits.toml on the extracted divider alone. The layout is not finished yet, so none of these figures is measured.
+The quadrature divider (qdiv) is the one drawn block. layout/qdiv.py draws it with klayout.db from plain shapes on the kit's layers (`make layout` writes build/gds/qdiv.gds). One function draws the I half, with the quads that drive the I outputs, their loads, the coupling capacitors and bias resistors of two ring phases, and the same function mirrored about the vertical axis draws the Q half. Each output is reached by the same set of connections (four quad drains, four quad gates, two loads and one start-kick drain) on metal2 buses of equal length. The gate buses run at 1.2 µm pitch, because at 0.8 µm their coupling weakened the ring's injection enough that the divider lost lock at the window's slow end at fast and 125 °C (doc/failures.md). The start-kick capacitor sits on the axis, and the substrate is tied by four tap strips joined at both ends.
+
+signoff/qdiv.toml holds the divider alone, with its layout and schematic, and includes the locked row iq_error_drawn. Its bench is bench qdiv of the loop (benches/qdiv.sh), run on the extracted divider with the rest of the divider path taken from the schematics. The figures below come from the signoff run of signoff/qdiv.toml at commit 7eaff2c. The extracted netlist is also what every bench of signoff/lanepll.toml simulates, through the divider's layout key.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| Cell area | | not measured yet | layout |
-| Wiring capacitance of the divider's nets | | not measured yet | extracted |
-| DRC errors | 0 | not run yet | layout |
-| LVS | match | not run yet | layout and schematic |
-| I/Q phase error of the extracted divider with 5° input skew of either sign, both input orders | at most 2.5° | not measured yet | extracted |
+| Cell area | | 4911.9 µm² | layout |
+| Wiring capacitance of the divider's nets | | 381.4 fF (60 fF of wire estimates in the schematic before) | extracted |
+| Wiring on each output (oip, oin, oqp, oqn) | | 43.1, 44.8, 46.8, 43.9 fF | extracted |
+| Wiring on each gate net (gip, gin, gqp, gqn) | | 24.6, 24.4, 24.3, 24.6 fF | extracted |
+| Wiring on each ring input (ip, in, qp, qn) | | 9.0, 9.0, 9.1, 9.1 fF | extracted |
+| DRC errors, kit KLayout deck and Magic full rules | 0 | 0 and 0 | layout |
+| LVS, netgen | match | match | layout and schematic |
+| I/Q phase error of the extracted divider with 5° input skew of either sign, both input orders, 300 / 400 MHz output (typical) | at most 2.5° | 0.25 / 0.33° | extracted |
+| The same at slow | at most 2.5° | 0.25 / 0.28° | extracted |
+| The same at fast | at most 2.5° | 0.22 / 0.39° | extracted |
+
+These I/Q figures carry no mismatch, so they show the layout's own asymmetry. The spread over mismatch samples is in the results table (bench qdiv).
 
 ![Layout of the drawn divider, qdiv](qdiv_layout.png)

@@ -3,10 +3,10 @@
 
 * Couple ring phases onto the transconductor gates
 * Metal3 plates sit on the ring side, which is the low-impedance side.
-XCc_gip gip ip sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, large against the gate load
-XCc_gin gin in sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, large against the gate load
-XCc_gqp gqp qp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, large against the gate load
-XCc_gqn gqn qn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, large against the gate load
+XCc_gip gip ip sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 210 fF, over four times the drawn gate net with its devices
+XCc_gin gin in sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 210 fF, over four times the drawn gate net with its devices
+XCc_gqp gqp qp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 210 fF, over four times the drawn gate net with its devices
+XCc_gqn gqn qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 210 fF, over four times the drawn gate net with its devices
 XRb_gip gip vbias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, corner far below the ring band
 XRb_gin gin vbias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, corner far below the ring band
 XRb_gqp gqp vbias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, corner far below the ring band

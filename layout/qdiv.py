@@ -278,14 +278,14 @@ def half(nets, kicked):
 
     # Coupling capacitors and gate bias resistors
     for row, (cap_x, net, port, resistor_x, resistor_y) in enumerate(
-            ((13.0, *nets["near_cap"], 2.0, -26.5), (2.0, *nets["far_cap"], 3.22, -28.0))):
-        mim(cap_x, -39.0, 8.5)
-        xc = cap_x + 4.25
+            ((13.6, *nets["near_cap"], 2.0, -26.5), (2.0, *nets["far_cap"], 3.22, -28.0))):
+        mim(cap_x, -39.8, 10.0)
+        xc = cap_x + 5.0
         box("m4", xc - 0.5, -30.6, xc + 0.5, -24.8)
         via(3, xc, -25.0)
         via(2, xc, BUS[net])
         box("m3", xc - 0.2, -25.2, xc + 0.2, BUS[net] + 0.2)
-        label("m3", cap_x - 0.1, -34.75, port)
+        label("m3", cap_x - 0.1, -35.0, port)
         bias, gate = hpo(resistor_x, resistor_y - 0.175, 0.35, 20, horizontal=True)[::-1]
         for (xh, yh), target in ((gate, net), (bias, "vbias")):
             stack(xh, yh, 3)

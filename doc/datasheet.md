@@ -197,7 +197,7 @@ Both benches are in benches/monitor.toml and run apart from the sign-off run (`m
 
 The quadrature divider (qdiv) is the one drawn block. layout/qdiv.py draws it with klayout.db from plain shapes on the kit's layers (`make layout` writes build/gds/qdiv.gds). One function draws the I half, with the quads that drive the I outputs, their loads, the coupling capacitors and bias resistors of two ring phases, and the same function mirrored about the vertical axis draws the Q half. Each output is reached by the same set of connections (four quad drains, four quad gates, two loads and one start-kick drain) on metal2 buses of equal length. The gate buses run at 1.2 µm pitch, because at 0.8 µm their coupling weakened the ring's injection enough that the divider lost lock at the window's slow end at fast and 125 °C (doc/failures.md). The start-kick capacitor sits on the axis, and the substrate is tied by four tap strips joined at both ends.
 
-signoff/qdiv.toml holds the divider alone, with its layout and schematic, and includes the locked row iq_error_drawn. Its bench is bench qdiv of the loop (benches/qdiv.sh), run on the extracted divider with the rest of the divider path taken from the schematics. The figures below come from the signoff run of signoff/qdiv.toml at commit 7eaff2c. The extracted netlist is also what every bench of signoff/lanepll.toml simulates, through the divider's layout key.
+signoff/qdiv.toml holds the divider alone, with its layout and schematic, and includes the locked row iq_error_drawn. Its bench is bench qdiv of the loop (benches/qdiv.sh), run on the extracted divider with the rest of the divider path taken from the schematics. The figures below come from the signoff run of signoff/qdiv.toml at commit 7eaff2c, with 150 fF coupling capacitors. The capacitors are now 210 fF (doc/failures.md, "Divider lock at the window's slow end"), and the same run with them gives 0.26 / 0.35° at typical, 0.27 / 0.31° at slow and 0.23 / 0.42° at fast, with 12.3 fF of wiring on each ring input and 27.2 fF on each gate net. The extracted netlist is also what every bench of signoff/lanepll.toml simulates, through the divider's layout key.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|

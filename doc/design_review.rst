@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The pump's full trim gives 0.83 to 2.14 MHz over the channels and corners, outside 1.15 to 1.75 MHz.
      - high
      - The pump gives 4 + trim cells of the preset tap (5/12 of vdd) over 114 kΩ, 25.8 to 70.7 µA at typical. A preset at mid-window and a per-band trim table, reset from the loop model at the three corners, hold the crossover on every channel.
-     - Rows bandwidth_low, bandwidth_high and phase_margin from bench ``model`` at every corner, after the controller's own search and trim. Fault ``trim2_segment_always_on`` doubles the pump current at trim 0, which moves bandwidth_high, and the own row pump_trim_steps of bench ``pump`` catches it in a few minutes.
+     - Rows bandwidth_low, bandwidth_high and phase_margin from bench ``model`` at every corner, after the controller's own search and trim. Fault ``trim2_segment_always_on`` doubles the pump current at trim 0, which moves bandwidth_high, the model's row that a circuit fault must move. The own row pump_trim_steps of bench ``pump`` holds each trim code's current to (4 + code)/4 of code 0.
    * - R13
      - The whole transistor loop is still settling at slow after 1.8 µs and costs 35 to 47 CPU-minutes a corner.
      - high

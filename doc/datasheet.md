@@ -88,7 +88,7 @@ After reset the controller raises ring_en, div_en and fb_rstn in turn, reads the
 
 To change channel, write the new N to RATIO. Lock clears, the counters are reloaded and a fresh search and trim load run. The reset trim table holds the crossover between 1.35 and 1.70 MHz on every channel at the three corners in the loop model. You can rewrite it (for example from `lanemodel trimtable` at your corner) before the first search.
 
-To read the quadrature error, write 1 to MONITOR bit 0 and wait 4.2 µs for bit 7 (done). The result is the largest ladder code whose tap lies below the XOR average. Code 16 is the tap at half the supply, where the average sits with I and Q exactly in quadrature, and one code is about 1° of error. The accuracy of this reading is not measured yet (see the results).
+To read the quadrature error, write 1 to MONITOR bit 0 and wait 4.2 µs for bit 7 (done). The result is the largest ladder code whose tap lies below the XOR average. Code 16 is the tap at half the supply, where the average sits with I and Q exactly in quadrature, and one code is about 1° of error. Its accuracy is described under Monitor below.
 
 ## Operating conditions
 
@@ -123,7 +123,7 @@ The Source column says how each value was made:
 - model is the loop model, the event-driven C++ simulation of the loop around the Verilated controller. It takes gain per band, pump current, leakage and noise from transistor block runs of the same bench at that corner. Bandwidth, phase margin, integrated jitter and supply jitter are model figures, and so are the logic bench's, which closes the controller's loops around the model.
 - schematic, settling run is the first run of the specification's two-run form. The phase detector, pump and filter are transistors, and the ring, divider, buffers and counters are behavioural models fitted to the clock-path runs at that corner.
 - model against schematic compares the model's phase-step response with a transistor run.
-- extracted will replace schematic in every row whose bench holds the divider, once the drawn divider replaces its schematic. No row is extracted yet.
+- extracted is the drawn divider's capacitance-only extraction. Every bench that holds the divider now simulates it, but this table is still the schematic run, because the extracted divider misses two rows (doc/failures.md).
 
 A dash marks a corner at which the row is not judged, because the specification sets jitter and power at typical, the whole transistor loop runs at typical only, and the logic bench runs once. Where a corner has several runs, the cell gives the worst and their number: ten fixed-seed mismatch samples at each ring frequency of 600 and 800 MHz (outputs of 300 and 400 MHz), each covering 5° of input skew of either sign and both input orders. Margin is the distance of the worst corner from the limit, negative where the limit is missed. Rows marked "own row" are the project's own rows, and the others are the specification's.
 
@@ -163,9 +163,9 @@ A dash marks a corner at which the row is not judged, because the specification 
 | Channels whose band, picked at the corner's temperature, misses the channel inside the window at the other temperature extreme | at most 0 (own row) | 0 | 0 | 0 | 0 | schematic | temperature |
 | Peak-to-peak time interval error of the differential I output, clock path with pump and filter, 20 mV at 10 MHz on vdd | at most 80 ps (own row) | 69.3 | 62.9 | 73.1 | 6.88 ps | schematic | ripple |
 
-Four rows are not measured yet. The monitor reading error needs the monitor bench, which runs the controller's successive approximation against the transistor XOR, ladder and comparator, and that bench is not built yet. The setup slack, hold slack and routing rows need the controller's OpenROAD flow, which is not built yet either.
+Four rows are not measured in this run. The monitor bench is built but runs apart from the sign-off run (see Monitor), and the setup slack, hold slack and routing rows need the controller's OpenROAD flow, which is not built yet.
 
-The specification judges its binding rows at the slow corner after extraction. No block is extracted yet, so every figure here is a schematic or model figure, and the rows that hold the divider will be rerun on its extracted netlist.
+The specification judges its binding rows at the slow corner after extraction unless a row states otherwise. Every figure here is a schematic or model figure of the schematic divider. The rows that hold the divider are being rerun on its extracted netlist, and two of them are not met there yet: the I/Q error over mismatch (2.76° at slow with an 800 MHz ring) and the other-temperature band check at fast (doc/failures.md).
 
 Two stretch rows are missed, and they gate nothing. The integrated jitter is 11.6 ps against the stretch 10 ps, and the I/Q error exceeds the stretch 1.5° in 8 of the 60 divider runs (worst 1.89° at slow).
 

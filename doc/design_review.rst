@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The first bench table adds up to about 250 CPU-minutes, over the 30-minute aim.
      - medium
      - The whole loop runs 1.0 µs after a 1.2 ns step, faults are aimed at short benches, and runs that only the project's own rows read (bench ``temperature``) are benches of their own, which the sign-off queues after the whole loop.
-     - CI prints each bench's seconds and the CPU seconds of each simulation part. The loop's two-run form (R13) replaces the slow and fast whole-loop runs. The .ci/run of commit a1d6f8e in a clean clone took 98 minutes, so the 30-minute aim is still missed.
+     - CI prints each bench's seconds and the CPU seconds of each simulation part. The loop's two-run form (R13) replaces the slow and fast whole-loop runs. The .ci/run of commit a1d6f8e in a clean clone took 98 minutes. With the extracted divider (clean-clone .ci/run of commit 21a0636) it took 99 minutes with the trim fault aimed at the pump bench, the whole loop starting 44.5 minutes in; with that fault back on bandwidth_high the estimate is about 112 minutes, so the 30-minute aim is missed and the two hours are at risk. The monitor benches run apart from CI (benches/monitor.toml).
    * - R10
      - The monitor and I/Q budgets summed to exactly their limits, and the XOR's unequal drive into a small averaging resistor reads 1.1° off at slow.
      - medium
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - With mismatch on, the first cut's buffers spread the differential I/Q crossing at the spine from 84.8° to 95.2°.
      - high
      - Each buffer is two DC-coupled resistor-loaded pairs with long tails from one shared bias, then a pair of AC-coupled self-biased inverters held complementary by a weak latch, so an inverter's offset moves its duty cycle rather than its delay.
-     - Bench ``qdiv``: rows iq_error (and the stretch row) at the differential crossings of the buffered outputs, rising and falling, with mismatch in every device of the path, ten samples at every corner at 600 and 800 MHz.
+     - Bench ``qdiv``: rows iq_error (and the stretch row) at the differential crossings of the buffered outputs, rising and falling, with mismatch in every device of the path, ten samples at every corner at 600 and 800 MHz, on the extracted divider since the layout (clean-clone .ci/run of commit 21a0636: worst 1.86°; an earlier set of samples at commit 7eaff2c reached 2.76°, doc/failures.md). signoff/qdiv.toml holds the extracted divider alone without mismatch (row iq_error_drawn).
    * - R17
      - The ring moves by 189 MHz/V of supply at 10 MHz, about 171 ps peak to peak for 20 mV of ripple against 80 ps.
      - high

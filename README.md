@@ -85,7 +85,7 @@ The settling run keeps the kit PFD, the transistor pump and the loop filter, and
 ![Settling runs against the loop model at every corner](doc/settle.png)
 ![Output phase noise by source, typical, model estimate](doc/noise_typical.png)
 
-The plots are made by doc/plots.py from the run folder of that sign-off run.
+The plots are made by doc/plots.py from a sign-off run folder: lock_typical.png from the run of commit a1d6f8e, the other four from the run of commit 3aac679 (schematic, same circuits as commit a1d6f8e). doc/qdiv_layout.png is drawn by layout/png.py from the layout of commit 21a0636.
 
 Figures from the monitor bench and the controller's flow are not available yet, and doc/datasheet.md gives the drawn divider's own figures. signoff/pending lists each open item with its reason.
 

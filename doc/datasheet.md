@@ -191,13 +191,13 @@ The monitor reads the quadrature error as the average of an XOR of i_p and q_p, 
 
 Bench monitor (benches/monitor.sh) runs xoravg, the ladder and the comparator on transistors with the controller in Icarus through d_cosim. A bench-side host (benches/monitor_host.sv) writes MONITOR and reads the code back through reg_rdata, with one input vector (clk_ref, cmp_out) and one output vector (ladder code, cmp_clk) that kit buffers drive into the ladder and comparator. i_p and q_p come from sources through 200 Ω, each loaded by its 200 fF spine and a copy of the prescaler's clocked devices, and the nine errors from −8 to +8° are read in one transient. Bench monitor_path drives the divider path (extracted divider, buffers, order detector and pair exchange) with the ring's phases in both orders and compares the reading with the differential I/Q error measured in the same run.
 
-Both benches are in benches/monitor.toml and run apart from the sign-off run (`make monitor CORNER=slow FCLK=300e6`, `make monitor_path CORNER=typical`). A monitor run holds nine reads of 4.2 µs at the output clock rate on about 230 transistors, which ngspice takes at about 68 time points a cycle and 6 ms a point (a 1 µs run at typical and 400 MHz), so one run costs one to two CPU-hours. The six runs of row monitor_error therefore do not fit in CI beside the other rows, and signoff/pending lists the row. Only a two-read run of the bench at typical and 400 MHz has finished: +8° read as code 24 (8.5°) and −8° as code 7 (−8.5°), with the average at 8.69° and −7.72°, so 0.5° of reading error. The full nine-read runs at every corner and both frequencies, and every monitor_path run, have not finished.
+Both benches are in benches/monitor.toml and run apart from the sign-off run (`make monitor CORNER=slow FCLK=300e6`, `make monitor_path CORNER=typical`). A monitor run holds nine reads of 4.2 µs at the output clock rate on about 230 transistors, which ngspice takes at about 68 time points a cycle and 6 ms a point (a 1 µs run at typical and 400 MHz), so one run costs one to two CPU-hours. The six runs of row monitor_error therefore do not fit in CI beside the other rows, and signoff/pending lists the row. Only a two-read copy of the bench at typical and 400 MHz has finished (schematic monitor blocks, a development run before the bench's final form): +8° read as code 24 (8.5°) and −8° as code 7 (−8.5°), with the average at 8.69° and −7.72°, so 0.5° of reading error. The full nine-read runs at every corner and both frequencies, and every monitor_path run, have not finished.
 
 ## Drawn divider
 
 The quadrature divider (qdiv) is the one drawn block. layout/qdiv.py draws it with klayout.db from plain shapes on the kit's layers (`make layout` writes build/gds/qdiv.gds). One function draws the I half, with the quads that drive the I outputs, their loads, the coupling capacitors and bias resistors of two ring phases, and the same function mirrored about the vertical axis draws the Q half. Each output is reached by the same set of connections (four quad drains, four quad gates, two loads and one start-kick drain) on metal2 buses of equal length. The gate buses run at 1.2 µm pitch, because at 0.8 µm their coupling weakened the ring's injection enough that the divider lost lock at the window's slow end at fast and 125 °C (doc/failures.md). The start-kick capacitor sits on the axis, and the substrate is tied by four tap strips joined at both ends.
 
-signoff/qdiv.toml holds the divider alone, with its layout and schematic, and includes the locked row iq_error_drawn. Its bench is bench qdiv of the loop (benches/qdiv.sh), run on the extracted divider with the rest of the divider path taken from the schematics. The figures below come from the signoff run of signoff/qdiv.toml at commit 7eaff2c, with 150 fF coupling capacitors. The capacitors are now 210 fF (doc/failures.md, "Divider lock at the window's slow end"), and the same run with them gives 0.26 / 0.35° at typical, 0.27 / 0.31° at slow and 0.23 / 0.42° at fast, with 12.3 fF of wiring on each ring input and 27.2 fF on each gate net. The extracted netlist is also what every bench of signoff/lanepll.toml simulates, through the divider's layout key.
+signoff/qdiv.toml holds the divider alone, with its layout and schematic, and includes the locked row iq_error_drawn. Its bench is bench qdiv of the loop (benches/qdiv.sh), run on the extracted divider with the rest of the divider path taken from the schematics. The figures below come from the signoff run of signoff/qdiv.toml at commit 7eaff2c, with 150 fF coupling capacitors. The capacitors are now 210 fF (doc/failures.md, "Divider lock at the window's slow end"), and the signoff run of signoff/qdiv.toml in the clean-clone CI of commit 21a0636 gives 0.26 / 0.35° at typical, 0.27 / 0.31° at slow and 0.23 / 0.42° at fast (extracted), with 394.2 fF of wiring in all, 12.3 fF on each ring input and 27.2 fF on each gate net. The extracted netlist is also what every bench of signoff/lanepll.toml simulates, through the divider's layout key.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|

@@ -174,13 +174,13 @@ if [ "$mode" = tuning ]; then
 fi
 bands=$(printf '%s\n' "$reach" | sed -n 's/^channel_[0-9]*_band = \([0-7]\)$/\1/p' | sort -nu)
 
-# Measure the picked bands at both window ends at the other temperature extremes
-# These points jump across the whole window, and the buffers' coupled inverters then take over 10 ns to settle
-# at the output, so each gets 30 ns.
-# The ends decide whether a band reaches its channel there, and the lock point between them follows the band's
-# curve at the corner's temperature. The estimates allow the ring to run three times slower when colder (ss at
-# -40 C runs band 7 at 0.96 V at 147 MHz against 390 MHz at 125 C) and 50% slower when hotter, and the time step
-# allows it to run 10% faster when colder and 40% faster when hotter.
+# Measure the picked bands over the window at the other temperature extremes
+# Each picked band is read at the six window points, as at the corner's temperature, and a channel counts as reached
+# where a segment of divided points holds it, as in channel_reach. The levels run from slow to fast, so vctrl only
+# falls between plateaus; each gets 10 ns to settle, twice the 5 periods of the fastest point that the corner's sweep
+# gives. The estimates allow the ring to run three times slower when colder (ss at -40 C runs band 7 at 0.96 V at
+# 147 MHz against 390 MHz at 125 C) and 50% slower when hotter, and the time step allows it to run 10% faster when
+# colder and 40% faster when hotter.
 others=()
 for temp in -40 125; do
   if [ "$(awk -v a="$temp" -v b="$SIGNOFF_TEMP" 'BEGIN { print (a == b) }')" = 1 ]; then
@@ -194,14 +194,14 @@ for temp in -40 125; do
   points=()
   fastest=0
   for band in $bands; do
-    for vctrl in "$low" "$high"; do
+    for vctrl in $grid; do
       frequency=$(awk -v b="$band" -v v="$vctrl" '$1 == b && $2 == v + 0 { print $3 }' "$table")
       points+=("$band:$vctrl:$(awk -v f="$frequency" -v slowest="$slow_high" -v slower="$( [ "$label" = cold ] && echo 3 || echo 1.5 )" \
         'BEGIN { printf "%.4e", (f > 0 ? f : slowest) / slower }')")
       fastest=$(awk -v a="$fastest" -v f="$frequency" 'BEGIN { print (f > a) ? f : a }')
     done
   done
-  tuning_schedule "$(awk -v f="$fastest" 'BEGIN { print 1.2 / f }')" 30e-9 "${points[@]}" > "$SIGNOFF_DIR/tuning_$label.schedule"
+  tuning_schedule "$(awk -v f="$fastest" 'BEGIN { print 1 / f }')" 10e-9 "${points[@]}" > "$SIGNOFF_DIR/tuning_$label.schedule"
   other_step=$(awk -v f="$fastest" -v faster="$( [ "$label" = cold ] && echo 1.1 || echo 1.4 )" 'BEGIN { printf "%.3e", 1 / (51 * faster * f) }')
   tuning_deck "tuning_$label" "$SIGNOFF_DIR/tuning_$label.schedule" "$other_step" "$temp"
   tuning_steps "tuning_$label" "$other_step"
@@ -217,6 +217,7 @@ for temp in -40 125; do
   fi
   echo "${label}_temp_c = $temp"
   echo "${label}_shift_pct = $shift_pct"
+  echo "${label}_undivided_points = $(awk '$3 > 0 && $4 == 0' "$SIGNOFF_DIR/tuning_$label.table" | wc -l)"
   others+=(--"$label" "$SIGNOFF_DIR/tuning_$label.table")
 done
 

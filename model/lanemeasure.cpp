@@ -436,7 +436,7 @@ int run(int argc, char** argv)
                 if (!arguments.has(label))
                     continue;
                 for (const tuning::OtherReach& entry :
-                     tuning::other_reach(channels, table, tuning::read_table(arguments.text(label)), window)) {
+                     tuning::other_reach(channels, tuning::read_table(arguments.text(label)), window)) {
                     print_reach("channel_" + std::to_string(entry.ratio) + "_" + label + "_", entry.reach);
                     others.push_back(entry.reach);
                 }

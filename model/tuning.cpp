@@ -187,40 +187,13 @@ std::vector<Channel> channels(const Table& table, const std::vector<int>& ratios
     return result;
 }
 
-Reach mapped_reach(const Table& corner, const Table& other, int band, double channel, const ControlWindow& window)
-{
-    // Read the band's outputs at both window ends at either temperature
-    const std::vector<TablePoint>& points = band_points(other, band);
-    if (points.size() != 2 || std::fabs(points.front().vctrl - window.low) > same_level ||
-        std::fabs(points.back().vctrl - window.high) > same_level)
-        throw MeasureError("band " + std::to_string(band) + " at the other temperature needs exactly the window ends " +
-                           volts(window.low) + " and " + volts(window.high));
-    double fast = points.front().output;
-    double slow = points.back().output;
-    double corner_fast = output_at(corner, band, window.low);
-    double corner_slow = output_at(corner, band, window.high);
-    Reach result{false, nan, nan};
-    if (fast == 0.0 || slow == 0.0 || channel > fast || channel < slow)
-        return result;
-
-    // Map the channel onto the corner's curve and find its control voltage there
-    if (corner_fast == 0.0 || corner_slow == 0.0 || fast == slow || corner_fast == corner_slow)
-        throw MeasureError("band " + std::to_string(band) + " has no divided span to map the other temperature onto");
-    double target = corner_slow + (channel - slow) * (corner_fast - corner_slow) / (fast - slow);
-    Reach mapped = reach(corner, band, target, window);
-    if (!mapped.reached)
-        throw MeasureError("band " + std::to_string(band) + " leaves the mapped channel on no divided segment");
-    return mapped;
-}
-
-std::vector<OtherReach> other_reach(const std::vector<Channel>& picked, const Table& corner, const Table& other,
-                                    const ControlWindow& window)
+std::vector<OtherReach> other_reach(const std::vector<Channel>& picked, const Table& other, const ControlWindow& window)
 {
     std::vector<OtherReach> result;
     for (const Channel& channel : picked) {
         OtherReach entry{channel.ratio, channel.search.band, {false, nan, nan}};
         if (entry.band >= 0)
-            entry.reach = mapped_reach(corner, other, entry.band, channel.output, window);
+            entry.reach = reach(other, entry.band, channel.output, window);
         result.push_back(entry);
     }
     return result;

@@ -65,13 +65,8 @@ Reach reach(const Table& table, int band, double channel, const ControlWindow& w
 std::vector<Channel> channels(const Table& table, const std::vector<int>& ratios, double reference, double preset,
                               const ControlWindow& window);
 
-// Reach of a band at another temperature, from its divided outputs at the two window ends there
-// The lock point follows the band's curve in the corner's table, mapped linearly onto the two ends.
-Reach mapped_reach(const Table& corner, const Table& other, int band, double channel, const ControlWindow& window);
-
-// Reach of the bands picked in the corner's table, at another temperature
-std::vector<OtherReach> other_reach(const std::vector<Channel>& picked, const Table& corner, const Table& other,
-                                    const ControlWindow& window);
+// Reach of the bands picked in the corner's table, read on their own points at another temperature
+std::vector<OtherReach> other_reach(const std::vector<Channel>& picked, const Table& other, const ControlWindow& window);
 
 // Least margin of the reached channels, NaN where none is reached
 double least_margin(const std::vector<Reach>& reaches);

@@ -27,15 +27,6 @@ std::string band_rows(int band, double top, double slope)
     return text;
 }
 
-// Band output at the two window ends only, falling linearly from top at 0.45 V by slope Hz/V
-std::string end_rows(int band, double top, double slope)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, "%d 0.4500 %.9e %.9e\n%d 1.0500 %.9e %.9e\n", band, 2 * top, top, band,
-                  2 * (top - slope * 0.6), top - slope * 0.6);
-    return text;
-}
-
 // Eight bands 30 MHz apart at the preset (250 MHz for band 0), each falling 250 MHz/V
 std::string ladder_table()
 {
@@ -190,7 +181,7 @@ TEST(channels_and_other_temperature)
     Table table = parse_table(ladder_table());
     std::string slower;
     for (int band = 0; band <= 7; ++band)
-        slower += end_rows(band, 250e6 + 30e6 * band + 250e6 * 0.30 - 40e6, 250e6);
+        slower += band_rows(band, 250e6 + 30e6 * band + 250e6 * 0.30 - 40e6, 250e6);
     Table other = parse_table(slower);
 
     std::vector<Channel> picked = channels(table, {12, 13, 14, 15, 16}, 25e6, 0.75, window);
@@ -202,36 +193,43 @@ TEST(channels_and_other_temperature)
     CHECK_NEAR(picked[4].reach.vctrl, 0.75, 1e-9);
 
     // Channel 14 on band 3 needs 0.55 V at the other temperature, 0.10 V inside the fast end
-    std::vector<OtherReach> result = other_reach(picked, table, other, window);
+    std::vector<OtherReach> result = other_reach(picked, other, window);
+    CHECK(result.size() == 5);
     CHECK(result[2].band == 3);
     CHECK(result[2].reach.reached);
     CHECK_NEAR(result[2].reach.vctrl, 0.55, 1e-9);
+    CHECK_NEAR(result[2].reach.margin, 0.10, 1e-9);
 
     // A table that lacks a picked band fails
-    CHECK_THROWS(other_reach(picked, table, parse_table(end_rows(0, 400e6, 250e6)), window), MeasureError);
+    CHECK_THROWS(other_reach(picked, parse_table(band_rows(0, 400e6, 250e6)), window), MeasureError);
 }
 
-TEST(mapped_reach_uses_the_other_ends)
+TEST(other_temperature_reads_the_divided_segments)
 {
-    // Band 3 runs 415 to 265 MHz at the corner and 430 to 250 MHz at the other temperature
+    // Channel 15 (375 MHz) takes band 4, which at the other temperature runs 420 MHz at 0.45 V, falling 250 MHz/V
     Table table = parse_table(ladder_table());
-    Table other = parse_table(end_rows(3, 430e6, 300e6));
-    Reach result = mapped_reach(table, other, 3, 376e6, window);
-    CHECK(result.reached);
-    CHECK_NEAR(result.vctrl, 0.63, 1e-9);
-    CHECK_NEAR(result.margin, 0.18, 1e-9);
+    std::vector<Channel> picked = channels(table, {15}, 25e6, 0.75, window);
+    CHECK(picked[0].search.band == 4);
+    std::string rows = band_rows(4, 420e6, 250e6);
 
-    // The ends decide the reach exactly
-    CHECK_NEAR(mapped_reach(table, other, 3, 430e6, window).vctrl, 0.45, 1e-9);
-    CHECK_NEAR(mapped_reach(table, other, 3, 250e6, window).vctrl, 1.05, 1e-9);
-    CHECK(!mapped_reach(table, other, 3, 431e6, window).reached);
-    CHECK(!mapped_reach(table, other, 3, 249e6, window).reached);
+    // An undivided slow end leaves a channel on the divided segments reached
+    std::string text = rows;
+    std::size_t at = text.find("4 1.0500");
+    text.replace(at, text.find('\n', at) - at, "4 1.0500 5.3e8 0");
+    std::vector<OtherReach> result = other_reach(picked, parse_table(text), window);
+    CHECK(result[0].reach.reached);
+    CHECK_NEAR(result[0].reach.vctrl, 0.63, 1e-9);
+    CHECK_NEAR(result[0].reach.margin, 0.18, 1e-9);
 
-    // An undivided end misses, and a band with other than the two ends fails
-    Table undivided = parse_table("3 0.45 8.6e8 0\n3 1.05 5e8 2.5e8\n");
-    CHECK(!mapped_reach(table, undivided, 3, 376e6, window).reached);
-    CHECK_THROWS(mapped_reach(table, table, 3, 376e6, window), MeasureError);
-    CHECK_THROWS(mapped_reach(table, other, 4, 376e6, window), MeasureError);
+    // An undivided point next to the channel misses it, as at the corner's own temperature
+    text = rows;
+    at = text.find("4 0.5700");
+    text.replace(at, text.find('\n', at) - at, "4 0.5700 7.9e8 0");
+    CHECK(!other_reach(picked, parse_table(text), window)[0].reach.reached);
+
+    // A channel beyond the band's fastest point misses
+    std::vector<OtherReach> slow = other_reach(picked, parse_table(band_rows(4, 370e6, 250e6)), window);
+    CHECK(!slow[0].reach.reached);
 }
 
 TEST(least_margin_in_both_orders)
@@ -251,7 +249,7 @@ TEST(command_prints_reach_and_fails_on_bad_input)
     std::string table = write_file("ladder.table", ladder_table());
     std::string slower;
     for (int band = 0; band <= 7; ++band)
-        slower += end_rows(band, 250e6 + 30e6 * band + 250e6 * 0.30 - 40e6, 250e6);
+        slower += band_rows(band, 250e6 + 30e6 * band + 250e6 * 0.30 - 40e6, 250e6);
     std::string cold = write_file("cold.table", slower);
 
     auto [status, output] = run_command("reach " + table + " --low 0.45 --high 1.05 --preset 0.75 --cold " + cold);

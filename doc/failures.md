@@ -21,7 +21,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Extracted divider lock range.** The first layout ran the gate buses at 0.8 µm pitch, so each gate net carried 27 fF of wiring (5.6 fF to its partner and 6.4 fF to nbias). At fast and 125 °C with band 1 at the window's slow end, the divider then ran on its own at 486 MHz instead of locking to half of the ring's 416 MHz, and bench temperature counted three channels at fast as missed (sign-off run of commit 7c7efcf). The same deck with the gate nets' wiring removed divided to 218 MHz, so the injection through the coupling capacitors had become too weak. The gate buses are now at 1.2 µm pitch, with the capacitors and resistors below them 2 µm lower, which brings each gate net to 24.5 fF (3.8 fF to its partner). The deck then divides to 209.7 MHz from 419.4 MHz.
 - **Q pair inversion.** With the extracted divider, mismatch sample 2 gave 2.45 to 2.59° of I/Q error at typical and slow (sign-off run of commit 7c7efcf, bench qdiv), all in the reversed ring order with the swap set. The divider's differential outputs ran at 50.39% (I) and 50.56% (Q) duty there, and inverting the Q pair turned Q's falling edges into its rising ones, so the 1% duty difference split the rising and falling crossings to 92.5° and 89.9°. The swap now exchanges the I and Q pairs, which keeps every edge's sense, and the same sample reads 89.40° rising and 88.47° falling (typical, 800 MHz ring, one run of that sample's deck).
 - **Divider output duty over mismatch, open.** With the extracted divider and the pair exchange, bench qdiv gave 2.33° and 2.76° of I/Q error at slow with an 800 MHz ring (samples 7 and 8 of ten, runs of `make qdiv` at commit 7eaff2c), against 2.5°. In sample 8 the divider's own differential outputs ran at 49.31% (I) and 50.66% (Q) duty, so the rising crossings read 88.3° and the falling ones 93.2° before the buffers, and 88.5° and 92.7° at the spine. A DC offset between each output pair sets that duty, and the DC-coupled first stage of the buffers passes it on. The extracted divider swings only ±0.28 V differentially there, against ±0.40 V for the schematic with its wire estimates, because each output carries 43 to 47 fF of wiring, so the same offset moves the crossings further. Runs of the schematic divider without mismatch at slow put the sensitivity at 0.27° of split for 1% between the two loads of a pair and 0.02° for 1 mV on one quad device, while 2% more tail or transconductor width and 5 mV on one transconductor's gate split the crossings by no more than 0.01° (one run each). Not fixed yet.
-- **Divider lock at the window's slow end.** At fast and 125 °C the extracted divider with 150 fF coupling capacitors lost lock below a ring at about 339 MHz (band 0 at 1.14 V, the window's slow end), so that point was read as undivided in one run and divided in another, and bench temperature missed two channels at fast (run of `make temperature CORNER=fast` at commit 7eaff2c). The same deck with 12 µm coupling capacitors (about 290 fF) divided down to 305 MHz. The coupling capacitors are now 10 µm (210 fF), which adds about 3 fF of wiring to each ring phase, and the deck divides down to 321 MHz and fails at 304 MHz, so the window's slow end keeps about 5% of margin. In the CI run of that commit (21a0636) bench temperature then met at fast but missed four channels at slow: at −40 °C band 7 at the window's slow end (0.96 V) runs the ring at 143 MHz, and that point was read as undivided. The bench read each picked band at both window ends, where the ring spans 143 MHz to 1.8 GHz over the corners and temperatures. The divider's range at the window ends is not what row cold_band asks, which is whether the picked band still holds its channel inside the window at the other temperature, but the bench read only the two window ends there and mapped the channel onto the corner's curve, so an end without a divided output counted as a miss wherever the channel lay. Bench temperature now reads each picked band at the six window points at the other temperature, as bench tuning does at the corner's, and a channel counts as reached where a segment of divided points there holds it, the rule of row channel_reach. The undivided points stay in the output as cold_undivided_points and hot_undivided_points, and they gate nothing. Runs of `make temperature` with that bench (extracted divider; the commit after f1cf445) miss no channel: the least margin is 237 mV at typical, 31.7 mV at slow (channel 16 on band 7 at 0.482 V at −40 °C) and 142.6 mV at fast, and the undivided points read at the other temperatures are band 7 at 0.96 V at slow and −40 °C, and none at typical or fast. A divider that runs on its own faster than the channel at the window's slow end would hold the loop there; one that gives no output lets the pump drive the ring faster, out of that end. The point at slow and −40 °C toggled at 72.5 MHz against half the ring's 71.5 MHz over the one output period that its window holds, so that run does not show which of the two it is. Still open: no bench reads the divider's own frequency at the window ends.
+- **Divider lock at the window's slow end.** At fast and 125 °C the extracted divider with 150 fF coupling capacitors lost lock below a ring at about 339 MHz (band 0 at 1.14 V, the window's slow end), so that point was read as undivided in one run and divided in another, and bench temperature missed two channels at fast (run of `make temperature CORNER=fast` at commit 7eaff2c). The same deck with 12 µm coupling capacitors (about 290 fF) divided down to 305 MHz. The coupling capacitors are now 10 µm (210 fF), which adds about 3 fF of wiring to each ring phase, and the deck divides down to 321 MHz and fails at 304 MHz, so the window's slow end keeps about 5% of margin. In the CI run of that commit (21a0636) bench temperature then met at fast but missed four channels at slow: at −40 °C band 7 at the window's slow end (0.96 V) runs the ring at 143 MHz, and that point was read as undivided. The bench read each picked band at both window ends, where the ring spans 143 MHz to 1.8 GHz over the corners and temperatures. The divider's range at the window ends is not what row cold_band asks, which is whether the picked band still holds its channel inside the window at the other temperature, but the bench read only the two window ends there and mapped the channel onto the corner's curve, so an end without a divided output counted as a miss wherever the channel lay. Bench temperature now reads each picked band at the six window points at the other temperature, as bench tuning does at the corner's, and a channel counts as reached where a segment of divided points there holds it, the rule of row channel_reach. The undivided points stay in the output as cold_undivided_points and hot_undivided_points, and they gate nothing. Runs of `make temperature` with that bench (extracted divider; the commit after f1cf445) miss no channel: the least margin is 237 mV at typical, 31.7 mV at slow (channel 16 on band 7 at 0.482 V at −40 °C) and 142.6 mV at fast, and the undivided points read at the other temperatures are band 7 at 0.96 V at slow and −40 °C, and none at typical or fast. A divider that runs on its own faster than the channel at the window's slow end would hold the loop there; one that gives no output lets the pump drive the ring faster, out of that end. The point at slow and −40 °C held only one output period in its window (72.5 MHz against half the ring's 71.5 MHz over that period), so the bench could not call it divided. Two runs of that point alone for 500 ns, one held there from the start and one moved there from the preset, divide the ring's 142.2 MHz to 71.1 MHz over every 100 ns from 100 ns on, so there the reading was the window's, not the divider's. At fast and −40 °C, band 0 moved from the preset to 1.002 V and to 1.14 V, both read as undivided by that corner's own sweep, divides 395.7 MHz to 197.8 MHz and 267.9 MHz to 134.0 MHz over 250 to 450 ns. These four runs are single decks of the clock path with the extracted divider, made from the bench's own decks, and belong to no bench. Still open: the tuning windows hold three periods of each point's estimate, which is one output period or little more at the slowest points, and no bench reads the divider over more periods at every window end.
 - **Extracted divider start.** The drawn divider carries 387 fF of wiring, against the 60 fF of the schematic's estimates, and at slow with an 800 MHz ring its buffered outputs began to toggle 46 ns into the run instead of about 42 ns (signoff run of signoff/qdiv.toml, extracted). Bench qdiv read the detector 52 ns in, so the window before that reading held fewer than three edges and the run gave no figure. The readings now come 10 ns later.
 
 ## Ring

@@ -34,10 +34,12 @@ echo "monitor: $mode at $SIGNOFF_CORNER, vdd $vdd V, fclk $fclk Hz" >&2
 # Schedule of the host, in ns
 # The reference rises at 20 ns and every 40 ns after. The host releases reset at 160 ns, writes MONITOR at a falling
 # edge first_cycles later, then every slot of 108 cycles. A read ends 105 cycles after its write, so a phase step
-# 60 ns before the next write lands after the last decision and before the average starts to settle.
+# 50 ns before the next write lands after the last decision and before the average starts to settle. It falls
+# 10 ns from either reference edge: a step on a rising edge, where the controller's outputs also switch, stopped a
+# run at slow and 300 MHz with a time step too small.
 reference_period=40
 slot=108
-step_lead=60
+step_lead=50
 if [ "$mode" = monitor ]; then
   first_cycles=8
 else
@@ -148,12 +150,12 @@ if [ "$mode" = monitor ]; then
   build_host "$reads"
 
   # Step the delay of Q after I between reads
-  # Each step takes 100 ps, step_lead before the write that starts the read.
+  # Each step takes 1 ns, step_lead before the write that starts the read.
   {
     printf 'vshift shift 0 pwl(0 %s' "$((90 + errors[0]))"
     for ((k = 1; k < reads; k++)); do
       at=$((first_write + k * slot * reference_period - step_lead))
-      printf '\n+ %sn %s %s.1n %s' "$at" "$((90 + errors[k - 1]))" "$at" "$((90 + errors[k]))"
+      printf '\n+ %sn %s %sn %s' "$at" "$((90 + errors[k - 1]))" "$((at + 1))" "$((90 + errors[k]))"
     done
     printf ')\n'
   } > monitor_phases.sp

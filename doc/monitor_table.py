@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# Monitor results tables, from the run folders of `make monitor` and `make monitor_path`
+#
+# Usage: python3 doc/monitor_table.py COMMIT:RUNS [COMMIT:RUNS ...] > doc/monitor_runs.md
+# RUNS is a build/sim folder, and COMMIT names the commit that its runs were made at. A later folder's run of the
+# same bench, corner and clock is listed after an earlier one's.
+import re
+import sys
+from pathlib import Path
+
+root = Path(__file__).resolve().parent.parent
+CORNERS = ["typical", "slow", "fast"]
+CLOCKS = ["300e6", "400e6"]
+READ = re.compile(r"^monitor_read (\d+) (\d+|missing) ([\d.]+)$")
+AVERAGE = re.compile(r"^monitor_average (\d+) (\S+)$")
+STOPPED = re.compile(r"Timestep too small; time = (\S+),")
+PATH = re.compile(r"^monitor: Q (after|before) I, swap ([\d.]+) V: code (\d+), reading (-?[\d.]+) deg; "
+                  r"differential error (-?[\d.]+) deg \(rising (-?[\d.]+), falling (-?[\d.]+)\), "
+                  r"single-ended (-?[\d.]+) deg")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def fail(message):
+    print(f"monitor_table: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def ladder_units():
+    """Units below tap 0 and in all, counted in the ladder's netlist as bench monitor counts them."""
+    text = (root / "circuits" / "ladder.spice").read_text().splitlines()
+    low = sum(line.startswith("XRlow") for line in text)
+    string = sum(line.startswith("XRstring") for line in text)
+    high = sum(line.startswith("XRhigh") for line in text)
+    if low == 0 or string != 32 or high == 0:
+        fail(f"ladder.spice holds {low}, {string} and {high} units, not a 32-tap string")
+    return low, low + string + high
+
+
+def injected(folder):
+    """Error of each read in degrees, from the phase steps that the bench wrote."""
+    text = (folder / "monitor_phases.sp").read_text().replace("\n+", " ")
+    match = re.search(r"pwl\(([^)]*)\)", text)
+    if not match:
+        fail(f"{folder}/monitor_phases.sp holds no pwl")
+    values = match.group(1).split()
+    # Pairs of time and value: the first value, then the value after each step
+    levels = [float(values[1])] + [float(values[k]) for k in range(5, len(values), 4)]
+    return [level - 90 for level in levels]
+
+
+def run_folders(label, folder, bench):
+    found = []
+    for corner in CORNERS:
+        for clock in CLOCKS:
+            run = folder / f"{bench}-{corner}-{clock}"
+            if not run.is_dir():
+                continue
+            inner = list(run.glob(f"spec/{bench}/*/"))
+            if len(inner) != 1:
+                fail(f"{run} holds {len(inner)} run folders")
+            found.append((corner, clock, label, inner[0]))
+    return found
+
+
+def figures(path):
+    values = {}
+    if path.exists():
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match:
+                values[match.group(1)] = match.group(2)
+    return values
+
+
+def mhz(clock):
+    return f"{float(clock) / 1e6:.0f}"
+
+
+def monitor_row(corner, clock, label, folder, below, total):
+    log = folder / "monitor.log"
+    if not log.exists():
+        return f"| {corner} | {mhz(clock)} | {label} | no log | | | |"
+    text = log.read_text(errors="replace")
+    errors = injected(folder)
+    codes = {}
+    for line in text.splitlines():
+        match = READ.match(line.strip())
+        if match and match.group(2) != "missing":
+            codes[int(match.group(1))] = int(match.group(2))
+    cells = []
+    worst = 0.0
+    for k, error in enumerate(errors):
+        if k not in codes:
+            continue
+        reading = 180 * ((below + codes[k] + 0.5) / total - 0.5)
+        worst = max(worst, abs(reading - error))
+        cells.append(f"{error:+.0f}: {reading:+.1f}")
+    stopped = STOPPED.search(text)
+    values = figures(folder / "command.log")
+    if "read_error_deg" in values:
+        state = "finished"
+        shown = f"{float(values['read_error_deg']):.2f}"
+    elif stopped:
+        state = f"ngspice stopped at {float(stopped.group(1)) * 1e6:.2f} µs, time step too small"
+        shown = f"{worst:.2f} over {len(cells)} reads" if cells else "none"
+    else:
+        state = "not finished"
+        shown = f"{worst:.2f} over {len(cells)} reads" if cells else "none"
+    # A stopped run prints no figures, so its CPU time is ngspice's analysis time
+    analysis = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+    cpu = values.get("cpu_s", f"{float(analysis.group(1)):.0f} (ngspice)" if analysis else "")
+    return f"| {corner} | {mhz(clock)} | {label} | {state} | {', '.join(cells)} | {shown} | {cpu} |"
+
+
+def main():
+    if len(sys.argv) < 2 or any(":" not in argument for argument in sys.argv[1:]):
+        fail("usage: monitor_table.py COMMIT:RUNS [COMMIT:RUNS ...]")
+    sources = [argument.split(":", 1) for argument in sys.argv[1:]]
+    below, total = ladder_units()
+    print("# Monitor runs")
+    print()
+    print("Generated by doc/monitor_table.py from the run folders of `make monitor` and `make monitor_path`, one "
+          "ngspice run at a time with one thread, at the commits named in each row. These benches are in "
+          "benches/monitor.toml and run apart from CI (doc/failures.md, \"Monitor bench time\"). Every figure here "
+          "is a schematic figure, except that bench monitor_path simulates the extracted divider.")
+    print()
+    print("## Bench monitor")
+    print()
+    print("xoravg, the comparator and the ladder on transistors, the controller in Icarus through d_cosim running its "
+          "own successive approximation and returning the code through its MONITOR register. Errors are injected "
+          "at i_p and q_p, driven through a source resistance with their spine and prescaler loads. Each read is "
+          "listed as injected: read, in degrees, where the read is the middle of the code's interval; row "
+          "monitor_error allows 2 deg. A run that stopped lists the reads whose codes the controller returned "
+          "before it stopped (doc/failures.md, \"Monitor phase step on a reference edge\").")
+    print()
+    print("| Corner | Clock (MHz) | Commit | Run | Injected: read (deg) | Worst error (deg) | CPU (s) |")
+    print("|---|---|---|---|---|---|---|")
+    for label, folder in sources:
+        for corner, clock, commit, run in run_folders(label, Path(folder), "monitor"):
+            print(monitor_row(corner, clock, commit, run, below, total))
+    print()
+    print("## Bench monitor_path")
+    print()
+    print("The extracted divider and its buffers, driven by the ring's phases in both orders with the swap that the "
+          "order detector sets, feed the same monitor. The reading is compared with the differential I/Q error of "
+          "the same run, rising and falling crossings averaged. The project's own row monitor_path_error allows "
+          "2 deg at 400 MHz.")
+    print()
+    print("| Corner | Clock (MHz) | Commit | Order | Swap (V) | Read (deg) | Measured (deg) | Single-ended (deg) | "
+          "Worst error (deg) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for label, folder in sources:
+        for corner, clock, commit, run in run_folders(label, Path(folder), "monitor_path"):
+            command = run / "command.log"
+            lines = command.read_text().splitlines() if command.exists() else []
+            values = figures(command)
+            shown = f"{float(values['read_error_deg']):.2f}" if "read_error_deg" in values else "not finished"
+            matches = [match for match in map(PATH.match, lines) if match]
+            if not matches:
+                print(f"| {corner} | {mhz(clock)} | {commit} | none | | | | | {shown} |")
+            for match in matches:
+                print(f"| {corner} | {mhz(clock)} | {commit} | Q {match.group(1)} I | {match.group(2)} | "
+                      f"{float(match.group(4)):+.2f} | {float(match.group(5)):+.2f} | {float(match.group(8)):+.2f} | "
+                      f"{shown} |")
+
+
+main()

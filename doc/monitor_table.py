@@ -144,7 +144,8 @@ def main():
     print("The extracted divider and its buffers, driven by the ring's phases in both orders with the swap that the "
           "order detector sets, feed the same monitor. The reading is compared with the differential I/Q error of "
           "the same run, rising and falling crossings averaged. The project's own row monitor_path_error allows "
-          "2 deg at 400 MHz.")
+          "2 deg at 400 MHz. Only run folders that were kept are listed: a run stopped by hand before its first "
+          "deck ended leaves nothing to list, and doc/datasheet.md names such runs.")
     print()
     print("| Corner | Clock (MHz) | Commit | Order | Swap (V) | Read (deg) | Measured (deg) | Single-ended (deg) | "
           "Worst error (deg) |")

@@ -18,7 +18,7 @@ Every analog block is a hand-written ngspice subcircuit in circuits/, and circui
 
 ## Results
 
-Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. The table is that of the schematic divider. The divider is now drawn, and every bench simulates its extraction; the first runs of the extracted divider still miss two rows (doc/failures.md, "Divider output duty over mismatch" and "Divider lock at the window's slow end"), so this table has not been replaced yet. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature repeats the tuning sweep and takes the picked bands to the other temperature extremes; both keep the whole sign-off inside CI's two hours (doc/failures.md).
+Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. The table is that of the schematic divider. The divider is now drawn, and every bench simulates its extraction. The clean-clone run of commit add96bf on the extracted divider gives at most 1.86° of I/Q error over its 60 divider runs and no channel missed by row cold_band, but it lost its model bench to the bench's time limit while monitor runs shared the machine (doc/failures.md, "Sign-off beside the monitor runs"), so this table has not been replaced yet. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature repeats the tuning sweep and takes the picked bands to the other temperature extremes; both keep the whole sign-off inside CI's two hours (doc/failures.md).
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The settling run keeps the kit PFD, the transistor pump and the loop filter, and
 
 The plots are made by doc/plots.py from a sign-off run folder: lock_typical.png from the run of commit a1d6f8e, the other four from the run of commit 3aac679 (schematic, same circuits as commit a1d6f8e). doc/qdiv_layout.png is drawn by layout/png.py from the layout of commit 21a0636.
 
-Figures from the monitor bench and the controller's flow are not available yet, and doc/datasheet.md gives the drawn divider's own figures. signoff/pending lists each open item with its reason.
+The monitor benches run apart from the sign-off (`make monitor`, `make monitor_path`), and doc/monitor_runs.md records their runs, failures too: the six monitor runs of commit f1cf445 stopped before read 7, and every code that the controller returned before that reads within 0.5° of the injected error at typical and slow and within 1.5° at fast. Figures from the controller's flow are not available yet, and doc/datasheet.md gives the drawn divider's own figures. signoff/pending lists each open item with its reason.
 
 ### Limits still missed
 

@@ -17,8 +17,9 @@ xoravg, the comparator and the ladder on transistors, the controller in Icarus t
 
 ## Bench monitor_path
 
-The extracted divider and its buffers, driven by the ring's phases in both orders with the swap that the order detector sets, feed the same monitor. The reading is compared with the differential I/Q error of the same run, rising and falling crossings averaged. The project's own row monitor_path_error allows 2 deg at 400 MHz.
+The extracted divider and its buffers, driven by the ring's phases in both orders with the swap that the order detector sets, feed the same monitor. The reading is compared with the differential I/Q error of the same run, rising and falling crossings averaged. The project's own row monitor_path_error allows 2 deg at 400 MHz. Only run folders that were kept are listed: a run stopped by hand before its first deck ended leaves nothing to list, and doc/datasheet.md names such runs.
 
 | Corner | Clock (MHz) | Commit | Order | Swap (V) | Read (deg) | Measured (deg) | Single-ended (deg) | Worst error (deg) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 400 | f1cf445 | Q after I | 0 | +0.50 | +0.31 | +0.30 | not finished |
+| typical | 400 | f1cf445 | Q after I | 0 | +0.50 | +0.31 | +0.30 | 0.39 |
+| typical | 400 | f1cf445 | Q before I | 1.8 | -0.50 | -0.11 | -0.10 | 0.39 |

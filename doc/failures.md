@@ -89,5 +89,5 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Monitor bench time.** Any deck with an XSPICE device makes ngspice drop trtol to 1, which tripled the time points of the monitor's clocks; `set xtrtol=7` restores the default. Even so the monitor deck takes about 68 time points a cycle at about 6 ms each, because about 230 transistors are evaluated at every point, so nine reads of 4.2 µs cost one to two CPU-hours a run (a 1 µs run at typical and 400 MHz took 171 CPU seconds, 104 with device bypass, which the averaging node rules out). The six runs of row monitor_error therefore run apart from CI in benches/monitor.toml. Not fixed.
 - **Monitor phase step on a reference edge.** Bench monitor stepped the injected error 60 ns before each write, which is the start of a rising edge of the reference, where the controller's outputs also switch through the bridges. All six runs of `make monitor` at commit f1cf445 stopped at the same time, 30.66 µs, the start of the step before read 7, with a time step too small (trouble at vlogic's branch), after 5590 to 9157 CPU seconds; the steps before it, made at the same place in the reference cycle, went through. The corner of the step's pwl and the corner of the reference's pulse fall on the same instant there, which is the likely cause, but no run has shown it. The codes of the six reads before it were kept in the logs (doc/monitor_runs.md). The step now comes 50 ns before the write, 10 ns from either reference edge, and takes 1 ns; its rerun at slow and 300 MHz was stopped unfinished, so the change is not yet shown to cure the stop.
 - **Sign-off time with the extracted divider.** The extracted divider made each divider run about 50% dearer (153 against 100 CPU seconds), so in the clean-clone .ci/run of commit 21a0636 the whole loop started 44.5 minutes in and the specification rows took 94 minutes. The faults then took 4 minutes with the trim fault aimed at the new pump bench, but that fault must move a model row, so it is back on bandwidth_high and the model bench at three corners, about 15 minutes more. The loop benches now measure the pump beside the ring. Not fixed: the whole run is estimated at about 112 minutes here.
-- **Sign-off beside the monitor runs.** The clean-clone .ci/run of commit add96bf started while five monitor runs and a monitor_path run still held six of the eight cores, so for its first half hour fourteen ngspice runs shared them. Bench model then ran past its 30-minute limit at all three corners (it takes about 18 CPU-minutes alone), and bench settle past its 60 minutes at fast, so the model rows of that run (bandwidth, phase margin, jitter, supply jitter) and the settle rows at fast got no figure. Bench model was then run on its own at each corner with `make model`, at the same circuits and benches (commit f633432): bandwidth 1.48 to 1.59, 1.30 to 1.64 and 1.30 to 1.48 MHz, phase margin at least 60.4, 58.4 and 60.7°, jitter 11.7, 13.5 and 12.4 ps and supply jitter 60.3, 51.1 and 64.1 ps at typical, slow and fast, all met. `make settle CORNER=fast` at the same commit had not finished when this was written. A sign-off run needs the machine to itself.
+- **Sign-off beside the monitor runs.** The clean-clone .ci/run of commit add96bf started while five monitor runs and a monitor_path run still held six of the eight cores, so for its first half hour fourteen ngspice runs shared them. Bench model then ran past its 30-minute limit at all three corners (it takes about 18 CPU-minutes alone), and bench settle past its 60 minutes at fast, so the model rows of that run (bandwidth, phase margin, jitter, supply jitter) and the settle rows at fast got no figure. Bench model was then run on its own at each corner with `make model`, at the same circuits and benches (commit f633432): bandwidth 1.48 to 1.59, 1.30 to 1.64 and 1.30 to 1.48 MHz, phase margin at least 60.4, 58.4 and 60.7°, jitter 11.7, 13.5 and 12.4 ps and supply jitter 60.3, 51.1 and 64.1 ps at typical, slow and fast, all met. `make settle CORNER=fast` at the same commit met its six rows: step 1903 ps, last-ten error 53.7 ps, model mismatch 6.8 %, no count or sign errors, spur −37.2 dBc. A sign-off run needs the machine to itself.
 - **Tuning bench time limit.** With eight benches running at once, the clock-path sweep took 27 to 29 minutes at typical and slow and ran past the 30-minute limit at fast, so range_low, range_high and band_overlap got no figure at fast. The tuning bench now has 60 minutes a corner, and the whole loop is listed first so that the longest run starts first.

@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - A band chosen cold at slow process on the 400 MHz channel reaches its clamp when the die warms to 125 °C.
      - high
      - Each band spans more than 2:1 across the window and adjacent bands overlap by at least 200 MHz at the ring, so a band chosen at either temperature extreme still reaches its channel at the other.
-     - Row cold_band of bench ``temperature`` at every corner: the bands that the search rule picks at the corner's temperature are run over the window's six points at the other temperature extreme (both at typical), and each must hold its channel on a segment of divided points inside the window, the rule of row channel_reach.
+     - Row cold_band of bench ``temperature`` at every corner: the bands that the search rule picks at the corner's temperature are run over the window's six points at the other temperature extreme (both at typical), and each must hold its channel on a segment of divided points inside the window, the rule of row channel_reach. Runs of ``make temperature`` at typical, slow and fast on the extracted divider (commit 691c0de) and bench temperature in the clean-clone sign-off run of commit add96bf: no channel missed, least margin 237, 31.7 and 142.6 mV.
    * - C3
      - At the fast corner a binary search tries band 4 above 1 GHz, the dividers miss edges, the count reads low, and the search climbs to band 7.
      - high

@@ -86,9 +86,9 @@ tuning_steps() {
 # and past 58 ns at slow. Each window
 # holds 3 periods of its point's estimate, so at least one whole output period.
 tuning_schedule() {
-  local unit=$1 settle=$2
-  shift 2
-  printf '%s\n' "$@" | tr ':' ' ' | sort -k2,2gr -k1,1n | awk -v unit="$unit" -v change="$settle" '
+  local settle=$1
+  shift
+  printf '%s\n' "$@" | tr ':' ' ' | sort -k2,2gr -k1,1n | awk -v change="$settle" '
     { band[NR] = $1; level[NR] = $2; estimate[NR] = $3; points = NR }
     END {
       t = 0; current = 7; first = 1
@@ -138,7 +138,7 @@ for band in 0 1 2 3 4 5 6 7; do
   done
 done
 points+=("7:$top:$(estimate 7 "$top")")
-tuning_schedule "$unit" "$(awk -v u="$unit" 'BEGIN { print 5 * u }')" "${points[@]}" > "$SIGNOFF_DIR/tuning.schedule"
+tuning_schedule "$(awk -v u="$unit" 'BEGIN { print 5 * u }')" "${points[@]}" > "$SIGNOFF_DIR/tuning.schedule"
 tuning_deck tuning "$SIGNOFF_DIR/tuning.schedule" "$step" "$SIGNOFF_TEMP"
 tuning_steps tuning "$step"
 
@@ -201,7 +201,7 @@ for temp in -40 125; do
       fastest=$(awk -v a="$fastest" -v f="$frequency" 'BEGIN { print (f > a) ? f : a }')
     done
   done
-  tuning_schedule "$(awk -v f="$fastest" 'BEGIN { print 1 / f }')" 10e-9 "${points[@]}" > "$SIGNOFF_DIR/tuning_$label.schedule"
+  tuning_schedule 10e-9 "${points[@]}" > "$SIGNOFF_DIR/tuning_$label.schedule"
   other_step=$(awk -v f="$fastest" -v faster="$( [ "$label" = cold ] && echo 1.1 || echo 1.4 )" 'BEGIN { printf "%.3e", 1 / (51 * faster * f) }')
   tuning_deck "tuning_$label" "$SIGNOFF_DIR/tuning_$label.schedule" "$other_step" "$temp"
   tuning_steps "tuning_$label" "$other_step"

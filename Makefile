@@ -30,7 +30,7 @@ build/gds/qdiv.gds: layout/qdiv.py
 	$(PYTHON_EXE) layout/qdiv.py $@
 
 # One bench at one corner, while designing
-tuning temperature fbdiv ripple model settle loop: all layout
+tuning temperature fbdiv ripple pump refstop model settle loop: all layout
 	$(SIM) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER) -j 1
 
 # Divider path over its ten mismatch samples at one corner
@@ -65,4 +65,4 @@ check: test layout
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test layout tuning temperature fbdiv ripple qdiv model settle loop monitor monitor_path logic bringup check clean
+.PHONY: all rtl-test test layout tuning temperature fbdiv ripple pump refstop qdiv model settle loop monitor monitor_path logic bringup check clean

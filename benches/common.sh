@@ -48,3 +48,10 @@ figure() {
   fi
   printf '%s' "$value"
 }
+
+# Print the CPU seconds of this bench's simulations and measurements so far
+# times counts the children that this shell has waited for, so a subshell's own children are not counted here.
+print_cpu() {
+  times > "$SIGNOFF_DIR/cpu.times"
+  echo "cpu_s = $(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' "$SIGNOFF_DIR/cpu.times")"
+}

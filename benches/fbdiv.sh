@@ -169,3 +169,4 @@ count_errors change --expect 15 --then 16 --at "${change}e-9"
 
 echo "ratio_errors = $errors"
 echo "fbdiv_runs = $runs"
+print_cpu

@@ -83,7 +83,7 @@ value_at() {
 # Check the pump's trim steps alone, without the ring
 # Each trim code adds one cell to the four of the base, so code k gives (4 + k)/4 of the code-0 current.
 if [ "$mode" = pump ]; then
-  measure_pump_filter "$params"
+  measure_pump_static "$params"
   awk '$1 == "pump" { up[$2, $3] = $4; down[$2, $3] = $5; level[$3] = 1 }
     END {
       for (v in level) {
@@ -467,13 +467,21 @@ loop_run() {
 }
 
 # Model figures at the 700 MHz channel's lock point, and the linear loop over every channel
+# The ring's noise runs only at typical, the one corner whose jitter row is judged. The pushing feeds the supply
+# jitter row, which every corner judges.
 model_run() {
-  measure_ring_noise "$params" "$band" "$vctrl_lock"
+  local analysis name jitter=(--noise "$SIGNOFF_DIR/noise.table") figures=(jitter_ps)
+  if [ "$SIGNOFF_CORNER" = typical ]; then
+    measure_ring_noise "$params" "$band" "$vctrl_lock"
+  else
+    echo "bench: no ring noise at $SIGNOFF_CORNER, since the jitter row is judged at typical only" >&2
+    jitter=(--no-jitter)
+    figures=()
+  fi
   measure_ring_pushing "$params" "$band" "$vctrl_lock"
   mark_cpu noise
-  local analysis name
-  analysis=$(run_model analyse "$params" --noise "$SIGNOFF_DIR/noise.table")
-  for name in bw_min_mhz bw_max_mhz pm_min_deg jitter_ps supply_jitter_pp_ps; do
+  analysis=$(run_model analyse "$params" "${jitter[@]}")
+  for name in bw_min_mhz bw_max_mhz pm_min_deg supply_jitter_pp_ps "${figures[@]}"; do
     figure "$name" "$analysis" > /dev/null
   done
   printf '%s\n' "$analysis" | awk '$2 == "=" {

@@ -195,7 +195,7 @@ else
   stop=$((first_write + slot * reference_period + 10))
   build_host 1
 
-  # Read the order detector 62 ns in with the swap low, as the divider bench does
+  # Read the order detector 62 ns in with the swap low
   deck=$SIGNOFF_DIR/monitor_order.sp
   {
     echo "* Divider order at $SIGNOFF_CORNER"

@@ -312,11 +312,11 @@ pump_noise() {
   echo "pump_in2 $(awk -v d="$density" 'BEGIN { printf "%.4e", d * d }')" >> "$params"
 }
 
-# Measure the pump and filter and append their records to a parameter file
-measure_pump_filter() {
+# Set the pump's sweep levels over the control window, checking the parameter file
+pump_levels() {
   local params=$1
   if [ -z "$params" ] || ! touch "$params"; then
-    echo "bench: measure_pump_filter needs a writable parameter file" >&2
+    echo "bench: the pump measurements need a writable parameter file" >&2
     exit 1
   fi
   pump_low=0.45
@@ -326,7 +326,21 @@ measure_pump_filter() {
   pump_sweep_end=$(awk -v a="$pump_low" -v s="$pump_step" 'BEGIN { printf "%.6f", a + 4.0001 * s }')
   pump_middle=$(awk -v a="$pump_low" -v s="$pump_step" 'BEGIN { printf "%.4f", a + 2 * s }')
   pump_push=1e-6
+}
 
+# Measure the static currents alone, for the trim steps
+measure_pump_static() {
+  local params=$1
+  pump_levels "$params"
+  echo "# pump, leak, preset and clamp from pump_static, schematic at $SIGNOFF_CORNER" >> "$params"
+  pump_static
+  pump_static_records "$params"
+}
+
+# Measure the pump and filter and append their records to a parameter file
+measure_pump_filter() {
+  local params=$1
+  pump_levels "$params"
   echo "# pump, leak, preset and clamp from pump_static, filter from pump_filter, pfd_overlap from pump_overlap, pump_in2 from pump_noise (trim 7, up asserted, $pump_middle V), schematic at $SIGNOFF_CORNER" >> "$params"
   pump_static
   pump_static_records "$params"

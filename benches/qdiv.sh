@@ -36,18 +36,15 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 period=$(awk -v f="$fin" 'BEGIN { printf "%.6e", 2 / f }')
 echo "bench: divider path at $SIGNOFF_CORNER, seed ${SIGNOFF_SEED:-none}, fin $fin Hz" >&2
 
-# Schedule each input order as one run holding its two skews, with the swap low
+# Schedule each input order as one run holding its two skews
 # The buffered outputs of the extracted divider start near 26 ns at typical and 46 ns at slow (800 MHz), and settle
-# within about 15 ns of that or of a skew step. The detector is read 62 ns into the run and 8 ns after the skew step. Where it reads high in either
-# case, the run is repeated from the start with the swap that each reading sets, so that no swap lands mid-case and
-# upsets the buffers' coupling. A 20 ps step with interpolated crossings reads the phase within 0.02 deg of a 5 ps
-# step (typical, 800 MHz).
+# within about 15 ns of that or of a skew step. The detector is read 62 ns into the run and 8 ns after the skew step,
+# and each skew is judged over the four cycles before its end. A 20 ps step with interpolated crossings reads the phase
+# within 0.02 deg of a 5 ps step (typical, 800 MHz).
 read_first=62e-9
-read_early=70e-9
 end_first=74e-9
 read_second=82e-9
 end_second=96e-9
-reading_span=$(awk -v p="$period" 'BEGIN { printf "%.6e", 3 * p }')
 span=$(awk -v p="$period" 'BEGIN { printf "%.6e", 4 * p }')
 deck=$SIGNOFF_DIR/qdiv.sp
 {
@@ -68,63 +65,36 @@ deck=$SIGNOFF_DIR/qdiv.sp
   for order in 1 -1; do
     name=$([ "$order" = 1 ] && echo after || echo before)
 
-    # Run both skews with the swap low, reading the detector at the end of each
-    # reset clears the last run's end time, which would void the stops, and keeps the mismatch sample. Where the
-    # first reading already calls for a repeat, the skew steps at once and the run ends after the second reading.
+    # Set the swap that the order calls for
+    # Each order starts with the swap that the detector calls for in that order, because a swap that lands mid-run
+    # upsets the buffers' coupling and a second run from the start would pay the divider's start again. The divider
+    # keeps the input order and the detector samples Q on the rising edge of I, so with the swap low it reads 0 for Q
+    # after I at the ring and 1 for Q before I.
+    swap=$([ "$order" = 1 ] && echo 0 || echo 1)
+
+    # Run both skews, reading the detector once each has settled
+    # reset clears the last run's end time, which would void the stops, and keeps the mismatch sample.
     echo "reset"
     echo "alter vshift dc = $(( 90 * order + 5 ))"
-    echo "alter vqswap dc = 0"
+    echo "alter vqswap dc = $(level "$swap")"
     echo "delete all"
     echo "stop when time = $read_first"
-    echo "stop when time = $read_early"
     echo "stop when time = $end_first"
     echo "stop when time = $read_second"
     echo "save v(i_p) v(i_n) v(q_p) v(q_n) v(qorder) v(qswap)"
     echo "tran 20p $end_second 0 20p"
     echo "let read_first = v(qorder)[length(v(qorder)) - 1]"
     echo "echo qdiv_read $name 5 \$&read_first $read_first"
-    echo "if read_first gt $half"
-    echo "alter vshift dc = $(( 90 * order - 5 ))"
-    echo "resume"
-    echo "let read_second = v(qorder)[length(v(qorder)) - 1]"
-    echo "echo qdiv_read $name -5 \$&read_second $read_early"
-    echo "else"
-    echo "resume"
     echo "resume"
     echo "alter vshift dc = $(( 90 * order - 5 ))"
     echo "resume"
     echo "let read_second = v(qorder)[length(v(qorder)) - 1]"
     echo "echo qdiv_read $name -5 \$&read_second $read_second"
     echo "resume"
-    echo "end"
-    echo "let swap_first = (read_first gt $half) * $vdd"
-    echo "let swap_second = (read_second gt $half) * $vdd"
-    echo "let rerun = (read_first gt $half) or (read_second gt $half)"
-    echo "set swap_first = \"\$&swap_first\""
-    echo "set swap_second = \"\$&swap_second\""
-    echo "set rerun = \"\$&rerun\""
     echo "let idiff = v(i_p) - v(i_n)"
     echo "let qdiff = v(q_p) - v(q_n)"
-    echo "wrdata $SIGNOFF_DIR/qdiv_${name}_low.dat idiff qdiff v(i_p) v(q_p) v(qorder) v(qswap)"
+    echo "wrdata $SIGNOFF_DIR/qdiv_${name}.dat idiff qdiff v(i_p) v(q_p) v(qorder) v(qswap)"
     echo "destroy all"
-
-    # Repeat with the swap that each reading sets
-    echo "if \$rerun"
-    echo "reset"
-    echo "alter vshift dc = $(( 90 * order + 5 ))"
-    echo "alter vqswap dc = \$swap_first"
-    echo "delete all"
-    echo "stop when time = $end_first"
-    echo "save v(i_p) v(i_n) v(q_p) v(q_n) v(qorder) v(qswap)"
-    echo "tran 20p $end_second 0 20p"
-    echo "alter vshift dc = $(( 90 * order - 5 ))"
-    echo "alter vqswap dc = \$swap_second"
-    echo "resume"
-    echo "let idiff = v(i_p) - v(i_n)"
-    echo "let qdiff = v(q_p) - v(q_n)"
-    echo "wrdata $SIGNOFF_DIR/qdiv_${name}_swap.dat idiff qdiff v(i_p) v(q_p) v(qorder) v(qswap)"
-    echo "destroy all"
-    echo "end"
   done
   echo "rusage all"
   echo ".endc"
@@ -153,11 +123,13 @@ bit_of() {
   }
 }
 
-# Measure each case: the order with the swap low, then the phase and duty once the swap is set
+# Measure each case: the swap in use, the detector's reading, then the phase and duty
 table=$SIGNOFF_DIR/qdiv.cases
 spread=0
 : > "$table"
 for name in after before; do
+  set_swap=$([ "$name" = after ] && echo 0 || echo 1)
+  data=$SIGNOFF_DIR/qdiv_${name}.dat
   for skew in 5 -5; do
     if [ "$skew" = 5 ]; then end_time=$end_first; else end_time=$end_second; fi
     read -r reading read_time <<< "$(awk -v n="$name" -v s="$skew" '$1 == "qdiv_read" && $2 == n && $3 == s { print $4, $5 }' "${deck%.sp}.log")"
@@ -166,16 +138,15 @@ for name in after before; do
       exit 1
     fi
     order_read=$(bit_of "$reading" qorder)
-    data=$SIGNOFF_DIR/qdiv_${name}_swap.dat
-    if [ ! -e "$data" ]; then data=$SIGNOFF_DIR/qdiv_${name}_low.dat; fi
-    swap=$(level_at "$data" 'v(qswap)' "$end_time")
+
+    # Check the swap at the reading against the one the run set
+    swap=$(level_at "$data" 'v(qswap)' "$read_time")
     swap=$(bit_of "$swap" qswap)
-    if [ "$swap" != "$order_read" ]; then
-      echo "bench: the swap is $swap after a reading of $order_read" >&2
+    if [ "$swap" != "$set_swap" ]; then
+      echo "bench: the swap is $swap at $read_time s where the run set $set_swap" >&2
       exit 1
     fi
-    low=$("$measure" quadrature "$SIGNOFF_DIR/qdiv_${name}_low.dat" idiff qdiff --threshold 0 \
-      --from "$(awk -v t="$read_time" -v s="$reading_span" 'BEGIN { print t - s }')" --to "$read_time") || exit 1
+
     # Judge the rising and the falling differential crossings, since the lanes use all four phases
     window=(--from "$(awk -v t="$end_time" -v s="$span" 'BEGIN { print t - s }')" --to "$end_time")
     rising=$("$measure" quadrature "$data" idiff qdiff --threshold 0 "${window[@]}") || exit 1
@@ -185,9 +156,10 @@ for name in after before; do
     duty_q=$(figure duty_pct "$("$measure" duty "$data" 'v(q_p)' "${window[@]}")")
     phase_rising=$(figure phase_deg "$rising")
     phase_falling=$(figure phase_deg "$falling")
-    echo "bench: Q $name I, skew $skew: qorder $order_read, phase $(figure phase_deg "$low") deg with the swap low," \
-      "$phase_rising deg rising and $phase_falling deg falling with the swap at $swap, duty $duty_i% and $duty_q%" >&2
-    echo "$name/$skew $order_read $(figure phase_deg "$low") $phase_rising $phase_falling $duty_i $duty_q" >> "$table"
+    echo "bench: Q $name I, skew $skew: swap $swap, qorder $order_read, so the controller latches swap" \
+      "$(( order_read ^ swap )), phase $phase_rising deg rising and $phase_falling deg falling, duty $duty_i% and" \
+      "$duty_q%" >&2
+    echo "$name/$skew $swap $order_read $phase_rising $phase_falling $duty_i $duty_q" >> "$table"
     for result in "$rising" "$falling"; do
       spread=$(awk -v a="$spread" -v b="$(figure phase_most_deg "$result")" -v c="$(figure phase_least_deg "$result")" \
         'BEGIN { d = b - c; print (d > a) ? d : a }')
@@ -199,5 +171,4 @@ done
 "$measure" iqcases "$table"
 echo "iq_spread_deg = $spread"
 echo "fin_mhz = $(awk -v f="$fin" 'BEGIN { print f / 1e6 }')"
-times > "$SIGNOFF_DIR/cpu.times"
-echo "cpu_s = $(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' "$SIGNOFF_DIR/cpu.times")"
+print_cpu

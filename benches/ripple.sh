@@ -108,5 +108,4 @@ echo "ring_pushing_mhz_per_v = $(awk -v d="$(figure deviation_hz "$ring")" -v r=
 echo "ring_mhz = $(awk -v p="$(figure period_ps "$ring")" 'BEGIN { printf "%.3f", 1e6 / p }')"
 echo "band = $band"
 echo "vctrl_v = $vctrl"
-times > "$SIGNOFF_DIR/cpu.times"
-echo "cpu_s = $(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' "$SIGNOFF_DIR/cpu.times")"
+print_cpu

@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - With the reference stopped, the pump drives vctrl to its rail and the ring stalls while lock stays high.
      - medium
      - The pump clamps vctrl to the window, and a feedback-domain counter clears lock and sets lol.
-     - The pump's clamps hold vctrl within 10 mV of their taps at full current (pump bench runs at slow and fast). Logic case ``reference_stopped_20us``. The transistor run with the reference stopped at fast is not built (``reference_stop_run``).
+     - The pump's clamps hold vctrl within 10 mV of their taps at full current (pump bench runs at slow and fast). Logic case ``reference_stopped_20us``. Bench ``refstop`` at fast (phase detector, pump, filter and ring, reference stopped after 200 ns in lock): rows reference_stop_ring (ring frequency over the last 50 ns) and reference_stop_clamp (final vctrl beyond the window's slow end) are met. Row reference_stop_slowest is pending: the high clamp takes hold about 150 ns after the stop, vctrl peaks at 1.525 V and the ring slows to 31 MHz meanwhile, though it never stops.
    * - R8
      - Nothing drives the enables or the counter reset, so the first feedback edge falls anywhere in the reference period.
      - medium
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R9
      - The first bench table adds up to about 250 CPU-minutes, over the 30-minute aim.
      - medium
-     - The whole loop runs 1.0 µs after a 1.2 ns step, faults are aimed at short benches, and runs that only the project's own rows read (bench ``temperature``) are benches of their own, which the sign-off queues after the whole loop.
+     - The whole loop runs 1.0 µs after a 1.2 ns step, faults are aimed at short benches, and runs that only the project's own rows read (bench ``temperature``) are benches of their own, which the sign-off queues after the specification's rows (see R21).
      - CI prints each bench's seconds and the CPU seconds of each simulation part. The loop's two-run form (R13) replaces the slow and fast whole-loop runs. The .ci/run of commit a1d6f8e in a clean clone took 98 minutes. With the extracted divider (clean-clone .ci/run of commit 21a0636) it took 99 minutes with the trim fault aimed at the pump bench, the whole loop starting 44.5 minutes in; with that fault back on bandwidth_high the estimate is about 112 minutes, so the 30-minute aim is missed and the two hours are at risk. The monitor benches run apart from CI (benches/monitor.toml).
    * - R10
      - The monitor and I/Q budgets summed to exactly their limits, and the XOR's unequal drive into a small averaging resistor reads 1.1° off at slow.
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The divider's output order follows the ring's, so I leads Q for one ring order only.
      - medium
      - A kit flip-flop clocked by i_p samples q_p on the spine, and transmission gates after the divider exchange the I and Q pairs (each input and output carries one gate that is on and one that is off, so both positions load the divider alike). The first cut inverted the Q pair instead, which put the divider's output duty error into the I/Q phase (doc/failures.md). The controller latches qorder XOR the swap in use after start-up and drives qswap, with a register override.
-     - Bench ``qdiv`` at every corner, both input orders and both skews, with the controller's choice of swap emulated from the detector's reading (rows iq_sequence and iq_error; it also prints detector_errors). Logic cases ``ring_order_reversed`` and ``swap_override``.
+     - Bench ``qdiv`` at every corner, both input orders and both skews, each order run with the swap that the detector calls for in it and the detector read in the same run, where a reading that would make the controller change the swap counts as a sequence error (rows iq_sequence and iq_error; it also prints detector_errors). Logic cases ``ring_order_reversed`` and ``swap_override``.
    * - R16
      - With mismatch on, the first cut's buffers spread the differential I/Q crossing at the spine from 84.8° to 95.2°.
      - high
@@ -97,6 +97,11 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - high
      - The tails were in triode, so their current followed vdd. The input pairs are lvt, the tails twice as wide, the base loads have no switch and the band switches are twice as wide, which brings the pushing to 55 to 74 MHz/V with the pump and filter attached. The rest comes mostly from the 3% of the ripple that vctrl does not follow through the filter.
      - Row supply_jitter from bench ``model`` at every corner, from the pushing measured with the pump and filter attached, and row ripple_run from the transistor clock path with the ripple (bench ``ripple``).
+   * - R21
+     - The clean-clone CI runs took 92 to 99 minutes of the 120 allowed, the whole transistor loop started 33 to 44 minutes in, the clock-path sweep ran sixteen times, and the divider bench paid the divider's start twice in the reversed input order.
+     - medium
+     - The locked rows start the whole loop first, then the settling runs, the model, tuning, the divider and the feedback divider, and the project's own rows follow longest first. Bench ``temperature`` runs the eight bands at the preset and the window's fast end instead of the whole sweep. Bench ``qdiv`` starts each order with the swap that the detector calls for. Bench ``model`` runs the ring's noise at typical only, where the jitter row is judged, and bench ``pump`` runs only the static sweep that its row reads. Benches ``settle`` and ``loop`` run the ring table, the pump and the filter, and no noise or pushing.
+     - CI_TIME_RECORD
    * - C1
      - A lost reference cannot clear lock, because the synchroniser, lock and lol all run on the lost clock.
      - medium

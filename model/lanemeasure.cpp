@@ -35,7 +35,7 @@ const char* usage =
     "       lanemeasure ratio_errors FILE CLK FB --expect N [--then M --at T] [--threshold V] [--from T] [--to T]\n"
     "       lanemeasure pickband TABLE --target F --preset V\n"
     "       lanemeasure plateaus FILE SCHEDULE --ring COLUMN --output COLUMN --vctrl COLUMN --threshold V --out TABLE\n"
-    "       lanemeasure reach TABLE --low V --high V --preset V [--cold TABLE] [--hot TABLE]\n"
+    "       lanemeasure reach TABLE --low V --high V --preset V [--cold TABLE] [--hot TABLE] [--pick-only]\n"
     "       lanemeasure kring TABLE [--at V]\n"
     "       lanemeasure ring_plateaus FILE SCHEDULE --ring COLUMN --vctrl COLUMN --threshold V --out TABLE [--step T]\n"
     "       lanemeasure ring_isf FILE KICKS --ring COLUMN --held COLUMN,... --threshold V --period T --prefix PREFIX\n"
@@ -407,15 +407,25 @@ int run(int argc, char** argv)
     }
 
     if (command == "reach") {
-        Arguments arguments = parse(argc, argv, 1, {"low", "high", "preset", "cold", "hot"}, {});
+        Arguments arguments = parse(argc, argv, 1, {"low", "high", "preset", "cold", "hot"}, {"pick-only"});
         tuning::ControlWindow window{arguments.number("low"), arguments.number("high")};
         if (!(window.low < window.high))
             throw MeasureError("--low must lie below --high");
         tuning::Table table = tuning::read_table(arguments.positional[0]);
+        bool pick_only = arguments.flags.count("pick-only") > 0;
         std::vector<tuning::Channel> channels =
-            tuning::channels(table, {12, 13, 14, 15, 16}, 25e6, arguments.number("preset"), window);
+            pick_only ? tuning::picks(table, {12, 13, 14, 15, 16}, 25e6, arguments.number("preset"))
+                      : tuning::channels(table, {12, 13, 14, 15, 16}, 25e6, arguments.number("preset"), window);
 
-        // Print each channel's band and lock point at the table's own temperature
+        // Read the same bands at the other temperatures before printing, so a missing band prints nothing
+        std::vector<std::pair<std::string, std::vector<tuning::OtherReach>>> others;
+        for (const std::string label : {"cold", "hot"})
+            if (arguments.has(label))
+                others.emplace_back(label,
+                                    tuning::other_reach(channels, tuning::read_table(arguments.text(label)), window));
+
+        // Print each channel's band, and its lock point at the table's own temperature
+        // With --pick-only the table may hold the preset points alone, so it gives the bands and no lock point.
         std::vector<tuning::Reach> reaches;
         for (const tuning::Channel& channel : channels) {
             std::string prefix = "channel_" + std::to_string(channel.ratio) + "_";
@@ -424,24 +434,23 @@ int run(int argc, char** argv)
                           << channel.search.stopped_at << " undivided at the preset\n";
             else
                 std::printf("%sband = %d\n", prefix.c_str(), channel.search.band);
+            if (pick_only)
+                continue;
             print_reach(prefix, channel.reach);
             reaches.push_back(channel.reach);
         }
-        print_misses("channel_reach", reaches);
+        if (!pick_only)
+            print_misses("channel_reach", reaches);
 
-        // Check the same bands at the other temperatures
-        if (arguments.has("cold") || arguments.has("hot")) {
-            std::vector<tuning::Reach> others;
-            for (const std::string label : {"cold", "hot"}) {
-                if (!arguments.has(label))
-                    continue;
-                for (const tuning::OtherReach& entry :
-                     tuning::other_reach(channels, tuning::read_table(arguments.text(label)), window)) {
+        // Print the same bands at the other temperatures
+        if (!others.empty()) {
+            std::vector<tuning::Reach> other_reaches;
+            for (const auto& [label, entries] : others)
+                for (const tuning::OtherReach& entry : entries) {
                     print_reach("channel_" + std::to_string(entry.ratio) + "_" + label + "_", entry.reach);
-                    others.push_back(entry.reach);
+                    other_reaches.push_back(entry.reach);
                 }
-            }
-            print_misses("cold_band", others);
+            print_misses("cold_band", other_reaches);
         }
         return 0;
     }

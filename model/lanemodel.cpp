@@ -25,7 +25,7 @@ const char* usage =
     "       lanemodel step PARAMS --ratio N --band B --trim T --vctrl V --zero V0 --error E0 --cycles K [--out FILE]\n"
     "       lanemodel compare MODEL_FILE SPICE_FILE\n"
     "       lanemodel analyse PARAMS [--noise FILE] [--temp C] [--reference-floor DBC] [--reference-flicker DBC]\n"
-    "                         [--trim-table T0,...,T7]\n"
+    "                         [--trim-table T0,...,T7] [--no-jitter]\n"
     "       lanemodel trimtable PARAMS\n"
     "       lanemodel logic CASES_FOLDER\n"
     "\n"
@@ -42,7 +42,8 @@ const char* usage =
     "\n"
     "analyse takes the temperature from --temp, or from the corner name (typical 27 C,\n"
     "slow 125 C, fast -40 C). The reference noise defaults, -150 dBc/Hz floor and -120 dBc/Hz at\n"
-    "1 kHz, are assumed levels of a 25 MHz crystal oscillator, not measured ones.\n";
+    "1 kHz, are assumed levels of a 25 MHz crystal oscillator, not measured ones. With --no-jitter it\n"
+    "needs no ring noise records and gives no jitter figure.\n";
 
 // Jitter band and the supply ripple of the specification
 const double jitter_low_hz = 10e3;
@@ -65,6 +66,7 @@ public:
 struct Arguments {
     std::vector<std::string> positional;
     std::map<std::string, std::string> options;
+    std::set<std::string> flags;
 
     bool has(const std::string& name) const { return options.count(name) > 0; }
 
@@ -97,7 +99,8 @@ struct Arguments {
 };
 
 // Split the command line into positionals and valued options
-Arguments parse(int argc, char** argv, std::size_t positional_count, const std::set<std::string>& valued)
+Arguments parse(int argc, char** argv, std::size_t positional_count, const std::set<std::string>& valued,
+                const std::set<std::string>& flags = {})
 {
     Arguments arguments;
     for (int i = 2; i < argc; ++i) {
@@ -107,6 +110,10 @@ Arguments parse(int argc, char** argv, std::size_t positional_count, const std::
             continue;
         }
         std::string name = word.substr(2);
+        if (flags.count(name)) {
+            arguments.flags.insert(name);
+            continue;
+        }
         if (!valued.count(name))
             throw UsageError("unknown option " + word);
         if (i + 1 >= argc)
@@ -479,10 +486,19 @@ std::vector<Channel> search_channels(const Parameters& parameters, const std::ve
 int run_analyse(int argc, char** argv)
 {
     Arguments arguments =
-        parse(argc, argv, 1, {"noise", "temp", "reference-floor", "reference-flicker", "trim-table"});
+        parse(argc, argv, 1, {"noise", "temp", "reference-floor", "reference-flicker", "trim-table"}, {"no-jitter"});
     Parameters parameters = read_parameters(arguments.positional[0]);
     parameters.require(loop_keys);
-    parameters.require(noise_keys);
+
+    // Leave out the jitter where the ring's noise was not measured
+    // Its row is read at one corner only, so the other corners skip the noise runs.
+    bool with_jitter = !arguments.flags.count("no-jitter");
+    if (with_jitter)
+        parameters.require(noise_keys);
+    else if (arguments.has("noise"))
+        throw UsageError("--noise needs the jitter, which --no-jitter leaves out");
+    else
+        parameters.require({"pushing"});
     double temp_k = temperature_kelvin(parameters, arguments);
 
     NoiseInputs noise;
@@ -518,14 +534,16 @@ int run_analyse(int argc, char** argv)
         LockPoint lock = lock_point(parameters, channel.ratio, channel.search.band, channel.search.trim);
         LoopPoint point = loop_point(parameters, lock, channel.ratio);
         Crossover cross = crossover(point);
-        Jitter jitter = integrated_jitter(point, noise, jitter_low_hz, jitter_high_hz, temp_k, "");
         print(name + "_vctrl_lock", lock.vctrl);
         print(name + "_bw_mhz", cross.fc_hz / 1e6);
         print(name + "_pm_deg", cross.pm_deg);
-        print(name + "_jitter_ps", jitter.total_ps);
         bw_min = std::min(bw_min, cross.fc_hz);
         bw_max = std::max(bw_max, cross.fc_hz);
         pm_min = std::min(pm_min, cross.pm_deg);
+        if (!with_jitter)
+            continue;
+        Jitter jitter = integrated_jitter(point, noise, jitter_low_hz, jitter_high_hz, temp_k, "");
+        print(name + "_jitter_ps", jitter.total_ps);
         if (jitter.total_ps > worst.total_ps) {
             worst = jitter;
             worst_point = point;
@@ -541,6 +559,11 @@ int run_analyse(int argc, char** argv)
     print("bw_min_mhz", bw_min / 1e6);
     print("bw_max_mhz", bw_max / 1e6);
     print("pm_min_deg", pm_min);
+    if (!with_jitter) {
+        std::fprintf(stderr, "lanemodel: --no-jitter, so no jitter figure is given\n");
+        print("analyse_cpu_s", cpu_seconds());
+        return 0;
+    }
     print("jitter_ps", worst.total_ps);
     print("jitter_ring_ps", worst.ring_ps);
     print("jitter_resistor_ps", worst.resistor_ps);

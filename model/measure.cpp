@@ -711,17 +711,19 @@ std::vector<QuadratureCase> parse_quadrature_cases(const std::string& text)
     std::vector<QuadratureCase> cases;
     for (const auto& [where, fields] : rows(text)) {
         if (fields.size() != 7)
-            throw MeasureError(where + ": expected 'case order_read phase_swap_low phase_rising phase_falling duty_i duty_q'");
-        QuadratureCase entry{fields[0], 0, 0.0, 0.0, 0.0, 0.0, 0.0};
+            throw MeasureError(where + ": expected 'case swap order_read phase_rising phase_falling duty_i duty_q'");
+        QuadratureCase entry{fields[0], 0, 0, 0.0, 0.0, 0.0, 0.0};
         if (fields[1] != "0" && fields[1] != "1")
+            throw MeasureError(where + ": the swap is not 0 or 1");
+        if (fields[2] != "0" && fields[2] != "1")
             throw MeasureError(where + ": the order reading is not 0 or 1");
-        entry.order_read = fields[1] == "1";
-        entry.phase_swap_low_deg = parse_number(fields[2], where);
+        entry.swap = fields[1] == "1";
+        entry.order_read = fields[2] == "1";
         entry.phase_rising_deg = parse_number(fields[3], where);
         entry.phase_falling_deg = parse_number(fields[4], where);
         entry.duty_i_pct = parse_number(fields[5], where);
         entry.duty_q_pct = parse_number(fields[6], where);
-        for (double phase : {entry.phase_swap_low_deg, entry.phase_rising_deg, entry.phase_falling_deg})
+        for (double phase : {entry.phase_rising_deg, entry.phase_falling_deg})
             if (phase < 0.0 || phase >= 360.0)
                 throw MeasureError(where + ": phase outside 0 to 360 deg");
         for (double duty : {entry.duty_i_pct, entry.duty_q_pct})
@@ -748,11 +750,12 @@ QuadratureSummary summarize_quadrature(const std::vector<QuadratureCase>& cases)
             summary.phase_min_deg = std::min(summary.phase_min_deg, phase);
             summary.phase_max_deg = std::max(summary.phase_max_deg, phase);
         }
-        if (!ordered)
-            ++summary.sequence_errors;
-        bool q_leads = entry.phase_swap_low_deg > 180.0;
-        if (entry.order_read != static_cast<int>(q_leads))
+        // Check the controller's swap decision
+        bool decided = (entry.order_read ^ entry.swap) == entry.swap;
+        if (!decided)
             ++summary.detector_errors;
+        if (!ordered || !decided)
+            ++summary.sequence_errors;
         summary.duty_min_pct = std::min({summary.duty_min_pct, entry.duty_i_pct, entry.duty_q_pct});
         summary.duty_max_pct = std::max({summary.duty_max_pct, entry.duty_i_pct, entry.duty_q_pct});
     }

@@ -240,13 +240,14 @@ IntervalError interval_error_against(const std::vector<double>& edges, const std
 double tone_deviation(const std::vector<double>& edges, double tone);
 
 // Quadrature cases of the divider path
-// Each case gives the order detector's reading and the phase of Q after I at the outputs, both with the swap low,
-// then the phases at the rising and at the falling crossings and the single-ended duty cycles of I and Q once the
-// swap is set from the reading.
+// Each case gives the swap in use and the order detector's reading with it, then the phases at the rising and at the
+// falling crossings and the single-ended duty cycles of I and Q. The controller latches the reading XOR the swap in
+// use as its swap, so a case where that decision differs from the swap in use counts as a detector error and as a
+// sequence error.
 struct QuadratureCase {
     std::string name;
+    int swap;
     int order_read;
-    double phase_swap_low_deg;
     double phase_rising_deg;
     double phase_falling_deg;
     double duty_i_pct;

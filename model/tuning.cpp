@@ -177,13 +177,18 @@ Reach reach(const Table& table, int band, double channel, const ControlWindow& w
 std::vector<Channel> channels(const Table& table, const std::vector<int>& ratios, double reference, double preset,
                               const ControlWindow& window)
 {
-    std::vector<Channel> result;
-    for (int ratio : ratios) {
-        Channel channel{ratio, ratio * reference, search_band(table, ratio * reference, preset), {false, nan, nan}};
+    std::vector<Channel> result = picks(table, ratios, reference, preset);
+    for (Channel& channel : result)
         if (channel.search.band >= 0)
             channel.reach = reach(table, channel.search.band, channel.output, window);
-        result.push_back(channel);
-    }
+    return result;
+}
+
+std::vector<Channel> picks(const Table& table, const std::vector<int>& ratios, double reference, double preset)
+{
+    std::vector<Channel> result;
+    for (int ratio : ratios)
+        result.push_back({ratio, ratio * reference, search_band(table, ratio * reference, preset), {false, nan, nan}});
     return result;
 }
 

@@ -65,6 +65,10 @@ Reach reach(const Table& table, int band, double channel, const ControlWindow& w
 std::vector<Channel> channels(const Table& table, const std::vector<int>& ratios, double reference, double preset,
                               const ControlWindow& window);
 
+// Each channel's band by the search alone, from a table that needs only the bands' points at the preset
+// The reach is left unreached, since such a table need not span the window.
+std::vector<Channel> picks(const Table& table, const std::vector<int>& ratios, double reference, double preset);
+
 // Reach of the bands picked in the corner's table, read on their own points at another temperature
 std::vector<OtherReach> other_reach(const std::vector<Channel>& picked, const Table& other, const ControlWindow& window);
 

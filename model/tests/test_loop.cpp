@@ -553,6 +553,33 @@ TEST(analyse_refuses_figures_of_a_failed_channel)
     CHECK(figure(printed, "pm_min_deg") > 0.0);
 }
 
+TEST(analyse_without_jitter_needs_no_ring_noise)
+{
+    if (command_path.empty())
+        throw TestFailure("no lanemodel path given");
+
+    // Drop the ring's noise records, keeping the pushing
+    std::string text = stepped_bands(700e6, 540e6), kept;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("ring_", 0) != 0)
+            kept += line + "\n";
+    std::string params = write_file("quiet.params", kept);
+    std::string printed;
+    CHECK(run_command("analyse " + params, &printed) != 0);
+    CHECK(run_command("analyse " + params + " --no-jitter", &printed) == 0);
+    CHECK(figure(printed, "bw_min_mhz") > 0.0);
+    CHECK(figure(printed, "supply_jitter_pp_ps") > 0.0);
+    CHECK(std::isnan(figure(printed, "jitter_ps")));
+    CHECK(std::isnan(figure(printed, "channel_14_jitter_ps")));
+
+    // The same channels as with the noise
+    std::string full;
+    CHECK(run_command("analyse " + write_file("full.params", text), &full) == 0);
+    CHECK_NEAR(figure(printed, "bw_max_mhz"), figure(full, "bw_max_mhz"), 0);
+    CHECK_NEAR(figure(printed, "pm_min_deg"), figure(full, "pm_min_deg"), 0);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)

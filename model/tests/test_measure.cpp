@@ -897,8 +897,8 @@ TEST(tone_deviation_of_modulated_clock)
 
 TEST(quadrature_cases_worst_both_orders)
 {
-    const char* rows[] = {"after/5 0 90.5 91.7 90.3 51.0 49.5\n", "after/-5 0 89.9 89.4 89.8 50.2 48.9\n",
-                          "before/5 1 270.2 88.6 89.2 52.1 50.0\n", "before/-5 1 269.8 90.2 90.4 50.5 50.1\n"};
+    const char* rows[] = {"after/5 0 0 91.7 90.3 51.0 49.5\n", "after/-5 0 0 89.4 89.8 50.2 48.9\n",
+                          "before/5 1 0 88.6 89.2 52.1 50.0\n", "before/-5 1 0 90.2 90.4 50.5 50.1\n"};
     std::string forward = std::string(rows[0]) + rows[1] + rows[2] + rows[3];
     std::string backward = std::string(rows[3]) + rows[2] + rows[1] + rows[0];
     for (const std::string& text : {forward, backward}) {
@@ -916,20 +916,36 @@ TEST(quadrature_cases_worst_both_orders)
 
 TEST(quadrature_cases_count_order_and_detector_errors)
 {
-    // Q leads I at the output of the second case, and the last two readings disagree with the outputs
+    // Q leads I at the outputs of the second and the last case, and the detector calls for the other swap in the
+    // last two, so the last case counts once as a sequence error
     QuadratureSummary summary = summarize_quadrature(parse_quadrature_cases(
-        "a 0 90 90.5 90.5 50 50\nb 1 270 269.0 269.0 50 50\nc 1 90 90 90 50 50\nd 0 271 271 271 50 50\n"));
-    CHECK(summary.sequence_errors == 2);
+        "a 0 0 90.5 90.5 50 50\nb 1 0 269.0 269.0 50 50\nc 0 1 90 90 50 50\nd 1 1 271 271 50 50\n"));
+    CHECK(summary.sequence_errors == 3);
     CHECK(summary.detector_errors == 2);
     CHECK_NEAR(summary.iq_error_deg, 181.0, 1e-12);
+}
+
+TEST(quadrature_cases_fail_a_decision_for_the_other_swap_both_swaps)
+{
+    // The outputs are in order, but the controller would latch the other swap
+    for (const char* text : {"after/5 0 1 90.2 90.1 50 50\n", "before/5 1 1 89.8 89.9 50 50\n"}) {
+        QuadratureSummary summary = summarize_quadrature(parse_quadrature_cases(text));
+        CHECK(summary.sequence_errors == 1);
+        CHECK(summary.detector_errors == 1);
+        CHECK_NEAR(summary.iq_error_deg, 0.2, 1e-9);
+    }
+    QuadratureSummary decided =
+        summarize_quadrature(parse_quadrature_cases("after/5 0 0 90.2 90.1 50 50\nbefore/5 1 0 89.8 89.9 50 50\n"));
+    CHECK(decided.sequence_errors == 0);
+    CHECK(decided.detector_errors == 0);
 }
 
 TEST(quadrature_cases_judge_falling_crossings_both_orders)
 {
     // The falling crossings of the second case carry the worst error, and a wrong order at the falling crossings
     // alone counts once
-    std::string first = "a 0 90.2 90.4 90.1 50 50\n";
-    std::string second = "b 0 89.9 89.7 87.9 50 50\n";
+    std::string first = "a 0 0 90.4 90.1 50 50\n";
+    std::string second = "b 0 0 89.7 87.9 50 50\n";
     for (const std::string& text : {first + second, second + first}) {
         QuadratureSummary summary = summarize_quadrature(parse_quadrature_cases(text));
         CHECK_NEAR(summary.iq_error_deg, 2.1, 1e-9);
@@ -937,7 +953,7 @@ TEST(quadrature_cases_judge_falling_crossings_both_orders)
         CHECK_NEAR(summary.phase_max_deg, 90.4, 1e-12);
         CHECK(summary.sequence_errors == 0);
     }
-    QuadratureSummary flipped = summarize_quadrature(parse_quadrature_cases("c 0 90 91 269 50 50\n"));
+    QuadratureSummary flipped = summarize_quadrature(parse_quadrature_cases("c 0 0 91 269 50 50\n"));
     CHECK(flipped.sequence_errors == 1);
 }
 
@@ -945,12 +961,14 @@ TEST(quadrature_cases_reject_garbled_rows)
 {
     CHECK_THROWS(parse_quadrature_cases(""), MeasureError);
     CHECK_THROWS(parse_quadrature_cases("# none\n"), MeasureError);
-    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 90 50\n"), MeasureError);
-    CHECK_THROWS(parse_quadrature_cases("a 2 90 90 90 50 50\n"), MeasureError);
-    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 360 50 50\n"), MeasureError);
-    CHECK_THROWS(parse_quadrature_cases("a 0 -1 90 90 50 50\n"), MeasureError);
-    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 90 0 50\n"), MeasureError);
-    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 ninety 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 0 90 90 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 2 0 90 90 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 2 90 90 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 90 90 90 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 0 90 360 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 0 -1 90 50 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 0 90 90 0 50\n"), MeasureError);
+    CHECK_THROWS(parse_quadrature_cases("a 0 0 90 ninety 50 50\n"), MeasureError);
 }
 
 TEST(search_band_keeps_nearer_band_both_orders)
@@ -1314,20 +1332,25 @@ TEST(command_quadrature_duty_tie)
 
 TEST(command_iqcases_and_searchband)
 {
-    std::string cases = write_file("command_cases.txt", "after/5 0 90.5 91.7 90.1 51.0 49.5\nbefore/5 1 270.2 88.6 89.9 52.1 50.0\n");
+    std::string cases = write_file("command_cases.txt", "after/5 0 0 91.7 90.1 51.0 49.5\nbefore/5 1 0 88.6 89.9 52.1 50.0\n");
     Outcome result = run_command("iqcases " + cases);
     CHECK(result.status == 0);
     CHECK_NEAR(figure(result.output, "iq_error_deg"), 1.7, 1e-9);
     CHECK_NEAR(figure(result.output, "sequence_errors"), 0, 0);
     CHECK_NEAR(figure(result.output, "detector_errors"), 0, 0);
     CHECK_NEAR(figure(result.output, "duty_min_pct"), 49.5, 1e-9);
+    std::string undecided = write_file("command_cases_undecided.txt", "before/5 1 1 89.8 89.9 50.0 50.0\n");
+    result = run_command("iqcases " + undecided);
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "sequence_errors"), 1, 0);
+    CHECK_NEAR(figure(result.output, "detector_errors"), 1, 0);
     std::string bands = write_file("command_search.txt", "0 0.75 620e6\n1 0.75 680e6\n2 0.75 730e6\n");
     result = run_command("searchband " + bands + " --target 700e6");
     CHECK(result.status == 0);
     CHECK_NEAR(figure(result.output, "band"), 1, 0);
     CHECK_NEAR(figure(result.output, "band_freq_hz"), 680e6, 1e-3);
 
-    std::string garbled = write_file("command_cases_garbled.txt", "after/5 0 90.5 91.7 90.1 51.0\n");
+    std::string garbled = write_file("command_cases_garbled.txt", "after/5 0 0 91.7 90.1 51.0\n");
     std::string gap = write_file("command_search_gap.txt", "0 0.75 620e6\n2 0.75 730e6\n");
     check_failures({"iqcases " + garbled, "iqcases " + folder + "/absent.txt", "searchband " + gap + " --target 700e6",
                     "searchband " + bands, "searchband " + bands + " --target fast"});

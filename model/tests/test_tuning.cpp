@@ -271,6 +271,118 @@ TEST(command_prints_reach_and_fails_on_bad_input)
     CHECK(run_command("reach " + table + " --low 0.45 --high 1.05 --preset 0.75 --cold " + garbled).status != 0);
 }
 
+// Ladder rows at the preset and the window's fast end alone, as the temperature bench measures them
+std::string picking_table()
+{
+    std::string text;
+    std::istringstream ladder(ladder_table());
+    for (std::string row; std::getline(ladder, row);)
+        if (row.find(" 0.7500 ") != std::string::npos || row.find(" 0.4500 ") != std::string::npos)
+            text += row + "\n";
+    return text;
+}
+
+// Ladder 40 MHz slower, with one band's rows replaced
+std::string slower_ladder(int replaced = -1, const std::string& rows = "")
+{
+    std::string text;
+    for (int band = 0; band <= 7; ++band)
+        text += band == replaced ? rows : band_rows(band, 250e6 + 30e6 * band + 250e6 * 0.30 - 40e6, 250e6);
+    return text;
+}
+
+TEST(picks_from_the_preset_points_alone)
+{
+    // Check that the short table picks the bands of the whole one
+    Table whole = parse_table(ladder_table());
+    Table short_table = parse_table(picking_table());
+    CHECK(short_table.at(4).size() == 2);
+    std::vector<Channel> expected = channels(whole, {12, 13, 14, 15, 16}, 25e6, 0.75, window);
+    std::vector<Channel> result = picks(short_table, {12, 13, 14, 15, 16}, 25e6, 0.75);
+    CHECK(result.size() == 5);
+    for (std::size_t i = 0; i < result.size(); ++i) {
+        CHECK(result[i].ratio == expected[i].ratio);
+        CHECK(result[i].search.band == expected[i].search.band);
+        CHECK(!result[i].reach.reached);
+    }
+
+    // Read the picked bands at the other temperature, as from the whole table
+    std::vector<OtherReach> other = other_reach(result, parse_table(slower_ladder()), window);
+    CHECK(other[2].band == 3);
+    CHECK_NEAR(other[2].reach.vctrl, 0.55, 1e-9);
+    CHECK_NEAR(other[2].reach.margin, 0.10, 1e-9);
+
+    // A short table cannot give the lock point at its own temperature
+    CHECK_THROWS(channels(short_table, {14}, 25e6, 0.75, window), MeasureError);
+}
+
+TEST(picks_fail_on_a_missing_band)
+{
+    // Channel 16 (400 MHz) climbs through band 5, so a table without band 3 fails for it
+    std::string text = picking_table();
+    std::string without;
+    std::istringstream rows(text);
+    for (std::string row; std::getline(rows, row);)
+        if (row.rfind("3 ", 0) != 0)
+            without += row + "\n";
+    CHECK_THROWS(picks(parse_table(without), {16}, 25e6, 0.75), MeasureError);
+    CHECK(picks(parse_table(without), {12}, 25e6, 0.75)[0].search.band == 2);
+
+    // A band without its preset point fails too, and so does a picked band missing at the other temperature
+    CHECK_THROWS(picks(parse_table(text), {16}, 25e6, 0.70), MeasureError);
+    std::vector<Channel> result = picks(parse_table(text), {16}, 25e6, 0.75);
+    CHECK(result[0].search.band == 5);
+    CHECK_THROWS(other_reach(result, parse_table(slower_ladder(5, "")), window), MeasureError);
+}
+
+TEST(command_picks_from_the_preset_points)
+{
+    std::string table = write_file("picking.table", picking_table());
+    std::string cold = write_file("slower.table", slower_ladder());
+
+    // Check the same bands and other-temperature figures as from the whole table, and no lock point
+    auto [status, output] =
+        run_command("reach " + table + " --low 0.45 --high 1.05 --preset 0.75 --pick-only --cold " + cold);
+    CHECK(status == 0);
+    Outcome whole = run_command("reach " + write_file("whole.table", ladder_table()) +
+                                " --low 0.45 --high 1.05 --preset 0.75 --cold " + cold);
+    CHECK(whole.status == 0);
+    for (int ratio = 12; ratio <= 16; ++ratio) {
+        std::string prefix = "channel_" + std::to_string(ratio) + "_";
+        CHECK_NEAR(figure(output, prefix + "band"), figure(whole.output, prefix + "band"), 0);
+        CHECK_NEAR(figure(output, prefix + "cold_vctrl"), figure(whole.output, prefix + "cold_vctrl"), 1e-9);
+    }
+    CHECK_NEAR(figure(output, "channel_14_band"), 3, 0);
+    CHECK_NEAR(figure(output, "cold_band_misses"), 0, 0);
+    CHECK_NEAR(figure(output, "cold_band_margin_mv"), figure(whole.output, "cold_band_margin_mv"), 1e-6);
+    CHECK(output.find("channel_14_vctrl") == std::string::npos);
+    CHECK(output.find("channel_reach_") == std::string::npos);
+
+    // Without another table it prints the bands alone
+    Outcome bands = run_command("reach " + table + " --low 0.45 --high 1.05 --preset 0.75 --pick-only");
+    CHECK(bands.status == 0);
+    CHECK_NEAR(figure(bands.output, "channel_16_band"), 5, 0);
+    CHECK(bands.output.find("cold_band_") == std::string::npos);
+
+    // Channel 16 on band 5 misses where that band runs at most 350 MHz at the other temperature
+    std::string missed = write_file("missed.table", slower_ladder(5, band_rows(5, 350e6, 250e6)));
+    Outcome miss = run_command("reach " + table + " --low 0.45 --high 1.05 --preset 0.75 --pick-only --hot " + missed);
+    CHECK(miss.status == 0);
+    CHECK_NEAR(figure(miss.output, "channel_16_hot_reached"), 0, 0);
+    CHECK_NEAR(figure(miss.output, "channel_15_hot_reached"), 1, 0);
+    CHECK_NEAR(figure(miss.output, "cold_band_misses"), 1, 0);
+
+    // A band missing from either table fails with no figure
+    std::string text = picking_table();
+    std::size_t at = text.find("5 0.7500");
+    text.erase(at, text.find('\n', at) + 1 - at);
+    std::string gap = write_file("gap.table", text);
+    std::string no_band = write_file("noband.table", slower_ladder(5, ""));
+    check_failures({"reach " + gap + " --low 0.45 --high 1.05 --preset 0.75 --pick-only --cold " + cold,
+                    "reach " + table + " --low 0.45 --high 1.05 --preset 0.75 --pick-only --cold " + no_band,
+                    "reach " + table + " --low 0.45 --high 1.05 --preset 0.70 --pick-only --cold " + cold});
+}
+
 int main(int argc, char** argv)
 {
     return run_command_tests("test_tuning", argc, argv);

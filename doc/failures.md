@@ -56,6 +56,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Preset near the window's fast end.** With the search at vdd/3 the kept band locks wherever its curve meets the channel, so the ring's gain at lock ran from about 450 MHz/V (typical, 600 MHz, vctrl 0.54 V) to 930 MHz/V (fast, 600 MHz on band 0, vctrl 0.88 V). No per-band trim could hold both, and the model put the crossover at 2.1 MHz at fast on N = 12 with the best table. The preset tap is now 5/12 of vdd, the middle of the window, so every channel locks within half a band of mid-window, and one per-band table holds the crossover between 1.15 and 1.61 MHz at the three corners (loop model with the block runs of each corner).
 - **Unit current from the preset tap.** The pump forces its preset tap across the unit resistor, so moving the tap from vdd/3 to 5/12 of vdd raised every pump current by 25% (32 to 88 µA at typical) and would have put the crossover near 2 MHz. The unit resistor grew from 91 to 114 kΩ, which restores 25.8 to 70.7 µA.
 - **Pump sweeps under the compatibility mode.** The sign-off runs ngspice in its HSPICE compatibility mode, where every DC point with dn asserted goes through gmin stepping. The static sweeps, with ten steps between the recorded points, took 9 CPU-minutes a corner there against 20 s outside it. They now step straight between the recorded points, with identical currents.
+- **Clamp after a stopped reference.** Bench refstop at fast (band 1, trim 7) stops the reference after 200 ns in lock. The next feedback edge leaves dn held, the pump charges the 2 pF ripple capacitor at about 40 V/µs, and the high clamp, whose loop is slowed by its 1.4 pF gate pole and 50 kΩ degeneration against the clamp oscillation above, takes hold only about 150 ns later. vctrl peaks at 1.525 V, 385 mV past the window, and the ring slows to a 31.9 ns period meanwhile, though it never stops. The clamp then holds vctrl 27.4 mV past the window's slow end with the ring at 311 MHz. Row reference_stop_slowest (at least 280 MHz) is pending with that figure. A faster clamp path must not bring back the oscillation, so it is left for a change of the pump.
 
 ## Monitor
 
@@ -81,7 +82,7 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Settling oscillator.** The settling run's first behavioural oscillator, XSPICE d_osc behind a dac_bridge, drifted from its own phase by about 0.3% of a cycle per cycle while vctrl moved, so the settling run under-reacted and differed from the model by 13 to 18.6% of the step. The analog square model stays within 1 ps of an exact phase integrator and brings the difference to 6.4 to 6.8%.
 - **In-lock refinement.** At slow the ring runs 0.75% fast 40 ns after enable and settles near 120 ns, so a vctrl preset refined from an early plateau left the in-lock run 250 ps a cycle off lock. The refinement now reads its first plateau after 150 ns.
 - **Ring table windows.** After the band range widened to over four to one, the ring table's windows, set in periods of the fastest point, held less than one period of band 0 at the window's slow end, and bench model stopped with no figure. Two more probe plateaus read band 0 at both window ends, and each level's window now holds two periods of band 0 there.
-- **Tuning at the other temperature.** The cold-band run at slow jumped from the window's slow end to its fast end, and the new buffers' coupled inverters took over 10 ns to settle, so the divided output read 2259 ps against the ring's 2278 ps and band 7 at 0.45 V counted as undivided. Each point of the other-temperature runs now settles for 30 ns.
+- **Tuning at the other temperature.** The cold-band run at slow jumped from the window's slow end to its fast end, and the new buffers' coupled inverters took over 10 ns to settle, so the divided output read 2259 ps against the ring's 2278 ps and band 7 at 0.45 V counted as undivided. The other-temperature runs now step through the levels from the slow end to the fast end only, so vctrl only falls between plateaus, and each point settles for 10 ns.
 - **Sign check in lock.** The in-lock run judged each correction against the sign of the reference offset applied in that cycle. With the ring's higher gain the loop took back 68% of the 500 ps offset within five cycles at slow and its last error crossed zero (+24.7 ps against an offset of −500 ps), so a correct 0.08 mV move counted as a wrong sign. Each correction is now judged against the phase error measured at its reference edge, and an error within 5 ps of zero is not judged.
 - **Ripple run drift.** At slow the clock path's edges still drift by 34 ps peak to peak over the ripple run's window as the start settles, which a straight-line fit leaves in the interval error, so the run read 92 ps against the 54 ps that the ring's pushing (58.9 MHz/V) implies. The same run without ripple now serves as the reference, edge by edge, and the figure is 63 ps.
 - **Sign-off time with the divider runs.** The sign-off starts runs in the order of the locked rows, so the 60 runs of bench qdiv went ahead of the whole transistor loop, which started 36 minutes in and took 62 minutes. The specification rows took 98 minutes of the two hours that CI allows. The faults then took 26 minutes, because the sign-off gives each of the three faults an equal share of its eight cores, so the model bench of the trim fault ran two corners and then the third. Bench loop now runs 1.4 µs after the step instead of 1.6 µs, which saves about 6 minutes, and `make check` gives the sign-off one core more than the machine has, so each fault gets three.
@@ -91,3 +92,4 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Sign-off time with the extracted divider.** The extracted divider made each divider run about 50% dearer (153 against 100 CPU seconds), so in the clean-clone .ci/run of commit 21a0636 the whole loop started 44.5 minutes in and the specification rows took 94 minutes. The faults then took 4 minutes with the trim fault aimed at the new pump bench, but that fault must move a model row, so it is back on bandwidth_high and the model bench at three corners, about 15 minutes more. The loop benches now measure the pump beside the ring. Not fixed: the whole run is estimated at about 112 minutes here.
 - **Sign-off beside the monitor runs.** The clean-clone .ci/run of commit add96bf started while five monitor runs and a monitor_path run still held six of the eight cores, so for its first half hour fourteen ngspice runs shared them. Bench model then ran past its 30-minute limit at all three corners (it takes about 18 CPU-minutes alone), and bench settle past its 60 minutes at fast, so the model rows of that run (bandwidth, phase margin, jitter, supply jitter) and the settle rows at fast got no figure. Bench model was then run on its own at each corner with `make model`, at the same circuits and benches (commit f633432): bandwidth 1.48 to 1.59, 1.30 to 1.64 and 1.30 to 1.48 MHz, phase margin at least 60.4, 58.4 and 60.7°, jitter 11.7, 13.5 and 12.4 ps and supply jitter 60.3, 51.1 and 64.1 ps at typical, slow and fast, all met. `make settle CORNER=fast` at the same commit met its six rows: step 1903 ps, last-ten error 53.7 ps, model mismatch 6.8 %, no count or sign errors, spur −37.2 dBc. A sign-off run needs the machine to itself.
 - **Tuning bench time limit.** With eight benches running at once, the clock-path sweep took 27 to 29 minutes at typical and slow and ran past the 30-minute limit at fast, so range_low, range_high and band_overlap got no figure at fast. The tuning bench now has 60 minutes a corner, and the whole loop is listed first so that the longest run starts first.
+- **Sign-off time, third try.** A sign-off run of commit 85a71e6 with the revised lock, on this machine with nothing else running, took 25 minutes for the specification rows and 5 for the faults: the whole loop took 1127 CPU seconds, bench model 366 to 409 a corner and bench settle 704 to 891, about a third of the CPU seconds of the official CI run of commit f1cf445 (bench model about 1100 a corner there). No circuit and no loop bench changed between the two commits, so the machine made that difference, and the CI time must be judged on the machine that runs it. The benches now measure only what their rows read: bench temperature runs the eight bands at the preset and the window's fast end instead of the whole sweep (412 against 498 CPU seconds at typical), bench qdiv starts each input order with the swap that the detector calls for (30 against 43 to 49 CPU seconds a run), bench model runs the ring's noise at typical only (264 against 304 to 366 CPU seconds at slow) and bench pump only its static sweep (28 against 37). The divider's I/Q error moved by up to 0.005° through the time points that the removed stops placed, within the bench's 0.02° accuracy, and the other-temperature lock points of bench temperature by up to 0.2 mV through its longer windows.

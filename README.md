@@ -18,7 +18,7 @@ Every analog block is a hand-written ngspice subcircuit in circuits/, and circui
 
 ## Results
 
-Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. The table is that of the schematic divider. The divider is now drawn, and every bench simulates its extraction. The clean-clone run of commit add96bf on the extracted divider gives at most 1.86° of I/Q error over its 60 divider runs and no channel missed by row cold_band, but it lost its model bench to the bench's time limit while monitor runs shared the machine (doc/failures.md, "Sign-off beside the monitor runs"), so this table has not been replaced yet. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature repeats the tuning sweep and takes the picked bands to the other temperature extremes; both keep the whole sign-off inside CI's two hours (doc/failures.md).
+Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. The table is that of the schematic divider. The divider is now drawn, and every bench simulates its extraction. The clean-clone run of commit add96bf on the extracted divider gives at most 1.86° of I/Q error over its 60 divider runs and no channel missed by row cold_band, but it lost its model bench to the bench's time limit while monitor runs shared the machine (doc/failures.md, "Sign-off beside the monitor runs"), so this table has not been replaced yet. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature runs the eight bands at the preset and the window's fast end, picks each channel's band there and takes the picked bands to the other temperature extremes (doc/failures.md).
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ To build from source, run the tests and the whole sign-off (98 minutes on eight 
 
     make check
 
-One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). The monitor benches run apart from the sign-off run, because one monitor run costs one to two CPU-hours: `make monitor CORNER=slow FCLK=300e6` and `make monitor_path CORNER=typical`. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
+One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). The monitor benches run apart from the sign-off run, because one monitor run costs one to two CPU-hours: `make monitor CORNER=slow FCLK=300e6` and `make monitor_path CORNER=typical`. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
 
 The model can be run on its own from a parameter file that a bench wrote (SIGNOFF_DIR/model.params):
 
@@ -123,7 +123,7 @@ The model can be run on its own from a parameter file that a bench wrote (SIGNOF
 |---|---|
 | circuits/ | One subcircuit per block, and the top level lanepll.spice |
 | rtl/ | The controller, one module per file, and its Icarus reset test in rtl/tests/ |
-| benches/ | The command benches of the sign-off (tuning.sh for benches tuning and temperature, fbdiv.sh, qdiv.sh, ripple.sh, model.sh for benches model, settle and loop, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/ |
+| benches/ | The command benches of the sign-off (tuning.sh for benches tuning and temperature, fbdiv.sh, qdiv.sh, ripple.sh, model.sh for benches model, settle, loop and pump, refstop.sh for the reference-stop run, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/ |
 | model/ | The loop model (lanemodel), the measurement code (lanemeasure: measure, ringfit and tuning) and their unit tests |
 | layout/ | The klayout.db script that draws qdiv (qdiv.py) and the one that takes its picture (png.py) |
 | signoff/ | lanepll.toml, the drawn divider's qdiv.toml, the locked limits lanepll.limits.toml and qdiv.limits.toml, and pending |

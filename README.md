@@ -89,9 +89,22 @@ The plots are made by doc/plots.py from a sign-off run folder: lock_typical.png 
 
 The monitor benches run apart from the sign-off (`make monitor`, `make monitor_path`), and doc/monitor_runs.md records their runs, failures too: the six monitor runs of commit f1cf445 stopped before read 7, and every code that the controller returned before that reads within 0.5° of the injected error at typical and slow and within 1.5° at fast. Figures from the controller's flow are not available yet, and doc/datasheet.md gives the drawn divider's own figures. signoff/pending lists each open item with its reason.
 
+### Reference stop
+
+Bench refstop runs the phase detector, the pump, the filter and the ring (band 1, trim 7) at fast, locked for 200 ns, and then stops the reference. The figures below come from the clean-clone .ci/run of commit e108de2 (schematic of every block but the divider, which this bench does not hold).
+
+| Figure | Limit | Fast |
+|---|---|---|
+| Ring frequency over the last 50 ns (MHz) | at least 280 (own row) | 310.8 |
+| Final vctrl beyond the window's slow end (mV) | at most 35.5 (own row) | 27.4 |
+| Lowest ring frequency after the stop (MHz) | at least 280 (own row, pending) | 31.3 |
+| Highest vctrl after the stop (V) | | 1.525 |
+
+The high clamp takes hold about 150 ns after the stop, so vctrl first overshoots the window by 385 mV and the ring slows to a 31.9 ns period, though it never stops (doc/failures.md, "Clamp after a stopped reference"). In the same CI run the logic bench's case reference_stopped_20us, the controller closed around the loop model, raised lol 0.66 µs into a 20 µs stop of the reference and locked again after it returned.
+
 ### Limits still missed
 
-No binding row is missed. Two stretch rows, which gate nothing, are missed. The integrated jitter is 11.6 ps at typical against the stretch 10 ps, because the pump's share grew when its trim came down with the ring's higher gain. The I/Q error exceeds the stretch 1.5° in 8 of the 60 divider runs (worst 1.89°). Design runs of the divider path outside sign-off put the buffers' own share at up to 1.4° on one edge, against the 0.5° that the budget gives them.
+No binding row of the specification is missed. Row reference_stop_slowest of the project's own is missed and pending (above). Two stretch rows, which gate nothing, are missed. The integrated jitter is 11.6 ps at typical against the stretch 10 ps, because the pump's share grew when its trim came down with the ring's higher gain. The I/Q error exceeds the stretch 1.5° in 8 of the 60 divider runs (worst 1.89°). Design runs of the divider path outside sign-off put the buffers' own share at up to 1.4° on one edge, against the 0.5° that the budget gives them.
 
 ## Getting started
 
@@ -101,9 +114,29 @@ To build the model and the measurement code and run the unit tests and the contr
 
     make test
 
-To build from source, run the tests and the whole sign-off (98 minutes on eight cores for the run above: 82 for the specification rows, 13 for the faults):
+To build from source, run the tests and the whole sign-off:
 
     make check
+
+### Run time
+
+The clean-clone .ci/run of commit e108de2, on an eight-core machine with nothing else running, took 31.3 minutes and 194 CPU-minutes in all: 1.5 minutes to build and test, 25.1 minutes for the specification rows and 5.3 minutes for the faults. The specification's 30-minute aim is missed, because the whole transistor loop alone takes 23 CPU-minutes, starts first and ends last, and the faults then rerun their rows at every corner after it (the trim fault reruns bench model at three corners). Runs on earlier machines of the project took about three times the CPU seconds for the same benches (doc/failures.md, "Sign-off time, third try"), so a slower machine or one with fewer cores will take far longer.
+
+| Bench | Runs | CPU seconds (typical / slow / fast) | Wall seconds, longest run |
+|---|---|---|---|
+| loop | 1 | 1377 | 1506 |
+| settle | 3 | 904 / 840 / 1009 | 1153 |
+| model | 3 | 399 / 315 / 365 | 477 |
+| tuning | 3 | 241 / 212 / 270 | 338 |
+| qdiv | 60 | 733 / 695 / 776 (20 runs each) | 54 |
+| fbdiv | 3 | 64 / 60 / 79 | 89 |
+| temperature | 3 | 425 / 160 / 233 | 446 |
+| ripple | 3 | 236 / 238 / 300 | 313 |
+| pump | 3 | 26 / 22 / 28 | 32 |
+| refstop | 1 | 125 (fast) | 127 |
+| logic | 1 | 1 | 1 |
+
+.ci/run prints these figures for every run, and the CPU time of the whole run at its end.
 
 One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). The monitor benches run apart from the sign-off run, because one monitor run costs one to two CPU-hours: `make monitor CORNER=slow FCLK=300e6` and `make monitor_path CORNER=typical`. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
 

@@ -49,9 +49,16 @@ figure() {
   printf '%s' "$value"
 }
 
-# Print the CPU seconds of this bench's simulations and measurements so far
-# times counts the children that this shell has waited for, so a subshell's own children are not counted here.
-print_cpu() {
+# Set cpu_now to the CPU seconds of the simulations and measurements that this shell has run so far
+# Call it in the bench's own shell, since times in a command substitution counts only that subshell's children.
+read_cpu() {
   times > "$SIGNOFF_DIR/cpu.times"
-  echo "cpu_s = $(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' "$SIGNOFF_DIR/cpu.times")"
+  cpu_now=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' \
+    "$SIGNOFF_DIR/cpu.times")
+}
+
+# Print the bench's CPU seconds so far
+print_cpu() {
+  read_cpu
+  echo "cpu_s = $cpu_now"
 }

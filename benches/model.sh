@@ -25,13 +25,11 @@ threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 params=$SIGNOFF_DIR/model.params
 
 # Report the CPU seconds that ngspice and the other children used since the last mark
-# times runs in this shell, since a subshell's own children are not the bench's.
 cpu_mark=0
 mark_cpu() {
   local name=$1 now
-  times > "$SIGNOFF_DIR/cpu.times"
-  now=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' \
-    "$SIGNOFF_DIR/cpu.times")
+  read_cpu
+  now=$cpu_now
   echo "bench: $name took $(awk -v a="$now" -v b="$cpu_mark" 'BEGIN { printf "%.1f", a - b }') CPU seconds" >&2
   echo "${name}_cpu_s = $(awk -v a="$now" -v b="$cpu_mark" 'BEGIN { printf "%.1f", a - b }')"
   cpu_mark=$now

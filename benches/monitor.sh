@@ -295,5 +295,4 @@ else
   echo "fin_mhz = $(awk -v f="$fin" 'BEGIN { print f / 1e6 }')"
 fi
 
-times > cpu.times
-echo "cpu_s = $(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total }' cpu.times)"
+print_cpu

@@ -47,6 +47,13 @@ read_second=82e-9
 end_second=96e-9
 span=$(awk -v p="$period" 'BEGIN { printf "%.6e", 4 * p }')
 deck=$SIGNOFF_DIR/qdiv.sp
+
+# Swap that the detector calls for in an input order, after or before
+# The divider keeps the input order and the detector samples Q on the rising edge of I, so with the swap low it
+# reads 0 for Q after I at the ring and 1 for Q before I.
+order_swap() {
+  if [ "$1" = after ]; then echo 0; else echo 1; fi
+}
 {
   echo "* Divider path quadrature at $SIGNOFF_CORNER"
   echo ".include \"$SIGNOFF_HEADER\""
@@ -67,10 +74,8 @@ deck=$SIGNOFF_DIR/qdiv.sp
 
     # Set the swap that the order calls for
     # Each order starts with the swap that the detector calls for in that order, because a swap that lands mid-run
-    # upsets the buffers' coupling and a second run from the start would pay the divider's start again. The divider
-    # keeps the input order and the detector samples Q on the rising edge of I, so with the swap low it reads 0 for Q
-    # after I at the ring and 1 for Q before I.
-    swap=$([ "$order" = 1 ] && echo 0 || echo 1)
+    # upsets the buffers' coupling and a second run from the start would pay the divider's start again.
+    swap=$(order_swap "$name")
 
     # Run both skews, reading the detector once each has settled
     # reset clears the last run's end time, which would void the stops, and keeps the mismatch sample.
@@ -128,7 +133,7 @@ table=$SIGNOFF_DIR/qdiv.cases
 spread=0
 : > "$table"
 for name in after before; do
-  set_swap=$([ "$name" = after ] && echo 0 || echo 1)
+  set_swap=$(order_swap "$name")
   data=$SIGNOFF_DIR/qdiv_${name}.dat
   for skew in 5 -5; do
     if [ "$skew" = 5 ]; then end_time=$end_first; else end_time=$end_second; fi

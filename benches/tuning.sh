@@ -1,9 +1,7 @@
 #!/usr/bin/env bash
 # Ring, divider and buffer tuning over bands and the control window
 # Bench tuning runs the sweep at the corner's temperature. Bench temperature runs every band at the preset and the
-# window's fast end alone, then takes the bands that the search picks there to the other temperature extremes. They
-# are two benches because the sign-off queues runs in the order of the rows, and the rows of the second are the
-# project's own, which come after the whole transistor loop.
+# window's fast end alone, then takes the bands that the search picks there to the other temperature extremes.
 set -euo pipefail
 mode=${1:-tuning}
 case "$mode" in
@@ -131,18 +129,26 @@ estimate() {
     printf "%.4e", 0.95 * exp((1 - x) * ((1 - y) * log(a) + y * log(c)) + x * ((1 - y) * log(d) + y * log(e))) }'
 }
 
-# Sweep every band at the six window points, the preset and band 7 at the top point, in one run (bench tuning)
-if [ "$mode" = tuning ]; then
-  points=()
+# Run every band at each of LEVELS, and any further band:vctrl points, in one run at the corner's temperature
+sweep_bands() {
+  local name=$1 levels=$2 band vctrl point points=()
+  shift 2
   for band in 0 1 2 3 4 5 6 7; do
-    for vctrl in $grid $preset; do
+    for vctrl in $levels; do
       points+=("$band:$vctrl:$(estimate "$band" "$vctrl")")
     done
   done
-  points+=("7:$top:$(estimate 7 "$top")")
-  tuning_schedule "$(awk -v u="$unit" 'BEGIN { print 5 * u }')" "${points[@]}" > "$SIGNOFF_DIR/tuning.schedule"
-  tuning_deck tuning "$SIGNOFF_DIR/tuning.schedule" "$step" "$SIGNOFF_TEMP"
-  tuning_steps tuning "$step"
+  for point in "$@"; do
+    points+=("$point:$(estimate "${point%%:*}" "${point#*:}")")
+  done
+  tuning_schedule "$(awk -v u="$unit" 'BEGIN { print 5 * u }')" "${points[@]}" > "$SIGNOFF_DIR/$name.schedule"
+  tuning_deck "$name" "$SIGNOFF_DIR/$name.schedule" "$step" "$SIGNOFF_TEMP"
+  tuning_steps "$name" "$step"
+}
+
+# Sweep every band at the six window points, the preset and band 7 at the top point (bench tuning)
+if [ "$mode" = tuning ]; then
+  sweep_bands tuning "$grid $preset" "7:$top"
 
   # Split off band 7 at the top point
   table=$SIGNOFF_DIR/tuning.grid
@@ -178,15 +184,7 @@ fi
 # Measure every band at the preset and the window's fast end in one short run (bench temperature)
 # The search reads each band's output at the preset, and a band runs fastest at the fast end, which sets the time
 # step of the other runs as the sweep's table did.
-points=()
-for band in 0 1 2 3 4 5 6 7; do
-  for vctrl in $preset $low; do
-    points+=("$band:$vctrl:$(estimate "$band" "$vctrl")")
-  done
-done
-tuning_schedule "$(awk -v u="$unit" 'BEGIN { print 5 * u }')" "${points[@]}" > "$SIGNOFF_DIR/tuning_picking.schedule"
-tuning_deck tuning_picking "$SIGNOFF_DIR/tuning_picking.schedule" "$step" "$SIGNOFF_TEMP"
-tuning_steps tuning_picking "$step"
+sweep_bands tuning_picking "$preset $low"
 table=$SIGNOFF_DIR/tuning_picking.table
 
 # Pick each channel's band at the preset

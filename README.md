@@ -72,10 +72,6 @@ The loop benches start from the controller's own choice. In bench model, bench s
 | Trim, from the controller's table | 0 | 1 | 0 |
 | vctrl preset after the clock-path refinement (V) | 0.749 | 0.659 | 0.822 |
 | Jitter by source: ring, resistor, pump, reference (ps) | 6.7, 3.8, 8.6, 0.9 | 6.2, 4.6, 11.4, 0.9 | 11.0, 2.7, 5.9, 0.9 |
-| Bench model CPU seconds | 1059 | 981 | 1171 |
-| Bench settle CPU seconds: all, settling run, in-lock run | 1943, 164, 1080 | 1833, 164, 1013 | 2241, 143, 1325 |
-| Bench loop CPU seconds: all, whole-loop transient, model (search and step) | 2885.7, 2207.7, 1.0 | | |
-| Bench ripple CPU seconds | 699 | 635 | 826 |
 
 The settling run keeps the kit PFD, the transistor pump and the loop filter, and replaces the ring, divider, buffers and counters by a phase integrator fitted to the ring table of that corner. The in-lock run is the whole transistor loop (circuits/lanepll.spice), started with the feedback edges on the reference, then ten reference cycles with the reference 500 ps late for five and 500 ps early for five. The spur is read over those ten cycles, so the offsets' own pump pulses are in it.
 
@@ -104,7 +100,7 @@ The high clamp takes hold about 150 ns after the stop, so vctrl first overshoots
 
 ### Limits still missed
 
-No binding row of the specification is missed. Row reference_stop_slowest of the project's own is missed and pending (above). Two stretch rows, which gate nothing, are missed. The integrated jitter is 11.6 ps at typical against the stretch 10 ps, because the pump's share grew when its trim came down with the ring's higher gain. The I/Q error exceeds the stretch 1.5° in 8 of the 60 divider runs (worst 1.89°). Design runs of the divider path outside sign-off put the buffers' own share at up to 1.4° on one edge, against the 0.5° that the budget gives them.
+No binding row of the specification is missed. Row reference_stop_slowest of the project's own is missed and pending (above), after one attempt. Two stretch rows, which gate nothing, are missed, each after one attempt at this design. In the clean-clone .ci/run of commit fce0a31, on the extracted divider, the integrated jitter is 11.7 ps at typical against the stretch 10 ps (model estimate; ring 6.8, resistor 3.8, pump 8.6, reference 0.9 ps), because the pump's share grew when its trim came down with the ring's higher gain. In the same run the I/Q error exceeds the stretch 1.5° in 7 of the 60 divider runs, with 1.86° at worst (extracted divider, schematic buffers).
 
 ## Getting started
 

@@ -29,9 +29,14 @@ build/gds/qdiv.gds: layout/qdiv.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/qdiv.py $@
 
-# One bench at one corner, while designing
+# One bench at one corner, while designing, with AT="vdd=1.71 temp=-40" for a crossing
+AT ?=
+empty :=
+space := $(empty) $(empty)
+AT_FLAGS = $(foreach setting,$(AT),--at $(setting))
+AT_SUFFIX = $(if $(strip $(AT)),-$(subst =,,$(subst $(space),-,$(strip $(AT)))))
 tuning temperature fbdiv ripple pump refstop model settle loop: all layout
-	$(SIM) $@ --corner $(CORNER) --out build/sim/$@-$(CORNER) -j 1
+	$(SIM) $@ --corner $(CORNER) $(AT_FLAGS) --out build/sim/$@-$(CORNER)$(AT_SUFFIX) -j 1
 
 # Divider path over its ten mismatch samples at one corner
 qdiv: all layout

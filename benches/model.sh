@@ -20,6 +20,7 @@ fi
 
 ratio=14
 fref=25e6
+charge_lead=50e-12
 ring_target=$(awk -v n=$ratio -v f=$fref 'BEGIN { printf "%.6e", 2 * n * f }')
 threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 params=$SIGNOFF_DIR/model.params
@@ -268,6 +269,111 @@ compare_model() {
   echo "model_lock_error_ps = $(figure lock_error_ps "$model_step")"
   echo "step_mismatch_pct = $(figure step_mismatch_pct "$comparison")"
   echo "compared_cycles = $(figure cycles "$comparison")"
+
+  # Static offsets of the transistors and the model side by side
+  echo "bench: transistor_offset_ps is the phase error at which the transistor phase detector and pump leave no net charge on vctrl in a cycle, on the line through coincident edges and a $charge_lead s feedback lead (trim $trim, vctrl held at $vctrl_lock V)" >&2
+  echo "transistor_offset_ps = $transistor_offset"
+  echo "bench: model_offset_ps is the phase error at which the model's pump currents, overlap, switching charge and leakage balance, at the step's last vctrl" >&2
+  echo "model_offset_ps = $(figure offset_ps "$model_step")"
+  echo "bench: model_final_error_ps is the model's phase error at the last cycle of its step, beside the transistor run's own" >&2
+  echo "model_final_error_ps = $(figure final_error_ps "$model_step")"
+}
+
+# Mean 10-90% rise time of a node over the last ten rising edges of a run
+rise_time() {
+  local data=$1 column=$2 from=$3 low high
+  low=$("$measure" edges "$data" "$column" --threshold "$(awk -v v="$vdd" 'BEGIN { print 0.1 * v }')" --from "$from")
+  high=$("$measure" edges "$data" "$column" --threshold "$(awk -v v="$vdd" 'BEGIN { print 0.9 * v }')" --from "$from")
+  awk 'NR == FNR { low[++lows] = $1; next } { high[++highs] = $1 }
+    END {
+      j = 1
+      for (i = 1; i <= lows; i++) {
+        while (j <= highs && high[j] < low[i]) j++
+        if (j > highs || (i < lows && high[j] > low[i + 1])) continue
+        rise[++count] = high[j] - low[i]
+      }
+      if (count < 10) exit 1
+      for (k = count - 9; k <= count; k++) total += rise[k]
+      printf "%.4e", total / 10
+    }' <(printf '%s\n' "$low") <(printf '%s\n' "$high") || {
+    echo "bench: fewer than ten whole rising edges of $column in $data" >&2
+    exit 1
+  }
+}
+
+# Net pump charge of a reference cycle at the lock point, for coincident edges and for the feedback leading
+# The phase detector's delay depends on its input edges, so the run's own reference and feedback edges are copied:
+# ramps of their 10-90% rise time over 0.8, through 200 Ohm. The transistor phase detector drives the pump, and a
+# source holds vctrl at the model's lock point, as in the pump's own runs. The first cycle sets the detector's state,
+# the second has coincident edges and the third the feedback charge_lead early. Each cycle is integrated over its whole
+# 40 ns, since the pump's tail after a reset lasts several ns. The charge of the second cycle goes to the model, and
+# the two together give the transistors' static offset.
+measure_pump_charge() {
+  local data=$1 from=$2 deck=$SIGNOFF_DIR/pump_charge.sp log=$SIGNOFF_DIR/pump_charge.log lead=$charge_lead
+  local half reference_rise feedback_rise coincident leading applied
+  half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+  reference_rise=$(rise_time "$data" 'v(ref)' "$from")
+  feedback_rise=$(rise_time "$data" 'v(fb)' "$from")
+  echo "reference_rise_ps = $(awk -v t="$reference_rise" 'BEGIN { printf "%.1f", t * 1e12 }')"
+  echo "feedback_rise_ps = $(awk -v t="$feedback_rise" 'BEGIN { printf "%.1f", t * 1e12 }')"
+  {
+    pump_deck_head "Pump charge at the lock point"
+    echo ".options method=trap bypass=0"
+    echo "vref_edge ref_source 0 pwl($(charge_edges "$reference_rise" 0))"
+    echo "rref ref_source ref 200"
+    echo "vfb_edge fb_source 0 pwl($(charge_edges "$feedback_rise" $lead))"
+    echo "rfb fb_source fb 200"
+    for bit in 0 1 2; do
+      pump_drive trim$bit "$(level $(( trim & (1 << bit) )))" 1k
+    done
+    pump_drive en "$vdd" 1k
+    pump_drive preset 0 1k
+    echo "vvctrl vctrl 0 dc $vctrl_lock"
+    echo "Xpfd vdd 0 ref fb up upb dn dnb pfd"
+    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset en vctrl chargepump"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "tran 2p 122n 0 5p"
+    echo "meas tran coincident_charge integ i(vvctrl) from=41n to=81n"
+    echo "meas tran leading_charge integ i(vvctrl) from=81n to=121n"
+    echo "meas tran reference_edge when v(ref)=$half rise=3"
+    echo "meas tran feedback_edge when v(fb)=$half rise=3"
+    echo "let applied_lead = reference_edge - feedback_edge"
+    echo "print applied_lead"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  pump_check_measures "$log"
+  coincident=$(pump_value "$log" coincident_charge)
+  leading=$(pump_value "$log" leading_charge)
+  applied=$(pump_value "$log" applied_lead)
+
+  # Find where the net charge crosses zero, on the line through the two cycles
+  # A leading feedback edge lengthens dn, so it must add charge.
+  transistor_offset=$(awk -v q0="$coincident" -v q1="$leading" -v e1="$applied" 'BEGIN {
+    if (!(e1 > 0) || !(q1 > q0)) exit 1
+    printf "%.4f", -q0 * e1 / (q1 - q0) * 1e12
+  }') || {
+    echo "bench: a feedback lead of $applied s moved the pump charge from $coincident C to $leading C" >&2
+    exit 1
+  }
+  echo "# pump_charge from pump_charge (trim $trim, vctrl $vctrl_lock V held, coincident edges of the run's rise times), schematic at $SIGNOFF_CORNER" >> "$params"
+  echo "pump_charge $trim $vctrl_lock $coincident" >> "$params"
+  echo "pump_coincident_charge_fc = $(awk -v q="$coincident" 'BEGIN { printf "%.4f", q * 1e15 }')"
+  echo "pump_leading_charge_fc = $(awk -v q="$leading" 'BEGIN { printf "%.4f", q * 1e15 }')"
+  mark_cpu pump_charge
+}
+
+# Edges for the charge run: three cycles from 2 ns with ramps of RISE/0.8, the third LEAD early
+charge_edges() {
+  awk -v v="$vdd" -v ramp="$(awk -v r="$1" 'BEGIN { print r / 0.8 }')" -v lead="$2" 'BEGIN {
+    printf "0 0"
+    for (k = 0; k < 3; k++) {
+      t = 2e-9 + 40e-9 * k - (k == 2 ? lead : 0)
+      printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - ramp / 2, t + ramp / 2, v, t + 20e-9 - ramp / 2, v, t + 20e-9 + ramp / 2
+    }
+  }'
 }
 
 # Gate capacitance that the stopped ring puts on vctrl at the lock point
@@ -367,6 +473,7 @@ settle_run() {
   echo "settle_final_error_ps = $(figure last_ps "$phase_text")"
   echo "settle_cycles = $pairs"
 
+  measure_pump_charge "$SIGNOFF_DIR/settle.dat" "$from"
   compare_model "$SIGNOFF_DIR/settle.dat" "$SIGNOFF_DIR/settle.rows" 'v(xfilter.zero)' "$from"
   mark_cpu settle_model
 }
@@ -453,6 +560,7 @@ loop_run() {
   echo "power_mw = $(figure power_mw "$power")"
 
   # Model from the same start, and its speed against the transient
+  measure_pump_charge "$data" "$(awk -v t="$enable" 'BEGIN { print t + 1e-9 }')"
   compare_model "$data" "$SIGNOFF_DIR/loop.rows" 'v(xpll.xfilter.zero)' "$(awk -v t="$enable" 'BEGIN { print t + 1e-9 }')"
   local speedup
   speedup=$(awk -v a="$(analysis_seconds "$SIGNOFF_DIR/loop.log")" -v b="$(figure cpu_s "$model_step")" \

@@ -29,10 +29,10 @@ rp0 p0_source p0 1k $ ring swing over its stage tail current, 0.85 to 1.7 kOhm o
 rn0 n0_source n0 1k
 rp2 p2_source p2 1k
 rn2 n2_source n2 1k
-XCp0 p0 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ the ring's own 133 fF on each phase
-XCn0 n0 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCp2 p2 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCn2 n2 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCp0 p0 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ the ring's own 105 fF on each phase
+XCn0 n0 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XCp2 p2 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XCn2 n2 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 
 Xdut vdd 0 p0 n0 p2 n2 div_en dbias0 dbias1 dbias2 qswap qorder vbias i_p i_n q_p q_n divpath
 

@@ -84,10 +84,11 @@ measure_ring_table() {
   echo "bench: ring table over $low to $high V and the preset $preset V" >&2
 
   # Probe the slowest band at both window ends, then the fastest point
-  # The ring starts near 30 ns, so the first plateau settles for 45 ns.
-  printf '0 %s 0 4.5e-8 5.5e-8\n0 %s 5.5e-8 6.5e-8 7.2e-8\n7 %s 7.2e-8 8.2e-8 8.8e-8\n' "$high" "$low" "$low" \
+  # The ring starts near 30 ns at typical and 45 ns at ss, 1.71 V and -40 C, where band 0 runs near 85 MHz at the
+  # slow end and still drifts by 1% at 70 ns, so the first plateau settles for 90 ns and holds 30 ns.
+  printf '0 %s 0 9e-8 1.2e-7\n0 %s 1.2e-7 1.3e-7 1.37e-7\n7 %s 1.37e-7 1.47e-7 1.53e-7\n' "$high" "$low" "$low" \
     > "$SIGNOFF_DIR/ring_probe.schedule"
-  ring_plateau_deck ring_probe "$SIGNOFF_DIR/ring_probe.schedule" 88n 20p
+  ring_plateau_deck ring_probe "$SIGNOFF_DIR/ring_probe.schedule" 153n 20p
   ring_plateau_frequencies "$SIGNOFF_DIR/ring_probe.dat" "$SIGNOFF_DIR/ring_probe.schedule" "$SIGNOFF_DIR/ring_probe.table"
   local slow_high slow_low
   read -r slow_high slow_low fastest < <(awk '{ f[NR] = $3 } END { print f[1], f[2], f[3] }' "$SIGNOFF_DIR/ring_probe.table")
@@ -96,8 +97,10 @@ measure_ring_table() {
 
   # Schedule every band at each level, levels from slow to fast, bands down and up in turn
   # A rise in vctrl slews the tail bias for over 10 ns, so the schedule has none. Band changes and falls in vctrl
-  # settle within 6.5 periods of the fastest point (8 ns at slow). Each window holds two periods of band 0 at its
-  # level, read from the line between the two probes of band 0, since the bands now span over four to one.
+  # settle within 6.5 periods of the fastest point (8 ns at slow), and never in less than three periods of band 0 at
+  # that level, since a band change at the slow end took 40 ns to settle at ss, 1.71 V and -40 C. Each window holds
+  # two periods of band 0 at its level, read from the line between the two probes of band 0, since the bands now span
+  # over four to one.
   awk -v low="$low" -v high="$high" -v preset="$preset" -v unit="$(awk -v f="$fastest" 'BEGIN { print 1 / f }')" \
       -v slow_high="$slow_high" -v slow_low="$slow_low" 'BEGIN {
     for (k = 0; k < 4; k++) level[k + 1] = sprintf("%.4f", high - (high - low) * k / 3)
@@ -112,7 +115,8 @@ measure_ring_table() {
       if (window < 3.5 * unit) window = 3.5 * unit
       for (i = 0; i < 8; i++) {
         band = (k % 2) ? 7 - i : i
-        settle = (t == 0) ? 45e-9 : 6.5 * unit
+        settle = (t == 0) ? 90e-9 : 6.5 * unit
+        if (t > 0 && settle < 3 / slowest) settle = 3 / slowest
         printf "%d %s %.4e %.4e %.4e\n", band, level[k], t, t + settle, t + settle + window
         t += settle + window
       }

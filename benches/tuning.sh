@@ -82,7 +82,9 @@ tuning_steps() {
 # A rise in vctrl slews the ring's tail bias for over 10 ns, so the schedule has none. Band changes and falls in
 # vctrl settle within 5 periods of the fastest point (the ring's periods then spread by 0.2% at typical), and the
 # first plateau gets 80 ns for the start, since the divider runs off half the ring until about 45 ns at typical
-# and past 58 ns at slow. Each window
+# and past 58 ns at slow. A plateau never settles for less than three of its own periods, because at ss, 1.71 V
+# and -40 C the replica amplifier has only about 80 mV of headroom at the slow end, and band 0 there took 40 ns
+# to settle after the band change. Each window
 # holds 3 periods of its point's estimate, so at least one whole output period.
 tuning_schedule() {
   local settle=$1
@@ -96,6 +98,7 @@ tuning_schedule() {
         if (current >= 4) { from = last; to = first; by = -1 } else { from = first; to = last; by = 1 }
         for (i = from; by * i <= by * to; i += by) {
           settle = (t == 0) ? 80e-9 : change
+          if (t > 0 && 3 / estimate[i] > settle) settle = 3 / estimate[i]
           window = 3 / estimate[i]
           printf "%d %s %.4e %.4e %.4e\n", band[i], level[i], t, t + settle, t + settle + window
           t += settle + window; current = band[i]
@@ -109,8 +112,10 @@ tuning_schedule() {
 # They give the time step (51 steps a cycle of the fastest point) and each point's estimate, interpolated in log
 # frequency over band and vctrl. Both curves bend so that the interpolation reads low (by up to a quarter inside
 # the table at typical), and the estimate is cut by a further 5%. Only the ring's frequencies are used, so the
-# probe's short windows may leave the output undivided.
-printf '7 %s 0 5e-8 5.8e-8\n0 %s 5.8e-8 7e-8 8.2e-8\n0 %s 8.2e-8 9e-8 9.6e-8\n7 %s 9.6e-8 1.02e-7 1.06e-7\n' \
+# probe's short windows may leave the output undivided. At ss, 1.71 V and -40 C the ring starts only after about
+# 45 ns, band 0 runs at about 72 MHz at the slow end and takes 40 ns to settle after the band change, so the
+# slow-end windows hold four of its periods.
+printf '7 %s 0 7e-8 1e-7\n0 %s 1e-7 1.4e-7 2e-7\n0 %s 2e-7 2.08e-7 2.14e-7\n7 %s 2.14e-7 2.2e-7 2.24e-7\n' \
   "$high" "$high" "$low" "$low" > "$SIGNOFF_DIR/tuning_probe.schedule"
 tuning_deck tuning_probe "$SIGNOFF_DIR/tuning_probe.schedule" 25p "$SIGNOFF_TEMP"
 read -r slow_high fast_high fast_low slow_low < <(awk '

@@ -56,14 +56,19 @@ XMp_t2a psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32
 XMp_t2b psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_t2c psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_t2d psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* Pass pbias to each segment through a transmission gate. pbias sits between 0.39 and 0.63 V, where the PMOS half
+* barely conducts (at ss, 1.71 V, -40 C not at all), so the NMOS half carries it.
 XMp_on0 pgate0 trim0_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on0_n pgate0 trim0 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ at least 80 uS at pbias over the corners
 XMp_off0 pgate0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_on1 pgate1 trim1_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on1_n pgate1 trim1 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_off1 pgate1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_on2 pgate2 trim2_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on2_n pgate2 trim2 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_off2 pgate2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsw_dn dn_on dnb psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps psrc in saturation at 86 uA
-XMen_dn vctrl en_b dn_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ static while enabled, so it adds no switching skew
+XMen_dn vctrl en_b dn_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ static while enabled, but its drop has no copy in the dump path, which leaves the settled loop about 50 ps off
 XMsw_dnd vrep dn psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwire_psrc psrc vss 3f $ wire estimate
 
@@ -79,11 +84,13 @@ XMn_t2a nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16
 XMn_t2b nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMn_t2c nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMn_t2d nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMn_on0 ngate0 trim0 nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Pass nbias to each segment. nbias sits between 0.67 and 0.77 V, where a PMOS half would barely conduct, so the NMOS pass is
+* widened instead.
+XMn_on0 ngate0 trim0 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 49 uS at ss, 1.71 V, -40 C, where the body effect left a minimum pass 5 uS
 XMn_off0 ngate0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn_on1 ngate1 trim1 nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn_on1 ngate1 trim1 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn_off1 ngate1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn_on2 ngate2 trim2 nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn_on2 ngate2 trim2 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn_off2 ngate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsw_up up_on up nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps nsrc in saturation at 86 uA
 XMen_up vctrl en up_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -99,8 +106,9 @@ XMx_n1 x_nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16
 XMx_n2 x_nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Filter vctrl into the amplifier. Pump pulses and clamp steps move vctrl by Icp*R within nanoseconds, and fed straight in they moved nbias through Cm, so at the low clamp the up current oscillated near 9 MHz.
-XRm_in vctrl m_in vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm
-XCm_in m_in vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, 0.4 MHz low-pass
+* Returned to vss, the low-pass drew 5 uS from vctrl at 10 MHz, a third of what kept vctrl from following supply ripple.
+XRm_in vctrl m_in vdd sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm, over an nwell on vdd like XR1 of the filter
+XCm_in m_in vdd sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, 0.4 MHz low-pass, returned to vdd like the loop filter
 XMm_tail m_src pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMm1 m_mir x_node m_src vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMm2 nbias m_in m_src vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

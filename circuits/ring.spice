@@ -204,14 +204,14 @@ Cwire_vbn vbn vss 20f $ wire estimate
 Cwire_amp amp_s vss 2f $ wire estimate
 
 * Load every phase to the stage capacitance the bands were sized for
-* The divider's AC-coupled gates present only about 15 fF, so each output carries 133 fF of its own,
-* returned to vdd like the loads.
-XCload_p0 p0 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
-XCload_n0 n0 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
-XCload_p1 p1 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
-XCload_n1 n1 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
-XCload_p2 p2 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
-XCload_n2 n2 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
-XCload_p3 p3 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
-XCload_n3 n3 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
+* The divider's AC-coupled gates present only about 15 fF, so each output carries 105 fF of its own,
+* returned to vdd like the loads. With 133 fF band 7 reached only 773 MHz at vctrl 0.5 V at ss, 1.71 V and -40 C.
+XCload_p0 p0 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF
+XCload_n0 n0 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF
+XCload_p1 p1 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF
+XCload_n1 n1 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF
+XCload_p2 p2 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF
+XCload_n2 n2 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF
+XCload_p3 p3 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF
+XCload_n3 n3 vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF
 .ends ring

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17, and a review of the sign-off time added R21. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17, a review of the sign-off time added R21, and runs at ss, 1.71 V and −40 °C added R22 to R24. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,21 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - medium
      - The locked rows start the whole loop first, then the settling runs, the model, tuning, the divider and the feedback divider, and the project's own rows follow longest first. Bench ``temperature`` runs the eight bands at the preset and the window's fast end instead of the whole sweep. Bench ``qdiv`` starts each order with the swap that the detector calls for. Bench ``model`` runs the ring's noise at typical only, where the jitter row is judged, and bench ``pump`` runs only the static sweep that its row reads. Benches ``settle`` and ``loop`` run the ring table, the pump and the filter, and no noise or pushing.
      - .ci/run prints each bench's wall and CPU seconds and the CPU time of the whole run. Its clean-clone run of commit e108de2 took 31.3 minutes and 194 CPU-minutes (specification rows 25.1 minutes, faults 5.3), with every figure of the specification's rows unchanged against a sign-off run of commit 85a71e6 but the I/Q error, 1.8586° against 1.8603° (doc/failures.md, "Sign-off time, third try"). The 30-minute aim is still missed, because the whole transistor loop (1377 CPU seconds) bounds the specification rows and the faults follow it.
+   * - R22
+     - At ss, 1.71 V and −40 °C the pump's trim steps are 50.2% off against 2%. pbias sits near 0.395 V, below what the lone PMOS pass can hand to each source segment's gate, so the down current steps about 5% a code.
+     - high
+     - Each source segment's gate is passed by a transmission gate whose NMOS half carries pbias. The sink passes stay NMOS and are 1 µm wide, because nbias (0.67 to 0.77 V) leaves a PMOS half no gate drive.
+     - Row pump_trim_steps_cold_crossing of bench ``pump`` at ss, 1.71 V, −40 °C in CI, beside row pump_trim_steps at the three corners. The hot crossing's figure is in doc/crossings.md.
+   * - R23
+     - At ss, 1.71 V and −40 °C benches tuning and settle stop at the probe, with no steady ring at the window's slow end, and the ring at the preset runs slower than every channel.
+     - high
+     - The ring never stopped: it starts after about 45 ns and runs at 74 to 143 MHz at the slow end there, and the probe's windows held less than a period. The probe now holds four periods of a 70 MHz ring and every plateau settles for three of its own periods. Band 7 then gave 773 MHz at 0.50 V against 820, because the loads' threshold rises at cold. Each phase's MIM load is 105 fF instead of 133 fF, so the ring runs about 12% faster everywhere. The search at the preset then picks band 7 for every channel at the cold crossing, as it does for most channels at slow, and each channel locks inside the window.
+     - Rows range_low, range_high, band_overlap, top_band_reach and channel_reach of bench ``tuning`` and row cold_band of bench ``temperature`` at ss, 1.71 V, −40 °C in CI (the rows named ``*_cold_crossing``). Bench settle at both crossings in doc/crossings.md. At the cold crossing the loop's bandwidth after trim and bench settle's spur and correction sign miss, which ``signoff/pending`` lists under ``cold_crossing_loop``.
+   * - R24
+     - At ss, 1.71 V and −40 °C the ripple run gives 91.7 ps of time interval error against 80 ps.
+     - high
+     - The pump's input low-pass and the bodies of the two resistors on vctrl return to vdd, so vctrl follows the ripple more closely, and every clock-buffer stage ahead of the spine driver runs from a filtered supply made by a native follower. The faster ring of R23 lowered the ring's own pushing as well. The figure went from 91.7 to 89.1, 85.5 and 72.6 ps over three attempts (doc/attempts/ripple_run_cold_crossing.md).
+     - Row ripple_run_cold_crossing of bench ``ripple`` at ss, 1.71 V, −40 °C in CI.
    * - C1
      - A lost reference cannot clear lock, because the synchroniser, lock and lol all run on the lost clock.
      - medium

@@ -35,7 +35,8 @@ const char* usage =
     "later at the band's frequency for the filter's vctrl. The reference edge comes E0 after the\n"
     "feedback edge (E0 = t_ref - t_fb, positive when the feedback leads), and later reference edges\n"
     "follow at exact 1/fref. Cycle k pairs the k-th reference edge with the k-th feedback edge, and\n"
-    "vctrl in each row is taken at that reference edge.\n"
+    "vctrl in each row is taken at that reference edge. offset_ps is the error at which the pump's\n"
+    "net charge per cycle is zero, at the trim and the final vctrl.\n"
     "\n"
     "search and analyse write --trim-table into the controller's TRIM_TABLE registers after reset;\n"
     "without it the controller keeps its reset table.\n"
@@ -442,6 +443,7 @@ int run_step(int argc, char** argv)
     print("step_ps", errors.front() * 1e12);
     print("lock_error_ps", worst * 1e12);
     print("final_error_ps", errors.back() * 1e12);
+    print("offset_ps", static_offset(parameters, drive.trim, loop.filter().vctrl) * 1e12);
     print("cpu_s", cpu_seconds());
     return 0;
 }

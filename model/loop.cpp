@@ -32,6 +32,38 @@ FilterState filter_step(const Filter& filter, const FilterState& state, double c
     return {(charge + filter.c1 * difference) / total, (charge - filter.c2 * difference) / total};
 }
 
+FilterState filter_kick(const Filter& filter, const FilterState& state, double charge)
+{
+    return {state.vctrl + charge / filter.c2, state.zero};
+}
+
+double switching_charge(const Parameters& parameters, int trim, double vctrl)
+{
+    if (parameters.pump_charge.empty())
+        return 0.0;
+    auto curve = parameters.pump_charge.find(trim);
+    if (curve == parameters.pump_charge.end())
+        throw ParameterError(parameters.source + ": no pump_charge record for trim " + std::to_string(trim));
+
+    // Take out what the static currents already give over the overlap
+    double up = parameters.pump_up.at(trim).value(vctrl);
+    double down = parameters.pump_down.at(trim).value(vctrl);
+    return curve->second.value(vctrl) - (down - up) * parameters.pfd_overlap;
+}
+
+double static_offset(const Parameters& parameters, int trim, double vctrl)
+{
+    parameters.require({"fref", "pump", "leak", "pfd_overlap"});
+    double up = parameters.pump_up.at(trim).value(vctrl);
+    double down = parameters.pump_down.at(trim).value(vctrl);
+
+    // Net charge of a cycle with coincident edges, then the lone pulse that cancels it
+    // A surplus of down charge needs a leading reference, so up runs alone first.
+    double surplus = (down - up) * parameters.pfd_overlap + switching_charge(parameters, trim, vctrl) +
+                     parameters.leak.value(vctrl) / parameters.fref;
+    return surplus > 0.0 ? -surplus / up : -surplus / down;
+}
+
 Loop::Loop(const Parameters& parameters, const Conditions& conditions)
     : parameters_(parameters), conditions_(conditions), filter_{parameters.r, parameters.c1, parameters.c2}
 {
@@ -112,6 +144,14 @@ double Loop::pump_current(double vctrl) const
     if (up_)
         current -= parameters_.pump_up.at(drive_.trim).value(vctrl);
     return current;
+}
+
+void Loop::reset_charge()
+{
+    if (!drive_.cp_en || drive_.preset)
+        return;
+    state_ = filter_kick(filter_, state_, switching_charge(parameters_, drive_.trim, state_.vctrl));
+    state_.vctrl = std::clamp(state_.vctrl, parameters_.clamp_low, parameters_.clamp_high);
 }
 
 double Loop::monitor_average() const
@@ -286,6 +326,7 @@ void Loop::run(double t_end, const std::function<bool()>& done)
 
         // Take simultaneous events in a fixed order
         if (next == pfd_reset_) {
+            reset_charge();
             up_ = false;
             down_ = false;
             pfd_reset_ = never;

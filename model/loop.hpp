@@ -37,6 +37,16 @@ struct Filter {
 
 FilterState filter_step(const Filter& filter, const FilterState& state, double current, double dt);
 
+// Charge dropped onto vctrl at once, which only C2 takes up
+FilterState filter_kick(const Filter& filter, const FilterState& state, double charge);
+
+// Charge that the pump's switching leaves on vctrl at each reset, beyond its static currents over the overlap
+// Zero without pump_charge records. Positive charge raises vctrl, as the down current does.
+double switching_charge(const Parameters& parameters, int trim, double vctrl);
+
+// Phase error (t_ref - t_fb) at which the pump's net charge per reference cycle is zero
+double static_offset(const Parameters& parameters, int trim, double vctrl);
+
 enum class ClockEdge { reference_rise, reference_fall, feedback_rise, feedback_fall };
 
 class Loop {
@@ -94,6 +104,7 @@ private:
     FilterState filter_at(const FilterState& from, double current, double dt) const;
     double count_after(const FilterState& from, double current, double dt) const;
     bool advance(double t_target);
+    void reset_charge();
     void clock(ClockEdge edge);
     void apply(const ControllerOutputs& outputs);
     void reference_rise();

@@ -21,12 +21,13 @@ namespace {
 const std::map<std::string, std::size_t> field_counts = {
     {"corner", 1},      {"vdd", 1},          {"fref", 1},           {"window", 2},
     {"preset", 1},      {"clamp", 2},        {"filter", 3},         {"ring", 3},
-    {"pump", 4},        {"leak", 2},         {"pfd_overlap", 1},    {"ring_f0", 1},
-    {"ring_isf_rms", 1}, {"ring_isf_dc", 1}, {"ring_qmax", 1},      {"ring_nodes", 1},
-    {"ring_in2_white", 1}, {"ring_in2_flicker", 1}, {"pump_in2", 1}, {"pushing", 2},
+    {"pump", 4},        {"leak", 2},         {"pfd_overlap", 1},    {"pump_charge", 3},
+    {"ring_f0", 1},     {"ring_isf_rms", 1}, {"ring_isf_dc", 1},    {"ring_qmax", 1},
+    {"ring_nodes", 1},  {"ring_in2_white", 1}, {"ring_in2_flicker", 1}, {"pump_in2", 1},
+    {"pushing", 2},
 };
 
-const std::set<std::string> repeated_keys = {"ring", "pump", "leak"};
+const std::set<std::string> repeated_keys = {"ring", "pump", "leak", "pump_charge"};
 
 const int bands = 8;
 const int trims = 8;
@@ -143,6 +144,7 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     std::map<int, std::vector<std::pair<double, double>>> up;
     std::map<int, std::vector<std::pair<double, double>>> down;
     std::vector<std::pair<double, double>> leak;
+    std::map<int, std::vector<std::pair<double, double>>> charge;
 
     std::istringstream lines(text);
     std::string line;
@@ -202,6 +204,8 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             leak.emplace_back(field(1), field(2));
         } else if (key == "pfd_overlap") {
             parameters.pfd_overlap = field(1);
+        } else if (key == "pump_charge") {
+            charge[code(fields[1], where, trims)].emplace_back(field(2), field(3));
         } else if (key == "ring_f0") {
             parameters.ring_f0 = field(1);
         } else if (key == "ring_isf_rms") {
@@ -271,6 +275,11 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
 
     if (!leak.empty())
         parameters.leak = Curve(sorted(leak, source + ": leak"), Curve::Ends::hold);
+
+    // Build the charge curves of the trims measured, which may be only the one in use
+    for (auto& [trim, points] : charge)
+        parameters.pump_charge[trim] = Curve(sorted(points, source + ": pump_charge trim " + std::to_string(trim)),
+                                             Curve::Ends::hold);
     return parameters;
 }
 

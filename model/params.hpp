@@ -55,6 +55,9 @@ struct Parameters {
     std::map<int, Curve> pump_down;
     Curve leak;
 
+    // Net charge on vctrl per reference cycle for coincident reference and feedback edges, per trim
+    std::map<int, Curve> pump_charge;
+
     // Noise and supply pushing
     double ring_f0 = 0.0;
     double ring_isf_rms = 0.0;

@@ -362,6 +362,92 @@ TEST(parameter_reader_refuses_bad_files)
     CHECK_THROWS(read_parameters(folder + "/absent.params"), ParameterError);
 }
 
+TEST(parameter_reader_takes_pump_charge_per_trim)
+{
+    std::string good = linear_loop(700e6, 700e6, 0.6, 40e-6);
+    Parameters parameters = parse_parameters(good + "pump_charge 4 0.7 -1.2e-15\npump_charge 4 0.5 -1.6e-15\n", "charge");
+    CHECK_NEAR(parameters.pump_charge.at(4).value(0.6), -1.4e-15, 1e-27);
+    CHECK_NEAR(parameters.pump_charge.at(4).value(0.9), -1.2e-15, 1e-27);
+    CHECK(parameters.pump_charge.count(3) == 0);
+
+    // Wrong field count, trim out of range, repeated point
+    CHECK_THROWS(parse_parameters(good + "pump_charge 4 -1.2e-15\n", "fields"), ParameterError);
+    CHECK_THROWS(parse_parameters(good + "pump_charge 8 0.7 -1.2e-15\n", "trim"), ParameterError);
+    CHECK_THROWS(parse_parameters(good + "pump_charge 4 0.7 1e-15\npump_charge 4 0.7 2e-15\n", "twice"),
+                 ParameterError);
+
+    // A trim without records fails once the records exist, and nothing is added without them
+    CHECK_THROWS(switching_charge(parameters, 3, 0.6), ParameterError);
+    CHECK_NEAR(switching_charge(parse_parameters(good, "none"), 3, 0.6), 0.0, 0.0);
+}
+
+TEST(filter_kick_puts_charge_on_c2)
+{
+    Filter filter{resistor, c1, c2};
+    FilterState kicked = filter_kick(filter, {0.7, 0.6}, -1.5e-15);
+    CHECK_NEAR(kicked.vctrl, 0.7 - 1.5e-15 / c2, 1e-15);
+    CHECK_NEAR(kicked.zero, 0.6, 0.0);
+
+    // Check that the kick then shares out through R like any charge
+    FilterState later = filter_step(filter, kicked, 0.0, 1e-6);
+    CHECK_NEAR(c2 * later.vctrl + c1 * later.zero, c2 * 0.7 + c1 * 0.6 - 1.5e-15, 1e-24);
+    CHECK_NEAR(later.vctrl, later.zero, 1e-9);
+}
+
+TEST(static_offset_balances_the_cycle)
+{
+    // Up 40 uA and down 42 uA over a 400 ps overlap, a switching loss of 1 fC and 0.5 nA of leakage out of vctrl
+    std::string text = linear_loop(700e6, 700e6, 0.6, 40e-6), kept;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("pump ", 0) != 0 && line.rfind("leak ", 0) != 0 && line.rfind("pfd_overlap", 0) != 0)
+            kept += line + "\n";
+    for (int trim = 0; trim < 8; ++trim)
+        kept += "pump " + std::to_string(trim) + " 0.6 40e-6 42e-6\n";
+    kept += "pfd_overlap 4e-10\nleak 0.6 -0.5e-9\n";
+    double static_charge = 2e-6 * 4e-10;
+    double leak_charge = -0.5e-9 / fref;
+
+    // The coincident charge holds the static part, so the switching part is what is left
+    Parameters parameters = parse_parameters(kept + "pump_charge 2 0.6 -1.2e-15\n", "mismatch");
+    CHECK_NEAR(switching_charge(parameters, 2, 0.6), -1.2e-15 - static_charge, 1e-27);
+
+    // Net loss: the feedback leads and down runs alone
+    double loss = -1.2e-15 + leak_charge;
+    CHECK_NEAR(static_offset(parameters, 2, 0.6), -loss / 42e-6, 1e-16);
+
+    // Net gain: the reference leads and up runs alone
+    Parameters gain = parse_parameters(kept + "pump_charge 2 0.6 3e-15\n", "gain");
+    CHECK_NEAR(static_offset(gain, 2, 0.6), -(3e-15 + leak_charge) / 40e-6, 1e-16);
+
+    // Without switching charge only the leakage and the mismatch are left
+    Parameters bare = parse_parameters(kept, "bare");
+    CHECK_NEAR(static_offset(bare, 2, 0.6), -(static_charge + leak_charge) / 40e-6, 1e-16);
+}
+
+TEST(switching_charge_settles_the_loop_at_the_static_offset)
+{
+    const int ratio = 14;
+    const int cycles = 400;
+    std::string text = linear_loop(700e6, 2.0 * ratio * fref, 0.6, 40e-6);
+    for (double charge : {-2e-15, 2e-15}) {
+        std::ostringstream record;
+        record << "pump_charge 4 0.6 " << charge << "\n";
+        Parameters parameters = parse_parameters(text + record.str(), "charge");
+        double offset = static_offset(parameters, 4, 0.6);
+        CHECK_NEAR(offset, -charge / 40e-6, 1e-16);
+        std::vector<double> errors = model_step(parameters, ratio, 0.6, 0.0, cycles);
+        std::printf("  switching charge %.1f fC: static offset %.2f ps, last cycle %.2f ps\n", charge * 1e15,
+                    offset * 1e12, errors.back() * 1e12);
+        CHECK_NEAR(errors.back(), offset, 0.5e-12);
+        CHECK_NEAR(errors[cycles - 10], errors.back(), 0.5e-12);
+    }
+
+    // Without it the loop settles on zero
+    std::vector<double> bare = model_step(parse_parameters(text, "bare"), ratio, 0.6, 0.0, cycles);
+    CHECK_NEAR(bare.back(), 0.0, 0.05e-12);
+}
+
 TEST(compare_takes_the_worst_cycle_in_either_order)
 {
     std::vector<ErrorRow> spice = {{0, 2e-9}, {1, 1.5e-9}, {2, 1.0e-9}, {3, 0.5e-9}};
@@ -501,6 +587,13 @@ TEST(command_fails_on_bad_input)
     CHECK(run_command("compare " + out + " " + write_file("bad.rows", "0 2e-9\n1 oops\n")) != 0);
     CHECK(run_command("compare " + out + " " + out) == 0);
     CHECK(run_command("nothing") != 0);
+
+    // Print the static offset, and fail on a trim that the charge records leave out
+    std::string printed;
+    std::string charged = write_file("charged.params", linear_loop(700e6, 700e6, 0.6, 40e-6) + "pump_charge 4 0.6 -2e-15\n");
+    CHECK(run_command("step " + charged + step, &printed) == 0);
+    CHECK_NEAR(figure(printed, "offset_ps"), 50.0, 1e-6);
+    CHECK(run_command("step " + charged + " --ratio 14 --band 3 --trim 5 --vctrl 0.6 --zero 0.6 --error 2e-9 --cycles 20") != 0);
 }
 
 TEST(search_keeps_the_nearer_band)

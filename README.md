@@ -100,7 +100,7 @@ The high clamp takes hold about 150 ns after the stop, so vctrl first overshoots
 
 ### Limits still missed
 
-No binding row of the specification is missed. Row reference_stop_slowest of the project's own is missed and pending (above), after one attempt. Two stretch rows, which gate nothing, are missed, each after one attempt at this design. In the clean-clone .ci/run of commit fce0a31, on the extracted divider, the integrated jitter is 11.7 ps at typical against the stretch 10 ps (model estimate; ring 6.8, resistor 3.8, pump 8.6, reference 0.9 ps), because the pump's share grew when its trim came down with the ring's higher gain. In the same run the I/Q error exceeds the stretch 1.5° in 7 of the 60 divider runs, with 1.86° at worst (extracted divider, schematic buffers).
+No binding row of the specification is missed at the sign-off corners. At ss, 1.71 V and −40 °C, a crossing of the specification's ranges that the corners never reach, the loop model puts the bandwidth after trim at 2.22 to 2.86 MHz and the phase margin at 44.3 to 52.3°, and bench settle gives a −31.5 dBc spur and one correction of the wrong sign, because every channel locks on band 7 there at a higher gain than the trim table assumes (doc/crossings.md, pending as cold_crossing_loop). Row reference_stop_slowest of the project's own is missed and pending (above), after one attempt. Two stretch rows, which gate nothing, are missed, each after one attempt at this design. In the clean-clone .ci/run of commit fce0a31, on the extracted divider, the integrated jitter is 11.7 ps at typical against the stretch 10 ps (model estimate; ring 6.8, resistor 3.8, pump 8.6, reference 0.9 ps), because the pump's share grew when its trim came down with the ring's higher gain. In the same run the I/Q error exceeds the stretch 1.5° in 7 of the 60 divider runs, with 1.86° at worst (extracted divider, schematic buffers).
 
 ## Getting started
 
@@ -134,15 +134,15 @@ The clean-clone .ci/run of commit e108de2, on an eight-core machine with nothing
 
 .ci/run prints these figures for every run, and the CPU time of the whole run at its end.
 
-One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). The monitor benches run apart from the sign-off run, because one monitor run costs one to two CPU-hours: `make monitor CORNER=slow FCLK=300e6` and `make monitor_path CORNER=typical`. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
+One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). The monitor benches run apart from the sign-off run, because one monitor run costs one to two CPU-hours: `make monitor CORNER=slow FCLK=300e6` and `make monitor_path CORNER=typical`. A crossing of the specification's supply and temperature ranges runs with AT, for example `make ripple CORNER=slow AT="vdd=1.71 temp=-40"`, and doc/crossings.md records the crossing runs. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
 
-The model can be run on its own from a parameter file that a bench wrote (SIGNOFF_DIR/model.params):
+The model can be run on its own from a parameter file that a bench wrote (SIGNOFF_DIR/model.params). Benches settle and loop add a `pump_charge TRIM VCTRL CHARGE` record to it, the net charge that the transistor detector and pump leave on vctrl in a cycle of coincident edges at the lock point, and the model drops that charge on the ripple capacitor at each detector reset:
 
 | Command | Result |
 |---|---|
 | `build/bin/lanemodel search PARAMS --ratio N` | Band, trim and lock vctrl that the controller picks at that corner |
 | `build/bin/lanemodel analyse PARAMS` | Bandwidth and phase margin on every channel, integrated jitter by source, supply jitter |
-| `build/bin/lanemodel step PARAMS ...` | Settling from a phase step, one row per reference cycle |
+| `build/bin/lanemodel step PARAMS ...` | Settling from a phase step, one row per reference cycle, and the static phase offset (offset_ps) where the pump's currents, overlap, switching charge and leakage balance |
 | `build/bin/lanemodel trimtable PARAMS` | The trim per band that puts the crossover nearest 1.4 MHz |
 | `build/bin/lanemodel logic tests/cases/logic` | The controller's cases closed around the model |
 

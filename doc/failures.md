@@ -23,6 +23,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Divider output duty over mismatch, open.** With the extracted divider and the pair exchange, bench qdiv gave 2.33° and 2.76° of I/Q error at slow with an 800 MHz ring (samples 7 and 8 of ten, runs of `make qdiv` at commit 7eaff2c), against 2.5°. In sample 8 the divider's own differential outputs ran at 49.31% (I) and 50.66% (Q) duty, so the rising crossings read 88.3° and the falling ones 93.2° before the buffers, and 88.5° and 92.7° at the spine. A DC offset between each output pair sets that duty, and the DC-coupled first stage of the buffers passes it on. The extracted divider swings only ±0.28 V differentially there, against ±0.40 V for the schematic with its wire estimates, because each output carries 43 to 47 fF of wiring, so the same offset moves the crossings further. Runs of the schematic divider without mismatch at slow put the sensitivity at 0.27° of split for 1% between the two loads of a pair and 0.02° for 1 mV on one quad device, while 2% more tail or transconductor width and 5 mV on one transconductor's gate split the crossings by no more than 0.01° (one run each). Not fixed yet.
 - **Divider lock at the window's slow end.** At fast and 125 °C the extracted divider with 150 fF coupling capacitors lost lock below a ring at about 339 MHz (band 0 at 1.14 V, the window's slow end), so that point was read as undivided in one run and divided in another, and bench temperature missed two channels at fast (run of `make temperature CORNER=fast` at commit 7eaff2c). The same deck with 12 µm coupling capacitors (about 290 fF) divided down to 305 MHz. The coupling capacitors are now 10 µm (210 fF), which adds about 3 fF of wiring to each ring phase, and the deck divides down to 321 MHz and fails at 304 MHz, so the window's slow end keeps about 5% of margin. In the CI run of that commit (21a0636) bench temperature then met at fast but missed four channels at slow: at −40 °C band 7 at the window's slow end (0.96 V) runs the ring at 143 MHz, and that point was read as undivided. The bench read each picked band at both window ends, where the ring spans 143 MHz to 1.8 GHz over the corners and temperatures. The divider's range at the window ends is not what row cold_band asks, which is whether the picked band still holds its channel inside the window at the other temperature, but the bench read only the two window ends there and mapped the channel onto the corner's curve, so an end without a divided output counted as a miss wherever the channel lay. Bench temperature now reads each picked band at the six window points at the other temperature, as bench tuning does at the corner's, and a channel counts as reached where a segment of divided points there holds it, the rule of row channel_reach. The undivided points stay in the output as cold_undivided_points and hot_undivided_points, and they gate nothing. Runs of `make temperature` with that bench (extracted divider; the commit after f1cf445) miss no channel: the least margin is 237 mV at typical, 31.7 mV at slow (channel 16 on band 7 at 0.482 V at −40 °C) and 142.6 mV at fast, and the undivided points read at the other temperatures are band 7 at 0.96 V at slow and −40 °C, and none at typical or fast. A divider that runs on its own faster than the channel at the window's slow end would hold the loop there; one that gives no output lets the pump drive the ring faster, out of that end. The point at slow and −40 °C held only one output period in its window (72.5 MHz against half the ring's 71.5 MHz over that period), so the bench could not call it divided. Two runs of that point alone for 500 ns, one held there from the start and one moved there from the preset, divide the ring's 142.2 MHz to 71.1 MHz over every 100 ns from 100 ns on, so there the reading was the window's, not the divider's. At fast and −40 °C, band 0 moved from the preset to 1.002 V and to 1.14 V, both read as undivided by that corner's own sweep, divides 395.7 MHz to 197.8 MHz and 267.9 MHz to 134.0 MHz over 250 to 450 ns. These four runs are single decks of the clock path with the extracted divider, made from the bench's own decks, and belong to no bench. Still open: the tuning windows hold three periods of each point's estimate, which is one output period or little more at the slowest points, and no bench reads the divider over more periods at every window end.
 - **Extracted divider start.** The drawn divider carries 387 fF of wiring, against the 60 fF of the schematic's estimates, and at slow with an 800 MHz ring its buffered outputs began to toggle 46 ns into the run instead of about 42 ns (signoff run of signoff/qdiv.toml, extracted). Bench qdiv read the detector 52 ns in, so the window before that reading held fewer than three edges and the run gave no figure. The readings now come 10 ns later.
+- **Buffer delay and supply ripple.** Bench ripple gave 89.1 ps at ss, 1.71 V and −40 °C, against 80 ps, because the buffers' delay fell as vdd rose and added to the ring's own error. With only the buffer pair on the ripple, fed the divider outputs of a quiet run, the delay moved by 13.2 ps for 20 mV at 10 MHz: 6.7 ps from the supply of the self-biased inverters and latch, which run with almost no overdrive there, 3.7 ps from the tail bias resistor, 2.3 ps from the inverter chain and 1.1 ps from the second pair's loads (schematic, one run each). Every stage but the spine driver now runs from vquiet, a native follower under a native cascode whose gates sit behind 370 kΩ and 0.8 pF, with lvt inverters, an lvt sharpening stage, and an hvt spine pfet whose gate swings to vquiet. The same buffer-pair decks then move by 1.8 ps at that crossing and by 1.1, 0.5 and 2.6 ps at typical, fast and slow, against 5.9, 4.0 and 7.6 ps before. Bench ripple now gives 72.6 ps at the crossing (ring alone 67.3 ps) and 54.5 ps at fast (56.9 ps before), and the bench's own decks with the earlier buffer and the same ring give 85.8 ps. Bench qdiv at typical reads at most 1.55° over its 20 samples against 1.80° for the earlier buffer on the same tree, so the stretch row still misses by one sample, and bench fbdiv at slow counts no wrong frame. Every buffer variant that was tried is listed with its figure in doc/attempts/clkbuf_ripple.md.
 
 ## Ring
 
@@ -38,6 +39,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Replica amplifier at ff and 125 °C.** With a lvt 4/2 mirror at 140 µA, both amplifier inputs fell into triode at the window's fast end and the replica sat 234 mV below vctrl. An 8/1 lvt mirror keeps it within 18 mV.
 - **Band inverters.** After the load switches doubled, a change from band 4 to band 3 took more than 6.5 periods of the fastest point to settle. The band-bit inverters are four times stronger.
 - **Divider load.** The bands were sized with 150 fF on every phase, but the divider's AC-coupled inputs present only about 15 fF, so in the clock path the ring ran at 1.59 GHz on band 2 instead of 706 MHz. Every phase now carries 133 fF of MIM to vdd inside the ring, so the band plan holds with the real load.
+- **Ring at the cold crossing.** At ss, 1.71 V and −40 °C (high R and C) bench tuning stopped at its probe with no steady ring at the window's slow end (0.96 V). The ring had not stopped. It started only about 45 ns after enable, ran at 74 MHz on band 0 and 143 MHz on band 7 there, and the probe's 8 and 12 ns windows held less than one period of it. After a band change at the slow end the replica amplifier, left with about 80 mV of headroom, took about 40 ns to settle. The probe's slow-end windows now hold four periods of a 70 MHz ring, and every plateau of a sweep settles for at least three of its own periods, which costs about 20 CPU seconds more a corner. The ring table of benches model, settle and loop had the same fault at the crossing (band 0 at 0.96 V read at 189 MHz during the start, then still drifting by 1% at 70 ns), so its probe now settles 90 ns before it reads band 0 at the slow end, and a plateau there settles for at least three periods of band 0. Every band then ran steadily at all seven window points, but band 7 gave only 773 MHz at 0.50 V against the 820 MHz of row top_band_reach (schematic, run `signoff sim signoff/lanepll.toml tuning --corner slow --at vdd=1.71 --at temp=-40` of commit 46776a9 with the longer probe). The lvt loads' threshold rises at cold, so the ring runs slower at every vctrl than at slow, where the loads sit near their zero-temperature-coefficient point. Each phase's own MIM load is now 105 fF instead of 133 fF, which makes the ring about 12% faster at every corner and crossing (schematic runs of bench tuning): band 7 at 0.50 V gives 868 MHz at the cold crossing, 940 MHz at slow (835 before), 1337 MHz at typical and 1954 MHz at fast. The gain at lock rose with it, and the model's bandwidth after trim moved from 1.48 to 1.59, 1.30 to 1.73 and 1.30 to 1.70 MHz at its extremes (bench model, typical, slow and fast), and the jitter at typical from 11.7 to 12.1 ps.
+- **Supply ripple at the cold crossing.** Bench ripple gave 91.7 ps of time interval error at ss, 1.71 V and −40 °C against the 80 ps of row ripple_run (schematic, commit 46776a9). At that crossing every channel locks on band 7 where the ring's gain is about 1700 MHz/V, and a diagnostic copy of the deck with vctrl held to follow vdd exactly still gave 43 MHz/V of pushing, against 90 MHz/V with the filter, so about half came from the 3.2% of the ripple that vctrl did not follow. An AC run of the same deck found what held vctrl against ground: the pump's 200 kΩ input low-pass, whose 2 pF returned to vss (about 0.9 of the 3.2 points), the 25 fF wire estimate, the high clamp's output device, and the plate capacitance of the two res_high_po resistors on vctrl. The low-pass capacitor now returns to vdd, and with the faster ring of the entry above the run gave 89.1 ps (ring alone 70.8 ps). The two resistors' bodies now sit on vdd, which gave 85.5 ps (ring pushing 71 MHz/V). The rest came from the clock buffers, whose delay followed vdd (clock path, "Buffer delay and supply ripple"), and with the new buffer the run gives 72.6 ps. The three attempts and their runs are listed in doc/attempts/ripple_run_cold_crossing.md.
 
 ## Feedback divider
 
@@ -57,6 +60,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Unit current from the preset tap.** The pump forces its preset tap across the unit resistor, so moving the tap from vdd/3 to 5/12 of vdd raised every pump current by 25% (32 to 88 µA at typical) and would have put the crossover near 2 MHz. The unit resistor grew from 91 to 114 kΩ, which restores 25.8 to 70.7 µA.
 - **Pump sweeps under the compatibility mode.** The sign-off runs ngspice in its HSPICE compatibility mode, where every DC point with dn asserted goes through gmin stepping. The static sweeps, with ten steps between the recorded points, took 9 CPU-minutes a corner there against 20 s outside it. They now step straight between the recorded points, with identical currents.
 - **Clamp after a stopped reference.** Bench refstop at fast (band 1, trim 7) stops the reference after 200 ns in lock. The next feedback edge leaves dn held, the pump charges the 2 pF ripple capacitor at about 40 V/µs, and the high clamp, whose loop is slowed by its 1.4 pF gate pole and 50 kΩ degeneration against the clamp oscillation above, takes hold only about 150 ns later. vctrl peaks at 1.525 V, 385 mV past the window, and the ring slows to a 31.9 ns period meanwhile, though it never stops. The clamp then holds vctrl 27.4 mV past the window's slow end with the ring at 311 MHz. Row reference_stop_slowest (at least 280 MHz) is pending with that figure. A faster clamp path must not bring back the oscillation, so it is left for a change of the pump.
+- **Pump trim at the cold crossing.** At ss, 1.71 V and −40 °C bench pump gave a trim step error of 50.2% against the 2% of row pump_trim_steps (schematic). pbias sits near 0.395 V there, and the lone PMOS that passed it to each source segment's gate cannot pass a level below its threshold, so the segment gates stayed near 0.51 V and the down current stepped about 5% a code instead of 25%. Each source pass is now a transmission gate whose NMOS half carries pbias, which sits between 0.39 and 0.63 V at every corner and crossing. The sink pass stays a single NMOS, widened from 0.42 to 1 µm, because nbias (0.67 to 0.77 V) leaves a PMOS half almost no gate drive, and the body effect left the minimum pass only 5 µS at the cold crossing (49 µS now). An off segment's gate stays within 61 µV of its rail at ff, 1.71 V and 125 °C. Bench pump now gives 0.66, 0.69 and 0.64% at typical, slow and fast, 0.70% at the cold crossing and 0.62% at the hot crossing (schematic).
+- **Static phase offset.** In the clean-clone .ci/run of commit 46776a9 the settling run ended 51.8, 32.9 and 53.6 ps from zero at typical, slow and fast (schematic), while the loop model ended within 5.5 ps. The offset comes from the pump's switching, not from leakage, static up/down mismatch or unfinished settling: at typical (trim 0, vctrl 0.7265 V) the 0.8 pA leakage and the 0.08% mismatch over the 492 ps reset overlap account for under 1 ps, and the error moved by only 0.06 ps a cycle over the last 20 cycles. In a standalone run of the detector and pump at that point (schematic, netlist of the same CI run), coincident edges leave a net 1.36 fC sunk from vctrl each cycle, because the down current takes about 150 ps to build up. psrc must rise about 50 mV when that current moves from the dump switch into the output path, which has the enable device in series, so the down branch delivers 10.2 fC a cycle against the up branch's 11.5 fC. The loop cancels the difference by letting the feedback edge lead by about 50 ps. The detector's input edges matter as well, because dn rises 15 ps sooner on the settling run's 24 ps feedback edge than on an 80 ps edge like the reference's, and with 80 ps edges on both inputs the net charge is 1.74 fC. Bench settle now measures that charge at the lock point (the search's trim and vctrl, vctrl held, the run's own 10-90% rise times) and gives it to the model as a charge left on vctrl at each detector reset. The bench prints transistor_offset_ps (the phase error of zero net charge, from coincident edges and a 50 ps feedback lead), model_offset_ps and model_final_error_ps beside settle_final_error_ps. In the schematic runs build/sim/offset-typical, offset-slow and offset-fast, the settling run ended at 51.1, 22.0 and 55.5 ps, the model at 50.6, 24.5 and 51.3 ps (model offsets 51.1, 26.7 and 51.4 ps), and the transistors' zero-charge point was 56.5, 29.2 and 57.5 ps. At slow both runs were still rising at the end (0.53 ps a cycle in the settling run, 0.16 ps in the model), and the model's agreement with the settling run went from 6.96, 7.03 and 6.90% without the charge to 5.28, 6.02 and 4.95% with it. A copy of the enable device in each dump path, which holds psrc at one level whichever way the current is steered, was tried at the three corners (bench settle, schematic): the settling run then ended at −43.2, −25.6 and −55.2 ps, so the offset changed sign but not size, and the dump paths were left as they were.
 
 ## Monitor
 

@@ -218,6 +218,19 @@ pump_filter() {
   echo "filter $fit" >> "$params"
 }
 
+# Phase detector and pump at one trim code, enabled, with vctrl held by a source
+pump_detector() {
+  local trim=$1 vctrl=$2 bit
+  for bit in 0 1 2; do
+    pump_drive trim$bit "$(level $(( trim & (1 << bit) )))" 1k
+  done
+  pump_drive en "$vdd" 1k
+  pump_drive preset 0 1k
+  echo "vvctrl vctrl 0 dc $vctrl"
+  echo "Xpfd vdd 0 ref fb up upb dn dnb pfd"
+  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset en vctrl chargepump"
+}
+
 # Width of the up and dn pulses for coincident reference and feedback edges
 pump_overlap() {
   local params=$1 deck=$SIGNOFF_DIR/pump_overlap.sp log=$SIGNOFF_DIR/pump_overlap.log up down
@@ -229,14 +242,7 @@ pump_overlap() {
     echo "vedge edge 0 pwl($edges)"
     echo "rref edge ref 200"
     echo "rfb edge fb 200"
-    for bit in 0 1 2; do
-      pump_drive trim$bit "$vdd" 1k
-    done
-    pump_drive en "$vdd" 1k
-    pump_drive preset 0 1k
-    echo "vvctrl vctrl 0 dc $pump_middle"
-    echo "Xpfd vdd 0 ref fb up upb dn dnb pfd"
-    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset en vctrl chargepump"
+    pump_detector 7 "$pump_middle"
     echo ".control"
     echo "set num_threads=1"
     echo "tran 2p 30n 0 5p"
@@ -256,6 +262,67 @@ pump_overlap() {
     exit 1
   }
   echo "pfd_overlap $(awk -v u="$up" -v d="$down" 'BEGIN { printf "%.4e", (u + d) / 2 }')" >> "$params"
+}
+
+# Net pump charge of a reference cycle at a lock point, for coincident edges and for the feedback leading
+# Ramps of the given 10-90% rise times over 0.8 drive the transistor phase detector through 200 Ohm, and a source
+# holds vctrl. The first cycle sets the detector's state, the second has coincident edges and the third the feedback
+# LEAD early. Each cycle is integrated over its whole 40 ns, since the pump's tail after a reset lasts several ns.
+# The charge of the second cycle goes to the model, and the two together give the transistors' static offset.
+pump_charge() {
+  local params=$1 trim=$2 vctrl=$3 reference_rise=$4 feedback_rise=$5 lead=$6
+  local deck=$SIGNOFF_DIR/pump_charge.sp log=$SIGNOFF_DIR/pump_charge.log half coincident leading applied
+  half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+  {
+    pump_deck_head "Pump charge at the lock point"
+    echo ".options method=trap bypass=0"
+    echo "vref_edge ref_source 0 pwl($(charge_edges "$reference_rise" 0))"
+    echo "rref ref_source ref 200"
+    echo "vfb_edge fb_source 0 pwl($(charge_edges "$feedback_rise" "$lead"))"
+    echo "rfb fb_source fb 200"
+    pump_detector "$trim" "$vctrl"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "tran 2p 122n 0 5p"
+    echo "meas tran coincident_charge integ i(vvctrl) from=41n to=81n"
+    echo "meas tran leading_charge integ i(vvctrl) from=81n to=121n"
+    echo "meas tran reference_edge when v(ref)=$half rise=3"
+    echo "meas tran feedback_edge when v(fb)=$half rise=3"
+    echo "let applied_lead = reference_edge - feedback_edge"
+    echo "print applied_lead"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  pump_check_measures "$log"
+  coincident=$(pump_value "$log" coincident_charge)
+  leading=$(pump_value "$log" leading_charge)
+  applied=$(pump_value "$log" applied_lead)
+
+  # Find where the net charge crosses zero, on the line through the two cycles
+  # A leading feedback edge lengthens dn, so it must add charge.
+  transistor_offset=$(awk -v q0="$coincident" -v q1="$leading" -v e1="$applied" 'BEGIN {
+    if (!(e1 > 0) || !(q1 > q0)) exit 1
+    printf "%.4f", -q0 * e1 / (q1 - q0) * 1e12
+  }') || {
+    echo "bench: a feedback lead of $applied s moved the pump charge from $coincident C to $leading C" >&2
+    exit 1
+  }
+  echo "# pump_charge from pump_charge (trim $trim, vctrl $vctrl V held, coincident edges of the run's rise times), schematic at $SIGNOFF_CORNER" >> "$params"
+  echo "pump_charge $trim $vctrl $coincident" >> "$params"
+  echo "pump_coincident_charge_fc = $(awk -v q="$coincident" 'BEGIN { printf "%.4f", q * 1e15 }')"
+  echo "pump_leading_charge_fc = $(awk -v q="$leading" 'BEGIN { printf "%.4f", q * 1e15 }')"
+}
+
+# Edges for the charge run: three cycles from 2 ns with ramps of RISE/0.8, the third LEAD early
+charge_edges() {
+  awk -v v="$vdd" -v ramp="$(awk -v r="$1" 'BEGIN { print r / 0.8 }')" -v lead="$2" 'BEGIN {
+    printf "0 0"
+    for (k = 0; k < 3; k++) {
+      t = 2e-9 + 40e-9 * k - (k == 2 ? lead : 0)
+      printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - ramp / 2, t + ramp / 2, v, t + 20e-9 - ramp / 2, v, t + 20e-9 + ramp / 2
+    }
+  }'
 }
 
 # Output noise current with up asserted at the largest trim in mid-window

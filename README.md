@@ -100,7 +100,7 @@ The high clamp takes hold about 150 ns after the stop, so vctrl first overshoots
 
 ### Limits still missed
 
-No binding row of the specification is missed at the sign-off corners. At ss, 1.71 V and −40 °C, a crossing of the specification's ranges that the corners never reach, the loop model puts the bandwidth after trim at 2.22 to 2.86 MHz and the phase margin at 44.3 to 52.3°, and bench settle gives a −31.5 dBc spur and one correction of the wrong sign, because every channel locks on band 7 there at a higher gain than the trim table assumes (doc/crossings.md, pending as cold_crossing_loop). Row reference_stop_slowest of the project's own is missed and pending (above), after one attempt. Two stretch rows, which gate nothing, are missed, each after one attempt at this design. In the clean-clone .ci/run of commit fce0a31, on the extracted divider, the integrated jitter is 11.7 ps at typical against the stretch 10 ps (model estimate; ring 6.8, resistor 3.8, pump 8.6, reference 0.9 ps), because the pump's share grew when its trim came down with the ring's higher gain. In the same run the I/Q error exceeds the stretch 1.5° in 7 of the 60 divider runs, with 1.86° at worst (extracted divider, schematic buffers).
+No binding row of the specification is missed at the sign-off corners. At ss, 1.71 V and −40 °C, a crossing of the specification's ranges that the corners never reach, the loop model (with the block runs of bench settle there, `make settle CORNER=slow AT="vdd=1.71 temp=-40"` on commit 46da163) puts the bandwidth after trim at 2.22 to 2.86 MHz and the phase margin at 44.3 to 52.3°, and the same bench settle run (schematic) gives a −31.5 dBc spur and one correction of the wrong sign, because every channel locks on band 7 there at a higher gain than the trim table assumes (doc/crossings.md, pending as cold_crossing_loop). Row reference_stop_slowest of the project's own is missed and pending (above), after one attempt. Two stretch rows, which gate nothing, are missed, each after one attempt at this design. In the clean-clone .ci/run of commit fce0a31, on the extracted divider, the integrated jitter is 11.7 ps at typical against the stretch 10 ps (model estimate; ring 6.8, resistor 3.8, pump 8.6, reference 0.9 ps), because the pump's share grew when its trim came down with the ring's higher gain. In the same run the I/Q error exceeds the stretch 1.5° in 7 of the 60 divider runs, with 1.86° at worst (extracted divider, schematic buffers).
 
 ## Getting started
 

@@ -9,7 +9,7 @@ CI reads the cold crossing through the rows named `*_cold_crossing` in signoff/l
 
 ## Cold crossing
 
-The first column is the circuits of commit 46776a9, the second those of the commit that added this file (doc/failures.md gives each change).
+The first column is the circuits of commit 46776a9, the second those of commit 46da163 (doc/failures.md gives each change). The rows of the second column that CI reads agree with its clean-clone run of commit 46da163 within 0.2 MHz.
 
 | Bench | Figure | Limit | Before | After |
 |---|---|---|---|---|

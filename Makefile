@@ -35,17 +35,20 @@ empty :=
 space := $(empty) $(empty)
 AT_FLAGS = $(foreach setting,$(AT),--at $(setting))
 AT_SUFFIX = $(if $(strip $(AT)),-$(subst =,,$(subst $(space),-,$(strip $(AT)))))
-tuning temperature fbdiv ripple pump refstop model settle loop: all layout
+tuning temperature fbdiv ripple pump refstop monitor monitor_path model settle loop: all layout
 	$(SIM) $@ --corner $(CORNER) $(AT_FLAGS) --out build/sim/$@-$(CORNER)$(AT_SUFFIX) -j 1
 
 # Divider path over its ten mismatch samples at one corner
 qdiv: all layout
 	$(SIM) $@ --corner $(CORNER) --samples 10 --out build/sim/$@-$(CORNER) -j 1
 
-# Monitor read and the divider path read by the monitor, one corner and clock frequency, apart from the sign-off run
+# Monitor read at the sf and fs crossings, which the sign-off's corners cannot hold
 FCLK ?= 400e6
-monitor monitor_path: all layout
-	signoff sim benches/monitor.toml $@ --corner $(CORNER) --at fclk=$(FCLK) --out build/sim/$@-$(CORNER)-$(FCLK) -j 1
+monitor-crossings: all
+	bash benches/crossing.sh sf-cold sf high high 1.71 -40 monitor $(FCLK)
+	bash benches/crossing.sh sf-hot sf low low 1.71 125 monitor $(FCLK)
+	bash benches/crossing.sh fs-cold fs high high 1.71 -40 monitor $(FCLK)
+	bash benches/crossing.sh fs-hot fs low low 1.71 125 monitor $(FCLK)
 
 # Logic bench, with no corner
 logic: all
@@ -70,4 +73,4 @@ check: test layout
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test layout tuning temperature fbdiv ripple pump refstop qdiv model settle loop monitor monitor_path logic bringup check clean
+.PHONY: all rtl-test test layout tuning temperature fbdiv ripple pump refstop qdiv model settle loop monitor monitor_path monitor-crossings logic bringup check clean

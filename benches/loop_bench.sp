@@ -39,9 +39,11 @@ vlad0 lad0_source 0 dc 0
 rlad0 lad0_source lad0 1k
 vcmp_clk cmp_clk_source 0 dc 0
 rcmp_clk cmp_clk_source cmp_clk 1k
+vchop chop_source 0 dc 0
+rchop chop_source chop 1k
 
 Xpll vdd 0 ref ring_en div_en cp_en fb_rstn band0 band1 band2 trim0 trim1 trim2 preset
-+ dbias0 dbias1 dbias2 qswap qorder m4 a0 a1 lad0 lad1 lad2 lad3 lad4 cmp_clk cmp_out i_p i_n q_p q_n fb vctrl lanepll
++ dbias0 dbias1 dbias2 qswap qorder m4 a0 a1 lad0 lad1 lad2 lad3 lad4 cmp_clk chop cmp_out i_p i_n q_p q_n fb vctrl lanepll
 
 * Spine loads
 XCspine_ip i_p 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -14,9 +14,8 @@ drive=$root/benches/monitor_drive.sp
 divider=$root/benches/qdiv_bench.sp
 stimulus=$root/benches/monitor_bench.sp
 host=$root/benches/monitor_host.sv
-ladder=$root/circuits/ladder.spice
 stdcells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-for file in "$drive" "$divider" "$stimulus" "$host" "$ladder" "$stdcells"; do
+for file in "$drive" "$divider" "$stimulus" "$host" "$stdcells"; do
   if [ ! -e "$file" ]; then
     echo "monitor: $file is missing" >&2
     exit 2
@@ -29,35 +28,26 @@ fi
 fclk=$SIGNOFF_FCLK
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 cd "$SIGNOFF_DIR"
-echo "monitor: $mode at $SIGNOFF_CORNER, vdd $vdd V, fclk $fclk Hz" >&2
+echo "monitor: $mode at $SIGNOFF_CORNER, vdd $vdd V, $SIGNOFF_TEMP C, fclk $fclk Hz" >&2
 
 # Schedule of the host, in ns
 # The reference rises at 20 ns and every 40 ns after. The host releases reset at 160 ns, writes MONITOR at a falling
-# edge first_cycles later, then every slot of 108 cycles. A read ends 105 cycles after its write, so a phase step
-# 50 ns before the next write lands after the last decision and before the average starts to settle. It falls
-# 10 ns from either reference edge: a step on a rising edge, where the controller's outputs also switch, stopped a
-# run at slow and 300 MHz with a time step too small.
+# edge first_cycles later, then every slot of 23 cycles. The read starts at the second rising edge after the write
+# and sets done 20 cycles later, so a phase step 50 ns before the next write lands after the last decision. It falls
+# 10 ns from either reference edge: a step on a rising edge, where the controller's outputs also switch, stopped an
+# earlier run with a time step too small.
 reference_period=40
-slot=108
+slot=23
+start_delay=60
 step_lead=50
-if [ "$mode" = monitor ]; then
-  first_cycles=8
-else
-  first_cycles=2
-fi
+decisions=10
+first_cycles=2
 first_write=$((160 + first_cycles * reference_period))
 
-# Tap of each code from the ladder's units
-# The ladder holds a run of units below tap 0, one unit between taps and a run above the top tap.
-read -r below string above <<< "$(awk '
-  /^XRlow/ { low++ } /^XRstring/ { mid++ } /^XRhigh/ { high++ }
-  END { print low + 0, mid + 0, high + 0 }' "$ladder")"
-if [ "$below" -eq 0 ] || [ "$string" -ne 32 ] || [ "$above" -eq 0 ]; then
-  echo "monitor: ladder.spice has $below, $string and $above units, not a 32-tap string" >&2
-  exit 1
-fi
-total=$((below + string + above))
-echo "monitor: ladder of $below + $string + $above units" >&2
+# Largest time step
+# Against a 10 ps step, a 50 ps step (a fiftieth of the 400 MHz period) moved the chopped reading of a bare XOR
+# average by up to 0.3 deg and 55 ps at 300 MHz by 0.23 deg, while 40 ps stayed within 0.1 deg at both clocks.
+maxstep=40
 
 # Build the controller and its host for Icarus
 build_host() {
@@ -82,8 +72,32 @@ deck_head() {
   echo ".include \"$stdcells\""
   echo ".options method=trap klu"
   echo ".include \"$stimulus\""
-  echo "ahost [ref_logic cmp_logic] [lad4_logic lad3_logic lad2_logic lad1_logic lad0_logic cmp_clk_logic] host"
+  echo "ahost [ref_logic cmp_logic] [lad4_logic lad3_logic lad2_logic lad1_logic lad0_logic cmp_clk_logic chop_logic] host"
   echo ".model host d_cosim simulation=\"ivlng\" sim_args=[\"$SIGNOFF_DIR/monitor_host.vvp\"] delay=10p"
+}
+
+# Measure the tap at every comparator decision and the average ahead of each conversion
+# Rise n of cmp_clk is a decision, 20 ns after the code that it tries; the next code follows 20 ns after it, so the
+# tap 19 ns after the rise is the value that the decision should have seen. The tap is read 0.5 ns ahead of the
+# rise, because the clock's own edge kicks it by 1 to 3 mV, the same at every decision. The average is taken over
+# the last cycle before each conversion's first decision, when the comparator is idle.
+measure_decisions() {
+  local reads=$1 n k start
+  echo "set numdgt=12"
+  for ((n = 1; n <= reads * decisions; n++)); do
+    echo "meas tran rise$n when v(cmp_clk)=$half rise=$n"
+    echo "let before$n = rise$n - 0.5e-9"
+    echo "let later$n = rise$n + 19e-9"
+    echo "meas tran tap_rise$n find v(tap) at=\$&before$n"
+    echo "meas tran tap_late$n find v(tap) at=\$&later$n"
+    echo "echo monitor_decision $n \$&tap_rise$n \$&tap_late$n"
+  done
+  for ((k = 0; k < reads; k++)); do
+    start=$((first_write + k * slot * reference_period + start_delay))
+    echo "meas tran direct$k avg v(avg) from=$((start + 4 * reference_period))n to=$((start + 5 * reference_period))n"
+    echo "meas tran swapped$k avg v(avg) from=$((start + 14 * reference_period))n to=$((start + 15 * reference_period))n"
+    echo "echo monitor_average $k \$&direct$k \$&swapped$k"
+  done
 }
 
 # Check the host's writes against the schedule
@@ -104,40 +118,40 @@ check_writes() {
 }
 
 # Turn read k of a log into degrees
-# Code c means the average lies between taps c and c + 1, so the reading is the middle of that interval.
+# The controller returns the direct code less the swapped one, and one code is 1 deg of a single XOR reading.
 reading_of() {
-  local log=$1 k=$2 code
-  code=$(awk -v k="$k" '$1 == "monitor_read" && $2 == k { print $3 }' "$log")
-  if [ -z "$code" ] || [ "$code" = missing ]; then
+  local log=$1 k=$2 result
+  result=$(awk -v k="$k" '$1 == "monitor_read" && $2 == k { print $3 }' "$log")
+  if [ -z "$result" ] || [ "$result" = missing ]; then
     echo "monitor: no reading for read $k in $log" >&2
     exit 1
   fi
-  awk -v c="$code" -v b="$below" -v t="$total" 'BEGIN {
-    low = 180 * ((b + c) / t - 0.5)
-    high = 180 * ((b + c + 1) / t - 0.5)
-    printf "%d %.3f", c, (low + high) / 2
-  }'
+  awk -v r="$result" 'BEGIN { printf "%d %.3f", r, r / 2 }'
 }
 
-# Average of read k in degrees, for the log
-average_of() {
-  local log=$1 k=$2 average
-  average=$(awk -v k="$k" '$1 == "monitor_average" && $2 == k { print $3 }' "$log")
-  if [ -z "$average" ]; then
-    echo "monitor: no average for read $k in $log" >&2
-    exit 1
-  fi
-  awk -v a="$average" -v v="$vdd" 'BEGIN { printf "%.4f V (%.2f deg)", a, 180 * (a / v - 0.5) }'
-}
-
-# Measure the average over the last 32 cycles of each settling wait
-measure_averages() {
-  local reads=$1 k write
-  for ((k = 0; k < reads; k++)); do
-    write=$((first_write + k * slot * reference_period))
-    echo "meas tran average$k avg v(avg) from=$((write + 33 * reference_period))n to=$((write + 65 * reference_period))n"
-    echo "echo monitor_average $k \$&average$k"
-  done
+# Summarise read k
+# Prints the XOR average of each pair in degrees, their half difference and half sum, and the worst settling of
+# the tap at a decision in mV with the code step before it.
+decisions_of() {
+  local log=$1 k=$2 error=$3
+  awk -v k="$k" -v d="$decisions" -v v="$vdd" -v e="$error" '
+    $1 == "monitor_decision" { tr[$2] = $3; tf[$2] = $4 }
+    $1 == "monitor_average" { da[$2] = $3; sa[$2] = $4 }
+    END {
+      first = k * d + 1
+      for (n = first; n < first + d; n++)
+        if (!(n in tr) || tr[n] == "" || tf[n] == "") { print "missing"; exit }
+      if (!(k in da) || da[k] == "" || sa[k] == "") { print "missing"; exit }
+      direct = 180 * (da[k] / v - 0.5)
+      swapped = 180 * (sa[k] / v - 0.5)
+      worst = 0; step = 0
+      for (n = first; n < first + d; n++) {
+        settle = 1000 * (tr[n] - tf[n]); if (settle < 0) settle = -settle
+        if (n > 1) { jump = 1000 * (tf[n] - tf[n - 1]); if (jump < 0) jump = -jump } else jump = 0
+        if (settle > worst) { worst = settle; step = jump }
+      }
+      printf "%.3f %.3f %.3f %.3f %.3f %.1f", direct, swapped, (direct - swapped) / 2, (direct + swapped) / 2, worst, step
+    }' "$log"
 }
 
 worst=0
@@ -161,7 +175,6 @@ if [ "$mode" = monitor ]; then
   } > monitor_phases.sp
 
   # Run every read in one transient
-  maxstep=$(awk -v f="$fclk" 'BEGIN { printf "%.1f", 1e12 / f / 50 }')
   deck=$SIGNOFF_DIR/monitor.sp
   {
     deck_head "Quadrature monitor"
@@ -170,9 +183,9 @@ if [ "$mode" = monitor ]; then
     echo ".control"
     echo "set num_threads=1"
     echo "set xtrtol=7"
-    echo "save v(avg) v(tap)"
+    echo "save v(avg) v(tap) v(cmp_clk)"
     echo "tran 1n ${stop}n 0 ${maxstep}p"
-    measure_averages "$reads"
+    measure_decisions "$reads"
     echo "rusage all"
     echo ".endc"
     echo ".end"
@@ -182,14 +195,35 @@ if [ "$mode" = monitor ]; then
   check_writes "$log" "$reads"
 
   # Compare each reading with its error
+  pulse_sum=0
+  chopped_worst=0
+  settle_worst=0
+  settle_step=0
   for ((k = 0; k < reads; k++)); do
     error=${errors[$k]}
-    read -r code reading <<< "$(reading_of "$log" "$k")"
-    echo "monitor: error $error deg read as code $code, $reading deg; average $(average_of "$log" "$k")" >&2
+    read -r result reading <<< "$(reading_of "$log" "$k")"
+    summary=$(decisions_of "$log" "$k" "$error")
+    if [ "$summary" = missing ]; then
+      echo "monitor: read $k lacks a decision measurement in $log" >&2
+      exit 1
+    fi
+    read -r direct swapped chopped pulse settle step <<< "$summary"
+    echo "monitor: error $error deg read as $result, $reading deg; averages $direct deg direct, $swapped deg" \
+      "swapped, $chopped deg chopped, $pulse deg pulse-width error; tap $settle mV from its value after a" \
+      "$step mV step" >&2
     worst=$(awk -v a="$worst" -v r="$reading" -v e="$error" 'BEGIN { d = r - e; if (d < 0) d = -d; print (d > a) ? d : a }')
+    chopped_worst=$(awk -v a="$chopped_worst" -v r="$chopped" -v e="$error" \
+      'BEGIN { d = r - e; if (d < 0) d = -d; print (d > a) ? d : a }')
+    pulse_sum=$(awk -v a="$pulse_sum" -v p="$pulse" 'BEGIN { print a + p }')
+    read -r settle_worst settle_step <<< "$(awk -v a="$settle_worst" -v b="$settle_step" -v s="$settle" -v j="$step" \
+      'BEGIN { if (s > a) print s, j; else print a, b }')"
   done
   echo "read_error_deg = $worst"
   echo "reads = $reads"
+  echo "xor_error_deg = $(awk -v s="$pulse_sum" -v n="$reads" 'BEGIN { printf "%.3f", s / n }')"
+  echo "chopped_error_deg = $chopped_worst"
+  echo "ladder_settle_mv = $settle_worst"
+  echo "ladder_step_mv = $settle_step"
 else
   fin=$(awk -v f="$fclk" 'BEGIN { printf "%.6e", 2 * f }')
   stop=$((first_write + slot * reference_period + 10))
@@ -223,11 +257,10 @@ else
   run_deck "$deck"
 
   # Read the monitor in each input order, with the swap that the detector sets
-  # The true error is the differential I/Q phase, rising and falling crossings averaged, over the 60 cycles before
-  # the last decision, which is what the XOR average holds while the comparator decides.
-  maxstep=$(awk -v f="$fin" 'BEGIN { printf "%.1f", 1e12 / f / 50 }')
-  window_from=$((first_write + 40 * reference_period))
-  window_to=$((first_write + 100 * reference_period))
+  # The true error is the differential I/Q phase, rising and falling crossings averaged, over the two conversions
+  # of the read, which is what the XOR average holds while the comparator decides.
+  window_from=$((first_write + start_delay))
+  window_to=$((first_write + start_delay + 20 * reference_period))
   for order in 1 -1; do
     name=$([ "$order" = 1 ] && echo after || echo before)
     level=$(awk -v o="$order" '$1 == "monitor_order" && $2 == o { print $3 }' "$SIGNOFF_DIR/monitor_order.log")
@@ -250,9 +283,9 @@ else
       echo "set xtrtol=7"
       echo "alter vshift dc = $((90 * order))"
       echo "alter vqswap dc = $swap"
-      echo "save v(avg) v(i_p) v(i_n) v(q_p) v(q_n)"
+      echo "save v(avg) v(tap) v(cmp_clk) v(i_p) v(i_n) v(q_p) v(q_n)"
       echo "tran 1n ${stop}n 0 ${maxstep}p"
-      measure_averages 1
+      measure_decisions 1
       echo "set wr_singlescale"
       echo "set wr_vecnames"
       echo "set numdgt=12"
@@ -267,7 +300,13 @@ else
     run_deck "$deck"
     log=${deck%.sp}.log
     check_writes "$log" 1
-    read -r code reading <<< "$(reading_of "$log" 0)"
+    read -r result reading <<< "$(reading_of "$log" 0)"
+    summary=$(decisions_of "$log" 0 0)
+    if [ "$summary" = missing ]; then
+      echo "monitor: the read lacks a decision measurement in $log" >&2
+      exit 1
+    fi
+    read -r direct swapped chopped pulse settle step <<< "$summary"
 
     # Measure the true error in the same run
     window=(--from "${window_from}e-9" --to "${window_to}e-9")
@@ -287,8 +326,9 @@ else
       echo "monitor: Q $name I leaves I/Q $measured deg from quadrature with the swap at $swap V" >&2
       exit 1
     fi
-    echo "monitor: Q $name I, swap $swap V: code $code, reading $reading deg; differential error $measured deg" \
-      "(rising $rising, falling $falling), single-ended $single deg; average $(average_of "$log" 0)" >&2
+    echo "monitor: Q $name I, swap $swap V: result $result, reading $reading deg; differential error $measured deg" \
+      "(rising $rising, falling $falling), single-ended $single deg; averages $direct deg direct, $swapped deg" \
+      "swapped, $chopped deg chopped; tap $settle mV from its value after a $step mV step" >&2
     worst=$(awk -v a="$worst" -v b="$deviation" 'BEGIN { print (b > a) ? b : a }')
   done
   echo "read_error_deg = $worst"

@@ -1,11 +1,11 @@
 * Monitor bench: XOR average, ladder and comparator with the controller's bridges
-* The deck supplies vdd and drives i_p and q_p.
+* The deck supplies vdd and drives i_p, i_n, q_p and q_n.
 
 * Logic supply
 vlogic vlogic 0 {vdd}
 
 * Quadrature monitor
-Xxor vdd 0 i_p q_p avg xoravg
+Xxor vdd 0 i_p i_n q_p q_n chop avg xoravg
 Xladder vdd 0 lad0 lad1 lad2 lad3 lad4 tap ladder
 Xcmp vdd 0 cmp_clk avg tap cmp_out comparator
 
@@ -21,13 +21,16 @@ Rref ref_source ref 1k
 aenter [ref cmp_out] [ref_logic cmp_logic] enter
 .model enter adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 
-* Bridge out through kit buffers
-aleave [lad4_logic lad3_logic lad2_logic lad1_logic lad0_logic cmp_clk_logic]
-+ [lad4_bridge lad3_bridge lad2_bridge lad1_bridge lad0_bridge cmp_clk_bridge] leave
+* Bridge out through the controller's output resistance
+* The ladder code, the comparator clock and the chop leave the controller's flip-flops with 100 ps edges through
+* 1 kOhm, in place of kit buffers, which would be evaluated at every step of the output clock.
+aleave [lad4_logic lad3_logic lad2_logic lad1_logic lad0_logic cmp_clk_logic chop_logic]
++ [lad4_bridge lad3_bridge lad2_bridge lad1_bridge lad0_bridge cmp_clk_bridge chop_bridge] leave
 .model leave dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
-Xbuf_lad4 lad4_bridge 0 0 vlogic vlogic lad4 sky130_fd_sc_hd__buf_1
-Xbuf_lad3 lad3_bridge 0 0 vlogic vlogic lad3 sky130_fd_sc_hd__buf_1
-Xbuf_lad2 lad2_bridge 0 0 vlogic vlogic lad2 sky130_fd_sc_hd__buf_1
-Xbuf_lad1 lad1_bridge 0 0 vlogic vlogic lad1 sky130_fd_sc_hd__buf_1
-Xbuf_lad0 lad0_bridge 0 0 vlogic vlogic lad0 sky130_fd_sc_hd__buf_1
-Xbuf_cmp_clk cmp_clk_bridge 0 0 vlogic vlogic cmp_clk sky130_fd_sc_hd__buf_1
+Rlad4 lad4_bridge lad4 1k
+Rlad3 lad3_bridge lad3 1k
+Rlad2 lad2_bridge lad2 1k
+Rlad1 lad1_bridge lad1 1k
+Rlad0 lad0_bridge lad0 1k
+Rcmp_clk cmp_clk_bridge cmp_clk 1k
+Rchop chop_bridge chop 1k

@@ -1,30 +1,31 @@
 // Monitor bench host for the controller
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module monitor_host #(
     parameter int READS = 9,
-    parameter int SLOT = 112,
-    parameter int FIRST = 8
+    parameter int SLOT = 23,
+    parameter int FIRST = 2
 ) (
     input  wire [1:0] bench_in,
-    output wire [5:0] bench_out
+    output wire [6:0] bench_out
 );
 
   // Ports
   // The bench lists each vector most significant bit first:
-  // bench_in = {clk_ref, cmp_out}, bench_out = {ladder_code[4:0], cmp_clk}.
+  // bench_in = {clk_ref, cmp_out}, bench_out = {ladder_code[4:0], cmp_clk, chop}.
   wire        clk_ref = bench_in[1];
   wire        cmp_out = bench_in[0];
   wire [4:0]  ladder_code;
   wire        cmp_clk;
+  wire        chop;
   wire [7:0]  reg_rdata;
   logic       rst_n;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
   logic       reg_we;
 
-  assign bench_out = {ladder_code, cmp_clk};
+  assign bench_out = {ladder_code, cmp_clk, chop};
 
   lanectl controller (
       .clk_ref    (clk_ref),
@@ -48,15 +49,19 @@ module monitor_host #(
       .a          (),
       .ladder_code(ladder_code),
       .cmp_clk    (cmp_clk),
+      .chop       (chop),
       .cmp_out    (cmp_out),
       .lock       (),
       .lol        (),
       .cal_fail   ()
   );
 
+  // Log the code of the direct pair
+  always @(posedge chop) #1 $display("monitor_direct %0d %0.3f", controller.sar.code_a, $realtime);
+
   // Start each read and read it back
-  // A read ends 105 cycles after its write. Each slot writes MONITOR, waits SLOT - 1 cycles and reads the
-  // register, so the done bit shows whether the read ended in time.
+  // Done comes 21 cycles after the write. Each slot writes MONITOR, waits SLOT - 1 cycles and reads the register,
+  // so the done bit shows whether the read ended in time.
   initial begin
     rst_n     = 1'b1;
     reg_addr  = 4'd5;
@@ -74,7 +79,7 @@ module monitor_host #(
       reg_we    = 1'b0;
       reg_wdata = 8'd0;
       repeat (SLOT - 2) @(negedge clk_ref);
-      if (reg_rdata[7]) $display("monitor_read %0d %0d %0.3f", read, reg_rdata[4:0], $realtime);
+      if (reg_rdata[7]) $display("monitor_read %0d %0d %0.3f", read, $signed(reg_rdata[5:0]), $realtime);
       else $display("monitor_read %0d missing %0.3f", read, $realtime);
       @(negedge clk_ref);
     end

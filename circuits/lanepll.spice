@@ -33,7 +33,7 @@ XRd_n3 dn3 vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 .ends clockpath
 
 .subckt lanepll vdd vss ref ring_en div_en cp_en fb_rstn band0 band1 band2 trim0 trim1 trim2 preset
-+ dbias0 dbias1 dbias2 qswap qorder m4 a0 a1 lad0 lad1 lad2 lad3 lad4 cmp_clk cmp_out i_p i_n q_p q_n fb vctrl
++ dbias0 dbias1 dbias2 qswap qorder m4 a0 a1 lad0 lad1 lad2 lad3 lad4 cmp_clk chop cmp_out i_p i_n q_p q_n fb vctrl
 Xclock vdd vss vctrl band0 band1 band2 ring_en div_en dbias0 dbias1 dbias2 qswap qorder i_p i_n q_p q_n clockpath
 Xload_in vdd vss i_n clockload
 Xload_qp vdd vss q_p clockload
@@ -49,7 +49,7 @@ Xpump vdd vss up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump
 Xfilter vdd vss vctrl loopfilter
 
 * Quadrature monitor
-Xxor vdd vss i_p q_p avg xoravg
+Xxor vdd vss i_p i_n q_p q_n chop avg xoravg
 Xladder vdd vss lad0 lad1 lad2 lad3 lad4 tap ladder
 Xcmp vdd vss cmp_clk avg tap cmp_out comparator
 .ends lanepll

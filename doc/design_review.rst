@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17, a review of the sign-off time added R21, and runs at ss, 1.71 V and −40 °C added R22 to R24. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17, a review of the monitor and the sign-off time added R18 to R21, runs at ss, 1.71 V and −40 °C added R22 to R24, and the monitor's redesign added R25. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The first bench table adds up to about 250 CPU-minutes, over the 30-minute aim.
      - medium
      - The whole loop runs 1.0 µs after a 1.2 ns step, faults are aimed at short benches, and runs that only the project's own rows read (bench ``temperature``) are benches of their own, which the sign-off queues after the specification's rows (see R21).
-     - CI prints each bench's seconds and the CPU seconds of each simulation part. The loop's two-run form (R13) replaces the slow and fast whole-loop runs. The .ci/run of commit a1d6f8e in a clean clone took 98 minutes, and with the extracted divider (commit 21a0636) 99 minutes, on slower machines. The clean-clone .ci/run of commit e108de2 took 31.3 minutes (R21), so the 30-minute aim is still missed. The monitor benches run apart from CI (benches/monitor.toml).
+     - CI prints each bench's seconds and the CPU seconds of each simulation part. The loop's two-run form (R13) replaces the slow and fast whole-loop runs. The .ci/run of commit a1d6f8e in a clean clone took 98 minutes, and with the extracted divider (commit 21a0636) 99 minutes, on slower machines. The clean-clone .ci/run of commit e108de2 took 31.3 minutes (R21), so the 30-minute aim is still missed. Benches monitor and monitor_path run inside the sign-off since R20.
    * - R10
      - The monitor and I/Q budgets summed to exactly their limits, and the XOR's unequal drive into a small averaging resistor reads 1.1° off at slow.
      - medium
-     - The first averaging resistor is at least 50 kΩ, and each budget leaves 15% of its limit unallocated.
-     - Bench ``monitor`` in benches/monitor.toml, run apart from the sign-off run because a run costs one to two CPU-hours; only a two-read run at typical has finished (``lanepll:spec:monitor_error``).
+     - The first averaging resistor is at least 50 kΩ, and each budget leaves 15% of its limit unallocated. The chop of R25 also cancels what remains of the drive's imbalance, because it adds the same share of the supply to both codes.
+     - Row monitor_error of bench ``monitor`` at every corner and both clocks in CI (R20).
    * - R11
      - The pump's preset tap (vdd/3) is not the vdd − 1.2 V that the benches assumed, and at slow band 7 reaches 800 MHz only 12 mV inside the window's end.
      - high
@@ -97,6 +97,21 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - high
      - The tails were in triode, so their current followed vdd. The input pairs are lvt, the tails twice as wide, the base loads have no switch and the band switches are twice as wide, which brings the pushing to 55 to 74 MHz/V with the pump and filter attached. The rest comes mostly from the 3% of the ripple that vctrl does not follow through the filter.
      - Row supply_jitter from bench ``model`` at every corner, from the pushing measured with the pump and filter attached, and row ripple_run from the transistor clock path with the ripple (bench ``ripple``).
+   * - R18
+     - The ladder's tap passed through five standard-threshold transmission gates and carried 0.2 pF. At ss, 1.71 V and −40 °C, 160 ns after a code step from 24 to 20, the tap was still 28.8 mV off, and a read of +4° gave +12.5°. At the sign-off corners the same tap settled within 0.33 mV.
+     - high
+     - The tree's switches are native devices (nfet_03v3_nvt, 1/0.5 µm), which conduct at the taps' 0.70 to 1.10 V despite their body effect and turn off with the gate at vss. The tap carries no capacitor, the ladder's unit is 490 Ω and each end is four segments. The tree's own charge, not its resistance, set the settling, so the narrow switch settles fastest. A code step settles within about 0.5 mV in the 20 ns before the comparator fires, and the off switches leak under 6 µV into the tap at ff, 1.71 V and 125 °C.
+     - Bench ``monitor`` prints ladder_settle_mv, the tap's distance at each decision from its value 19 ns later, with the code step before the worst, at every corner and at the crossing rows ``monitor_error_cold_crossing`` (ss, 1.71 V, −40 °C) and ``monitor_error_typical_cold`` (tt, 1.71 V, −40 °C) in CI.
+   * - R19
+     - The XOR's pulse-width balance rested on one sizing ratio of its stacks and inverter. With the average preset the mean XOR output at 400 MHz read +2.0° at ss, 1.71 V, −40 °C and +1.2° at tt there, against 0.4° at the sign-off corners.
+     - high
+     - The monitor chops (R25): it reads XOR(i_p, q_p) and then XOR(q_p, i_n), which keeps the order of the gate's inputs and turns the sign of the error, and the controller returns half the difference. The gate's pulse-width error, the drive resistance of the average and the comparator's offset cancel. The sizes of the gate are routine.
+     - Bench ``monitor`` prints xor_error_deg (the pulse-width error that the chop cancels, mean of both pairs' averages over the nine reads) and chopped_error_deg (the worst analog half difference against the injected error) beside the reading, at every corner and crossing row.
+   * - R20
+     - Every run of bench monitor stopped before its seventh read, a run cost 1.5 to 2.5 CPU-hours, and row monitor_error was measured outside the sign-off.
+     - high
+     - The average's two poles are 10 ns each, so a read settles in five reference cycles. The controller resolves one bit a cycle with a comparator clock gated from the reference's low half, and a chopped read takes 21 cycles (0.84 µs) against 105. The bench drives the ladder and comparator through the controller's output resistance rather than kit buffers, loads the four clocks with their spine, and takes a 40 ps step.
+     - Row monitor_error of bench ``monitor`` inside the sign-off run of signoff/lanepll.toml, at 300 and 400 MHz at every corner, and the project's own row monitor_path_error of bench ``monitor_path`` (the extracted divider and its buffers in both input orders, read against the differential error of the same run) at 400 MHz at every corner; .ci/run prints each run's CPU seconds.
    * - R21
      - The clean-clone CI runs took 92 to 99 minutes of the 120 allowed, the whole transistor loop started 33 to 44 minutes in, the clock-path sweep ran sixteen times, and the divider bench paid the divider's start twice in the reversed input order.
      - medium
@@ -117,6 +132,11 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - high
      - The pump's input low-pass and the bodies of the two resistors on vctrl return to vdd, so vctrl follows the ripple more closely, and every clock-buffer stage ahead of the spine driver runs from a filtered supply made by a native follower. The faster ring of R23 lowered the ring's own pushing as well. The figure went from 91.7 to 89.1, 85.5 and 72.6 ps over three attempts (doc/attempts/ripple_run_cold_crossing.md).
      - Row ripple_run_cold_crossing of bench ``ripple`` at ss, 1.71 V, −40 °C in CI.
+   * - R25
+     - Change of architecture for R19 and R20: the monitor's read, its ports and its register.
+     - medium
+     - xoravg takes i_p, i_n, q_p, q_n and chop. Each clock output sees one inverter, and a transmission-gate pair selects (i_p, q_p) with chop low and (q_p, i_n) with chop high. The controller converts both pairs and returns code_a − code_b as a signed six-bit result in MONITOR[5:0], half degrees a step. cmp_clk is the reference's low half gated per bit, and cmp_out is sampled at the next rising edge with no synchroniser, because the comparator fires from the controller's own clock and settles 20 ns before that edge.
+     - Logic case ``monitor_read_plus6_deg_pulse_width_plus3_deg`` and the model's unit test of the chop, bench ``monitor`` at every corner and crossing row, and doc/controller.md for the read's timing.
    * - C1
      - A lost reference cannot clear lock, because the synchroniser, lock and lol all run on the lost clock.
      - medium

@@ -43,6 +43,7 @@ public:
         outputs.a = top_->a;
         outputs.ladder_code = top_->ladder_code;
         outputs.cmp_clk = top_->cmp_clk;
+        outputs.chop = top_->chop;
         outputs.lock = top_->lock;
         outputs.lol = top_->lol;
         outputs.cal_fail = top_->cal_fail;

@@ -31,6 +31,7 @@ struct ControllerOutputs {
     int a = 2;
     int ladder_code = 0;
     bool cmp_clk = false;
+    bool chop = false;
     bool lock = false;
     bool lol = false;
     bool cal_fail = false;

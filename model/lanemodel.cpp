@@ -648,6 +648,9 @@ struct CaseResult {
 // Reference cycles allowed for start-up, search and lock: eight trial bands and sixteen windows
 const long lock_limit = 8 * (window_cycles + 40) + 18 * window_cycles;
 
+// Reference cycles a monitor read may take, about twice its length
+const long monitor_limit = 40;
+
 CaseResult start_and_lock(const Parameters& parameters, int ratio)
 {
     Session session(parameters, Conditions{});
@@ -842,24 +845,37 @@ CaseResult divider_bias(const Parameters& parameters)
     return {pass, detail};
 }
 
-CaseResult monitor_read(const Parameters& parameters, double error_deg)
+CaseResult monitor_read(const Parameters& parameters, double error_deg, double pulse_error_deg)
 {
     Conditions conditions;
     conditions.quadrature_error_deg = error_deg;
+    conditions.xor_pulse_error_deg = pulse_error_deg;
     Session session(parameters, conditions);
     session.start(14);
     if (!session.locked_within(lock_limit))
         return {false, "no lock before the read"};
 
-    // Start a read and wait for done
+    // Start a read and count the cycles until done
     session.write(reg_monitor, 1);
-    bool done = session.run_until([&] { return (session.read(reg_monitor) & 0x80) != 0; }, 200);
-    int code = session.read(reg_monitor) & 0x1f;
-    double expected = 16.0 + error_deg;
-    std::string detail = format("code %.0f for %+.0f degrees (16 + e = %.0f)", code, error_deg, expected);
+    int polls = 0;
+    bool done = session.run_until(
+        [&] {
+            ++polls;
+            return (session.read(reg_monitor) & 0x80) != 0;
+        },
+        monitor_limit);
+
+    // Decode the signed difference, two codes a degree
+    int result = session.read(reg_monitor) & 0x3f;
+    if (result & 0x20)
+        result -= 0x40;
+    double reading = result / 2.0;
+    std::string detail = format("result %+.0f, reading %+.1f deg for %+.0f deg", result, reading, error_deg) +
+                         format(" with %+.0f deg of pulse-width error, done %.0f cycles after the write",
+                                pulse_error_deg, polls - 1);
     if (!done)
-        return {false, "no done within 200 reference cycles"};
-    return {std::fabs(code - expected) <= 1.0, detail};
+        return {false, format("no done within %.0f reference cycles", monitor_limit)};
+    return {std::fabs(reading - error_deg) <= 1.0, detail};
 }
 
 CaseResult reversed_order(const Parameters& parameters)
@@ -928,9 +944,11 @@ int run_logic(int argc, char** argv)
     cases.emplace_back("ring_scaled_n12_10pct_below_band0",
                        [&] { return out_of_range(typical, 12, 1.10 * lowest / bottom, "below band 0"); });
     cases.emplace_back("divider_bias_override", [&] { return divider_bias(typical); });
-    cases.emplace_back("monitor_read_minus8_deg", [&] { return monitor_read(typical, -8.0); });
-    cases.emplace_back("monitor_read_0_deg", [&] { return monitor_read(typical, 0.0); });
-    cases.emplace_back("monitor_read_plus8_deg", [&] { return monitor_read(typical, 8.0); });
+    cases.emplace_back("monitor_read_minus8_deg", [&] { return monitor_read(typical, -8.0, 0.0); });
+    cases.emplace_back("monitor_read_0_deg", [&] { return monitor_read(typical, 0.0, 0.0); });
+    cases.emplace_back("monitor_read_plus8_deg", [&] { return monitor_read(typical, 8.0, 0.0); });
+    cases.emplace_back("monitor_read_plus6_deg_pulse_width_plus3_deg",
+                       [&] { return monitor_read(typical, 6.0, 3.0); });
     cases.emplace_back("ring_order_reversed", [&] { return reversed_order(typical); });
     cases.emplace_back("swap_override", [&] { return swap_override(typical); });
 

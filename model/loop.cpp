@@ -156,7 +156,10 @@ void Loop::reset_charge()
 
 double Loop::monitor_average() const
 {
-    return parameters_.vdd * (0.5 + conditions_.quadrature_error_deg / 180.0);
+    // Chopping reverses the quadrature error and keeps the gate's pulse-width error
+    double sign = drive_.chop ? -1.0 : 1.0;
+    return parameters_.vdd *
+           (0.5 + sign * conditions_.quadrature_error_deg / 180.0 + conditions_.xor_pulse_error_deg / 180.0);
 }
 
 double Loop::ladder_tap() const

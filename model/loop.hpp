@@ -20,6 +20,7 @@ struct Conditions {
     double divider_max_hz = never;
     bool ring_reversed = false;
     double quadrature_error_deg = 0.0;
+    double xor_pulse_error_deg = 0.0;
     double reference_stop_from = never;
     double reference_stop_to = never;
     std::vector<double> reference_offsets;

@@ -22,6 +22,7 @@ module lanectl (
     output logic [1:0] a,
     output logic [4:0] ladder_code,
     output logic       cmp_clk,
+    output logic       chop,
     input  logic       cmp_out,
     output logic       lock,
     output logic       lol,
@@ -66,7 +67,6 @@ module lanectl (
   logic [11:0] count;
   logic        ref_ok;
   logic        qorder_sync;
-  logic        cmp_out_sync;
 
   logic        hold_on_lol;
   logic        band_override;
@@ -84,7 +84,7 @@ module lanectl (
   logic        restart_request;
   logic        ratio_change;
   logic        monitor_start;
-  logic [4:0]  monitor_result;
+  logic [5:0]  monitor_result;
   logic        monitor_done;
 
   state_t      state;
@@ -145,13 +145,6 @@ module lanectl (
       .q    (qorder_sync)
   );
 
-  lanectl_sync cmp_out_synchroniser (
-      .clk  (clk_ref),
-      .rst_n(rst_ref_n),
-      .d    (cmp_out),
-      .q    (cmp_out_sync)
-  );
-
   // Count feedback edges and watch the reference
   lanectl_fbcount fbcount (
       .clk_fb   (clk_fb),
@@ -208,9 +201,10 @@ module lanectl (
       .clk_ref    (clk_ref),
       .rst_ref_n  (rst_ref_n),
       .start      (monitor_start),
-      .decision   (cmp_out_sync),
+      .decision   (cmp_out),
       .ladder_code(ladder_code),
       .cmp_clk    (cmp_clk),
+      .chop       (chop),
       .result     (monitor_result),
       .done       (monitor_done)
   );

@@ -30,7 +30,7 @@ module lanectl_regs (
     input  logic        searching,
     input  logic [2:0]  band,
     input  logic [2:0]  trim,
-    input  logic [4:0]  monitor_result,
+    input  logic [5:0]  monitor_result,
     input  logic        monitor_done
 );
 
@@ -115,7 +115,7 @@ module lanectl_regs (
       ADDR_BAND_SET: reg_rdata = {5'b00000, band_set};
       ADDR_TRIM_SET: reg_rdata = {5'b00000, trim_set};
       ADDR_DIVBIAS_SET: reg_rdata = {5'b00000, divbias_set};
-      ADDR_MONITOR: reg_rdata = {monitor_done, 2'b00, monitor_result};
+      ADDR_MONITOR: reg_rdata = {monitor_done, 1'b0, monitor_result};
       ADDR_STATUS: reg_rdata = {1'b0, searching, preset, qorder_latched, qswap, cal_fail, lol, lock};
       ADDR_STATE: reg_rdata = {1'b0, trim, 1'b0, band};
       4'd8, 4'd9, 4'd10, 4'd11: reg_rdata = table_word;

@@ -505,7 +505,8 @@ public:
         last_reference = inputs.clk_ref;
         last_feedback = inputs.clk_fb;
         outputs.fb_rstn = released();
-        outputs.cmp_clk = held() && inputs.clk_ref;
+        // Gate the comparator clock to the low half of clk_ref, as the controller does
+        outputs.cmp_clk = held() && !inputs.clk_ref;
         outputs.ladder_code = 18;
         return outputs;
     }
@@ -534,8 +535,29 @@ TEST(controller_sees_every_clock_edge)
     CHECK(loop.edges(ClockEdge::reference_fall) == 39);
 
     // A 3 degree error reads above tap 18 (2 degrees above quadrature)
+    // The decisions read high only if the model evaluates the falling clk_ref that clocks the comparator.
     CHECK(stand_in.decisions > 10);
     CHECK(stand_in.decisions_high >= stand_in.decisions - 1);
+}
+
+TEST(chop_reverses_the_error_and_keeps_the_pulse_width_error)
+{
+    Parameters parameters = parse_parameters(linear_loop(0.0, 700e6, 0.6, 40e-6), "flat");
+    Conditions conditions;
+    conditions.quadrature_error_deg = 6.0;
+    conditions.xor_pulse_error_deg = 3.0;
+    Loop loop(parameters, conditions);
+
+    // Read the direct pair, then the swapped pair
+    ControllerOutputs drive = running(14, false);
+    loop.hold(drive);
+    double direct = loop.monitor_average();
+    drive.chop = true;
+    loop.hold(drive);
+    double swapped = loop.monitor_average();
+    CHECK_NEAR(direct, 1.8 * (0.5 + 9.0 / 180.0), 1e-12);
+    CHECK_NEAR(swapped, 1.8 * (0.5 - 3.0 / 180.0), 1e-12);
+    CHECK_NEAR((direct - swapped) / 1.8 * 180.0 / 2.0, 6.0, 1e-9);
 }
 
 TEST(reference_stop_leaves_a_gap)

@@ -23,9 +23,9 @@ module reset_test;
   logic       preset, qswap, m4;
   logic [1:0] a;
   logic [4:0] ladder_code;
-  logic       cmp_clk, lock, lol, cal_fail;
+  logic       cmp_clk, chop, lock, lol, cal_fail;
 
-  logic [36:0] outputs;
+  logic [37:0] outputs;
 
   int passed = 0;
   int failed = 0;
@@ -40,7 +40,7 @@ module reset_test;
   assign qorder = !qswap;
 
   assign outputs = {reg_rdata, ring_en, div_en, cp_en, fb_rstn, band, trim, preset, qswap,
-                    divbias, m4, a, ladder_code, cmp_clk, lock, lol, cal_fail};
+                    divbias, m4, a, ladder_code, cmp_clk, chop, lock, lol, cal_fail};
 
   // Run both clocks while enabled
   always begin
@@ -88,7 +88,7 @@ module reset_test;
     check({lock, lol, cal_fail} == 3'b000, {label, ": lock, lol, cal_fail low"});
     check(divbias == 3'd4, {label, ": divbias 4"});
     check(m4 == 1'b0 && a == 2'd2, {label, ": ratio 14 as m4 0, a 2"});
-    check(cmp_clk == 1'b0 && qswap == 1'b0, {label, ": cmp_clk and qswap low"});
+    check(cmp_clk == 1'b0 && chop == 1'b0 && qswap == 1'b0, {label, ": cmp_clk, chop and qswap low"});
 
     // Read every address
     unknown_read = 1'b0;

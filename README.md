@@ -1,6 +1,6 @@
 # erdmark-quad: quadrature lane clock PLL on SKY130
 
-erdmark-quad is a transistor-level clock multiplier for the lanes of a multi-lane serial receiver. From a 25 MHz reference it delivers differential I and Q clocks at 300 to 400 MHz in 25 MHz steps to a clock spine, from a 1.8 V ± 5% supply over −40 to 125 °C. A four-stage replica-biased ring runs at twice the output frequency, and a quadrature-input Miller divide-by-2 halves it and sets the I/Q phase. An order detector on the spine and an exchange of the I and Q pairs keep I leading Q whichever way the ring runs, and four buffers drive the 200 fF spine lines, each loaded alike by the prescaler or a copy of its clocked devices. Feedback is taken from the I output through a TSPC 4/5 prescaler and program and swallow counters, and a tri-state PFD drives a current-steering charge pump into a second-order filter whose capacitors return to vdd. An XOR monitor reads the quadrature error against a ratiometric ladder.
+erdmark-quad is a transistor-level clock multiplier for the lanes of a multi-lane serial receiver. From a 25 MHz reference it delivers differential I and Q clocks at 300 to 400 MHz in 25 MHz steps to a clock spine, from a 1.8 V ± 5% supply over −40 to 125 °C. A four-stage replica-biased ring runs at twice the output frequency, and a quadrature-input Miller divide-by-2 halves it and sets the I/Q phase. An order detector on the spine and an exchange of the I and Q pairs keep I leading Q whichever way the ring runs, and four buffers drive the 200 fF spine lines, each loaded alike by the prescaler or a copy of its clocked devices. Feedback is taken from the I output through a TSPC 4/5 prescaler and program and swallow counters, and a tri-state PFD drives a current-steering charge pump into a second-order filter whose capacitors return to vdd. An XOR monitor, chopped between two pairs of the clocks, reads the quadrature error against a ratiometric ladder.
 
 ```
             +-----+ up/dn +------------+ vctrl +------------------+  p0/n0, p2/n2 +------+   +--------+
@@ -83,7 +83,7 @@ The settling run keeps the kit PFD, the transistor pump and the loop filter, and
 
 The plots are made by doc/plots.py from a sign-off run folder: lock_typical.png from the run of commit a1d6f8e, the other four from the run of commit 3aac679 (schematic, same circuits as commit a1d6f8e). doc/qdiv_layout.png is drawn by layout/png.py from the layout of commit 21a0636.
 
-The monitor benches run apart from the sign-off (`make monitor`, `make monitor_path`), and doc/monitor_runs.md records their runs, failures too: the six monitor runs of commit f1cf445 stopped before read 7, and every code that the controller returned before that reads within 0.5° of the injected error at typical and slow and within 1.5° at fast. Figures from the controller's flow are not available yet, and doc/datasheet.md gives the drawn divider's own figures. signoff/pending lists each open item with its reason.
+The monitor runs inside the sign-off: bench monitor reads nine injected errors from −8 to +8° through the controller's own successive approximation at 300 and 400 MHz at every corner and at ss and tt at 1.71 V and −40 °C, and bench monitor_path reads the extracted divider path in both input orders at 400 MHz at every corner. In `signoff sim` runs of this design (doc/datasheet.md, Monitor) every reading is within 0.5° of its error, the quantisation, at every corner and crossing, in 284 to 433 CPU seconds a run. Figures from the controller's flow are not available yet, and doc/datasheet.md gives the drawn divider's own figures. signoff/pending lists each open item with its reason.
 
 ### Reference stop
 
@@ -134,7 +134,7 @@ The clean-clone .ci/run of commit e108de2, on an eight-core machine with nothing
 
 .ci/run prints these figures for every run, and the CPU time of the whole run at its end.
 
-One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). The monitor benches run apart from the sign-off run, because one monitor run costs one to two CPU-hours: `make monitor CORNER=slow FCLK=300e6` and `make monitor_path CORNER=typical`. A crossing of the specification's supply and temperature ranges runs with AT, for example `make ripple CORNER=slow AT="vdd=1.71 temp=-40"`, and doc/crossings.md records the crossing runs. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
+One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). `make monitor CORNER=slow` runs the monitor at both clocks and that corner's crossing rows, `make monitor_path CORNER=slow` the divider path read by the monitor, and `make monitor-crossings` the monitor at sf and fs at 1.71 V and both temperature extremes, which the sign-off's corners cannot hold. A crossing of the specification's supply and temperature ranges runs with AT, for example `make ripple CORNER=slow AT="vdd=1.71 temp=-40"`, and doc/crossings.md records the crossing runs. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
 
 The model can be run on its own from a parameter file that a bench wrote (SIGNOFF_DIR/model.params). Benches settle and loop add a `pump_charge TRIM VCTRL CHARGE` record to it, the net charge that the transistor detector and pump leave on vctrl in a cycle of coincident edges at the lock point, and the model drops that charge on the ripple capacitor at each detector reset:
 

@@ -35,11 +35,12 @@ The controller is the SystemVerilog logic that starts the PLL, selects its band 
 | m4 | out | 1 | Selects M = 4, else M = 3 |
 | a | out | 2 | Swallow count A |
 | ladder_code | out | 5 | Monitor ladder tap |
-| cmp_clk | out | 1 | Monitor comparator clock, 3.125 MHz (clk_ref / 8) while a read runs |
-| cmp_out | in | 1 | Comparator decision, 1 when the XOR average is above the ladder tap |
+| cmp_clk | out | 1 | Monitor comparator clock, the low half of clk_ref (25 MHz) while a conversion runs |
+| chop | out | 1 | Monitor XOR input pair select, 0 for (i_p, q_p) and 1 for (q_p, i_n) |
+| cmp_out | in | 1 | Comparator decision, 1 when the XOR average is above the ladder tap, sampled at the rising edge of clk_ref 20 ns after the comparator fires |
 | lock, lol, cal_fail | out | 1 each | Status |
 
-Every output except reg_rdata, preset, lock and lol comes straight from a flip-flop on clk_ref. preset, lock and lol also carry the reference-loss override described below, and reg_rdata is a multiplexer on reg_addr.
+Every output except reg_rdata, preset, lock, lol and cmp_clk comes straight from a flip-flop on clk_ref. preset, lock and lol also carry the reference-loss override described below, reg_rdata is a multiplexer on reg_addr, and cmp_clk is the low half of clk_ref gated by a flip-flop (see Monitor read).
 
 The ratio is N = 4M + A, so m4 and a take these values:
 
@@ -62,7 +63,7 @@ Unused bits and addresses 12 to 15 read as 0.
 | 2 | BAND_SET | [2:0] band used while band_override is set | 0 |
 | 3 | TRIM_SET | [2:0] trim used while trim_override is set | 4 |
 | 4 | DIVBIAS_SET | [2:0] divider bias code used while divbias_override is set | 4 |
-| 5 | MONITOR | Write bit 0 = 1 to start a read. Read [4:0] result code, bit 7 done | 0 |
+| 5 | MONITOR | Write bit 0 = 1 to start a read. Read [5:0] result (code A − code B, two's complement), bit 7 done | 0 |
 | 6 | STATUS | Read only. 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder as latched at start-up, 5 preset, 6 searching | 0x20 |
 | 7 | STATE | Read only. [2:0] band in use, [6:4] trim in use | 0x40 |
 | 8 to 11 | TRIM_TABLE | Register 8 + k holds the trim of band 2k in [2:0] and of band 2k + 1 in [6:4] | 0x00, 0x00, 0x00, 0x10 |
@@ -122,11 +123,29 @@ A write that changes N clears lock, lol and cal_fail, asserts preset, drops cp_e
 
 ## Monitor read
 
-A write of 1 to bit 0 of MONITOR clears done and starts a read. The successive approximation drives ladder_code to 16 (the tap at 0.9 V) and waits 64 clk_ref cycles for the ladder and the XOR average to settle. It then resolves the five bits most significant first, 8 clk_ref cycles each. Each bit drives the trial code with cmp_clk low for 4 cycles and then raises cmp_clk for 4 cycles. The bit is kept when cmp_out, read through a two-flop synchroniser at the end of the high phase, is 1. After the fifth bit the code goes to MONITOR[4:0] and to ladder_code, and done is set. A read ends 105 clk_ref cycles (4.2 µs) after the write, and the result is the largest code whose tap lies below the average. A start during a read begins a new read.
+The monitor's XOR average takes one of two input pairs, selected by chop. With chop low it averages XOR(i_p, q_p), which sits at vdd·(0.5 + e/180° + d/180°) for a quadrature error e and a pulse-width error d of the gate. With chop high it averages XOR(q_p, i_n), the same input order with the error of opposite sign, at vdd·(0.5 − e/180° + d/180°). A read converts both averages and returns the difference of the two codes, which cancels d and the comparator's offset.
+
+A write of 1 to bit 0 of MONITOR clears done and starts a read at the next rising edge of clk_ref (edge S below). Each conversion puts ladder_code at 16 (the tap at half the supply), waits five cycles for the XOR average and the ladder to settle, and then resolves five bits most significant first, one bit per clk_ref cycle. The comparator fires on the rising edge of cmp_clk, which is the falling edge of clk_ref. The decision is read at the next rising edge of clk_ref, the bit is kept when it is 1, and the next trial code goes out on that same edge. The trial code settles on the ladder during the high half of clk_ref (20 ns) while the comparator precharges.
+
+| Edge after S | Action |
+|---|---|
+| 0 | chop low, ladder_code 16, done cleared |
+| 5 | The comparator clock is enabled, and cmp_clk pulses in the low half of cycles 5 to 9 for the bits of code A |
+| 6, 7, 8, 9 | The bit is decided and the next trial code goes out |
+| 10 | The last bit is decided. Code A is held, chop rises, ladder_code returns to 16 and the comparator clock is disabled |
+| 15 | The comparator clock is enabled, and cmp_clk pulses in the low half of cycles 15 to 19 for the bits of code B |
+| 16, 17, 18, 19 | The bit is decided and the next trial code goes out |
+| 20 | The last bit is decided. MONITOR[5:0] takes code A − code B, done is set, chop falls, the comparator clock is disabled and ladder_code keeps code B |
+
+Each code is the largest whose tap lies below its average. The result is a 6-bit two's complement number from −31 to +31, and the quadrature error is result/2 degrees, in half-degree steps with up to 0.5° of quantisation. The done bit is set 20 clk_ref cycles (0.80 µs) after S, which is 21 cycles (0.84 µs) after the write. The settling time is the localparam SETTLE_CYCLES of lanectl_sar (5 cycles, 200 ns). It follows the XOR average's time constant of about 25 ns and must grow with a slower average. A start during a read begins a new read, with chop low.
+
+cmp_clk is the AND of an enable flip-flop and the inverted clk_ref, so it runs at 25 MHz while a conversion runs and stays low otherwise. Because the enable changes only at a rising edge of clk_ref, while the inverted clock is low, cmp_clk has no glitch and needs no latch.
+
+cmp_out is sampled without a synchroniser. It is not a clock crossing, because the comparator is clocked by the low half of clk_ref itself. The comparator fires at the falling edge of clk_ref, its latch has the whole 20 ns low half to settle before the rising edge that reads it, and its output stage holds the decision through the precharge that starts at that edge. The path from the falling edge of clk_ref through the comparator to the SAR's flip-flops is therefore a half-cycle timed path, and a two-flop synchroniser would only add two cycles to every bit.
 
 ## Clock domains and reset
 
-rst_n asserts every flip-flop asynchronously, in both clock domains. Each domain releases it through its own two-flop reset synchroniser, so the clk_fb domain leaves reset on the second feedback edge after rst_n rises. The Gray-coded count is 12 bits wide, and the binary count is recovered from it after a two-flop synchroniser on clk_ref. Window counts up to 4095 are therefore exact, which covers a feedback clock up to 16 times the reference. qorder and cmp_out each pass a two-flop synchroniser on clk_ref.
+rst_n asserts every flip-flop asynchronously, in both clock domains. Each domain releases it through its own two-flop reset synchroniser, so the clk_fb domain leaves reset on the second feedback edge after rst_n rises. The Gray-coded count is 12 bits wide, and the binary count is recovered from it after a two-flop synchroniser on clk_ref. Window counts up to 4095 are therefore exact, which covers a feedback clock up to 16 times the reference. qorder passes a two-flop synchroniser on clk_ref. cmp_out is sampled directly, as described under Monitor read.
 
 A simulator that starts with rst_n already low gives no falling edge, so the asynchronous reset acts only at the next clock edge. Run clk_ref for a few cycles with rst_n low, or drive rst_n from high to low, before you release it.
 
@@ -140,7 +159,7 @@ The sources build without a warning in these three tools:
 
 Yosys reports no warning of its own. Its ABC step prints "Warning: The network is combinational", which ABC prints for any design that Yosys hands it, a one-flop counter included.
 
-The reset test runs in Icarus with `sh rtl/tests/reset_test.sh`, which builds it into build/rtl and runs it:
+The reset test runs in Icarus with `make rtl-test`, which builds it into build/rtl and runs it:
 
     iverilog -g2012 -o build/rtl/reset_test rtl/*.sv rtl/tests/reset_test.sv
     vvp -n build/rtl/reset_test
@@ -158,3 +177,4 @@ The logic bench closes the controller around the loop model (`lanemodel logic te
 | Output held 1% slow at the vctrl clamp | lol rises within four windows |
 | N written from 16 to 12 while locked | lock clears, one search runs, the trim of the new band is loaded |
 | Target 1% and 10% beyond band 7 and below band 0 | one search, cal_fail, preset held, no lock |
+| Monitor reads of −8, 0 and +8°, and of +6° with +3° of XOR pulse-width error | done within 40 reference cycles, result/2 within 1° of the error |

@@ -5,7 +5,7 @@ The three sign-off corners pair slow process with 125 °C and fast process with 
     make ripple CORNER=slow AT="vdd=1.71 temp=-40"
     make ripple CORNER=fast AT="vdd=1.71 temp=125"
 
-CI reads the cold crossing through the rows named `*_cold_crossing` in signoff/lanepll.toml: the pump's trim steps, the tuning rows, the band picked cold and read hot, and the ripple run. The settling run and the hot crossing are run outside CI and recorded here. Every figure is from ngspice runs of the schematic, with the extracted divider, through `signoff sim` one bench at a time.
+CI reads the cold crossing through the rows named `*_cold_crossing` in signoff/lanepll.toml: the pump's trim steps, the tuning rows, the band picked cold and read hot, the ripple run and the monitor. It also reads the monitor at tt, 1.71 V, −40 °C (row monitor_error_typical_cold). The settling run and the hot crossing are run outside CI and recorded here. Every figure is from ngspice runs of the schematic, with the extracted divider, through `signoff sim` one bench at a time.
 
 ## Cold crossing
 
@@ -76,6 +76,21 @@ Bench settle at the hot crossing, on the same circuits (`make settle CORNER=fast
 | Corrections of the wrong sign, in lock | 0 | 0 |
 | Reference spur at the I output (dBc) | at most −32 | −46.7 |
 
+## Monitor at the crossings
+
+Bench monitor at 400 MHz reads nine injected errors from −8 to +8° through the controller's own successive approximation. The sign-off's corners and `at` settings cannot set the process to sf or fs, so `make monitor-crossings` runs the bench there through benches/crossing.sh, which writes the kit's corner header as the sign-off does and runs the bench's command with the same environment. Cold runs take high R and C, hot runs low R and C, as at the other crossings. The ss and tt runs are `signoff sim` runs (run folders build/sim/m3-slow and m3-typical), the others build/crossing/NAME/monitor-400e6, all on the circuits and controller of the same design, schematic.
+
+| Crossing | Reading error (deg) | Pulse-width error cancelled (deg) | Worst analog half difference (deg) | Tap settling at a decision (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| ss, 1.71 V, −40 °C (CI row) | 0.5 | +2.11 | 0.14 | 0.47 (at the edge) | 347 |
+| tt, 1.71 V, −40 °C (CI row) | 0.5 | +1.13 | 0.22 | see below | 370 |
+| sf, 1.71 V, −40 °C | 0.5 | +1.03 | 0.16 | 0.48 | 412 |
+| sf, 1.71 V, 125 °C | 0.5 | −1.10 | 0.13 | 0.28 | 387 |
+| fs, 1.71 V, −40 °C | 0 | +1.53 | 0.07 | 0.54 | 404 |
+| fs, 1.71 V, 125 °C | 0 | +0.56 | 0.14 | 0.32 | 395 |
+
+The row limit is 2°. The design review measured +2.0° of mean XOR error and a +4° read as +12.5° at ss, 1.71 V, −40 °C with the earlier monitor, and a tap 28.8 mV off 160 ns after a code step there (design review R18 and R19); the chop now cancels the gate's +2.1° and the tap is within 0.5 mV 20 ns after a step. The runs of build/sim/m3 read the tap at the comparator's clock edge, whose own kick moves it by 1 to 3 mV, so their tt figure is not a settling figure; the bench now reads the tap 0.5 ns ahead of the edge, as the sf and fs runs do.
+
 ## Not run yet
 
-The shortest benches of the divider, the feedback divider and the monitor have not been run at either crossing, and no bench has been run at sf and fs at 1.71 V at both temperature extremes. signoff/pending lists this under `crossings`.
+The shortest benches of the divider and the feedback divider have not been run at either crossing, and no bench but the monitor has been run at sf and fs at 1.71 V at both temperature extremes. signoff/pending lists this under `crossings`.

@@ -30,6 +30,7 @@ The analog part has these ports. Every logic input and output swings between vss
 | a0, a1 | in | 2 | Swallow count A, a0 least significant |
 | lad0 to lad4 | in | 5 | Monitor ladder tap, lad0 least significant |
 | cmp_clk | in | 1 | Monitor comparator clock |
+| chop | in | 1 | Monitor XOR input pair select, from the controller |
 | cmp_out | out | 1 | Monitor comparator decision |
 
 The controller has these ports. Connect each analog control to the controller port of the same meaning (band to band0 to band2, trim to trim0 to trim2, divbias to dbias0 to dbias2, a to a0 and a1, ladder_code to lad0 to lad4), fb to clk_fb, and the same reference to clk_ref and ref.
@@ -52,8 +53,9 @@ The controller has these ports. Connect each analog control to the controller po
 | divbias | out | 3 | Divider bias code |
 | m4, a | out | 1, 2 | Feedback ratio |
 | ladder_code | out | 5 | Monitor ladder tap |
-| cmp_clk | out | 1 | Comparator clock, 3.125 MHz while a read runs |
-| cmp_out | in | 1 | Comparator decision, 1 when the XOR average is above the tap |
+| cmp_clk | out | 1 | Comparator clock, the low half of clk_ref (25 MHz) while a conversion runs |
+| chop | out | 1 | Monitor XOR input pair select, 0 for (i_p, q_p) and 1 for (q_p, i_n) |
+| cmp_out | in | 1 | Comparator decision, 1 when the XOR average is above the tap, sampled at the rising edge of clk_ref 20 ns after the comparator fires |
 | lock, lol, cal_fail | out | 1 each | Lock, loss of lock and calibration failure |
 
 ## Registers
@@ -67,7 +69,7 @@ You reach the registers through reg_addr, reg_wdata and reg_we on clk_ref. A wri
 | 2 | BAND_SET | read and write | [2:0] band used while band_override is set | 0x00 |
 | 3 | TRIM_SET | read and write | [2:0] trim used while trim_override is set | 0x04 |
 | 4 | DIVBIAS_SET | read and write | [2:0] divider bias code used while divbias_override is set | 0x04 |
-| 5 | MONITOR | write bit 0, read | Write bit 0 = 1 to start a read. Reads [4:0] result code and bit 7 done | 0x00 |
+| 5 | MONITOR | write bit 0, read | Write bit 0 = 1 to start a read. Reads [5:0] result, a signed count of half degrees, and bit 7 done | 0x00 |
 | 6 | STATUS | read only | 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder latched at start-up, 5 preset, 6 searching | 0x20 |
 | 7 | STATE | read only | [2:0] band in use, [6:4] trim in use | 0x40 |
 | 8 to 11 | TRIM_TABLE | read and write | Register 8 + k holds the trim of band 2k in [2:0] and of band 2k + 1 in [6:4] | 0x00, 0x00, 0x00, 0x10 |
@@ -88,7 +90,7 @@ After reset the controller raises ring_en, div_en and fb_rstn in turn, reads the
 
 To change channel, write the new N to RATIO. Lock clears, the counters are reloaded and a fresh search and trim load run. The reset trim table holds the crossover between 1.35 and 1.70 MHz on every channel at the three corners in the loop model. You can rewrite it (for example from `lanemodel trimtable` at your corner) before the first search.
 
-To read the quadrature error, write 1 to MONITOR bit 0 and wait 4.2 µs for bit 7 (done). The result is the largest ladder code whose tap lies below the XOR average. Code 16 is the tap at half the supply, where the average sits with I and Q exactly in quadrature, and one code is about 1° of error. Its accuracy is described under Monitor below.
+To read the quadrature error, write 1 to MONITOR bit 0 and wait 21 clk_ref cycles (0.84 µs) for bit 7 (done). The controller converts the XOR average of (i_p, q_p) and then of (q_p, i_n), whose quadrature errors have opposite signs, and returns the difference of the two codes as a 6-bit two's complement number in MONITOR[5:0]. Each conversion settles for 5 cycles and then resolves one bit per cycle, with the comparator clocked in the low half of clk_ref. The error is result/2 degrees, in half-degree steps, and carries up to 0.5° of quantisation. The difference cancels the gate's pulse-width error and the comparator's offset, which are common to both codes. Its accuracy is described under Monitor below.
 
 ## Operating conditions
 
@@ -187,11 +189,45 @@ The plots are drawn by doc/plots.py from a sign-off run folder, and they have no
 
 ## Monitor
 
-The monitor reads the quadrature error as the average of an XOR of i_p and q_p, which is vdd·(0.5 + e/180°) for an error e, against a 32-tap ladder that spans 0.9 V ± 160 mV ratiometrically. Code c means that the average lies between taps c and c + 1, so a read gives e as the middle of that interval, (c − 15.5)° with 1° per code, and the reading carries up to 0.5° of quantisation.
+The monitor reads the quadrature error as the average of an XOR of two clocks, which is vdd·(0.5 + e/180° + d/180°) for an error e and a pulse-width error d of the gate. It compares the average with a 32-tap ladder that spans 0.9 V ± 160 mV ratiometrically, 1° of a single XOR reading a code. A read converts XOR(i_p, q_p) and then XOR(q_p, i_n). The second pair keeps the order of the gate's inputs and turns the sign of e, so half the difference of the two codes is e, with d, the drive's imbalance and the comparator's offset cancelled. The result comes in half-degree steps with up to 0.5° of quantisation.
 
-Bench monitor (benches/monitor.sh) runs xoravg, the ladder and the comparator on transistors with the controller in Icarus through d_cosim. A bench-side host (benches/monitor_host.sv) writes MONITOR and reads the code back through reg_rdata, with one input vector (clk_ref, cmp_out) and one output vector (ladder code, cmp_clk) that kit buffers drive into the ladder and comparator. i_p and q_p come from sources through 200 Ω, each loaded by its 200 fF spine and a copy of the prescaler's clocked devices, and the nine errors from −8 to +8° are read in one transient. Bench monitor_path drives the divider path (extracted divider, buffers, order detector and pair exchange) with the ring's phases in both orders and compares the reading with the differential I/Q error measured in the same run.
+| Block | Design |
+|---|---|
+| xoravg | One inverter on each of i_p, i_n, q_p and q_n, so the four outputs carry equal loads. Transmission gates pick the pair, a CMOS XNOR and inverter form the XOR, and two poles of 50 kΩ res_high_po and 0.2 pF MIM, about 10 ns each, average it. The ripple stays below 1 mV at 300 MHz and a step settles within five reference cycles. |
+| ladder | Taps of 490 Ω res_high_po between two ends of 74 units, each of four long segments. A binary tree of native switches (nfet_03v3_nvt, 1/0.5 µm) selects the tap. The ladder draws about 20 µA. |
+| comparator | Preamplifier with low-threshold inputs, StrongARM latch and set-reset latch, clocked in the low half of clk_ref. |
 
-Both benches are in benches/monitor.toml and run apart from the sign-off run (`make monitor CORNER=slow FCLK=300e6`, `make monitor_path CORNER=typical`). A monitor run holds nine reads of 4.2 µs at the output clock rate on about 230 transistors, which ngspice takes at about 68 time points a cycle and 6 ms a point (a 1 µs run at typical and 400 MHz), so one run costs one to two CPU-hours. The six runs of row monitor_error therefore do not fit in CI beside the other rows, and signoff/pending lists the row. The six runs of `make monitor` at commit f1cf445 (doc/monitor_runs.md, generated by doc/monitor_table.py from their run folders) all stopped at 30.66 µs, at the phase step before read 7, with a time step too small (doc/failures.md, "Monitor phase step on a reference edge"). Before that the controller returned the codes of the reads of 0, +8, −8, +6, −6 and +4° in every run. Every returned code reads within 0.5° of the injected error, which is the code's quantisation, at typical and slow; at fast +4° at 300 MHz read as +2.5° and +6° at 400 MHz as +4.5°, 1.5° off against the 2° of row monitor_error. The reads of −4, +2 and −2° are missing at every corner. The bench now steps the error 10 ns from either reference edge; its rerun at slow and 300 MHz was stopped unfinished after 42 CPU-minutes, to leave the cores to the sign-off run, so no run of the bench in this form has finished. Bench monitor_path at typical and 400 MHz (commit f1cf445, 10665 CPU seconds) read Q after I as +0.5° against +0.31° of differential I/Q error measured in the same run, and Q before I, with the pair exchange set, as −0.5° against −0.11°, so 0.39° of reading error against the 2° of the project's own row monitor_path_error. Its runs at slow and fast were stopped unfinished, to leave the cores to the sign-off run.
+Bench monitor (benches/monitor.sh) runs xoravg, the ladder and the comparator on transistors, with the controller in Icarus through d_cosim running its own successive approximation and returning the result through its MONITOR register (host benches/monitor_host.sv, one input vector for clk_ref and cmp_out and one output vector for the ladder code, cmp_clk and chop). The four clocks come from sources through 200 Ω, each loaded by its 200 fF spine, and nine errors from −8 to +8° are read in one transient, with jumps of up to 16° between reads. The bench prints the largest reading error, the pulse-width error that the chop cancels (xor_error_deg), the worst analog half difference against the injected error (chopped_error_deg) and the tap's settling at the comparator's decisions (ladder_settle_mv). Bench monitor_path drives the extracted divider, its buffers, the order detector and the pair exchange with the ring's phases in both orders and compares the reading with the differential I/Q error of the same run. Both benches run in the sign-off, and rows monitor_error_cold_crossing and monitor_error_typical_cold read the monitor at ss and tt at 1.71 V and −40 °C.
+
+These runs were made with `signoff sim` one bench at a time (run folders build/sim/m3-typical, m3-slow and m3-fast, bench monitor, and build/sim/p1-typical, p1-slow and p1-fast, bench monitor_path at 400 MHz), on the circuits and controller of this design, schematic except for the extracted divider of monitor_path.
+
+| Corner | Clock (MHz) | Reading error (deg) | Pulse-width error cancelled (deg) | Worst analog half difference (deg) | CPU (s) |
+|---|---|---|---|---|---|
+| typical | 300 | 0.5 | −0.32 | 0.15 | 308 |
+| typical | 400 | 0.5 | +0.10 | 0.16 | 351 |
+| slow | 300 | 0.5 | −0.03 | 0.06 | 284 |
+| slow | 400 | 0.5 | +0.17 | 0.08 | 328 |
+| fast | 300 | 0 | −0.69 | 0.11 | 389 |
+| fast | 400 | 0.5 | −0.77 | 0.73 | 433 |
+| ss, 1.71 V, −40 °C | 400 | 0.5 | +2.11 | 0.14 | 347 |
+| tt, 1.71 V, −40 °C | 400 | 0.5 | +1.13 | 0.22 | 370 |
+
+Every reading error is the quantisation of a whole-degree error read in half-degree steps. At fast and 400 MHz the two pairs' pulse-width errors differ with the injected error by up to 1.5°, so the analog half difference is up to 0.73° off (at −8°) and the readings of ±6 and ±8° come out 0.5° short. Its cause has not been isolated; the selector's off gates, which couple the two unused clocks into each selected path at timings that differ between the pairs, are the likely one. The CPU seconds are those of eight or nine runs sharing the eight cores.
+
+Bench monitor_path at 400 MHz, extracted divider:
+
+| Corner | Order | Swap (V) | Reading (deg) | Differential error (deg) | Reading error (deg) |
+|---|---|---|---|---|---|
+| typical | Q after I | 0 | +0.5 | +0.36 | 0.14 |
+| typical | Q before I | 1.8 | 0 | −0.13 | 0.13 |
+| slow | Q after I | 0 | +0.5 | +0.28 | 0.22 |
+| slow | Q before I | 1.71 | 0 | −0.05 | 0.05 |
+| fast | Q after I | 0 | +0.5 | +0.38 | 0.12 |
+| fast | Q before I | 1.89 | −0.5 | −0.14 | 0.36 |
+
+The project's own row monitor_path_error allows 2°. These runs took 629, 520 and 813 CPU seconds at typical, slow and fast.
+
+doc/crossings.md gives the readings at sf and fs, and doc/failures.md the monitor's design history.
 
 ## Drawn divider
 

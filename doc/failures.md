@@ -67,8 +67,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 - **Single XOR gate.** The two-stack imbalance read −2.6° at typical and 400 MHz and moved 2.8° from slow to fast. An XNOR followed by an inverter whose imbalance opposes it leaves a 0.6° spread.
 - **Comparator latch.** A NAND set-reset latch on the StrongARM outputs loaded them unequally by state, so the comparator repeated its last decision at ±2 mV. Isolation inverters and a NOR latch fix it.
-- **Tap kickback.** The bare ladder tap took 19.6 mV of kickback. A 0.2 pF MIM on the tap brings it to 1.8 mV.
-- **Monitor bench step.** A 50 ps maximum step moved the reading by up to 0.3°. Monitor runs use 20 ps.
+- **Tap kickback.** The bare ladder tap took 19.6 mV of kickback. A 0.2 pF MIM on the tap brought it to 1.8 mV. The cap was later removed (see "Ladder settling at the cold crossing").
+- **Monitor bench step.** A 50 ps maximum step moved the reading by up to 0.3°. The bench first took a fiftieth of the clock period (50 ps at 400 MHz), which disagreed with this note's 20 ps. A bare XOR average with the chop (schematic, decks in doc/attempts/monitor_read.md) read +4° as +4.27° and −4° as −3.68° with a 50 ps step, and within 0.06° of a 10 ps run with 30 or 40 ps at 400 MHz; at 300 MHz a 55 ps step read +4° as +3.77° and 40 ps stayed within 0.1°. Bench monitor takes 40 ps at both clocks.
+- **XOR balance at the crossings.** The XOR's pulse-width error rested on one sizing ratio of its stacks and output inverter, which held it within 0.4° at the sign-off corners and let it reach +2.0° at ss, 1.71 V and −40 °C at 400 MHz. The monitor now chops between XOR(i_p, q_p) and XOR(q_p, i_n), and the controller returns half the difference of the two codes, which cancels the gate's error whatever its sizes. In the bare chopped average at 400 MHz (doc/attempts/monitor_read.md) the pulse-width error was +2.2° at ss, 1.71 V, −40 °C and the chopped reading of ±8° was within 0.21°.
+- **Ladder settling at the cold crossing.** The tap passed five standard-threshold transmission gates and carried 0.2 pF, so at ss, 1.71 V and −40 °C it was still 28.8 mV off 160 ns after a code step. The switches are now native devices, one per branch, and the tap carries no capacitor. Wider native switches settled slower, because the tree's own charge and not its resistance set the settling, and a tap cap of 25 fF doubled the residual (doc/attempts/monitor_read.md). With 1/0.5 µm switches the tap is within about 0.5 mV of its final value 20 ns after a code step of the successive approximation at ss, 1.71 V, −40 °C and at slow. The comparator's clock moved the tap by under 0.01 mV, so the preamplifier is enough against kickback.
+- **Ladder span at the resistor corners.** Each end of the ladder is four long segments of the taps' width in place of 74 units, to keep the monitor's devices few. The head resistance of each segment has no temperature coefficient and its own corner, and it is 24% of a unit but 1.3% of an end, so the span shrinks by about 1.8% at slow (high R) and grows by about 1.2% at fast. The chop cancels the shift of the middle, and the span's error scales the reading by under 0.15° at 8°.
 
 ## Loop bring-up
 
@@ -92,8 +95,9 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Ripple run drift.** At slow the clock path's edges still drift by 34 ps peak to peak over the ripple run's window as the start settles, which a straight-line fit leaves in the interval error, so the run read 92 ps against the 54 ps that the ring's pushing (58.9 MHz/V) implies. The same run without ripple now serves as the reference, edge by edge, and the figure is 63 ps.
 - **Sign-off time with the divider runs.** The sign-off starts runs in the order of the locked rows, so the 60 runs of bench qdiv went ahead of the whole transistor loop, which started 36 minutes in and took 62 minutes. The specification rows took 98 minutes of the two hours that CI allows. The faults then took 26 minutes, because the sign-off gives each of the three faults an equal share of its eight cores, so the model bench of the trim fault ran two corners and then the third. Bench loop now runs 1.4 µs after the step instead of 1.6 µs, which saves about 6 minutes, and `make check` gives the sign-off one core more than the machine has, so each fault gets three.
 - **Sign-off time, second try.** CI of the next commit ran past its two hours: the specification rows took 100 minutes and the faults never finished. Nine jobs on eight cores only shared the cores, so the loop still started about 35 minutes in. A trial with three jobs a core started the loop 27 minutes in, but every run then took about 45% more CPU (a divider run 125 s against 85 s), so it was stopped. Three cuts followed. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it (in the 1.6 µs run from 2 ns, cycles 16 to 25 were within 110 ps, which scales to 66 ps), and reads the spur and the power over its last ten cycles. The tuning bench's runs at the other temperature extremes moved to bench temperature, which repeats the sweep; only the project's own row cold_band reads it, so the sign-off queues it after the whole loop, and the runs ahead of the loop lost about 30 CPU-minutes. `make check` is back to one job more than the cores. The CI run of the commit with these cuts (a1d6f8e, in a clean clone) took 98 minutes: the loop started 33 minutes in, the specification rows took 82 minutes and the faults 13, and the loop's last ten cycles were within 39.3 ps.
-- **Monitor bench time.** Any deck with an XSPICE device makes ngspice drop trtol to 1, which tripled the time points of the monitor's clocks; `set xtrtol=7` restores the default. Even so the monitor deck takes about 68 time points a cycle at about 6 ms each, because about 230 transistors are evaluated at every point, so nine reads of 4.2 µs cost one to two CPU-hours a run (a 1 µs run at typical and 400 MHz took 171 CPU seconds, 104 with device bypass, which the averaging node rules out). The six runs of row monitor_error therefore run apart from CI in benches/monitor.toml. Not fixed.
-- **Monitor phase step on a reference edge.** Bench monitor stepped the injected error 60 ns before each write, which is the start of a rising edge of the reference, where the controller's outputs also switch through the bridges. All six runs of `make monitor` at commit f1cf445 stopped at the same time, 30.66 µs, the start of the step before read 7, with a time step too small (trouble at vlogic's branch), after 5590 to 9157 CPU seconds; the steps before it, made at the same place in the reference cycle, went through. The corner of the step's pwl and the corner of the reference's pulse fall on the same instant there, which is the likely cause, but no run has shown it. The codes of the six reads before it were kept in the logs (doc/monitor_runs.md). The step now comes 50 ns before the write, 10 ns from either reference edge, and takes 1 ns; its rerun at slow and 300 MHz was stopped unfinished, so the change is not yet shown to cure the stop.
+- **Monitor bench time.** Any deck with an XSPICE device makes ngspice drop trtol to 1, which tripled the time points of the monitor's clocks; `set xtrtol=7` restores the default. Even so the monitor deck took about 68 time points a cycle at about 6 ms each, because about 230 transistors were evaluated at every point, so nine reads of 4.2 µs cost one to two CPU-hours a run (a 1 µs run at typical and 400 MHz took 171 CPU seconds, 104 with device bypass, which the averaging node rules out), and the six runs of row monitor_error ran apart from CI. The fix is in the design and the bench. The average's poles went from about 200 and 100 ns to 10 ns each, so a read settles in five reference cycles. With the chop a read holds two conversions, and at two flops of synchroniser and four cycles a bit it still took 49 cycles; nine reads then cost 686 to 991 CPU seconds at 300 and 400 MHz (run folders m2, not kept). The comparator now fires in the reference's low half and the controller reads it at the next rising edge, one bit a cycle, so a read takes 21 cycles. The ladder's switches went from 124 to 62 and its resistors from 180 to 40, and kit buffers no longer stand between the bridges and the ladder. Device bypass stays off.
+- **Controller and simulator time.** The Icarus shim printed "time reversal" errors of 2 to 5 ps at each reference edge, where ngspice took back a time point after the controller had moved. With a 1 ps time precision each one counted as an error; the host's precision is now 10 ps, which is far below the 40 ns reference period.
+- **Monitor phase step on a reference edge.** Bench monitor stepped the injected error 60 ns before each write, which is the start of a rising edge of the reference, where the controller's outputs also switch through the bridges. All six runs of `make monitor` at commit f1cf445 stopped at the same time, 30.66 µs, the start of the step before read 7, with a time step too small (trouble at vlogic's branch), after 5590 to 9157 CPU seconds; the steps before it, made at the same place in the reference cycle, went through. The corner of the step's pwl and the corner of the reference's pulse fall on the same instant there, which is the likely cause, but no run has shown it. The codes of the six reads before it were kept in the logs. The step now comes 50 ns before the write, 10 ns from either reference edge, and takes 1 ns, and no run of the bench has stopped at a step since.
 - **Sign-off time with the extracted divider.** The extracted divider made each divider run about 50% dearer (153 against 100 CPU seconds), so in the clean-clone .ci/run of commit 21a0636 the whole loop started 44.5 minutes in and the specification rows took 94 minutes. The faults then took 4 minutes with the trim fault aimed at the new pump bench, but that fault must move a model row, so it is back on bandwidth_high and the model bench at three corners, about 15 minutes more. The loop benches now measure the pump beside the ring. Not fixed: the whole run is estimated at about 112 minutes here.
 - **Sign-off beside the monitor runs.** The clean-clone .ci/run of commit add96bf started while five monitor runs and a monitor_path run still held six of the eight cores, so for its first half hour fourteen ngspice runs shared them. Bench model then ran past its 30-minute limit at all three corners (it takes about 18 CPU-minutes alone), and bench settle past its 60 minutes at fast, so the model rows of that run (bandwidth, phase margin, jitter, supply jitter) and the settle rows at fast got no figure. Bench model was then run on its own at each corner with `make model`, at the same circuits and benches (commit f633432): bandwidth 1.48 to 1.59, 1.30 to 1.64 and 1.30 to 1.48 MHz, phase margin at least 60.4, 58.4 and 60.7°, jitter 11.7, 13.5 and 12.4 ps and supply jitter 60.3, 51.1 and 64.1 ps at typical, slow and fast, all met. `make settle CORNER=fast` at the same commit met its six rows: step 1903 ps, last-ten error 53.7 ps, model mismatch 6.8 %, no count or sign errors, spur −37.2 dBc. A sign-off run needs the machine to itself.
 - **Tuning bench time limit.** With eight benches running at once, the clock-path sweep took 27 to 29 minutes at typical and slow and ran past the 30-minute limit at fast, so range_low, range_high and band_overlap got no figure at fast. The tuning bench now has 60 minutes a corner, and the whole loop is listed first so that the longest run starts first.

@@ -46,8 +46,9 @@ first_write=$((160 + first_cycles * reference_period))
 
 # Largest time step
 # Against a 10 ps step, a 50 ps step (a fiftieth of the 400 MHz period) moved the chopped reading of a bare XOR
-# average by up to 0.3 deg and 55 ps at 300 MHz by 0.23 deg, while 40 ps stayed within 0.1 deg at both clocks.
-maxstep=40
+# average by up to 0.3 deg at typical, and 40 ps by up to 0.6 deg at fast, where the edges are sharpest. 30 ps
+# stayed within 0.1 deg at typical, slow, fast and ss at 1.71 V and -40 C.
+maxstep=30
 
 # Build the controller and its host for Icarus
 build_host() {

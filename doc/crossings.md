@@ -78,18 +78,18 @@ Bench settle at the hot crossing, on the same circuits (`make settle CORNER=fast
 
 ## Monitor at the crossings
 
-Bench monitor at 400 MHz reads nine injected errors from −8 to +8° through the controller's own successive approximation. The sign-off's corners and `at` settings cannot set the process to sf or fs, so `make monitor-crossings` runs the bench there through benches/crossing.sh, which writes the kit's corner header as the sign-off does and runs the bench's command with the same environment. Cold runs take high R and C, hot runs low R and C, as at the other crossings. The ss and tt runs are `signoff sim` runs (run folders build/sim/m3-slow and m3-typical), the others build/crossing/NAME/monitor-400e6, all on the circuits and controller of the same design, schematic.
+Bench monitor at 400 MHz reads nine injected errors from −8 to +8° through the controller's own successive approximation. The sign-off's corners and `at` settings cannot set the process to sf or fs, so `make monitor-crossings` runs the bench there through benches/crossing.sh, which writes the kit's corner header as the sign-off does and runs the bench's command with the same environment. Cold runs take high R and C, hot runs low R and C, as at the other crossings. The ss and tt runs are `signoff sim` runs (run folders build/sim/m4-slow and m4-typical), the others build/crossing/NAME/monitor-400e6, all on the circuits, controller and bench of commit af8c66c with the bench's largest step cut from 40 to 30 ps, which is the state of the commit after it, schematic.
 
 | Crossing | Reading error (deg) | Pulse-width error cancelled (deg) | Worst analog half difference (deg) | Tap settling at a decision (mV) | CPU (s) |
 |---|---|---|---|---|---|
-| ss, 1.71 V, −40 °C (CI row) | 0.5 | +2.11 | 0.14 | 0.47 (at the edge) | 347 |
-| tt, 1.71 V, −40 °C (CI row) | 0.5 | +1.13 | 0.22 | see below | 370 |
-| sf, 1.71 V, −40 °C | 0.5 | +1.03 | 0.16 | 0.48 | 412 |
-| sf, 1.71 V, 125 °C | 0.5 | −1.10 | 0.13 | 0.28 | 387 |
-| fs, 1.71 V, −40 °C | 0 | +1.53 | 0.07 | 0.54 | 404 |
-| fs, 1.71 V, 125 °C | 0 | +0.56 | 0.14 | 0.32 | 395 |
+| ss, 1.71 V, −40 °C (CI row) | 0.5 | +2.21 | 0.15 | 0.55 | 399 |
+| tt, 1.71 V, −40 °C (CI row) | 0 | +1.18 | 0.14 | 0.35 | 400 |
+| sf, 1.71 V, −40 °C | 0.5 | +1.04 | 0.07 | 0.48 | 459 |
+| sf, 1.71 V, 125 °C | 0.5 | −1.00 | 0.13 | 0.26 | 434 |
+| fs, 1.71 V, −40 °C | 0 | +1.54 | 0.05 | 0.53 | 433 |
+| fs, 1.71 V, 125 °C | 0 | +0.48 | 0.15 | 0.31 | 427 |
 
-The row limit is 2°. The design review measured +2.0° of mean XOR error and a +4° read as +12.5° at ss, 1.71 V, −40 °C with the earlier monitor, and a tap 28.8 mV off 160 ns after a code step there (design review R18 and R19); the chop now cancels the gate's +2.1° and the tap is within 0.5 mV 20 ns after a step. The runs of build/sim/m3 read the tap at the comparator's clock edge, whose own kick moves it by 1 to 3 mV, so their tt figure is not a settling figure; the bench now reads the tap 0.5 ns ahead of the edge, as the sf and fs runs do.
+The row limit is 2°. With the monitor of commit 1742814 the mean XOR error in quadrature at 400 MHz was +2.02° at ss, 1.71 V, −40 °C and +1.20° at tt there, and the tap was still 28.7 mV off 160 ns after a code step from 24 to 20 at ss, 1.71 V, −40 °C (standalone runs in doc/attempts/monitor_read.md, which agree with design review R18 and R19). The chop now cancels the gate's +2.2° there, and the tap is within 0.6 mV of its value at each decision, 20 ns after the code.
 
 ## Not run yet
 

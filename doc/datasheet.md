@@ -199,33 +199,33 @@ The monitor reads the quadrature error as the average of an XOR of two clocks, w
 
 Bench monitor (benches/monitor.sh) runs xoravg, the ladder and the comparator on transistors, with the controller in Icarus through d_cosim running its own successive approximation and returning the result through its MONITOR register (host benches/monitor_host.sv, one input vector for clk_ref and cmp_out and one output vector for the ladder code, cmp_clk and chop). The four clocks come from sources through 200 Ω, each loaded by its 200 fF spine, and nine errors from −8 to +8° are read in one transient, with jumps of up to 16° between reads. The bench prints the largest reading error, the pulse-width error that the chop cancels (xor_error_deg), the worst analog half difference against the injected error (chopped_error_deg) and the tap's settling at the comparator's decisions (ladder_settle_mv). Bench monitor_path drives the extracted divider, its buffers, the order detector and the pair exchange with the ring's phases in both orders and compares the reading with the differential I/Q error of the same run. Both benches run in the sign-off, and rows monitor_error_cold_crossing and monitor_error_typical_cold read the monitor at ss and tt at 1.71 V and −40 °C.
 
-These runs were made with `signoff sim` one bench at a time (run folders build/sim/m3-typical, m3-slow and m3-fast, bench monitor, and build/sim/p1-typical, p1-slow and p1-fast, bench monitor_path at 400 MHz), on the circuits and controller of this design, schematic except for the extracted divider of monitor_path.
+These runs were made with `signoff sim` one bench at a time (run folders build/sim/m4-typical, m4-slow and m4-fast, bench monitor, and build/sim/p2-typical, p2-slow and p2-fast, bench monitor_path at 400 MHz), on the circuits, controller and benches of commit af8c66c with the bench's largest step cut from 40 to 30 ps, which is the state of the commit after it, schematic except for the extracted divider of monitor_path. The tap's settling is its distance 0.5 ns before each decision from its value 19 ns later, worst over the 90 decisions of a run.
 
-| Corner | Clock (MHz) | Reading error (deg) | Pulse-width error cancelled (deg) | Worst analog half difference (deg) | CPU (s) |
-|---|---|---|---|---|---|
-| typical | 300 | 0.5 | −0.32 | 0.15 | 308 |
-| typical | 400 | 0.5 | +0.10 | 0.16 | 351 |
-| slow | 300 | 0.5 | −0.03 | 0.06 | 284 |
-| slow | 400 | 0.5 | +0.17 | 0.08 | 328 |
-| fast | 300 | 0 | −0.69 | 0.11 | 389 |
-| fast | 400 | 0.5 | −0.77 | 0.73 | 433 |
-| ss, 1.71 V, −40 °C | 400 | 0.5 | +2.11 | 0.14 | 347 |
-| tt, 1.71 V, −40 °C | 400 | 0.5 | +1.13 | 0.22 | 370 |
+| Corner | Clock (MHz) | Reading error (deg) | Pulse-width error cancelled (deg) | Worst analog half difference (deg) | Tap settling (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| typical | 300 | 0.5 | −0.10 | 0.09 | 0.55 | 369 |
+| typical | 400 | 0.5 | +0.18 | 0.09 | 0.37 | 397 |
+| slow | 300 | 0.5 | −0.04 | 0.03 | 0.66 | 377 |
+| slow | 400 | 0.5 | +0.18 | 0.06 | 0.64 | 398 |
+| fast | 300 | 0 | −0.63 | 0.07 | 0.57 | 397 |
+| fast | 400 | 0 | −0.59 | 0.10 | 0.29 | 449 |
+| ss, 1.71 V, −40 °C | 400 | 0.5 | +2.21 | 0.15 | 0.55 | 399 |
+| tt, 1.71 V, −40 °C | 400 | 0 | +1.18 | 0.14 | 0.35 | 400 |
 
-Every reading error is the quantisation of a whole-degree error read in half-degree steps. At fast and 400 MHz the two pairs' pulse-width errors differ with the injected error by up to 1.5°, so the analog half difference is up to 0.73° off (at −8°) and the readings of ±6 and ±8° come out 0.5° short. Its cause has not been isolated; the selector's off gates, which couple the two unused clocks into each selected path at timings that differ between the pairs, are the likely one. The CPU seconds are those of eight or nine runs sharing the eight cores.
+Every reading error is the quantisation of a whole-degree error read in half-degree steps. The CPU seconds are those of nine runs sharing the eight cores.
 
 Bench monitor_path at 400 MHz, extracted divider:
 
 | Corner | Order | Swap (V) | Reading (deg) | Differential error (deg) | Reading error (deg) |
 |---|---|---|---|---|---|
-| typical | Q after I | 0 | +0.5 | +0.36 | 0.14 |
-| typical | Q before I | 1.8 | 0 | −0.13 | 0.13 |
-| slow | Q after I | 0 | +0.5 | +0.28 | 0.22 |
+| typical | Q after I | 0 | +0.5 | +0.35 | 0.16 |
+| typical | Q before I | 1.8 | −0.5 | −0.12 | 0.38 |
+| slow | Q after I | 0 | +0.5 | +0.27 | 0.23 |
 | slow | Q before I | 1.71 | 0 | −0.05 | 0.05 |
-| fast | Q after I | 0 | +0.5 | +0.38 | 0.12 |
-| fast | Q before I | 1.89 | −0.5 | −0.14 | 0.36 |
+| fast | Q after I | 0 | 0 | +0.40 | 0.40 |
+| fast | Q before I | 1.89 | 0 | −0.14 | 0.14 |
 
-The project's own row monitor_path_error allows 2°. These runs took 629, 520 and 813 CPU seconds at typical, slow and fast.
+The project's own row monitor_path_error allows 2°. These runs took 710, 655 and 994 CPU seconds at typical, slow and fast, beside six other runs.
 
 doc/crossings.md gives the readings at sf and fs, and doc/failures.md the monitor's design history.
 

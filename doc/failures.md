@@ -68,7 +68,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Single XOR gate.** The two-stack imbalance read −2.6° at typical and 400 MHz and moved 2.8° from slow to fast. An XNOR followed by an inverter whose imbalance opposes it leaves a 0.6° spread.
 - **Comparator latch.** A NAND set-reset latch on the StrongARM outputs loaded them unequally by state, so the comparator repeated its last decision at ±2 mV. Isolation inverters and a NOR latch fix it.
 - **Tap kickback.** The bare ladder tap took 19.6 mV of kickback. A 0.2 pF MIM on the tap brought it to 1.8 mV. The cap was later removed (see "Ladder settling at the cold crossing").
-- **Monitor bench step.** A 50 ps maximum step moved the reading by up to 0.3°. The bench first took a fiftieth of the clock period (50 ps at 400 MHz), which disagreed with this note's 20 ps. A bare XOR average with the chop (schematic, decks in doc/attempts/monitor_read.md) read +4° as +4.27° and −4° as −3.68° with a 50 ps step, and within 0.06° of a 10 ps run with 30 or 40 ps at 400 MHz; at 300 MHz a 55 ps step read +4° as +3.77° and 40 ps stayed within 0.1°. Bench monitor takes 40 ps at both clocks.
+- **Monitor bench step.** A 50 ps maximum step moved the reading by up to 0.3°. The bench first took a fiftieth of the clock period (50 ps at 400 MHz), which disagreed with this note's 20 ps. A bare XOR average with the chop (schematic, decks in doc/attempts/monitor_read.md) read +4° as +4.27° and −4° as −3.68° with a 50 ps step, and within 0.06° of a 10 ps run with 30 or 40 ps at 400 MHz; at 300 MHz a 55 ps step read +4° as +3.77° and 40 ps stayed within 0.1°. The bench then took 40 ps, and its runs at fast and 400 MHz read ±6 and ±8° 0.5° short, with the two pairs' averages pulled apart by up to 0.7° against the bare average's at the same step. The bare average at fast read +8° as +7.41° with 40 ps and as +8.08, +8.08 and +8.03° with 30, 25 and 20 ps, because the edges are sharpest there. Bench monitor takes 30 ps at both clocks.
 - **XOR balance at the crossings.** The XOR's pulse-width error rested on one sizing ratio of its stacks and output inverter, which held it within 0.4° at the sign-off corners and let it reach +2.0° at ss, 1.71 V and −40 °C at 400 MHz. The monitor now chops between XOR(i_p, q_p) and XOR(q_p, i_n), and the controller returns half the difference of the two codes, which cancels the gate's error whatever its sizes. In the bare chopped average at 400 MHz (doc/attempts/monitor_read.md) the pulse-width error was +2.2° at ss, 1.71 V, −40 °C and the chopped reading of ±8° was within 0.21°.
 - **Ladder settling at the cold crossing.** The tap passed five standard-threshold transmission gates and carried 0.2 pF, so at ss, 1.71 V and −40 °C it was still 28.8 mV off 160 ns after a code step. The switches are now native devices, one per branch, and the tap carries no capacitor. Wider native switches settled slower, because the tree's own charge and not its resistance set the settling, and a tap cap of 25 fF doubled the residual (doc/attempts/monitor_read.md). With 1/0.5 µm switches the tap is within about 0.5 mV of its final value 20 ns after a code step of the successive approximation at ss, 1.71 V, −40 °C and at slow. The comparator's clock moved the tap by under 0.01 mV, so the preamplifier is enough against kickback.
 - **Ladder span at the resistor corners.** Each end of the ladder is four long segments of the taps' width in place of 74 units, to keep the monitor's devices few. The head resistance of each segment has no temperature coefficient and its own corner, and it is 24% of a unit but 1.3% of an end, so the span shrinks by about 1.8% at slow (high R) and grows by about 1.2% at fast. The chop cancels the shift of the middle, and the span's error scales the reading by under 0.15° at 8°.

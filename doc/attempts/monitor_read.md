@@ -52,7 +52,10 @@ meas tran b avg v(avg) from=1100n to=1200n
 | ss, 1.71 V, −40 °C, high R and C | 400 | 30 | +8 / −8 | +8.21 / −8.17 | +2.20 / +2.20 |
 | tt, 1.71 V, −40 °C | 400 | 30 | −8 | −8.12 | +1.19 |
 | slow | 400 | 30 | +8 | +8.16 | +0.19 |
-| fast | 400 | 30 | +8 | +8.08 | −0.64 |
+| fast | 400 | 40 | +8 / −8 | +7.41 / −7.83 | −0.66 / −0.72 |
+| fast | 400 | 30 | +8 / −8 / +4 | +8.08 / −8.09 / +4.05 | −0.64 / −0.64 / −0.81 |
+| fast | 400 | 25 | +8 / −8 / +4 | +8.08 / −8.21 / +4.10 | −0.46 / −0.50 / −0.51 |
+| fast | 400 | 20 | +8 / −8 / +4 | +8.03 / −8.14 / +4.00 | −0.40 / −0.35 / −0.41 |
 
 Device bypass was off, reltol was the default, and trtol was 7 (no XSPICE device in this deck). A reltol of 1e-4 or
 3e-4, or trtol = 1, at 50 ps gave readings within 0.1° of the 10 ps run at about twice the CPU time.
@@ -80,3 +83,15 @@ approximation steps and the step of a new conversion. The first four rows ran th
 With the comparator's clock held low the same runs at slow and at ss, 1.71 V, −40 °C gave the same taps within
 0.01 mV. With the native 1/0.5 µm switches and codes 0, 16 and 31 held for 400 ns at ff, 1.71 V and 125 °C, the tap
 differed from the selected ladder node by 5.7, 1.2 and 1.9 µV, which is the off switches' leakage.
+
+## The monitor before the change
+
+The same kind of standalone runs on the monitor of commit 1742814 (one XOR of i_p and q_p, averaged over 200 and
+100 kΩ with 1 pF each, and the ladder of standard-threshold transmission gates with 0.2 pF on the tap), with the
+drive of bench monitor at that commit (i_p and q_p only, each with its spine and a copy of the prescaler's clocked
+devices) and the average started at half the supply:
+
+| Run | ss, 1.71 V, −40 °C, high R and C | tt, 1.71 V, −40 °C | typical |
+|---|---|---|---|
+| Mean XOR error in quadrature at 400 MHz, average of 3.5 to 4 µs | +2.02° | +1.20° | +0.11° |
+| Tap 160 ns, 1 µs and 2 µs after a code step from 24 to 20 (comparator idle), distance from its ideal value | 28.7, 5.6 and 0.7 mV | not run | 0.35, 0 and 0 mV |

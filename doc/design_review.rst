@@ -111,12 +111,12 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - Every run of bench monitor stopped before its seventh read, a run cost 1.5 to 2.5 CPU-hours, and row monitor_error was measured outside the sign-off.
      - high
      - The average's two poles are 10 ns each, so a read settles in five reference cycles. The controller resolves one bit a cycle with a comparator clock gated from the reference's low half, and a chopped read takes 21 cycles (0.84 µs) against 105. The bench drives the ladder and comparator through the controller's output resistance rather than kit buffers, loads the four clocks with their spine, and takes a 40 ps step.
-     - Row monitor_error of bench ``monitor`` inside the sign-off run of signoff/lanepll.toml, at 300 and 400 MHz at every corner, and the project's own row monitor_path_error of bench ``monitor_path`` (the extracted divider and its buffers in both input orders, read against the differential error of the same run) at 400 MHz at every corner; .ci/run prints each run's CPU seconds.
+     - Row monitor_error of bench ``monitor`` inside the sign-off run of signoff/lanepll.toml, at 300 and 400 MHz at every corner, and the project's own row monitor_path_error of bench ``monitor_path`` (the extracted divider and its buffers in both input orders, read against the differential error of the same run) at 400 MHz at every corner; .ci/run prints each run's CPU seconds. In the clean-clone .ci/run of commit 8c0abc1 every monitor run read within 0.5° of its error in 491 to 548 CPU seconds (347 and 354 at the two crossing rows), and monitor_path within 0.40° in 522 to 719.
    * - R21
      - The clean-clone CI runs took 92 to 99 minutes of the 120 allowed, the whole transistor loop started 33 to 44 minutes in, the clock-path sweep ran sixteen times, and the divider bench paid the divider's start twice in the reversed input order.
      - medium
      - The locked rows start the whole loop first, then the settling runs, the model, tuning, the divider and the feedback divider, and the project's own rows follow longest first. Bench ``temperature`` runs the eight bands at the preset and the window's fast end instead of the whole sweep. Bench ``qdiv`` starts each order with the swap that the detector calls for. Bench ``model`` runs the ring's noise at typical only, where the jitter row is judged, and bench ``pump`` runs only the static sweep that its row reads. Benches ``settle`` and ``loop`` run the ring table, the pump and the filter, and no noise or pushing.
-     - .ci/run prints each bench's wall and CPU seconds and the CPU time of the whole run. Its clean-clone run of commit e108de2 took 31.3 minutes and 194 CPU-minutes (specification rows 25.1 minutes, faults 5.3), with every figure of the specification's rows unchanged against a sign-off run of commit 85a71e6 but the I/Q error, 1.8586° against 1.8603° (doc/failures.md, "Sign-off time, third try"). The 30-minute aim is still missed, because the whole transistor loop (1377 CPU seconds) bounds the specification rows and the faults follow it.
+     - .ci/run prints each bench's wall and CPU seconds and the CPU time of the whole run. Its clean-clone run of commit e108de2 took 31.3 minutes and 194 CPU-minutes (specification rows 25.1 minutes, faults 5.3), with every figure of the specification's rows unchanged against a sign-off run of commit 85a71e6 but the I/Q error, 1.8586° against 1.8603° (doc/failures.md, "Sign-off time, third try"). The 30-minute aim is still missed, because the whole transistor loop (1377 CPU seconds) bounds the specification rows and the faults follow it. The clean-clone .ci/run of commit 8c0abc1, with the monitor's eight runs and the divider path's three inside the sign-off, took 56.1 minutes and 371.5 CPU-minutes (specification rows 48.9 minutes, faults 5.9).
    * - R22
      - At ss, 1.71 V and −40 °C the pump's trim steps are 50.2% off against 2%. pbias sits near 0.395 V, below what the lone PMOS pass can hand to each source segment's gate, so the down current steps about 5% a code.
      - high

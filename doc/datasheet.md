@@ -212,7 +212,7 @@ These runs were made with `signoff sim` one bench at a time (run folders build/s
 | ss, 1.71 V, −40 °C | 400 | 0.5 | +2.21 | 0.15 | 0.55 | 399 |
 | tt, 1.71 V, −40 °C | 400 | 0 | +1.18 | 0.14 | 0.35 | 400 |
 
-Every reading error is the quantisation of a whole-degree error read in half-degree steps. The CPU seconds are those of nine runs sharing the eight cores.
+Every reading error is the quantisation of a whole-degree error read in half-degree steps. The CPU seconds are those of nine runs sharing the eight cores. The clean-clone .ci/run of commit 8c0abc1 ran the same decks and printed the same figures, in 491 to 548 CPU seconds a run at the corners and 347 and 354 at the two crossing rows.
 
 Bench monitor_path at 400 MHz, extracted divider:
 
@@ -225,7 +225,7 @@ Bench monitor_path at 400 MHz, extracted divider:
 | fast | Q after I | 0 | 0 | +0.40 | 0.40 |
 | fast | Q before I | 1.89 | 0 | −0.14 | 0.14 |
 
-The project's own row monitor_path_error allows 2°. These runs took 710, 655 and 994 CPU seconds at typical, slow and fast, beside six other runs.
+The project's own row monitor_path_error allows 2°. These runs took 710, 655 and 994 CPU seconds at typical, slow and fast, beside six other runs, and the same runs in the clean-clone .ci/run of commit 8c0abc1 gave the same figures in 605, 522 and 719.
 
 doc/crossings.md gives the readings at sf and fs, and doc/failures.md the monitor's design history.
 

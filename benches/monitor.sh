@@ -134,8 +134,8 @@ reading_of() {
 # Prints the XOR average of each pair in degrees, their half difference and half sum, and the worst settling of
 # the tap at a decision in mV with the code step before it.
 decisions_of() {
-  local log=$1 k=$2 error=$3
-  awk -v k="$k" -v d="$decisions" -v v="$vdd" -v e="$error" '
+  local log=$1 k=$2
+  awk -v k="$k" -v d="$decisions" -v v="$vdd" '
     $1 == "monitor_decision" { tr[$2] = $3; tf[$2] = $4 }
     $1 == "monitor_average" { da[$2] = $3; sa[$2] = $4 }
     END {
@@ -203,7 +203,7 @@ if [ "$mode" = monitor ]; then
   for ((k = 0; k < reads; k++)); do
     error=${errors[$k]}
     read -r result reading <<< "$(reading_of "$log" "$k")"
-    summary=$(decisions_of "$log" "$k" "$error")
+    summary=$(decisions_of "$log" "$k")
     if [ "$summary" = missing ]; then
       echo "monitor: read $k lacks a decision measurement in $log" >&2
       exit 1
@@ -302,7 +302,7 @@ else
     log=${deck%.sp}.log
     check_writes "$log" 1
     read -r result reading <<< "$(reading_of "$log" 0)"
-    summary=$(decisions_of "$log" 0 0)
+    summary=$(decisions_of "$log" 0)
     if [ "$summary" = missing ]; then
       echo "monitor: the read lacks a decision measurement in $log" >&2
       exit 1

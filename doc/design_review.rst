@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R18
      - The ladder's tap passed through five standard-threshold transmission gates and carried 0.2 pF. At ss, 1.71 V and −40 °C, 160 ns after a code step from 24 to 20, the tap was still 28.8 mV off, and a read of +4° gave +12.5°. At the sign-off corners the same tap settled within 0.33 mV.
      - high
-     - The tree's switches are native devices (nfet_03v3_nvt, 1/0.5 µm), which conduct at the taps' 0.70 to 1.10 V despite their body effect and turn off with the gate at vss. The tap carries no capacitor, the ladder's unit is 490 Ω and each end is four segments. The tree's own charge, not its resistance, set the settling, so the narrow switch settles fastest. A code step settles within about 0.5 mV in the 20 ns before the comparator fires, and the off switches leak under 6 µV into the tap at ff, 1.71 V and 125 °C.
-     - Bench ``monitor`` prints ladder_settle_mv, the tap's distance at each decision from its value 19 ns later, with the code step before the worst, at every corner and at the crossing rows ``monitor_error_cold_crossing`` (ss, 1.71 V, −40 °C) and ``monitor_error_typical_cold`` (tt, 1.71 V, −40 °C) in CI.
+     - The tree's switches are native devices (nfet_03v3_nvt, 1/0.5 µm), which conduct at the taps' 0.70 to 1.10 V despite their body effect and turn off with the gate at vss. The tap carries no capacitor, the ladder's unit is 490 Ω and each end is four segments. The tree's own charge, not its resistance, set the settling, so the narrow switch settles fastest. In standalone runs of the ladder and comparator (schematic, doc/attempts/monitor_read.md) a code step of the successive approximation settles within about 0.5 mV in the 20 ns before the comparator fires, and the off switches leak under 6 µV into the tap at ff, 1.71 V and 125 °C.
+     - Bench ``monitor`` prints ladder_settle_mv, the tap's distance 0.5 ns before each decision from its value 19 ns later, with the code step before the worst, at every corner and at the crossing rows ``monitor_error_cold_crossing`` (ss, 1.71 V, −40 °C) and ``monitor_error_typical_cold`` (tt, 1.71 V, −40 °C) in CI. In the clean-clone .ci/run of commit 81333ea it is at most 0.66 mV (schematic), 0.55 mV at ss, 1.71 V, −40 °C.
    * - R19
      - The XOR's pulse-width balance rested on one sizing ratio of its stacks and inverter. With the average preset the mean XOR output at 400 MHz read +2.0° at ss, 1.71 V, −40 °C and +1.2° at tt there, against 0.4° at the sign-off corners.
      - high
@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R20
      - Every run of bench monitor stopped before its seventh read, a run cost 1.5 to 2.5 CPU-hours, and row monitor_error was measured outside the sign-off.
      - high
-     - The average's two poles are 10 ns each, so a read settles in five reference cycles. The controller resolves one bit a cycle with a comparator clock gated from the reference's low half, and a chopped read takes 21 cycles (0.84 µs) against 105. The bench drives the ladder and comparator through the controller's output resistance rather than kit buffers, loads the four clocks with their spine, and takes a 40 ps step.
+     - The average's two poles are 10 ns each, so a read settles in five reference cycles. The controller resolves one bit a cycle with a comparator clock gated from the reference's low half, and a chopped read takes 21 cycles (0.84 µs) against 105. The bench drives the ladder and comparator through the controller's output resistance rather than kit buffers, loads the four clocks with their spine, and takes a 30 ps step.
      - Row monitor_error of bench ``monitor`` inside the sign-off run of signoff/lanepll.toml, at 300 and 400 MHz at every corner, and the project's own row monitor_path_error of bench ``monitor_path`` (the extracted divider and its buffers in both input orders, read against the differential error of the same run) at 400 MHz at every corner; .ci/run prints each run's CPU seconds. In the clean-clone .ci/run of commit 8c0abc1 every monitor run read within 0.5° of its error in 491 to 548 CPU seconds (347 and 354 at the two crossing rows), and monitor_path within 0.40° in 522 to 719.
    * - R21
      - The clean-clone CI runs took 92 to 99 minutes of the 120 allowed, the whole transistor loop started 33 to 44 minutes in, the clock-path sweep ran sixteen times, and the divider bench paid the divider's start twice in the reversed input order.

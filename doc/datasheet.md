@@ -165,7 +165,7 @@ A dash marks a corner at which the row is not judged, because the specification 
 | Channels whose band, picked at the corner's temperature, misses the channel inside the window at the other temperature extreme | at most 0 (own row) | 0 | 0 | 0 | 0 | schematic | temperature |
 | Peak-to-peak time interval error of the differential I output, clock path with pump and filter, 20 mV at 10 MHz on vdd | at most 80 ps (own row) | 69.3 | 62.9 | 73.1 | 6.88 ps | schematic | ripple |
 
-Four rows are not measured in this run. The monitor bench is built but runs apart from the sign-off run (see Monitor), and the setup slack, hold slack and routing rows need the controller's OpenROAD flow, which is not built yet.
+Four rows are not measured in this run. The monitor row was not yet read inside the sign-off then; it is now, and Monitor below gives its figures. The setup slack, hold slack and routing rows need the controller's OpenROAD flow, which is not built yet.
 
 The specification judges its binding rows at the slow corner after extraction unless a row states otherwise. Every figure here is a schematic or model figure of the schematic divider. In the clean-clone sign-off run of commit add96bf, on the extracted divider, the I/Q error over mismatch is at most 1.86° (60 runs, 7 of them over the stretch 1.5°) and row cold_band misses no channel at any corner, with 31.7 mV of least margin at slow. That run lost its model bench to the bench's time limit (doc/failures.md, "Sign-off beside the monitor runs"), so this table stays the schematic run until a whole extracted run has every row.
 

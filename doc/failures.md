@@ -96,6 +96,7 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Sign-off time with the divider runs.** The sign-off starts runs in the order of the locked rows, so the 60 runs of bench qdiv went ahead of the whole transistor loop, which started 36 minutes in and took 62 minutes. The specification rows took 98 minutes of the two hours that CI allows. The faults then took 26 minutes, because the sign-off gives each of the three faults an equal share of its eight cores, so the model bench of the trim fault ran two corners and then the third. Bench loop now runs 1.4 µs after the step instead of 1.6 µs, which saves about 6 minutes, and `make check` gives the sign-off one core more than the machine has, so each fault gets three.
 - **Sign-off time, second try.** CI of the next commit ran past its two hours: the specification rows took 100 minutes and the faults never finished. Nine jobs on eight cores only shared the cores, so the loop still started about 35 minutes in. A trial with three jobs a core started the loop 27 minutes in, but every run then took about 45% more CPU (a divider run 125 s against 85 s), so it was stopped. Three cuts followed. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it (in the 1.6 µs run from 2 ns, cycles 16 to 25 were within 110 ps, which scales to 66 ps), and reads the spur and the power over its last ten cycles. The tuning bench's runs at the other temperature extremes moved to bench temperature, which repeats the sweep; only the project's own row cold_band reads it, so the sign-off queues it after the whole loop, and the runs ahead of the loop lost about 30 CPU-minutes. `make check` is back to one job more than the cores. The CI run of the commit with these cuts (a1d6f8e, in a clean clone) took 98 minutes: the loop started 33 minutes in, the specification rows took 82 minutes and the faults 13, and the loop's last ten cycles were within 39.3 ps.
 - **Monitor bench time.** Any deck with an XSPICE device makes ngspice drop trtol to 1, which tripled the time points of the monitor's clocks; `set xtrtol=7` restores the default. Even so the monitor deck took about 68 time points a cycle at about 6 ms each, because about 230 transistors were evaluated at every point, so nine reads of 4.2 µs cost one to two CPU-hours a run (a 1 µs run at typical and 400 MHz took 171 CPU seconds, 104 with device bypass, which the averaging node rules out), and the six runs of row monitor_error ran apart from CI. The fix is in the design and the bench. The average's poles went from about 200 and 100 ns to 10 ns each, so a read settles in five reference cycles. With the chop a read holds two conversions, and at two flops of synchroniser and four cycles a bit it still took 49 cycles; nine reads then cost 686 to 991 CPU seconds at 300 and 400 MHz (run folders m2, not kept). The comparator now fires in the reference's low half and the controller reads it at the next rising edge, one bit a cycle, so a read takes 21 cycles. The ladder's switches went from 124 to 62 and its resistors from 180 to 40, and kit buffers no longer stand between the bridges and the ladder. Device bypass stays off.
+- **Tap settling measure.** Bench monitor first read the tap at the fall of cmp_clk, which comes with the next code, so it printed 14 to 30 mV of settling that was the next code's step. It then read the tap at the rise of cmp_clk, where the clock's own edge kicks it by 1 to 3 mV, the same at every decision (2.7 mV at typical against 0.3 mV in a standalone run of the ladder). It now reads the tap 0.5 ns ahead of the rise.
 - **Controller and simulator time.** The Icarus shim printed "time reversal" errors of 2 to 5 ps at each reference edge, where ngspice took back a time point after the controller had moved. With a 1 ps time precision each one counted as an error; the host's precision is now 10 ps, which is far below the 40 ns reference period.
 - **Monitor phase step on a reference edge.** Bench monitor stepped the injected error 60 ns before each write, which is the start of a rising edge of the reference, where the controller's outputs also switch through the bridges. All six runs of `make monitor` at commit f1cf445 stopped at the same time, 30.66 µs, the start of the step before read 7, with a time step too small (trouble at vlogic's branch), after 5590 to 9157 CPU seconds; the steps before it, made at the same place in the reference cycle, went through. The corner of the step's pwl and the corner of the reference's pulse fall on the same instant there, which is the likely cause, but no run has shown it. The codes of the six reads before it were kept in the logs. The step now comes 50 ns before the write, 10 ns from either reference edge, and takes 1 ns, and no run of the bench has stopped at a step since.
 - **Sign-off time with the extracted divider.** The extracted divider made each divider run about 50% dearer (153 against 100 CPU seconds), so in the clean-clone .ci/run of commit 21a0636 the whole loop started 44.5 minutes in and the specification rows took 94 minutes. The faults then took 4 minutes with the trim fault aimed at the new pump bench, but that fault must move a model row, so it is back on bandwidth_high and the model bench at three corners, about 15 minutes more. The loop benches now measure the pump beside the ring. Not fixed: the whole run is estimated at about 112 minutes here.

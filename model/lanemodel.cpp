@@ -239,6 +239,9 @@ public:
     double lol_rise = never;
     double cal_fail_rise = never;
     bool preset_fell_after_cal_fail = false;
+    std::vector<double> search_starts;
+    std::vector<double> divider_falls;
+    std::vector<double> divider_rises;
 
     void clear_trace()
     {
@@ -247,6 +250,9 @@ public:
         lock_seen = false;
         lock_rise = lol_rise = cal_fail_rise = never;
         preset_fell_after_cal_fail = false;
+        search_starts.clear();
+        divider_falls.clear();
+        divider_rises.clear();
     }
 
     double released() const { return released_; }
@@ -288,6 +294,8 @@ private:
         if (cal_fail_rise != never && !now.preset)
             preset_fell_after_cal_fail = true;
         lock_seen = lock_seen || now.lock;
+        if (now.div_en != previous_.div_en)
+            (now.div_en ? divider_rises : divider_falls).push_back(time());
         previous_ = now;
 
         // Poll the search flag on falling clk_ref, away from register writes
@@ -301,8 +309,10 @@ private:
         bench_.loop.evaluate_now();
         polling_ = false;
         // The band output follows the search's band register one cycle late
-        if (searching && !searching_)
+        if (searching && !searching_) {
             ++searches;
+            search_starts.push_back(time());
+        }
         if (searching && searching_)
             highest_band_searched = std::max(highest_band_searched, bench_.outputs().band);
         searching_ = searching;
@@ -651,6 +661,14 @@ const long lock_limit = 8 * (window_cycles + 40) + 18 * window_cycles;
 // Reference cycles a monitor read may take, about twice its length
 const long monitor_limit = 40;
 
+// Reference cycles from reset past the order read, after the supply wait of 64 and the divider restart of 20
+const long order_read_cycles = 120;
+
+// Controller cycles from a search's own clk_ref edge: div_en low, then the first window's start after the restart
+// and the settling cycles
+const long divider_off_cycles = 8;
+const long first_window_cycles = 20 + 16;
+
 CaseResult start_and_lock(const Parameters& parameters, int ratio)
 {
     Session session(parameters, Conditions{});
@@ -829,7 +847,7 @@ CaseResult divider_bias(const Parameters& parameters)
 {
     Session session(parameters, Conditions{});
     session.start(14);
-    session.bench().cycles(40);
+    session.bench().cycles(order_read_cycles);
     int before = session.outputs().divbias;
 
     // Override to 6, then clear the override
@@ -884,7 +902,7 @@ CaseResult reversed_order(const Parameters& parameters)
     conditions.ring_reversed = true;
     Session session(parameters, conditions);
     session.start(14);
-    session.bench().cycles(40);
+    session.bench().cycles(order_read_cycles);
     int status = session.read(reg_status);
     std::string detail = format("qswap %.0f, STATUS qorder %.0f, I leads Q %.0f", session.outputs().qswap,
                                 (status & status_qorder) != 0, session.loop().i_leads_q());
@@ -895,7 +913,7 @@ CaseResult swap_override(const Parameters& parameters)
 {
     Session session(parameters, Conditions{});
     session.start(14);
-    session.bench().cycles(40);
+    session.bench().cycles(order_read_cycles);
     bool latched = session.outputs().qswap;
 
     // Force the swap on, then off, then release the override
@@ -911,6 +929,162 @@ CaseResult swap_override(const Parameters& parameters)
     std::string detail = format("qswap %.0f latched, %.0f forced on, %.0f forced off", latched, forced_on, forced_off) +
                          format(", %.0f released", released);
     return {!latched && forced_on && !forced_off && !released, detail};
+}
+
+// Check the divider restart at the start of every search in the trace
+// Each search holds div_en low from its own clk_ref edge (or since reset) for eight cycles or more, sees no
+// feedback edge until div_en rises, and has feedback edges again before its first window opens. The search flag is
+// polled at the falling edge one cycle after the search's edge, where STATUS shows it.
+CaseResult check_restarts(Session& session, const Parameters& parameters, double since, std::size_t expected)
+{
+    double period = 1.0 / parameters.fref;
+    const std::vector<double>& feedback = session.loop().feedback_edges;
+    double shortest_off = never;
+    double least_lead = never;
+    for (double start : session.search_starts) {
+        double edge = start - 1.5 * period;
+        std::string when = format("search at %.2f us", edge * 1e6);
+
+        // Find where div_en last fell, and its next rise
+        double fall = since;
+        for (double time : session.divider_falls)
+            if (time <= start)
+                fall = time;
+        double rise = never;
+        for (double time : session.divider_rises)
+            if (time > fall && rise == never)
+                rise = time;
+        if (fall < edge - 1e-9 && fall != since)
+            return {false, when + format(": div_en fell %.2f us before the search, not at its edge", (edge - fall) * 1e6)};
+        if (rise <= start)
+            return {false, when + ": div_en was high when the search began"};
+        if (rise == never)
+            return {false, when + ": div_en never rose again"};
+
+        // Check the time off and the feedback edges around the rise
+        double off = rise - std::max(fall, edge);
+        if (off < divider_off_cycles * period - 1e-9)
+            return {false, when + format(": div_en low for %.0f ns only", off * 1e9)};
+        auto after = std::upper_bound(feedback.begin(), feedback.end(), rise);
+        auto during = std::upper_bound(feedback.begin(), feedback.end(), edge + 1e-12);
+        if (during != after)
+            return {false, when + format(": %.0f feedback edges while div_en was low", static_cast<double>(after - during))};
+        if (after == feedback.end())
+            return {false, when + ": no feedback edge after div_en rose"};
+        double lead = edge + first_window_cycles * period - *after;
+        if (lead <= 0.0)
+            return {false, when + format(": first feedback edge %.0f ns after the first window opened", -lead * 1e9)};
+        shortest_off = std::min(shortest_off, off);
+        least_lead = std::min(least_lead, lead);
+    }
+    if (session.search_starts.size() != expected)
+        return {false, format("%.0f searches, not %.0f", session.search_starts.size(), expected)};
+    if (session.divider_rises.size() != expected)
+        return {false, format("div_en rose %.0f times for %.0f searches", session.divider_rises.size(), expected)};
+    return {true, format("div_en low for %.0f ns or more, feedback back %.2f us or more before the first window",
+                         shortest_off * 1e9, least_lead * 1e6)};
+}
+
+CaseResult restart_every_search(const Parameters& parameters)
+{
+    // Lock from reset, then after a restart write
+    Session session(parameters, Conditions{});
+    session.start(14);
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock after the first search"};
+    session.windows(2);
+    session.write(reg_ctrl, ctrl_restart);
+    session.run_until([&] { return session.searches == 2; }, 8);
+    if (!session.locked_within(lock_limit) || session.searches != 2)
+        return {false, format("no lock after the restart write (%.0f searches)", session.searches)};
+    session.windows(2);
+
+    // Cap the ring 1% slow until lol rises, then free it for the relock
+    double target = 2.0 * 14 * parameters.fref;
+    session.loop().conditions().ring_ceiling_hz = 0.99 * target;
+    session.run_until([&] { return session.lol_rise != never; }, 6 * window_cycles);
+    session.loop().conditions().ring_ceiling_hz = never;
+    if (session.lol_rise == never)
+        return {false, "no lol with the ring capped 1% slow"};
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock after the loss of lock"};
+
+    CaseResult restarts = check_restarts(session, parameters, session.released(), 3);
+    return {restarts.pass, "first search, restart write and relock after lol: " + restarts.detail};
+}
+
+CaseResult divider_stopped_in_lock(const Parameters& parameters)
+{
+    Session session(parameters, Conditions{});
+    session.start(14);
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock before the divider stopped"};
+    session.windows(2);
+    int band = session.outputs().band;
+
+    // Stop the divider in lock and wait for the relock
+    double stop = session.time() + 1e-6;
+    session.loop().conditions().divider_stop_at = stop;
+    session.clear_trace();
+    session.run_until([&] { return session.searches == 1; }, 4 * window_cycles);
+    bool locked = session.locked_within(lock_limit);
+    double lol_delay = (session.lol_rise - stop) * parameters.fref / window_cycles;
+    CaseResult restarts = check_restarts(session, parameters, stop, 1);
+    const std::vector<double>& feedback = session.loop().feedback_edges;
+    double search = session.search_starts.empty() ? never : session.search_starts.front();
+    long stray = std::upper_bound(feedback.begin(), feedback.end(), search) -
+                 std::upper_bound(feedback.begin(), feedback.end(), stop);
+    std::string detail = format("lol %.2f windows after the stop, band %.0f to %.0f, ", lol_delay, band,
+                                session.outputs().band) +
+                         restarts.detail;
+    if (session.lol_rise == never)
+        return {false, "no lol after the divider stopped: " + detail};
+    if (stray != 0)
+        return {false, format("%.0f feedback edges between the stop and the search: ", stray) + detail};
+    if (!restarts.pass)
+        return {false, detail};
+    if (!locked || session.outputs().band != band)
+        return {false, "no lock on the same band after the restart: " + detail};
+    return {true, detail};
+}
+
+CaseResult divider_stopped_mid_search(const Parameters& parameters)
+{
+    // Find the band that an undisturbed search keeps
+    Session reference(parameters, Conditions{});
+    reference.start(14);
+    if (!reference.locked_within(lock_limit))
+        return {false, "no lock without the stop"};
+    int band = reference.outputs().band;
+
+    // Stop the divider 30 us after reset, in the third trial band
+    Session session(parameters, Conditions{});
+    session.start(14);
+    double stop = session.released() + 30e-6;
+    session.loop().conditions().divider_stop_at = stop;
+    session.run_until([&] { return session.outputs().lock || session.outputs().cal_fail; }, lock_limit);
+    bool failed = session.outputs().cal_fail && !session.lock_seen;
+    auto after = std::upper_bound(session.loop().feedback_edges.begin(), session.loop().feedback_edges.end(), stop);
+    bool silent = after == session.loop().feedback_edges.end();
+
+    // Write restart, whose search starts the divider again
+    session.clear_trace();
+    double write = session.time();
+    session.write(reg_ctrl, ctrl_restart);
+    session.run_until([&] { return session.searches == 1; }, 8);
+    bool locked = session.locked_within(lock_limit);
+    CaseResult restarts = check_restarts(session, parameters, write, 1);
+    std::string detail = format("first search ended in cal_fail %.0f with no feedback edge after the stop %.0f, "
+                                "band %.0f after the restart write (undisturbed %.0f), ",
+                                failed, silent, session.outputs().band, band) +
+                         restarts.detail;
+    if (!failed || !silent)
+        return {false, "the stopped divider went unnoticed: " + detail};
+    if (!restarts.pass)
+        return {false, detail};
+    if (!locked || session.outputs().band != band)
+        return {false, "no lock on the undisturbed band after the restart: " + detail};
+    return {true, detail};
 }
 
 int run_logic(int argc, char** argv)
@@ -951,6 +1125,9 @@ int run_logic(int argc, char** argv)
                        [&] { return monitor_read(typical, 6.0, 3.0); });
     cases.emplace_back("ring_order_reversed", [&] { return reversed_order(typical); });
     cases.emplace_back("swap_override", [&] { return swap_override(typical); });
+    cases.emplace_back("divider_restart_every_search", [&] { return restart_every_search(typical); });
+    cases.emplace_back("divider_stopped_in_lock_relocks", [&] { return divider_stopped_in_lock(typical); });
+    cases.emplace_back("divider_stopped_mid_search_restart_write", [&] { return divider_stopped_mid_search(typical); });
 
     // Run every case, a crash or a thrown error counting as a miss
     int failures = 0;

@@ -68,7 +68,6 @@ Loop::Loop(const Parameters& parameters, const Conditions& conditions)
     : parameters_(parameters), conditions_(conditions), filter_{parameters.r, parameters.c1, parameters.c2}
 {
     parameters.require(loop_keys);
-    inputs_.qorder = spine_reversed();
 }
 
 void Loop::start(double t, double vctrl, double zero)
@@ -93,8 +92,10 @@ void Loop::force_feedback_edge(double t)
 
 void Loop::hold(const ControllerOutputs& drive)
 {
+    // Take a held divider as running already
     controller_ = nullptr;
     apply(drive);
+    divider_start_ = drive.div_en ? -never : never;
 }
 
 void Loop::attach(Controller* controller)
@@ -107,7 +108,10 @@ void Loop::evaluate_now()
 {
     if (!controller_)
         return;
-    inputs_.qorder = spine_reversed();
+
+    // The order detector is clocked by the I output, so it holds its last sample while the divider is stopped
+    if (divider_running())
+        inputs_.qorder = spine_reversed();
     apply(controller_->evaluate(inputs_));
 }
 
@@ -121,7 +125,7 @@ double Loop::ring_frequency(double vctrl) const
 
 double Loop::count_rate(double vctrl) const
 {
-    if (!drive_.div_en || !drive_.fb_rstn || forced_feedback_ != never)
+    if (!divider_running() || !drive_.fb_rstn || forced_feedback_ != never)
         return 0.0;
 
     // Count output cycles, the ring divided by two, and drop every other one above the divider's limit
@@ -297,7 +301,14 @@ void Loop::clock(ClockEdge edge)
 void Loop::apply(const ControllerOutputs& outputs)
 {
     bool comparator_clocked = outputs.cmp_clk && !drive_.cmp_clk;
+    bool divider_enabled = outputs.div_en && !drive_.div_en;
     drive_ = outputs;
+
+    // Start the divider a fixed delay after div_en rises, and stop it when div_en falls
+    if (divider_enabled)
+        divider_start_ = time_ + divider_start_delay;
+    if (!drive_.div_en)
+        divider_start_ = never;
 
     // Sample the monitor on the comparator's rising clock
     if (comparator_clocked)
@@ -317,13 +328,22 @@ void Loop::apply(const ControllerOutputs& outputs)
     }
 }
 
+double Loop::next_divider_event() const
+{
+    double next = divider_start_ > time_ ? divider_start_ : never;
+    if (conditions_.divider_stop_at >= time_)
+        next = std::min(next, conditions_.divider_stop_at);
+    return next;
+}
+
 void Loop::run(double t_end, const std::function<bool()>& done)
 {
     while (!(done && done())) {
         // Skip the edges lost while the reference is stopped
         long index = next_reference_index();
         double rise = reference_time(index);
-        double next = std::min({rise, reference_fall_, pfd_reset_, forced_feedback_, t_end});
+        double divider_event = next_divider_event();
+        double next = std::min({rise, reference_fall_, pfd_reset_, forced_feedback_, divider_event, t_end});
         if (advance(next))
             continue;
 
@@ -345,6 +365,12 @@ void Loop::run(double t_end, const std::function<bool()>& done)
         } else if (next == reference_fall_) {
             reference_fall_ = never;
             clock(ClockEdge::reference_fall);
+        } else if (next == divider_event) {
+            // Stop the divider, or let it start, where no integration step straddles the change
+            if (next == conditions_.divider_stop_at) {
+                conditions_.divider_stop_at = never;
+                divider_start_ = never;
+            }
         } else {
             break;
         }

@@ -13,6 +13,10 @@ namespace loopmodel {
 
 const double never = std::numeric_limits<double>::infinity();
 
+// Time from the rise of div_en to the divider's first output edge
+// The clock-path tuning runs give about 45 ns at typical and past 58 ns at slow from the enable, so 100 ns covers both.
+const double divider_start_delay = 100e-9;
+
 // What a case changes in the loop around the blocks as measured
 struct Conditions {
     double ring_scale = 1.0;
@@ -24,6 +28,9 @@ struct Conditions {
     double reference_stop_from = never;
     double reference_stop_to = never;
     std::vector<double> reference_offsets;
+
+    // The divider stops here, as it can where the ring's swing is least, and stays stopped until div_en rises again
+    double divider_stop_at = never;
 };
 
 // Charge on the filter, constant current between the pump's switching instants
@@ -84,6 +91,9 @@ public:
     // Order detector on the spine, after the Q swap
     bool spine_reversed() const { return !i_leads_q(); }
 
+    // Divider enabled and past its start delay, and not stopped since
+    bool divider_running() const { return drive_.div_en && time_ >= divider_start_; }
+
     double ring_frequency(double vctrl) const;
     double pump_current(double vctrl) const;
     double monitor_average() const;
@@ -113,6 +123,7 @@ private:
     double reference_time(long index) const;
     long next_reference_index() const;
     void run(double t_end, const std::function<bool()>& done);
+    double next_divider_event() const;
     bool in_stop(double t) const;
 
     const Parameters& parameters_;
@@ -127,6 +138,7 @@ private:
     double reference_fall_ = never;
 
     // Divider and PFD
+    double divider_start_ = never;
     int ratio_ = 14;
     double count_ = 0.0;
     bool feedback_high_ = false;

@@ -29,15 +29,24 @@ module lanectl (
     output logic       cal_fail
 );
 
-  // Start-up times in clk_ref cycles after reset
-  localparam logic [7:0] DIVIDER_TIME = 8'd4;
-  localparam logic [7:0] COUNTER_TIME = 8'd12;
-  localparam logic [7:0] ORDER_TIME = 8'd16;
+  // Supply wait after reset, in clk_ref cycles
+  // The clock buffers' filtered supply charges through 370 kOhm into 0.8 pF (0.35 to 0.45 us) and needs about 2 us
+  // after vdd is good. 64 cycles (2.56 us) are over five of its time constants, so rst_n may rise as soon as vdd is good.
+  localparam logic [7:0] SUPPLY_LAST = 8'd63;
+
+  // Divider restart times at the start of every search
+  // div_en stays low for 8 cycles (320 ns), eight of the start kick's 40 ns time constants (400 fF into 100 kOhm), so
+  // nbias has fallen and the kick's capacitor has recovered before the bias rises again, with margin for the spread
+  // of the kit's resistor and capacitor. The divider then has 8 cycles to start, against about 60 ns from the enable
+  // in the clock-path runs, before the counters are released, and the feedback divider 20 more before the first
+  // window opens.
+  localparam logic [7:0] DIVIDER_ON = 8'd7;
+  localparam logic [7:0] COUNTER_ON = 8'd15;
+  localparam logic [7:0] RESTART_LAST = 8'd19;
 
   // Channel change times after the write
   localparam logic [7:0] RATIO_TIME = 8'd4;
-  localparam logic [7:0] RELEASE_TIME = 8'd8;
-  localparam logic [7:0] CHANGE_DONE = 8'd12;
+  localparam logic [7:0] CHANGE_DONE = 8'd8;
 
   // Search and lock timing
   localparam logic [7:0] SETTLE_LAST = 8'd15;
@@ -51,6 +60,7 @@ module lanectl (
 
   typedef enum logic [3:0] {
     STARTUP,
+    RESTART,
     SEARCH_SETTLE,
     SEARCH_WINDOW,
     SEARCH_DECIDE,
@@ -102,6 +112,7 @@ module lanectl (
   logic        relock;
   logic        resume_loop;
   logic        qorder_latched;
+  logic        order_read;
   logic        change_pending;
   logic        restart_pending;
 
@@ -242,11 +253,13 @@ module lanectl (
   // Decide the transitions shared by several states
   always_comb begin
     case (state)
-      SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_DECIDE, LOAD_TRIM, ACQUIRE, LOCKED: loop_running = 1'b1;
+      RESTART, SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_DECIDE, LOAD_TRIM, ACQUIRE, LOCKED: loop_running = 1'b1;
       default: loop_running = 1'b0;
     endcase
 
-    accepts_command = ref_ok && (loop_running || state == CAL_FAILED || state == REFERENCE_WAIT);
+    // A command waits for the restart to end, which takes a channel change written before div_en rises
+    accepts_command = ref_ok && state != RESTART
+        && (loop_running || state == CAL_FAILED || state == REFERENCE_WAIT);
     reference_lost = loop_running && !ref_ok;
     change_now = accepts_command && change_pending;
     restart_now = accepts_command && restart_pending && !change_pending;
@@ -254,7 +267,7 @@ module lanectl (
     resume_now = state == REFERENCE_WAIT && ref_ok && resume_loop;
 
     search_now = restart_now
-        || (state == STARTUP && timer == ORDER_TIME)
+        || (state == STARTUP && timer == SUPPLY_LAST)
         || (state == CHANGE && timer == CHANGE_DONE)
         || (state == REFERENCE_WAIT && ref_ok && !resume_loop)
         || (state == LOCKED && done && lol_met && !hold_on_lol);
@@ -291,6 +304,7 @@ module lanectl (
       m4              <= 1'b0;
       a               <= 2'd2;
       qorder_latched  <= 1'b0;
+      order_read      <= 1'b0;
       change_pending  <= 1'b0;
       restart_pending <= 1'b0;
     end else begin
@@ -299,18 +313,33 @@ module lanectl (
       if (restart_request) restart_pending <= 1'b1;
 
       case (state)
-        // Raise the enables in turn, then read the order detector
-        STARTUP: begin
-          if (timer == 8'd0) ring_en <= 1'b1;
-          if (timer == DIVIDER_TIME) begin
+        // Wait for the buffers' supply with every enable low
+        STARTUP: ;
+
+        // Raise div_en, then release the counters, and read the order detector once after reset
+        RESTART: begin
+          if (timer == DIVIDER_ON) begin
             div_en         <= 1'b1;
             m4             <= ratio_m4;
             a              <= ratio_a;
             change_pending <= 1'b0;
           end
-          if (timer == COUNTER_TIME) fb_rstn <= 1'b1;
-          // The detector reads the spine, after the swap, so the swap in use is taken out
-          if (timer == ORDER_TIME) qorder_latched <= qorder_sync ^ qswap;
+          if (timer == COUNTER_ON) fb_rstn <= 1'b1;
+          if (timer == RESTART_LAST) begin
+            // The detector reads the spine, after the swap, so the swap in use is taken out
+            if (!order_read) begin
+              qorder_latched <= qorder_sync ^ qswap;
+              order_read     <= 1'b1;
+            end
+            timer <= '0;
+            if (band_override) begin
+              band_reg <= band_set;
+              state    <= LOAD_TRIM;
+            end else begin
+              band_reg <= '0;
+              state    <= SEARCH_SETTLE;
+            end
+          end
         end
 
         // Let the trial band settle, then count one window
@@ -401,14 +430,13 @@ module lanectl (
           end
         end
 
-        // Change m4 and a with the counters held
+        // Change m4 and a with the counters held, which the restart then releases
         CHANGE: begin
           if (timer == RATIO_TIME) begin
             m4             <= ratio_m4;
             a              <= ratio_a;
             change_pending <= 1'b0;
           end
-          if (timer == RELEASE_TIME) fb_rstn <= 1'b1;
         end
 
         // Leave an unused state through a new search
@@ -442,7 +470,12 @@ module lanectl (
         loop_closed <= 1'b0;
         searching   <= 1'b0;
       end else if (search_now) begin
+        // Stop the divider and hold the counters, so every search restarts both
+        state           <= RESTART;
         timer           <= '0;
+        ring_en         <= 1'b1;
+        div_en          <= 1'b0;
+        fb_rstn         <= 1'b0;
         searching       <= 1'b1;
         preset_reg      <= 1'b1;
         cp_en           <= 1'b0;
@@ -451,13 +484,7 @@ module lanectl (
         loop_closed     <= 1'b0;
         restart_pending <= 1'b0;
         if (restart_now) lol_reg <= 1'b0;
-        if (band_override) begin
-          band_reg <= band_set;
-          state    <= LOAD_TRIM;
-        end else begin
-          band_reg <= '0;
-          state    <= SEARCH_SETTLE;
-        end
+        band_reg        <= band_override ? band_set : '0;
       end
     end
   end

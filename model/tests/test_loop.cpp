@@ -2,6 +2,7 @@
 #include "loop.hpp"
 #include "params.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -314,6 +315,132 @@ TEST(divider_drops_edges_above_its_limit)
     loop.force_feedback_edge(0.0);
     loop.run_edges(ClockEdge::feedback_rise, 2, 1e-6);
     CHECK_NEAR(loop.feedback_edges[1] - loop.feedback_edges[0], 2.0 * 2.0 * 12 / 1.1e9, 1e-15);
+}
+
+// Controller stand-in that drives div_en and fb_rstn from lists of reference edges, preset held
+class EnableSchedule : public Controller {
+public:
+    std::vector<int> divider_changes;
+    std::vector<int> counter_changes;
+    int reference_cycles = 0;
+    bool last_reference = false;
+
+    ControllerOutputs evaluate(const ControllerInputs& inputs) override
+    {
+        if (inputs.clk_ref && !last_reference)
+            ++reference_cycles;
+        last_reference = inputs.clk_ref;
+        ControllerOutputs outputs = running(14, false);
+        outputs.preset = true;
+        outputs.div_en = level(divider_changes);
+        outputs.fb_rstn = level(counter_changes);
+        return outputs;
+    }
+
+private:
+    // Start low and toggle at each listed edge
+    bool level(const std::vector<int>& changes) const
+    {
+        bool high = false;
+        for (int edge : changes)
+            high = high != (reference_cycles >= edge);
+        return high;
+    }
+};
+
+// Reference edges at 20 ns and every 40 ns after, the ring at 700 MHz at the preset, N = 14
+Loop scheduled_loop(const Parameters& parameters, const Conditions& conditions, EnableSchedule& schedule)
+{
+    Loop loop(parameters, conditions);
+    loop.start(0.0, 0.6, 0.6);
+    loop.schedule_reference(0.5 / fref);
+    loop.attach(&schedule);
+    return loop;
+}
+
+double edge_time(int edge)
+{
+    return (edge - 0.5) / fref;
+}
+
+std::size_t edges_between(const std::vector<double>& edges, double from, double to)
+{
+    return std::count_if(edges.begin(), edges.end(), [&](double t) { return t > from && t < to; });
+}
+
+TEST(divider_starts_after_its_delay)
+{
+    Parameters parameters = parse_parameters(linear_loop(700e6, 700e6, 0.6, 40e-6), "linear");
+    EnableSchedule schedule;
+    schedule.divider_changes = {5};
+    schedule.counter_changes = {1};
+    Loop loop = scheduled_loop(parameters, Conditions{}, schedule);
+    loop.run_until(2e-6);
+
+    // The first frame of 14 output cycles at 350 MHz follows the start delay
+    std::printf("  div_en at %.0f ns, first feedback edge at %.3f ns\n", edge_time(5) * 1e9,
+                loop.feedback_edges.at(0) * 1e9);
+    CHECK_NEAR(loop.feedback_edges.at(0), edge_time(5) + divider_start_delay + 14.0 / 350e6, 1e-12);
+    CHECK_NEAR(loop.feedback_edges.at(1) - loop.feedback_edges.at(0), 14.0 / 350e6, 1e-12);
+}
+
+TEST(disabled_divider_gives_no_feedback)
+{
+    Parameters parameters = parse_parameters(linear_loop(700e6, 700e6, 0.6, 40e-6), "linear");
+
+    // Never enabled, with the counters released
+    EnableSchedule idle;
+    idle.counter_changes = {1};
+    Loop never_enabled = scheduled_loop(parameters, Conditions{}, idle);
+    never_enabled.run_until(2e-6);
+    CHECK(never_enabled.feedback_edges.empty());
+
+    // Disabled from edge 20 to edge 30 with the counters still released
+    EnableSchedule gap;
+    gap.divider_changes = {1, 20, 30};
+    gap.counter_changes = {1};
+    Loop loop = scheduled_loop(parameters, Conditions{}, gap);
+    loop.run_until(2e-6);
+    CHECK(edges_between(loop.feedback_edges, 0.0, edge_time(20)) >= 15);
+    CHECK(edges_between(loop.feedback_edges, edge_time(20), edge_time(30) + divider_start_delay) == 0);
+    CHECK(edges_between(loop.feedback_edges, edge_time(30) + divider_start_delay, 2e-6) >= 15);
+}
+
+TEST(stopped_divider_waits_for_the_next_enable)
+{
+    Parameters parameters = parse_parameters(linear_loop(700e6, 700e6, 0.6, 40e-6), "linear");
+    Conditions conditions;
+    conditions.divider_stop_at = 1e-6;
+    conditions.ring_reversed = true;
+
+    // Restart as the controller does, div_en and fb_rstn low at edge 30, div_en high at 38 and fb_rstn at 46
+    EnableSchedule schedule;
+    schedule.divider_changes = {1, 30, 38};
+    schedule.counter_changes = {1, 30, 46};
+    Loop loop = scheduled_loop(parameters, conditions, schedule);
+    loop.run_until(1.05e-6);
+    CHECK(loop.inputs().qorder);
+
+    // No edge from the stop until the counters restart, and the order detector holds while the divider is stopped
+    loop.conditions().ring_reversed = false;
+    loop.run_until(edge_time(38) + divider_start_delay / 2.0);
+    CHECK(loop.inputs().qorder);
+    loop.run_until(3e-6);
+    CHECK(!loop.inputs().qorder);
+    double first = *std::upper_bound(loop.feedback_edges.begin(), loop.feedback_edges.end(), 1e-6);
+    std::printf("  stopped at 1000 ns, div_en again at %.0f ns, fb_rstn at %.0f ns, first edge after at %.3f ns\n",
+                edge_time(38) * 1e9, edge_time(46) * 1e9, first * 1e9);
+    CHECK_NEAR(first, edge_time(46) + 14.0 / 350e6, 1e-12);
+
+    // A stop before the enable's delay ends is no different from a disabled divider
+    Conditions early;
+    early.divider_stop_at = 30e-9;
+    EnableSchedule late_start;
+    late_start.divider_changes = {1, 10, 12};
+    late_start.counter_changes = {1};
+    Loop restarted = scheduled_loop(parameters, early, late_start);
+    restarted.run_until(2e-6);
+    CHECK_NEAR(restarted.feedback_edges.at(0), edge_time(12) + divider_start_delay + 14.0 / 350e6, 1e-12);
 }
 
 TEST(ring_curve_interpolates_and_extends)

@@ -113,7 +113,7 @@ module reset_test;
     counter_cycle = -1;
     pump_held = 1'b1;
     counter_off_edge = 1'b0;
-    for (int cycle = 0; cycle < 80; cycle++) begin
+    for (int cycle = 0; cycle < 120; cycle++) begin
       @(posedge clk_ref);
       #1;
       if (ring_en && ring_cycle < 0) ring_cycle = cycle;
@@ -123,11 +123,40 @@ module reset_test;
     end
     $display("  %s: ring_en at clk_ref edge %0d, div_en at %0d, fb_rstn at %0d", label,
              ring_cycle, divider_cycle, counter_cycle);
-    check(ring_cycle >= 0 && divider_cycle > ring_cycle, {label, ": div_en rises after ring_en"});
+    check(ring_cycle * 2 * REF_HALF >= 2000.0, {label, ": ring_en waits 2 us for the buffers' supply"});
+    check(ring_cycle >= 0 && divider_cycle >= ring_cycle + 8, {label, ": div_en rises 8 cycles or more after ring_en"});
     check(counter_cycle > divider_cycle, {label, ": fb_rstn rises after div_en"});
     check(!counter_off_edge, {label, ": fb_rstn rises on a clk_ref edge"});
     check(pump_held, {label, ": cp_en low and preset high while the search starts"});
     check(qswap == 1'b1, {label, ": qswap follows the order detector"});
+  endtask
+
+  // Check that a restart write stops the divider and restarts it
+  task automatic check_restart();
+    int fall_cycle, rise_cycle, counter_cycle;
+    fall_cycle = -1;
+    rise_cycle = -1;
+    counter_cycle = -1;
+    @(negedge clk_ref);
+    reg_addr = 4'd0;
+    reg_wdata = 8'h01;
+    reg_we = 1'b1;
+    @(negedge clk_ref);
+    reg_we = 1'b0;
+    reg_wdata = 8'h00;
+    for (int cycle = 0; cycle < 40; cycle++) begin
+      @(posedge clk_ref);
+      #1;
+      if (!div_en && fall_cycle < 0) fall_cycle = cycle;
+      if (div_en && fall_cycle >= 0 && rise_cycle < 0) rise_cycle = cycle;
+      if (!fb_rstn && counter_cycle < 0 && fall_cycle >= 0) counter_cycle = -2;
+      if (fb_rstn && counter_cycle == -2) counter_cycle = cycle;
+    end
+    $display("  restart: div_en falls at clk_ref edge %0d, rises at %0d, fb_rstn rises at %0d", fall_cycle,
+             rise_cycle, counter_cycle);
+    check(fall_cycle >= 0 && fall_cycle <= 3, "restart: div_en falls within three cycles of the write");
+    check(rise_cycle >= fall_cycle + 8, "restart: div_en stays low for 8 cycles or more");
+    check(counter_cycle > rise_cycle, "restart: fb_rstn falls with div_en and rises after it");
   endtask
 
   initial begin
@@ -154,6 +183,11 @@ module reset_test;
     clocks_running = 1'b1;
     check_startup("first start-up");
     repeat (600) @(posedge clk_ref);
+
+    // Restart the search with the clocks running
+    $display("restart write");
+    check_restart();
+    repeat (100) @(posedge clk_ref);
 
     // Reset with the clocks running
     $display("reset with clocks running");

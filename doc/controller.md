@@ -74,24 +74,43 @@ The register block leaves reset two clk_ref edges after rst_n rises, so a write 
 
 ## Start-up
 
-In reset every enable is low, fb_rstn is low, preset is high, lock, lol and cal_fail are low, divbias is 4 and m4 and a encode N = 14. The internal reset releases on the second rising edge of clk_ref after rst_n rises. The sequencer then raises the enables in turn, at the rising edges of clk_ref counted from the next one.
+In reset every enable is low, fb_rstn is low, preset is high, lock, lol and cal_fail are low, divbias is 4 and m4 and a encode N = 14. The internal reset releases on the second rising edge of clk_ref after rst_n rises. The sequencer then counts the rising edges of clk_ref from the next one (edge 0).
+
+The sequencer first waits with every enable low, so that the clock buffers' filtered supply has settled before the order detector is read and the first band is counted. That supply (vfilter) charges through 370 kΩ into 0.8 pF, a time constant of 0.35 to 0.45 µs, and needs about 2 µs after vdd is good. The wait of 64 cycles (2.56 µs) is over five of those time constants, so you can release rst_n as soon as vdd is good. At edge 63 the first search begins. ring_en rises there, and the divider is started as at every search (see Divider restart).
 
 | Edge | Action |
 |---|---|
-| 0 | ring_en rises |
-| 4 | div_en rises, and m4 and a take the N in RATIO |
-| 12 | fb_rstn rises on this rising edge of clk_ref, so the first feedback edge comes a fixed time after it |
-| 16 | qorder, through a two-flop synchroniser and XOR the swap in use, is latched as the divider's own order, qswap follows it, and the band search begins |
+| 63 | ring_en rises and the first search begins, with div_en and fb_rstn low |
+| 71 | div_en rises, and m4 and a take the N in RATIO |
+| 79 | fb_rstn rises on this rising edge of clk_ref, so the first feedback edge comes a fixed time after it |
+| 83 | qorder, through a two-flop synchroniser and XOR the swap in use, is latched as the divider's own order, qswap follows it, and the first trial band starts to settle |
 
-qswap is the latched qorder unless swap_override is set, in which case it is swap_value.
+The order is latched 86 clk_ref edges (3.44 µs) after rst_n rises, 7.6 of the filter's slowest time constants after vdd is good. It is latched once after each reset, because the divider's output order follows the ring's. qswap is the latched qorder unless swap_override is set, in which case it is swap_value.
 
 The pump stays disabled (cp_en low) and preset stays high through the whole search, so the phase detector's state while the counters are held in reset never reaches vctrl.
+
+## Divider restart
+
+The Miller divider can stop where the ring's swing is least, for example in a slow trial band or at the window's slow end after a lost reference, and once stopped it stays stopped. Its start kick (400 fF from nbias into about 100 kΩ) runs only when div_en rises and the divider's bias rises again. Every search therefore starts by restarting the divider and the feedback divider. This holds for the first search after reset, a restart write, a channel change, a loss of lock with hold_on_lol clear, and the return of a lost reference unless the held loop resumes. The edges below are counted from the search's own rising edge of clk_ref (S).
+
+| Edge | Action |
+|---|---|
+| S | div_en and fb_rstn fall, preset rises, cp_en falls, ring_en is high, and the band goes to 0 (or BAND_SET under band_override) |
+| S + 8 | div_en rises, and m4 and a take the N in RATIO |
+| S + 16 | fb_rstn rises on this edge |
+| S + 20 | The first trial band starts to settle, or with band_override the trim is loaded |
+
+div_en stays low for 8 cycles (320 ns), which is eight of the kick's 40 ns time constants, so nbias has fallen and the kick's capacitor has recovered before the bias rises again. The clock-path runs show the divider's first output about 45 to 60 ns after div_en rises, so the divider has 320 ns to start before the counters are released. The feedback divider then runs for 20 cycles before the first window opens. The restart adds 20 cycles (0.8 µs) to every search.
+
+A channel change written during a restart before div_en rises is taken with it. A channel change written later in the restart, or a restart write, is carried out once the restart ends. A reference loss during a restart is handled as during a search.
+
+With hold_on_lol set, a loss of lock and the return of a lost reference resume the held loop without a search, so the divider is not restarted. If lock does not return there, write CTRL with restart set.
 
 ## Band search
 
 The search holds preset and counts clk_fb against a window of 256 clk_ref cycles for each trial band, with the target of 256 edges. Each trial sets the band, waits 16 clk_ref cycles for the ring and the counter synchroniser to settle, and then counts one window. The search starts at band 0 and climbs one band at a time. It stops at the first band whose count reaches 256 and keeps the nearer of that band and the band below, judged by the distance of each count from 256. On a tie it keeps the band that reached the target. A band faster than the first one that reaches the target is never tried, so a divider that misses edges above its range cannot make the search climb to band 7. If no band reaches 256, band 7 is kept and the loop is tried on it.
 
-Each trial takes 273 clk_ref cycles, so a search through all eight bands takes 2188 clk_ref cycles (87.5 µs) from its start until preset falls.
+Each trial takes 273 clk_ref cycles, so a search through all eight bands takes 2208 clk_ref cycles (88.3 µs) from its start until preset falls, the divider restart included.
 
 The trim of the kept band is then loaded from the trim table. Three clk_ref cycles after the load, preset falls and cp_en rises in the same cycle, and lock detection begins.
 
@@ -119,7 +138,7 @@ At the first clk_ref edge after the reference returns, the sequencer sees ref_ok
 
 ## Channel change
 
-A write that changes N clears lock, lol and cal_fail, asserts preset, drops cp_en and lowers fb_rstn on the second clk_ref edge after the write. Four clk_ref cycles later m4 and a take the new N, four cycles after that fb_rstn rises on a clk_ref edge, and four cycles later the band search and trim load run afresh. The old band and trim are never kept across a channel change, so the bandwidth is set for the new channel. A change written during start-up before div_en rises is taken with the start-up itself, and one written later in start-up or during a channel change is carried out once that finishes.
+A write that changes N clears lock, lol and cal_fail, asserts preset, drops cp_en and lowers fb_rstn on the second clk_ref edge after the write. Four clk_ref cycles later m4 and a take the new N, and four cycles after that the band search and trim load run afresh, starting with the divider restart, which releases fb_rstn. The old band and trim are never kept across a channel change, so the bandwidth is set for the new channel. A change written during start-up before div_en rises is taken with the start-up itself, and one written later in start-up or during a channel change is carried out once that finishes.
 
 ## Monitor read
 
@@ -164,7 +183,7 @@ The reset test runs in Icarus with `make rtl-test`, which builds it into build/r
     iverilog -g2012 -o build/rtl/reset_test rtl/*.sv rtl/tests/reset_test.sv
     vvp -n build/rtl/reset_test
 
-It holds rst_n low with both clocks stopped and with both running, releases it each way, and asserts it again in the middle of a search. It checks every output for X or Z each nanosecond, checks the reset values and every register address, and checks that ring_en, div_en and fb_rstn rise in that order, fb_rstn on a clk_ref edge, with cp_en low and preset high. It prints each check and ends with a line `N passed, M failed`, and a failure ends the run through $fatal with a non-zero exit.
+It holds rst_n low with both clocks stopped and with both running, releases it each way, and asserts it again in the middle of a search. It checks every output for X or Z each nanosecond, checks the reset values and every register address, and checks that ring_en rises 2 µs or more after the clocks run, that div_en rises 8 cycles or more after it and fb_rstn after that, fb_rstn on a clk_ref edge, with cp_en low and preset high. It also writes a restart and checks that div_en falls within three cycles, stays low for 8 cycles or more, and that fb_rstn falls with it and rises after it. It prints each check and ends with a line `N passed, M failed`, and a failure ends the run through $fatal with a non-zero exit.
 
 ## Checks that the logic bench must hold
 
@@ -178,3 +197,8 @@ The logic bench closes the controller around the loop model (`lanemodel logic te
 | N written from 16 to 12 while locked | lock clears, one search runs, the trim of the new band is loaded |
 | Target 1% and 10% beyond band 7 and below band 0 | one search, cal_fail, preset held, no lock |
 | Monitor reads of −8, 0 and +8°, and of +6° with +3° of XOR pulse-width error | done within 40 reference cycles, result/2 within 1° of the error |
+| First search, a restart write, and a relock after lol with the ring capped 1% slow | at each search div_en is low from the search's edge (or since reset) for 8 cycles or more, no feedback edge comes while it is low, feedback edges return before the first window, and each search locks |
+| Divider stopped in lock | lol rises, no feedback edge comes until the search's restart, and the search locks on the same band |
+| Divider stopped in the third trial band of the first search | that search ends in cal_fail with no feedback edge after the stop, and after a restart write the search locks on the band of an undisturbed search |
+
+In the loop model a disabled divider gives no I output and no feedback edges, and the order detector, clocked by the I output, holds its last sample. The divider's first output comes 100 ns after div_en rises (divider_start_delay in model/loop.hpp), which covers the 45 to 60 ns of the clock-path tuning runs. A case can stop the divider at a given time (Conditions::divider_stop_at), and it then stays stopped until div_en rises again.

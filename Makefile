@@ -50,6 +50,10 @@ monitor-crossings: all
 	bash benches/crossing.sh fs-cold fs high high 1.71 -40 monitor $(FCLK)
 	bash benches/crossing.sh fs-hot fs low low 1.71 125 monitor $(FCLK)
 
+# Clock path start-up from a supply ramp with the controller's sequence, at typical, outside the sign-off
+startup: all
+	bash benches/startup.sh build/startup/typical
+
 # Logic bench, with no corner
 logic: all
 	$(SIM) logic --out build/sim/logic -j 1
@@ -73,4 +77,4 @@ check: test layout
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test layout tuning temperature fbdiv ripple pump refstop qdiv model settle loop monitor monitor_path monitor-crossings logic bringup check clean
+.PHONY: all rtl-test test layout tuning temperature fbdiv ripple pump refstop qdiv model settle loop monitor monitor_path monitor-crossings startup logic bringup check clean

@@ -106,6 +106,29 @@ A channel change written during a restart before div_en rises is taken with it. 
 
 With hold_on_lol set, a loss of lock and the return of a lost reference resume the held loop without a search, so the divider is not restarted. If lock does not return there, write CTRL with restart set.
 
+## Start-up run
+
+`make startup` runs benches/startup.sh, one transient of the clock path from a supply ramp with the controller's own sequence. The script first runs lanectl in Icarus (benches/startup_host.sv) and takes from it the times at which ring_en, div_en and fb_rstn change and the order is latched. It then drives those enables through 1 kΩ with 100 ps edges into the ring, the divider path with its buffers and order detector, the pump held at its preset, the loop filter, and the prescaler and counters on i_p. vdd rises from 0 to 1.8 V in 2 µs, and rst_n rises 10 ns after vdd passes 1.71 V. A restart is written 400 ns after the order is read, so the run also shows the divider stopped and started again as at every search. The run is at the typical corner from the schematic cells, takes about 16 CPU minutes, and judges no row of the sign-off.
+
+The run of the controller of commit da4c3b7 (schematic, typical, run folder build/startup/typical) gave these figures, with times from the rise of rst_n.
+
+| Figure | Value |
+|---|---|
+| vfilter within 10 mV of its value at the order read | 1.43 µs |
+| vquiet within 10 mV of its level with the buffers idle (1.429 V) | 1.13 µs |
+| vquiet with the buffers running, mean and peak-to-peak over the 200 ns before the read | 1.461 V, 104 mV |
+| ring_en rises | 2.63 µs |
+| First rising edge of i_p after div_en rises | 20.9 ns |
+| First feedback edge after fb_rstn rises | 32.5 ns |
+| qorder taken by the controller's synchroniser | 3.35 µs, reads 0 |
+| Order on the spine at the read | Q 90.1° after I, so 0 is the right reading |
+| Ring and output at the read | 492.6 MHz and 246.3 MHz |
+| Kick node and nbias when div_en rises again after the 320 ns restart | −0.16 mV and 0 V |
+| Kick peak at start-up and at the restart | 0.805 V and 0.803 V |
+| First i_p edge and first feedback edge after the restart's div_en and fb_rstn | 21.3 ns and 28.1 ns |
+
+In the same run the first four i_p edges after div_en come about 2 ns apart, near the ring's period, and the output divides steadily from about 27 ns on. The model's start delay of 100 ns covers this and the 45 to 60 ns that the clock-path tuning runs show with the ring starting at the same time.
+
 ## Band search
 
 The search holds preset and counts clk_fb against a window of 256 clk_ref cycles for each trial band, with the target of 256 edges. Each trial sets the band, waits 16 clk_ref cycles for the ring and the counter synchroniser to settle, and then counts one window. The search starts at band 0 and climbs one band at a time. It stops at the first band whose count reaches 256 and keeps the nearer of that band and the band below, judged by the distance of each count from 256. On a tie it keeps the band that reached the target. A band faster than the first one that reaches the target is never tried, so a divider that misses edges above its range cannot make the search climb to band 7. If no band reaches 256, band 7 is kept and the loop is tried on it.
@@ -201,4 +224,4 @@ The logic bench closes the controller around the loop model (`lanemodel logic te
 | Divider stopped in lock | lol rises, no feedback edge comes until the search's restart, and the search locks on the same band |
 | Divider stopped in the third trial band of the first search | that search ends in cal_fail with no feedback edge after the stop, and after a restart write the search locks on the band of an undisturbed search |
 
-In the loop model a disabled divider gives no I output and no feedback edges, and the order detector, clocked by the I output, holds its last sample. The divider's first output comes 100 ns after div_en rises (divider_start_delay in model/loop.hpp), which covers the 45 to 60 ns of the clock-path tuning runs. A case can stop the divider at a given time (Conditions::divider_stop_at), and it then stays stopped until div_en rises again.
+In the loop model a disabled divider gives no I output and no feedback edges, and the order detector, clocked by the I output, holds its last sample. The divider's first output comes 100 ns after div_en rises (divider_start_delay in model/loop.hpp), which covers the 45 to 60 ns of the clock-path tuning runs and the 21 ns of the start-up run. A case can stop the divider at a given time (Conditions::divider_stop_at), and it then stays stopped until div_en rises again.

@@ -100,7 +100,7 @@ The Miller divider can stop where the ring's swing is least, for example in a sl
 | S + 16 | fb_rstn rises on this edge |
 | S + 20 | The first trial band starts to settle, or with band_override the trim is loaded |
 
-div_en stays low for 8 cycles (320 ns), which is eight of the kick's 40 ns time constants, so nbias has fallen and the kick's capacitor has recovered before the bias rises again. The clock-path runs show the divider's first output about 45 to 60 ns after div_en rises, so the divider has 320 ns to start before the counters are released. The feedback divider then runs for 20 cycles before the first window opens. The restart adds 20 cycles (0.8 µs) to every search.
+div_en stays low for 8 cycles (320 ns), which is eight of the kick's 40 ns time constants, so nbias has fallen and the kick's capacitor has recovered before the bias rises again. The clock-path tuning runs, which enable the ring and the divider together, show the divider's first output 45 to 60 ns after the enable, and the start-up run below shows it 21 ns after div_en with the ring running, so the divider has ample time in the 320 ns before the counters are released. The feedback divider then runs for 20 cycles before the first window opens. The restart adds 20 cycles (0.8 µs) to every search.
 
 A channel change written during a restart before div_en rises is taken with it. A channel change written later in the restart, or a restart write, is carried out once the restart ends. A reference loss during a restart is handled as during a search.
 
@@ -123,7 +123,7 @@ The run of the controller of commit da4c3b7 (schematic, typical, run folder buil
 | qorder taken by the controller's synchroniser | 3.35 µs, reads 0 |
 | Order on the spine at the read | Q 90.1° after I, so 0 is the right reading |
 | Ring and output at the read | 492.6 MHz and 246.3 MHz |
-| Kick node and nbias when div_en rises again after the 320 ns restart | −0.16 mV and 0 V |
+| Kick node and nbias when div_en rises again after the 320 ns restart | −0.16 mV and −0.6 µV |
 | Kick peak at start-up and at the restart | 0.805 V and 0.803 V |
 | First i_p edge and first feedback edge after the restart's div_en and fb_rstn | 21.3 ns and 28.1 ns |
 

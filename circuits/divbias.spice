@@ -49,12 +49,14 @@ XCnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds nbias against tail k
 Cwire_nbias nbias vss 10f $ wire estimate
 
 * Bias transconductor gates from a scaled replica
+* The replica runs at a quarter of the transconductors' current density, so vbias sits low enough for them to stay
+* saturated under the load drop of hot, low-R corners. The tails then work close to triode.
 XMm_vba vbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMm_vbb vbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMm_vbc vbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMm_vbd vbias pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMv vbias vbias vrep vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of one transconductor
-XRv vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=2 $ low on purpose, so hot corners squeeze the tails
+XMv vbias vbias vrep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the width of a transconductor at an eighth of its current
+XRv vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 3 kOhm, lifts the tails to 0.08 to 0.11 V near triode
 XCvb vbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds vbias against gate ripple
 Cwire_vbias vbias vss 10f $ wire estimate
 

@@ -27,10 +27,10 @@ XMq1a oip oip a1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=4
 XMq1b oin oin a1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMq1c oip oin b1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMq1d oin oip b1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XRsw1 a1 b1 vss sky130_fd_pr__res_high_po w=1.41 l=10 $ degenerates the quad without a DC drop
-XMg1p a1 gip s1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched by the divbias replica
+XRsw1 a1 b1 vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5.2 kOhm, so it shunts little of the steering; no DC, so narrow
+XMg1p a1 gip s1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ four times the current density of the divbias replica
 XMg1n b1 gin s1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRdeg1 s1p s1n vss sky130_fd_pr__res_high_po w=1.41 l=1.0 $ split tails, so no DC drop
+XRdeg1 s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=1.0 $ about 260 Ohm, light degeneration; split tails, so no DC drop
 XMt1p s1p nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ four times the divbias diode
 XMt1n s1n nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
@@ -39,10 +39,10 @@ XMq2a oqp oqn a2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=4
 XMq2b oqn oqp a2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMq2c oqp oqp b2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMq2d oqn oqn b2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XRsw2 a2 b2 vss sky130_fd_pr__res_high_po w=1.41 l=10 $ degenerates the quad without a DC drop
-XMg2p a2 gip s2p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched by the divbias replica
+XRsw2 a2 b2 vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5.2 kOhm, so it shunts little of the steering; no DC, so narrow
+XMg2p a2 gip s2p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ four times the current density of the divbias replica
 XMg2n b2 gin s2n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRdeg2 s2p s2n vss sky130_fd_pr__res_high_po w=1.41 l=1.0 $ split tails, so no DC drop
+XRdeg2 s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=1.0 $ about 260 Ohm, light degeneration; split tails, so no DC drop
 XMt2p s2p nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ four times the divbias diode
 XMt2n s2n nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
@@ -51,10 +51,10 @@ XMq3a oip oqp a3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=4
 XMq3b oin oqn a3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMq3c oip oqn b3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMq3d oin oqp b3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XRsw3 a3 b3 vss sky130_fd_pr__res_high_po w=1.41 l=10 $ degenerates the quad without a DC drop
-XMg3p a3 gqp s3p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched by the divbias replica
+XRsw3 a3 b3 vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5.2 kOhm, so it shunts little of the steering; no DC, so narrow
+XMg3p a3 gqp s3p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ four times the current density of the divbias replica
 XMg3n b3 gqn s3n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRdeg3 s3p s3n vss sky130_fd_pr__res_high_po w=1.41 l=1.0 $ split tails, so no DC drop
+XRdeg3 s3p s3n vss sky130_fd_pr__res_high_po w=2.85 l=1.0 $ about 260 Ohm, light degeneration; split tails, so no DC drop
 XMt3p s3p nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ four times the divbias diode
 XMt3n s3n nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
@@ -63,10 +63,10 @@ XMq4a oqp oip a4 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=4
 XMq4b oqn oin a4 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMq4c oqp oin b4 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMq4d oqn oip b4 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XRsw4 a4 b4 vss sky130_fd_pr__res_high_po w=1.41 l=10 $ degenerates the quad without a DC drop
-XMg4p a4 gqp s4p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched by the divbias replica
+XRsw4 a4 b4 vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5.2 kOhm, so it shunts little of the steering; no DC, so narrow
+XMg4p a4 gqp s4p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ four times the current density of the divbias replica
 XMg4n b4 gqn s4n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRdeg4 s4p s4n vss sky130_fd_pr__res_high_po w=1.41 l=1.0 $ split tails, so no DC drop
+XRdeg4 s4p s4n vss sky130_fd_pr__res_high_po w=2.85 l=1.0 $ about 260 Ohm, light degeneration; split tails, so no DC drop
 XMt4p s4p nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ four times the divbias diode
 XMt4n s4n nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 

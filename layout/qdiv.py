@@ -219,7 +219,7 @@ def column(x0, quad, gate_p, gate_n):
     box("m2", x0 + 8.985, 0.15, x0 + 16.465, 0.55)
 
     # Degeneration between the two source nodes
-    ends = hpo(centre - 7.08, -2.905, 1.41, 10, horizontal=True)
+    ends = hpo(centre - 7.08, -2.545, 0.69, 10, horizontal=True)
     for side, (xh, yh) in zip((-1, 1), ends):
         xs = centre + side * 4.3
         stack(xh, yh, 3)
@@ -249,7 +249,7 @@ def column(x0, quad, gate_p, gate_n):
         wire("m3", [(tail, -8.65), (tail, head_y)], 0.4)
         wire("m2", [(tail, head_y), (centre, head_y)], 0.4)
         via(1, centre, head_y)
-    hpo(centre - 0.705, -16.5, 1.41, 1.0)
+    hpo(centre - 1.425, -16.5, 2.85, 1.0)
 
 
 def half(nets, kicked):

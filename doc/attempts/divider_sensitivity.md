@@ -58,7 +58,7 @@ The tails now work close to triode at every corner, and the tail current follows
 
 ## Clock path and extracted divider
 
-Decks of the clock path (ring and divider path, schematic, benches/clockpath_bench.sp with vctrl, band and corner set) at fs, 1.71 V, 125 °C with R and C low, read over the last 20 ns of 200 ns (build/sens/ringpath):
+Decks of the clock path (ring and divider path, schematic, benches/clockpath_bench.sp with vctrl, band and corner set) at fs, 1.71 V, 125 °C with R and C low, read over the last 20 ns of 200 ns (build/sens/ringpath). The ring ran within 2 MHz of the same frequency with either divider.
 
 | Band, vctrl | Ring | Ring swing (V) | Before: divider output | Attempt 2: divider output |
 |---|---|---|---|---|
@@ -71,13 +71,13 @@ The same sensitivity decks with the extracted divider (Magic, capacitance only) 
 | Corner | Ring (MHz) | Before | Attempt 2 |
 |---|---|---|---|
 | fs, 1.71 V, 125 °C, R/C low | 700 | | 0.76 |
-| fs, 1.71 V, 125 °C, R/C low | 900 | 1.57 | 0.83 (0.87 settled) |
+| fs, 1.71 V, 125 °C, R/C low | 900 | 1.57 (full drive only) | 0.83 (0.87 settled) |
 | sf, 1.71 V, 125 °C, R/C low | 700 | | 0.76 |
 | sf, 1.71 V, 125 °C, R/C low | 900 | | 0.83 |
 | ff, 1.71 V, 125 °C, R/C low | 900 | | 0.79 |
 | slow | 900 | | 0.77 |
 
-The extracted divider of attempt 2 thus meets 0.88 V at 900 MHz, and 0.80 V at 700 MHz, where the ring swings least. With the resistors of the extracted netlist swapped by hand at fs, 1.71 V, 125 °C and 900 MHz, a 10 kΩ quad-source resistor (0.35 µm wide) gave 0.79 V, a 130 Ω split-tail resistor (5.73 µm wide) 0.79 V, and both together 0.75 V (runs x3b, x3a and x3c, one bisection each). The wider split-tail resistor does not fit between the tails as drawn, and neither change is taken.
+The extracted divider of attempt 2 thus meets 0.88 V at 900 MHz, and 0.80 V at 700 MHz, where the ring swings least. With the resistors of the extracted netlist swapped by hand at fs, 1.71 V, 125 °C and 900 MHz, an 11 kΩ quad-source resistor (0.35 µm wide) gave 0.79 V, a 130 Ω split-tail resistor (5.73 µm wide) 0.79 V, and both together 0.75 V (runs x3b, x3a and x3c, one bisection each). The wider split-tail resistor does not fit between the tails as drawn, and neither change is taken.
 
 ## I/Q error
 

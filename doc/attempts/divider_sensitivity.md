@@ -88,4 +88,4 @@ Bench qdiv at slow over its ten mismatch samples, both input orders and ±5° of
 | Before | 1.94° | 800 MHz, sample 8 | 0 |
 | Attempt 2 | 1.67° | 800 MHz, sample 5 | 0 |
 
-The stretch row of 1.5° is still missed by three of the twenty runs, as before.
+The stretch row of 1.5° is still missed by three of the twenty runs, as before. At typical (`make qdiv CORNER=typical`), attempt 2 reads at most 1.52° (800 MHz, sample 5) with no sequence error, so the stretch row misses by that one run. The design before was not run at typical for this comparison.

@@ -4,13 +4,15 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 ## Clock path
 
-- **qdiv transconductor bias.** With the gates biased at 0.9 V the tails had no headroom, because the nfet threshold with body effect is 0.65 to 0.7 V. The transconductors and quads are now lvt, and vbias comes from a replica (0.96 V at typical, 1.10 V at slow, 0.85 V at fast).
-- **qdiv did not divide.** Small quads (lvt 6/0.15) and a 969 Ω quad-source resistor gave a loop gain below 1. The quads are now 24/0.3 and the resistor is 2.6 kΩ.
+- **qdiv transconductor bias.** With the gates biased at 0.9 V the tails had no headroom, because the nfet threshold with body effect is 0.65 to 0.7 V. The transconductors and quads are now lvt, and vbias comes from a replica (0.96 V at typical, 1.10 V at slow, 0.85 V at fast at the time; 0.81, 0.86 and 0.77 V since the replica was widened, see "Divider sensitivity at hot, low-R corners").
+- **qdiv did not divide.** Small quads (lvt 6/0.15) and a 969 Ω quad-source resistor gave a loop gain below 1. The quads are now 24/0.3 and the resistor was raised to 2.6 kΩ (5.2 kΩ since "Divider sensitivity at hot, low-R corners").
 - **qdiv I/Q spread with mismatch.** Small quads and short loads gave 1.2° rms of I/Q error over mismatch. Wider quads and two long load resistors in parallel bring it to about 0.4° rms.
 - **divbias start-up.** The bias took over 200 ns to start, because 2.4 pF sat on the PMOS gate node behind a weak start-up device. Smaller mirrors and a start-up device to vss bring it to about 25 ns.
 - **divbias code switches.** NMOS switches at sources of 0.8 to 1.0 V starved the mirror branches. The switches are lvt and en gates the PMOS gate node instead.
 - **qdiv at the slow corner.** The constant-gm current rises at slow and the replica pushed vbias to 1.30 V, so the transconductors entered triode and the divider stopped. A smaller replica resistor holds vbias at 1.10 V.
 - **Symmetric start.** A perfectly symmetric divider never leaves its balanced state in simulation. In the clock path at the slow corner it had often not started 40 ns after the ring, so the tuning bench read 17 of 56 points as undivided. A 400 fF MIM and a 100 kΩ res_high_po now turn an lvt device on oip on for a few tens of nanoseconds as nbias rises, with a matching dummy on oin, and the divider starts at every point tried.
+- **Divider sensitivity at hot, low-R corners.** At fs, 1.71 V, 125 °C with R and C low, the divider path needed 1.18 to 1.40 V pk-pk differential at its inputs to divide with a 500 to 900 MHz ring (schematic, standalone sensitivity decks), while the ring gives only 1.13 to 1.28 V at the window's slow end there, so the divider stopped in the clock-path sweep. The bias current rises by 65% at that corner and the loads drop 0.56 V. The replica, at the transconductors' own current density, put vbias at 1.15 V, so the transconductors and the tails ran in triode (transconductor Vds 0.22 V against a Vdsat of 0.27 V). The replica is now 4 µm wide, a quarter of the transconductors' density, which lowers vbias by 0.15 to 0.22 V, and the quad-source and split-tail resistors are 5.2 kΩ and 257 Ω instead of 2.6 kΩ and 508 Ω. The path now divides from 0.74 V at every corner tried on the schematic and from 0.83 V with the extracted divider, and the divider and its bias draw 1.70 mA at typical against 2.35 mA (doc/attempts/divider_sensitivity.md). A longer replica resistor, which its old comment called for at hot corners, stopped the path even at full drive.
+- **Unused ring phases loaded less, open.** The loads of the ring phases p1, n1, p3 and n3 in circuits/lanepll.spice (and in the ring runs of benches/ring.sh) are an 8 µm MIM square into one 4 µm gate, sized as the divider's inputs were before its coupling capacitors grew to 10 µm (210 fF), while each divider input now carries two 8 µm transconductor gates. Those phases therefore carry less load than p0, n0, p2 and n2, and the ring's phase spacing departs from 45° by a small skew that the divider takes as input skew, which row iq_error covers with ±5°. Not changed yet, because the heavier load slows the ring and row top_band_reach_cold_crossing has 6% of margin.
 - **clkbuf at a high input common mode.** The self-biased complementary amplifier gave no output at a 1.5 V input common mode, because its PMOS half turned off and the bias collapsed. The inputs are now AC-coupled through cap_mim_m3_1 onto an inverter trip-point bias through res_high_po.
 - **clkbuf high-pass corner.** The input resistors were sized for 2 kΩ per square, but res_high_po is about 325 Ω per square at that width, which put the corner near 85 MHz. A 60 µm resistor (61 kΩ) moves it near 25 MHz.
 - **clkbuf duty cycle.** The fall delay was 70 ps longer than the rise delay, giving 52 to 54% duty. A wider first-inverter NMOS gives 49.1 to 50.8% at 400 MHz.
@@ -72,6 +74,11 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **XOR balance at the crossings.** The XOR's pulse-width error rested on one sizing ratio of its stacks and output inverter, which held it within 0.4° at the sign-off corners and let it reach +2.0° at ss, 1.71 V and −40 °C at 400 MHz. The monitor now chops between XOR(i_p, q_p) and XOR(q_p, i_n), and the controller returns half the difference of the two codes, which cancels the gate's error whatever its sizes. In the bare chopped average at 400 MHz (doc/attempts/monitor_read.md) the pulse-width error was +2.2° at ss, 1.71 V, −40 °C and the chopped reading of ±8° was within 0.21°.
 - **Ladder settling at the cold crossing.** The tap passed five standard-threshold transmission gates and carried 0.2 pF, so at ss, 1.71 V and −40 °C it was still 28.8 mV off 160 ns after a code step. The switches are now native devices, one per branch, and the tap carries no capacitor. Wider native switches settled slower, because the tree's own charge and not its resistance set the settling, and a tap cap of 25 fF doubled the residual (doc/attempts/monitor_read.md). With 1/0.5 µm switches the tap is within about 0.5 mV of its final value 20 ns after a code step of the successive approximation at ss, 1.71 V, −40 °C and at slow. The comparator's clock moved the tap by under 0.01 mV, so the preamplifier is enough against kickback.
 - **Ladder span at the resistor corners.** Each end of the ladder is four long segments of the taps' width in place of 74 units, to keep the monitor's devices few. The head resistance of each segment has no temperature coefficient and its own corner, and it is 24% of a unit but 1.3% of an end, so the span shrinks by about 1.8% at slow (high R) and grows by about 1.2% at fast. The chop cancels the shift of the middle, and the span's error scales the reading by under 0.15° at 8°.
+
+## Controller
+
+- **Divider left stopped by a search.** The controller raised div_en once after reset, so a divider that stopped where the ring's swing is least (a slow trial band, or the window's slow end after a lost reference) stayed stopped, and every later search counted no edges and ended in calibration failure. The controller now drops div_en and fb_rstn at the start of every search, raises div_en 320 ns later so that the start kick runs again, and releases the counters 320 ns after that. Logic cases `divider_restart_every_search`, `divider_stopped_in_lock_relocks` and `divider_stopped_mid_search_restart_write` check it, and all three miss on a copy of the controller without the restart. Cases `ring_order_reversed` and `swap_override` read the order after 40 cycles, which now comes before the order is latched, so they read it after 120.
+- **Order read before the buffers' supply settled.** The controller read the order detector about 0.7 µs after rst_n rose, while the buffers' filtered supply (370 kΩ into 0.8 pF) needs about 2 µs after vdd is good. The controller now waits 2.56 µs with every enable low and reads the order 3.44 µs after rst_n. The start-up run from a 2 µs supply ramp (`make startup`, typical, schematic) puts vfilter within 10 mV 1.43 µs after rst_n and reads the order right.
 
 ## Loop bring-up
 

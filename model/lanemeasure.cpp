@@ -42,7 +42,12 @@ const char* usage =
     "       lanemeasure ring_held LEVELS LOG --out TABLE\n"
     "       lanemeasure ring_noise SUMMARY HELD --period T --nodes N --out RECORDS\n"
     "       lanemeasure ring_pushing FILE COLUMN --threshold V --from T [--to T] --middle T --tone F --step T\n"
-    "       lanemeasure coverage TABLE --divide D\n";
+    "       lanemeasure coverage TABLE --divide D\n"
+    "       lanemeasure swing FILE COLUMN [--common COLUMN] [--from T] [--to T]\n"
+    "       lanemeasure swing_plateaus FILE SCHEDULE --ring COLUMN [--quad COLUMN] [--common COLUMN] --vctrl COLUMN\n"
+    "                                  --out TABLE\n"
+    "       lanemeasure divides FILE --output COLUMN --divider COLUMN --threshold V --drive F --from T --to T\n"
+    "       lanemeasure margin POINTS SENSITIVITY --low F --high F\n";
 
 // Number of an option's value
 // Unlike a number in a file, a value that underflows is taken as it comes.
@@ -620,6 +625,93 @@ int run(int argc, char** argv)
         int band = search_band(freq, arguments.number("target"));
         std::printf("band = %d\n", band);
         print("band_freq_hz", freq[band]);
+        return 0;
+    }
+
+    if (command == "swing") {
+        Arguments arguments = parse(argc, argv, 2, {"common", "from", "to"}, {});
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        std::vector<double> none;
+        ClockSwing swing = clock_swing(waveform.time(), waveform.column(arguments.positional[1]),
+                                       arguments.has("common") ? waveform.column(arguments.text("common")) : none,
+                                       arguments.window());
+        print("freq_hz", swing.freq);
+        std::printf("periods = %d\n", swing.periods);
+        print("swing_pp_v", swing.peak_to_peak);
+        print("fundamental_v", swing.fundamental);
+        print("third_ratio", swing.third_ratio);
+        print("third_phase_deg", swing.third_phase_deg);
+        if (arguments.has("common"))
+            print("common_v", swing.common_mode);
+        return 0;
+    }
+
+    if (command == "swing_plateaus") {
+        Arguments arguments = parse(argc, argv, 2, {"ring", "quad", "common", "vctrl", "out"}, {});
+        std::vector<Plateau> schedule = read_schedule(arguments.positional[1]);
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        const std::vector<double>& ring = waveform.column(arguments.text("ring"));
+        const std::vector<double>& vctrl = waveform.column(arguments.text("vctrl"));
+        std::vector<double> none;
+        const std::vector<double>& common = arguments.has("common") ? waveform.column(arguments.text("common")) : none;
+        const std::vector<double>* quad = arguments.has("quad") ? &waveform.column(arguments.text("quad")) : nullptr;
+
+        // Measure each plateau, the swing being the lesser of the two pairs
+        std::ostringstream rows;
+        rows.precision(10);
+        for (const Plateau& plateau : schedule) {
+            std::string where = "band " + std::to_string(plateau.band) + " at " + plateau.vctrl_text + " V";
+            if (!holds_level(waveform.time(), vctrl, plateau))
+                throw MeasureError(where + ": vctrl missed its level");
+            ClockSwing swing;
+            double least;
+            try {
+                swing = clock_swing(waveform.time(), ring, common, {plateau.from, plateau.to});
+                least = swing.peak_to_peak;
+                if (quad)
+                    least = std::min(least, clock_swing(waveform.time(), *quad, none, {plateau.from, plateau.to}).peak_to_peak);
+            } catch (const MeasureError& error) {
+                throw MeasureError(where + ": " + error.what());
+            }
+            rows << plateau.band << ' ' << plateau.vctrl_text << ' ' << swing.freq << ' ' << least << ' '
+                 << swing.fundamental << ' ' << swing.third_ratio << ' ' << swing.third_phase_deg << ' '
+                 << (common.empty() ? 0.0 : swing.common_mode) << '\n';
+        }
+        write_output(arguments.text("out"), rows.str());
+        std::printf("plateaus = %zu\n", schedule.size());
+        return 0;
+    }
+
+    if (command == "divides") {
+        Arguments arguments = parse(argc, argv, 1, {"output", "divider", "threshold", "drive", "from", "to"}, {});
+        if (!arguments.has("from") || !arguments.has("to"))
+            throw MeasureError("give --from and --to");
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        Division division =
+            judge_division(waveform.time(), waveform.column(arguments.text("output")),
+                           waveform.column(arguments.text("divider")), arguments.number("threshold"),
+                           arguments.number("drive"), arguments.window());
+        std::printf("divides = %d\n", division.divides ? 1 : 0);
+        std::printf("periods = %zu\n", division.periods);
+        print("output_hz", division.output_freq);
+        print("early_swing_v", division.early_swing);
+        print("late_swing_v", division.late_swing);
+        return 0;
+    }
+
+    if (command == "margin") {
+        Arguments arguments = parse(argc, argv, 2, {"low", "high"}, {});
+        std::vector<RingPoint> points = parse_file(arguments.positional[0], parse_ring_points);
+        std::vector<SensitivityPoint> sensitivity = parse_file(arguments.positional[1], parse_sensitivity);
+        DriveMargin margin = drive_margin(points, sensitivity, arguments.number("low"), arguments.number("high"));
+        print("divider_margin_db", margin.margin_db);
+        std::printf("margin_band = %d\n", margin.worst.band);
+        print("margin_ring_mhz", margin.worst.freq * 1e-6);
+        print("margin_swing_mv", margin.worst.swing * 1e3);
+        print("least_swing_mv", margin.least_swing.swing * 1e3);
+        std::printf("least_swing_band = %d\n", margin.least_swing.band);
+        print("least_swing_ring_mhz", margin.least_swing.freq * 1e-6);
+        std::printf("margin_points = %zu\n", margin.points);
         return 0;
     }
 

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <fstream>
 #include <iterator>
 
@@ -976,6 +977,202 @@ Coverage coverage(const BandTable& table, double divide)
     }
     if (!std::isfinite(result.overlap))
         throw MeasureError("no pair of adjacent bands reaches into the range");
+    return result;
+}
+
+ClockSwing clock_swing(const std::vector<double>& time, const std::vector<double>& difference,
+                       const std::vector<double>& common, const Window& window)
+{
+    // Take the whole periods between rising zero crossings
+    clip(time, window, false);
+    std::vector<double> rising = crossings(time, difference, 0.0, true, window);
+    if (rising.size() < 2)
+        throw MeasureError("no whole period of the clock in the window");
+    double first = rising.front();
+    double last = rising.back();
+    ClockSwing result{};
+    result.periods = static_cast<int>(rising.size()) - 1;
+    result.freq = result.periods / (last - first);
+
+    // Average each period's peak to peak
+    double total = 0.0;
+    for (std::size_t k = 0; k + 1 < rising.size(); ++k) {
+        double highest = value_at(time, difference, rising[k]);
+        double lowest = highest;
+        for (std::size_t i = 0; i < time.size(); ++i)
+            if (time[i] > rising[k] && time[i] < rising[k + 1]) {
+                highest = std::max(highest, difference[i]);
+                lowest = std::min(lowest, difference[i]);
+            }
+        total += highest - lowest;
+    }
+    result.peak_to_peak = total / result.periods;
+
+    // Collect the span's points, its ends interpolated
+    std::vector<double> at{first};
+    std::vector<double> value{value_at(time, difference, first)};
+    std::vector<double> mean_value{common.empty() ? 0.0 : value_at(time, common, first)};
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (time[i] > first && time[i] < last) {
+            at.push_back(time[i]);
+            value.push_back(difference[i]);
+            mean_value.push_back(common.empty() ? 0.0 : common[i]);
+        }
+    at.push_back(last);
+    value.push_back(value_at(time, difference, last));
+    mean_value.push_back(common.empty() ? 0.0 : value_at(time, common, last));
+
+    // Integrate each harmonic exactly over the straight segments
+    // Times run from the span's start, so the exponentials keep their precision.
+    double omega = 2.0 * pi * result.freq;
+    std::complex<double> harmonic[2];
+    for (int h = 0; h < 2; ++h) {
+        std::complex<double> rate(0.0, -(2 * h + 1) * omega);
+        std::complex<double> sum = 0.0;
+        for (std::size_t i = 1; i < at.size(); ++i) {
+            double t0 = at[i - 1] - first;
+            double t1 = at[i] - first;
+            if (t1 <= t0)
+                continue;
+            double slope = (value[i] - value[i - 1]) / (t1 - t0);
+            std::complex<double> e0 = std::exp(rate * t0);
+            std::complex<double> e1 = std::exp(rate * t1);
+            sum += (value[i] * e1 - value[i - 1] * e0) / rate - slope * (e1 - e0) / (rate * rate);
+        }
+        harmonic[h] = 2.0 * sum / (last - first);
+    }
+    result.fundamental = std::abs(harmonic[0]);
+    if (!(result.fundamental > 0.0))
+        throw MeasureError("the clock has no fundamental");
+    result.third_ratio = std::abs(harmonic[1]) / result.fundamental;
+    double phase = std::arg(harmonic[1]) - 3.0 * std::arg(harmonic[0]);
+    phase = std::remainder(phase, 2.0 * pi);
+    if (phase <= -pi)
+        phase += 2.0 * pi;
+    result.third_phase_deg = phase * 180.0 / pi;
+
+    // Average the common mode over the same span
+    result.common_mode = std::numeric_limits<double>::quiet_NaN();
+    if (!common.empty()) {
+        double area = 0.0;
+        for (std::size_t i = 1; i < at.size(); ++i)
+            area += 0.5 * (mean_value[i] + mean_value[i - 1]) * (at[i] - at[i - 1]);
+        result.common_mode = area / (last - first);
+    }
+    return result;
+}
+
+Division judge_division(const std::vector<double>& time, const std::vector<double>& output,
+                        const std::vector<double>& divider, double threshold, double drive, const Window& window)
+{
+    if (!(drive > 0.0))
+        throw MeasureError("the drive frequency must be positive");
+    Window span = clip(time, window, true);
+    Division result{};
+
+    // Check the output's periods against twice the drive's
+    std::vector<double> edges = crossings(time, output, threshold, true, span);
+    result.periods = edges.empty() ? 0 : edges.size() - 1;
+    bool steady = edges.size() >= 3;
+    for (std::size_t k = 1; k < edges.size(); ++k)
+        steady = steady && std::fabs((edges[k] - edges[k - 1]) * drive / 2.0 - 1.0) <= 0.02;
+    result.output_freq = edges.size() >= 3 ? mean_frequency(edges) : 0.0;
+
+    // Compare the divider's swing in the two halves of the window
+    double middle = 0.5 * (span.from + span.to);
+    double swing[2];
+    for (int half = 0; half < 2; ++half) {
+        double from = half == 0 ? span.from : middle;
+        double to = half == 0 ? middle : span.to;
+        double highest = -std::numeric_limits<double>::infinity();
+        double lowest = std::numeric_limits<double>::infinity();
+        for (std::size_t i = 0; i < time.size(); ++i)
+            if (time[i] >= from && time[i] <= to) {
+                highest = std::max(highest, divider[i]);
+                lowest = std::min(lowest, divider[i]);
+            }
+        if (!(highest >= lowest))
+            throw MeasureError("no samples in a half of the window");
+        swing[half] = highest - lowest;
+    }
+    result.early_swing = swing[0];
+    result.late_swing = swing[1];
+    result.divides = steady && result.early_swing > 0.0 && result.late_swing >= 0.9 * result.early_swing;
+    return result;
+}
+
+std::vector<RingPoint> parse_ring_points(const std::string& text)
+{
+    std::vector<RingPoint> points;
+    for (const auto& [where, fields] : rows(text)) {
+        if (fields.size() < 4)
+            throw MeasureError(where + ": expected 'band vctrl ring_hz swing_v'");
+        for (const std::string& field : fields)
+            parse_number(field, where);
+        RingPoint point{parse_whole(fields[0], where, 0, 7), parse_number(fields[1], where),
+                        parse_number(fields[2], where), parse_number(fields[3], where)};
+        if (!(point.freq > 0.0) || !(point.swing > 0.0))
+            throw MeasureError(where + ": no ring at band " + fields[0] + ", vctrl " + fields[1]);
+        points.push_back(point);
+    }
+    if (points.empty())
+        throw MeasureError("no ring points");
+    return points;
+}
+
+std::vector<SensitivityPoint> parse_sensitivity(const std::string& text)
+{
+    std::vector<SensitivityPoint> points;
+    for (const auto& [where, fields] : rows(text)) {
+        if (fields.size() != 2)
+            throw MeasureError(where + ": expected 'ring_hz swing_v'");
+        SensitivityPoint point{parse_number(fields[0], where), parse_number(fields[1], where)};
+        if (!(point.swing > 0.0))
+            throw MeasureError(where + ": the sensitivity must be positive");
+        if (!points.empty() && !(point.freq > points.back().freq))
+            throw MeasureError(where + ": the frequencies must rise");
+        points.push_back(point);
+    }
+    if (points.size() < 2)
+        throw MeasureError("fewer than 2 sensitivity rows");
+    return points;
+}
+
+double sensitivity_at(const std::vector<SensitivityPoint>& sensitivity, double freq)
+{
+    if (sensitivity.size() < 2)
+        throw MeasureError("fewer than 2 sensitivity rows");
+    if (freq < sensitivity.front().freq || freq > sensitivity.back().freq)
+        throw MeasureError("no sensitivity at " + format("%.6g", freq) + " Hz");
+    std::size_t k = 1;
+    while (k + 1 < sensitivity.size() && sensitivity[k].freq < freq)
+        ++k;
+    return interpolate(sensitivity[k - 1].freq, sensitivity[k - 1].swing, sensitivity[k].freq, sensitivity[k].swing,
+                       freq);
+}
+
+DriveMargin drive_margin(const std::vector<RingPoint>& points, const std::vector<SensitivityPoint>& sensitivity,
+                         double low, double high)
+{
+    DriveMargin result{};
+    result.margin_db = std::numeric_limits<double>::infinity();
+    double least = std::numeric_limits<double>::infinity();
+    for (const RingPoint& point : points) {
+        if (point.freq < low || point.freq > high)
+            continue;
+        double margin = 20.0 * std::log10(point.swing / sensitivity_at(sensitivity, point.freq));
+        if (margin < result.margin_db) {
+            result.margin_db = margin;
+            result.worst = point;
+        }
+        if (point.swing < least) {
+            least = point.swing;
+            result.least_swing = point;
+        }
+        ++result.points;
+    }
+    if (result.points == 0)
+        throw MeasureError("no ring point from " + format("%.6g", low) + " to " + format("%.6g", high) + " Hz");
     return result;
 }
 

@@ -285,4 +285,65 @@ int search_band(const std::vector<double>& band_freq, double target);
 // Band frequencies from "band vctrl freq_hz" lines that hold each band from 0 upward once, at one vctrl
 std::vector<double> parse_search_table(const std::string& text);
 
+// Swing of a differential clock over the whole periods between its first and last rising zero crossings in a window
+// Peak to peak is the mean over those periods of each one's highest less its lowest sample. The harmonics come from
+// the exact integral of the piecewise-linear samples, as amplitudes A1 and A3 of A1 cos(wt + a) + A3 cos(3wt + b),
+// and the third's phase is b - 3a, in (-180, 180] degrees, so a flat-topped wave reads near 180 and a pointed one
+// near 0. The common mode is the mean of its own column over the same span, or NaN where none is given.
+struct ClockSwing {
+    double freq;
+    int periods;
+    double peak_to_peak;
+    double fundamental;
+    double third_ratio;
+    double third_phase_deg;
+    double common_mode;
+};
+
+ClockSwing clock_swing(const std::vector<double>& time, const std::vector<double>& difference,
+                       const std::vector<double>& common, const Window& window);
+
+// Whether a divider divides and keeps dividing over a late window
+// The output must give at least three rising edges, every period within 2% of twice the drive's, and the divider's
+// own differential output must swing in the window's second half by at least 0.9 of its first half.
+struct Division {
+    bool divides;
+    std::size_t periods;
+    double output_freq;
+    double early_swing;
+    double late_swing;
+};
+
+Division judge_division(const std::vector<double>& time, const std::vector<double>& output,
+                        const std::vector<double>& divider, double threshold, double drive, const Window& window);
+
+// Swing that the ring delivers against the divider's sensitivity
+// Each ring point is "band vctrl ring_hz swing_v", the sensitivity rows "ring_hz swing_v" with the frequency rising.
+// The margin is the least of 20 log10(swing / sensitivity) over the points from low to high, the sensitivity taken on
+// the straight line between its rows; a point outside the sensitivity's rows fails.
+struct RingPoint {
+    int band;
+    double vctrl;
+    double freq;
+    double swing;
+};
+
+struct SensitivityPoint {
+    double freq;
+    double swing;
+};
+
+struct DriveMargin {
+    double margin_db;
+    RingPoint worst;
+    RingPoint least_swing;
+    std::size_t points;
+};
+
+std::vector<RingPoint> parse_ring_points(const std::string& text);
+std::vector<SensitivityPoint> parse_sensitivity(const std::string& text);
+double sensitivity_at(const std::vector<SensitivityPoint>& sensitivity, double freq);
+DriveMargin drive_margin(const std::vector<RingPoint>& points, const std::vector<SensitivityPoint>& sensitivity,
+                         double low, double high);
+
 }  // namespace measure

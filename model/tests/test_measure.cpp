@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "command.hpp"
+#include "text.hpp"
 
 using namespace measure;
 
@@ -1354,6 +1355,200 @@ TEST(command_iqcases_and_searchband)
     std::string gap = write_file("command_search_gap.txt", "0 0.75 620e6\n2 0.75 730e6\n");
     check_failures({"iqcases " + garbled, "iqcases " + folder + "/absent.txt", "searchband " + gap + " --target 700e6",
                     "searchband " + bands, "searchband " + bands + " --target fast"});
+}
+
+// Ring swing, division and drive margin
+
+// Differential ring wave of a fundamental and a third harmonic, the third's phase b - 3a given in radians
+std::vector<double> ring_wave(double t, double freq, double first, double third, double third_phase)
+{
+    double a = 0.3;
+    double x = 2 * pi * freq * t + a;
+    return {first * std::cos(x) + third * std::cos(3 * x + third_phase), 1.2 + 0.01 * std::sin(2 * pi * 40e6 * t)};
+}
+
+// Peak to peak of the same wave, from a fine sampling of one period
+double ring_wave_swing(double first, double third, double third_phase)
+{
+    double highest = -1e9;
+    double lowest = 1e9;
+    for (int k = 0; k < 100000; ++k) {
+        double x = 2 * pi * k / 100000.0;
+        double value = first * std::cos(x) + third * std::cos(3 * x + third_phase);
+        highest = std::max(highest, value);
+        lowest = std::min(lowest, value);
+    }
+    return highest - lowest;
+}
+
+TEST(swing_of_ring_with_third_harmonic)
+{
+    // Sample 700 MHz at 20 ps, which is no whole number of steps a period
+    double freq = 700e6;
+    Waveform waveform = sampled(40e-9, 20e-12, {"time", "ring_diff", "ring_mean"},
+                                [&](double t) { return ring_wave(t, freq, 0.8, 0.1, 2.0); });
+    ClockSwing swing = clock_swing(waveform.time(), waveform.column("ring_diff"), waveform.column("ring_mean"),
+                                   {5e-9, 40e-9});
+    CHECK_NEAR(swing.freq, freq, 1e3);
+    CHECK(swing.periods == 24);
+    CHECK_NEAR(swing.fundamental, 0.8, 1e-3);
+    CHECK_NEAR(swing.third_ratio, 0.125, 1e-3);
+    CHECK_NEAR(swing.third_phase_deg, 2.0 * 180 / pi, 0.2);
+    CHECK_NEAR(swing.peak_to_peak, ring_wave_swing(0.8, 0.1, 2.0), 5e-3);
+    CHECK_NEAR(swing.common_mode, 1.2, 2e-3);
+
+    // Read a flat top near 180 deg and a pointed one near 0
+    Waveform flat = sampled(40e-9, 20e-12, {"time", "ring_diff", "ring_mean"},
+                            [&](double t) { return ring_wave(t, freq, 0.8, 0.8 / 9, pi); });
+    swing = clock_swing(flat.time(), flat.column("ring_diff"), {}, {5e-9, 40e-9});
+    CHECK_NEAR(std::fabs(swing.third_phase_deg), 180.0, 0.2);
+    CHECK_NEAR(swing.third_ratio, 1.0 / 9, 1e-3);
+    CHECK_NEAR(swing.peak_to_peak, ring_wave_swing(0.8, 0.8 / 9, pi), 5e-3);
+    CHECK(std::isnan(swing.common_mode));
+    Waveform pointed = sampled(40e-9, 20e-12, {"time", "ring_diff", "ring_mean"},
+                               [&](double t) { return ring_wave(t, freq, 0.8, 0.8 / 9, 0.0); });
+    swing = clock_swing(pointed.time(), pointed.column("ring_diff"), {}, {5e-9, 40e-9});
+    CHECK_NEAR(swing.third_phase_deg, 0.0, 0.2);
+    CHECK_NEAR(swing.peak_to_peak, ring_wave_swing(0.8, 0.8 / 9, 0.0), 5e-3);
+
+    // Fail on a window without a whole period
+    CHECK_THROWS(clock_swing(waveform.time(), waveform.column("ring_diff"), {}, {5e-9, 6e-9}), MeasureError);
+}
+
+// Divider wave: a buffered output at the rails and the divider's own differential output, whose swing scales by
+// growth over the run
+Waveform divider_run(double drive, double divide, double growth)
+{
+    return sampled(60e-9, 10e-12, {"time", "v(i_p)", "divider"}, [&](double t) {
+        double out = drive / divide;
+        double level = std::sin(2 * pi * out * t) > 0 ? 1.8 : 0.0;
+        return std::vector<double>{level, 0.4 * (1.0 + growth * t / 60e-9) * std::sin(2 * pi * out * t)};
+    });
+}
+
+TEST(division_judged_on_late_windows)
+{
+    Waveform divided = divider_run(800e6, 2, 0.0);
+    Division result = judge_division(divided.time(), divided.column("v(i_p)"), divided.column("divider"), 0.9, 800e6,
+                                     {30e-9, 60e-9});
+    CHECK(result.divides);
+    CHECK_NEAR(result.output_freq, 400e6, 1e5);
+    CHECK_NEAR(result.early_swing, 0.8, 0.01);
+
+    // Reject an output at the drive's own frequency, one at a third of it, and a fading divider
+    Waveform undivided = divider_run(800e6, 1, 0.0);
+    CHECK(!judge_division(undivided.time(), undivided.column("v(i_p)"), undivided.column("divider"), 0.9, 800e6,
+                          {30e-9, 60e-9}).divides);
+    Waveform third = divider_run(800e6, 3, 0.0);
+    CHECK(!judge_division(third.time(), third.column("v(i_p)"), third.column("divider"), 0.9, 800e6,
+                          {30e-9, 60e-9}).divides);
+    Waveform fading = divider_run(800e6, 2, -0.6);
+    result = judge_division(fading.time(), fading.column("v(i_p)"), fading.column("divider"), 0.9, 800e6,
+                            {30e-9, 60e-9});
+    CHECK(!result.divides);
+    CHECK(result.late_swing < result.early_swing);
+    Waveform growing = divider_run(800e6, 2, 0.6);
+    CHECK(judge_division(growing.time(), growing.column("v(i_p)"), growing.column("divider"), 0.9, 800e6,
+                         {30e-9, 60e-9}).divides);
+
+    // Fail on a window past the data
+    CHECK_THROWS(judge_division(divided.time(), divided.column("v(i_p)"), divided.column("divider"), 0.9, 800e6,
+                                {30e-9, 70e-9}),
+                 MeasureError);
+}
+
+TEST(drive_margin_takes_the_worst_point_in_either_order)
+{
+    std::vector<SensitivityPoint> sensitivity = parse_sensitivity("500e6 0.5\n700e6 0.6\n900e6 1.0\n");
+    CHECK_NEAR(sensitivity_at(sensitivity, 800e6), 0.8, 1e-12);
+
+    // Band 7 has the least swing, band 5 the least margin, since the sensitivity rises with frequency
+    std::string first = "5 0.7 850e6 1.4\n7 0.7 650e6 1.1\n2 0.6 450e6 0.2\n";
+    std::string second = "2 0.6 450e6 0.2\n7 0.7 650e6 1.1\n5 0.7 850e6 1.4\n";
+    for (const std::string& text : {first, second}) {
+        DriveMargin margin = drive_margin(parse_ring_points(text), sensitivity, 500e6, 900e6);
+        CHECK(margin.worst.band == 5);
+        CHECK_NEAR(margin.margin_db, 20 * std::log10(1.4 / 0.9), 1e-9);
+        CHECK(margin.least_swing.band == 7);
+        CHECK_NEAR(margin.least_swing.swing, 1.1, 1e-12);
+        CHECK(margin.points == 2);
+    }
+
+    // Fail on no point inside the range, a point beyond the sensitivity, no ring and garbled rows
+    CHECK_THROWS(drive_margin(parse_ring_points(first), sensitivity, 300e6, 400e6), MeasureError);
+    CHECK_THROWS(drive_margin(parse_ring_points("5 0.7 950e6 1.4\n"), sensitivity, 500e6, 1000e6), MeasureError);
+    CHECK_THROWS(parse_ring_points("5 0.7 0 0\n"), MeasureError);
+    CHECK_THROWS(parse_ring_points("5 0.7 850e6\n"), MeasureError);
+    CHECK_THROWS(parse_ring_points("5 0.7 850e6 1.4x\n"), MeasureError);
+    CHECK_THROWS(parse_sensitivity("700e6 0.6\n500e6 0.5\n"), MeasureError);
+    CHECK_THROWS(parse_sensitivity("500e6 0.5\n"), MeasureError);
+    CHECK_THROWS(parse_sensitivity("500e6 0.5\n700e6 -0.1\n"), MeasureError);
+}
+
+TEST(command_swing_divides_and_margin)
+{
+    // Two plateaus, the second at a lower swing and a flat top, Q at 0.8 of I's fundamental
+    Waveform waveform = sampled(60e-9, 20e-12, {"time", "ring_diff", "quad_diff", "ring_mean", "v(vctrl)"},
+                                [&](double t) {
+                                    bool second = t >= 30e-9;
+                                    double first = second ? 0.6 : 0.8;
+                                    std::vector<double> ring = ring_wave(t, 700e6, first, second ? -first / 9 : 0.0, 0.0);
+                                    std::vector<double> quad = ring_wave(t - 0.25 / 700e6, 700e6, 0.8 * first, 0.0, 0.0);
+                                    return std::vector<double>{ring[0], quad[0], ring[1], second ? 0.8 : 0.7};
+                                });
+    std::string path = write_waveform("command_swing.txt", waveform);
+    Outcome result = run_command("swing " + path + " ring_diff --common ring_mean --from 5e-9 --to 30e-9");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "swing_pp_v"), 1.6, 5e-3);
+    CHECK_NEAR(figure(result.output, "fundamental_v"), 0.8, 1e-3);
+    CHECK_NEAR(figure(result.output, "common_v"), 1.2, 2e-3);
+    std::string schedule = write_file("command_swing.schedule", "7 0.7 0 5e-9 29e-9\n7 0.8 29e-9 35e-9 60e-9\n");
+    std::string table = folder + "/command_swing.table";
+    result = run_command("swing_plateaus " + path + " " + schedule +
+                         " --ring ring_diff --quad quad_diff --common ring_mean --vctrl 'v(vctrl)' --out " + table);
+    CHECK(result.status == 0);
+    std::vector<RingPoint> points = parse_ring_points(read_file(table));
+    CHECK(points.size() == 2);
+    CHECK_NEAR(points[0].swing, 0.8 * 1.6, 5e-3);
+    CHECK_NEAR(points[1].swing, 0.8 * 1.2, 5e-3);
+    CHECK_NEAR(points[1].freq, 700e6, 1e3);
+    std::vector<std::string> row = split(read_file(table).substr(read_file(table).find('\n') + 1));
+    CHECK(row.size() == 8);
+    CHECK_NEAR(std::fabs(std::stod(row[6])), 180.0, 0.3);
+
+    // Judge a divided run and take the margin over the plateaus
+    std::string divider = write_waveform("command_divider.txt", divider_run(700e6, 2, 0.0));
+    result = run_command("divides " + divider + " --output 'v(i_p)' --divider divider --threshold 0.9 --drive 700e6"
+                         " --from 30e-9 --to 60e-9");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "divides"), 1, 0);
+    result = run_command("divides " + divider + " --output 'v(i_p)' --divider divider --threshold 0.9 --drive 500e6"
+                         " --from 30e-9 --to 60e-9");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "divides"), 0, 0);
+    std::string sensitivity = write_file("command_sensitivity.txt", "500e6 0.5\n700e6 0.57\n900e6 1.0\n");
+    result = run_command("margin " + table + " " + sensitivity + " --low 500e6 --high 900e6");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "divider_margin_db"), 20 * std::log10(0.8 * 1.2 / 0.57), 0.05);
+    CHECK_NEAR(figure(result.output, "least_swing_mv"), 960, 5);
+    CHECK_NEAR(figure(result.output, "margin_band"), 7, 0);
+
+    // Fail on a missed vctrl level, a missing column, a plateau without a period, no window and garbled tables
+    std::string missed = write_file("command_swing_missed.schedule", "7 0.75 0 5e-9 29e-9\n");
+    std::string short_window = write_file("command_swing_short.schedule", "7 0.7 0 5e-9 5.5e-9\n");
+    std::string garbled = write_file("command_sensitivity_garbled.txt", "500e6 0.5\n700e6 fast\n");
+    std::string no_ring = write_file("command_points_no_ring.txt", "7 0.7 0 0 0 0 0 0\n");
+    check_failures({"swing " + path + " nosuch", "swing " + path + " ring_diff --from 5e-9 --to 5.5e-9",
+                    "swing_plateaus " + path + " " + missed + " --ring ring_diff --vctrl 'v(vctrl)' --out " + table,
+                    "swing_plateaus " + path + " " + short_window + " --ring ring_diff --vctrl 'v(vctrl)' --out " +
+                        table,
+                    "divides " + divider + " --output 'v(i_p)' --divider nosuch --threshold 0.9 --drive 700e6"
+                    " --from 30e-9 --to 60e-9",
+                    "divides " + divider + " --output 'v(i_p)' --divider divider --threshold 0.9 --drive 700e6",
+                    "margin " + table + " " + garbled + " --low 500e6 --high 900e6",
+                    "margin " + no_ring + " " + sensitivity + " --low 500e6 --high 900e6",
+                    "margin " + table + " " + sensitivity + " --low 300e6 --high 400e6",
+                    "margin " + folder + "/absent.txt " + sensitivity + " --low 500e6 --high 900e6"});
 }
 
 }  // namespace

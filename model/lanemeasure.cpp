@@ -47,7 +47,8 @@ const char* usage =
     "       lanemeasure swing_plateaus FILE SCHEDULE --ring COLUMN [--quad COLUMN] [--common COLUMN] --vctrl COLUMN\n"
     "                                  --out TABLE\n"
     "       lanemeasure divides FILE --output COLUMN --divider COLUMN --threshold V --drive F --from T --to T\n"
-    "       lanemeasure margin POINTS SENSITIVITY --low F --high F\n";
+    "       lanemeasure margin POINTS SENSITIVITY --low F --high F\n"
+    "       lanemeasure drive FILE COLUMN [--current COLUMN] --resistance R --capacitance C [--from T] [--to T]\n";
 
 // Number of an option's value
 // Unlike a number in a file, a value that underflows is taken as it comes.
@@ -712,6 +713,25 @@ int run(int argc, char** argv)
         std::printf("least_swing_band = %d\n", margin.least_swing.band);
         print("least_swing_ring_mhz", margin.least_swing.freq * 1e-6);
         std::printf("margin_points = %zu\n", margin.points);
+        return 0;
+    }
+
+    if (command == "drive") {
+        Arguments arguments = parse(argc, argv, 2, {"current", "resistance", "capacitance", "from", "to"}, {});
+        Waveform waveform = read_wrdata(arguments.positional[0]);
+        std::vector<double> none;
+        SourceDrive drive = source_drive(waveform.time(), waveform.column(arguments.positional[1]),
+                                         arguments.has("current") ? waveform.column(arguments.text("current")) : none,
+                                         arguments.number("resistance"), arguments.number("capacitance"),
+                                         arguments.window());
+        print("freq_hz", drive.node.freq);
+        print("swing_pp_v", drive.node.peak_to_peak);
+        print("fundamental_v", drive.node.fundamental);
+        print("third_ratio", drive.node.third_ratio);
+        print("third_phase_deg", drive.node.third_phase_deg);
+        print("source_first_v", drive.first);
+        print("source_third_v", drive.third);
+        print("source_third_phase_deg", drive.third_phase_deg);
         return 0;
     }
 

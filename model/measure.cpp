@@ -77,6 +77,69 @@ std::vector<double> solve(std::vector<std::vector<double>> matrix, std::vector<d
     return right;
 }
 
+// Points of a column from first to last, the ends interpolated
+void span_points(const std::vector<double>& time, const std::vector<double>& values, double first, double last,
+                 std::vector<double>& at, std::vector<double>& value)
+{
+    at.assign(1, first);
+    value.assign(1, value_at(time, values, first));
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (time[i] > first && time[i] < last) {
+            at.push_back(time[i]);
+            value.push_back(values[i]);
+        }
+    at.push_back(last);
+    value.push_back(value_at(time, values, last));
+}
+
+// First and third harmonics of a column from first to last at a frequency, as A e^(jb) of A cos(kwt + b)
+// Each harmonic is integrated exactly over the straight segments between samples. Times run from the span's start,
+// so the exponentials keep their precision.
+void odd_harmonics(const std::vector<double>& time, const std::vector<double>& values, double first, double last,
+                   double freq, std::complex<double> harmonic[2])
+{
+    std::vector<double> at;
+    std::vector<double> value;
+    span_points(time, values, first, last, at, value);
+    double omega = 2.0 * pi * freq;
+    for (int h = 0; h < 2; ++h) {
+        std::complex<double> rate(0.0, -(2 * h + 1) * omega);
+        std::complex<double> sum = 0.0;
+        for (std::size_t i = 1; i < at.size(); ++i) {
+            double t0 = at[i - 1] - first;
+            double t1 = at[i] - first;
+            if (t1 <= t0)
+                continue;
+            double slope = (value[i] - value[i - 1]) / (t1 - t0);
+            std::complex<double> e0 = std::exp(rate * t0);
+            std::complex<double> e1 = std::exp(rate * t1);
+            sum += (value[i] * e1 - value[i - 1] * e0) / rate - slope * (e1 - e0) / (rate * rate);
+        }
+        harmonic[h] = 2.0 * sum / (last - first);
+    }
+}
+
+// Phase of the third harmonic against three times the fundamental's, in (-180, 180] degrees
+double third_phase(const std::complex<double> harmonic[2])
+{
+    double phase = std::remainder(std::arg(harmonic[1]) - 3.0 * std::arg(harmonic[0]), 2.0 * pi);
+    if (phase <= -pi)
+        phase += 2.0 * pi;
+    return phase * 180.0 / pi;
+}
+
+// Mean of a column from first to last
+double span_mean(const std::vector<double>& time, const std::vector<double>& values, double first, double last)
+{
+    std::vector<double> at;
+    std::vector<double> value;
+    span_points(time, values, first, last, at, value);
+    double area = 0.0;
+    for (std::size_t i = 1; i < at.size(); ++i)
+        area += 0.5 * (value[i] + value[i - 1]) * (at[i] - at[i - 1]);
+    return area / (last - first);
+}
+
 }  // namespace
 
 double interpolate(double x0, double y0, double x1, double y1, double x)
@@ -1008,57 +1071,19 @@ ClockSwing clock_swing(const std::vector<double>& time, const std::vector<double
     }
     result.peak_to_peak = total / result.periods;
 
-    // Collect the span's points, its ends interpolated
-    std::vector<double> at{first};
-    std::vector<double> value{value_at(time, difference, first)};
-    std::vector<double> mean_value{common.empty() ? 0.0 : value_at(time, common, first)};
-    for (std::size_t i = 0; i < time.size(); ++i)
-        if (time[i] > first && time[i] < last) {
-            at.push_back(time[i]);
-            value.push_back(difference[i]);
-            mean_value.push_back(common.empty() ? 0.0 : common[i]);
-        }
-    at.push_back(last);
-    value.push_back(value_at(time, difference, last));
-    mean_value.push_back(common.empty() ? 0.0 : value_at(time, common, last));
-
-    // Integrate each harmonic exactly over the straight segments
-    // Times run from the span's start, so the exponentials keep their precision.
-    double omega = 2.0 * pi * result.freq;
+    // Take the first and third harmonics over the span
     std::complex<double> harmonic[2];
-    for (int h = 0; h < 2; ++h) {
-        std::complex<double> rate(0.0, -(2 * h + 1) * omega);
-        std::complex<double> sum = 0.0;
-        for (std::size_t i = 1; i < at.size(); ++i) {
-            double t0 = at[i - 1] - first;
-            double t1 = at[i] - first;
-            if (t1 <= t0)
-                continue;
-            double slope = (value[i] - value[i - 1]) / (t1 - t0);
-            std::complex<double> e0 = std::exp(rate * t0);
-            std::complex<double> e1 = std::exp(rate * t1);
-            sum += (value[i] * e1 - value[i - 1] * e0) / rate - slope * (e1 - e0) / (rate * rate);
-        }
-        harmonic[h] = 2.0 * sum / (last - first);
-    }
+    odd_harmonics(time, difference, first, last, result.freq, harmonic);
     result.fundamental = std::abs(harmonic[0]);
     if (!(result.fundamental > 0.0))
         throw MeasureError("the clock has no fundamental");
     result.third_ratio = std::abs(harmonic[1]) / result.fundamental;
-    double phase = std::arg(harmonic[1]) - 3.0 * std::arg(harmonic[0]);
-    phase = std::remainder(phase, 2.0 * pi);
-    if (phase <= -pi)
-        phase += 2.0 * pi;
-    result.third_phase_deg = phase * 180.0 / pi;
+    result.third_phase_deg = third_phase(harmonic);
 
     // Average the common mode over the same span
     result.common_mode = std::numeric_limits<double>::quiet_NaN();
-    if (!common.empty()) {
-        double area = 0.0;
-        for (std::size_t i = 1; i < at.size(); ++i)
-            area += 0.5 * (mean_value[i] + mean_value[i - 1]) * (at[i] - at[i - 1]);
-        result.common_mode = area / (last - first);
-    }
+    if (!common.empty())
+        result.common_mode = span_mean(time, common, first, last);
     return result;
 }
 
@@ -1098,6 +1123,35 @@ Division judge_division(const std::vector<double>& time, const std::vector<doubl
     result.early_swing = swing[0];
     result.late_swing = swing[1];
     result.divides = steady && result.early_swing > 0.0 && result.late_swing >= 0.9 * result.early_swing;
+    return result;
+}
+
+SourceDrive source_drive(const std::vector<double>& time, const std::vector<double>& node,
+                         const std::vector<double>& current, double resistance, double capacitance,
+                         const Window& window)
+{
+    if (!(resistance > 0.0) || !(capacitance >= 0.0))
+        throw MeasureError("the source needs a positive resistance and a capacitance of at least zero");
+    SourceDrive result{};
+    result.node = clock_swing(time, node, {}, window);
+    std::vector<double> rising = crossings(time, node, 0.0, true, window);
+    double first = rising.front();
+    double last = rising.back();
+
+    // Add the drop across the resistance, from the capacitance's current and the load's own
+    std::complex<double> voltage[2];
+    odd_harmonics(time, node, first, last, result.node.freq, voltage);
+    std::complex<double> load[2] = {0.0, 0.0};
+    if (!current.empty())
+        odd_harmonics(time, current, first, last, result.node.freq, load);
+    std::complex<double> source[2];
+    for (int h = 0; h < 2; ++h) {
+        std::complex<double> admittance(0.0, (2 * h + 1) * 2.0 * pi * result.node.freq * capacitance);
+        source[h] = voltage[h] * (1.0 + resistance * admittance) + resistance * load[h];
+    }
+    result.first = std::abs(source[0]);
+    result.third = std::abs(source[1]);
+    result.third_phase_deg = third_phase(source);
     return result;
 }
 

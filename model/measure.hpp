@@ -303,6 +303,21 @@ struct ClockSwing {
 ClockSwing clock_swing(const std::vector<double>& time, const std::vector<double>& difference,
                        const std::vector<double>& common, const Window& window);
 
+// Source that gives a node's clock through a resistance, with a capacitance and a load on the node
+// The source's first and third harmonics are the node's plus the resistance's drop, from the capacitance's current
+// and the load's own (a current column into the load, or none), with amplitudes in volts and the third's phase as in
+// ClockSwing.
+struct SourceDrive {
+    ClockSwing node;
+    double first;
+    double third;
+    double third_phase_deg;
+};
+
+SourceDrive source_drive(const std::vector<double>& time, const std::vector<double>& node,
+                         const std::vector<double>& current, double resistance, double capacitance,
+                         const Window& window);
+
 // Whether a divider divides and keeps dividing over a late window
 // The output must give at least three rising edges, every period within 2% of twice the drive's, and the divider's
 // own differential output must swing in the window's second half by at least 0.9 of its first half.

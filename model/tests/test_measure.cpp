@@ -2,6 +2,7 @@
 #include "measure.hpp"
 
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -1549,6 +1550,43 @@ TEST(command_swing_divides_and_margin)
                     "margin " + no_ring + " " + sensitivity + " --low 500e6 --high 900e6",
                     "margin " + table + " " + sensitivity + " --low 300e6 --high 400e6",
                     "margin " + folder + "/absent.txt " + sensitivity + " --low 500e6 --high 900e6"});
+}
+
+TEST(source_drive_adds_the_resistance_drop)
+{
+    // Node of 0.8 V and 0.1 V third harmonic at 700 MHz, with 40 fF of load current besides the 105 fF
+    double freq = 700e6;
+    double omega = 2 * pi * freq;
+    double load = 40e-15;
+    Waveform waveform = sampled(40e-9, 10e-12, {"time", "node", "current"}, [&](double t) {
+        double x = omega * t + 0.3;
+        double node = 0.8 * std::cos(x) + 0.1 * std::cos(3 * x + 2.0);
+        double slope = -omega * (0.8 * std::sin(x) + 0.3 * std::sin(3 * x + 2.0));
+        return std::vector<double>{node, load * slope};
+    });
+    SourceDrive drive = source_drive(waveform.time(), waveform.column("node"), waveform.column("current"), 1e3,
+                                     105e-15, {5e-9, 40e-9});
+    std::complex<double> first = 0.8 * std::complex<double>(1.0, omega * 1e3 * 145e-15);
+    std::complex<double> third = 0.1 * std::complex<double>(1.0, 3 * omega * 1e3 * 145e-15);
+    CHECK_NEAR(drive.first, std::abs(first), 2e-3);
+    CHECK_NEAR(drive.third, std::abs(third), 2e-3);
+    CHECK_NEAR(drive.third_phase_deg, (2.0 + std::arg(third) - 3 * std::arg(first)) * 180 / pi, 0.3);
+    CHECK_NEAR(drive.node.fundamental, 0.8, 1e-3);
+
+    // Take the capacitance alone without a current column
+    drive = source_drive(waveform.time(), waveform.column("node"), {}, 1e3, 105e-15, {5e-9, 40e-9});
+    CHECK_NEAR(drive.first, 0.8 * std::abs(std::complex<double>(1.0, omega * 1e3 * 105e-15)), 2e-3);
+    CHECK_THROWS(source_drive(waveform.time(), waveform.column("node"), {}, 0.0, 105e-15, {5e-9, 40e-9}), MeasureError);
+
+    // Run the command, and fail on a missing column
+    std::string path = write_waveform("command_drive.txt", waveform);
+    Outcome result = run_command("drive " + path + " node --current current --resistance 1e3 --capacitance 105e-15"
+                                 " --from 5e-9 --to 40e-9");
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result.output, "source_first_v"), std::abs(first), 2e-3);
+    CHECK_NEAR(figure(result.output, "swing_pp_v"), ring_wave_swing(0.8, 0.1, 2.0), 5e-3);
+    check_failures({"drive " + path + " node --current nosuch --resistance 1e3 --capacitance 105e-15",
+                    "drive " + path + " node --resistance 1e3", "drive " + path + " node --resistance x --capacitance 0"});
 }
 
 }  // namespace

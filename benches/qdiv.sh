@@ -2,6 +2,7 @@
 # Divider path quadrature over both input orders and both skews
 set -euo pipefail
 source "$(dirname "$0")/common.sh"
+source "$root/benches/ring.sh"
 stimulus=$root/benches/qdiv_bench.sp
 if [ ! -e "$stimulus" ]; then
   echo "bench: $stimulus is missing" >&2
@@ -17,11 +18,11 @@ if [ "$(grep -c '^vshift shift 0 \|^vqswap qswap_source 0 ' "$stimulus")" -ne 2 
 fi
 fin=$SIGNOFF_FIN
 
-# Take the rest of the path from its schematics where the configuration holds the divider alone
+# Take the rest of the path and the ring from their schematics where the configuration holds the divider alone
 path_blocks=()
 if [ "${1:-}" = drawn ]; then
   cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-  for file in "$cells" "$root"/circuits/{divbias,qswap,clkbuf,orderdet,clockload}.spice; do
+  for file in "$cells" "$root"/circuits/{ring,divbias,qswap,clkbuf,orderdet,clockload}.spice; do
     if [ ! -e "$file" ]; then
       echo "bench: $file is missing" >&2
       exit 2
@@ -35,6 +36,11 @@ fi
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 period=$(awk -v f="$fin" 'BEGIN { printf "%.6e", 2 / f }')
 echo "bench: divider path at $SIGNOFF_CORNER, seed ${SIGNOFF_SEED:-none}, fin $fin Hz" >&2
+
+# Drive the divider as the ring does at this frequency
+# The source sits behind the stimulus's 1 kOhm with the ring's 105 fF on each phase, so the ring run gives the
+# source that puts the ring's own swing, common mode and edge shape on the divider's inputs.
+ring_drive "$fin" 1e3 105e-15 "${path_blocks[@]}"
 
 # Schedule each input order as one run holding its two skews
 # The buffered outputs of the extracted divider start near 26 ns at typical and 46 ns at slow (800 MHz), and settle
@@ -63,6 +69,7 @@ order_swap() {
   done
   echo ".include \"$root/circuits/lanepll.spice\""
   echo ".options method=trap klu"
+  echo ".param middle=$drive_common first=$drive_first third=$drive_third third_phase=$drive_third_phase"
   echo ".include \"$stimulus\""
   echo ".control"
   echo "set num_threads=1"
@@ -86,7 +93,7 @@ order_swap() {
     echo "stop when time = $read_first"
     echo "stop when time = $end_first"
     echo "stop when time = $read_second"
-    echo "save v(i_p) v(i_n) v(q_p) v(q_n) v(qorder) v(qswap)"
+    echo "save v(i_p) v(i_n) v(q_p) v(q_n) v(qorder) v(qswap) v(p0) v(n0) v(xdut.dip) v(xdut.din)"
     echo "tran 20p $end_second 0 20p"
     echo "let read_first = v(qorder)[length(v(qorder)) - 1]"
     echo "echo qdiv_read $name 5 \$&read_first $read_first"
@@ -98,7 +105,9 @@ order_swap() {
     echo "resume"
     echo "let idiff = v(i_p) - v(i_n)"
     echo "let qdiff = v(q_p) - v(q_n)"
-    echo "wrdata $SIGNOFF_DIR/qdiv_${name}.dat idiff qdiff v(i_p) v(q_p) v(qorder) v(qswap)"
+    echo "let drive_diff = v(p0) - v(n0)"
+    echo "let divider = v(xdut.dip) - v(xdut.din)"
+    echo "wrdata $SIGNOFF_DIR/qdiv_${name}.dat idiff qdiff v(i_p) v(q_p) v(qorder) v(qswap) drive_diff divider"
     echo "destroy all"
   done
   echo "rusage all"
@@ -127,6 +136,24 @@ bit_of() {
     exit 1
   }
 }
+
+# Check that the divider divides at the ring's drive over the last cycles of each order, and read the drive's swing
+# on the divider's inputs
+drive_swing=
+for name in after before; do
+  data=$SIGNOFF_DIR/qdiv_${name}.dat
+  window=(--from "$(awk -v t="$end_second" 'BEGIN { print t - 12e-9 }')" --to "$end_second")
+  division=$("$measure" divides "$data" --output 'v(i_p)' --divider divider --threshold "$half" --drive "$fin" \
+    "${window[@]}") || exit 1
+  if [ "$(figure divides "$division")" != 1 ]; then
+    echo "bench: the divider does not divide at the ring's drive with Q $name I:" >&2
+    printf '%s\n' "$division" | sed 's/^/bench:   /' >&2
+    exit 1
+  fi
+  swing=$(figure swing_pp_v "$("$measure" swing "$data" drive_diff "${window[@]}")")
+  drive_swing=$(awk -v a="$drive_swing" -v b="$swing" 'BEGIN { print (a == "" || b < a) ? b : a }')
+done
+echo "bench: the divider divides in both orders, driven at $drive_swing V against the ring's $ring_swing V" >&2
 
 # Measure each case: the swap in use, the detector's reading, then the phase and duty
 table=$SIGNOFF_DIR/qdiv.cases
@@ -176,4 +203,7 @@ done
 "$measure" iqcases "$table"
 echo "iq_spread_deg = $spread"
 echo "fin_mhz = $(awk -v f="$fin" 'BEGIN { print f / 1e6 }')"
+echo "ring_band = $ring_band"
+echo "ring_vctrl = $ring_vctrl"
+awk -v r="$ring_swing" -v d="$drive_swing" 'BEGIN { printf "ring_swing_mv = %.1f\ndrive_swing_mv = %.1f\n", 1e3 * r, 1e3 * d }'
 print_cpu

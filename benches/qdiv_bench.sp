@@ -1,9 +1,9 @@
 * Divider path stimulus: ring-like phases, controls and output loads
 
-* Swing the phases from vctrl up to vdd, as the replica sets the ring
-* vctrl sits at the pump's preset (5/12 of vdd), because the search leaves lock within half a band step of it.
-.param low={5 * vdd / 12}
-.param middle={(vdd + low) / 2} amplitude={(vdd - low) / 2}
+* Drive the phases as the ring delivers them
+* The bench sets the common mode (middle) and the differential source's fundamental and third harmonic (first and
+* third in volts, third_phase in degrees against three times the fundamental's phase) as .param, from a ring run.
+.func drive(x) {first * cos(x) + third * cos(3 * x + third_phase * pi / 180)}
 
 * Supply and controls
 vsupply vdd 0 {vdd}
@@ -21,10 +21,10 @@ rqswap qswap_source qswap 1k
 * Ring phases through the ring's output resistance
 * vshift holds the phase of Q after I in degrees, so a run can step from case to case.
 vshift shift 0 dc 90
-bp0 p0_source 0 v = middle + amplitude * sin(2 * pi * fin * time)
-bn0 n0_source 0 v = middle - amplitude * sin(2 * pi * fin * time)
-bp2 p2_source 0 v = middle + amplitude * sin(2 * pi * fin * time - v(shift) * pi / 180)
-bn2 n2_source 0 v = middle - amplitude * sin(2 * pi * fin * time - v(shift) * pi / 180)
+bp0 p0_source 0 v = middle + drive(2 * pi * fin * time) / 2
+bn0 n0_source 0 v = middle - drive(2 * pi * fin * time) / 2
+bp2 p2_source 0 v = middle + drive(2 * pi * fin * time - v(shift) * pi / 180) / 2
+bn2 n2_source 0 v = middle - drive(2 * pi * fin * time - v(shift) * pi / 180) / 2
 rp0 p0_source p0 1k $ ring swing over its stage tail current, 0.85 to 1.7 kOhm over the bands
 rn0 n0_source n0 1k
 rp2 p2_source p2 1k

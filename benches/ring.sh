@@ -1,16 +1,16 @@
 # Ring measurements for the loop model
 
-# Clock-path stimulus with the control and band sources replaced by PWL sources
-# Fail if a source is missing, so a renamed source in clockpath_bench.sp cannot leave a stale DC level.
+# Clock-path stimulus, or another TEMPLATE, with the control and band sources replaced by PWL sources
+# Fail if a source is missing, so a renamed source in the template cannot leave a stale DC level.
 ring_stimulus() {
-  local out=$1 vctrl=$2 band0=$3 band1=$4 band2=$5
+  local out=$1 vctrl=$2 band0=$3 band1=$4 band2=$5 template=${6:-$root/benches/clockpath_bench.sp}
   sed -e "s/^vvctrl .*/vvctrl vctrl_source 0 pwl($vctrl)/" \
       -e "s/^vband0 .*/vband0 band0_source 0 pwl($band0)/" \
       -e "s/^vband1 .*/vband1 band1_source 0 pwl($band1)/" \
       -e "s/^vband2 .*/vband2 band2_source 0 pwl($band2)/" \
-      "$root/benches/clockpath_bench.sp" > "$out"
+      "$template" > "$out"
   if [ "$(grep -c '^v\(vctrl\|band[012]\) .* pwl(' "$out")" -ne 4 ]; then
-    echo "bench: clockpath_bench.sp lacks vvctrl or a band source" >&2
+    echo "bench: $(basename "$template") lacks vvctrl or a band source" >&2
     exit 1
   fi
 }
@@ -22,9 +22,9 @@ ring_cpu() {
 
 # Clock-path deck holding a list of band:vctrl plateaus in one run
 # Each plateau is "band vctrl start measure_from end" in the schedule file.
-# Clock-path stimulus that steps vctrl and the band bits through the plateaus of a schedule
+# Clock-path stimulus, or another TEMPLATE, that steps vctrl and the band bits through the plateaus of a schedule
 plateau_stimulus() {
-  local schedule=$1 out=$2 vctrl_pwl band_pwl=()
+  local schedule=$1 out=$2 template=${3:-$root/benches/clockpath_bench.sp} vctrl_pwl band_pwl=()
   vctrl_pwl=$(awk '{ if (NR == 1) printf "0 %s", $2; else if ($2 != last) printf " %.4e %s %.4e %s", $3, last, $3 + 2e-10, $2; last = $2 }' "$schedule")
   for bit in 0 1 2; do
     band_pwl[$bit]=$(awk -v bit=$bit -v v="$vdd" '{
@@ -32,7 +32,7 @@ plateau_stimulus() {
       if (NR == 1) printf "0 %s", level; else if (level != last) printf " %.4e %s %.4e %s", $3, last, $3 + 1e-10, level
       last = level }' "$schedule")
   done
-  ring_stimulus "$out" "$vctrl_pwl" "${band_pwl[0]}" "${band_pwl[1]}" "${band_pwl[2]}"
+  ring_stimulus "$out" "$vctrl_pwl" "${band_pwl[0]}" "${band_pwl[1]}" "${band_pwl[2]}" "$template"
 }
 
 ring_plateau_deck() {
@@ -134,8 +134,11 @@ measure_ring_table() {
 }
 
 # Ring alone with the clock path's AC-coupled dummy load on every phase, and divbias for the loads' bias
+# With DIVIDER set, the divider itself loads p0, n0, p2 and n2 as in the clock path, each through a 0 V source
+# (vsense_p0 and so on) that reads its input current. Its outputs carry no buffers, since the ring sees only its
+# inputs.
 ring_alone_elements() {
-  local band=$1 vctrl=$2 enable=$3
+  local band=$1 vctrl=$2 enable=$3 divider=${4:-}
   echo "vsupply vdd 0 {vdd}"
   echo "vvctrl vctrl_source 0 dc $vctrl"
   echo "rvctrl vctrl_source vctrl 100"
@@ -157,8 +160,15 @@ ring_alone_elements() {
   echo "XR gate vbias vss sky130_fd_pr__res_high_po w=0.35 l=20"
   echo ".ends phaseload"
   for phase in p0 n0 p1 n1 p2 n2 p3 n3; do
-    echo "Xload_$phase $phase 0 vbias phaseload"
+    if [ -n "$divider" ] && [[ "$phase" =~ ^[pn][02]$ ]]; then
+      echo "vsense_$phase $phase ${phase}_divider dc 0"
+    else
+      echo "Xload_$phase $phase 0 vbias phaseload"
+    fi
   done
+  if [ -n "$divider" ]; then
+    echo "Xqdiv vdd 0 p0_divider n0_divider p2_divider n2_divider nbias vbias dip din dqp dqn qdiv"
+  fi
 }
 
 # Period of the ring alone at one band and control voltage, over the last 10 ns of a run to STOP
@@ -427,4 +437,135 @@ measure_ring_pushing() {
     awk -v a="$amplitude" -v r="$ripple" -v c="$centre" 'BEGIN { printf "pushing %.5e %.6e\n", a / r, c }'
   } >> "$params"
   awk -v a="$amplitude" -v r="$ripple" 'BEGIN { printf "ring_pushing_mhz_per_v = %.2f\n", a / r / 1e6 }'
+}
+
+# Ring with the divider on its phases over the plateaus of a schedule, each measured into "band vctrl ring_hz
+# swing_v fundamental_v third_ratio third_phase_deg common_v" rows in NAME.swing and the source that gives its
+# p0 - n0 behind RESISTANCE with CAPACITANCE on the node, as "source_first_v source_third_v source_third_phase_deg"
+# rows in NAME.source
+# BLOCKS are further netlists that the deck includes, for blocks missing from the sign-off's netlist.
+ring_divider_plateaus() {
+  local name=$1 schedule=$2 step=$3 resistance=$4 capacitance=$5 stop deck=$SIGNOFF_DIR/$1.sp file band vctrl start from to
+  shift 5
+  stop=$(awk 'END { printf "%.4e", $5 }' "$schedule")
+  ring_alone_elements 0 0 "pwl(0 0 1n 0 1.1n {vdd})" divider > "$SIGNOFF_DIR/${name}_elements.sp"
+  plateau_stimulus "$schedule" "$SIGNOFF_DIR/${name}_stimulus.sp" "$SIGNOFF_DIR/${name}_elements.sp"
+  {
+    echo "* Ring with the divider on its phases at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    for file in "$@"; do
+      echo ".include \"$file\""
+    done
+    echo ".options method=trap klu"
+    echo ".include \"$SIGNOFF_DIR/${name}_stimulus.sp\""
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(p0) v(n0) v(p2) v(n2) v(vctrl) i(vsense_p0) i(vsense_n0)"
+    echo "tran $step $stop 0 $step"
+    echo "rusage all"
+    echo "let ring_diff = v(p0) - v(n0)"
+    echo "let quad_diff = v(p2) - v(n2)"
+    echo "let ring_mean = (v(p0) + v(n0)) / 2"
+    echo "let load_current = i(vsense_p0) - i(vsense_n0)"
+    echo "wrdata $SIGNOFF_DIR/$name.dat ring_diff quad_diff ring_mean load_current v(vctrl)"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  ring_cpu "$name"
+
+  # Measure the swing and the source of every plateau
+  "$measure" swing_plateaus "$SIGNOFF_DIR/$name.dat" "$schedule" --ring ring_diff --quad quad_diff --common ring_mean \
+    --vctrl 'v(vctrl)' --out "$SIGNOFF_DIR/$name.swing" > /dev/null || {
+    echo "bench: no measurable ring in a plateau of $name" >&2
+    exit 1
+  }
+  : > "$SIGNOFF_DIR/$name.source"
+  while read -r band vctrl start from to; do
+    local text
+    text=$("$measure" drive "$SIGNOFF_DIR/$name.dat" ring_diff --current load_current --resistance "$resistance" \
+      --capacitance "$capacitance" --from "$from" --to "$to") || {
+      echo "bench: no source for band $band at $vctrl V in $name" >&2
+      exit 1
+    }
+    echo "$(figure source_first_v "$text") $(figure source_third_v "$text") $(figure source_third_phase_deg "$text")" \
+      >> "$SIGNOFF_DIR/$name.source"
+  done < "$schedule"
+}
+
+# Drive that the ring gives the divider at the ring frequency TARGET
+# The drive is the ring's at the band that the controller's search picks at the preset for that frequency, read from
+# the ring's own frequency there, at the vctrl where that band meets the frequency. That is where the loop holds the
+# channel, so the divider is judged at the drive it gets in lock. The lock point is interpolated, in log frequency,
+# between the preset and plateaus of the picked band 0.1 and 0.2 V from it, and the drive linearly between the two
+# plateaus that bracket it. The ring runs with the divider on its phases, since the dummy loads alone let it run
+# about 6% faster (band 7 at the preset at slow). Sets ring_band, ring_vctrl, ring_swing (p0 - n0 or p2 - n2,
+# whichever is less), drive_common, drive_first, drive_third and drive_third_phase (deg) for a source behind
+# RESISTANCE with CAPACITANCE on the node. BLOCKS are netlists missing from the sign-off's.
+ring_drive() {
+  local target=$1 resistance=$2 capacitance=$3 preset picks lock band
+  shift 3
+  preset=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 5 / 12 }')
+  echo "bench: ring drive at $target Hz, preset $preset V" >&2
+
+  # Run every band at the preset, fastest first
+  # The ring and the divider start by about 20 ns at slow. A band change at the preset settles within 5 ns, and a
+  # 6.5 ns window holds two periods of band 0 there (334 MHz at slow).
+  awk -v v="$preset" 'BEGIN { t = 0
+    for (band = 7; band >= 0; band--) {
+      settle = (band == 7) ? 30e-9 : 5e-9
+      printf "%d %s %.4e %.4e %.4e\n", band, v, t, t + settle, t + settle + 6.5e-9; t += settle + 6.5e-9 } }' \
+    > "$SIGNOFF_DIR/ring_pick.schedule"
+  ring_divider_plateaus ring_pick "$SIGNOFF_DIR/ring_pick.schedule" 20p "$resistance" "$capacitance" "$@"
+
+  # Pick the band as the controller's search does
+  sort -k1,1n "$SIGNOFF_DIR/ring_pick.swing" | awk '{ print $1, $2, $3 }' > "$SIGNOFF_DIR/ring_pick.bands"
+  picks=$("$measure" searchband "$SIGNOFF_DIR/ring_pick.bands" --target "$target") || {
+    echo "bench: the band search failed at the preset" >&2
+    exit 1
+  }
+  band=$(figure band "$picks")
+
+  # Run the picked band 0.1 and 0.2 V from the preset on the side of the target, falling, since a rise in vctrl
+  # slews the tail bias
+  # The top band at slow meets 800 MHz 88 mV below the preset, so a single plateau at 0.1 V would leave little room.
+  awk -v b="$band" -v v="$preset" -v side="$(awk -v f="$target" -v b="$band" '$1 == b { print (f > $3) ? -1 : 1 }' \
+      "$SIGNOFF_DIR/ring_pick.swing")" 'BEGIN {
+    high = (side > 0) ? v + 0.2 : v - 0.1
+    printf "%d %.4f 0 3e-8 3.65e-8\n%d %.4f 3.65e-8 4.15e-8 4.8e-8\n", b, high, b, high - 0.1 }' \
+    > "$SIGNOFF_DIR/ring_lock.schedule"
+  ring_divider_plateaus ring_lock "$SIGNOFF_DIR/ring_lock.schedule" 20p "$resistance" "$capacitance" "$@"
+
+  # Interpolate the lock point between the plateaus that bracket the target
+  lock=$({
+    paste -d ' ' "$SIGNOFF_DIR/ring_pick.swing" "$SIGNOFF_DIR/ring_pick.source" | awk -v b="$band" '$1 == b'
+    paste -d ' ' "$SIGNOFF_DIR/ring_lock.swing" "$SIGNOFF_DIR/ring_lock.source"
+  } | sort -k2,2g | awk -v f="$target" '
+    { n++; v[n] = $2; hz[n] = $3; swing[n] = $4; common[n] = $8; first[n] = $9
+      x[n] = $10 * cos($11 * 3.14159265358979 / 180); y[n] = $10 * sin($11 * 3.14159265358979 / 180) }
+    END {
+      for (k = 1; k < n; k++) {
+        if ((hz[k] - f) * (hz[k + 1] - f) > 0) continue
+        a = (log(f) - log(hz[k])) / (log(hz[k + 1]) - log(hz[k]))
+        mix = sprintf("%.6g %.6g %.6g %.6g", v[k] + a * (v[k + 1] - v[k]), swing[k] + a * (swing[k + 1] - swing[k]),
+          common[k] + a * (common[k + 1] - common[k]), first[k] + a * (first[k + 1] - first[k]))
+        third_x = x[k] + a * (x[k + 1] - x[k]); third_y = y[k] + a * (y[k + 1] - y[k])
+        printf "%s %.6g %.6g\n", mix, sqrt(third_x ^ 2 + third_y ^ 2), atan2(third_y, third_x) * 180 / 3.14159265358979
+        exit
+      }
+    }')
+  if [ -z "$lock" ]; then
+    echo "bench: band $band does not meet $target Hz within 0.2 V of the preset:" >&2
+    cat "$SIGNOFF_DIR/ring_lock.swing" >&2
+    exit 1
+  fi
+  ring_band=$band
+  read -r ring_vctrl ring_swing drive_common drive_first drive_third drive_third_phase <<< "$lock"
+  printf 'bench: band %d meets %s Hz at %.4f V, swing %.4f V, common mode %.4f V, source %.4f V and %.4f V at %.1f deg\n' \
+    "$ring_band" "$target" "$ring_vctrl" "$ring_swing" "$drive_common" "$drive_first" "$drive_third" \
+    "$drive_third_phase" >&2
 }

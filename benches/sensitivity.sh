@@ -1,0 +1,176 @@
+#!/usr/bin/env bash
+# Divider sensitivity against the ring's own swing
+set -euo pipefail
+source "$(dirname "$0")/common.sh"
+source "$root/benches/ring.sh"
+source "$root/benches/sweep.sh"
+stimulus=$root/benches/qdiv_bench.sp
+if [ ! -e "$stimulus" ]; then
+  echo "bench: $stimulus is missing" >&2
+  exit 2
+fi
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+frequencies="500e6 700e6 900e6"
+echo "bench: window $low to $high V, preset $preset V, divider sensitivity at $frequencies Hz" >&2
+
+# Sweep every band over the window and at the preset, as bench tuning does
+probe_table
+sweep_bands sensitivity_sweep "$grid $preset"
+table=$SIGNOFF_DIR/sensitivity_sweep.table
+
+# Pick each channel's band at the preset and find its lock point
+reach=$("$measure" reach "$table" --low "$low" --high "$high" --preset "$preset") || {
+  echo "bench: reach failed on $table" >&2
+  exit 1
+}
+
+# Measure the swing of every band at the preset, in the sweep's own plateaus
+awk -v p="$preset" '$2 == p' "$SIGNOFF_DIR/sensitivity_sweep.schedule" > "$SIGNOFF_DIR/sensitivity_preset.schedule"
+"$measure" swing_plateaus "$SIGNOFF_DIR/sensitivity_sweep.dat" "$SIGNOFF_DIR/sensitivity_preset.schedule" --ring ring_diff \
+  --quad quad_diff --common ring_mean --vctrl 'v(vctrl)' --out "$SIGNOFF_DIR/sensitivity_preset.swing" > /dev/null || {
+  echo "bench: no measurable ring at a band's preset point" >&2
+  exit 1
+}
+
+# Run each reached channel's lock point in one more clock-path run
+points=()
+missing=0
+for ratio in 12 13 14 15 16; do
+  band=$(figure "channel_${ratio}_band" "$reach")
+  if [ "$(figure "channel_${ratio}_reached" "$reach")" != 1 ]; then
+    echo "bench: channel $ratio has no lock point inside the window, so only its band's preset point counts" >&2
+    missing=$((missing + 1))
+    continue
+  fi
+  vctrl=$(awk -v v="$(figure "channel_${ratio}_vctrl" "$reach")" 'BEGIN { printf "%.4f", v }')
+  points+=("$band:$vctrl:$(awk -v n="$ratio" 'BEGIN { printf "%.4e", 2 * n * 25e6 }')")
+done
+if [ ${#points[@]} -gt 0 ]; then
+  tuning_schedule "$(awk -v u="$unit" 'BEGIN { print 5 * u }')" "${points[@]}" > "$SIGNOFF_DIR/sensitivity_lock.schedule"
+  tuning_deck sensitivity_lock "$SIGNOFF_DIR/sensitivity_lock.schedule" "$step" "$SIGNOFF_TEMP"
+  tuning_steps sensitivity_lock "$step"
+  "$measure" swing_plateaus "$SIGNOFF_DIR/sensitivity_lock.dat" "$SIGNOFF_DIR/sensitivity_lock.schedule" --ring ring_diff \
+    --quad quad_diff --common ring_mean --vctrl 'v(vctrl)' --out "$SIGNOFF_DIR/sensitivity_lock.swing" > /dev/null || {
+    echo "bench: no measurable ring at a lock point" >&2
+    exit 1
+  }
+else
+  : > "$SIGNOFF_DIR/sensitivity_lock.swing"
+fi
+cat "$SIGNOFF_DIR/sensitivity_preset.swing" "$SIGNOFF_DIR/sensitivity_lock.swing" > "$SIGNOFF_DIR/sensitivity_ring.points"
+
+# Take the edge shape and common mode of the least swing between 500 and 900 MHz
+# The clock path gives no divider current, so the source is found from the ring's 105 fF alone, and the swing on
+# the divider's inputs is measured in each run.
+shape_file=
+read -r shape_file shape_from shape_to < <(
+  for name in preset lock; do
+    paste -d ' ' "$SIGNOFF_DIR/sensitivity_$name.swing" "$SIGNOFF_DIR/sensitivity_$name.schedule" |
+      awk -v run="$( [ "$name" = preset ] && echo sweep || echo lock )" '$3 >= 500e6 && $3 <= 900e6 { print $4, run, $12, $13 }'
+  done | sort -k1,1g | awk 'NR == 1 { print $2, $3, $4 }') || true
+if [ -z "$shape_file" ]; then
+  echo "bench: the ring gives no point between 500 and 900 MHz" >&2
+  exit 1
+fi
+shape=$("$measure" drive "$SIGNOFF_DIR/sensitivity_$shape_file.dat" ring_diff --common ring_mean --resistance 1e3 \
+  --capacitance 105e-15 --from "$shape_from" --to "$shape_to") || exit 1
+ratio=$(awk -v a="$(figure source_third_v "$shape")" -v b="$(figure source_first_v "$shape")" 'BEGIN { printf "%.6f", a / b }')
+third_phase=$(figure source_third_phase_deg "$shape")
+common=$(figure common_v "$shape")
+echo "bench: drive shape from the point of run sensitivity_$shape_file at $(figure freq_hz "$shape") Hz: third at $ratio of the" \
+  "fundamental and $third_phase deg, common mode $common V" >&2
+
+# Run the divider path from the start at one drive and judge its last 24 ns
+# The buffered outputs of the extracted divider start near 46 ns at slow with the full drive, and later with less.
+drive_run() {
+  local name=$1 frequency=$2 first=$3 deck=$SIGNOFF_DIR/$1.sp division swing
+  {
+    echo "* Divider sensitivity at $SIGNOFF_CORNER, $frequency Hz, fundamental $first V"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".include \"$root/circuits/lanepll.spice\""
+    echo ".options method=trap klu"
+    echo ".param fin=$frequency middle=$common first=$first"
+    echo ".param third=$(awk -v a="$first" -v r="$ratio" 'BEGIN { printf "%.6g", a * r }') third_phase=$third_phase"
+    echo ".include \"$stimulus\""
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(i_p) v(p0) v(n0) v(xdut.dip) v(xdut.din)"
+    echo "tran 20p 100n 0 20p"
+    echo "rusage all"
+    echo "let drive_diff = v(p0) - v(n0)"
+    echo "let divider = v(xdut.dip) - v(xdut.din)"
+    echo "wrdata $SIGNOFF_DIR/$name.dat v(i_p) drive_diff divider"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  division=$("$measure" divides "$SIGNOFF_DIR/$name.dat" --output 'v(i_p)' --divider divider --threshold "$half" \
+    --drive "$frequency" --from 76e-9 --to 100e-9) || exit 1
+  swing=$(figure swing_pp_v "$("$measure" swing "$SIGNOFF_DIR/$name.dat" drive_diff --from 76e-9 --to 100e-9)") || exit 1
+  echo "bench: $frequency Hz, fundamental $first V, $swing V on the inputs: divides $(figure divides "$division")," \
+    "output $(figure output_hz "$division") Hz, divider swing $(figure early_swing_v "$division") then" \
+    "$(figure late_swing_v "$division") V" >&2
+  run_divides=$(figure divides "$division")
+  run_swing=$swing
+}
+
+# Bisect the source's fundamental at each frequency in six steps below the full drive
+# The full drive is a fundamental of 7/12 of vdd, which swings each phase from the preset up to vdd.
+top=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 7 / 12 }')
+: > "$SIGNOFF_DIR/sensitivity.table"
+undivided=()
+for frequency in $frequencies; do
+  label=$(awk -v f="$frequency" 'BEGIN { printf "%d", f / 1e6 }')
+  drive_run "sensitivity_${label}_top" "$frequency" "$top"
+  if [ "$run_divides" != 1 ]; then
+    echo "bench: the divider does not divide at $frequency Hz even at the full drive" >&2
+    undivided+=("$label")
+    continue
+  fi
+  least=$run_swing
+  lower=0
+  upper=$top
+  for count in 1 2 3 4 5 6; do
+    trial=$(awk -v a="$lower" -v b="$upper" 'BEGIN { printf "%.5f", (a + b) / 2 }')
+    drive_run "sensitivity_${label}_$count" "$frequency" "$trial"
+    if [ "$run_divides" = 1 ]; then
+      upper=$trial
+      least=$run_swing
+    else
+      lower=$trial
+    fi
+  done
+  echo "bench: sensitivity at $frequency Hz: $least V on the inputs, fundamental $upper V at the source" >&2
+  echo "$frequency $least" >> "$SIGNOFF_DIR/sensitivity.table"
+  awk -v l="$label" -v s="$least" 'BEGIN { printf "sensitivity_%d_mv = %.1f\n", l, 1e3 * s }'
+done
+
+# Print the ring's swing at each band's preset point and each channel's lock point
+awk '{ printf "band_%d_preset_ring_mhz = %.2f\nband_%d_preset_swing_mv = %.1f\n", $1, $3 / 1e6, $1, 1e3 * $4 }' \
+  "$SIGNOFF_DIR/sensitivity_preset.swing"
+for point in "${points[@]}"; do
+  IFS=: read -r band vctrl target <<< "$point"
+  awk -v b="$band" -v v="$vctrl" -v n="$(awk -v f="$target" 'BEGIN { printf "%d", f / 50e6 }')" '$1 == b && $2 == v {
+    printf "channel_%d_band = %d\nchannel_%d_vctrl = %s\nchannel_%d_ring_mhz = %.2f\nchannel_%d_swing_mv = %.1f\n",
+      n, b, n, v, n, $3 / 1e6, n, 1e3 * $4 }' "$SIGNOFF_DIR/sensitivity_lock.swing"
+done
+echo "lock_points_missing = $missing"
+echo "drive_third_ratio = $ratio"
+echo "drive_third_phase_deg = $third_phase"
+echo "drive_common_v = $common"
+
+# Take the margin, failing where a frequency gave no sensitivity
+if [ ${#undivided[@]} -gt 0 ]; then
+  echo "bench: no sensitivity at ${undivided[*]} MHz, so the margin is not known" >&2
+  print_cpu
+  exit 1
+fi
+"$measure" margin "$SIGNOFF_DIR/sensitivity_ring.points" "$SIGNOFF_DIR/sensitivity.table" --low 500e6 --high 900e6 || {
+  echo "bench: the margin failed" >&2
+  exit 1
+}
+print_cpu

@@ -48,7 +48,8 @@ const char* usage =
     "                                  --out TABLE\n"
     "       lanemeasure divides FILE --output COLUMN --divider COLUMN --threshold V --drive F --from T --to T\n"
     "       lanemeasure margin POINTS SENSITIVITY --low F --high F\n"
-    "       lanemeasure drive FILE COLUMN [--current COLUMN] --resistance R --capacitance C [--from T] [--to T]\n";
+    "       lanemeasure drive FILE COLUMN [--common COLUMN] [--current COLUMN] --resistance R --capacitance C\n"
+    "                         [--from T] [--to T]\n";
 
 // Number of an option's value
 // Unlike a number in a file, a value that underflows is taken as it comes.
@@ -717,10 +718,12 @@ int run(int argc, char** argv)
     }
 
     if (command == "drive") {
-        Arguments arguments = parse(argc, argv, 2, {"current", "resistance", "capacitance", "from", "to"}, {});
+        Arguments arguments =
+            parse(argc, argv, 2, {"common", "current", "resistance", "capacitance", "from", "to"}, {});
         Waveform waveform = read_wrdata(arguments.positional[0]);
         std::vector<double> none;
         SourceDrive drive = source_drive(waveform.time(), waveform.column(arguments.positional[1]),
+                                         arguments.has("common") ? waveform.column(arguments.text("common")) : none,
                                          arguments.has("current") ? waveform.column(arguments.text("current")) : none,
                                          arguments.number("resistance"), arguments.number("capacitance"),
                                          arguments.window());
@@ -732,6 +735,8 @@ int run(int argc, char** argv)
         print("source_first_v", drive.first);
         print("source_third_v", drive.third);
         print("source_third_phase_deg", drive.third_phase_deg);
+        if (arguments.has("common"))
+            print("common_v", drive.node.common_mode);
         return 0;
     }
 

@@ -1127,13 +1127,13 @@ Division judge_division(const std::vector<double>& time, const std::vector<doubl
 }
 
 SourceDrive source_drive(const std::vector<double>& time, const std::vector<double>& node,
-                         const std::vector<double>& current, double resistance, double capacitance,
-                         const Window& window)
+                         const std::vector<double>& common, const std::vector<double>& current, double resistance,
+                         double capacitance, const Window& window)
 {
     if (!(resistance > 0.0) || !(capacitance >= 0.0))
         throw MeasureError("the source needs a positive resistance and a capacitance of at least zero");
     SourceDrive result{};
-    result.node = clock_swing(time, node, {}, window);
+    result.node = clock_swing(time, node, common, window);
     std::vector<double> rising = crossings(time, node, 0.0, true, window);
     double first = rising.front();
     double last = rising.back();

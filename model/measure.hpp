@@ -306,7 +306,7 @@ ClockSwing clock_swing(const std::vector<double>& time, const std::vector<double
 // Source that gives a node's clock through a resistance, with a capacitance and a load on the node
 // The source's first and third harmonics are the node's plus the resistance's drop, from the capacitance's current
 // and the load's own (a current column into the load, or none), with amplitudes in volts and the third's phase as in
-// ClockSwing.
+// ClockSwing. The node's own swing reads its common mode from the common column, if one is given.
 struct SourceDrive {
     ClockSwing node;
     double first;
@@ -315,8 +315,8 @@ struct SourceDrive {
 };
 
 SourceDrive source_drive(const std::vector<double>& time, const std::vector<double>& node,
-                         const std::vector<double>& current, double resistance, double capacitance,
-                         const Window& window);
+                         const std::vector<double>& common, const std::vector<double>& current, double resistance,
+                         double capacitance, const Window& window);
 
 // Whether a divider divides and keeps dividing over a late window
 // The output must give at least three rising edges, every period within 2% of twice the drive's, and the divider's

@@ -1564,7 +1564,7 @@ TEST(source_drive_adds_the_resistance_drop)
         double slope = -omega * (0.8 * std::sin(x) + 0.3 * std::sin(3 * x + 2.0));
         return std::vector<double>{node, load * slope};
     });
-    SourceDrive drive = source_drive(waveform.time(), waveform.column("node"), waveform.column("current"), 1e3,
+    SourceDrive drive = source_drive(waveform.time(), waveform.column("node"), {}, waveform.column("current"), 1e3,
                                      105e-15, {5e-9, 40e-9});
     std::complex<double> first = 0.8 * std::complex<double>(1.0, omega * 1e3 * 145e-15);
     std::complex<double> third = 0.1 * std::complex<double>(1.0, 3 * omega * 1e3 * 145e-15);
@@ -1574,9 +1574,10 @@ TEST(source_drive_adds_the_resistance_drop)
     CHECK_NEAR(drive.node.fundamental, 0.8, 1e-3);
 
     // Take the capacitance alone without a current column
-    drive = source_drive(waveform.time(), waveform.column("node"), {}, 1e3, 105e-15, {5e-9, 40e-9});
+    drive = source_drive(waveform.time(), waveform.column("node"), {}, {}, 1e3, 105e-15, {5e-9, 40e-9});
     CHECK_NEAR(drive.first, 0.8 * std::abs(std::complex<double>(1.0, omega * 1e3 * 105e-15)), 2e-3);
-    CHECK_THROWS(source_drive(waveform.time(), waveform.column("node"), {}, 0.0, 105e-15, {5e-9, 40e-9}), MeasureError);
+    CHECK_THROWS(source_drive(waveform.time(), waveform.column("node"), {}, {}, 0.0, 105e-15, {5e-9, 40e-9}),
+                 MeasureError);
 
     // Run the command, and fail on a missing column
     std::string path = write_waveform("command_drive.txt", waveform);

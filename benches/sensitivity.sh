@@ -38,7 +38,12 @@ awk -v p="$preset" '$2 == p' "$SIGNOFF_DIR/sensitivity_sweep.schedule" > "$SIGNO
 points=()
 missing=0
 for ratio in 12 13 14 15 16; do
-  band=$(figure "channel_${ratio}_band" "$reach")
+  band=$(printf '%s\n' "$reach" | sed -n "s/^channel_${ratio}_band = \([0-7]\)$/\1/p")
+  if [ -z "$band" ]; then
+    echo "bench: the band search for channel $ratio stops at a band that gives no divided output at the preset" >&2
+    missing=$((missing + 1))
+    continue
+  fi
   if [ "$(figure "channel_${ratio}_reached" "$reach")" != 1 ]; then
     echo "bench: channel $ratio has no lock point inside the window, so only its band's preset point counts" >&2
     missing=$((missing + 1))

@@ -40,7 +40,8 @@ echo "bench: divider path at $SIGNOFF_CORNER, seed ${SIGNOFF_SEED:-none}, fin $f
 # Drive the divider as the ring does at this frequency
 # The source sits behind the stimulus's 1 kOhm with the ring's 105 fF on each phase, so the ring run gives the
 # source that puts the ring's own swing, common mode and edge shape on the divider's inputs. The MIM's corner value
-# moves that swing by a few percent (2.4% below the ring's at slow, 1% above at typical), and the bench prints both.
+# moves that swing by a few percent (2.4% below the ring's at slow, 1% above at typical, 4% above at fast), and the
+# bench prints both.
 ring_drive "$fin" 1e3 105e-15 "${path_blocks[@]}"
 
 # Schedule each input order as one run holding its two skews

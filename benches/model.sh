@@ -523,7 +523,8 @@ model_run() {
   fi
   measure_ring_pushing "$params" "$band" "$vctrl_lock"
   mark_cpu noise
-  analysis=$(run_model analyse "$params" "${jitter[@]}")
+  # Give the corner's own temperature, since a crossing runs a named corner at another one
+  analysis=$(run_model analyse "$params" --temp "$SIGNOFF_TEMP" "${jitter[@]}")
   for name in bw_min_mhz bw_max_mhz pm_min_deg supply_jitter_pp_ps "${figures[@]}"; do
     figure "$name" "$analysis" > /dev/null
   done

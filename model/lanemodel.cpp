@@ -24,7 +24,7 @@ const char* usage =
     "usage: lanemodel search PARAMS --ratio N [--trim-table T0,...,T7]\n"
     "       lanemodel step PARAMS --ratio N --band B --trim T --vctrl V --zero V0 --error E0 --cycles K [--out FILE]\n"
     "       lanemodel compare MODEL_FILE SPICE_FILE\n"
-    "       lanemodel analyse PARAMS [--noise FILE] [--temp C] [--reference-floor DBC] [--reference-flicker DBC]\n"
+    "       lanemodel analyse PARAMS --temp C [--noise FILE] [--reference-floor DBC] [--reference-flicker DBC]\n"
     "                         [--trim-table T0,...,T7] [--no-jitter]\n"
     "       lanemodel trimtable PARAMS\n"
     "       lanemodel logic CASES_FOLDER\n"
@@ -41,10 +41,10 @@ const char* usage =
     "search and analyse write --trim-table into the controller's TRIM_TABLE registers after reset;\n"
     "without it the controller keeps its reset table.\n"
     "\n"
-    "analyse takes the temperature from --temp, or from the corner name (typical 27 C,\n"
-    "slow 125 C, fast -40 C). The reference noise defaults, -150 dBc/Hz floor and -120 dBc/Hz at\n"
-    "1 kHz, are assumed levels of a 25 MHz crystal oscillator, not measured ones. With --no-jitter it\n"
-    "needs no ring noise records and gives no jitter figure.\n";
+    "analyse takes the temperature of the block runs from --temp, within -40 to 125 C. The reference\n"
+    "noise defaults, -150 dBc/Hz floor and -120 dBc/Hz at 1 kHz, are assumed levels of a 25 MHz crystal\n"
+    "oscillator, not measured ones. With --no-jitter it needs no ring noise records and gives no jitter\n"
+    "figure.\n";
 
 // Jitter band and the supply ripple of the specification
 const double jitter_low_hz = 10e3;
@@ -54,6 +54,10 @@ const double ripple_hz = 10e6;
 
 // Crossover aimed at by the trim table
 const double bandwidth_aim_hz = 1.4e6;
+
+// Temperature range of the specification
+const double spec_temp_low_c = -40.0;
+const double spec_temp_high_c = 125.0;
 
 // Reference cycles a search may take before it counts as stuck, and cycles in a lock window
 const long search_cycle_limit = 40000;
@@ -458,15 +462,16 @@ int run_compare(int argc, char** argv)
     return 0;
 }
 
-double temperature_kelvin(const Parameters& parameters, const Arguments& arguments)
+// Temperature of the block runs, from --temp alone
+// A corner's name does not give its temperature, since a crossing runs a named corner at another temperature.
+double temperature_kelvin(const Arguments& arguments)
 {
-    if (arguments.has("temp"))
-        return arguments.number("temp") + 273.15;
-    static const std::map<std::string, double> corners = {{"typical", 27.0}, {"slow", 125.0}, {"fast", -40.0}};
-    auto found = corners.find(parameters.corner);
-    if (found == corners.end())
-        throw UsageError("corner '" + parameters.corner + "' has no known temperature; give --temp");
-    return found->second + 273.15;
+    if (!arguments.has("temp"))
+        throw UsageError("analyse needs --temp, the temperature of the block runs in C");
+    double celsius = arguments.number("temp");
+    if (celsius < spec_temp_low_c || celsius > spec_temp_high_c)
+        throw UsageError("--temp " + arguments.text("temp") + " C is outside the specification's range of -40 to 125 C");
+    return celsius + 273.15;
 }
 
 // Search every channel, keeping the band and trim that each locks with
@@ -501,7 +506,7 @@ int run_analyse(int argc, char** argv)
         throw UsageError("--noise needs the jitter, which --no-jitter leaves out");
     else
         parameters.require({"pushing"});
-    double temp_k = temperature_kelvin(parameters, arguments);
+    double temp_k = temperature_kelvin(arguments);
 
     NoiseInputs noise;
     noise.ring_f0_hz = parameters.ring_f0;

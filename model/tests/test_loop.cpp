@@ -653,7 +653,7 @@ TEST(analyse_refuses_figures_of_a_failed_channel)
     // Band 7 tops out at 765 MHz at the fast clamp, so N = 16 fails its calibration
     std::string params = write_file("short.params", stepped_bands(200e6, 340e6));
     std::string printed;
-    CHECK(run_command("analyse " + params, &printed) != 0);
+    CHECK(run_command("analyse " + params + " --temp 27", &printed) != 0);
     CHECK_NEAR(figure(printed, "channel_16_cal_fail"), 1, 0);
     CHECK(std::isnan(figure(printed, "channel_16_bw_mhz")));
     CHECK(std::isnan(figure(printed, "bw_min_mhz")));
@@ -661,7 +661,7 @@ TEST(analyse_refuses_figures_of_a_failed_channel)
     CHECK(figure(printed, "channel_12_bw_mhz") > 0.0);
 
     // With the gain that reaches every channel, every figure is given
-    CHECK(run_command("analyse " + write_file("full.params", stepped_bands(700e6, 540e6)), &printed) == 0);
+    CHECK(run_command("analyse " + write_file("full.params", stepped_bands(700e6, 540e6)) + " --temp 27", &printed) == 0);
     CHECK(figure(printed, "bw_min_mhz") > 0.0);
     CHECK(figure(printed, "bw_max_mhz") >= figure(printed, "bw_min_mhz"));
     CHECK(figure(printed, "jitter_ps") > 0.0);
@@ -681,8 +681,8 @@ TEST(analyse_without_jitter_needs_no_ring_noise)
             kept += line + "\n";
     std::string params = write_file("quiet.params", kept);
     std::string printed;
-    CHECK(run_command("analyse " + params, &printed) != 0);
-    CHECK(run_command("analyse " + params + " --no-jitter", &printed) == 0);
+    CHECK(run_command("analyse " + params + " --temp 27", &printed) != 0);
+    CHECK(run_command("analyse " + params + " --temp 27 --no-jitter", &printed) == 0);
     CHECK(figure(printed, "bw_min_mhz") > 0.0);
     CHECK(figure(printed, "supply_jitter_pp_ps") > 0.0);
     CHECK(std::isnan(figure(printed, "jitter_ps")));
@@ -690,9 +690,37 @@ TEST(analyse_without_jitter_needs_no_ring_noise)
 
     // The same channels as with the noise
     std::string full;
-    CHECK(run_command("analyse " + write_file("full.params", text), &full) == 0);
+    CHECK(run_command("analyse " + write_file("full.params", text) + " --temp 27", &full) == 0);
     CHECK_NEAR(figure(printed, "bw_max_mhz"), figure(full, "bw_max_mhz"), 0);
     CHECK_NEAR(figure(printed, "pm_min_deg"), figure(full, "pm_min_deg"), 0);
+}
+
+TEST(analyse_takes_the_temperature_given)
+{
+    if (command_path.empty())
+        throw TestFailure("no lanemodel path given");
+
+    // Read the filter resistor's noise hot and cold, on a corner named slow
+    // Its power goes as the absolute temperature, so the jitter goes as its square root.
+    std::string text = stepped_bands(700e6, 540e6);
+    text.replace(text.find("corner typical"), 14, "corner slow");
+    std::string params = write_file("slow.params", text);
+    std::string hot, cold;
+    CHECK(run_command("analyse " + params + " --temp 125", &hot) == 0);
+    CHECK(run_command("analyse " + params + " --temp -40", &cold) == 0);
+    double ratio = figure(hot, "jitter_resistor_ps") / figure(cold, "jitter_resistor_ps");
+    CHECK_NEAR(ratio, std::sqrt(398.15 / 233.15), 1e-6);
+    CHECK_NEAR(figure(hot, "jitter_ring_ps"), figure(cold, "jitter_ring_ps"), 0);
+
+    // Fail with no temperature, a garbled one, or one outside the specification's range
+    std::string printed;
+    CHECK(run_command("analyse " + params, &printed) != 0);
+    CHECK(run_command("analyse " + params + " --no-jitter", &printed) != 0);
+    CHECK(run_command("analyse " + params + " --temp hot", &printed) != 0);
+    CHECK(run_command("analyse " + params + " --temp", &printed) != 0);
+    CHECK(run_command("analyse " + params + " --temp 398.15", &printed) != 0);
+    CHECK(run_command("analyse " + params + " --temp -41", &printed) != 0);
+    CHECK(std::isnan(figure(printed, "bw_min_mhz")));
 }
 
 }  // namespace

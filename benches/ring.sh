@@ -35,6 +35,60 @@ plateau_stimulus() {
   ring_stimulus "$out" "$vctrl_pwl" "${band_pwl[0]}" "${band_pwl[1]}" "${band_pwl[2]}"
 }
 
+# Schedule probe plateaus "band vctrl settle window" back to back, each settle times SCALE and each window at
+# least four of the periods in PERIODS, one line a plateau
+probe_schedule() {
+  local plateaus=$1 scale=$2 periods=$3
+  awk -v scale="$scale" 'NR == FNR { period[FNR] = $1; next }
+    {
+      settle = $3 * scale; window = $4
+      if (4 * period[FNR] > window) window = 4 * period[FNR]
+      printf "%d %s %.4e %.4e %.4e\n", $1, $2, t, t + settle, t + settle + window
+      t += settle + window
+    }' "$periods" "$plateaus"
+}
+
+# Read the mean ring period of each plateau of a schedule, 0 where it has fewer than three edges
+probe_periods() {
+  local data=$1 schedule=$2 band vctrl start from to text
+  while read -r band vctrl start from to; do
+    if text=$("$measure" freq "$data" ring_diff --threshold 0 --from "$from" --to "$to" 2> /dev/null) \
+      || text=$("$measure" freq "$data" ring_diff --threshold 0 --from "$start" --to "$to" 2> /dev/null); then
+      printf '%s\n' "$text" | awk '$1 == "freq_hz" && $3 > 0 { printf "%.4e\n", 1 / $3; found = 1 } END { if (!found) print 0 }'
+    else
+      echo 0
+    fi
+  done < "$schedule"
+}
+
+# Probe plateaus until every one rings steadily, in at most four tries
+# RUN NAME SCHEDULE simulates a try and READ NAME succeeds only where every plateau rang steadily. Each try doubles
+# every plateau's settling and holds each window for at least four periods of the ring that the last try read
+# there, so the probe follows the slowest ring of the corner. At sf, 1.71 V and -40 C band 7 starts only after about
+# 60 ns, and band 0 at the window's slow end still drifts from an 18 to a 15 ns period 90 ns after the band change.
+# The try that succeeds is copied to NAME.schedule, NAME.dat and NAME.table.
+probe_until_steady() {
+  local name=$1 plateaus=$2 run=$3 read=$4 try scale=1 periods=$SIGNOFF_DIR/$1.periods
+  awk '{ print 0 }' "$plateaus" > "$periods"
+  for try in 1 2 3 4; do
+    probe_schedule "$plateaus" "$scale" "$periods" > "$SIGNOFF_DIR/${name}_$try.schedule"
+    "$run" "${name}_$try" "$SIGNOFF_DIR/${name}_$try.schedule"
+    if "$read" "${name}_$try"; then
+      for part in schedule dat table; do
+        cp "$SIGNOFF_DIR/${name}_$try.$part" "$SIGNOFF_DIR/$name.$part"
+      done
+      echo "bench: $name rang steadily at every plateau on try $try, settling $scale times the first" >&2
+      echo "${name}_tries = $try"
+      return 0
+    fi
+    echo "bench: $name try $try left a plateau without a steady ring; settling twice as long" >&2
+    probe_periods "$SIGNOFF_DIR/${name}_$try.dat" "$SIGNOFF_DIR/${name}_$try.schedule" > "$periods"
+    scale=$((scale * 2))
+  done
+  echo "bench: $name found no steady ring at every plateau in four tries" >&2
+  exit 1
+}
+
 ring_plateau_deck() {
   local name=$1 schedule=$2 stop=$3 step=$4 stimulus=$SIGNOFF_DIR/$1_stimulus.sp
   plateau_stimulus "$schedule" "$stimulus"
@@ -74,6 +128,17 @@ ring_plateau_frequencies() {
   }
 }
 
+# Run one try of the ring probe at 20 ps
+ring_probe_run() {
+  ring_plateau_deck "$1" "$2" "$(awk 'END { printf "%.4e", $5 }' "$2")" 20p
+}
+
+# Measure one try of the ring probe, failing where a plateau has no steady ring
+ring_probe_steady() {
+  "$measure" ring_plateaus "$SIGNOFF_DIR/$1.dat" "$SIGNOFF_DIR/$1.schedule" --ring ring_diff --vctrl 'v(vctrl)' \
+    --threshold 0 --out "$SIGNOFF_DIR/$1.table" > /dev/null 2> "$SIGNOFF_DIR/$1.measure"
+}
+
 # Ring frequency table over every band, the control window and the preset
 # The clock path runs once: each band:vctrl point is a plateau measured after it settles, so the start-up is paid once.
 # A short run of the fastest point sets the time step to 51 steps of its cycle, which drifts up by 0.1% later on.
@@ -85,11 +150,10 @@ measure_ring_table() {
 
   # Probe the slowest band at both window ends, then the fastest point
   # The ring starts near 30 ns at typical and 45 ns at ss, 1.71 V and -40 C, where band 0 runs near 85 MHz at the
-  # slow end and still drifts by 1% at 70 ns, so the first plateau settles for 90 ns and holds 30 ns.
-  printf '0 %s 0 9e-8 1.2e-7\n0 %s 1.2e-7 1.3e-7 1.37e-7\n7 %s 1.37e-7 1.47e-7 1.53e-7\n' "$high" "$low" "$low" \
-    > "$SIGNOFF_DIR/ring_probe.schedule"
-  ring_plateau_deck ring_probe "$SIGNOFF_DIR/ring_probe.schedule" 153n 20p
-  ring_plateau_frequencies "$SIGNOFF_DIR/ring_probe.dat" "$SIGNOFF_DIR/ring_probe.schedule" "$SIGNOFF_DIR/ring_probe.table"
+  # slow end and still drifts by 1% at 70 ns, so the first plateau settles for 90 ns and holds 30 ns. Slower
+  # corners lengthen the plateaus try by try.
+  printf '0 %s 9e-8 3e-8\n0 %s 1e-8 7e-9\n7 %s 1e-8 6e-9\n' "$high" "$low" "$low" > "$SIGNOFF_DIR/ring_probe.plateaus"
+  probe_until_steady ring_probe "$SIGNOFF_DIR/ring_probe.plateaus" ring_probe_run ring_probe_steady
   local slow_high slow_low
   read -r slow_high slow_low fastest < <(awk '{ f[NR] = $3 } END { print f[1], f[2], f[3] }' "$SIGNOFF_DIR/ring_probe.table")
   step=$(awk -v f="$fastest" 'BEGIN { printf "%.3e", 1 / (51 * f) }')

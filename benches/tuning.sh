@@ -63,7 +63,7 @@ tuning_deck() {
     echo "bench: plateaus of $name failed" >&2
     exit 1
   }
-  [ "$name" = tuning_probe ] || awk -v name="$name" '$3 == 0 { printf "bench: %s: band %d at %s V has no steady ring\n", name, $1, $2 }
+  [ "${name#tuning_probe}" != "$name" ] || awk -v name="$name" '$3 == 0 { printf "bench: %s: band %d at %s V has no steady ring\n", name, $1, $2 }
     $3 > 0 && $4 == 0 { printf "bench: %s: band %d at %s V gives no output at half the ring\n", name, $1, $2 }' \
     "$SIGNOFF_DIR/$name.table" >&2
 }
@@ -114,10 +114,16 @@ tuning_schedule() {
 # the table at typical), and the estimate is cut by a further 5%. Only the ring's frequencies are used, so the
 # probe's short windows may leave the output undivided. At ss, 1.71 V and -40 C the ring starts only after about
 # 45 ns, band 0 runs at about 72 MHz at the slow end and takes 40 ns to settle after the band change, so the
-# slow-end windows hold four of its periods.
-printf '7 %s 0 7e-8 1e-7\n0 %s 1e-7 1.4e-7 2e-7\n0 %s 2e-7 2.08e-7 2.14e-7\n7 %s 2.14e-7 2.2e-7 2.24e-7\n' \
-  "$high" "$high" "$low" "$low" > "$SIGNOFF_DIR/tuning_probe.schedule"
-tuning_deck tuning_probe "$SIGNOFF_DIR/tuning_probe.schedule" 25p "$SIGNOFF_TEMP"
+# slow-end windows hold four of its periods. Slower corners lengthen the plateaus try by try.
+printf '7 %s 7e-8 3e-8\n0 %s 4e-8 6e-8\n0 %s 8e-9 6e-9\n7 %s 6e-9 4e-9\n' "$high" "$high" "$low" "$low" \
+  > "$SIGNOFF_DIR/tuning_probe.plateaus"
+probe_run() {
+  tuning_deck "$1" "$2" 25p "$SIGNOFF_TEMP"
+}
+probe_steady() {
+  awk '$3 == 0 { unsteady = 1 } END { exit unsteady }' "$SIGNOFF_DIR/$1.table"
+}
+probe_until_steady tuning_probe "$SIGNOFF_DIR/tuning_probe.plateaus" probe_run probe_steady
 read -r slow_high fast_high fast_low slow_low < <(awk '
   { f[$1 " " ($2 + 0 > 0.45 ? "high" : "low")] = $3 }
   END { print f["0 high"], f["7 high"], f["7 low"], f["0 low"] }' "$SIGNOFF_DIR/tuning_probe.table")

@@ -1,7 +1,8 @@
 # Quadrature lane clock PLL
 
 CONFIG = signoff/lanepll.toml
-DRAWN = signoff/qdiv.toml
+# Every other configuration in signoff/, such as the drawn divider's and the crossings', but not the included limits
+OTHERS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 CORNER ?= typical
 SIM = signoff sim $(CONFIG)
@@ -50,6 +51,14 @@ monitor-crossings: all
 	bash benches/crossing.sh fs-cold fs high high 1.71 -40 monitor $(FCLK)
 	bash benches/crossing.sh fs-hot fs low low 1.71 125 monitor $(FCLK)
 
+# Shortest bench of every block once at every crossing, at most two ngspice runs at once, in build/crossing
+# CROSSINGS="sf-cold fs-hot" and BENCHES="pump fbdiv" pick some of them, and SLOTS=1 runs one at a time.
+CROSSINGS ?=
+BENCHES ?=
+SLOTS ?= 2
+crossings: all layout
+	CROSSINGS="$(CROSSINGS)" BENCHES="$(BENCHES)" SLOTS="$(SLOTS)" bash benches/crossings.sh
+
 # Logic bench, with no corner
 logic: all
 	$(SIM) logic --out build/sim/logic -j 1
@@ -61,16 +70,21 @@ bringup: all
 # Unit tests, then the whole sign-off
 # The sign-off gives each fault an equal share of its cores, so one core more than the machine has lets the three
 # corners of each fault run side by side. More jobs than that slow every run: at three a core each took 45% more CPU.
-# The drawn divider's own configuration runs beside the loop's on two more jobs, and its report follows.
+# The other configurations run one after another beside the loop's on two more jobs, and their reports follow.
 check: test layout
 	status=0; \
-	signoff run $(DRAWN) -j 2 > build/drawn-check.log 2>&1 & drawn=$$!; \
+	( failed=0; \
+	  for config in $(OTHERS); do \
+	    echo "check: signoff run $$config -j 2"; \
+	    signoff run $$config -j 2 || failed=1; \
+	  done; \
+	  exit $$failed ) > build/others-check.log 2>&1 & others=$$!; \
 	signoff run $(CONFIG) -j $$(( $$(nproc) + 1 )) || status=1; \
-	wait $$drawn || status=1; \
-	cat build/drawn-check.log; \
+	wait $$others || status=1; \
+	cat build/others-check.log; \
 	exit $$status
 
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test layout tuning temperature fbdiv ripple pump refstop qdiv model settle loop monitor monitor_path monitor-crossings logic bringup check clean
+.PHONY: all rtl-test test layout tuning temperature fbdiv ripple pump refstop qdiv model settle loop monitor monitor_path monitor-crossings crossings logic bringup check clean

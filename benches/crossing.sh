@@ -2,16 +2,33 @@
 # One bench at a process, supply and temperature outside the sign-off's corners
 # The sign-off's three corners are locked, and its --at settings change only vdd, temp and row parameters, so the
 # sf and fs crossings need a corner of their own. This script writes the kit's corner header as the sign-off does,
-# joins the bench's schematic cells, sets the bench's environment and runs its command. It judges no row: the bench's
-# figures are printed and kept in the run folder.
+# joins the bench's cells, sets the bench's environment and runs its command. It judges no row: the bench's figures
+# are printed and kept in the run folder.
+# A drawn cell (qdiv) is joined from its extracted netlist, which `signoff extract` writes from the cell's own
+# configuration signoff/CELL.toml, the same capacitance-only netlist that the sign-off simulates. Every other cell is
+# joined from its schematic.
 set -euo pipefail
 
-if [ $# -lt 7 ]; then
-  echo "usage: bash benches/crossing.sh NAME PROCESS RES CAP VDD TEMP BENCH [FCLK]" >&2
+if [ $# -lt 7 ] || [ $# -gt 8 ]; then
+  echo "usage: bash benches/crossing.sh NAME PROCESS RES CAP VDD TEMP BENCH [FCLK | PARAMETER=VALUE]" >&2
   echo "  for example: bash benches/crossing.sh sf-cold sf high low 1.71 -40 monitor 400e6" >&2
+  echo "           or: bash benches/crossing.sh sf-cold sf high high 1.71 -40 qdiv fin=800e6" >&2
   exit 2
 fi
-name=$1 process=$2 res=$3 cap=$4 vdd=$5 temp=$6 bench=$7 fclk=${8:-}
+name=$1 process=$2 res=$3 cap=$4 vdd=$5 temp=$6 bench=$7 parameter= value=
+
+# Take a bare row parameter as the clock of bench monitor
+if [ $# -eq 8 ]; then
+  case "$8" in
+    fclk=* | fin=*) parameter=${8%%=*} value=${8#*=} ;;
+    *=*) echo "crossing: unknown row parameter ${8%%=*}" >&2; exit 2 ;;
+    *) parameter=fclk value=$8 ;;
+  esac
+  if ! awk -v x="$value" 'BEGIN { exit !(x + 0 > 0) }'; then
+    echo "crossing: $parameter must be a positive number, not '$value'" >&2
+    exit 2
+  fi
+fi
 root=$PWD
 config=$root/signoff/lanepll.toml
 kit=$PDK_ROOT/sky130A/libs.tech/combined
@@ -38,15 +55,15 @@ if [ -z "$command" ] || [ -z "$cells" ]; then
   echo "crossing: bench $bench has no command or cells in $config" >&2
   exit 2
 fi
+drawn=()
 for cell in $cells; do
   if grep -A2 '^\[\[cell\]\]' "$config" | grep -q "^name = \"$cell\""; then
-    echo "crossing: $cell is drawn, and this script joins schematics only" >&2
-    exit 2
+    drawn+=("$cell")
   fi
 done
 
 # Lay out the run folder
-run=$root/build/crossing/$name/$bench${fclk:+-$fclk}
+run=$root/build/crossing/$name/$bench${value:+-$value}
 rm -rf "$run"
 mkdir -p "$run/spice"
 echo "crossing: $bench at $process, R $res, C $cap, $vdd V, $temp C in $run" >&2
@@ -81,7 +98,9 @@ fi
   echo ".option seed=1"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  [ -n "$fclk" ] && echo ".param fclk=$fclk"
+  if [ -n "$parameter" ]; then
+    echo ".param $parameter=$value"
+  fi
 } > "$run/header.spice"
 while read -r include; do
   if [ ! -e "$include" ]; then
@@ -90,13 +109,39 @@ while read -r include; do
   fi
 done < <(sed -n 's/^\.include //p' "$run/header.spice")
 
-# Join the cells
+# Extract each drawn cell through its own configuration
+# Runs beside each other share build/extracted, so one extraction runs at a time and its netlist is copied at once.
+for cell in "${drawn[@]}"; do
+  if [ ! -e "$root/signoff/$cell.toml" ]; then
+    echo "crossing: $cell is drawn but has no configuration signoff/$cell.toml to extract it" >&2
+    exit 2
+  fi
+  echo "crossing: extracting $cell through signoff/$cell.toml" >&2
+  if ! flock "$root/build/extracted.lock" bash -c "signoff extract signoff/$cell.toml $cell > '$run/extract-$cell.log' 2>&1 \
+      && cp build/extracted/$cell.spice '$run/$cell.extracted.spice'"; then
+    echo "crossing: extraction of $cell failed, see $run/extract-$cell.log" >&2
+    exit 1
+  fi
+  if ! grep -q "^\.subckt $cell " "$run/$cell.extracted.spice"; then
+    echo "crossing: the extracted netlist of $cell has no subcircuit $cell" >&2
+    exit 1
+  fi
+done
+
+# Join the cells, the drawn ones extracted and the others from their schematics
 {
   echo "* The cells of bench $bench"
   for cell in $cells; do
-    cat "$root/circuits/$cell.spice"
+    if [[ " ${drawn[*]} " == *" $cell "* ]]; then
+      echo "* $cell, extracted from its layout by signoff extract"
+      cat "$run/$cell.extracted.spice"
+    else
+      echo "* $cell, schematic"
+      cat "$root/circuits/$cell.spice"
+    fi
   done
 } > "$run/cells.spice"
+echo "crossing: cells ${drawn[*]:+${drawn[*]} extracted, }others from their schematics" >&2
 
 # Start ngspice as the sign-off does
 cat > "$run/spice/.spiceinit" << EOF
@@ -112,5 +157,12 @@ EOF
 export SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice SIGNOFF_DIR=$run SIGNOFF_CORNER=$name
 export SIGNOFF_PROCESS=$process SIGNOFF_RES=$res SIGNOFF_CAP=$cap SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp SIGNOFF_SEED=
 export SPICE_USERINIT_DIR=$run/spice
-[ -n "$fclk" ] && export SIGNOFF_FCLK=$fclk
+if [ -n "$parameter" ]; then
+  export "SIGNOFF_${parameter^^}=$value"
+fi
 bash -e -o pipefail -c "$command" | tee "$run/figures.txt"
+
+# Report the CPU seconds of the whole run, extraction included
+times > "$run/crossing.times"
+awk -v run="$run" 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] }
+  printf "crossing: %s took %.0f CPU seconds\n", run, total }' "$run/crossing.times" | tee "$run/cpu.txt" >&2

@@ -7,7 +7,8 @@
 # A drawn cell (qdiv) is joined from its extracted netlist, which `signoff extract` writes from the cell's own
 # configuration signoff/CELL.toml, the same capacitance-only netlist that the sign-off simulates. Every other cell is
 # joined from its schematic.
-set -euo pipefail
+set -Eeuo pipefail
+trap 'echo "crossing: stopped on line $LINENO of benches/crossing.sh" >&2' ERR
 
 if [ $# -lt 7 ] || [ $# -gt 8 ]; then
   echo "usage: bash benches/crossing.sh NAME PROCESS RES CAP VDD TEMP BENCH [FCLK | PARAMETER=VALUE]" >&2
@@ -128,6 +129,22 @@ for cell in "${drawn[@]}"; do
   fi
 done
 
+# Print the kit's standard cells that a schematic instantiates, as the sign-off joins them
+standard_cells() {
+  local library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice names
+  names=$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' "$1" | sort -u | tr '\n' ' ' || true)
+  [ -n "$names" ] || return 0
+  awk -v names=" $names" '
+    tolower($1) == ".subckt" { keep = index(names, " " $2 " ") > 0; if (keep) found[$2] = 1 }
+    keep { print }
+    tolower($1) == ".ends" { keep = 0 }
+    END { n = split(names, list, " "); for (i = 1; i <= n; i++) if (!(list[i] in found)) { print "missing " list[i] > "/dev/stderr"; bad = 1 }; exit bad }' \
+    "$library" || {
+    echo "crossing: the kit's standard cells lack a cell that $(basename "$1") instantiates" >&2
+    exit 1
+  }
+}
+
 # Join the cells, the drawn ones extracted and the others from their schematics
 {
   echo "* The cells of bench $bench"
@@ -137,6 +154,7 @@ done
       cat "$run/$cell.extracted.spice"
     else
       echo "* $cell, schematic"
+      standard_cells "$root/circuits/$cell.spice"
       cat "$root/circuits/$cell.spice"
     fi
   done

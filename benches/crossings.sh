@@ -60,7 +60,7 @@ if [ ${#runs[@]} -eq 0 ]; then
 fi
 mkdir -p "$root/build/crossing"
 summary=$root/build/crossing/summary.txt
-: > "$summary"
+echo "# crossings ${CROSSINGS:-all}, benches ${BENCHES:-all}" >> "$summary"
 echo "crossings: ${#runs[@]} runs, at most $slots ngspice runs at once"
 
 # Wait for the next run to end and record it
@@ -106,6 +106,7 @@ while [ ${#weight[@]} -gt 0 ]; do
   reap
 done
 
-# Report every run, and fail if any stopped
-echo "crossings: $(grep -c '^ran' "$summary") ran, $(grep -c '^stopped' "$summary") stopped, listed in $summary"
-! grep -q '^stopped' "$summary"
+# Report every run of this call, and fail if any stopped
+finished=$(awk '/^#/ { n = NR } { line[NR] = $0 } END { for (i = n + 1; i <= NR; i++) print line[i] }' "$summary")
+echo "crossings: $(grep -c '^ran' <<< "$finished") ran, $(grep -c '^stopped' <<< "$finished") stopped, listed in $summary"
+! grep -q '^stopped' <<< "$finished"

@@ -226,32 +226,57 @@ ring_alone_elements() {
 }
 
 # Period of the ring alone at one band and control voltage, over the last 10 ns of a run to STOP
-# The period still drifts by a few tenths of a percent until about 80 ns.
+# The period still drifts by a few tenths of a percent until about 80 ns. Where the last 10 ns hold fewer than three
+# edges, the period is read over the last four periods instead, and where the run's second half holds fewer than
+# five edges, the run is repeated at twice the length, at most three runs. At sf, 1.71 V and -40 C band 1 at the
+# preset runs at 292 MHz, which puts three edges in 10 ns only by chance.
 ring_alone_period() {
-  local band=$1 vctrl=$2 stop=$3 frequency
-  {
-    echo "* Ring period at $SIGNOFF_CORNER"
-    echo ".include \"$SIGNOFF_HEADER\""
-    echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".options method=trap klu"
-    ring_alone_elements "$band" "$vctrl" "pwl(0 0 1n 0 1.1n {vdd})"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "set numdgt=12"
-    echo "save v(p0) v(n0)"
-    echo "tran 20p $stop 0 20p"
-    echo "rusage all"
-    echo "let ring_diff = v(p0) - v(n0)"
-    echo "wrdata $SIGNOFF_DIR/ring_period.dat ring_diff"
-    echo ".endc"
-    echo ".end"
-  } > "$SIGNOFF_DIR/ring_period.sp"
-  run_deck "$SIGNOFF_DIR/ring_period.sp" >&2
-  ring_cpu ring_period
-  frequency=$(figure freq_hz "$("$measure" freq "$SIGNOFF_DIR/ring_period.dat" ring_diff --threshold 0 --from "$(awk -v t="$stop" 'BEGIN { print t - 10e-9 }')" --to "$stop")") || exit 1
-  awk -v f="$frequency" 'BEGIN { printf "%.6e", 1 / f }'
+  local band=$1 vctrl=$2 stop=$3 try text edges from
+  for try in 1 2 3; do
+    {
+      echo "* Ring period at $SIGNOFF_CORNER"
+      echo ".include \"$SIGNOFF_HEADER\""
+      echo ".include \"$SIGNOFF_NETLIST\""
+      echo ".options method=trap klu"
+      ring_alone_elements "$band" "$vctrl" "pwl(0 0 1n 0 1.1n {vdd})"
+      echo ".control"
+      echo "set num_threads=1"
+      echo "set wr_singlescale"
+      echo "set wr_vecnames"
+      echo "set numdgt=12"
+      echo "save v(p0) v(n0)"
+      echo "tran 20p $stop 0 20p"
+      echo "rusage all"
+      echo "let ring_diff = v(p0) - v(n0)"
+      echo "wrdata $SIGNOFF_DIR/ring_period.dat ring_diff"
+      echo ".endc"
+      echo ".end"
+    } > "$SIGNOFF_DIR/ring_period.sp"
+    run_deck "$SIGNOFF_DIR/ring_period.sp" >&2
+    ring_cpu ring_period
+
+    # Read the last 10 ns, or else the last four periods
+    if text=$("$measure" freq "$SIGNOFF_DIR/ring_period.dat" ring_diff --threshold 0 \
+        --from "$(awk -v t="$stop" 'BEGIN { print t - 10e-9 }')" --to "$stop" 2> /dev/null); then
+      break
+    fi
+    edges=$("$measure" edges "$SIGNOFF_DIR/ring_period.dat" ring_diff --threshold 0 \
+      --from "$(awk -v t="$stop" 'BEGIN { print t / 2 }')" --to "$stop" 2> /dev/null || true)
+    if [ "$(printf '%s\n' "$edges" | grep -c .)" -ge 5 ]; then
+      from=$(printf '%s\n' "$edges" | tail -n 5 | head -n 1 | awk '{ printf "%.6e", $1 - 1e-12 }')
+      echo "bench: fewer than three ring edges in the last 10 ns at $SIGNOFF_CORNER, so the period is read from $from s" >&2
+      text=$("$measure" freq "$SIGNOFF_DIR/ring_period.dat" ring_diff --threshold 0 --from "$from" --to "$stop") || exit 1
+      break
+    fi
+    text=
+    stop=$(awk -v t="$stop" 'BEGIN { printf "%.4e", 2 * t }')
+    echo "bench: the ring alone gave fewer than five edges in its second half, so it runs again to $stop s" >&2
+  done
+  if [ -z "$text" ]; then
+    echo "bench: the ring alone at band $band and $vctrl V gave no period in three runs" >&2
+    exit 1
+  fi
+  figure freq_hz "$text" | awk '{ printf "%.6e", 1 / $1 }'
 }
 
 # Ring noise inputs for the phase-noise estimate

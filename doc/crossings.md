@@ -1,11 +1,110 @@
 # Crossings
 
-The three sign-off corners pair slow process with 125 °C and fast process with −40 °C, so two points inside the specification's ranges are never reached by them. At the cold crossing (ss, 1.71 V, −40 °C, high R and C) the thresholds of the ring's lvt loads rise, and the loads run at their least overdrive. At the hot crossing (ff, 1.71 V, 125 °C, low R and C) the devices are fast but the supply is low. You run a bench at a crossing with the corner and the `at` settings, for example:
+The three sign-off corners pair slow process with 125 °C and fast process with −40 °C, so most points inside the specification's ranges (1.8 V ± 5%, −40 to 125 °C, every process corner, R and C at either extreme) are never reached by them. At the cold crossing (ss, 1.71 V, −40 °C, high R and C) the thresholds of the ring's lvt loads rise, and the loads run at their least overdrive. At the hot crossing (ff, 1.71 V, 125 °C, low R and C) the devices are fast but the supply is low. The skewed processes sf and fs shift the n and p devices apart. You run a bench at a crossing of supply and temperature with the corner and the `at` settings, for example:
 
     make ripple CORNER=slow AT="vdd=1.71 temp=-40"
     make ripple CORNER=fast AT="vdd=1.71 temp=125"
 
-CI reads the cold crossing through the rows named `*_cold_crossing` in signoff/lanepll.toml: the pump's trim steps, the tuning rows, the band picked cold and read hot, the ripple run and the monitor. It also reads the monitor at tt, 1.71 V, −40 °C (row monitor_error_typical_cold). The settling run and the hot crossing are run outside CI and recorded here. Every figure is from ngspice runs of the schematic, with the extracted divider, through `signoff sim` one bench at a time.
+The `at` settings cannot change the process, so the other crossings run through `make crossings` or through signoff/crossings.toml, described below.
+
+CI reads the cold crossing through the rows named `*_cold_crossing` in signoff/lanepll.toml: the pump's trim steps, the tuning rows, the band picked cold and read hot, the ripple run and the monitor. It also reads the monitor at tt, 1.71 V, −40 °C (row monitor_error_typical_cold), and the tuning rows at three process crossings through signoff/crossings.toml. Every figure in this document comes from ngspice runs of the schematic blocks with the extracted divider, unless a table says otherwise.
+
+## Running the crossings
+
+`make crossings` runs the shortest bench of every block once at every crossing, one ngspice thread a run and at most two runs at once. Bench model runs its pump and ring decks side by side, so it runs alone. Every crossing is at 1.71 V. R and C are high when cold and low when hot, whatever the process, and two more crossings set the passives against the transistors.
+
+| Crossing | Process | R and C | Temperature (°C) |
+|---|---|---|---|
+| ss-cold | ss | high | −40 |
+| tt-cold | tt | high | −40 |
+| sf-cold | sf | high | −40 |
+| fs-cold | fs | high | −40 |
+| ss-hot | ss | low | 125 |
+| tt-hot | tt | low | 125 |
+| sf-hot | sf | low | 125 |
+| fs-hot | fs | low | 125 |
+| ff-hot | ff | low | 125 |
+| ss-cold-rclow | ss | low | −40 |
+| ff-hot-rchigh | ff | high | 125 |
+
+| Block | Bench | Row parameter |
+|---|---|---|
+| Ring and clock path | tuning | |
+| Divider | qdiv | fin 600 and 800 MHz, one run each, no mismatch |
+| Feedback divider | fbdiv | |
+| Pump | pump | |
+| Ripple (ring with pump and filter) | ripple | |
+| Reference stop | refstop | |
+| Monitor | monitor | fclk 400 MHz |
+| Loop model | model | |
+
+CROSSINGS and BENCHES pick some of them, for example `make crossings CROSSINGS="sf-cold fs-hot" BENCHES="pump fbdiv"`, and SLOTS=1 runs one at a time. Each run goes through benches/crossing.sh, which writes the kit's corner header as the sign-off does, joins the bench's cells and runs the bench's command with the sign-off's environment. The drawn divider is joined from the netlist that `signoff extract signoff/qdiv.toml qdiv` writes, the same capacitance-only extraction that the sign-off simulates, and every other block from its schematic with the kit's standard cells that it instantiates. A run's figures, decks and logs are in build/crossing/CROSSING/BENCH (BENCH-400e6 and the like where a row parameter is set), its log beside that folder, and build/crossing/summary.txt lists which runs ran to the end and which stopped. The script judges no row, so you read each figure against the specification's limit here.
+
+A tuning run at sf-cold through benches/crossing.sh (build/crossing/sf-cold/tuning) gave every figure of the `signoff sim` run of signoff/crossings.toml at sf_cold (below) to the last digit, so the two paths build the same decks. The pump's trim step error at ss-cold (0.6993%) is the figure of the `signoff sim` run at the cold crossing in the table further down.
+
+## Crossings configuration
+
+signoff/crossings.toml holds corners of its own, fs_hot (fs, 1.71 V, 125 °C, R and C low), sf_cold (sf, 1.71 V, −40 °C, R and C high) and ff_hot (ff, 1.71 V, 125 °C, R and C low), and the tuning rows with the specification's limits. `make check` runs it after signoff/qdiv.toml on two jobs beside the loop's configuration, and .ci/run expects one verdict from every configuration in signoff/ except the included limits files. You run one corner with `signoff sim signoff/crossings.toml tuning --corner sf_cold --out build/sim/tuning-sf_cold -j 1`.
+
+The three runs below (run folders build/sim/tuning-sf_cold, tuning-fs_hot and tuning-ff_hot) are on the circuits of commit 9c9709a, with the divider extracted.
+
+| Row | Limit | sf_cold | fs_hot | ff_hot |
+|---|---|---|---|---|
+| range_low (MHz) | at most 300 | 38.3 | not measured | 232.7 |
+| range_high (MHz) | at least 400 | 460.4 | not measured | 760.1 |
+| band_overlap (MHz) | at least 10 | 281.7 | not measured | 94.6 |
+| top_band_reach (MHz) | at least 820 | 835.5 | not measured | 1462.4 |
+| channel_reach (channels missed) | 0 | 0 | not measured | 0 |
+| Least distance of a lock point from the window's ends (mV) | | 69.9 | | 180.6 |
+| Points without a divided output, of 56 | | 2 | 43 | 5 |
+| Probe tries | | 2 | 1 | 1 |
+| CPU (s) | | 355 | 164 | 177 |
+
+At sf_cold the ring's probe needed a second try. The first try's windows (the bench's earlier fixed probe) read band 7 at the window's slow end while the ring was still starting, which it did only after about 65 ns, and band 0 there drifted from an 18.3 to a 14.6 ns period over the 90 ns after the band change. With twice the settling the probe reads band 0 from 69.3 to 443.4 MHz and band 7 from 116.8 to 919.9 MHz. Every band then rings steadily at every point of the sweep, and only band 0 and band 7 at 0.96 V (69.4 and 116.2 MHz of ring) give no output at half the ring, as at ss, 1.71 V and −40 °C.
+
+At fs_hot every point of the sweep rings steadily, from 373 MHz (band 0 at 0.96 V) to 1457 MHz (band 7 at 0.45 V), but the divider gives an output at half the ring at only 13 of the 56 points. These are bands 0 and 1 from 0.45 to 0.654 V, band 2 from 0.45 to 0.7125 V, band 3 at 0.552 and 0.7125 V and band 4 at 0.552 V, a ring of 554 to 1066 MHz. Band 4 keeps a single divided point, so the bench stops in its coverage measurement and no row is measured there. signoff/pending lists the five rows under `crossings:spec:ROW` until the divider holds at fs_hot.
+
+ff_hot gives the figures of the hot crossing that bench tuning gave through `--at` at fast, to the first decimal (table below).
+
+The three runs add about 700 CPU seconds (12 CPU-minutes) to CI. Two of them run at once after the drawn divider's configuration, so they take about 6 minutes of wall time on two jobs, well inside the loop's configuration, which bounds CI at 41 to 56 minutes. Once the divider divides at fs_hot, that run will take about as long as the one at ff_hot.
+
+## Block runs at every crossing
+
+Runs of `make crossings BENCHES=pump` and `make crossings BENCHES="fbdiv refstop"` on the circuits of commit 9c9709a, schematic blocks. The pump's row limit is 2%, and bench fbdiv counts frames of the wrong length over all five ratios and a ratio change (row divider_ratio, 0). CPU is that of the whole run.
+
+| Crossing | Pump trim step error (%) | CPU (s) | Feedback frames of the wrong length | CPU (s) |
+|---|---|---|---|---|
+| ss-cold | 0.70 | 36 | 0 | 62 |
+| tt-cold | 0.67 | 29 | 0 | 58 |
+| sf-cold | 0.66 | 36 | 0 | 69 |
+| fs-cold | 0.68 | 32 | 0 | 61 |
+| ss-hot | 0.76 | 23 | 0 | 54 |
+| tt-hot | 0.69 | 20 | 0 | 58 |
+| sf-hot | 0.67 | 21 | 0 | 58 |
+| fs-hot | 0.69 | 22 | 0 | 61 |
+| ff-hot | 0.62 | 20 | 0 | 57 |
+| ss-cold-rclow | 1.08 | 30 | 0 | 58 |
+| ff-hot-rchigh | 0.58 | 18 | 0 | 56 |
+
+### Reference stop
+
+Bench refstop starts band 1 in lock at the pump's preset with trim 7, stops the reference and reads the ring while the clamp holds vctrl. Its rows are judged at fast only (1.89 V, −40 °C), where the clamp tap sits 25.5 mV beyond the window's slow end. The limits below are those rows'. The clamp tap is 74/120 of vdd and the window's slow end is vdd − 0.75 V, so at 1.71 V the tap sits 94.5 mV beyond the slow end (1.055 V against 0.960 V) at every crossing.
+
+| Crossing | Ring in lock (MHz) | Ring over the last 50 ns (MHz), at least 280 at fast | Lowest ring (MHz), at least 280 at fast | vctrl beyond the slow end at the end (mV), at most 35.5 at fast | Peak vctrl (V) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss-cold | | stalled | | 96.3 (vctrl 1.056 V) | | 52 |
+| tt-cold | 462.1 | 118.6 | 6.8 | 96.8 | 1.411 | 71 |
+| sf-cold | | stalled | | 99.4 (vctrl 1.059 V) | | 45 |
+| fs-cold | 612.9 | 262.1 | 24.3 | 96.8 | 1.409 | 89 |
+| ss-hot | 498.8 | 238.5 | 45.9 | 93.5 | 1.350 | 77 |
+| tt-hot | 606.3 | 338.4 | 124.2 | 93.7 | 1.342 | 95 |
+| sf-hot | 501.4 | 215.4 | 24.5 | 92.1 | 1.360 | 80 |
+| fs-hot | 676.3 | 425.3 | 294.7 | 93.2 | 1.238 | 104 |
+| ff-hot | 706.5 | 430.2 | 218.6 | 93.9 | 1.325 | 113 |
+| ss-cold-rclow | | stalled | | 94.9 (vctrl 1.055 V) | | 56 |
+| ff-hot-rchigh | 605.9 | 365.8 | 170.7 | 96.4 | 1.350 | 94 |
+
+At ss-cold, sf-cold and ss-cold-rclow the ring stops after the reference stops and gives no edge over the last 50 ns, so the bench ends without figures. The vctrl there is the last sample of the run (build/crossing/CROSSING/refstop/refstop.dat), and the CPU is the sum of the bench's ngspice runs. At every 1.71 V crossing the clamp holds vctrl 92 to 99 mV beyond the window's slow end, because its tap follows vdd by ratio while the window's end follows it with a fixed 0.75 V, and at the slow-n cold crossings band 1 does not oscillate there. The first run at sf-cold stopped earlier, in its 90 ns run of the ring alone, which gave only two edges in its last 10 ns at 292 MHz, so that run now reads the last four periods where the last 10 ns hold fewer than three edges (build/crossing/sf-cold/refstop is the run after that change).
 
 ## Cold crossing
 
@@ -93,4 +192,4 @@ The row limit is 2°. With the monitor of commit 1742814 the mean XOR error in q
 
 ## Not run yet
 
-The shortest benches of the divider and the feedback divider have not been run at either crossing, and no bench but the monitor has been run at sf and fs at 1.71 V at both temperature extremes. signoff/pending lists this under `crossings`.
+Bench model at the crossings is recorded above as far as it has run. The divider's own bench (qdiv), bench ripple and bench tuning have not been run at the crossings through `make crossings`, apart from tuning at sf-cold, because they depend on the divider, which does not divide at most points at fs, 1.71 V, 125 °C. The monitor has been run at ff-hot only besides the crossings in the monitor table, and not at ss-hot, tt-hot, ss-cold-rclow or ff-hot-rchigh. signoff/pending lists this under `crossings`.

@@ -159,7 +159,11 @@ standard_cells() {
     fi
   done
 } > "$run/cells.spice"
-echo "crossing: cells ${drawn[*]:+${drawn[*]} extracted, }others from their schematics" >&2
+if [ ${#drawn[@]} -gt 0 ]; then
+  echo "crossing: ${drawn[*]} extracted, the other cells from their schematics" >&2
+else
+  echo "crossing: every cell from its schematic" >&2
+fi
 
 # Start ngspice as the sign-off does
 cat > "$run/spice/.spiceinit" << EOF

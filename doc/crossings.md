@@ -44,7 +44,7 @@ A tuning run at sf-cold through benches/crossing.sh (build/crossing/sf-cold/tuni
 
 ## Crossings configuration
 
-signoff/crossings.toml holds corners of its own, fs_hot (fs, 1.71 V, 125 °C, R and C low), sf_cold (sf, 1.71 V, −40 °C, R and C high) and ff_hot (ff, 1.71 V, 125 °C, R and C low), and the tuning rows with the specification's limits. `make check` runs it after signoff/qdiv.toml on two jobs beside the loop's configuration, and .ci/run expects one verdict from every configuration in signoff/ except the included limits files. You run one corner with `signoff sim signoff/crossings.toml tuning --corner sf_cold --out build/sim/tuning-sf_cold -j 1`.
+signoff/crossings.toml holds corners of its own, fs_hot (fs, 1.71 V, 125 °C, R and C low), sf_cold (sf, 1.71 V, −40 °C, R and C high) and ff_hot (ff, 1.71 V, 125 °C, R and C low), and the tuning rows with the specification's limits. `make check` runs it and signoff/qdiv.toml one after the other on two jobs beside the loop's configuration, and .ci/run expects one verdict from every configuration in signoff/ except the included limits files. You run one corner with `signoff sim signoff/crossings.toml tuning --corner sf_cold --out build/sim/tuning-sf_cold -j 1`.
 
 The three runs below (run folders build/sim/tuning-sf_cold, tuning-fs_hot and tuning-ff_hot) are on the circuits of commit 9c9709a, with the divider extracted.
 
@@ -66,7 +66,7 @@ At fs_hot every point of the sweep rings steadily, from 373 MHz (band 0 at 0.96 
 
 ff_hot gives the figures of the hot crossing that bench tuning gave through `--at` at fast, to the first decimal (table below).
 
-The three runs add about 700 CPU seconds (12 CPU-minutes) to CI. Two of them run at once after the drawn divider's configuration, so they take about 6 minutes of wall time on two jobs, well inside the loop's configuration, which bounds CI at 41 to 56 minutes. Once the divider divides at fs_hot, that run will take about as long as the one at ff_hot.
+A whole `signoff run signoff/crossings.toml -j 2` (build/signoff/crossings) gave the same figures and ended in SIGNOFF OPEN, its five rows open at fs_hot through signoff/pending. It took 7.3 minutes of wall time, bounded by the run at sf_cold (437 CPU seconds, against 355 in the `signoff sim` run beside other work), and about 810 CPU seconds in all (ff_hot 205, fs_hot about 170). That is what the configuration adds to CI, about 12 to 14 CPU-minutes. It runs before the drawn divider's configuration on two jobs, beside the loop's configuration, which bounds CI at 41 to 56 minutes, so the wall time of CI should not grow. Once the divider divides at fs_hot, that run will take about as long as the one at ff_hot.
 
 ## Block runs at every crossing
 
@@ -105,6 +105,16 @@ Bench refstop starts band 1 in lock at the pump's preset with trim 7, stops the 
 | ff-hot-rchigh | 605.9 | 365.8 | 170.7 | 96.4 | 1.350 | 94 |
 
 At ss-cold, sf-cold and ss-cold-rclow the ring stops after the reference stops and gives no edge over the last 50 ns, so the bench ends without figures. The vctrl there is the last sample of the run (build/crossing/CROSSING/refstop/refstop.dat), and the CPU is the sum of the bench's ngspice runs. At every 1.71 V crossing the clamp holds vctrl 92 to 99 mV beyond the window's slow end, because its tap follows vdd by ratio while the window's end follows it with a fixed 0.75 V, and at the slow-n cold crossings band 1 does not oscillate there. The first run at sf-cold stopped earlier, in its 90 ns run of the ring alone, which gave only two edges in its last 10 ns at 292 MHz, so that run now reads the last four periods where the last 10 ns hold fewer than three edges (build/crossing/sf-cold/refstop is the run after that change).
+
+### Loop model
+
+Runs of `make crossings BENCHES=model`, schematic blocks with the divider extracted. Bench model measures the ring and the pump at the crossing and runs the loop model (`lanemodel analyse`) at the crossing's own temperature. The limits are those of rows bandwidth_low, bandwidth_high, phase_margin and supply_jitter at the sign-off corners. The jitter row is judged at typical only, so no ring noise is run at a crossing.
+
+| Crossing | Band and trim at N = 14 | Least bandwidth (MHz), at least 1.0 | Greatest bandwidth (MHz), at most 2.0 | Least phase margin (deg), at least 55 | Supply jitter (ps pk-pk), at most 80 | Ring pushing (MHz/V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+MODEL_ROWS
+
+At sf-cold every channel picks band 7 with trim 1, as at ss, 1.71 V, −40 °C (below), and the bandwidth and phase margin miss for the same reason: band 7's gain there is far above the gain that its entry in the controller's trim table was set for. At fs-hot every channel picks band 1, 2 or 3 with trim 0, the lowest, and the bandwidth falls to about 0.7 MHz, because the ring's gain there is only about 805 MHz/V and the pump gives 18.7 µA at trim 0 (`lanemodel search` on that run's model.params at N = 14). A trim chosen from the gain measured during the search, rather than from a table per band, would follow both crossings. signoff/pending lists this under `cold_crossing_loop` and `crossings`.
 
 ## Cold crossing
 
@@ -177,7 +187,7 @@ Bench settle at the hot crossing, on the same circuits (`make settle CORNER=fast
 
 ## Monitor at the crossings
 
-Bench monitor at 400 MHz reads nine injected errors from −8 to +8° through the controller's own successive approximation. The sign-off's corners and `at` settings cannot set the process to sf or fs, so `make monitor-crossings` runs the bench there through benches/crossing.sh, which writes the kit's corner header as the sign-off does and runs the bench's command with the same environment. Cold runs take high R and C, hot runs low R and C, as at the other crossings. The ss and tt runs are `signoff sim` runs (run folders build/sim/m4-slow and m4-typical), the others build/crossing/NAME/monitor-400e6, all on the circuits, controller and bench of commit af8c66c with the bench's largest step cut from 40 to 30 ps, which is the state of the commit after it, schematic.
+Bench monitor at 400 MHz reads nine injected errors from −8 to +8° through the controller's own successive approximation. The sign-off's corners and `at` settings cannot set the process to sf or fs, so `make monitor-crossings` runs the bench there through benches/crossing.sh, which writes the kit's corner header as the sign-off does and runs the bench's command with the same environment. Cold runs take high R and C, hot runs low R and C, as at the other crossings. The ss and tt runs are `signoff sim` runs (run folders build/sim/m4-slow and m4-typical), the others build/crossing/NAME/monitor-400e6, all on the circuits, controller and bench of commit af8c66c with the bench's largest step cut from 40 to 30 ps, which is the state of the commit after it, schematic. The ff run (build/crossing/ff-hot/monitor-400e6, `bash benches/crossing.sh ff-hot ff low low 1.71 125 monitor fclk=400e6`) is on the circuits of commit 9c9709a, schematic.
 
 | Crossing | Reading error (deg) | Pulse-width error cancelled (deg) | Worst analog half difference (deg) | Tap settling at a decision (mV) | CPU (s) |
 |---|---|---|---|---|---|
@@ -187,9 +197,10 @@ Bench monitor at 400 MHz reads nine injected errors from −8 to +8° through th
 | sf, 1.71 V, 125 °C | 0.5 | −1.00 | 0.13 | 0.26 | 434 |
 | fs, 1.71 V, −40 °C | 0 | +1.54 | 0.05 | 0.53 | 433 |
 | fs, 1.71 V, 125 °C | 0 | +0.48 | 0.15 | 0.31 | 427 |
+| ff, 1.71 V, 125 °C | 0 | −0.52 | 0.12 | 0.21 | 303 |
 
 The row limit is 2°. With the monitor of commit 1742814 the mean XOR error in quadrature at 400 MHz was +2.02° at ss, 1.71 V, −40 °C and +1.20° at tt there, and the tap was still 28.7 mV off 160 ns after a code step from 24 to 20 at ss, 1.71 V, −40 °C (standalone runs in doc/attempts/monitor_read.md, which agree with design review R18 and R19). The chop now cancels the gate's +2.2° there, and the tap is within 0.6 mV of its value at each decision, 20 ns after the code.
 
 ## Not run yet
 
-Bench model at the crossings is recorded above as far as it has run. The divider's own bench (qdiv), bench ripple and bench tuning have not been run at the crossings through `make crossings`, apart from tuning at sf-cold, because they depend on the divider, which does not divide at most points at fs, 1.71 V, 125 °C. The monitor has been run at ff-hot only besides the crossings in the monitor table, and not at ss-hot, tt-hot, ss-cold-rclow or ff-hot-rchigh. signoff/pending lists this under `crossings`.
+Bench model has not been run at ss-cold, tt-cold, ss-hot or tt-hot through `make crossings` (bench settle at ss, 1.71 V, −40 °C and at ff, 1.71 V, 125 °C is recorded above). The divider's own bench (qdiv) and bench ripple have not been run at the process crossings, nor bench tuning through `make crossings` apart from sf-cold, because they depend on the divider, which gives no output at most points at fs, 1.71 V, 125 °C. Bench monitor has been run at ff-hot besides the crossings of the monitor table, and not at ss-hot, tt-hot, ss-cold-rclow or ff-hot-rchigh. signoff/pending lists this under `crossings`.

@@ -112,9 +112,13 @@ Runs of `make crossings BENCHES=model`, schematic blocks with the divider extrac
 
 | Crossing | Band and trim at N = 14 | Least bandwidth (MHz), at least 1.0 | Greatest bandwidth (MHz), at most 2.0 | Least phase margin (deg), at least 55 | Supply jitter (ps pk-pk), at most 80 | Ring pushing (MHz/V) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-MODEL_ROWS
+| sf-cold | 7, 1 | 2.23 | 2.86 (missed) | 44.1 (missed) | 58.9 | 64.8 | 378 |
+| fs-cold | 3, 0 | 1.40 | 1.53 | 60.2 | 67.7 | 74.4 | 289 |
+| sf-hot | 5, 0 | 1.42 | 1.85 | 58.6 | 39.1 | 43.1 | 259 |
+| fs-hot | 2, 0 | 0.69 (missed) | 0.73 | 59.1 | 42.6 | 46.9 | 240 |
+| ff-hot | 2, 0 | 0.91 (missed) | 0.98 | 61.6 | 44.6 | 49.1 | 270 |
 
-At sf-cold every channel picks band 7 with trim 1, as at ss, 1.71 V, −40 °C (below), and the bandwidth and phase margin miss for the same reason: band 7's gain there is far above the gain that its entry in the controller's trim table was set for. At fs-hot every channel picks band 1, 2 or 3 with trim 0, the lowest, and the bandwidth falls to about 0.7 MHz, because the ring's gain there is only about 805 MHz/V and the pump gives 18.7 µA at trim 0 (`lanemodel search` on that run's model.params at N = 14). A trim chosen from the gain measured during the search, rather than from a table per band, would follow both crossings. signoff/pending lists this under `cold_crossing_loop` and `crossings`.
+At sf-cold every channel picks band 7 with trim 1, as at ss, 1.71 V, −40 °C (below), and the bandwidth and phase margin miss for the same reason: band 7's gain there is far above the gain that its entry in the controller's trim table was set for. At fs-hot every channel picks band 1, 2 or 3 with trim 0, the lowest, and the bandwidth falls to about 0.7 MHz, because the ring's gain there is only about 805 MHz/V and the pump gives 18.7 µA at trim 0 (`lanemodel search` on that run's model.params at N = 14). At ff-hot the search also ends at trim 0 on the low bands, and the least bandwidth is 0.91 MHz. The trim table cannot follow the gain at both temperature extremes, and a trim chosen from the gain measured during the search is not built. signoff/pending lists this under `cold_crossing_loop` and `crossings`.
 
 ## Cold crossing
 

@@ -74,18 +74,16 @@ bringup: all
 # Unit tests, then the whole sign-off
 # The sign-off gives each fault an equal share of its cores, so one core more than the machine has lets the three
 # corners of each fault run side by side. More jobs than that slow every run: at three a core each took 45% more CPU.
-# The other configurations run one after another beside the loop's on two more jobs, and their reports follow.
+# The other configurations run side by side with the loop's, two jobs each, and their reports follow.
 check: test layout
-	status=0; \
-	( failed=0; \
-	  for config in $(OTHERS); do \
-	    echo "check: signoff run $$config -j 2"; \
-	    signoff run $$config -j 2 || failed=1; \
-	  done; \
-	  exit $$failed ) > build/others-check.log 2>&1 & others=$$!; \
+	status=0; pids=""; \
+	for config in $(OTHERS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j 2 > build/$$name-check.log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	signoff run $(CONFIG) -j $$(( $$(nproc) + 1 )) || status=1; \
-	wait $$others || status=1; \
-	cat build/others-check.log; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHERS); do cat build/$$(basename $$config .toml)-check.log; done; \
 	exit $$status
 
 clean:

@@ -117,8 +117,10 @@ Runs of `make crossings BENCHES=model`, schematic blocks with the divider extrac
 | sf-hot | 5, 0 | 1.42 | 1.85 | 58.6 | 39.1 | 43.1 | 259 |
 | fs-hot | 2, 0 | 0.69 (missed) | 0.73 | 59.1 | 42.6 | 46.9 | 240 |
 | ff-hot | 2, 0 | 0.91 (missed) | 0.98 | 61.6 | 44.6 | 49.1 | 270 |
+| ss-cold-rclow | 7, 1 | 2.62 | 3.39 (missed) | 44.9 (missed) | 62.1 | 68.2 | 369 |
+| ff-hot-rchigh | 3, 0 | 0.89 (missed) | 1.00 | 64.7 | 43.2 | 47.6 | 275 |
 
-At sf-cold every channel picks band 7 with trim 1, as at ss, 1.71 V, −40 °C (below), and the bandwidth and phase margin miss for the same reason: band 7's gain there is far above the gain that its entry in the controller's trim table was set for. At fs-hot every channel picks band 1, 2 or 3 with trim 0, the lowest, and the bandwidth falls to about 0.7 MHz, because the ring's gain there is only about 805 MHz/V and the pump gives 18.7 µA at trim 0 (`lanemodel search` on that run's model.params at N = 14). At ff-hot the search also ends at trim 0 on the low bands, and the least bandwidth is 0.91 MHz. The trim table cannot follow the gain at both temperature extremes, and a trim chosen from the gain measured during the search is not built. signoff/pending lists this under `cold_crossing_loop` and `crossings`.
+At sf-cold every channel picks band 7 with trim 1, as at ss, 1.71 V, −40 °C (below), and the bandwidth and phase margin miss for the same reason: band 7's gain there is far above the gain that its entry in the controller's trim table was set for. At fs-hot every channel picks band 1, 2 or 3 with trim 0, the lowest, and the bandwidth falls to about 0.7 MHz, because the ring's gain there is only about 805 MHz/V and the pump gives 18.7 µA at trim 0 (`lanemodel search` on that run's model.params at N = 14). At ff-hot the search also ends at trim 0 on bands 1 to 3, and the least bandwidth is 0.91 MHz (0.89 MHz at ff-hot-rchigh). At ss-cold-rclow every channel picks band 7 with trim 1, as at sf-cold, and the bandwidth reaches 3.39 MHz with 44.9° of margin. The trim table cannot follow the gain at both temperature extremes, and a trim chosen from the gain measured during the search is not built. signoff/pending lists this under `cold_crossing_loop` and `crossings`.
 
 ## Cold crossing
 

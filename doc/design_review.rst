@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17, a review of the monitor and the sign-off time added R18 to R21, runs at ss, 1.71 V and −40 °C added R22 to R24, and the monitor's redesign added R25. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17, a review of the monitor and the sign-off time added R18 to R21, runs at ss, 1.71 V and −40 °C added R22 to R24, the monitor's redesign added R25, and runs at the crossings of the specification's ranges added R26 to R34. R26, R27, R32 and R33 are fixed in the design. R28, R29 and R34 (the bandwidth over the ranges) and R30 and R31 (the controller's clock crossings and its flow) are open, under cold_crossing_loop, crossings and the logic rows in ``signoff/pending``. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,26 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - medium
      - xoravg takes i_p, i_n, q_p, q_n and chop. Each clock output sees one inverter, and a transmission-gate pair selects (i_p, q_p) with chop low and (q_p, i_n) with chop high. The controller converts both pairs and returns code_a − code_b as a signed six-bit result in MONITOR[5:0], half degrees a step. cmp_clk is the reference's low half gated per bit, and cmp_out is sampled at the next rising edge with no synchroniser, because the comparator fires from the controller's own clock and settles 20 ns before that edge.
      - Logic case ``monitor_read_plus6_deg_pulse_width_plus3_deg`` and the model's unit test of the chop, bench ``monitor`` at every corner and crossing row, and doc/controller.md for the read's timing.
+   * - R26
+     - At fs, 1.71 V, 125 °C with low R and C, bench tuning read no divided output at 44 of 57 plateaus. The divider path needed 1.18 to 1.40 V pk-pk differential to divide with a 500 to 900 MHz ring, while the ring gives 1.13 to 1.28 V at the window's slow end there, and a stopped divider stays stopped in a noiseless run because its start kick runs only when div_en rises.
+     - high
+     - The transconductors and tails ran in triode there, because the bias rises 65% and the replica set vbias at 1.15 V. The replica is now a quarter of the transconductors' current density, which lowers vbias by 0.15 to 0.22 V, and the quad-source and split-tail resistors are 5.2 kΩ and 257 Ω. The path now divides from 0.74 V at every corner tried on the schematic and from 0.83 V with the extracted divider (doc/attempts/divider_sensitivity.md). The controller restarts the divider at the start of every search (div_en low for 320 ns, then high).
+     - Row divider_margin of bench ``sensitivity`` at every corner and at the crossings of signoff/crossings.toml: the least ratio of the ring's swing at each band at the preset and at each channel's lock point to the divider's sensitivity at that frequency, at least 3 dB. The tuning rows at fs_hot, sf_cold and ff_hot in signoff/crossings.toml. Logic cases ``divider_restart_every_search``, ``divider_stopped_in_lock_relocks`` and ``divider_stopped_mid_search_restart_write``. Single ``signoff sim`` runs of the mended divider (extracted) give 6.84 dB at slow, 4.45 dB at fs_hot and 4.90 dB at ff_hot, against −0.39 dB at fs_hot before, and bench tuning at fs_hot then divides at all 56 points and meets its rows (doc/crossings.md).
+   * - R27
+     - Bench qdiv drove about 1.74 V pk-pk differential at the divider's inputs, while the ring gives 1.34 to 1.75 V at the lock points of the channels that the bench reads, and the divider's accuracy had a cliff just below the bench's drive.
+     - high
+     - Bench qdiv runs the ring with the divider on its phases at the corner, takes the band that the search picks at the preset and the vctrl where that band meets the channel, and drives the divider with the ring's fundamental, third harmonic and common mode there, corrected for the 1 kΩ, the 105 fF and the divider's own input current. The divider's lower sensitivity (R26) moves the cliff away from the ring's swing.
+     - Rows iq_error and iq_sequence of bench ``qdiv`` at every corner with ten mismatch samples, and the same rows with five samples at the crossings of signoff/crossings.toml. ``make qdiv CORNER=slow`` gives at most 1.94° with the bench's old drive and the old divider, 1.91° with the ring's drive and the old divider, and 1.60° with the ring's drive and the mended divider, and the fs_hot run gives 1.75°, with no sequence error in any (extracted divider).
+   * - R32
+     - Bench tuning at sf, 1.71 V, −40 °C stopped at its probe, because band 0 at 0.96 V still drifted inside its window and band 7 started only after about 60 ns. Bench model stopped at any corner not named typical, slow or fast, because the model took the temperature from the corner's name.
+     - medium
+     - The ring probes of benches tuning and model are lengthened try by try, at most four tries, until every plateau rings steadily. The model takes the corner's temperature from the bench (``lanemodel analyse --temp``) and refuses a missing or out-of-range one. The sf and fs crossings have corners of their own in signoff/crossings.toml, and benches/crossing.sh runs a bench with the drawn divider at any crossing from its extracted netlist.
+     - ``make crossings``, the shortest bench of every block at every crossing, recorded in doc/crossings.md, and signoff/crossings.toml in CI.
+   * - R33
+     - The clock buffers' filtered supply needs about 2 µs after vdd is good, and the controller read the order detector about 0.7 µs after reset was released.
+     - low
+     - The controller waits 64 reference cycles (2.56 µs) after reset with every enable low, then starts the ring and the first search, and reads the order 3.44 µs after rst_n rises, so rst_n can be released as soon as vdd is good.
+     - The start-up run from a 2 µs supply ramp (``make startup``, typical, schematic) puts vfilter within 10 mV 1.43 µs after rst_n and reads the order right. The reset test in Icarus and the logic bench run the new sequence.
    * - C1
      - A lost reference cannot clear lock, because the synchroniser, lock and lol all run on the lost clock.
      - medium

@@ -132,16 +132,16 @@ The clean-clone .ci/run of commit e108de2, on an eight-core machine with nothing
 | refstop | 1 | 125 (fast) | 127 |
 | logic | 1 | 1 | 1 |
 
-.ci/run prints these figures for every run, and the CPU time of the whole run at its end.
+.ci/run prints these figures for every run, and the CPU time of the whole run at its end. Since that run, bench sensitivity has been added (about 550 CPU seconds a corner in single design runs at slow and at fs_hot), a run of bench qdiv has gained two short ring runs (about 15 CPU seconds), and signoff/crossings.toml runs tuning, sensitivity and five mismatch samples of qdiv at its three corners beside the loop's configuration.
 
-One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). `make monitor CORNER=slow` runs the monitor at both clocks and that corner's crossing rows, `make monitor_path CORNER=slow` the divider path read by the monitor, and `make monitor-crossings` the monitor at sf and fs at 1.71 V and both temperature extremes, which the sign-off's corners cannot hold. A crossing of the specification's supply and temperature ranges runs with AT, for example `make ripple CORNER=slow AT="vdd=1.71 temp=-40"`, and doc/crossings.md records the crossing runs. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another).
+One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). `make monitor CORNER=slow` runs the monitor at both clocks and that corner's crossing rows, `make monitor_path CORNER=slow` the divider path read by the monitor, and `make monitor-crossings` the monitor at sf and fs at 1.71 V and both temperature extremes, which the sign-off's corners cannot hold. A crossing of the specification's supply and temperature ranges runs with AT, for example `make ripple CORNER=slow AT="vdd=1.71 temp=-40"`, and doc/crossings.md records the crossing runs. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another). `make sensitivity CORNER=slow` runs the divider's sensitivity against the ring's own swing (row divider_margin). The process crossings sf and fs need corners of their own, because `--at` cannot set the process: signoff/crossings.toml holds fs_hot (fs, 1.71 V, 125 °C, low R and C), sf_cold (sf, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.71 V, 125 °C, low R and C) with the tuning, sensitivity and I/Q rows, and `make check` runs it beside the other two configurations. `make crossings` runs the shortest bench of every block once at each of eleven crossings through benches/crossing.sh, which writes the kit's corner header and takes the drawn divider from its extraction (CROSSINGS and BENCHES pick some of them). `make startup` runs the clock path once from a supply ramp with the controller's own sequence, outside the sign-off.
 
 The model can be run on its own from a parameter file that a bench wrote (SIGNOFF_DIR/model.params). Benches settle and loop add a `pump_charge TRIM VCTRL CHARGE` record to it, the net charge that the transistor detector and pump leave on vctrl in a cycle of coincident edges at the lock point, and the model drops that charge on the ripple capacitor at each detector reset:
 
 | Command | Result |
 |---|---|
 | `build/bin/lanemodel search PARAMS --ratio N` | Band, trim and lock vctrl that the controller picks at that corner |
-| `build/bin/lanemodel analyse PARAMS` | Bandwidth and phase margin on every channel, integrated jitter by source, supply jitter |
+| `build/bin/lanemodel analyse PARAMS --temp C` | Bandwidth and phase margin on every channel, integrated jitter by source, supply jitter |
 | `build/bin/lanemodel step PARAMS ...` | Settling from a phase step, one row per reference cycle, and the static phase offset (offset_ps) where the pump's currents, overlap, switching charge and leakage balance |
 | `build/bin/lanemodel trimtable PARAMS` | The trim per band that puts the crossover nearest 1.4 MHz |
 | `build/bin/lanemodel logic tests/cases/logic` | The controller's cases closed around the model |
@@ -152,10 +152,10 @@ The model can be run on its own from a parameter file that a bench wrote (SIGNOF
 |---|---|
 | circuits/ | One subcircuit per block, and the top level lanepll.spice |
 | rtl/ | The controller, one module per file, and its Icarus reset test in rtl/tests/ |
-| benches/ | The command benches of the sign-off (tuning.sh for benches tuning and temperature, fbdiv.sh, qdiv.sh, ripple.sh, model.sh for benches model, settle, loop and pump, refstop.sh for the reference-stop run, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/ |
+| benches/ | The command benches of the sign-off (tuning.sh for benches tuning and temperature with the band sweep in sweep.sh, sensitivity.sh, fbdiv.sh, qdiv.sh, ripple.sh, model.sh for benches model, settle, loop and pump, refstop.sh for the reference-stop run, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/, the crossing runs (crossing.sh, crossings.sh) and the start-up run (startup.sh) |
 | model/ | The loop model (lanemodel), the measurement code (lanemeasure: measure, ringfit and tuning) and their unit tests |
 | layout/ | The klayout.db script that draws qdiv (qdiv.py) and the one that takes its picture (png.py) |
-| signoff/ | lanepll.toml, the drawn divider's qdiv.toml, the locked limits lanepll.limits.toml and qdiv.limits.toml, and pending |
+| signoff/ | lanepll.toml, the drawn divider's qdiv.toml, the process crossings' crossings.toml, the locked limits lanepll.limits.toml and qdiv.limits.toml, and pending |
 | tests/cases/ | Parameter files of the logic bench, with their generator |
 | tests/faults/ | Deliberate test-bug patches that the sign-off plants in a copy |
 | doc/ | datasheet.md with its table generator datasheet_table.py, controller.md, design_review.rst, failures.md and the plots |

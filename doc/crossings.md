@@ -44,9 +44,9 @@ A tuning run at sf-cold through benches/crossing.sh (build/crossing/sf-cold/tuni
 
 ## Crossings configuration
 
-signoff/crossings.toml holds corners of its own, fs_hot (fs, 1.71 V, 125 °C, R and C low), sf_cold (sf, 1.71 V, −40 °C, R and C high) and ff_hot (ff, 1.71 V, 125 °C, R and C low), and the tuning rows with the specification's limits. `make check` runs it and signoff/qdiv.toml one after the other on two jobs beside the loop's configuration, and .ci/run expects one verdict from every configuration in signoff/ except the included limits files. You run one corner with `signoff sim signoff/crossings.toml tuning --corner sf_cold --out build/sim/tuning-sf_cold -j 1`.
+signoff/crossings.toml holds corners of its own, fs_hot (fs, 1.71 V, 125 °C, R and C low), sf_cold (sf, 1.71 V, −40 °C, R and C high) and ff_hot (ff, 1.71 V, 125 °C, R and C low), and the tuning rows, the divider's sensitivity margin and its I/Q rows (five mismatch samples at 600 and 800 MHz of ring) with the specification's limits. `make check` runs it and signoff/qdiv.toml side by side on two jobs each beside the loop's configuration, and .ci/run expects one verdict from every configuration in signoff/ except the included limits files. You run one corner with `signoff sim signoff/crossings.toml tuning --corner sf_cold --out build/sim/tuning-sf_cold -j 1`.
 
-The three runs below (run folders build/sim/tuning-sf_cold, tuning-fs_hot and tuning-ff_hot) are on the circuits of commit 9c9709a, with the divider extracted.
+The three runs below (run folders build/sim/tuning-sf_cold, tuning-fs_hot and tuning-ff_hot) are on the circuits of commit 9c9709a, before the divider's mend, with the divider extracted. The runs after the mend follow below.
 
 | Row | Limit | sf_cold | fs_hot | ff_hot |
 |---|---|---|---|---|
@@ -67,6 +67,26 @@ At fs_hot every point of the sweep rings steadily, from 373 MHz (band 0 at 0.96 
 ff_hot gives the figures of the hot crossing that bench tuning gave through `--at` at fast, to the first decimal (table below).
 
 A whole `signoff run signoff/crossings.toml -j 2` (build/signoff/crossings) gave the same figures and ended in SIGNOFF OPEN, its five rows open at fs_hot through signoff/pending. It took 7.3 minutes of wall time, bounded by the run at sf_cold (437 CPU seconds, against 355 in the `signoff sim` run beside other work), and about 810 CPU seconds in all (ff_hot 205, fs_hot about 170). That is what the configuration adds to CI, about 12 to 14 CPU-minutes. It runs before the drawn divider's configuration on two jobs, beside the loop's configuration, which bounds CI at 41 to 56 minutes, so the wall time of CI should not grow. Once the divider divides at fs_hot, that run will take about as long as the one at ff_hot.
+
+### After the divider's mend
+
+The divider's bias replica now runs at a quarter of the transconductors' current density, and its quad-source and split-tail resistors are 5.2 kΩ and 257 Ω (doc/attempts/divider_sensitivity.md). Single `signoff sim` runs of signoff/crossings.toml on those circuits, with the extracted divider and the ring-driven bench qdiv (run folders build/sim/x-tuning-fs_hot, x-sensitivity-fs_hot, x-sensitivity-ff_hot and x-qdiv-fs_hot), give these figures. The tuning and I/Q rows at sf_cold and ff_hot and the sensitivity at sf_cold were not run after the mend outside CI.
+
+| Row | Limit | fs_hot | ff_hot |
+|---|---|---|---|
+| range_low (MHz) | at most 300 | 187.1 | not run |
+| range_high (MHz) | at least 400 | 729.7 | not run |
+| band_overlap (MHz) | at least 10 | 104.5 | not run |
+| top_band_reach (MHz) | at least 820 | 1408.6 | not run |
+| channel_reach (channels missed) | 0 | 0 | not run |
+| Points without a divided output, of 56 | | 0 | not run |
+| divider_margin (dB) | at least 3 | 4.45 | 4.90 |
+| Sensitivity at 500, 700 and 900 MHz of ring (mV pk-pk) | | 710, 808, 909 | 649, 724, 806 |
+| iq_error (deg), five samples, 600 and 800 MHz | at most 2.5 | 1.75 | not run |
+| iq_sequence (errors) | 0 | 0 | not run |
+| CPU of bench sensitivity (s) | | 544 | |
+
+Before the mend, bench sensitivity at fs_hot gave −0.39 dB (sensitivity 1277, 1426 and 1589 mV, one run outside the sign-off of the same bench), and 44 of its 56 sweep points were undivided.
 
 ## Block runs at every crossing
 
@@ -209,4 +229,4 @@ The row limit is 2°. With the monitor of commit 1742814 the mean XOR error in q
 
 ## Not run yet
 
-Bench model has not been run at ss-cold, tt-cold, ss-hot or tt-hot through `make crossings` (bench settle at ss, 1.71 V, −40 °C and at ff, 1.71 V, 125 °C is recorded above). The divider's own bench (qdiv) and bench ripple have not been run at the process crossings, nor bench tuning through `make crossings` apart from sf-cold, because they depend on the divider, which gives no output at most points at fs, 1.71 V, 125 °C. Bench monitor has been run at ff-hot besides the crossings of the monitor table, and not at ss-hot, tt-hot, ss-cold-rclow or ff-hot-rchigh. signoff/pending lists this under `crossings`.
+Bench model has not been run at ss-cold, tt-cold, ss-hot or tt-hot through `make crossings` (bench settle at ss, 1.71 V, −40 °C and at ff, 1.71 V, 125 °C is recorded above). Bench qdiv has been run at fs_hot only, bench sensitivity at fs_hot and ff_hot only, and bench ripple and bench tuning through `make crossings` have not been run at the process crossings after the divider's mend (tuning before it at sf-cold only). The in-lock transistor run of bench settle at fs, 1.71 V, 125 °C has not been run on the mended divider. Bench monitor has been run at ff-hot besides the crossings of the monitor table, and not at ss-hot, tt-hot, ss-cold-rclow or ff-hot-rchigh. signoff/pending lists this under `crossings`.

@@ -11,7 +11,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **divbias code switches.** NMOS switches at sources of 0.8 to 1.0 V starved the mirror branches. The switches are lvt and en gates the PMOS gate node instead.
 - **qdiv at the slow corner.** The constant-gm current rises at slow and the replica pushed vbias to 1.30 V, so the transconductors entered triode and the divider stopped. A smaller replica resistor holds vbias at 1.10 V.
 - **Symmetric start.** A perfectly symmetric divider never leaves its balanced state in simulation. In the clock path at the slow corner it had often not started 40 ns after the ring, so the tuning bench read 17 of 56 points as undivided. A 400 fF MIM and a 100 kΩ res_high_po now turn an lvt device on oip on for a few tens of nanoseconds as nbias rises, with a matching dummy on oin, and the divider starts at every point tried.
-- **Divider sensitivity at hot, low-R corners.** At fs, 1.71 V, 125 °C with R and C low, the divider path needed 1.18 to 1.40 V pk-pk differential at its inputs to divide with a 500 to 900 MHz ring (schematic, standalone sensitivity decks), while the ring gives only 1.13 to 1.28 V at the window's slow end there, so the divider stopped in the clock-path sweep. The bias current rises by 65% at that corner and the loads drop 0.56 V. The replica, at the transconductors' own current density, put vbias at 1.15 V, so the transconductors and the tails ran in triode (transconductor Vds 0.22 V against a Vdsat of 0.27 V). The replica is now 4 µm wide, a quarter of the transconductors' density, which lowers vbias by 0.15 to 0.22 V, and the quad-source and split-tail resistors are 5.2 kΩ and 257 Ω instead of 2.6 kΩ and 508 Ω. The path now divides from 0.74 V at every corner tried on the schematic and from 0.83 V with the extracted divider, and the divider and its bias draw 1.70 mA at typical against 2.35 mA (doc/attempts/divider_sensitivity.md). A longer replica resistor, which its old comment called for at hot corners, stopped the path even at full drive.
+- **Divider sensitivity at hot, low-R corners.** At fs, 1.71 V, 125 °C with R and C low, the divider path needed 1.18 to 1.40 V pk-pk differential at its inputs to divide with a 500 to 900 MHz ring (schematic, standalone sensitivity decks), while the ring gives only 1.13 to 1.28 V at the window's slow end there, so the divider stopped in the clock-path sweep. The bias current rises by 65% at that corner and the loads drop 0.56 V. The replica, at the transconductors' own current density, put vbias at 1.15 V, so the transconductors and the tails ran in triode (transconductor Vds 0.22 V against a Vdsat of 0.27 V). The replica is now 4 µm wide, a quarter of the transconductors' density, which lowers vbias by 0.15 to 0.22 V, and the quad-source and split-tail resistors are 5.2 kΩ and 257 Ω instead of 2.6 kΩ and 508 Ω. The path now divides from 0.74 V at every corner tried on the schematic and from 0.83 V with the extracted divider, and the divider and its bias draw 1.70 mA at typical against 2.35 mA (doc/attempts/divider_sensitivity.md). A longer replica resistor, which its old comment called for at hot corners, stopped the path even at full drive. The tails now work close to triode (82 mV across them at typical), so the tail current follows vbias more than nbias, and the bias code of divbias moves the divider's current less than before; that code's range has not been measured since.
+- **Divider drive in bench qdiv.** Bench qdiv drove the divider with about 1.74 V pk-pk differential at its inputs, while the ring gives 1.34 to 1.75 V at the lock points of the channels that the bench reads, so rows iq_error and iq_sequence were measured at a drive the loop never gives, just above the divider's accuracy cliff. The bench now runs the ring with the divider on its phases, and drives the divider with the ring's swing, common mode and third harmonic at the picked band's lock point. On the divider before its mend the worst error moved from 1.94° to 1.91° at slow and from 1.55° to 1.58° at typical (`make qdiv`, extracted divider).
+- **Divider that starts and then fades.** Just below its sensitivity (slow, 500 MHz, 0.76 to 0.81 V at the inputs, divider before its mend) the divider starts and then decays over 24 ns, for example from 0.39 to 0.31 V of differential swing, so a check for output edges alone reads it as dividing. Bench sensitivity compares the divider's swing in two late windows.
 - **Unused ring phases loaded less, open.** The loads of the ring phases p1, n1, p3 and n3 in circuits/lanepll.spice (and in the ring runs of benches/ring.sh) are an 8 µm MIM square into one 4 µm gate, sized as the divider's inputs were before its coupling capacitors grew to 10 µm (210 fF), while each divider input now carries two 8 µm transconductor gates. Those phases therefore carry less load than p0, n0, p2 and n2, and the ring's phase spacing departs from 45° by a small skew that the divider takes as input skew, which row iq_error covers with ±5°. Not changed yet, because the heavier load slows the ring and row top_band_reach_cold_crossing has 6% of margin.
 - **clkbuf at a high input common mode.** The self-biased complementary amplifier gave no output at a 1.5 V input common mode, because its PMOS half turned off and the bias collapsed. The inputs are now AC-coupled through cap_mim_m3_1 onto an inverter trip-point bias through res_high_po.
 - **clkbuf high-pass corner.** The input resistors were sized for 2 kΩ per square, but res_high_po is about 325 Ω per square at that width, which put the corner near 85 MHz. A 60 µm resistor (61 kΩ) moves it near 25 MHz.
@@ -110,3 +112,8 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Sign-off beside the monitor runs.** The clean-clone .ci/run of commit add96bf started while five monitor runs and a monitor_path run still held six of the eight cores, so for its first half hour fourteen ngspice runs shared them. Bench model then ran past its 30-minute limit at all three corners (it takes about 18 CPU-minutes alone), and bench settle past its 60 minutes at fast, so the model rows of that run (bandwidth, phase margin, jitter, supply jitter) and the settle rows at fast got no figure. Bench model was then run on its own at each corner with `make model`, at the same circuits and benches (commit f633432): bandwidth 1.48 to 1.59, 1.30 to 1.64 and 1.30 to 1.48 MHz, phase margin at least 60.4, 58.4 and 60.7°, jitter 11.7, 13.5 and 12.4 ps and supply jitter 60.3, 51.1 and 64.1 ps at typical, slow and fast, all met. `make settle CORNER=fast` at the same commit met its six rows: step 1903 ps, last-ten error 53.7 ps, model mismatch 6.8 %, no count or sign errors, spur −37.2 dBc. A sign-off run needs the machine to itself.
 - **Tuning bench time limit.** With eight benches running at once, the clock-path sweep took 27 to 29 minutes at typical and slow and ran past the 30-minute limit at fast, so range_low, range_high and band_overlap got no figure at fast. The tuning bench now has 60 minutes a corner, and the whole loop is listed first so that the longest run starts first.
 - **Sign-off time, third try.** A sign-off run of commit 85a71e6 with the revised lock, on this machine with nothing else running, took 25 minutes for the specification rows and 5 for the faults: the whole loop took 1127 CPU seconds, bench model 366 to 409 a corner and bench settle 704 to 891, about a third of the CPU seconds of the official CI run of commit f1cf445 (bench model about 1100 a corner there). No circuit and no loop bench changed between the two commits, so the machine made that difference, and the CI time must be judged on the machine that runs it. The benches now measure only what their rows read: bench temperature runs the eight bands at the preset and the window's fast end instead of the whole sweep (412 against 498 CPU seconds at typical), bench qdiv starts each input order with the swap that the detector calls for (30 against 43 to 49 CPU seconds a run), bench model runs the ring's noise at typical only (264 against 304 to 366 CPU seconds at slow) and bench pump only its static sweep (28 against 37). The divider's I/Q error moved by up to 0.005° through the time points that the removed stops placed, within the bench's 0.02° accuracy, and the other-temperature lock points of bench temperature by up to 0.2 mV through its longer windows.
+- **Ring probe at sf, 1.71 V, −40 °C.** Bench tuning stopped at its probe, because the fixed windows read band 7 at the window's slow end before the ring had started (about 65 ns), and band 0 there drifted from an 18.3 to a 14.6 ns period over the 90 ns after the band change. The probe now repeats with twice the settling and windows of four measured periods, at most four tries, and sf_cold needs two and meets every tuning row (run folder build/sim/tuning-sf_cold).
+- **Loop model temperature.** `lanemodel analyse` took the temperature from the corner's name, so bench model stopped at any other corner, and under `--at` it used the corner's temperature instead of the run's. It now takes `--temp`, which bench model sets from the corner.
+- **Ring-alone period at sf, 1.71 V, −40 °C.** Bench refstop stopped in its 90 ns ring-alone run, because at 292 MHz the last 10 ns held only two edges. It now reads the last four periods, or runs longer.
+- **Clamp at low supply, open.** The clamp tap is 74/120 of vdd while the window's slow end is vdd − 0.75 V, so at 1.71 V the tap sits 94.5 mV past the slow end, and after a reference stop the ring stalls at ss and sf at 1.71 V and −40 °C (both R and C levels at ss). Listed under `crossings` in signoff/pending.
+- **Trim table at the crossings, open.** The trim table per band gives 2.2 to 3.4 MHz of bandwidth and 44 to 45° of phase margin at the cold crossings with slow NMOS, and 0.69 to 0.91 MHz at trim 0 at fs and ff at 1.71 V and 125 °C (805 MHz/V of ring gain and 18.7 µA of pump current at fs there). Listed under `crossings` and `cold_crossing_loop` in signoff/pending.

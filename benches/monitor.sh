@@ -230,6 +230,11 @@ else
   stop=$((first_write + slot * reference_period + 10))
   build_host 1
 
+  # Drive the divider as the ring does at this frequency, as bench qdiv does
+  source "$root/benches/ring.sh"
+  ring_drive "$fin" 1e3 105e-15
+  drive_params=".param middle=$drive_common first=$drive_first third=$drive_third third_phase=$drive_third_phase"
+
   # Read the order detector 62 ns in with the swap low
   deck=$SIGNOFF_DIR/monitor_order.sp
   {
@@ -239,6 +244,7 @@ else
     echo ".include \"$root/circuits/lanepll.spice\""
     echo ".options method=trap klu"
     echo ".param fin = {2 * fclk}"
+    echo "$drive_params"
     echo ".include \"$divider\""
     echo ".control"
     echo "set num_threads=1"
@@ -278,6 +284,7 @@ else
     {
       deck_head "Divider path read by the monitor, Q $name I,"
       echo ".param fin = {2 * fclk}"
+      echo "$drive_params"
       echo ".include \"$divider\""
       echo ".control"
       echo "set num_threads=1"

@@ -44,7 +44,7 @@ A tuning run at sf-cold through benches/crossing.sh (build/crossing/sf-cold/tuni
 
 ## Crossings configuration
 
-signoff/crossings.toml holds corners of its own, fs_hot (fs, 1.71 V, 125 °C, R and C low), sf_cold (sf, 1.71 V, −40 °C, R and C high) and ff_hot (ff, 1.71 V, 125 °C, R and C low), and the tuning rows, the divider's sensitivity margin and its I/Q rows (five mismatch samples at 600 and 800 MHz of ring) with the specification's limits. `make check` runs it and signoff/qdiv.toml side by side on two jobs each beside the loop's configuration, and .ci/run expects one verdict from every configuration in signoff/ except the included limits files. You run one corner with `signoff sim signoff/crossings.toml tuning --corner sf_cold --out build/sim/tuning-sf_cold -j 1`.
+signoff/crossings.toml holds corners of its own, fs_hot (fs, 1.71 V, 125 °C, R and C low), sf_cold (sf, 1.71 V, −40 °C, R and C high) and ff_hot (ff, 1.71 V, 125 °C, R and C low), and the tuning rows, the divider's sensitivity margin and its I/Q rows (five mismatch samples at 600 and 800 MHz of ring) with the specification's limits. The sign-off runs mismatch samples at one corner of a configuration that has no typical corner, so the I/Q rows are read at fs_hot alone. `make check` runs it and signoff/qdiv.toml side by side on two jobs each beside the loop's configuration, and .ci/run expects one verdict from every configuration in signoff/ except the included limits files. You run one corner with `signoff sim signoff/crossings.toml tuning --corner sf_cold --out build/sim/tuning-sf_cold -j 1`.
 
 The three runs below (run folders build/sim/tuning-sf_cold, tuning-fs_hot and tuning-ff_hot) are on the circuits of commit 9c9709a, before the divider's mend, with the divider extracted. The runs after the mend follow below.
 
@@ -70,7 +70,7 @@ A whole `signoff run signoff/crossings.toml -j 2` (build/signoff/crossings) gave
 
 ### After the divider's mend
 
-The divider's bias replica now runs at a quarter of the transconductors' current density, and its quad-source and split-tail resistors are 5.2 kΩ and 257 Ω (doc/attempts/divider_sensitivity.md). Single `signoff sim` runs of signoff/crossings.toml on those circuits, with the extracted divider and the ring-driven bench qdiv (run folders build/sim/x-tuning-fs_hot, x-sensitivity-fs_hot, x-sensitivity-ff_hot and x-qdiv-fs_hot), give these figures. The tuning and I/Q rows at sf_cold and ff_hot and the sensitivity at sf_cold were not run after the mend outside CI.
+The divider's bias replica now runs at a quarter of the transconductors' current density, and its quad-source and split-tail resistors are 5.2 kΩ and 257 Ω (doc/attempts/divider_sensitivity.md). The clean-clone .ci/run of commit fb341ab gave divider_margin 4.45, 13.33 and 4.90 dB at fs_hot, sf_cold and ff_hot, met every tuning row at all three (sf_cold top_band_reach 835.0 MHz, the least margin), and at most 1.75° of I/Q error at fs_hot. Single `signoff sim` runs of signoff/crossings.toml on those circuits, with the extracted divider and the ring-driven bench qdiv (run folders build/sim/x-tuning-fs_hot, x-sensitivity-fs_hot, x-sensitivity-ff_hot and x-qdiv-fs_hot), give these figures. The tuning and I/Q rows at sf_cold and ff_hot and the sensitivity at sf_cold were not run after the mend outside CI.
 
 | Row | Limit | fs_hot | ff_hot |
 |---|---|---|---|

@@ -13,6 +13,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Symmetric start.** A perfectly symmetric divider never leaves its balanced state in simulation. In the clock path at the slow corner it had often not started 40 ns after the ring, so the tuning bench read 17 of 56 points as undivided. A 400 fF MIM and a 100 kΩ res_high_po now turn an lvt device on oip on for a few tens of nanoseconds as nbias rises, with a matching dummy on oin, and the divider starts at every point tried.
 - **Divider sensitivity at hot, low-R corners.** At fs, 1.71 V, 125 °C with R and C low, the divider path needed 1.18 to 1.40 V pk-pk differential at its inputs to divide with a 500 to 900 MHz ring (schematic, standalone sensitivity decks), while the ring gives only 1.13 to 1.28 V at the window's slow end there, so the divider stopped in the clock-path sweep. The bias current rises by 65% at that corner and the loads drop 0.56 V. The replica, at the transconductors' own current density, put vbias at 1.15 V, so the transconductors and the tails ran in triode (transconductor Vds 0.22 V against a Vdsat of 0.27 V). The replica is now 4 µm wide, a quarter of the transconductors' density, which lowers vbias by 0.15 to 0.22 V, and the quad-source and split-tail resistors are 5.2 kΩ and 257 Ω instead of 2.6 kΩ and 508 Ω. The path now divides from 0.74 V at every corner tried on the schematic and from 0.83 V with the extracted divider, and the divider and its bias draw 1.70 mA at typical against 2.35 mA (doc/attempts/divider_sensitivity.md). A longer replica resistor, which its old comment called for at hot corners, stopped the path even at full drive. The tails now work close to triode (82 mV across them at typical), so the tail current follows vbias more than nbias, and the bias code of divbias moves the divider's current less than before; that code's range has not been measured since.
 - **Divider drive in bench qdiv.** Bench qdiv drove the divider with about 1.74 V pk-pk differential at its inputs, while the ring gives 1.34 to 1.75 V at the lock points of the channels that the bench reads, so rows iq_error and iq_sequence were measured at a drive the loop never gives, just above the divider's accuracy cliff. The bench now runs the ring with the divider on its phases, and drives the divider with the ring's swing, common mode and third harmonic at the picked band's lock point. On the divider before its mend the worst error moved from 1.94° to 1.91° at slow and from 1.55° to 1.58° at typical (`make qdiv`, extracted divider).
+- **Monitor path without a drive.** Bench qdiv's stimulus now takes its drive (common mode, fundamental and third harmonic) as .param from a ring run, and bench monitor_path includes the same stimulus without setting them, so every monitor_path run stopped at ngspice's undefined parameter in the clean-clone .ci/run of commit fb341ab. Bench monitor_path now runs the ring with the divider on its phases as bench qdiv does and drives the divider at the ring's own swing, and `make monitor_path` then reads within 0.221°, 0.199° and 0.275° at typical, slow and fast (extracted divider, 400 MHz).
 - **Divider that starts and then fades.** Just below its sensitivity (slow, 500 MHz, 0.76 to 0.81 V at the inputs, divider before its mend) the divider starts and then decays over 24 ns, for example from 0.39 to 0.31 V of differential swing, so a check for output edges alone reads it as dividing. Bench sensitivity compares the divider's swing in two late windows.
 - **Unused ring phases loaded less, open.** The loads of the ring phases p1, n1, p3 and n3 in circuits/lanepll.spice (and in the ring runs of benches/ring.sh) are an 8 µm MIM square into one 4 µm gate, sized as the divider's inputs were before its coupling capacitors grew to 10 µm (210 fF), while each divider input now carries two 8 µm transconductor gates. Those phases therefore carry less load than p0, n0, p2 and n2, and the ring's phase spacing departs from 45° by a small skew that the divider takes as input skew, which row iq_error covers with ±5°. Not changed yet, because the heavier load slows the ring and row top_band_reach_cold_crossing has 6% of margin.
 - **clkbuf at a high input common mode.** The self-biased complementary amplifier gave no output at a 1.5 V input common mode, because its PMOS half turned off and the bias collapsed. The inputs are now AC-coupled through cap_mim_m3_1 onto an inverter trip-point bias through res_high_po.

@@ -86,7 +86,7 @@ The channel is set by N (output = N × 25 MHz), with m4 and a taken from it.
 
 ## Operation
 
-After reset the controller waits 2.56 µs with every enable low, so that the clock buffers' filtered supply settles, then raises ring_en and starts the first search. Every search begins by restarting the divider: div_en and fb_rstn fall, div_en rises 320 ns later, so that the divider's start kick runs again, and fb_rstn rises 320 ns after that. A divider that stopped where the ring's swing is least therefore runs again at the next search. The order detector is read once after reset, at the end of the first restart (3.44 µs after rst_n rises), and sets qswap. The search then climbs from band 0 with preset held, counting the feedback against 256 reference cycles for each band, and keeps the nearer of the first band that reaches the target and the band below. It loads that band's trim from TRIM_TABLE, releases preset and enables the pump. Lock is asserted once the feedback count over four windows of 256 reference cycles (41 µs) is within one edge of the target. A search through all eight bands takes 88.3 µs. If lock is not reached within 16 windows, cal_fail is set and the loop waits, with preset held, for you to write CTRL.restart or a new N. With CTRL.hold_on_lol set, a held loop resumes without a search and so without a restart of the divider; write CTRL.restart if lock does not return.
+After reset the controller waits 2.56 µs with every enable low, so that the clock buffers' filtered supply settles, then raises ring_en and starts the first search. Every search begins by restarting the divider: div_en and fb_rstn fall, div_en rises 320 ns later, so that the divider's start kick runs again, and fb_rstn rises 320 ns after that. A divider that stopped where the ring's swing is least therefore runs again at the next search. The order detector is read once after reset, at the end of the first restart (3.44 µs after rst_n rises), and sets qswap. The search then climbs from band 0 with preset held, counting the feedback against 256 reference cycles for each band, and keeps the nearer of the first band that reaches the target and the band below. It loads that band's trim from TRIM_TABLE, releases preset and enables the pump. Lock is asserted once the feedback count over four windows of 256 reference cycles (41 µs) is within one edge of the target. A search through all eight bands takes 88.3 µs (controller RTL, counted in its sequence). If lock is not reached within 16 windows, cal_fail is set and the loop waits, with preset held, for you to write CTRL.restart or a new N. With CTRL.hold_on_lol set, a held loop resumes without a search and so without a restart of the divider; write CTRL.restart if lock does not return.
 
 To change channel, write the new N to RATIO. Lock clears, the counters are reloaded and a fresh search and trim load run. The reset trim table holds the crossover between 1.35 and 1.70 MHz on every channel at the three corners in the loop model. You can rewrite it (for example from `lanemodel trimtable` at your corner) before the first search.
 

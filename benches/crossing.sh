@@ -32,7 +32,7 @@ if [ $# -eq 8 ]; then
 fi
 root=$PWD
 config=$root/signoff/lanepll.toml
-kit=$PDK_ROOT/sky130A/libs.tech/combined
+source "$root/benches/kit.sh"
 case "$process" in tt | ss | ff | sf | fs) ;; *) echo "crossing: unknown process $process" >&2; exit 2 ;; esac
 for level in "$res" "$cap"; do
   case "$level" in low | high | typical) ;; *) echo "crossing: unknown R or C level $level" >&2; exit 2 ;; esac
@@ -70,45 +70,7 @@ mkdir -p "$run/spice"
 echo "crossing: $bench at $process, R $res, C $cap, $vdd V, $temp C in $run" >&2
 
 # Write the corner's header from the kit's combined library
-level_name() { if [ "$1" = typical ]; then echo nom; else echo "$1"; fi; }
-rescap=res_${res}__cap_${cap}
-if [ "$res" = typical ] || [ "$cap" = typical ]; then
-  if [ "$res" != "$cap" ]; then
-    echo "crossing: typical R goes only with typical C in the kit's library" >&2
-    exit 2
-  fi
-  rescap=res_typical__cap_typical
-fi
-{
-  echo "* $name"
-  echo ".param MC_MM_SWITCH=0"
-  echo ".param MC_PR_SWITCH=0"
-  echo ".param corner_factor=1"
-  echo ".param process_mc_factor=1"
-  echo ".param mismatch_factor=1"
-  echo ".include $kit/continuous/parameters_fet_$process.spice"
-  echo ".include $kit/continuous/parameters_res_$(level_name "$res").spice"
-  echo ".include $kit/continuous/parameters_cap_$(level_name "$cap").spice"
-  for part in global fet bjt diodes resistors capacitors; do
-    echo ".include $kit/continuous/models_$part.spice"
-  done
-  echo ".include $kit/corners/$process.spice"
-  echo ".include $kit/corners/$process/specialized_cells.spice"
-  echo ".include $kit/rescap/$rescap.spice"
-  echo ".include $kit/rescap/${rescap}__lin.spice"
-  echo ".option seed=1"
-  echo ".temp $temp"
-  echo ".param vdd=$vdd"
-  if [ -n "$parameter" ]; then
-    echo ".param $parameter=$value"
-  fi
-} > "$run/header.spice"
-while read -r include; do
-  if [ ! -e "$include" ]; then
-    echo "crossing: the kit has no $include" >&2
-    exit 2
-  fi
-done < <(sed -n 's/^\.include //p' "$run/header.spice")
+kit_header "$name" "$process" "$res" "$cap" "$vdd" "$temp" "$run/header.spice" "$parameter" "$value" || exit 2
 
 # Extract each drawn cell through its own configuration
 # Runs beside each other share build/extracted, so one extraction runs at a time and its netlist is copied at once.

@@ -6,7 +6,7 @@ set -euo pipefail
 
 run=${1:-build/startup/typical}
 root=$PWD
-kit=$PDK_ROOT/sky130A/libs.tech/combined
+source "$root/benches/kit.sh"
 stdcells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 host=$root/benches/startup_host.sv
 cells="ring divbias qdiv qswap clkbuf orderdet clockload prescaler fbcount chargepump loopfilter"
@@ -34,33 +34,7 @@ mkdir -p "$run/spice"
 echo "startup: typical corner, vdd ramp of $ramp ns, rst_n at $release ns, in $run" >&2
 
 # Write the typical corner's header from the kit's combined library, as the sign-off does
-{
-  echo "* typical"
-  echo ".param MC_MM_SWITCH=0"
-  echo ".param MC_PR_SWITCH=0"
-  echo ".param corner_factor=1"
-  echo ".param process_mc_factor=1"
-  echo ".param mismatch_factor=1"
-  echo ".include $kit/continuous/parameters_fet_tt.spice"
-  echo ".include $kit/continuous/parameters_res_nom.spice"
-  echo ".include $kit/continuous/parameters_cap_nom.spice"
-  for part in global fet bjt diodes resistors capacitors; do
-    echo ".include $kit/continuous/models_$part.spice"
-  done
-  echo ".include $kit/corners/tt.spice"
-  echo ".include $kit/corners/tt/specialized_cells.spice"
-  echo ".include $kit/rescap/res_typical__cap_typical.spice"
-  echo ".include $kit/rescap/res_typical__cap_typical__lin.spice"
-  echo ".option seed=1"
-  echo ".temp 27"
-  echo ".param vdd=1.8"
-} > "$run/header.spice"
-while read -r include; do
-  if [ ! -e "$include" ]; then
-    echo "startup: the kit has no $include" >&2
-    exit 2
-  fi
-done < <(sed -n 's/^\.include //p' "$run/header.spice")
+kit_header typical tt typical typical 1.8 27 "$run/header.spice" || exit 2
 
 # Join the cells
 {

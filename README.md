@@ -152,7 +152,7 @@ The model can be run on its own from a parameter file that a bench wrote (SIGNOF
 |---|---|
 | circuits/ | One subcircuit per block, and the top level lanepll.spice |
 | rtl/ | The controller, one module per file, and its Icarus reset test in rtl/tests/ |
-| benches/ | The command benches of the sign-off (tuning.sh for benches tuning and temperature with the band sweep in sweep.sh, sensitivity.sh, fbdiv.sh, qdiv.sh, ripple.sh, model.sh for benches model, settle, loop and pump, refstop.sh for the reference-stop run, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/, the crossing runs (crossing.sh, crossings.sh) and the start-up run (startup.sh) |
+| benches/ | The command benches of the sign-off (tuning.sh for benches tuning and temperature with the band sweep in sweep.sh, sensitivity.sh, fbdiv.sh, qdiv.sh, ripple.sh, model.sh for benches model, settle, loop and pump, refstop.sh for the reference-stop run, logic.sh), their block runs (pump.sh, ring.sh) and the bring-up deck in dev/, the crossing runs (crossing.sh, crossings.sh, with the corner header in kit.sh) and the start-up run (startup.sh) |
 | model/ | The loop model (lanemodel), the measurement code (lanemeasure: measure, ringfit and tuning) and their unit tests |
 | layout/ | The klayout.db script that draws qdiv (qdiv.py) and the one that takes its picture (png.py) |
 | signoff/ | lanepll.toml, the drawn divider's qdiv.toml, the process crossings' crossings.toml, the locked limits lanepll.limits.toml and qdiv.limits.toml, and pending |

@@ -15,6 +15,8 @@ module lanectl (
     output logic [2:0] band,
     output logic [2:0] trim,
     output logic       preset,
+    output logic       tap_low,
+    output logic       tap_high,
     input  logic       qorder,
     output logic       qswap,
     output logic [2:0] divbias,
@@ -58,12 +60,19 @@ module lanectl (
   localparam logic [2:0] TRIM_RESET = 3'd4;
   localparam logic [2:0] DIVBIAS_DEFAULT = 3'd4;
 
+  // Gain count and the trim rule
+  // The trim is the number of midpoints between adjacent codes' cell counts (4, 5, 6, 7, 8, 10, 12, 15) that lie
+  // below GAIN_AIM / d, compared as twice each midpoint times d against twice the aim.
+  localparam logic [11:0] GAIN_FLOOR = 12'd8;
+  localparam logic [34:0] TWICE_MIDPOINTS = {5'd27, 5'd22, 5'd18, 5'd15, 5'd13, 5'd11, 5'd9};
+
   typedef enum logic [3:0] {
     STARTUP,
     RESTART,
-    SEARCH_SETTLE,
-    SEARCH_WINDOW,
+    SETTLE,
+    WINDOW,
     SEARCH_DECIDE,
+    GAIN_DECIDE,
     LOAD_TRIM,
     ACQUIRE,
     LOCKED,
@@ -90,7 +99,7 @@ module lanectl (
   logic [2:0]  band_set;
   logic [2:0]  trim_set;
   logic [2:0]  divbias_set;
-  logic [23:0] trim_table;
+  logic [11:0] gain_aim;
   logic        restart_request;
   logic        ratio_change;
   logic        monitor_start;
@@ -101,9 +110,16 @@ module lanectl (
   logic [7:0]  timer;
   logic [2:0]  band_reg;
   logic [2:0]  trim_reg;
+  logic        gain_count;
+  logic        slow_tap;
+  logic [11:0] count_fast;
+  logic [11:0] gain_diff;
+  logic        gain_fail;
   logic [11:0] previous_count;
   logic [4:0]  windows;
   logic        preset_reg;
+  logic        tap_low_reg;
+  logic        tap_high_reg;
   logic        lock_reg;
   logic        lol_reg;
   logic        loop_closed;
@@ -135,6 +151,11 @@ module lanectl (
   logic        resume_now;
   logic        reached;
   logic        nearer_below;
+  logic        measuring_gain;
+  logic [12:0] fast_minus_slow;
+  logic [11:0] measured_diff;
+  logic        gain_short;
+  logic [2:0]  gain_trim;
 
   // Synchronise resets and inputs
   lanectl_resetsync ref_reset (
@@ -191,7 +212,7 @@ module lanectl (
       .band_set        (band_set),
       .trim_set        (trim_set),
       .divbias_set     (divbias_set),
-      .trim_table      (trim_table),
+      .gain_aim        (gain_aim),
       .restart_request (restart_request),
       .ratio_change    (ratio_change),
       .monitor_start   (monitor_start),
@@ -204,6 +225,8 @@ module lanectl (
       .searching       (searching_status),
       .band            (band),
       .trim            (trim),
+      .gain_diff       (gain_diff),
+      .gain_fail       (gain_fail),
       .monitor_result  (monitor_result),
       .monitor_done    (monitor_done)
   );
@@ -250,12 +273,25 @@ module lanectl (
   assign reached = window_count >= TARGET;
   assign nearer_below = (TARGET - previous_count) < (window_count - TARGET);
 
+  // Take the count difference of the two taps, the slow tap's count being the window just ended
+  assign fast_minus_slow = {1'b0, count_fast} - {1'b0, window_count};
+  assign measured_diff = fast_minus_slow[12] ? '0 : fast_minus_slow[11:0];
+  assign gain_short = window_count == '0 || measured_diff < GAIN_FLOOR;
+
+  // Count the midpoints below the aim
+  always_comb begin
+    gain_trim = '0;
+    for (int k = 0; k < 7; k++)
+      if (17'(TWICE_MIDPOINTS[5*k+:5]) * 17'(measured_diff) < 17'({gain_aim, 1'b0})) gain_trim = gain_trim + 3'd1;
+  end
+
   // Decide the transitions shared by several states
   always_comb begin
     case (state)
-      RESTART, SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_DECIDE, LOAD_TRIM, ACQUIRE, LOCKED: loop_running = 1'b1;
+      RESTART, SETTLE, WINDOW, SEARCH_DECIDE, GAIN_DECIDE, LOAD_TRIM, ACQUIRE, LOCKED: loop_running = 1'b1;
       default: loop_running = 1'b0;
     endcase
+    measuring_gain = gain_count && (state == SETTLE || state == WINDOW || state == GAIN_DECIDE);
 
     // A command waits for the restart to end, which takes a channel change written before div_en rises
     accepts_command = ref_ok && state != RESTART
@@ -272,8 +308,8 @@ module lanectl (
         || (state == REFERENCE_WAIT && ref_ok && !resume_loop)
         || (state == LOCKED && done && lol_met && !hold_on_lol);
 
-    mark_start = close_now || resume_now || (state == SEARCH_SETTLE && timer == SETTLE_LAST);
-    mark_end = timer == WINDOW_LAST && (state == SEARCH_WINDOW || state == ACQUIRE || state == LOCKED);
+    mark_start = close_now || resume_now || (state == SETTLE && timer == SETTLE_LAST);
+    mark_end = timer == WINDOW_LAST && (state == WINDOW || state == ACQUIRE || state == LOCKED);
     track = state == LOCKED;
     history_clear = close_now || resume_now
         || (state == ACQUIRE && done && lock_met)
@@ -299,6 +335,11 @@ module lanectl (
       resume_loop     <= 1'b0;
       band_reg        <= '0;
       trim_reg        <= TRIM_RESET;
+      gain_count      <= 1'b0;
+      slow_tap        <= 1'b0;
+      count_fast      <= '0;
+      gain_diff       <= '0;
+      gain_fail       <= 1'b0;
       previous_count  <= '0;
       windows         <= '0;
       m4              <= 1'b0;
@@ -332,48 +373,69 @@ module lanectl (
               order_read     <= 1'b1;
             end
             timer <= '0;
+            slow_tap <= 1'b0;
+            state    <= SETTLE;
             if (band_override) begin
-              band_reg <= band_set;
-              state    <= LOAD_TRIM;
+              band_reg   <= band_set;
+              gain_count <= 1'b1;
             end else begin
-              band_reg <= '0;
-              state    <= SEARCH_SETTLE;
+              band_reg   <= '0;
+              gain_count <= 1'b0;
             end
           end
         end
 
-        // Let the trial band settle, then count one window
-        SEARCH_SETTLE: begin
+        // Let the trial band or the gain tap settle, then count one window
+        SETTLE: begin
           if (timer == SETTLE_LAST) begin
-            state <= SEARCH_WINDOW;
+            state <= WINDOW;
             timer <= '0;
           end
         end
 
-        SEARCH_WINDOW: begin
-          if (timer == WINDOW_LAST) state <= SEARCH_DECIDE;
+        WINDOW: begin
+          if (timer == WINDOW_LAST) begin
+            if (gain_count) state <= GAIN_DECIDE;
+            else state <= SEARCH_DECIDE;
+          end
         end
 
         // Keep the nearer band, or climb one band
         SEARCH_DECIDE: begin
           if (done) begin
             timer <= '0;
-            if (reached) begin
-              if (band_reg != 3'd0 && nearer_below) band_reg <= band_reg - 3'd1;
-              state <= LOAD_TRIM;
-            end else if (band_reg == 3'd7) begin
-              state <= LOAD_TRIM;
+            state <= SETTLE;
+            if (reached || band_reg == 3'd7) begin
+              if (reached && band_reg != 3'd0 && nearer_below) band_reg <= band_reg - 3'd1;
+              gain_count <= 1'b1;
             end else begin
               previous_count <= window_count;
               band_reg       <= band_reg + 3'd1;
-              state          <= SEARCH_SETTLE;
             end
           end
         end
 
-        // Load the band's trim, then release preset and enable the pump
+        // Count the fast tap, then the slow tap, and pick the trim from the difference
+        // A stopped ring, a lost divider or too small a difference falls back to TRIM_SET.
+        GAIN_DECIDE: begin
+          if (done) begin
+            timer <= '0;
+            if (!slow_tap) begin
+              count_fast <= window_count;
+              slow_tap   <= 1'b1;
+              state      <= SETTLE;
+            end else begin
+              gain_diff  <= measured_diff;
+              gain_fail  <= gain_short;
+              trim_reg   <= gain_short ? trim_set : gain_trim;
+              gain_count <= 1'b0;
+              state      <= LOAD_TRIM;
+            end
+          end
+        end
+
+        // Release the taps with preset still held, then release preset and enable the pump
         LOAD_TRIM: begin
-          if (timer == 8'd0) trim_reg <= trim_table[3*band_reg+:3];
           if (close_now) begin
             preset_reg  <= 1'b0;
             cp_en       <= 1'b1;
@@ -495,12 +557,16 @@ module lanectl (
     if (!rst_ref_n) begin
       band             <= '0;
       trim             <= TRIM_RESET;
+      tap_low_reg      <= 1'b0;
+      tap_high_reg     <= 1'b0;
       divbias          <= DIVBIAS_DEFAULT;
       qswap            <= 1'b0;
       searching_status <= 1'b0;
     end else begin
       band             <= band_override ? band_set : band_reg;
       trim             <= trim_override ? trim_set : trim_reg;
+      tap_low_reg      <= measuring_gain && !slow_tap;
+      tap_high_reg     <= measuring_gain && slow_tap;
       divbias          <= divbias_override ? divbias_set : DIVBIAS_DEFAULT;
       qswap            <= swap_override ? swap_value : qorder_latched;
       searching_status <= searching;
@@ -508,8 +574,11 @@ module lanectl (
   end
 
   // Apply the reference loss at once
-  // ref_ok falls with ref_missing while clk_ref may be stopped, and rises only on clk_ref.
+  // ref_ok falls with ref_missing while clk_ref may be stopped, and rises only on clk_ref. The taps fall with it, so
+  // the pump holds vctrl at the preset tap.
   assign preset = preset_reg || !ref_ok;
+  assign tap_low = tap_low_reg && ref_ok;
+  assign tap_high = tap_high_reg && ref_ok;
   assign lock = lock_reg && ref_ok;
   assign lol = lol_reg || (loop_closed && !ref_ok);
 

@@ -17,7 +17,7 @@ module lanectl_regs (
     output logic [2:0]  band_set,
     output logic [2:0]  trim_set,
     output logic [2:0]  divbias_set,
-    output logic [23:0] trim_table,
+    output logic [11:0] gain_aim,
     output logic        restart_request,
     output logic        ratio_change,
     output logic        monitor_start,
@@ -30,6 +30,8 @@ module lanectl_regs (
     input  logic        searching,
     input  logic [2:0]  band,
     input  logic [2:0]  trim,
+    input  logic [11:0] gain_diff,
+    input  logic        gain_fail,
     input  logic [5:0]  monitor_result,
     input  logic        monitor_done
 );
@@ -42,24 +44,27 @@ module lanectl_regs (
   localparam logic [3:0] ADDR_MONITOR = 4'd5;
   localparam logic [3:0] ADDR_STATUS = 4'd6;
   localparam logic [3:0] ADDR_STATE = 4'd7;
+  localparam logic [3:0] ADDR_GAIN_AIM_LOW = 4'd8;
+  localparam logic [3:0] ADDR_GAIN_AIM_HIGH = 4'd9;
+  localparam logic [3:0] ADDR_GAIN_DIFF_LOW = 4'd10;
+  localparam logic [3:0] ADDR_GAIN_DIFF_HIGH = 4'd11;
 
   localparam logic [4:0] RATIO_RESET = 5'd14;
   localparam logic [2:0] TRIM_RESET = 3'd4;
 
-  // Trim of each band, band 7 first, from the loop model at the three corners
-  // It holds the crossover within 1.35 to 1.70 MHz on every channel with the preset at mid-window. The trims sit at
-  // the low end, because an extracted ring runs slower and with less gain than the schematic's.
-  localparam logic [23:0] TRIM_TABLE_RESET = {3'd1, 3'd0, 3'd0, 3'd0, 3'd0, 3'd0, 3'd0, 3'd0};
+  // Aim of L(trim) * d for 1.41 MHz, with the tap current equal to the pump's unit and 60 kOhm of tap resistor
+  localparam logic [11:0] GAIN_AIM_RESET = 12'd605;
   localparam logic [2:0] DIVBIAS_RESET = 3'd4;
 
   logic       ratio_valid;
-  logic [1:0] table_row;
-  logic [7:0] table_word;
   logic [5:0] control;
-  logic       unused_wdata;
+  logic [7:0] aim_low;
+  logic [7:0] aim_high;
+  logic [7:0] diff_low;
+  logic [7:0] diff_high;
 
-  assign table_row = reg_addr[1:0];
-  assign table_word = {1'b0, trim_table[6*table_row+3+:3], 1'b0, trim_table[6*table_row+:3]};
+  assign {aim_high, aim_low} = {4'h0, gain_aim};
+  assign {diff_high, diff_low} = {4'h0, gain_diff};
   assign ratio_valid = reg_wdata[4:0] >= 5'd12 && reg_wdata[4:0] <= 5'd16;
   assign {swap_value, swap_override, divbias_override, trim_override, band_override, hold_on_lol} = control;
 
@@ -71,7 +76,7 @@ module lanectl_regs (
       band_set        <= '0;
       trim_set        <= TRIM_RESET;
       divbias_set     <= DIVBIAS_RESET;
-      trim_table      <= TRIM_TABLE_RESET;
+      gain_aim        <= GAIN_AIM_RESET;
       restart_request <= 1'b0;
       ratio_change    <= 1'b0;
       monitor_start   <= 1'b0;
@@ -97,10 +102,8 @@ module lanectl_regs (
           ADDR_TRIM_SET: trim_set <= reg_wdata[2:0];
           ADDR_DIVBIAS_SET: divbias_set <= reg_wdata[2:0];
           ADDR_MONITOR: monitor_start <= reg_wdata[0];
-          4'd8, 4'd9, 4'd10, 4'd11: begin
-            trim_table[6*table_row+:3]   <= reg_wdata[2:0];
-            trim_table[6*table_row+3+:3] <= reg_wdata[6:4];
-          end
+          ADDR_GAIN_AIM_LOW: gain_aim[7:0] <= reg_wdata;
+          ADDR_GAIN_AIM_HIGH: gain_aim[11:8] <= reg_wdata[3:0];
           default: ;
         endcase
       end
@@ -116,13 +119,14 @@ module lanectl_regs (
       ADDR_TRIM_SET: reg_rdata = {5'b00000, trim_set};
       ADDR_DIVBIAS_SET: reg_rdata = {5'b00000, divbias_set};
       ADDR_MONITOR: reg_rdata = {monitor_done, 1'b0, monitor_result};
-      ADDR_STATUS: reg_rdata = {1'b0, searching, preset, qorder_latched, qswap, cal_fail, lol, lock};
+      ADDR_STATUS: reg_rdata = {gain_fail, searching, preset, qorder_latched, qswap, cal_fail, lol, lock};
       ADDR_STATE: reg_rdata = {1'b0, trim, 1'b0, band};
-      4'd8, 4'd9, 4'd10, 4'd11: reg_rdata = table_word;
+      ADDR_GAIN_AIM_LOW: reg_rdata = aim_low;
+      ADDR_GAIN_AIM_HIGH: reg_rdata = aim_high;
+      ADDR_GAIN_DIFF_LOW: reg_rdata = diff_low;
+      ADDR_GAIN_DIFF_HIGH: reg_rdata = diff_high;
       default: reg_rdata = 8'h00;
     endcase
   end
-
-  assign unused_wdata = reg_wdata[7];
 
 endmodule

@@ -20,12 +20,12 @@ module reset_test;
   logic [7:0] reg_rdata;
   logic       ring_en, div_en, cp_en, fb_rstn;
   logic [2:0] band, trim, divbias;
-  logic       preset, qswap, m4;
+  logic       preset, tap_low, tap_high, qswap, m4;
   logic [1:0] a;
   logic [4:0] ladder_code;
   logic       cmp_clk, chop, lock, lol, cal_fail;
 
-  logic [37:0] outputs;
+  logic [39:0] outputs;
 
   int passed = 0;
   int failed = 0;
@@ -39,7 +39,7 @@ module reset_test;
   // Read the order on the spine, after the swap, of a divider whose order is reversed
   assign qorder = !qswap;
 
-  assign outputs = {reg_rdata, ring_en, div_en, cp_en, fb_rstn, band, trim, preset, qswap,
+  assign outputs = {reg_rdata, ring_en, div_en, cp_en, fb_rstn, band, trim, preset, tap_low, tap_high, qswap,
                     divbias, m4, a, ladder_code, cmp_clk, chop, lock, lol, cal_fail};
 
   // Run both clocks while enabled
@@ -81,10 +81,12 @@ module reset_test;
   task automatic check_reset_values(input string label);
     bit unknown_read;
     bit status_right;
+    bit aim_right;
     check(!$isunknown(outputs), {label, ": no X or Z on any output"});
     check({ring_en, div_en, cp_en} == 3'b000, {label, ": ring_en, div_en, cp_en low"});
     check(fb_rstn == 1'b0, {label, ": fb_rstn low"});
     check(preset == 1'b1, {label, ": preset high"});
+    check({tap_low, tap_high} == 2'b00, {label, ": tap_low and tap_high low"});
     check({lock, lol, cal_fail} == 3'b000, {label, ": lock, lol, cal_fail low"});
     check(divbias == 3'd4, {label, ": divbias 4"});
     check(m4 == 1'b0 && a == 2'd2, {label, ": ratio 14 as m4 0, a 2"});
@@ -98,20 +100,25 @@ module reset_test;
       if ($isunknown(reg_rdata)) unknown_read = 1'b1;
       if (address == 1) check(reg_rdata == 8'd14, {label, ": RATIO reads 14"});
       if (address == 6) status_right = reg_rdata == 8'h20;
+      if (address == 8) aim_right = reg_rdata == 8'h5d;
+      if (address == 9) aim_right = aim_right && reg_rdata == 8'h02;
     end
     reg_addr = 4'd0;
     check(!unknown_read, {label, ": no X or Z on reg_rdata at any address"});
     check(status_right, {label, ": STATUS reads preset alone"});
+    check(aim_right, {label, ": GAIN_AIM reads 605"});
   endtask
 
   // Check that start-up raises the enables in order
   task automatic check_startup(input string label);
     int ring_cycle, divider_cycle, counter_cycle;
     bit pump_held;
+    bit taps_low;
     ring_cycle = -1;
     divider_cycle = -1;
     counter_cycle = -1;
     pump_held = 1'b1;
+    taps_low = 1'b1;
     counter_off_edge = 1'b0;
     for (int cycle = 0; cycle < 120; cycle++) begin
       @(posedge clk_ref);
@@ -120,6 +127,7 @@ module reset_test;
       if (div_en && divider_cycle < 0) divider_cycle = cycle;
       if (fb_rstn && counter_cycle < 0) counter_cycle = cycle;
       if (cp_en || !preset) pump_held = 1'b0;
+      if (tap_low || tap_high) taps_low = 1'b0;
     end
     $display("  %s: ring_en at clk_ref edge %0d, div_en at %0d, fb_rstn at %0d", label,
              ring_cycle, divider_cycle, counter_cycle);
@@ -128,6 +136,7 @@ module reset_test;
     check(counter_cycle > divider_cycle, {label, ": fb_rstn rises after div_en"});
     check(!counter_off_edge, {label, ": fb_rstn rises on a clk_ref edge"});
     check(pump_held, {label, ": cp_en low and preset high while the search starts"});
+    check(taps_low, {label, ": tap_low and tap_high low while the search starts"});
     check(qswap == 1'b1, {label, ": qswap follows the order detector"});
   endtask
 
@@ -202,6 +211,21 @@ module reset_test;
     $display("release with clocks running");
     #7 rst_n = 1'b1;
     check_startup("second start-up");
+
+    // Reset while the slow gain tap is held
+    $display("reset with tap_high high");
+    fork
+      @(posedge tap_high);
+      repeat (2000) @(posedge clk_ref);
+    join_any
+    disable fork;
+    check(tap_high, "tap_high rises after the band search");
+    #3 rst_n = 1'b0;
+    #1;
+    check_reset_values("tap_high high, 1 ns into reset");
+    repeat (4) @(negedge clk_ref);
+    #7 rst_n = 1'b1;
+    check_startup("start-up after reset in the gain count");
     repeat (300) @(posedge clk_ref);
 
     // Reset after the clocks stop mid-run

@@ -6,7 +6,7 @@ set -euo pipefail
 root=$PWD
 model=$root/build/bin/lanemodel
 cases=$root/tests/cases/logic
-for file in "$model" "$cases/typical.params" "$cases/fast.params"; do
+for file in "$model" "$cases/typical.params" "$cases/fast.params" "$cases/typical_hot.params"; do
   if [ ! -e "$file" ]; then
     echo "bench: $file is missing (run make first)" >&2
     exit 2

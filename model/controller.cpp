@@ -2,6 +2,7 @@
 #include "controller.hpp"
 
 #include "Vlanectl.h"
+#include "Vlanectl___024root.h"
 #include "verilated.h"
 
 namespace loopmodel {
@@ -37,6 +38,8 @@ public:
         outputs.band = top_->band;
         outputs.trim = top_->trim;
         outputs.preset = top_->preset;
+        outputs.tap_low = top_->tap_low;
+        outputs.tap_high = top_->tap_high;
         outputs.qswap = top_->qswap;
         outputs.divbias = top_->divbias;
         outputs.m4 = top_->m4;
@@ -48,6 +51,13 @@ public:
         outputs.lol = top_->lol;
         outputs.cal_fail = top_->cal_fail;
         return outputs;
+    }
+
+    // Read the registers from the model's root, where Verilator keeps each under its hierarchical name
+    // A renamed register stops this build rather than reading something else.
+    GainCounts gain_counts() const override
+    {
+        return {top_->rootp->lanectl__DOT__count_fast, top_->rootp->lanectl__DOT__window_count};
     }
 
 private:

@@ -25,6 +25,8 @@ struct ControllerOutputs {
     int band = 0;
     int trim = 0;
     bool preset = true;
+    bool tap_low = false;
+    bool tap_high = false;
     bool qswap = false;
     int divbias = 4;
     bool m4 = false;
@@ -49,7 +51,10 @@ enum Register {
     reg_monitor = 5,
     reg_status = 6,
     reg_state = 7,
-    reg_trim_table = 8,
+    reg_gain_aim_low = 8,
+    reg_gain_aim_high = 9,
+    reg_gain_diff_low = 10,
+    reg_gain_diff_high = 11,
 };
 
 // Bits of CTRL and STATUS
@@ -71,6 +76,13 @@ enum StatusBit {
     status_qorder = 1 << 4,
     status_preset = 1 << 5,
     status_searching = 1 << 6,
+    status_gain_fail = 1 << 7,
+};
+
+// Counts of the last gain measurement, kept inside the controller
+struct GainCounts {
+    int fast = 0;
+    int slow = 0;
 };
 
 class Controller {
@@ -79,6 +91,11 @@ public:
 
     // Apply the inputs, settle the logic and return its outputs
     virtual ControllerOutputs evaluate(const ControllerInputs& inputs) = 0;
+
+    // Read the fast tap's count and the lock detector's last window count
+    // The second is the slow tap's count from the gain decision until the next window ends. A stand-in for the
+    // controller keeps no counts and gives zero.
+    virtual GainCounts gain_counts() const { return {}; }
 };
 
 // The SystemVerilog controller through Verilator

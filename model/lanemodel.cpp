@@ -5,6 +5,7 @@
 #include "params.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -21,12 +22,12 @@ using namespace loopmodel;
 namespace {
 
 const char* usage =
-    "usage: lanemodel search PARAMS --ratio N [--trim-table T0,...,T7]\n"
+    "usage: lanemodel search PARAMS --ratio N [--gain-aim A]\n"
     "       lanemodel step PARAMS --ratio N --band B --trim T --vctrl V --zero V0 --error E0 --cycles K [--out FILE]\n"
     "       lanemodel compare MODEL_FILE SPICE_FILE\n"
     "       lanemodel analyse PARAMS --temp C [--noise FILE] [--reference-floor DBC] [--reference-flicker DBC]\n"
-    "                         [--trim-table T0,...,T7] [--no-jitter]\n"
-    "       lanemodel trimtable PARAMS\n"
+    "                         [--gain-aim A] [--no-jitter]\n"
+    "       lanemodel drift PICK_PARAMS RUN_PARAMS [--temp C] [--gain-aim A]\n"
     "       lanemodel logic CASES_FOLDER\n"
     "\n"
     "step starts at the first compared pair of edges (cycle 0) with the filter at --vctrl and --zero,\n"
@@ -38,13 +39,20 @@ const char* usage =
     "vctrl in each row is taken at that reference edge. offset_ps is the error at which the pump's\n"
     "net charge per cycle is zero, at the trim and the final vctrl.\n"
     "\n"
-    "search and analyse write --trim-table into the controller's TRIM_TABLE registers after reset;\n"
-    "without it the controller keeps its reset table.\n"
+    "search, analyse and drift write --gain-aim into the controller's GAIN_AIM registers after reset;\n"
+    "without it the controller keeps its reset aim. The search prints the counts of the two gain taps\n"
+    "(count_fast, count_slow), their difference as GAIN_DIFF reads it (gain_diff) and gain_fail.\n"
     "\n"
     "analyse takes the temperature of the block runs from --temp, within -40 to 125 C. The reference\n"
     "noise defaults, -150 dBc/Hz floor and -120 dBc/Hz at 1 kHz, are assumed levels of a 25 MHz crystal\n"
     "oscillator, not measured ones. With --no-jitter it needs no ring noise records and gives no jitter\n"
-    "figure.\n";
+    "figure.\n"
+    "\n"
+    "drift searches every channel on PICK_PARAMS, as analyse does, and keeps its band and trim. It then\n"
+    "solves the lock point on RUN_PARAMS's ring curve of that band and gives the linear loop there with\n"
+    "RUN_PARAMS's pump and filter, as after a drift in lock. A channel whose band cannot reach it inside\n"
+    "RUN_PARAMS's window counts in drift_band_misses. --temp, within -40 to 125 C, is the temperature\n"
+    "of RUN_PARAMS's block runs and is printed as given.\n";
 
 // Jitter band and the supply ripple of the specification
 const double jitter_low_hz = 10e3;
@@ -52,8 +60,8 @@ const double jitter_high_hz = 12.5e6;
 const double ripple_v = 0.02;
 const double ripple_hz = 10e6;
 
-// Crossover aimed at by the trim table
-const double bandwidth_aim_hz = 1.4e6;
+// Unit cells on each side of the pump for trim codes 0 to 7
+const std::array<int, 8> pump_cells = {4, 5, 6, 7, 8, 10, 12, 15};
 
 // Temperature range of the specification
 const double spec_temp_low_c = -40.0;
@@ -261,17 +269,21 @@ public:
 
     double released() const { return released_; }
 
-    // Program the trim table, two bands a register, where a table is given
-    void write_trims(const std::vector<int>& trims)
+    // Write GAIN_AIM, low byte first, and read it back
+    void write_gain_aim(int aim)
     {
-        for (std::size_t k = 0; k + 1 < trims.size(); k += 2) {
-            int address = reg_trim_table + static_cast<int>(k / 2);
-            int word = trims[k] | trims[k + 1] << 4;
-            bench_.write(address, word);
-            if (bench_.read(address) != word)
-                throw std::runtime_error("the controller did not take trim table register " + std::to_string(address));
-        }
+        bench_.write(reg_gain_aim_low, aim & 0xff);
+        bench_.write(reg_gain_aim_high, aim >> 8);
+        if (gain_aim() != aim)
+            throw std::runtime_error("the controller did not take GAIN_AIM " + std::to_string(aim));
     }
+
+    int gain_aim() { return bench_.read(reg_gain_aim_low) | bench_.read(reg_gain_aim_high) << 8; }
+    int gain_diff() { return bench_.read(reg_gain_diff_low) | bench_.read(reg_gain_diff_high) << 8; }
+
+    // Counts of the last gain decision, taken where the slow tap is released
+    GainCounts gain_counts;
+    int gain_decisions = 0;
 
     // Phase error at the last reference edge but one, whose feedback edge has surely come
     double last_error() const
@@ -298,6 +310,12 @@ private:
         if (cal_fail_rise != never && !now.preset)
             preset_fell_after_cal_fail = true;
         lock_seen = lock_seen || now.lock;
+
+        // The slow tap falls on clk_ref after the decision, or on clk_fb when the reference is lost
+        if (previous_.tap_high && !now.tap_high && edge == ClockEdge::reference_rise) {
+            gain_counts = controller_->gain_counts();
+            ++gain_decisions;
+        }
         if (now.div_en != previous_.div_en)
             (now.div_en ? divider_rises : divider_falls).push_back(time());
         previous_ = now;
@@ -330,22 +348,10 @@ private:
     double released_ = 0.0;
 };
 
-// Trims of bands 0 to 7 from --trim-table T0,T1,...,T7, or none to keep the controller's own table
-std::vector<int> trim_table(const Arguments& arguments)
+// GAIN_AIM from --gain-aim, or -1 to keep the controller's reset aim
+int gain_aim(const Arguments& arguments)
 {
-    if (!arguments.has("trim-table"))
-        return {};
-    std::vector<int> trims;
-    std::string text = arguments.text("trim-table") + ",";
-    for (std::size_t start = 0, comma; (comma = text.find(',', start)) != std::string::npos; start = comma + 1) {
-        std::string word = text.substr(start, comma - start);
-        if (word.size() != 1 || word[0] < '0' || word[0] > '7')
-            throw UsageError("--trim-table takes eight trims of 0 to 7, separated by commas");
-        trims.push_back(word[0] - '0');
-    }
-    if (trims.size() != 8)
-        throw UsageError("--trim-table takes eight trims of 0 to 7, separated by commas");
-    return trims;
+    return arguments.has("gain-aim") ? arguments.whole("gain-aim", 1, 4095) : -1;
 }
 
 // Controller's own search from reset, to lock or cal_fail
@@ -354,15 +360,18 @@ struct SearchResult {
     bool cal_fail = false;
     int band = 0;
     int trim = 0;
+    int gain_diff = 0;
+    bool gain_fail = false;
+    GainCounts counts;
     double lock_time = 0.0;
 };
 
-SearchResult search(const Parameters& parameters, const Conditions& conditions, int ratio,
-                    const std::vector<int>& trims)
+SearchResult search(const Parameters& parameters, const Conditions& conditions, int ratio, int aim)
 {
     Session session(parameters, conditions);
     session.start(ratio);
-    session.write_trims(trims);
+    if (aim >= 0)
+        session.write_gain_aim(aim);
     session.run_until([&] { return session.outputs().lock || session.outputs().cal_fail; }, search_cycle_limit);
 
     SearchResult result;
@@ -370,24 +379,39 @@ SearchResult search(const Parameters& parameters, const Conditions& conditions, 
     result.cal_fail = session.outputs().cal_fail;
     result.band = session.outputs().band;
     result.trim = session.outputs().trim;
+    result.gain_diff = session.gain_diff();
+    result.gain_fail = session.read(reg_status) & status_gain_fail;
+    result.counts = session.gain_counts;
     result.lock_time = session.lock_rise - session.released();
     if (!result.locked && !result.cal_fail)
         throw std::runtime_error("N = " + std::to_string(ratio) + ": neither lock nor cal_fail within " +
                                  std::to_string(search_cycle_limit) + " reference cycles");
+    if (session.gain_decisions != 1)
+        throw std::runtime_error("N = " + std::to_string(ratio) + ": " + std::to_string(session.gain_decisions) +
+                                 " gain decisions in one search");
     return result;
+}
+
+void print_gain(const std::string& prefix, const SearchResult& result)
+{
+    print(prefix + "gain_diff", result.gain_diff);
+    print(prefix + "count_fast", result.counts.fast);
+    print(prefix + "count_slow", result.counts.slow);
+    print(prefix + "gain_fail", result.gain_fail ? 1 : 0);
 }
 
 int run_search(int argc, char** argv)
 {
-    Arguments arguments = parse(argc, argv, 1, {"ratio", "trim-table"});
+    Arguments arguments = parse(argc, argv, 1, {"ratio", "gain-aim"});
     Parameters parameters = read_parameters(arguments.positional[0]);
     parameters.require(loop_keys);
     int ratio = arguments.whole("ratio", 12, 16);
 
     std::fprintf(stderr, "lanemodel: search N = %d at %s\n", ratio, parameters.corner.c_str());
-    SearchResult result = search(parameters, Conditions{}, ratio, trim_table(arguments));
+    SearchResult result = search(parameters, Conditions{}, ratio, gain_aim(arguments));
     print("band", result.band);
     print("trim", result.trim);
+    print_gain("", result);
     print("cal_fail", result.cal_fail ? 1 : 0);
     if (result.cal_fail) {
         std::fprintf(stderr, "lanemodel: N = %d ended in cal_fail, so it has no lock point\n", ratio);
@@ -490,20 +514,35 @@ struct Channel {
     SearchResult search;
 };
 
-std::vector<Channel> search_channels(const Parameters& parameters, const std::vector<int>& trims)
+std::vector<Channel> search_channels(const Parameters& parameters, int aim)
 {
     std::vector<Channel> channels;
     for (int ratio = 12; ratio <= 16; ++ratio) {
         std::fprintf(stderr, "lanemodel: search N = %d\n", ratio);
-        channels.push_back({ratio, search(parameters, Conditions{}, ratio, trims)});
+        channels.push_back({ratio, search(parameters, Conditions{}, ratio, aim)});
     }
     return channels;
+}
+
+// Print a channel's band, trim and gain count, and say so if it ended in cal_fail
+bool print_channel(const Channel& channel)
+{
+    std::string name = "channel_" + std::to_string(channel.ratio) + "_";
+    print(name + "band", channel.search.band);
+    print(name + "trim", channel.search.trim);
+    print_gain(name, channel.search);
+    if (!channel.search.cal_fail)
+        return true;
+    std::fprintf(stderr, "lanemodel: N = %d ended in cal_fail; its bandwidth, margin and jitter are not given\n",
+                 channel.ratio);
+    print(name + "cal_fail", 1);
+    return false;
 }
 
 int run_analyse(int argc, char** argv)
 {
     Arguments arguments =
-        parse(argc, argv, 1, {"noise", "temp", "reference-floor", "reference-flicker", "trim-table"}, {"no-jitter"});
+        parse(argc, argv, 1, {"noise", "temp", "reference-floor", "reference-flicker", "gain-aim"}, {"no-jitter"});
     Parameters parameters = read_parameters(arguments.positional[0]);
     parameters.require(loop_keys);
 
@@ -537,14 +576,9 @@ int run_analyse(int argc, char** argv)
     double bw_min = never, bw_max = -never, pm_min = never;
     Jitter worst{-1.0, 0.0, 0.0, 0.0, 0.0};
     LoopPoint worst_point{};
-    for (const Channel& channel : search_channels(parameters, trim_table(arguments))) {
+    for (const Channel& channel : search_channels(parameters, gain_aim(arguments))) {
         std::string name = "channel_" + std::to_string(channel.ratio);
-        print(name + "_band", channel.search.band);
-        print(name + "_trim", channel.search.trim);
-        if (channel.search.cal_fail) {
-            std::fprintf(stderr, "lanemodel: N = %d ended in cal_fail; its bandwidth, margin and jitter are not given\n",
-                         channel.ratio);
-            print(name + "_cal_fail", 1);
+        if (!print_channel(channel)) {
             complete = false;
             continue;
         }
@@ -592,64 +626,77 @@ int run_analyse(int argc, char** argv)
     return 0;
 }
 
-int run_trimtable(int argc, char** argv)
+int run_drift(int argc, char** argv)
 {
-    Arguments arguments = parse(argc, argv, 1, {});
-    Parameters parameters = read_parameters(arguments.positional[0]);
-    parameters.require(loop_keys);
+    Arguments arguments = parse(argc, argv, 2, {"temp", "gain-aim"});
+    Parameters pick = read_parameters(arguments.positional[0]);
+    Parameters run = read_parameters(arguments.positional[1]);
+    pick.require(loop_keys);
+    run.require(loop_keys);
+    if (pick.fref != run.fref)
+        throw UsageError("the two parameter files give different reference frequencies");
+    if (arguments.has("temp"))
+        print("drift_run_temp_c", temperature_kelvin(arguments) - 273.15);
 
-    // Find the channels that each band serves
-    std::map<int, std::vector<int>> served;
-    for (const Channel& channel : search_channels(parameters, {}))
-        if (!channel.search.cal_fail)
-            served[channel.search.band].push_back(channel.ratio);
+    // Keep each channel's band and trim from the picking files, and lock it on the running files
+    bool complete = true;
+    int misses = 0;
+    int held = 0;
+    double bw_min = never, bw_max = -never, pm_min = never;
+    for (const Channel& channel : search_channels(pick, gain_aim(arguments))) {
+        if (!print_channel(channel)) {
+            complete = false;
+            continue;
+        }
+        int ratio = channel.ratio;
+        int band = channel.search.band;
+        int trim = channel.search.trim;
+        std::string name = "channel_" + std::to_string(ratio) + "_";
+        LockPoint picked = lock_point(pick, ratio, band, trim);
+        print(name + "pick_bw_mhz", crossover(loop_point(pick, picked, ratio)).fc_hz / 1e6);
 
-    for (int band = 0; band < 8; ++band) {
-        // Take the band's lock points, or its mid-window point with the nearest whole ratio
-        // The gain of a mid-window point is scaled by that ratio over the exact one, since fc goes as Kring / N.
-        std::vector<LockPoint> points;
-        std::vector<int> ratios;
-        for (int ratio : served[band]) {
-            points.push_back(lock_point(parameters, ratio, band, 0));
-            ratios.push_back(ratio);
+        // Count a band that cannot reach the channel inside the running window as a miss
+        double vctrl = never;
+        try {
+            vctrl = run.ring.at(band).solve(2.0 * ratio * run.fref);
+        } catch (const ParameterError&) {
         }
-        if (points.empty()) {
-            const Curve& ring = parameters.ring.at(band);
-            double middle = 0.5 * (parameters.window_low + parameters.window_high);
-            double exact = ring.value(middle) / (2.0 * parameters.fref);
-            int ratio = std::max(1, static_cast<int>(std::lround(exact)));
-            points.push_back({band, 0, middle, std::fabs(ring.slope(middle)) * ratio / exact, 0.0});
-            ratios.push_back(ratio);
+        if (!(vctrl >= run.window_low && vctrl <= run.window_high)) {
+            std::fprintf(stderr, "lanemodel: N = %d: band %d does not reach the channel inside the window of %s\n",
+                         ratio, band, run.source.c_str());
+            print(name + "drift_miss", 1);
+            ++misses;
+            continue;
         }
-
-        // Pick the trim whose worst crossover lies nearest the aim on a log scale
-        int best_trim = 0;
-        double best_distance = never;
-        double best_fc = 0.0;
-        for (int trim = 0; trim < 8; ++trim) {
-            double distance = -1.0;
-            double fc_far = 0.0;
-            for (std::size_t i = 0; i < points.size(); ++i) {
-                LockPoint lock = points[i];
-                lock.trim = trim;
-                lock.icp = mean_pump(parameters, trim, lock.vctrl);
-                double fc = crossover(loop_point(parameters, lock, ratios[i])).fc_hz;
-                double off = std::fabs(std::log(fc / bandwidth_aim_hz));
-                if (off > distance) {
-                    distance = off;
-                    fc_far = fc;
-                }
-            }
-            if (distance < best_distance) {
-                best_distance = distance;
-                best_trim = trim;
-                best_fc = fc_far;
-            }
-        }
-        print("trim_band_" + std::to_string(band), best_trim);
-        print("trim_band_" + std::to_string(band) + "_bw_mhz", best_fc / 1e6);
-        print("trim_band_" + std::to_string(band) + "_channels", static_cast<double>(served[band].size()));
+        LockPoint lock = lock_point(run, ratio, band, trim);
+        Crossover cross = crossover(loop_point(run, lock, ratio));
+        print(name + "drift_vctrl_lock", lock.vctrl);
+        print(name + "drift_bw_mhz", cross.fc_hz / 1e6);
+        print(name + "drift_pm_deg", cross.pm_deg);
+        ++held;
+        bw_min = std::min(bw_min, cross.fc_hz);
+        bw_max = std::max(bw_max, cross.fc_hz);
+        pm_min = std::min(pm_min, cross.pm_deg);
     }
+
+    // Give the figures over the channels that hold only when every channel was picked
+    print("drift_band_misses", misses);
+    if (!complete) {
+        std::fprintf(stderr, "lanemodel: not every channel locked on %s, so no drift figure is given\n",
+                     pick.source.c_str());
+        return 3;
+    }
+    if (held == 0) {
+        std::fprintf(stderr, "lanemodel: no channel reaches its band's lock point on %s\n", run.source.c_str());
+        return 3;
+    }
+    if (misses > 0)
+        std::fprintf(stderr, "lanemodel: the drift figures cover the %d channels that reach their lock points\n",
+                     held);
+    print("drift_bw_min_mhz", bw_min / 1e6);
+    print("drift_bw_max_mhz", bw_max / 1e6);
+    print("drift_pm_min_deg", pm_min);
+    print("drift_cpu_s", cpu_seconds());
     return 0;
 }
 
@@ -660,8 +707,11 @@ struct CaseResult {
     std::string detail;
 };
 
-// Reference cycles allowed for start-up, search and lock: eight trial bands and sixteen windows
-const long lock_limit = 8 * (window_cycles + 40) + 18 * window_cycles;
+// Reference cycles allowed for start-up, search and lock: eight trial bands, two gain taps and sixteen windows
+const long lock_limit = 10 * (window_cycles + 40) + 18 * window_cycles;
+
+// Windows over which a drift case moves the ring and pump to the other temperature's
+const double drift_windows = 16;
 
 // Reference cycles a monitor read may take, about twice its length
 const long monitor_limit = 40;
@@ -673,6 +723,15 @@ const long order_read_cycles = 120;
 // and the settling cycles
 const long divider_off_cycles = 8;
 const long first_window_cycles = 20 + 16;
+
+// Trim by the midpoint rule: the number of midpoints between adjacent codes' cell counts below GAIN_AIM / d
+int midpoint_trim(int diff, int aim)
+{
+    int trim = 0;
+    for (int k = 0; k + 1 < static_cast<int>(pump_cells.size()); ++k)
+        trim += 0.5 * (pump_cells[k] + pump_cells[k + 1]) * diff < aim;
+    return trim;
+}
 
 CaseResult start_and_lock(const Parameters& parameters, int ratio)
 {
@@ -694,8 +753,9 @@ CaseResult start_and_lock(const Parameters& parameters, int ratio)
     if (!session.loop().i_leads_q())
         return {false, "Q leads I after the swap"};
     double error = session.last_error();
-    return {true, format("band %.0f, trim %.0f, lock %.1f us after reset, phase error %.1f ps", band,
-                         session.outputs().trim, lock_time * 1e6, error * 1e12)};
+    return {true, format("band %.0f, trim %.0f, gain difference %.0f, lock %.1f us after reset", band,
+                         session.outputs().trim, session.gain_diff(), lock_time * 1e6) +
+                      format(", phase error %.1f ps", error * 1e12)};
 }
 
 CaseResult reference_stopped(const Parameters& parameters)
@@ -793,32 +853,34 @@ CaseResult held_slow(const Parameters& parameters)
 
 CaseResult channel_change(const Parameters& parameters)
 {
-    // Give every band its own trim, so the check can tell the bands' trims apart
-    const std::vector<int> trims = {1, 2, 3, 4, 5, 6, 7, 0};
     Session session(parameters, Conditions{});
     session.start(16);
-    session.write_trims(trims);
     if (!session.locked_within(lock_limit))
         return {false, "no lock on N = 16"};
     session.windows(2);
     int old_band = session.outputs().band;
+    int old_trim = session.outputs().trim;
+    int old_diff = session.gain_diff();
 
     // Write N = 12 and watch the sequence
     session.clear_trace();
+    int decisions = session.gain_decisions;
     session.write(reg_ratio, 12);
     bool cleared = session.run_until([&] { return !session.outputs().lock; }, 8);
     bool locked = session.locked_within(lock_limit);
     int band = session.outputs().band;
-    int table_trim = trims[band];
-    std::string detail = format("band %.0f to %.0f, %.0f search, trim %.0f", old_band, band, session.searches,
+    int diff = session.gain_diff();
+    int rule_trim = midpoint_trim(diff, session.gain_aim());
+    std::string detail = format("band %.0f to %.0f, trim %.0f to %.0f, ", old_band, band, old_trim,
                                 session.outputs().trim) +
-                         format(" (table %.0f)", table_trim);
+                         format("gain difference %.0f to %.0f (rule trim %.0f), %.0f search", old_diff, diff,
+                                rule_trim, session.searches);
     if (!cleared)
         return {false, "lock still set eight cycles after the write: " + detail};
-    if (session.searches != 1)
-        return {false, "searches after the write not one: " + detail};
-    if (session.outputs().trim != table_trim)
-        return {false, "trim is not the new band's: " + detail};
+    if (session.searches != 1 || session.gain_decisions != decisions + 1)
+        return {false, "searches or gain counts after the write not one: " + detail};
+    if (session.outputs().trim != rule_trim)
+        return {false, "trim is not the midpoint rule's for the new gain count: " + detail};
     if (!locked || session.loop().ratio() != 12)
         return {false, "no lock on N = 12: " + detail};
     return {true, detail};
@@ -1092,14 +1154,129 @@ CaseResult divider_stopped_mid_search(const Parameters& parameters)
     return {true, detail};
 }
 
+CaseResult gain_between_codes(const Parameters& parameters)
+{
+    // Lock at the reset aim and check its trim
+    Session first(parameters, Conditions{});
+    first.start(14);
+    if (!first.locked_within(lock_limit))
+        return {false, "no lock at the reset aim"};
+    int diff = first.gain_diff();
+    int aim = first.gain_aim();
+    int trim = first.outputs().trim;
+    std::string detail = format("gain difference %.0f, aim %.0f, trim %.0f (rule %.0f)", diff, aim, trim,
+                                midpoint_trim(diff, aim));
+    if (trim != midpoint_trim(diff, aim) || first.read(reg_status) & status_gain_fail)
+        return {false, "the trim at the reset aim is not the midpoint rule's: " + detail};
+
+    // Put the aim one count either side of the threshold between this code and the one below
+    // The aim at the threshold itself (midpoint times d) keeps the lower code, and one count more takes the upper.
+    int lower = std::max(trim, 1) - 1;
+    int below = (pump_cells[lower] + pump_cells[lower + 1]) * diff / 2;
+    int taken[2];
+    for (int side = 0; side < 2; ++side) {
+        Session session(parameters, Conditions{});
+        session.start(14);
+        session.write_gain_aim(below + side);
+        if (!session.locked_within(lock_limit))
+            return {false, format("no lock with the aim at %.0f: ", below + side) + detail};
+        if (session.gain_diff() != diff)
+            return {false, format("gain difference %.0f with the aim at %.0f: ", session.gain_diff(), below + side) +
+                               detail};
+        taken[side] = session.outputs().trim;
+    }
+    detail += format(", aims %.0f and %.0f about the threshold of codes %.0f and %.0f", below, below + 1, lower,
+                     lower + 1) +
+              format(" give trims %.0f and %.0f", taken[0], taken[1]);
+    return {taken[0] == lower && taken[1] == lower + 1, detail};
+}
+
+CaseResult gain_count_fails(const Parameters& parameters)
+{
+    // Stop the feedback while the slow tap is held, with TRIM_SET away from its reset value
+    Conditions conditions;
+    conditions.no_feedback_at_slow_tap = true;
+    Session session(parameters, conditions);
+    session.start(14);
+    session.write(reg_trim_set, 2);
+    bool locked = session.locked_within(lock_limit);
+    bool failed = session.read(reg_status) & status_gain_fail;
+    std::string detail = format("counts %.0f fast, %.0f slow, gain_fail %.0f, trim %.0f", session.gain_counts.fast,
+                                session.gain_counts.slow, failed, session.outputs().trim) +
+                         format(", lock %.0f after %.0f search", locked, session.searches);
+
+    // The loop must still lock on TRIM_SET
+    if (!failed || session.gain_counts.slow != 0)
+        return {false, "the failed gain count went unnoticed: " + detail};
+    if (session.outputs().trim != 2)
+        return {false, "trim is not TRIM_SET: " + detail};
+    if (!locked || session.searches != 1)
+        return {false, "no lock on TRIM_SET after one search: " + detail};
+    return {true, detail};
+}
+
+CaseResult drift_after_lock(const Parameters& parameters, const Parameters& other, double drift_windows)
+{
+    Session session(parameters, Conditions{});
+    session.start(14);
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock before the drift"};
+    session.windows(2);
+    int band = session.outputs().band;
+    int trim = session.outputs().trim;
+    double vctrl = session.loop().filter().vctrl;
+
+    // Move the ring and pump to the other file's over the drift, then hold them there
+    session.clear_trace();
+    Conditions& conditions = session.loop().conditions();
+    conditions.drift_to = &other;
+    conditions.drift_from = session.time();
+    conditions.drift_until = session.time() + drift_windows * window_cycles / parameters.fref;
+    session.windows(drift_windows + 8);
+    std::string detail = format("band %.0f, trim %.0f, vctrl %.3f to %.3f V", band, trim, vctrl,
+                                session.loop().filter().vctrl) +
+                         format(" over %.0f windows to ", drift_windows) + other.corner +
+                         format(", %.0f search, lock %.0f", session.searches, session.outputs().lock);
+    if (session.lol_rise != never || !session.outputs().lock)
+        return {false, "lock did not hold through the drift: " + detail};
+    if (session.searches != 0 || session.outputs().band != band || session.outputs().trim != trim)
+        return {false, "the controller searched again: " + detail};
+    return {true, detail};
+}
+
+CaseResult gain_diff_readable(const Parameters& parameters)
+{
+    Session session(parameters, Conditions{});
+    session.start(14);
+    if (!session.locked_within(lock_limit))
+        return {false, "no lock"};
+    int diff = session.gain_diff();
+    int counted = session.gain_counts.fast - session.gain_counts.slow;
+
+    // Write both read-only registers, then move the aim and bring it back
+    session.write(reg_gain_diff_low, ~diff & 0xff);
+    session.write(reg_gain_diff_high, ~diff >> 8 & 0x0f);
+    int kept = session.gain_diff();
+    int aim = session.gain_aim();
+    session.write_gain_aim(4095 - aim);
+    int moved = session.gain_aim();
+    session.write_gain_aim(aim);
+    std::string detail = format("GAIN_DIFF %.0f, counts %.0f fast and %.0f slow, %.0f after writes to it", diff,
+                                session.gain_counts.fast, session.gain_counts.slow, kept) +
+                         format(", GAIN_AIM %.0f, %.0f after a write", aim, moved);
+    return {diff == counted && kept == diff && moved == 4095 - aim && session.outputs().lock, detail};
+}
+
 int run_logic(int argc, char** argv)
 {
     Arguments arguments = parse(argc, argv, 1, {});
     std::string folder = arguments.positional[0];
     Parameters typical = read_parameters(folder + "/typical.params");
     Parameters fast = read_parameters(folder + "/fast.params");
+    Parameters hot = read_parameters(folder + "/typical_hot.params");
     typical.require(loop_keys);
     fast.require(loop_keys);
+    hot.require(loop_keys);
 
     // Scale factors that put band 7 at its fast clamp below N = 16, and band 0 at its slow clamp above N = 12
     double top = typical.ring.at(7).value(typical.clamp_low);
@@ -1133,6 +1310,11 @@ int run_logic(int argc, char** argv)
     cases.emplace_back("divider_restart_every_search", [&] { return restart_every_search(typical); });
     cases.emplace_back("divider_stopped_in_lock_relocks", [&] { return divider_stopped_in_lock(typical); });
     cases.emplace_back("divider_stopped_mid_search_restart_write", [&] { return divider_stopped_mid_search(typical); });
+    cases.emplace_back("gain_between_code_thresholds_n14", [&] { return gain_between_codes(typical); });
+    cases.emplace_back("gain_count_fails_no_feedback_at_slow_tap", [&] { return gain_count_fails(typical); });
+    cases.emplace_back("drift_in_lock_to_125c_n14", [&] { return drift_after_lock(typical, hot, drift_windows); });
+    cases.emplace_back("drift_in_lock_from_125c_n14", [&] { return drift_after_lock(hot, typical, drift_windows); });
+    cases.emplace_back("gain_diff_readable", [&] { return gain_diff_readable(typical); });
 
     // Run every case, a crash or a thrown error counting as a miss
     int failures = 0;
@@ -1172,8 +1354,8 @@ int main(int argc, char** argv)
             return run_compare(argc, argv);
         if (command == "analyse")
             return run_analyse(argc, argv);
-        if (command == "trimtable")
-            return run_trimtable(argc, argv);
+        if (command == "drift")
+            return run_drift(argc, argv);
         if (command == "logic")
             return run_logic(argc, argv);
         std::cerr << "lanemodel: unknown subcommand " << command << "\n" << usage;

@@ -11,9 +11,9 @@ namespace loopmodel {
 
 namespace {
 
-// Pull both filter nodes to the preset with one time constant
+// Pull both filter nodes to the preset or a gain tap with one time constant
 // The buffer drives vctrl, and the zero node follows through R in a few microseconds, well inside the
-// 16 settling and 256 counting cycles of each trial band, so the search cannot tell the two apart.
+// 16 settling and 256 counting cycles of each trial band or tap, so the search cannot tell the two apart.
 const double preset_time = 50e-9;
 
 // Bisection steps that place a divider edge inside one integration step
@@ -115,17 +115,29 @@ void Loop::evaluate_now()
     apply(controller_->evaluate(inputs_));
 }
 
+double Loop::drifted(double own, const std::function<double(const Parameters&)>& other) const
+{
+    if (!conditions_.drift_to || time_ <= conditions_.drift_from)
+        return own;
+    double share = std::min(1.0, (time_ - conditions_.drift_from) / (conditions_.drift_until - conditions_.drift_from));
+    return own + share * (other(*conditions_.drift_to) - own);
+}
+
 double Loop::ring_frequency(double vctrl) const
 {
     if (!drive_.ring_en)
         return 0.0;
-    double f = conditions_.ring_scale * parameters_.ring.at(drive_.band).value(vctrl);
-    return std::clamp(f, 0.0, conditions_.ring_ceiling_hz);
+    int band = drive_.band;
+    double f = drifted(parameters_.ring.at(band).value(vctrl),
+                       [&](const Parameters& other) { return other.ring.at(band).value(vctrl); });
+    return std::clamp(conditions_.ring_scale * f, 0.0, conditions_.ring_ceiling_hz);
 }
 
 double Loop::count_rate(double vctrl) const
 {
     if (!divider_running() || !drive_.fb_rstn || forced_feedback_ != never)
+        return 0.0;
+    if (conditions_.no_feedback_at_slow_tap && drive_.tap_high)
         return 0.0;
 
     // Count output cycles, the ring divided by two, and drop every other one above the divider's limit
@@ -142,11 +154,14 @@ double Loop::pump_current(double vctrl) const
         return 0.0;
 
     // Sum leakage, down sourcing into vctrl and up sinking from it
-    double current = parameters_.leak.value(vctrl);
+    int trim = drive_.trim;
+    double current = drifted(parameters_.leak.value(vctrl), [&](const Parameters& other) { return other.leak.value(vctrl); });
     if (down_)
-        current += parameters_.pump_down.at(drive_.trim).value(vctrl);
+        current += drifted(parameters_.pump_down.at(trim).value(vctrl),
+                           [&](const Parameters& other) { return other.pump_down.at(trim).value(vctrl); });
     if (up_)
-        current -= parameters_.pump_up.at(drive_.trim).value(vctrl);
+        current -= drifted(parameters_.pump_up.at(trim).value(vctrl),
+                           [&](const Parameters& other) { return other.pump_up.at(trim).value(vctrl); });
     return current;
 }
 
@@ -171,13 +186,24 @@ double Loop::ladder_tap() const
     return parameters_.vdd / 1.8 * (0.74 + 0.01 * drive_.ladder_code);
 }
 
+double Loop::held_vctrl() const
+{
+    if (drive_.tap_low && drive_.tap_high)
+        throw std::logic_error("tap_low and tap_high are both high");
+    if (drive_.tap_low)
+        return parameters_.tap_low;
+    if (drive_.tap_high)
+        return parameters_.tap_high;
+    return parameters_.preset;
+}
+
 FilterState Loop::filter_at(const FilterState& from, double current, double dt) const
 {
-    // Pull both nodes to the preset tap
+    // Pull both nodes to the preset tap, or to the gain tap selected
     if (drive_.preset) {
+        double held = held_vctrl();
         double decay = std::exp(-dt / preset_time);
-        return {parameters_.preset + (from.vctrl - parameters_.preset) * decay,
-                parameters_.preset + (from.zero - parameters_.preset) * decay};
+        return {held + (from.vctrl - held) * decay, held + (from.zero - held) * decay};
     }
 
     // Charge the filter, then let the clamps hold vctrl

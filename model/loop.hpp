@@ -31,6 +31,15 @@ struct Conditions {
 
     // The divider stops here, as it can where the ring's swing is least, and stays stopped until div_en rises again
     double divider_stop_at = never;
+
+    // The ring stops counting while tap_high is held, as a ring stalled at the slow tap or a divider that drops out
+    bool no_feedback_at_slow_tap = false;
+
+    // The ring, pump and leakage move from their own curves to those of drift_to, linearly from drift_from to
+    // drift_until, as in a temperature drift
+    const Parameters* drift_to = nullptr;
+    double drift_from = never;
+    double drift_until = never;
 };
 
 // Charge on the filter, constant current between the pump's switching instants
@@ -99,6 +108,9 @@ public:
     double monitor_average() const;
     double ladder_tap() const;
 
+    // vctrl that the pump's preset amplifier holds, at the preset tap or the gain tap selected
+    double held_vctrl() const;
+
     // Edge times and vctrl at each reference edge
     std::vector<double> reference_edges;
     std::vector<double> feedback_edges;
@@ -125,6 +137,7 @@ private:
     void run(double t_end, const std::function<bool()>& done);
     double next_divider_event() const;
     bool in_stop(double t) const;
+    double drifted(double own, const std::function<double(const Parameters&)>& other) const;
 
     const Parameters& parameters_;
     Conditions conditions_;

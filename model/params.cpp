@@ -9,7 +9,7 @@
 
 namespace loopmodel {
 
-const std::vector<std::string> loop_keys = {"vdd", "fref", "window", "preset", "clamp", "filter",
+const std::vector<std::string> loop_keys = {"vdd", "fref", "window", "preset", "taps", "clamp", "filter",
                                             "ring", "pump", "leak", "pfd_overlap"};
 const std::vector<std::string> noise_keys = {"ring_f0", "ring_isf_rms", "ring_isf_dc", "ring_qmax",
                                              "ring_nodes", "ring_in2_white", "ring_in2_flicker", "pump_in2",
@@ -20,7 +20,7 @@ namespace {
 // Field counts after the key
 const std::map<std::string, std::size_t> field_counts = {
     {"corner", 1},      {"vdd", 1},          {"fref", 1},           {"window", 2},
-    {"preset", 1},      {"clamp", 2},        {"filter", 3},         {"ring", 3},
+    {"preset", 1},      {"taps", 2},         {"clamp", 2},        {"filter", 3},         {"ring", 3},
     {"pump", 4},        {"leak", 2},         {"pfd_overlap", 1},    {"pump_charge", 3},
     {"ring_f0", 1},     {"ring_isf_rms", 1}, {"ring_isf_dc", 1},    {"ring_qmax", 1},
     {"ring_nodes", 1},  {"ring_in2_white", 1}, {"ring_in2_flicker", 1}, {"pump_in2", 1},
@@ -28,6 +28,11 @@ const std::map<std::string, std::size_t> field_counts = {
 };
 
 const std::set<std::string> repeated_keys = {"ring", "pump", "leak", "pump_charge"};
+
+// What a missing record holds and where it comes from, where its key alone does not say
+const std::map<std::string, std::string> key_meanings = {
+    {"taps", "vctrl held at the low and high gain taps, from bench pump's static run"},
+};
 
 const int bands = 8;
 const int trims = 8;
@@ -131,9 +136,13 @@ double Curve::solve(double y) const
 
 void Parameters::require(const std::vector<std::string>& keys) const
 {
-    for (const std::string& key : keys)
-        if (!present.count(key))
-            throw ParameterError(source + ": missing key " + key);
+    for (const std::string& key : keys) {
+        if (present.count(key))
+            continue;
+        auto meaning = key_meanings.find(key);
+        throw ParameterError(source + ": missing key " + key +
+                             (meaning == key_meanings.end() ? "" : " (" + meaning->second + ")"));
+    }
 }
 
 Parameters parse_parameters(const std::string& text, const std::string& source)
@@ -187,6 +196,9 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
             parameters.window_high = field(2);
         } else if (key == "preset") {
             parameters.preset = field(1);
+        } else if (key == "taps") {
+            parameters.tap_low = field(1);
+            parameters.tap_high = field(2);
         } else if (key == "clamp") {
             parameters.clamp_low = field(1);
             parameters.clamp_high = field(2);
@@ -243,6 +255,8 @@ Parameters parse_parameters(const std::string& text, const std::string& source)
     }
     if (parameters.present.count("window") && !(parameters.window_low < parameters.window_high))
         throw ParameterError(source + ": window low must be below window high");
+    if (parameters.present.count("taps") && !(parameters.tap_low < parameters.tap_high))
+        throw ParameterError(source + ": taps low must be below taps high");
     if (parameters.present.count("clamp") && !(parameters.clamp_low < parameters.clamp_high))
         throw ParameterError(source + ": clamp low must be below clamp high");
 

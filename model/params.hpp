@@ -45,6 +45,7 @@ struct Parameters {
     double fref = 0.0;
     double window_low = 0.0, window_high = 0.0;
     double preset = 0.0;
+    double tap_low = 0.0, tap_high = 0.0;
     double clamp_low = 0.0, clamp_high = 0.0;
     double r = 0.0, c1 = 0.0, c2 = 0.0;
     double pfd_overlap = 0.0;

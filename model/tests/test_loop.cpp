@@ -1,4 +1,5 @@
 // Loop model unit tests
+#include "analysis.hpp"
 #include "loop.hpp"
 #include "params.hpp"
 
@@ -33,7 +34,7 @@ std::string linear_loop(double kring, double f0, double v0, double icp)
 {
     std::ostringstream text;
     text.precision(12);
-    text << "corner typical\nvdd 1.8\nfref " << fref << "\nwindow 0.45 1.05\npreset 0.6\n"
+    text << "corner typical\nvdd 1.8\nfref " << fref << "\nwindow 0.45 1.05\npreset 0.6\ntaps 0.55 0.65\n"
          << "clamp 0.05 1.75\nfilter " << resistor << ' ' << c1 << ' ' << c2 << "\npfd_overlap 1e-10\n";
     for (int band = 0; band < 8; ++band)
         for (double v : {0.1, 0.5, 1.0, 1.5})
@@ -487,6 +488,25 @@ TEST(parameter_reader_refuses_bad_files)
             no_filter += line + "\n";
     CHECK_THROWS(parse_parameters(no_filter, "nofilter").require(loop_keys), ParameterError);
     CHECK_THROWS(read_parameters(folder + "/absent.params"), ParameterError);
+
+    // Gain taps: both read, in order, and required by the loop with a message that names them
+    CHECK_NEAR(parameters.tap_low, 0.55, 1e-15);
+    CHECK_NEAR(parameters.tap_high, 0.65, 1e-15);
+    std::string no_taps, swapped;
+    std::istringstream third(good);
+    for (std::string line; std::getline(third, line);) {
+        bool taps = line.rfind("taps", 0) == 0;
+        no_taps += taps ? "" : line + "\n";
+        swapped += (taps ? "taps 0.65 0.55" : line) + "\n";
+    }
+    CHECK_THROWS(parse_parameters(swapped, "swapped"), ParameterError);
+    std::string message;
+    try {
+        parse_parameters(no_taps, "notaps").require(loop_keys);
+    } catch (const ParameterError& error) {
+        message = error.what();
+    }
+    CHECK(message.find("missing key taps (vctrl held at the low and high gain taps") != std::string::npos);
 }
 
 TEST(parameter_reader_takes_pump_charge_per_trim)
@@ -762,10 +782,26 @@ TEST(search_keeps_the_nearer_band)
     CHECK_NEAR(figure(printed, "icp_a"), 40e-6, 1e-12);
     CHECK(figure(printed, "lock_time_s") > 0.0);
 
-    // Take the trim of the band kept from a table written after reset
-    CHECK(run_command("search " + params + " --ratio 14 --trim-table 0,1,2,3,6,5,4,7", &printed) == 0);
-    CHECK_NEAR(figure(printed, "trim"), 6, 0);
-    CHECK(run_command("search " + params + " --ratio 14 --trim-table 0,1,2,3,8,5,4,7", &printed) != 0);
+    // Count the taps 0.1 V apart: 70 MHz of ring, 2.5 MHz of feedback over 256 reference cycles
+    double diff = figure(printed, "gain_diff");
+    CHECK_NEAR(diff, 70e6 / 28.0 * 256.0 / fref, 1.0);
+    CHECK_NEAR(figure(printed, "count_fast") - figure(printed, "count_slow"), diff, 0);
+    CHECK_NEAR(figure(printed, "count_fast"), 755e6 / 28.0 * 256.0 / fref, 1.0);
+    CHECK_NEAR(figure(printed, "gain_fail"), 0, 0);
+
+    // Take the trim by the midpoint rule: 605 / d is past every midpoint, 180 / d lies between 6.5 and 7.5
+    CHECK_NEAR(figure(printed, "trim"), 7, 0);
+    CHECK(run_command("search " + params + " --ratio 14 --gain-aim 180", &printed) == 0);
+    CHECK_NEAR(figure(printed, "trim"), 3, 0);
+    CHECK_NEAR(figure(printed, "gain_diff"), diff, 0);
+    CHECK(run_command("search " + params + " --ratio 14 --gain-aim 4096", &printed) != 0);
+    CHECK(run_command("search " + params + " --ratio 14 --trim-table 0,1,2,3,6,5,4,7", &printed) != 0);
+
+    // Refuse a file without the taps
+    std::string text = stepped_bands(700e6, 540e6);
+    text.erase(text.find("taps"), text.find('\n', text.find("taps")) - text.find("taps") + 1);
+    CHECK(run_command("search " + write_file("notaps.params", text) + " --ratio 14", &printed) != 0);
+    CHECK(printed.find("missing key taps") != std::string::npos);
 
     // N = 13 wants 650 MHz: band 3 is first to reach it, band 2 at 630 MHz is nearer
     CHECK(run_command("search " + params + " --ratio 13", &printed) == 0);
@@ -820,6 +856,40 @@ TEST(analyse_without_jitter_needs_no_ring_noise)
     CHECK(run_command("analyse " + write_file("full.params", text) + " --temp 27", &full) == 0);
     CHECK_NEAR(figure(printed, "bw_max_mhz"), figure(full, "bw_max_mhz"), 0);
     CHECK_NEAR(figure(printed, "pm_min_deg"), figure(full, "pm_min_deg"), 0);
+}
+
+TEST(drift_runs_the_picked_band_and_trim_on_the_other_blocks)
+{
+    if (command_path.empty())
+        throw TestFailure("no lanemodel path given");
+
+    // On the same blocks the drift gives the bandwidth of analyse
+    std::string pick = write_file("pick.params", stepped_bands(700e6, 540e6));
+    std::string drift, analysis;
+    CHECK(run_command("drift " + pick + " " + pick, &drift) == 0);
+    CHECK(run_command("analyse " + pick + " --temp 27 --no-jitter", &analysis) == 0);
+    CHECK_NEAR(figure(drift, "drift_bw_min_mhz"), figure(analysis, "bw_min_mhz"), 1e-9);
+    CHECK_NEAR(figure(drift, "drift_pm_min_deg"), figure(analysis, "pm_min_deg"), 1e-9);
+    CHECK_NEAR(figure(drift, "drift_band_misses"), 0, 0);
+    CHECK_NEAR(figure(drift, "channel_14_pick_bw_mhz"), figure(drift, "channel_14_drift_bw_mhz"), 1e-9);
+
+    // More gain on the running blocks: the same band and trim at the running lock point
+    std::string run = write_file("steep.params", stepped_bands(800e6, 540e6));
+    CHECK(run_command("drift " + pick + " " + run + " --temp 125", &drift) == 0);
+    CHECK_NEAR(figure(drift, "drift_run_temp_c"), 125, 1e-9);
+    CHECK_NEAR(figure(drift, "channel_14_band"), 4, 0);
+    CHECK_NEAR(figure(drift, "channel_14_drift_vctrl_lock"), 0.6 + 20.0 / 800.0, 1e-9);
+    Crossover expected = crossover({40e-6, resistor, c1, c2, 800e6, 14, fref});
+    CHECK_NEAR(figure(drift, "channel_14_drift_bw_mhz"), expected.fc_hz / 1e6, 1e-6);
+    CHECK_NEAR(figure(drift, "channel_14_drift_pm_deg"), expected.pm_deg, 1e-6);
+
+    // Bands 300 MHz slower with less gain on the running blocks reach no channel inside the window
+    std::string slow = write_file("slow_bands.params", stepped_bands(200e6, 240e6));
+    CHECK(run_command("drift " + pick + " " + slow, &drift) != 0);
+    CHECK_NEAR(figure(drift, "drift_band_misses"), 5, 0);
+    CHECK(std::isnan(figure(drift, "drift_bw_min_mhz")));
+    CHECK(run_command("drift " + pick + " " + run + " --temp 126", &drift) != 0);
+    CHECK(run_command("drift " + pick, &drift) != 0);
 }
 
 TEST(analyse_takes_the_temperature_given)

@@ -36,7 +36,7 @@ empty :=
 space := $(empty) $(empty)
 AT_FLAGS = $(foreach setting,$(AT),--at $(setting))
 AT_SUFFIX = $(if $(strip $(AT)),-$(subst =,,$(subst $(space),-,$(strip $(AT)))))
-tuning temperature sensitivity fbdiv ripple pump refstop monitor monitor_path model settle loop: all layout
+tuning temperature sensitivity fbdiv ripple pump refstop monitor monitor_path model drift settle loop: all layout
 	$(SIM) $@ --corner $(CORNER) $(AT_FLAGS) --out build/sim/$@-$(CORNER)$(AT_SUFFIX) -j 1
 
 # Divider path over its ten mismatch samples at one corner
@@ -89,4 +89,4 @@ check: test layout
 clean:
 	rm -rf build
 
-.PHONY: all rtl-test test layout tuning temperature sensitivity fbdiv ripple pump refstop qdiv model settle loop monitor monitor_path monitor-crossings crossings startup logic bringup check clean
+.PHONY: all rtl-test test layout tuning temperature sensitivity fbdiv ripple pump refstop qdiv model drift settle loop monitor monitor_path monitor-crossings crossings startup logic bringup check clean

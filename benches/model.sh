@@ -3,9 +3,9 @@
 set -euo pipefail
 mode=${1:-}
 case "$mode" in
-  model | settle | loop | pump) ;;
+  model | settle | loop | pump | drift) ;;
   *)
-    echo "usage: bash benches/model.sh model|settle|loop|pump" >&2
+    echo "usage: bash benches/model.sh model|settle|loop|pump|drift" >&2
     exit 2
     ;;
 esac
@@ -70,14 +70,19 @@ value_at() {
   }
 }
 
+# Start a parameter file with the corner's scalars
+params_header() {
+  {
+    echo "# Loop model parameters at $SIGNOFF_CORNER, measured by bench $mode"
+    echo "corner $SIGNOFF_CORNER"
+    echo "vdd $vdd"
+    echo "fref $fref"
+    echo "window 0.45 $(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')"
+  } > "$1"
+}
+
 # Build the model parameters from the block runs at this corner
-{
-  echo "# Loop model parameters at $SIGNOFF_CORNER, measured by bench $mode"
-  echo "corner $SIGNOFF_CORNER"
-  echo "vdd $vdd"
-  echo "fref $fref"
-  echo "window 0.45 $(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')"
-} > "$params"
+params_header "$params"
 
 # Check the pump's trim steps alone, without the ring
 # Each trim code adds one cell to the four of the base, so code k gives (4 + k)/4 of the code-0 current.
@@ -107,18 +112,71 @@ if [ "$mode" = pump ]; then
   exit 0
 fi
 
-# Measure the pump and the ring side by side
+# Measure the pump and the ring side by side into a parameter file
 # They share nothing and every bench waits for both, so the pump's decks run in a second process.
-rm -f "$params.pump" "$params.ring"
-measure_pump_filter "$params.pump" &
-pump_job=$!
-measure_ring_table "$params.ring"
-if ! wait "$pump_job"; then
-  echo "bench: the pump measurement failed" >&2
-  exit 1
-fi
-cat "$params.pump" "$params.ring" >> "$params"
+measure_blocks() {
+  local file=$1 pump_job
+  rm -f "$file.pump" "$file.ring"
+  measure_pump_filter "$file.pump" &
+  pump_job=$!
+  measure_ring_table "$file.ring"
+  if ! wait "$pump_job"; then
+    echo "bench: the pump measurement failed" >&2
+    exit 1
+  fi
+  cat "$file.pump" "$file.ring" >> "$file"
+}
+
+measure_blocks "$params"
 mark_cpu measure
+
+# Measure the same blocks at the other temperature extreme, and run the loop picked at each on the other's blocks
+# The other runs get a copy of the corner's header with a .temp line after it, which replaces the header's own, and
+# a folder of their own, since their decks take the same names. The corner's process, supply, R and C stay.
+if [ "$mode" = drift ]; then
+  other_temp=$(awk -v t="$SIGNOFF_TEMP" 'BEGIN { print (t > 27) ? -40 : 125 }')
+  other_dir=$SIGNOFF_DIR/other
+  other_params=$SIGNOFF_DIR/model_other.params
+  mkdir -p "$other_dir"
+  {
+    cat "$SIGNOFF_HEADER"
+    echo ".temp $other_temp"
+  } > "$other_dir/header.spice"
+  echo "bench: block runs again at $other_temp C in $other_dir" >&2
+  (
+    SIGNOFF_HEADER=$other_dir/header.spice
+    SIGNOFF_DIR=$other_dir
+    SIGNOFF_TEMP=$other_temp
+    SIGNOFF_CORNER=${SIGNOFF_CORNER}_$( [ "$other_temp" = -40 ] && echo cold || echo hot )
+    params_header "$other_params"
+    measure_blocks "$other_params"
+  )
+  mark_cpu measure_other
+
+  # Pick at the colder and run at the hotter (warm), then the reverse (cool)
+  if awk -v t="$SIGNOFF_TEMP" -v o="$other_temp" 'BEGIN { exit !(t < o) }'; then
+    cold=$params cold_temp=$SIGNOFF_TEMP hot=$other_params hot_temp=$other_temp
+  else
+    cold=$other_params cold_temp=$other_temp hot=$params hot_temp=$SIGNOFF_TEMP
+  fi
+  echo "bench: drift_warm picks at $cold_temp C and runs at $hot_temp C, drift_cool the reverse" >&2
+  for way in warm cool; do
+    if [ "$way" = warm ]; then
+      drift=$(run_model drift "$cold" "$hot" --temp "$hot_temp")
+    else
+      drift=$(run_model drift "$hot" "$cold" --temp "$cold_temp")
+    fi
+    for name in bw_min_mhz bw_max_mhz pm_min_deg band_misses; do
+      value=$(figure "drift_$name" "$drift")
+      echo "drift_${way}_$name = $value"
+    done
+    printf '%s\n' "$drift" | sed -n "s/^\(channel_[0-9]*_[a-z_]*\) = /${way}_\1 = /p"
+  done
+  mark_cpu drift
+  cpu_mark=0
+  mark_cpu bench
+  exit 0
+fi
 
 # Take the band, trim and lock point of the 700 MHz channel from the controller's own search
 search=$(run_model search "$params" --ratio $ratio)

@@ -13,6 +13,10 @@ rdiv_en div_en_source div_en 1k
 rfb_rstn fb_rstn_source fb_rstn 1k
 vpreset preset_source 0 dc 0
 rpreset preset_source preset 1k
+vtap_low tap_low_source 0 dc 0
+rtap_low tap_low_source tap_low 1k
+vtap_high tap_high_source 0 dc 0
+rtap_high tap_high_source tap_high 1k
 vdbias2 dbias2_source 0 dc {vdd}
 rdbias2 dbias2_source dbias2 1k
 vdbias1 dbias1_source 0 dc 0
@@ -42,7 +46,7 @@ rcmp_clk cmp_clk_source cmp_clk 1k
 vchop chop_source 0 dc 0
 rchop chop_source chop 1k
 
-Xpll vdd 0 ref ring_en div_en cp_en fb_rstn band0 band1 band2 trim0 trim1 trim2 preset
+Xpll vdd 0 ref ring_en div_en cp_en fb_rstn band0 band1 band2 trim0 trim1 trim2 preset tap_low tap_high
 + dbias0 dbias1 dbias2 qswap qorder m4 a0 a1 lad0 lad1 lad2 lad3 lad4 cmp_clk chop cmp_out i_p i_n q_p q_n fb vctrl lanepll
 
 * Spine loads

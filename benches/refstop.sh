@@ -68,11 +68,13 @@ elements=$(ring_elements) || exit 1
   echo "vcp_en cp_en_source 0 pwl(0 0 $enable 0 $(awk -v t="$enable" 'BEGIN { print t + 1e-10 }') $vdd)"
   echo "rcp_en cp_en_source cp_en 1k"
   pump_drive preset 0 1k
+  pump_drive tap_low 0 1k
+  pump_drive tap_high 0 1k
   for bit in 0 1 2; do
     pump_drive trim$bit "$(level $(( trim & (1 << bit) )))" 1k
   done
   echo "Xpfd vdd 0 ref fb up upb dn dnb pfd"
-  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump"
+  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high cp_en vctrl chargepump"
   echo "Xfilter vdd 0 vctrl loopfilter"
   echo ".ic v(vctrl)=$vctrl_lock v(xfilter.zero)=$vctrl_lock"
   echo ".control"

@@ -457,13 +457,13 @@ ripple_stimulus() {
 # Idle pump at trim 4, up and dn low and enabled, and the loop filter on vctrl, started at VCTRL
 idle_pump_elements() {
   local start=$1 pin
-  for pin in up dn preset trim0 trim1; do
+  for pin in up dn preset tap_low tap_high trim0 trim1; do
     echo "r$pin $pin 0 1k"
   done
   for pin in upb dnb trim2 cp_en; do
     echo "r$pin $pin vdd 1k"
   done
-  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump"
+  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high cp_en vctrl chargepump"
   echo "Xfilter vdd 0 vctrl loopfilter"
   echo ".ic v(vctrl)=$start v(xfilter.zero)=$start"
 }

@@ -1,17 +1,29 @@
 * Current-steering charge pump
-.subckt chargepump vdd vss up upb dn dnb trim0 trim1 trim2 preset en vctrl
+.subckt chargepump vdd vss up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high en vctrl
 
 * Invert the control inputs
 XMen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpre_p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMpre_n preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt1_p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt1_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt2_p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt2_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Decode the trim into thermometer segments
+* Segment k conducts for codes k and above. Segments 1 to 7 hold 1, 1, 1, 1, 2, 2 and 3 cells over a base of four,
+* so codes 0 to 7 give 4, 5, 6, 7, 8, 10, 12 and 15 cells.
+Xdec1 trim0 trim1 trim2 vss vss vdd vdd on1_b sky130_fd_sc_hd__nor3_1
+Xdec2 trim1 trim2 vss vss vdd vdd on2_b sky130_fd_sc_hd__nor2_1
+Xdec3 trim1 trim0 trim2 vss vss vdd vdd on3_b sky130_fd_sc_hd__a21oi_1
+Xdec4 trim2 vss vss vdd vdd on4_b sky130_fd_sc_hd__inv_1
+Xdec5 trim1 trim0 trim2 vss vss vdd vdd on5_b sky130_fd_sc_hd__o21ai_1
+Xdec6 trim2 trim1 vss vss vdd vdd on6_b sky130_fd_sc_hd__nand2_1
+Xdec7 trim2 trim1 trim0 vss vss vdd vdd on7_b sky130_fd_sc_hd__nand3_1
+Xon1 on1_b vss vss vdd vdd on1 sky130_fd_sc_hd__inv_1
+Xon2 on2_b vss vss vdd vdd on2 sky130_fd_sc_hd__inv_1
+Xon3 on3_b vss vss vdd vdd on3 sky130_fd_sc_hd__inv_1
+Xon4 on4_b vss vss vdd vdd on4 sky130_fd_sc_hd__inv_1
+Xon5 on5_b vss vss vdd vdd on5 sky130_fd_sc_hd__inv_1
+Xon6 on6_b vss vss vdd vdd on6 sky130_fd_sc_hd__inv_1
+Xon7 on7_b vss vss vdd vdd on7 sky130_fd_sc_hd__inv_1
 
 * Divide the supply for the references
 * The clamp taps sit just outside the window over the whole supply range, so the clamps stay off at the window ends.
@@ -28,46 +40,75 @@ XMb1 nbias0 nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMb2 pbias0 nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb3 pbias0 pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Force the preset tap (5/12 of vdd) across the unit resistor
-XMr_tail r_src pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA
-XMr1 r_mir ref_preset r_src vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 r_gate r_sense r_src vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr3 r_mir r_mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr4 r_gate r_mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCr r_gate vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF dominant pole
-XMr_drive pbias r_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to lower the loop gain
+* Set the unit current in a constant-gm loop on the ring's load device
+* The loop bandwidth is fc = Icp R Kring / (4 pi N). Kring follows the loads' k' over the stage capacitance, and this
+* loop gives Iu near 1/(k' Rg^2), so k' leaves the product Icp Kring. Rg is part xhigh_po, whose resistance falls
+* with temperature, which sets the rise of Iu from -40 to 125 C to the fall of Kring at a fixed band and frequency.
+XMg1 g_gate g_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the ring's load device, lvt at L = 0.35
+XMg2 g_n g_gate g_src g_src sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ eight times XMg1 in one device, as four copies tracked worse over process, body on its source as the ring's base loads
+XRg1 vdd g_mid vss sky130_fd_pr__res_high_po w=0.35 l=70 $ rising with temperature
+XRg2 g_mid g_src vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.5 $ falling with temperature, sets the tracking
+XMg3 g_n g_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg4 g_gate g_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwire_ggate g_gate vss 2f $ wire estimate
+Cwire_gn g_n vss 2f $ wire estimate
+Cwire_gsrc g_src vss 2f $ wire estimate
+
+* Start the loop
+* The loop also holds with no current. While g_n is low, a trickle from pbias0, which its resistor starts, lifts
+* g_start and the kick device draws current from g_gate. Once the loop runs, g_n holds g_start near vss.
+XMg_pull g_start pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 0.1 uA
+XMg_sense g_start g_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg_kick g_gate g_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cwire_gstart g_start vss 2f $ wire estimate
+
+* Mirror the unit current into the cells' gate
+XMg_copy pbias g_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Iu, the cell current
 XMp_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ one cell
-XMr_copy r_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XRu r_sense vss vss sky130_fd_pr__res_high_po w=0.35 l=113.1 $ 114 kOhm, 6.6 uA a cell at 1.8 V
-Cwire_rsense r_sense vss 2f $ wire estimate
 Cwire_pbias pbias vss 5f $ wire estimate
 
 * Source the down current
 * en opens only the branches into vctrl. The bias loops stay on, so the pump acts within a gate delay of en rising.
 * Every source is a row of identical cells. The kit shifts a device's threshold with its total width, so segments of equal finger width but different nf mirrored up to 12% apart.
-XMp_base1 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four cells of the preset tap over Ru, about 25 uA at 1.8 V
+XMp_base1 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four cells, Icp = 4 Iu at code 0
 XMp_base2 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_base3 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_base4 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_t0 psrc pgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_t1a psrc pgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_t1b psrc pgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_t2a psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_t2b psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_t2c psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_t2d psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* Pass pbias to each segment through a transmission gate. pbias sits between 0.39 and 0.63 V, where the PMOS half
-* barely conducts (at ss, 1.71 V, -40 C not at all), so the NMOS half carries it.
-XMp_on0 pgate0 trim0_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on0_n pgate0 trim0 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ at least 80 uS at pbias over the corners
-XMp_off0 pgate0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on1 pgate1 trim1_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on1_n pgate1 trim1 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_off1 pgate1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on2 pgate2 trim2_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on2_n pgate2 trim2 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_off2 pgate2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_dn dn_on dnb psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps psrc in saturation at 86 uA
+XMp_s1 psrc pgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s2 psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s3 psrc pgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s4 psrc pgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s5a psrc pgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s5b psrc pgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s6a psrc pgate6 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s6b psrc pgate6 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s7a psrc pgate7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s7b psrc pgate7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_s7c psrc pgate7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* Pass pbias to each segment through a transmission gate. pbias sits between 0.45 and 0.9 V over the corners, and at
+* its low end (ss, 1.71 V, -40 C) the PMOS half barely conducts, so the NMOS half carries it there.
+XMp_on1 pgate1 on1_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on1_n pgate1 on1 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ at least 80 uS at pbias over the corners
+XMp_off1 pgate1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on2 pgate2 on2_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on2_n pgate2 on2 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_off2 pgate2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on3 pgate3 on3_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on3_n pgate3 on3 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_off3 pgate3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on4 pgate4 on4_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on4_n pgate4 on4 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_off4 pgate4 on4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on5 pgate5 on5_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on5_n pgate5 on5 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_off5 pgate5 on5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on6 pgate6 on6_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on6_n pgate6 on6 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_off6 pgate6 on6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on7 pgate7 on7_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on7_n pgate7 on7 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_off7 pgate7 on7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_dn dn_on dnb psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps psrc in saturation at the top code
 XMen_dn vctrl en_b dn_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ static while enabled, but its drop has no copy in the dump path, which leaves the settled loop about 50 ps off
 XMsw_dnd vrep dn psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwire_psrc psrc vss 3f $ wire estimate
@@ -77,22 +118,34 @@ XMn_base1 nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.1
 XMn_base2 nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMn_base3 nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMn_base4 nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMn_t0 nsrc ngate0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMn_t1a nsrc ngate1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMn_t1b nsrc ngate1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMn_t2a nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMn_t2b nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMn_t2c nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMn_t2d nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* Pass nbias to each segment. nbias sits between 0.67 and 0.77 V, where a PMOS half would barely conduct, so the NMOS pass is
+XMn_s1 nsrc ngate1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s2 nsrc ngate2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s3 nsrc ngate3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s4 nsrc ngate4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s5a nsrc ngate5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s5b nsrc ngate5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s6a nsrc ngate6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s6b nsrc ngate6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s7a nsrc ngate7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s7b nsrc ngate7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMn_s7c nsrc ngate7 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* Pass nbias to each segment. nbias sits below 0.8 V, where a PMOS half would barely conduct, so the NMOS pass is
 * widened instead.
-XMn_on0 ngate0 trim0 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 49 uS at ss, 1.71 V, -40 C, where the body effect left a minimum pass 5 uS
-XMn_off0 ngate0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn_on1 ngate1 trim1 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn_off1 ngate1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn_on2 ngate2 trim2 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn_off2 ngate2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_up up_on up nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps nsrc in saturation at 86 uA
+XMn_on1 ngate1 on1 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 49 uS at ss, 1.71 V, -40 C, where the body effect left a minimum pass 5 uS
+XMn_off1 ngate1 on1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn_on2 ngate2 on2 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_off2 ngate2 on2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn_on3 ngate3 on3 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_off3 ngate3 on3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn_on4 ngate4 on4 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_off4 ngate4 on4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn_on5 ngate5 on5 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_off5 ngate5 on5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn_on6 ngate6 on6 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_off6 ngate6 on6_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn_on7 ngate7 on7 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn_off7 ngate7 on7_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_up up_on up nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps nsrc in saturation at the top code
 XMen_up vctrl en up_on vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsw_upd vrep upb nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwire_nsrc nsrc vss 3f $ wire estimate
@@ -128,26 +181,61 @@ XMf4 vrep f_mir vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 p
 XCf vrep vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF absorbs the switching charge
 
 * Hold vctrl at the preset voltage
+* The amplifier reads vctrl through the tap resistor, so with both taps off it holds vctrl at the preset tap.
 XMs_tail s_tail pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 uA
 XMs_ten s_src preset_b s_tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs1 s_n1 vctrl s_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMs2 s_n2 ref_preset s_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMs1 s_n1 tap_sense s_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for gm at the tail's 40 uA
+XMs2 s_n2 ref_preset s_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMs3 s_n1 s_n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs4 s_n2 s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs5 s_p s_n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs6 s_p s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Repeat the branch devices, since the kit's threshold follows total width and a four-finger copy left the preset 13 mV low
-XMs_src1 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the branch
+* The output carries eight times the branch current, because after a tap change the filter's C1 charges through R
+* for about 0.7 us, and vctrl lags by that current over the output's transconductance. At four times the branch
+* vctrl still averaged 0.65 mV from its final value over the counting window, and at sixteen times it rang near 80 MHz.
+XMs_src1 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight times the branch
 XMs_src2 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs_src3 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs_src4 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs_snk1 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the branch
+XMs_src5 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs_src6 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs_src7 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs_src8 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs_snk1 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight times the branch
 XMs_snk2 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs_snk3 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs_snk4 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs_snk5 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs_snk6 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs_snk7 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs_snk8 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs_off1 s_n1 preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs_off2 s_n2 preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs_off3 s_p preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Offset the held vctrl for the gain taps
+* While preset is high, a unit cell's current It pushed into tap_sense (tap_low) or pulled from it (tap_high) flows
+* through Rs to vctrl, and the amplifier holds tap_sense at the preset tap, so vctrl sits It Rs below or above it.
+* The tap step dV = It Rt, with Rt = 2 Rs = eight units of the filter's zero resistor, so the measured gain counts
+* carry Iu and R as the loop bandwidth does. A tap pin acts only while preset is high.
+Xtap_low_b tap_low preset vss vss vdd vdd tap_low_b sky130_fd_sc_hd__nand2_1
+Xtap_low tap_low_b vss vss vdd vdd tap_low_on sky130_fd_sc_hd__inv_1
+Xtap_high_b tap_high preset vss vss vdd vdd tap_high_b sky130_fd_sc_hd__nand2_1
+Xtap_high tap_high_b vss vss vdd vdd tap_high_on sky130_fd_sc_hd__inv_1
+XMt_src t_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ one cell, It = Iu
+XMt_low_on t_src tap_low_b tap_sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt_low_off t_src tap_low_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps It while the tap is off
+XMt_snk t_snk nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ one cell, It = Iu
+XMt_high_on t_snk tap_high_on tap_sense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt_high_off t_snk tap_high_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps It while the tap is off
+XRs1 tap_sense tap_r1 vdd sky130_fd_pr__res_high_po w=1.41 l=37.87 $ a unit of the filter's zero resistor, on vdd like it
+XRs2 tap_r1 tap_r2 vdd sky130_fd_pr__res_high_po w=1.41 l=37.87
+XRs3 tap_r2 tap_r3 vdd sky130_fd_pr__res_high_po w=1.41 l=37.87
+XRs4 tap_r3 vctrl vdd sky130_fd_pr__res_high_po w=1.41 l=37.87
+Cwire_tsense tap_sense vss 3f $ wire estimate
+Cwire_tsrc t_src vss 2f $ wire estimate
+Cwire_tsnk t_snk vss 2f $ wire estimate
 
 * Clamp the low end of the window
 XMl_taila l_srca pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA

@@ -32,7 +32,7 @@ XRd_p3 dp3 vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRd_n3 dn3 vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 .ends clockpath
 
-.subckt lanepll vdd vss ref ring_en div_en cp_en fb_rstn band0 band1 band2 trim0 trim1 trim2 preset
+.subckt lanepll vdd vss ref ring_en div_en cp_en fb_rstn band0 band1 band2 trim0 trim1 trim2 preset tap_low tap_high
 + dbias0 dbias1 dbias2 qswap qorder m4 a0 a1 lad0 lad1 lad2 lad3 lad4 cmp_clk chop cmp_out i_p i_n q_p q_n fb vctrl
 Xclock vdd vss vctrl band0 band1 band2 ring_en div_en dbias0 dbias1 dbias2 qswap qorder i_p i_n q_p q_n clockpath
 Xload_in vdd vss i_n clockload
@@ -45,7 +45,7 @@ Xcount vdd vss pout fb_rstn m4 a0 a1 mc fb fbcount
 
 * Phase detector, pump and filter
 Xpfd vdd vss ref fb up upb dn dnb pfd
-Xpump vdd vss up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump
+Xpump vdd vss up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high cp_en vctrl chargepump
 Xfilter vdd vss vctrl loopfilter
 
 * Quadrature monitor

@@ -47,6 +47,8 @@ edges=$(awk -v v=$vdd 'BEGIN { printf "0 0"
   echo "rfb_rstn fb_rstn_source fb_rstn 1k"
   echo "vring_en ring_en 0 pwl(0 0 1n 0 1.1n {vdd})"
   echo "vpreset preset 0 0"
+  echo "vtap_low tap_low 0 0"
+  echo "vtap_high tap_high 0 0"
   for k in 0 1 2; do
     echo "vtrim$k trim$k 0 $(bit $trim $((1 << k)))"
     echo "vband$k band$k 0 $(bit $band $((1 << k)))"
@@ -67,7 +69,7 @@ edges=$(awk -v v=$vdd 'BEGIN { printf "0 0"
     echo "Xpfd vdd 0 ref fb up upb dn dnb pfd_behavioural"
   fi
   if [ "$stage" -ge 1 ]; then
-    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump"
+    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high cp_en vctrl chargepump"
   else
     echo "Xpump vdd 0 up dn cp_en vctrl pump_behavioural icp={12e-6 * (1 + $trim / 4)}"
   fi

@@ -79,19 +79,20 @@ value_at() {
   echo "window 0.45 $(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')"
 } > "$params"
 
-# Check the pump's trim steps alone, without the ring
-# Each trim code adds one cell to the four of the base, so code k gives (4 + k)/4 of the code-0 current.
+# Check the pump's trim steps and gain taps alone, without the ring
+# Code k turns on L(k) = 4, 5, 6, 7, 8, 10, 12 or 15 cells, so it gives L(k)/4 of the code-0 current.
 if [ "$mode" = pump ]; then
   measure_pump_static "$params"
   awk '$1 == "pump" { up[$2, $3] = $4; down[$2, $3] = $5; level[$3] = 1 }
     END {
+      split("4 5 6 7 8 10 12 15", cells, " ")
       for (v in level) {
         if (!((0, v) in up)) { bad = 1; continue }
         for (k = 0; k < 8; k++) {
           if (!((k, v) in up)) { bad = 1; continue }
           for (side = 0; side < 2; side++) {
             got = side ? down[k, v] : up[k, v]
-            want = (side ? down[0, v] : up[0, v]) * (4 + k) / 4
+            want = (side ? down[0, v] : up[0, v]) * cells[k + 1] / 4
             error = 100 * (got - want) / want
             if (error < 0) error = -error
             if (error > worst) worst = error
@@ -103,7 +104,33 @@ if [ "$mode" = pump ]; then
       printf "trim_step_error_pct = %.4f\n", worst
       printf "pump_points = %d\n", points
     }' "$params"
+
+  # Report the taps and the unit current, the code-0 current over four cells at the preset
+  awk -v low=0.45 -v high="$(awk -v v="$vdd" 'BEGIN { print v - 0.75 }')" '
+    function fail(text) { print "bench: " text > "/dev/stderr"; failed = 1; exit 1 }
+    function number(x) { return x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
+    $1 == "preset" { preset = $2 }
+    $1 == "taps" { if (NF != 3 || !number($2) || !number($3)) fail("unparsed taps record: " $0); tap_low = $2; tap_high = $3; taps++ }
+    $1 == "pump" && $2 == 0 { n++; level[n] = $3; current[n] = ($4 + $5) / 2 }
+    END {
+      if (failed) exit 1
+      if (taps != 1) fail("the parameter file holds " taps + 0 " taps records, not one")
+      if (preset == "") fail("no preset record")
+      for (k = 1; k < n; k++)
+        if (level[k] <= preset && preset <= level[k + 1])
+          unit = (current[k] + (current[k + 1] - current[k]) * (preset - level[k]) / (level[k + 1] - level[k])) / 4
+      if (!(unit > 0)) fail("no code-0 current at the preset " preset " V")
+      margin = tap_low - low; if (high - tap_high < margin) margin = high - tap_high
+      printf "tap_low_v = %.5f\n", tap_low
+      printf "tap_high_v = %.5f\n", tap_high
+      printf "tap_step_v = %.5f\n", tap_high - tap_low
+      printf "tap_margin_mv = %.2f\n", 1000 * margin
+      printf "preset_v = %.5f\n", preset
+      printf "pump_unit_ua = %.4f\n", 1e6 * unit
+    }' "$params"
   mark_cpu measure
+  pump_tap_settle
+  mark_cpu taps
   exit 0
 fi
 

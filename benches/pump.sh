@@ -35,6 +35,18 @@ pump_drive() {
   echo "r$name ${name}_source $name $resistance"
 }
 
+# Drive up and dn low and the trim to code 0
+pump_idle_drives() {
+  local name bit
+  for name in up dn; do
+    pump_drive $name 0 200
+    pump_drive ${name}b "$vdd" 200
+  done
+  for bit in 0 1 2; do
+    pump_drive trim$bit 0 1k
+  done
+}
+
 # Static currents, leakage, preset and clamps in one DC deck
 # Pump a holds vctrl at a bench source. Pump b drives its own filter, so the preset and the clamps set its vctrl (free).
 # The sweeps step straight between the recorded points. Under the sign-off's HSPICE compatibility mode every
@@ -45,22 +57,20 @@ pump_static() {
   {
     pump_deck_head "Pump static currents"
     echo ".options bypass=0"
-    for name in up dn; do
-      pump_drive $name 0 200
-      pump_drive ${name}b "$vdd" 200
-    done
-    for bit in 0 1 2; do
-      pump_drive trim$bit 0 1k
-    done
+    pump_idle_drives
     pump_drive en_a "$vdd" 1k
     pump_drive preset_a 0 1k
+    pump_drive tap_low_a 0 1k
+    pump_drive tap_high_a 0 1k
     echo "vvctrl vctrl 0 dc $pump_low"
-    echo "Xpump_a vdd 0 up upb dn dnb trim0 trim1 trim2 preset_a en_a vctrl chargepump"
+    echo "Xpump_a vdd 0 up upb dn dnb trim0 trim1 trim2 preset_a tap_low_a tap_high_a en_a vctrl chargepump"
     pump_drive en_b 0 1k
     pump_drive preset_b "$vdd" 1k
+    pump_drive tap_low_b 0 1k
+    pump_drive tap_high_b 0 1k
     pump_drive free_off 0 200
     pump_drive free_on "$vdd" 200
-    echo "Xpump_b vdd 0 free_off free_on free_off free_on trim0 trim1 trim2 preset_b en_b free chargepump"
+    echo "Xpump_b vdd 0 free_off free_on free_off free_on trim0 trim1 trim2 preset_b tap_low_b tap_high_b en_b free chargepump"
     echo "Xfilter_b vdd 0 free loopfilter"
     echo "ipush free 0 dc 0"
     echo ".control"
@@ -74,6 +84,18 @@ pump_static() {
     echo "let preset_vctrl = v(free)"
     echo "let preset_tap = v(xpump_b.ref_preset)"
     echo "print preset_vctrl preset_tap"
+
+    # Gain taps, each selected alone with the pump still disabled
+    echo "alter vtap_low_b dc = $vdd"
+    echo "op"
+    echo "let tap_low_vctrl = v(free)"
+    echo "print tap_low_vctrl"
+    echo "alter vtap_low_b dc = 0"
+    echo "alter vtap_high_b dc = $vdd"
+    echo "op"
+    echo "let tap_high_vctrl = v(free)"
+    echo "print tap_high_vctrl"
+    echo "alter vtap_high_b dc = 0"
 
     # Clamps against a small current each way
     echo "alter vpreset_b dc = 0"
@@ -125,13 +147,21 @@ pump_static() {
 # Write the static records, checking the sweep grid and the current signs
 pump_static_records() {
   local params=$1 log=$SIGNOFF_DIR/pump_static.log data=$SIGNOFF_DIR/pump_static.dat
-  local preset tap clamp_low clamp_high
+  local preset tap tap_low tap_high clamp_low clamp_high
   preset=$(pump_value "$log" preset_vctrl)
   tap=$(pump_value "$log" preset_tap)
+  tap_low=$(pump_value "$log" tap_low_vctrl)
+  tap_high=$(pump_value "$log" tap_high_vctrl)
   clamp_low=$(pump_value "$log" clamp_low)
   clamp_high=$(pump_value "$log" clamp_high)
   echo "bench: preset holds vctrl at $preset V (tap $tap V), clamps at $clamp_low and $clamp_high V" >&2
+  echo "bench: the gain taps hold vctrl at $tap_low and $tap_high V" >&2
+  awk -v low="$tap_low" -v preset="$preset" -v high="$tap_high" 'BEGIN { exit !(low < preset && preset < high) }' || {
+    echo "bench: the gain taps do not lie either side of the preset" >&2
+    exit 1
+  }
   echo "preset $preset" >> "$params"
+  echo "taps $tap_low $tap_high" >> "$params"
   echo "clamp $clamp_low $clamp_high" >> "$params"
   if [ ! -s "$data" ]; then
     echo "bench: the static sweeps wrote no data" >&2
@@ -226,9 +256,11 @@ pump_detector() {
   done
   pump_drive en "$vdd" 1k
   pump_drive preset 0 1k
+  pump_drive tap_low 0 1k
+  pump_drive tap_high 0 1k
   echo "vvctrl vctrl 0 dc $vctrl"
   echo "Xpfd vdd 0 ref fb up upb dn dnb pfd"
-  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset en vctrl chargepump"
+  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high en vctrl chargepump"
 }
 
 # Width of the up and dn pulses for coincident reference and feedback edges
@@ -348,10 +380,12 @@ pump_noise() {
     done
     pump_drive en "$vdd" 1k
     pump_drive preset 0 1k
+    pump_drive tap_low 0 1k
+    pump_drive tap_high 0 1k
     echo "vhold hold 0 dc $hold"
     echo "rhold hold vctrl 100k noisy=0"
     echo "itest 0 vctrl dc 0 ac 1"
-    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset en vctrl chargepump"
+    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high en vctrl chargepump"
     echo ".control"
     echo "set num_threads=1"
     echo "op"
@@ -379,6 +413,65 @@ pump_noise() {
   echo "pump_in2 $(awk -v d="$density" 'BEGIN { printf "%.4e", d * d }')" >> "$params"
 }
 
+# End of a 100 ps control edge that starts at a time
+edge_end() {
+  awk -v t="$1" 'BEGIN { printf "%.6e", t + 1e-10 }'
+}
+
+# Settling of vctrl on the filter after each tap change, as the controller steps preset, tap_low, then tap_high
+# Each tap is held for 272 reference cycles (10.88 us) from 10 ns, and vctrl is averaged over cycles 16 to 272 of
+# each, the controller's counting window. The final values are operating points with the tap held.
+pump_tap_settle() {
+  local deck=$SIGNOFF_DIR/pump_taps.sp log=$SIGNOFF_DIR/pump_taps.log hold=10.88e-6
+  local low_from low_to high_from high_to stop first second low_average low_final high_average high_final
+  read -r first second low_from low_to high_from high_to stop < <(awk -v h="$hold" 'BEGIN {
+    start = 10e-9; from = 16 / 25e6; to = 272 / 25e6
+    printf "%.6e %.6e %.6e %.6e %.6e %.6e %.6e\n", start, start + h, start + from, start + to, start + h + from,
+      start + h + to, start + 2 * h }')
+  {
+    pump_deck_head "Pump gain tap settling"
+    echo ".options method=trap bypass=0"
+    pump_idle_drives
+    pump_drive en 0 1k
+    pump_drive preset "$vdd" 1k
+    echo "vtap_low tap_low_source 0 pwl(0 0 $first 0 $(edge_end "$first") $vdd $second $vdd $(edge_end "$second") 0)"
+    echo "rtap_low tap_low_source tap_low 1k"
+    echo "vtap_high tap_high_source 0 pwl(0 0 $second 0 $(edge_end "$second") $vdd)"
+    echo "rtap_high tap_high_source tap_high 1k"
+    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high en vctrl chargepump"
+    echo "Xfilter vdd 0 vctrl loopfilter"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "tran 1n $stop 0 10n"
+    echo "meas tran low_average avg v(vctrl) from=$low_from to=$low_to"
+    echo "meas tran high_average avg v(vctrl) from=$high_from to=$high_to"
+    echo "alter @vtap_low[pwl] = [ 0 $vdd 1 $vdd ]"
+    echo "op"
+    echo "let low_final = v(vctrl)"
+    echo "print low_final"
+    echo "alter @vtap_low[pwl] = [ 0 0 1 0 ]"
+    echo "alter @vtap_high[pwl] = [ 0 $vdd 1 $vdd ]"
+    echo "op"
+    echo "let high_final = v(vctrl)"
+    echo "print high_final"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  pump_check_measures "$log"
+  low_average=$(pump_value "$log" low_average)
+  low_final=$(pump_value "$log" low_final)
+  high_average=$(pump_value "$log" high_average)
+  high_final=$(pump_value "$log" high_final)
+  awk -v la="$low_average" -v lf="$low_final" -v ha="$high_average" -v hf="$high_final" 'BEGIN {
+    low = 1000 * (la - lf); if (low < 0) low = -low
+    high = 1000 * (ha - hf); if (high < 0) high = -high
+    printf "tap_low_settle_mv = %.4f\n", low
+    printf "tap_high_settle_mv = %.4f\n", high
+    printf "tap_settle_mv = %.4f\n", (low > high) ? low : high
+  }'
+}
+
 # Set the pump's sweep levels over the control window, checking the parameter file
 pump_levels() {
   local params=$1
@@ -399,7 +492,7 @@ pump_levels() {
 measure_pump_static() {
   local params=$1
   pump_levels "$params"
-  echo "# pump, leak, preset and clamp from pump_static, schematic at $SIGNOFF_CORNER" >> "$params"
+  echo "# pump, leak, preset, taps and clamp from pump_static, schematic at $SIGNOFF_CORNER" >> "$params"
   pump_static
   pump_static_records "$params"
 }
@@ -408,7 +501,7 @@ measure_pump_static() {
 measure_pump_filter() {
   local params=$1
   pump_levels "$params"
-  echo "# pump, leak, preset and clamp from pump_static, filter from pump_filter, pfd_overlap from pump_overlap, pump_in2 from pump_noise (trim 7, up asserted, $pump_middle V), schematic at $SIGNOFF_CORNER" >> "$params"
+  echo "# pump, leak, preset, taps and clamp from pump_static, filter from pump_filter, pfd_overlap from pump_overlap, pump_in2 from pump_noise (trim 7, up asserted, $pump_middle V), schematic at $SIGNOFF_CORNER" >> "$params"
   pump_static
   pump_static_records "$params"
   pump_filter "$params"

@@ -52,8 +52,8 @@ module lanectl_regs (
   localparam logic [4:0] RATIO_RESET = 5'd14;
   localparam logic [2:0] TRIM_RESET = 3'd4;
 
-  // Aim of L(trim) * d for 1.41 MHz, with the tap current equal to the pump's unit and 60 kOhm of tap resistor
-  localparam logic [11:0] GAIN_AIM_RESET = 12'd605;
+  // Aim of L(trim) * d for 1.41 MHz, with the tap current equal to the pump's unit and eight times R as tap resistor
+  localparam logic [11:0] GAIN_AIM_RESET = 12'd726;
   localparam logic [2:0] DIVBIAS_RESET = 3'd4;
 
   logic       ratio_valid;

@@ -100,13 +100,13 @@ module reset_test;
       if ($isunknown(reg_rdata)) unknown_read = 1'b1;
       if (address == 1) check(reg_rdata == 8'd14, {label, ": RATIO reads 14"});
       if (address == 6) status_right = reg_rdata == 8'h20;
-      if (address == 8) aim_right = reg_rdata == 8'h5d;
+      if (address == 8) aim_right = reg_rdata == 8'hd6;
       if (address == 9) aim_right = aim_right && reg_rdata == 8'h02;
     end
     reg_addr = 4'd0;
     check(!unknown_read, {label, ": no X or Z on reg_rdata at any address"});
     check(status_right, {label, ": STATUS reads preset alone"});
-    check(aim_right, {label, ": GAIN_AIM reads 605"});
+    check(aim_right, {label, ": GAIN_AIM reads 726"});
   endtask
 
   // Check that start-up raises the enables in order

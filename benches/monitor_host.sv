@@ -42,6 +42,8 @@ module monitor_host #(
       .band       (),
       .trim       (),
       .preset     (),
+      .tap_low    (),
+      .tap_high   (),
       .qorder     (1'b0),
       .qswap      (),
       .divbias    (),

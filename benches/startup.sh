@@ -87,8 +87,8 @@ stop=$(awk -v t="$counter_again" -v a="$tail" 'BEGIN { print t + a }')
 # Check that the controls the deck holds stay where the controller puts them
 controls=$(awk -v stop="$stop" '$2 == "controls" && $15 + 0 <= stop { print $4, $6, $8, $10, $12, $14 }' \
   "$run/sequence.log" | sort -u)
-pump=$(awk -v stop="$stop" '$2 == "pump" && $4 != "x" && $5 + 0 <= stop { print $3, $4 }' "$run/sequence.log" | sort -u)
-if [ "$controls" != "0 4 4 0 2 0" ] || [ "$pump" != "0 1" ]; then
+pump=$(awk -v stop="$stop" '$2 == "pump" && $4 != "x" && $7 + 0 <= stop { print $3, $4, $5, $6 }' "$run/sequence.log" | sort -u)
+if [ "$controls" != "0 4 4 0 2 0" ] || [ "$pump" != "0 1 0 0" ]; then
   echo "startup: band, trim, divbias, m4, a, qswap or the pump's controls change in the run, which the deck holds" >&2
   exit 1
 fi
@@ -112,7 +112,7 @@ edge() {
   echo "rring_en ring_en_source ring_en 1k"
   echo "rdiv_en div_en_source div_en 1k"
   echo "rfb_rstn fb_rstn_source fb_rstn 1k"
-  for pin in band0 band1 band2 dbias0 dbias1 qswap cp_en up dn trim0 trim1 m4 a0; do
+  for pin in band0 band1 band2 dbias0 dbias1 qswap cp_en tap_low tap_high up dn trim0 trim1 m4 a0; do
     echo "r$pin $pin 0 1k"
   done
   for pin in dbias2 preset upb dnb trim2 a1; do
@@ -121,7 +121,7 @@ edge() {
   echo ""
   echo "* Clock path, pump at its preset, filter and feedback divider, loaded as on the chip"
   echo "Xdut vdd 0 vctrl band0 band1 band2 ring_en div_en dbias0 dbias1 dbias2 qswap qorder i_p i_n q_p q_n clockpath"
-  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset cp_en vctrl chargepump"
+  echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high cp_en vctrl chargepump"
   echo "Xfilter vdd 0 vctrl loopfilter"
   echo "Xpre vdd 0 i_p mc pout prescaler"
   echo "Xcount vdd 0 pout fb_rstn m4 a0 a1 mc fb fbcount"

@@ -16,7 +16,7 @@ module startup_host #(
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
-  logic       ring_en, div_en, cp_en, fb_rstn, preset, qswap, m4;
+  logic       ring_en, div_en, cp_en, fb_rstn, preset, tap_low, tap_high, qswap, m4;
   logic [2:0] band, trim, divbias;
   logic [1:0] a;
   logic [4:0] ladder_code;
@@ -37,6 +37,8 @@ module startup_host #(
       .band       (band),
       .trim       (trim),
       .preset     (preset),
+      .tap_low    (tap_low),
+      .tap_high   (tap_high),
       .qorder     (qorder),
       .qswap      (qswap),
       .divbias    (divbias),
@@ -59,7 +61,8 @@ module startup_host #(
   always @(div_en) $display("startup div_en %0d %.3f", div_en, $realtime);
   always @(fb_rstn) $display("startup fb_rstn %0d %.3f", fb_rstn, $realtime);
   always @(posedge controller.order_read) $display("startup order_latched 1 %.3f", $realtime);
-  always @(cp_en or preset) $display("startup pump %0d %0d %.3f", cp_en, preset, $realtime);
+  always @(cp_en or preset or tap_low or tap_high)
+    $display("startup pump %0d %0d %0d %0d %.3f", cp_en, preset, tap_low, tap_high, $realtime);
   always @(band or trim or divbias or m4 or a or qswap)
     $display("startup controls band %0d trim %0d divbias %0d m4 %0d a %0d qswap %0d %.3f", band, trim, divbias, m4, a,
              qswap, $realtime);

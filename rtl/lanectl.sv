@@ -64,6 +64,12 @@ module lanectl (
   // The trim is the number of midpoints between adjacent codes' cell counts (4, 5, 6, 7, 8, 10, 12, 15) that lie
   // below GAIN_AIM / d, compared as twice each midpoint times d against twice the aim.
   localparam logic [11:0] GAIN_FLOOR = 12'd8;
+
+  // Settling cycles of a gain tap
+  // The tap output follows the state one cycle late and the count reaches clk_ref through two synchroniser flops, so
+  // 19 cycles here hold the tap for 16 cycles (0.64 us) before the first counted feedback edge, the time over which
+  // the pump's tap settling is judged.
+  localparam logic [7:0] TAP_SETTLE_LAST = 8'd18;
   localparam logic [34:0] TWICE_MIDPOINTS = {5'd27, 5'd22, 5'd18, 5'd15, 5'd13, 5'd11, 5'd9};
 
   typedef enum logic [3:0] {
@@ -152,6 +158,7 @@ module lanectl (
   logic        reached;
   logic        nearer_below;
   logic        measuring_gain;
+  logic        settled;
   logic [12:0] fast_minus_slow;
   logic [11:0] measured_diff;
   logic        gain_short;
@@ -292,6 +299,7 @@ module lanectl (
       default: loop_running = 1'b0;
     endcase
     measuring_gain = gain_count && (state == SETTLE || state == WINDOW || state == GAIN_DECIDE);
+    settled = state == SETTLE && timer == (gain_count ? TAP_SETTLE_LAST : SETTLE_LAST);
 
     // A command waits for the restart to end, which takes a channel change written before div_en rises
     accepts_command = ref_ok && state != RESTART
@@ -308,7 +316,7 @@ module lanectl (
         || (state == REFERENCE_WAIT && ref_ok && !resume_loop)
         || (state == LOCKED && done && lol_met && !hold_on_lol);
 
-    mark_start = close_now || resume_now || (state == SETTLE && timer == SETTLE_LAST);
+    mark_start = close_now || resume_now || settled;
     mark_end = timer == WINDOW_LAST && (state == WINDOW || state == ACQUIRE || state == LOCKED);
     track = state == LOCKED;
     history_clear = close_now || resume_now
@@ -387,7 +395,7 @@ module lanectl (
 
         // Let the trial band or the gain tap settle, then count one window
         SETTLE: begin
-          if (timer == SETTLE_LAST) begin
+          if (settled) begin
             state <= WINDOW;
             timer <= '0;
           end

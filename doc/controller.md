@@ -1,6 +1,6 @@
 # Controller
 
-The controller is the SystemVerilog logic that starts the PLL, selects its band and pump trim, watches lock and reads the quadrature monitor. Its sources are in rtl/, one module per file, with `lanectl` as the top module. It runs on the 25 MHz reference (clk_ref). Feedback edges are counted in their own clock domain (clk_fb) and brought over by a Gray-coded synchroniser, and a second counter in that domain notices a missing reference.
+The controller is the SystemVerilog logic that starts the PLL, selects its band, measures the ring's gain to set the pump trim, watches lock and reads the quadrature monitor. Its sources are in rtl/, one module per file, with `lanectl` as the top module. It runs on the 25 MHz reference (clk_ref). Feedback edges are counted in their own clock domain (clk_fb) and brought over by a Gray-coded synchroniser, and a second counter in that domain notices a missing reference.
 
 | Module | Function |
 |---|---|
@@ -29,6 +29,8 @@ The controller is the SystemVerilog logic that starts the PLL, selects its band 
 | band | out | 3 | Ring band |
 | trim | out | 3 | Pump current trim |
 | preset | out | 1 | Holds vctrl at the pump's preset tap (5/12 of vdd, mid-window) |
+| tap_low | out | 1 | With preset, holds vctrl half a tap step below the preset tap (ring faster) |
+| tap_high | out | 1 | With preset, holds vctrl half a tap step above the preset tap (ring slower) |
 | qorder | in | 1 | Order detector on the spine, after the pair exchange, 1 when Q leads I there |
 | qswap | out | 1 | Exchanges the I and Q pairs |
 | divbias | out | 3 | Divider bias code |
@@ -40,7 +42,7 @@ The controller is the SystemVerilog logic that starts the PLL, selects its band 
 | cmp_out | in | 1 | Comparator decision, 1 when the XOR average is above the ladder tap, sampled at the rising edge of clk_ref 20 ns after the comparator fires |
 | lock, lol, cal_fail | out | 1 each | Status |
 
-Every output except reg_rdata, preset, lock, lol and cmp_clk comes straight from a flip-flop on clk_ref. preset, lock and lol also carry the reference-loss override described below, reg_rdata is a multiplexer on reg_addr, and cmp_clk is the low half of clk_ref gated by a flip-flop (see Monitor read).
+Every output except reg_rdata, preset, tap_low, tap_high, lock, lol and cmp_clk comes straight from a flip-flop on clk_ref. preset, tap_low, tap_high, lock and lol also carry the reference-loss override described below, reg_rdata is a multiplexer on reg_addr, and cmp_clk is the low half of clk_ref gated by a flip-flop (see Monitor read).
 
 The ratio is N = 4M + A, so m4 and a take these values:
 
@@ -61,14 +63,17 @@ Unused bits and addresses 12 to 15 read as 0.
 | 0 | CTRL | 0 restart (write 1 to rerun the band search, reads 0), 1 hold_on_lol, 2 band_override, 3 trim_override, 4 divbias_override, 5 swap_override, 6 swap_value | 0 |
 | 1 | RATIO | [4:0] N, 12 to 16 | 14 |
 | 2 | BAND_SET | [2:0] band used while band_override is set | 0 |
-| 3 | TRIM_SET | [2:0] trim used while trim_override is set | 4 |
+| 3 | TRIM_SET | [2:0] trim used while trim_override is set, and when the gain count fails | 4 |
 | 4 | DIVBIAS_SET | [2:0] divider bias code used while divbias_override is set | 4 |
 | 5 | MONITOR | Write bit 0 = 1 to start a read. Read [5:0] result (code A − code B, two's complement), bit 7 done | 0 |
-| 6 | STATUS | Read only. 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder as latched at start-up, 5 preset, 6 searching | 0x20 |
+| 6 | STATUS | Read only. 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder as latched at start-up, 5 preset, 6 searching, 7 gain_fail | 0x20 |
 | 7 | STATE | Read only. [2:0] band in use, [6:4] trim in use | 0x40 |
-| 8 to 11 | TRIM_TABLE | Register 8 + k holds the trim of band 2k in [2:0] and of band 2k + 1 in [6:4] | 0x00, 0x00, 0x00, 0x10 |
+| 8 | GAIN_AIM_LOW | [7:0] of the gain aim | 0xD6 |
+| 9 | GAIN_AIM_HIGH | [3:0] holds bits 11 to 8 of the gain aim | 0x02 |
+| 10 | GAIN_DIFF_LOW | Read only. [7:0] of the last count difference d | 0x00 |
+| 11 | GAIN_DIFF_HIGH | Read only. [3:0] holds bits 11 to 8 of d | 0x00 |
 
-A write of a valid N that differs from the one in RATIO is a channel change. A write of an invalid N, or of the N already there, is ignored. The band, trim, divider bias and swap overrides act on their outputs one clk_ref cycle after the write. While band_override is set, a search keeps the band in BAND_SET without trying any band. The trim table resets to trim 0 for bands 0 to 6 and trim 1 for band 7, which the loop model finds to hold the crossover between 1.35 and 1.70 MHz on every channel at the three corners. You can rewrite it (from `lanemodel trimtable` at your corner) before the first search. The searching bit of STATUS changes in the same cycle as the band output, so a band read while searching is a trial band.
+A write of a valid N that differs from the one in RATIO is a channel change. A write of an invalid N, or of the N already there, is ignored. The band, trim, divider bias and swap overrides act on their outputs one clk_ref cycle after the write. While band_override is set, a search keeps the band in BAND_SET without trying any band. The gain aim resets to 726, which aims the crossover at 1.41 MHz (see Gain count and trim). A new aim takes effect at the next gain count, so write it before the first search or write a restart after it. The searching bit of STATUS changes in the same cycle as the band output, so a band read while searching is a trial band.
 
 The register block leaves reset two clk_ref edges after rst_n rises, so a write is accepted from the third rising edge on.
 
@@ -133,9 +138,30 @@ In the same run the first four i_p edges after div_en come about 2 ns apart, nea
 
 The search holds preset and counts clk_fb against a window of 256 clk_ref cycles for each trial band, with the target of 256 edges. Each trial sets the band, waits 16 clk_ref cycles for the ring and the counter synchroniser to settle, and then counts one window. The search starts at band 0 and climbs one band at a time. It stops at the first band whose count reaches 256 and keeps the nearer of that band and the band below, judged by the distance of each count from 256. On a tie it keeps the band that reached the target. A band faster than the first one that reaches the target is never tried, so a divider that misses edges above its range cannot make the search climb to band 7. If no band reaches 256, band 7 is kept and the loop is tried on it.
 
-Each trial takes 273 clk_ref cycles, so a search through all eight bands takes 2208 clk_ref cycles (88.3 µs) from its start until preset falls, the divider restart included.
+Each trial takes 273 clk_ref cycles. With the gain count that follows (552 cycles), a search through all eight bands takes 2760 clk_ref cycles (110.4 µs) from its start until preset falls, the divider restart included.
 
-The trim of the kept band is then loaded from the trim table. Three clk_ref cycles after the load, preset falls and cp_en rises in the same cycle, and lock detection begins.
+## Gain count and trim
+
+After the band is decided, by the search or from BAND_SET under band_override, the controller measures the ring's gain on that band with preset still held. The pump then holds vctrl half a tap step below the preset tap (tap_low) and half a step above it (tap_high). The tap step is the pump's unit current through a tap resistor of eight times the loop filter's zero resistor, so it scales with the pump's unit. The count difference d therefore measures the product of the ring's gain and the pump's unit, which sets the bandwidth, and the trim taken from it holds the bandwidth over process, supply and temperature. The edges below are counted from the rising edge of clk_ref on which the band is decided (D).
+
+| Edge | Action |
+|---|---|
+| D + 1 | tap_low rises |
+| D + 19 | The window of the fast tap opens and counts 256 cycles (count_fast) |
+| D + 276 | count_fast is kept |
+| D + 277 | tap_low falls and tap_high rises |
+| D + 295 | The window of the slow tap opens and counts 256 cycles (count_slow) |
+| D + 552 | d = count_fast − count_slow is stored in GAIN_DIFF, and the trim is taken |
+| D + 553 | tap_high falls, with preset still held |
+| D + 556 | preset falls and cp_en rises in the same cycle, and lock detection begins |
+
+A window's count reaches clk_ref through a two-flop synchroniser, so the first feedback edge that a window counts comes about two cycles before the window opens. Each tap is therefore held for 16 cycles (0.64 µs) before the feedback edges that its window counts, the settling time over which the pump's tap is judged.
+
+The trim is the number of codes k from 0 to 6 for which M(k)·d is less than twice the gain aim, with M = 9, 11, 13, 15, 18, 22 and 27. These are twice the midpoints between the cell counts L = 4, 5, 6, 7, 8, 10, 12 and 15 of adjacent codes, so the trim is the code whose L lies nearest the aim divided by d. The aim follows from the bandwidth aim fc as GAIN_AIM = fc · 2π · Tw · (It/Iu) · (Rt/R), with the window Tw = 10.24 µs, the tap current It equal to the pump's unit Iu and the tap resistor Rt = 8R, which gives 726 for 1.41 MHz.
+
+The gain count fails if count_slow is 0 or d is less than 8. The trim is then TRIM_SET and STATUS.gain_fail is set. GAIN_DIFF reads 0 where count_slow exceeds count_fast. GAIN_DIFF and gain_fail keep the result of the last gain count until the next one. With trim_override set, the trim output is TRIM_SET whatever the gain count gave.
+
+Both taps are low outside the gain count, in reset and whenever the reference is lost. A lost reference ends the gain count as it ends a search (see Reference loss). Lock, loss of lock with hold_on_lol set and a resumed loop keep the trim, because they run no gain count.
 
 ## Lock and loss of lock
 
@@ -155,13 +181,13 @@ If lock is not reached within 16 windows after preset falls, cal_fail is set, th
 
 The clk_ref domain drives a toggle that changes every second clk_ref cycle, a square wave at a quarter of the reference frequency. It is synchronised into the clk_fb domain, where a counter counts feedback edges since the toggle last changed. After 8 feedback edges without a change the counter raises ref_missing. Below 3.5 times the reference, the sampled toggle stays constant for 8 feedback edges only when the feedback runs within about 6% of a quarter of the reference (or of a smaller fraction such as an eighth), where it aliases with the toggle. That is a ring at 212 MHz or below, and the lowest output in the tuning results of the README (schematic, 128.9 MHz at slow) puts the ring at 258 MHz. A toggle that changed every cycle would alias in the same way with the feedback near half the reference, where a slow band can run during the search.
 
-ref_missing clears a flag in the clk_ref domain (ref_ok) asynchronously, and that flag is released through a reset synchroniser two clk_ref edges after ref_missing falls. While ref_ok is low, preset is forced high, lock is forced low and, if the loop was closed (after preset fell, before a search or cal_fail), lol is forced high. With the reference stopped while locked, lock and lol therefore change about ten feedback cycles (400 ns) after the last reference edge, while clk_ref is still stopped.
+ref_missing clears a flag in the clk_ref domain (ref_ok) asynchronously, and that flag is released through a reset synchroniser two clk_ref edges after ref_missing falls. While ref_ok is low, preset is forced high, tap_low and tap_high are forced low, lock is forced low and, if the loop was closed (after preset fell, before a search or cal_fail), lol is forced high. With the reference stopped while locked, lock and lol therefore change about ten feedback cycles (400 ns) after the last reference edge, while clk_ref is still stopped.
 
 At the first clk_ref edge after the reference returns, the sequencer sees ref_ok low, and it clears lock and sets lol in its own registers, so both stay where the override put them. Once ref_ok rises, the override is released on that clk_ref edge and the band search restarts. With hold_on_lol set and the loop closed, preset falls there instead, cp_en stays high and lock detection restarts on the same band and trim.
 
 ## Channel change
 
-A write that changes N clears lock, lol and cal_fail, asserts preset, drops cp_en and lowers fb_rstn on the second clk_ref edge after the write. Four clk_ref cycles later m4 and a take the new N, and four cycles after that the band search and trim load run afresh, starting with the divider restart, which releases fb_rstn. The old band and trim are never kept across a channel change, so the bandwidth is set for the new channel. A change written during start-up before div_en rises is taken with the start-up itself, and one written later in start-up or during a channel change is carried out once that finishes.
+A write that changes N clears lock, lol and cal_fail, asserts preset, drops cp_en and lowers fb_rstn on the second clk_ref edge after the write. Four clk_ref cycles later m4 and a take the new N, and four cycles after that the band search and gain count run afresh, starting with the divider restart, which releases fb_rstn. The old band and trim are never kept across a channel change, so the bandwidth is set for the new channel. A change written during start-up before div_en rises is taken with the start-up itself, and one written later in start-up or during a channel change is carried out once that finishes.
 
 ## Monitor read
 
@@ -206,7 +232,7 @@ The reset test runs in Icarus with `make rtl-test`, which builds it into build/r
     iverilog -g2012 -o build/rtl/reset_test rtl/*.sv rtl/tests/reset_test.sv
     vvp -n build/rtl/reset_test
 
-It holds rst_n low with both clocks stopped and with both running, releases it each way, and asserts it again in the middle of a search. It checks every output for X or Z each nanosecond, checks the reset values and every register address, and checks that ring_en rises 2 µs or more after the clocks run, that div_en rises 8 cycles or more after it and fb_rstn after that, fb_rstn on a clk_ref edge, with cp_en low and preset high. It also writes a restart and checks that div_en falls within three cycles, stays low for 8 cycles or more, and that fb_rstn falls with it and rises after it. It prints each check and ends with a line `N passed, M failed`, and a failure ends the run through $fatal with a non-zero exit.
+It holds rst_n low with both clocks stopped and with both running, releases it each way, and asserts it again in the middle of a search and while tap_high is held. It checks every output for X or Z each nanosecond, checks the reset values (GAIN_AIM among them) and every register address, and checks that ring_en rises 2 µs or more after the clocks run, that div_en rises 8 cycles or more after it and fb_rstn after that, fb_rstn on a clk_ref edge, with cp_en low, preset high and both taps low while the search starts. It also writes a restart and checks that div_en falls within three cycles, stays low for 8 cycles or more, and that fb_rstn falls with it and rises after it. It prints each check and ends with a line `N passed, M failed`, and a failure ends the run through $fatal with a non-zero exit.
 
 ## Checks that the logic bench must hold
 
@@ -217,11 +243,17 @@ The logic bench closes the controller around the loop model (`lanemodel logic te
 | Reference stopped for 20 us while locked | lock falls and lol rises within a few feedback cycles while clk_ref is stopped; both recover after it returns |
 | Fast corner, 300 MHz channel, dividers that miss edges above 1 GHz | the search tries no band above the first one whose count reaches the target |
 | Output held 1% slow at the vctrl clamp | lol rises within four windows |
-| N written from 16 to 12 while locked | lock clears, one search runs, the trim of the new band is loaded |
+| N written from 16 to 12 while locked | lock clears, one search and one gain count run, and the trim is the midpoint rule's for the new count |
 | Target 1% and 10% beyond band 7 and below band 0 | one search, cal_fail, preset held, no lock |
 | Monitor reads of −8, 0 and +8°, and of +6° with +3° of XOR pulse-width error | done within 40 reference cycles, result/2 within 1° of the error |
 | First search, a restart write, and a relock after lol with the ring capped 1% slow | at each search div_en is low from the search's edge (or since reset) for 8 cycles or more, no feedback edge comes while it is low, feedback edges return before the first window, and each search locks |
 | Divider stopped in lock | lol rises, no feedback edge comes until the search's restart, and the search locks on the same band |
 | Divider stopped in the third trial band of the first search | that search ends in cal_fail with no feedback edge after the stop, and after a restart write the search locks on the band of an undisturbed search |
+| Gain between two codes' thresholds, N = 14 | the trim at the reset aim is the midpoint rule's for GAIN_DIFF, and aims one count either side of the threshold below that code give the two codes about it |
+| No feedback while tap_high is held | count_slow is 0, gain_fail is set, the trim is TRIM_SET (written as 2), and the loop locks after one search |
+| Ring and pump moved over 16 windows to those of 125 °C while locked, and back | lock holds, lol stays low, no search runs, and band and trim stay |
+| GAIN_DIFF read after lock | it reads count_fast − count_slow, writes to it are ignored, and GAIN_AIM reads back what was written |
 
-In the loop model a disabled divider gives no I output and no feedback edges, and the order detector, clocked by the I output, holds its last sample. The divider's first output comes 100 ns after div_en rises (divider_start_delay in model/loop.hpp), which covers the 45 to 60 ns of the clock-path tuning runs and the 21 ns of the start-up run. A case can stop the divider at a given time (Conditions::divider_stop_at), and it then stays stopped until div_en rises again.
+In the loop model a disabled divider gives no I output and no feedback edges, and the order detector, clocked by the I output, holds its last sample. The divider's first output comes 100 ns after div_en rises (divider_start_delay in model/loop.hpp), which covers the 45 to 60 ns of the clock-path tuning runs and the 21 ns of the start-up run. A case can stop the divider at a given time (Conditions::divider_stop_at), and it then stays stopped until div_en rises again. While preset is high the model holds vctrl at the preset tap, or at the tap voltage of the parameter file's `taps` record while tap_low or tap_high is high, so a parameter file without that record is refused. A case can stop the feedback while tap_high is held (Conditions::no_feedback_at_slow_tap), and can move the ring, pump and leakage linearly from one parameter file's curves to another's between two times (Conditions::drift_to), as a temperature drift in lock does.
+
+The case inputs typical.params, fast.params and typical_hot.params (typical at 125 °C) are written by tests/cases/logic/write_params.sh from bench tuning's table at each corner, with the pump and taps at design values: L cells of 3 µA at 1.8 V and taps 0.09 V at 1.8 V either side of the preset, scaled with vdd.

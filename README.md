@@ -64,7 +64,7 @@ A dash marks a figure that the bench does not give at that corner: bench loop ru
 
 Phase noise and jitter are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is computed from its impulse sensitivity function (24 charge kicks in one transient) and the noise currents of .noise at 12 bias points of its cycle. The pump noise comes from .noise of the pump, the resistor's from 4kTR, and the reference is an assumed crystal (−150 dBc/Hz floor, −120 dBc/Hz at 1 kHz), not a measurement. The ripple run's time interval error is a deterministic response to the ripple in a noiseless transient, not random jitter.
 
-The loop benches start from the controller's own choice. In bench model, bench settle and bench loop the Verilated controller searches the band in the loop model at the corner, with the pump's measured preset tap, and loads the trim of that band from its reset table. Bench settle and bench loop then refine the vctrl preset by one short clock-path run.
+The loop benches start from the controller's own choice. In bench model, bench settle and bench loop the Verilated controller searches the band in the loop model at the corner, with the pump's measured preset and gain taps, and takes the trim from the ring's gain that it counts at the two taps. Bench settle and bench loop then refine the vctrl preset by one short clock-path run.
 
 | Loop run | Typical | Slow | Fast |
 |---|---|---|---|
@@ -140,10 +140,10 @@ The model can be run on its own from a parameter file that a bench wrote (SIGNOF
 
 | Command | Result |
 |---|---|
-| `build/bin/lanemodel search PARAMS --ratio N` | Band, trim and lock vctrl that the controller picks at that corner |
+| `build/bin/lanemodel search PARAMS --ratio N` | Band, trim, gain count and lock vctrl that the controller picks at that corner |
 | `build/bin/lanemodel analyse PARAMS --temp C` | Bandwidth and phase margin on every channel, integrated jitter by source, supply jitter |
 | `build/bin/lanemodel step PARAMS ...` | Settling from a phase step, one row per reference cycle, and the static phase offset (offset_ps) where the pump's currents, overlap, switching charge and leakage balance |
-| `build/bin/lanemodel trimtable PARAMS` | The trim per band that puts the crossover nearest 1.4 MHz |
+| `build/bin/lanemodel drift PICK_PARAMS RUN_PARAMS` | Bandwidth and phase margin on every channel with the band and trim picked on one parameter file and the blocks of another, as after a drift in lock |
 | `build/bin/lanemodel logic tests/cases/logic` | The controller's cases closed around the model |
 
 ## Layout of the project

@@ -23,6 +23,7 @@ The analog part has these ports. Every logic input and output swings between vss
 | band0, band1, band2 | in | 3 | Ring band, band0 least significant |
 | trim0, trim1, trim2 | in | 3 | Pump current trim, trim0 least significant |
 | preset | in | 1 | Holds vctrl at the pump's preset tap (5/12 of vdd, the middle of the control window) |
+| tap_low, tap_high | in | 1 each | While preset is high, hold vctrl half a tap step below (tap_low) or above (tap_high) the preset tap |
 | dbias0, dbias1, dbias2 | in | 3 | Divider bias current code, dbias0 least significant |
 | qswap | in | 1 | Exchanges the I and Q pairs |
 | qorder | out | 1 | Order detector, 1 when Q leads I at the spine |
@@ -33,7 +34,7 @@ The analog part has these ports. Every logic input and output swings between vss
 | chop | in | 1 | Monitor XOR input pair select, from the controller |
 | cmp_out | out | 1 | Monitor comparator decision |
 
-The controller has these ports. Connect each analog control to the controller port of the same meaning (band to band0 to band2, trim to trim0 to trim2, divbias to dbias0 to dbias2, a to a0 and a1, ladder_code to lad0 to lad4), fb to clk_fb, and the same reference to clk_ref and ref.
+The controller has these ports. Connect each analog control to the controller port of the same meaning (tap_low and tap_high to the pins of the same name, band to band0 to band2, trim to trim0 to trim2, divbias to dbias0 to dbias2, a to a0 and a1, ladder_code to lad0 to lad4), fb to clk_fb, and the same reference to clk_ref and ref.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -48,6 +49,7 @@ The controller has these ports. Connect each analog control to the controller po
 | band | out | 3 | Ring band |
 | trim | out | 3 | Pump current trim |
 | preset | out | 1 | Holds vctrl at the preset tap |
+| tap_low, tap_high | out | 1 each | Gain taps, high one at a time while the gain is counted |
 | qorder | in | 1 | Order detector reading |
 | qswap | out | 1 | Exchange of the I and Q pairs |
 | divbias | out | 3 | Divider bias code |
@@ -67,12 +69,15 @@ You reach the registers through reg_addr, reg_wdata and reg_we on clk_ref. A wri
 | 0 | CTRL | read and write | 0 restart (write 1 to rerun the band search, reads 0), 1 hold_on_lol, 2 band_override, 3 trim_override, 4 divbias_override, 5 swap_override, 6 swap_value | 0x00 |
 | 1 | RATIO | read and write | [4:0] N, 12 to 16. An invalid N or the N already there is ignored | 0x0E (N = 14) |
 | 2 | BAND_SET | read and write | [2:0] band used while band_override is set | 0x00 |
-| 3 | TRIM_SET | read and write | [2:0] trim used while trim_override is set | 0x04 |
+| 3 | TRIM_SET | read and write | [2:0] trim used while trim_override is set, and when the gain count fails | 0x04 |
 | 4 | DIVBIAS_SET | read and write | [2:0] divider bias code used while divbias_override is set | 0x04 |
 | 5 | MONITOR | write bit 0, read | Write bit 0 = 1 to start a read. Reads [5:0] result, a signed count of half degrees, and bit 7 done | 0x00 |
-| 6 | STATUS | read only | 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder latched at start-up, 5 preset, 6 searching | 0x20 |
+| 6 | STATUS | read only | 0 lock, 1 lol, 2 cal_fail, 3 qswap, 4 qorder latched at start-up, 5 preset, 6 searching, 7 gain_fail | 0x20 |
 | 7 | STATE | read only | [2:0] band in use, [6:4] trim in use | 0x40 |
-| 8 to 11 | TRIM_TABLE | read and write | Register 8 + k holds the trim of band 2k in [2:0] and of band 2k + 1 in [6:4] | 0x00, 0x00, 0x00, 0x10 |
+| 8 | GAIN_AIM_LOW | read and write | [7:0] of the gain aim | 0xD6 |
+| 9 | GAIN_AIM_HIGH | read and write | [3:0] bits 11 to 8 of the gain aim | 0x02 (aim 726) |
+| 10 | GAIN_DIFF_LOW | read only | [7:0] of the last count difference of the gain taps | 0x00 |
+| 11 | GAIN_DIFF_HIGH | read only | [3:0] bits 11 to 8 of that difference | 0x00 |
 
 The channel is set by N (output = N × 25 MHz), with m4 and a taken from it.
 
@@ -86,9 +91,9 @@ The channel is set by N (output = N × 25 MHz), with m4 and a taken from it.
 
 ## Operation
 
-After reset the controller waits 2.56 µs with every enable low, so that the clock buffers' filtered supply settles, then raises ring_en and starts the first search. Every search begins by restarting the divider: div_en and fb_rstn fall, div_en rises 320 ns later, so that the divider's start kick runs again, and fb_rstn rises 320 ns after that. A divider that stopped where the ring's swing is least therefore runs again at the next search. The order detector is read once after reset, at the end of the first restart (3.44 µs after rst_n rises), and sets qswap. The search then climbs from band 0 with preset held, counting the feedback against 256 reference cycles for each band, and keeps the nearer of the first band that reaches the target and the band below. It loads that band's trim from TRIM_TABLE, releases preset and enables the pump. Lock is asserted once the feedback count over four windows of 256 reference cycles (41 µs) is within one edge of the target. A search through all eight bands takes 88.3 µs (controller RTL, counted in its sequence). If lock is not reached within 16 windows, cal_fail is set and the loop waits, with preset held, for you to write CTRL.restart or a new N. With CTRL.hold_on_lol set, a held loop resumes without a search and so without a restart of the divider; write CTRL.restart if lock does not return.
+After reset the controller waits 2.56 µs with every enable low, so that the clock buffers' filtered supply settles, then raises ring_en and starts the first search. Every search begins by restarting the divider: div_en and fb_rstn fall, div_en rises 320 ns later, so that the divider's start kick runs again, and fb_rstn rises 320 ns after that. A divider that stopped where the ring's swing is least therefore runs again at the next search. The order detector is read once after reset, at the end of the first restart (3.44 µs after rst_n rises), and sets qswap. The search then climbs from band 0 with preset held, counting the feedback against 256 reference cycles for each band, and keeps the nearer of the first band that reaches the target and the band below. With preset still held, the pump then holds vctrl half a tap step below and then above the preset, and the controller counts one window at each tap. The count difference measures the ring's gain times the pump's unit, and the trim is the code whose cell count lies nearest GAIN_AIM divided by that difference, or TRIM_SET (with STATUS.gain_fail) if the count fails. The controller then releases preset and enables the pump. Lock is asserted once the feedback count over four windows of 256 reference cycles (41 µs) is within one edge of the target. A search through all eight bands and the gain count take 110.4 µs (controller RTL, counted in its sequence). If lock is not reached within 16 windows, cal_fail is set and the loop waits, with preset held, for you to write CTRL.restart or a new N. With CTRL.hold_on_lol set, a held loop resumes without a search and so without a restart of the divider; write CTRL.restart if lock does not return.
 
-To change channel, write the new N to RATIO. Lock clears, the counters are reloaded and a fresh search and trim load run. The reset trim table holds the crossover between 1.35 and 1.70 MHz on every channel at the three corners in the loop model. You can rewrite it (for example from `lanemodel trimtable` at your corner) before the first search.
+To change channel, write the new N to RATIO. Lock clears, the counters are reloaded and a fresh search and gain count run. The reset gain aim of 726 aims the crossover at 1.41 MHz. A new aim takes effect at the next gain count, so write it before the first search or write CTRL.restart after it.
 
 To read the quadrature error, write 1 to MONITOR bit 0 and wait 21 clk_ref cycles (0.84 µs) for bit 7 (done). The controller converts the XOR average of (i_p, q_p) and then of (q_p, i_n), whose quadrature errors have opposite signs, and returns the difference of the two codes as a 6-bit two's complement number in MONITOR[5:0]. Each conversion settles for 5 cycles and then resolves one bit per cycle, with the comparator clocked in the low half of clk_ref. The error is result/2 degrees, in half-degree steps, and carries up to 0.5° of quantisation. The difference cancels the gate's pulse-width error and the comparator's offset, which are common to both codes. Its accuracy is described under Monitor below.
 

@@ -82,6 +82,9 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 - **Divider left stopped by a search.** The controller raised div_en once after reset, so a divider that stopped where the ring's swing is least (a slow trial band, or the window's slow end after a lost reference) stayed stopped, and every later search counted no edges and ended in calibration failure. The controller now drops div_en and fb_rstn at the start of every search, raises div_en 320 ns later so that the start kick runs again, and releases the counters 320 ns after that. Logic cases `divider_restart_every_search`, `divider_stopped_in_lock_relocks` and `divider_stopped_mid_search_restart_write` check it, and all three miss on a copy of the controller without the restart. Cases `ring_order_reversed` and `swap_override` read the order after 40 cycles, which now comes before the order is latched, so they read it after 120.
 - **Order read before the buffers' supply settled.** The controller read the order detector about 0.7 µs after rst_n rose, while the buffers' filtered supply (370 kΩ into 0.8 pF) needs about 2 µs after vdd is good. The controller now waits 2.56 µs with every enable low and reads the order 3.44 µs after rst_n. The start-up run from a 2 µs supply ramp (`make startup`, typical, schematic) puts vfilter within 10 mV 1.43 µs after rst_n and reads the order right.
+- **Gain tap held too briefly.** The first gain count opened its window 16 sequencer cycles after the tap state began, but the tap output follows the state one cycle late and the window's count crosses two synchroniser flops, so the first counted feedback edge came about 13 cycles (0.52 µs) after the tap changed, against the 16 cycles over which the pump's tap settling is judged. The taps now settle for 19 sequencer cycles, checked in an Icarus run of the sequence (tap_low at D + 1, window start at D + 19).
+- **Model hung on the gain counts.** Reading count_fast and the lock detector's window count through a Verilator configuration that made them public registered scopes in every model, and `lanemodel logic` hung at the first case that held two controllers at once, on a lock in the scope table while the second was destroyed. The model now reads both registers from the Verilated root without making them public, where a renamed register stops the build.
+- **Icarus warning in the register read.** Reading bit slices of GAIN_AIM and GAIN_DIFF inside the read multiplexer's always_comb gave Icarus's "constant selects in always_* processes" warning under -Wall. The read words are now assigned outside it.
 
 ## Loop bring-up
 

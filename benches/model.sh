@@ -131,6 +131,8 @@ if [ "$mode" = pump ]; then
   mark_cpu measure
   pump_tap_settle
   mark_cpu taps
+  pump_unit_start
+  mark_cpu start
   exit 0
 fi
 

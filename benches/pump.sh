@@ -413,6 +413,45 @@ pump_noise() {
   echo "pump_in2 $(awk -v d="$density" 'BEGIN { printf "%.4e", d * d }')" >> "$params"
 }
 
+# Unit current 4 us after a 2 us supply ramp from zero, against the operating point at the full supply
+# The constant-gm loop also holds with no current, so the run starts every node at zero and needs its start-up path.
+pump_unit_start() {
+  local deck=$SIGNOFF_DIR/pump_start.sp log=$SIGNOFF_DIR/pump_start.log unit=@m.xpump.xmg_copy.msky130_fd_pr__nfet_01v8[id]
+  local ramped settled
+  {
+    pump_deck_head "Pump unit current after a supply ramp" | sed 's/^vsupply .*/vsupply vdd 0 pwl(0 0 2u {vdd})/'
+    echo ".options method=trap bypass=0"
+    pump_idle_drives
+    pump_drive en 0 1k
+    pump_drive preset 0 1k
+    pump_drive tap_low 0 1k
+    pump_drive tap_high 0 1k
+    echo "Xpump vdd 0 up upb dn dnb trim0 trim1 trim2 preset tap_low tap_high en vctrl chargepump"
+    echo "Xfilter vdd 0 vctrl loopfilter"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "save $unit"
+    echo "tran 1n 6u 0 5n uic"
+    echo "meas tran ramped_unit find $unit at=6u"
+    echo "alter @vsupply[pwl] = [ 0 $vdd 1 $vdd ]"
+    echo "op"
+    echo "let settled_unit = $unit"
+    echo "print settled_unit"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  pump_check_measures "$log"
+  ramped=$(pump_value "$log" ramped_unit)
+  settled=$(pump_value "$log" settled_unit)
+  echo "bench: unit current $ramped A after the supply ramp, $settled A at the operating point" >&2
+  awk -v r="$ramped" -v s="$settled" 'BEGIN {
+    if (!(s > 0)) { print "bench: no unit current at the operating point" > "/dev/stderr"; exit 1 }
+    error = 100 * (r - s) / s; if (error < 0) error = -error
+    printf "unit_start_error_pct = %.4f\n", error
+  }'
+}
+
 # End of a 100 ps control edge that starts at a time
 edge_end() {
   awk -v t="$1" 'BEGIN { printf "%.6e", t + 1e-10 }'

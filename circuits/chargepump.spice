@@ -176,4 +176,56 @@ XMh_drive h_n h_gate h_deg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32
 XRh_drive vdd h_deg vss sky130_fd_pr__res_high_po w=0.35 l=14.11 $ 15 kOhm limits the clamp gain
 XMh_diode h_n h_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMh_out vctrl h_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ eight times the driver to hold 86 uA of pump current
+
+* Catch vctrl beyond the tap within nanoseconds
+* A stopped reference leaves dn held, and the pump's step over the filter resistor carries vctrl past the tap at about
+* 16 V/us, far faster than the slow loop above can follow. This path sinks nothing until the pair's vctrl side carries
+* 11/20 of its tail, about 15 mV beyond the tap at fast, and gives about 2 mS beyond that.
+XCh_tap ref_high vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, else the pairs' gates kick the tap about 12 mV up as vctrl arrives
+XMh_fast_tail1 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twenty cells of nbias0, about 100 uA
+XMh_fast_tail2 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail3 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail4 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail5 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail6 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail7 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail8 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail9 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail10 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail11 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail12 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail13 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail14 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail15 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail16 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail17 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail18 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail19 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tail20 h_fast_src nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_tap h_fast_side ref_high h_fast_src vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide for a sharp pair
+XMh_fast_in h_fast_load vctrl h_fast_src vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMh_fast_side h_fast_side h_fast_side vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the drains of the pair, whose offset otherwise follows the drain voltage
+XMh_fast_load h_fast_load h_fast_load vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMh_fast_copy h_fast_gate h_fast_load vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Subtract a fixed share of the tail, so that the output stays off inside the window
+XMh_fast_sink1 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eleven cells against the tail's twenty
+XMh_fast_sink2 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink3 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink4 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink5 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink6 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink7 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink8 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink9 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink10 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_sink11 h_fast_gate nbias0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh_fast_diode h_fast_gate h_fast_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMh_fast_out1 vctrl h_fast_gate h_fast_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ stacked with out2, about eight times the diode, two fingers on one drain to halve its junction leakage at 125 C
+XMh_fast_out2 h_fast_mid h_fast_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Hand the current over to the slow loop
+* The fast path alone holds vctrl about 40 mV beyond the tap, where the slow pair feeds its 1.4 pF under 1 uA, so
+* a copy of the fast current pulls h_gate down as well. It is off whenever the fast path is, so the slow loop's own
+* gain and pole are unchanged at the clamp and inside the window.
+XMh_fast_boost h_gate h_fast_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the diode
 .ends chargepump

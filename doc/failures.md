@@ -67,6 +67,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 - **Clamp after a stopped reference.** Bench refstop at fast (band 1, trim 7) stops the reference after 200 ns in lock. The next feedback edge leaves dn held, the pump charges the 2 pF ripple capacitor at about 40 V/µs, and the high clamp, whose loop is slowed by its 1.4 pF gate pole and 50 kΩ degeneration against the clamp oscillation above, takes hold only about 150 ns later. vctrl peaks at 1.525 V, 385 mV past the window, and the ring slows to a 31.9 ns period meanwhile, though it never stops. The clamp then holds vctrl 27.4 mV past the window's slow end with the ring at 311 MHz. Row reference_stop_slowest (at least 280 MHz) is pending with that figure. A faster clamp path must not bring back the oscillation, so it is left for a change of the pump.
 - **Pump trim at the cold crossing.** At ss, 1.71 V and −40 °C bench pump gave a trim step error of 50.2% against the 2% of row pump_trim_steps (schematic). pbias sits near 0.395 V there, and the lone PMOS that passed it to each source segment's gate cannot pass a level below its threshold, so the segment gates stayed near 0.51 V and the down current stepped about 5% a code instead of 25%. Each source pass is now a transmission gate whose NMOS half carries pbias, which sits between 0.39 and 0.63 V at every corner and crossing. The sink pass stays a single NMOS, widened from 0.42 to 1 µm, because nbias (0.67 to 0.77 V) leaves a PMOS half almost no gate drive, and the body effect left the minimum pass only 5 µS at the cold crossing (49 µS now). An off segment's gate stays within 61 µV of its rail at ff, 1.71 V and 125 °C. Bench pump now gives 0.66, 0.69 and 0.64% at typical, slow and fast, 0.70% at the cold crossing and 0.62% at the hot crossing (schematic).
 - **Static phase offset.** In the clean-clone .ci/run of commit 46776a9 the settling run ended 51.8, 32.9 and 53.6 ps from zero at typical, slow and fast (schematic), while the loop model ended within 5.5 ps. The offset comes from the pump's switching, not from leakage, static up/down mismatch or unfinished settling: at typical (trim 0, vctrl 0.7265 V) the 0.8 pA leakage and the 0.08% mismatch over the 492 ps reset overlap account for under 1 ps, and the error moved by only 0.06 ps a cycle over the last 20 cycles. In a standalone run of the detector and pump at that point (schematic, netlist of the same CI run), coincident edges leave a net 1.36 fC sunk from vctrl each cycle, because the down current takes about 150 ps to build up. psrc must rise about 50 mV when that current moves from the dump switch into the output path, which has the enable device in series, so the down branch delivers 10.2 fC a cycle against the up branch's 11.5 fC. The loop cancels the difference by letting the feedback edge lead by about 50 ps. The detector's input edges matter as well, because dn rises 15 ps sooner on the settling run's 24 ps feedback edge than on an 80 ps edge like the reference's, and with 80 ps edges on both inputs the net charge is 1.74 fC. Bench settle now measures that charge at the lock point (the search's trim and vctrl, vctrl held, the run's own 10-90% rise times) and gives it to the model as a charge left on vctrl at each detector reset. The bench prints transistor_offset_ps (the phase error of zero net charge, from coincident edges and a 50 ps feedback lead), model_offset_ps and model_final_error_ps beside settle_final_error_ps. In the schematic runs build/sim/offset-typical, offset-slow and offset-fast, the settling run ended at 51.1, 22.0 and 55.5 ps, the model at 50.6, 24.5 and 51.3 ps (model offsets 51.1, 26.7 and 51.4 ps), and the transistors' zero-charge point was 56.5, 29.2 and 57.5 ps. At slow both runs were still rising at the end (0.53 ps a cycle in the settling run, 0.16 ps in the model), and the model's agreement with the settling run went from 6.96, 7.03 and 6.90% without the charge to 5.28, 6.02 and 4.95% with it. A copy of the enable device in each dump path, which holds psrc at one level whichever way the current is steered, was tried at the three corners (bench settle, schematic): the settling run then ended at −43.2, −25.6 and −55.2 ps, so the offset changed sign but not size, and the dump paths were left as they were.
+- **Fast clamp path alone.** A fast path beside the high clamp (a second pair against the tap, a fixed share of its tail subtracted, the excess mirrored onto vctrl) caught vctrl at 1.214 V after the reference stopped at fast, but then held it near 1.20 V, where the slow loop's pair feeds its 1.4 pF under 1 µA. The slow loop took over only at about 870 ns, and vctrl ended 58.14 mV beyond the window against the 35.5 mV of row reference_stop_clamp (bench refstop, schematic). A copy of the fast current now pulls the slow loop's gate down as well (doc/attempts/reference_stop.md, attempts 2 and 3).
+- **Clamp after a stopped reference, fixed.** With the fast path and its hand-over to the slow loop, bench refstop at fast gives 302.48 MHz at the slowest ring period after the stop (31.91 MHz before), 347.76 MHz at the end and 27.86 mV beyond the window (schematic). At ss, 1.71 V, −40 °C the ring no longer stops, but it runs at 44.9 MHz with vctrl held at the tap, 96.8 mV beyond the window, so the bench there still gives no figure (see "Clamp at low supply, open").
 
 ## Monitor
 

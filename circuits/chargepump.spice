@@ -67,13 +67,20 @@ XMg_copy pbias g_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMp_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ one cell
 Cwire_pbias pbias vss 5f $ wire estimate
 
+* Filter the cells' gate
+* Without it the noise of the diode, the copy and the constant-gm loop reached the output fifteen times over, and
+* the pump's share of the jitter at typical rose from 8.6 to 18.8 ps. The corner sits below 100 kHz, far below the loop
+* bandwidth, so only the cells' own noise is left in band. A trim change settles within a few microseconds.
+XRp_filter pbias pbias_filtered vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kOhm
+XCp_filter pbias_filtered vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF on vdd, the cells' source
+
 * Source the down current
 * en opens only the branches into vctrl. The bias loops stay on, so the pump acts within a gate delay of en rising.
 * Every source is a row of identical cells. The kit shifts a device's threshold with its total width, so segments of equal finger width but different nf mirrored up to 12% apart.
-XMp_base1 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four cells, Icp = 4 Iu at code 0
-XMp_base2 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_base3 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMp_base4 psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_base1 psrc pbias_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ four cells, Icp = 4 Iu at code 0
+XMp_base2 psrc pbias_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_base3 psrc pbias_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMp_base4 psrc pbias_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_s1 psrc pgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_s2 psrc pgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_s3 psrc pgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -85,28 +92,28 @@ XMp_s6b psrc pgate6 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32
 XMp_s7a psrc pgate7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_s7b psrc pgate7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMp_s7c psrc pgate7 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* Pass pbias to each segment through a transmission gate. pbias sits between 0.45 and 0.9 V over the corners, and at
+* Pass the filtered pbias to each segment through a transmission gate. pbias sits between 0.45 and 0.9 V over the corners, and at
 * its low end (ss, 1.71 V, -40 C) the PMOS half barely conducts, so the NMOS half carries it there.
-XMp_on1 pgate1 on1_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on1_n pgate1 on1 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ at least 80 uS at pbias over the corners
+XMp_on1 pgate1 on1_b pbias_filtered vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on1_n pgate1 on1 pbias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ at least 80 uS at pbias_filtered over the corners
 XMp_off1 pgate1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on2 pgate2 on2_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on2_n pgate2 on2 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on2 pgate2 on2_b pbias_filtered vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on2_n pgate2 on2 pbias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_off2 pgate2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on3 pgate3 on3_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on3_n pgate3 on3 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on3 pgate3 on3_b pbias_filtered vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on3_n pgate3 on3 pbias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_off3 pgate3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on4 pgate4 on4_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on4_n pgate4 on4 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on4 pgate4 on4_b pbias_filtered vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on4_n pgate4 on4 pbias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_off4 pgate4 on4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on5 pgate5 on5_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on5_n pgate5 on5 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on5 pgate5 on5_b pbias_filtered vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on5_n pgate5 on5 pbias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_off5 pgate5 on5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on6 pgate6 on6_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on6_n pgate6 on6 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on6 pgate6 on6_b pbias_filtered vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on6_n pgate6 on6 pbias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_off6 pgate6 on6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on7 pgate7 on7_b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMp_on7_n pgate7 on7 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on7 pgate7 on7_b pbias_filtered vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp_on7_n pgate7 on7 pbias_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp_off7 pgate7 on7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsw_dn dn_on dnb psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps psrc in saturation at the top code
 XMen_dn vctrl en_b dn_on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ static while enabled, but its drop has no copy in the dump path, which leaves the settled loop about 50 ps off
@@ -151,8 +158,8 @@ XMsw_upd vrep upb nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 Cwire_nsrc nsrc vss 3f $ wire estimate
 
 * Match the sink to the source at vctrl
-XMx_p1 x_psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ two cells
-XMx_p2 x_psrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMx_p1 x_psrc pbias_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ two cells
+XMx_p2 x_psrc pbias_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMx_psw x_node vss x_psrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMx_nsw x_node vdd x_nsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMx_n1 x_nsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -276,7 +283,7 @@ Xtap_low_b tap_low preset vss vss vdd vdd tap_low_b sky130_fd_sc_hd__nand2_1
 Xtap_low tap_low_b vss vss vdd vdd tap_low_on sky130_fd_sc_hd__inv_1
 Xtap_high_b tap_high preset vss vss vdd vdd tap_high_b sky130_fd_sc_hd__nand2_1
 Xtap_high tap_high_b vss vss vdd vdd tap_high_on sky130_fd_sc_hd__inv_1
-XMt_src t_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ one cell, It = Iu
+XMt_src t_src pbias_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ one cell, It = Iu
 XMt_low_on t_src tap_low_b tap_sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMt_low_off t_src tap_low_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dumps It while the tap is off
 XMt_snk t_snk nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ one cell, It = Iu

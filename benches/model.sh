@@ -201,6 +201,13 @@ if [ "$mode" = drift ]; then
     done
     printf '%s\n' "$drift" | sed -n "s/^\(channel_[0-9]*_[a-z_]*\) = /${way}_\1 = /p"
   done
+
+  # Pick and run at the other temperature alone, the loop that a search there leaves
+  # These are bench model's bandwidth and phase margin on the same blocks, so no further runs are needed there.
+  drift=$(run_model drift "$other_params" "$other_params" --temp "$other_temp")
+  for name in bw_min_mhz bw_max_mhz pm_min_deg; do
+    echo "other_$name = $(figure "drift_$name" "$drift")"
+  done
   mark_cpu drift
   cpu_mark=0
   mark_cpu bench

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17, a review of the monitor and the sign-off time added R18 to R21, runs at ss, 1.71 V and −40 °C added R22 to R24, the monitor's redesign added R25, and runs at the crossings of the specification's ranges added R26 to R34. R26, R27, R32 and R33 are fixed in the design. R28, R29 and R34 (the bandwidth over the ranges) and R30 and R31 (the controller's clock crossings and its flow) are open, under cold_crossing_loop, crossings and the logic rows in ``signoff/pending``. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification added cases C1 to C6. A review of the first transistor loop added R11 to R17, a review of the monitor and the sign-off time added R18 to R21, runs at ss, 1.71 V and −40 °C added R22 to R24, the monitor's redesign added R25, and runs at the crossings of the specification's ranges added R26 to R34. R26 to R29 and R32 to R34 are fixed in the design, though the static offset at ss, 1.71 V, −40 °C that the lower pump current brings is open (lock_cold_crossing and lock_sign_cold_crossing in ``signoff/pending``). R30 and R31 (the controller's clock crossings and its flow) are open, under the logic rows in ``signoff/pending``. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A covering test that is not built yet is named by its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R12
      - The pump's full trim gives 0.83 to 2.14 MHz over the channels and corners, outside 1.15 to 1.75 MHz.
      - high
-     - The pump gives 4 + trim cells of the preset tap (5/12 of vdd) over 114 kΩ, 25.8 to 70.7 µA at typical. A preset at mid-window and a per-band trim table, reset from the loop model at the three corners, hold the crossover on every channel.
-     - Rows bandwidth_low, bandwidth_high and phase_margin from bench ``model`` at every corner, after the controller's own search and trim. Fault ``trim2_segment_always_on`` doubles the pump current at trim 0, which moves bandwidth_high, the model's row that a circuit fault must move. The own row pump_trim_steps of bench ``pump`` holds each trim code's current to (4 + code)/4 of code 0.
+     - The pump gives 4 + trim cells of the preset tap (5/12 of vdd) over 114 kΩ, 25.8 to 70.7 µA at typical. A preset at mid-window and a per-band trim table, reset from the loop model at the three corners, hold the crossover on every channel. R28 and R29 replaced both the unit and the table.
+     - Rows bandwidth_low, bandwidth_high and phase_margin from bench ``model`` at every corner, after the controller's own search and trim. Fault ``trim2_segment_always_on`` leaves the eight cells of segments 4 to 7 on, so every code below 7 carries more current than the controller aims at (codes 0 to 3 get 12 to 15 cells instead of 4 to 7), which moves bandwidth_high, the model's row that a circuit fault must move. The own row pump_trim_steps of bench ``pump`` holds each trim code's current to L/4 of code 0 (L = 4, 5, 6, 7, 8, 10, 12 and 15 cells).
    * - R13
      - The whole transistor loop is still settling at slow after 1.8 µs and costs 35 to 47 CPU-minutes a corner.
      - high
@@ -147,6 +147,16 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - high
      - Bench qdiv runs the ring with the divider on its phases at the corner, takes the band that the search picks at the preset and the vctrl where that band meets the channel, and drives the divider with the ring's fundamental, third harmonic and common mode there, corrected for the 1 kΩ, the 105 fF and the divider's own input current. The divider's lower sensitivity (R26) moves the cliff away from the ring's swing.
      - Rows iq_error and iq_sequence of bench ``qdiv`` at every corner with ten mismatch samples, and the same rows with five samples at the crossings of signoff/crossings.toml. ``make qdiv CORNER=slow`` gives at most 1.94° with the bench's old drive and the old divider, 1.91° with the ring's drive and the old divider, and 1.60° with the ring's drive and the mended divider, and the fs_hot run gives 1.75°, with no sequence error in any (extracted divider).
+   * - R28
+     - At ss, 1.71 V, −40 °C every channel locked on band 7 at about 1690 MHz/V, and band 7's trim from the controller's table per band gave 2.2 to 2.9 MHz and 44 to 53° in the loop model. Even the lowest code gave 2.0 to 2.3 MHz, because the table could not tell that gain from band 7's gain at slow.
+     - high
+     - The trim table is gone. After the band is decided, the controller holds vctrl at two gain taps of the pump in turn (the preset ∓ It·Rt/2, with It a unit cell and Rt eight units of the filter's zero resistor), counts one 256-cycle window at each, and picks the trim whose cell count L times the count difference lies nearest GAIN_AIM (726). The count difference carries Kring·Iu·R/N exactly as the bandwidth does, so the product fixes the bandwidth whatever the process, supply, temperature and N. The law is 4, 5, 6, 7, 8, 10, 12 and 15 cells for codes 0 to 7, steps of 25% or less. A count that fails (no feedback at the slow tap, or a difference under 8) sets gain_fail and loads TRIM_SET.
+     - Rows bandwidth_low_cold_crossing, bandwidth_high_cold_crossing and phase_margin_cold_crossing (bench ``drift`` at slow, block runs at −40 °C), rows bandwidth_low, bandwidth_high and phase_margin at fs_hot, sf_cold and ff_hot in signoff/crossings.toml, rows pump_tap_margin and pump_tap_settle of bench ``pump``, and logic cases ``gain_between_code_thresholds_n14``, ``gain_count_fails_no_feedback_at_slow_tap`` and ``gain_diff_readable``. ``signoff sim`` runs on the schematic give 1.29 to 1.48 MHz and at least 60.7° at ss, 1.71 V, −40 °C, and 1.30 to 1.58 MHz and at least 59.7° at the three crossings. Bench settle there meets its spur (−37.3 dBc), but the static offset misses rows lock_cold_crossing and lock_sign_cold_crossing (doc/attempts/cold_crossing_offset.md, pending).
+   * - R29
+     - A trim taken at one temperature left the bandwidth after a locked drift to the other, because the pump's unit fell 10% from −40 to 125 °C while the ring's gain fell a third. Locked at slow and cooled to −40 °C the loop ran at 2.2 to 2.5 MHz and 49 to 53°.
+     - high
+     - The pump's unit comes from a constant-gm loop on the ring's own load device (pfet_01v8_lvt, L = 0.35), so Iu goes as 1/(k'·Rg²) while Kring goes as k' over the stage capacitance. Part of Rg is xhigh_po, which sets the rise of Iu from cold to hot (1.58 to 1.64 times) to the fall of the gain (0.59 to 0.68 times). Iu·Kring stays within 7% from −40 to 125 °C at ss, tt and ff (doc/attempts/pump_tracking.md). An RC of about 500 kΩ and 1.8 pF filters the cells' gate, which keeps the loop's noise out of the pump.
+     - Rows drift_warm_* and drift_cool_* of bench ``drift`` at slow: the loop model with the band and trim picked at one temperature extreme and the blocks of the other, both ways, at ss, 1.71 V. ``signoff sim`` on the schematic gives 1.48 to 1.67 MHz and 58.1° after warming and 1.21 to 1.30 MHz and 62.4° after cooling, no band missed. Logic cases ``drift_in_lock_to_125c_n14`` and ``drift_in_lock_from_125c_n14`` hold lock with no new search.
    * - R32
      - Bench tuning at sf, 1.71 V, −40 °C stopped at its probe, because band 0 at 0.96 V still drifted inside its window and band 7 started only after about 60 ns. Bench model stopped at any corner not named typical, slow or fast, because the model took the temperature from the corner's name.
      - medium
@@ -157,6 +167,11 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - low
      - The controller waits 64 reference cycles (2.56 µs) after reset with every enable low, then starts the ring and the first search, and reads the order 3.44 µs after rst_n rises, so rst_n can be released as soon as vdd is good.
      - The start-up run from a 2 µs supply ramp (``make startup``, typical, schematic) puts vfilter within 10 mV 1.43 µs after rst_n and reads the order right. The reset test in Icarus and the logic bench run the new sequence.
+   * - R34
+     - Bench model at the crossings with the table's trims gave 0.69 to 0.73 MHz at fs, 1.71 V, 125 °C, 0.91 to 0.98 MHz at ff, 1.71 V, 125 °C, and up to 3.39 MHz and 44.9° at the cold crossings, a fivefold spread.
+     - high
+     - As R28 and R29. With the unit following the gain, the trims that the measured gain picks lie between codes 3 and 6 at every corner and crossing run, with room on both sides.
+     - Rows bandwidth_low, bandwidth_high and phase_margin of bench ``model`` at fs_hot, sf_cold and ff_hot in signoff/crossings.toml (``signoff sim`` on the schematic: 1.38 to 1.49, 1.36 to 1.58 and 1.30 to 1.53 MHz, at least 60.9, 59.7 and 60.7°), and at the three corners (1.26 to 1.41, 1.38 to 1.48 and 1.31 to 1.52 MHz, at least 61.7, 60.4 and 60.5°).
    * - C1
      - A lost reference cannot clear lock, because the synchroniser, lock and lol all run on the lost clock.
      - medium

@@ -14,7 +14,7 @@ erdmark-quad is a transistor-level clock multiplier for the lanes of a multi-lan
    i_p, q_p --> xoravg --> comparator <-- ladder[4:0]                        +---------+
 ```
 
-Every analog block is a hand-written ngspice subcircuit in circuits/, and circuits/lanepll.spice wires them. The controller (rtl/, SystemVerilog, described in doc/controller.md) starts the blocks, searches the band from the pump's mid-window preset, loads the pump trim of that band from its table, detects lock, loss of lock and a lost reference, and reads the quadrature monitor. The loop model (model/) is an event-driven C++ simulator of the loop around the Verilated controller, whose parameters come from block runs at each corner.
+Every analog block is a hand-written ngspice subcircuit in circuits/, and circuits/lanepll.spice wires them. The controller (rtl/, SystemVerilog, described in doc/controller.md) starts the blocks, searches the band from the pump's mid-window preset, counts the picked band's gain at two vctrl taps of the pump and picks the pump trim from it, detects lock, loss of lock and a lost reference, and reads the quadrature monitor. The loop model (model/) is an event-driven C++ simulator of the loop around the Verilated controller, whose parameters come from block runs at each corner.
 
 ## Results
 
@@ -64,14 +64,14 @@ A dash marks a figure that the bench does not give at that corner: bench loop ru
 
 Phase noise and jitter are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is computed from its impulse sensitivity function (24 charge kicks in one transient) and the noise currents of .noise at 12 bias points of its cycle. The pump noise comes from .noise of the pump, the resistor's from 4kTR, and the reference is an assumed crystal (−150 dBc/Hz floor, −120 dBc/Hz at 1 kHz), not a measurement. The ripple run's time interval error is a deterministic response to the ripple in a noiseless transient, not random jitter.
 
-The loop benches start from the controller's own choice. In bench model, bench settle and bench loop the Verilated controller searches the band in the loop model at the corner, with the pump's measured preset and gain taps, and takes the trim from the ring's gain that it counts at the two taps. Bench settle and bench loop then refine the vctrl preset by one short clock-path run.
+The loop benches start from the controller's own choice. In bench model, bench settle and bench loop the Verilated controller searches the band in the loop model at the corner, with the pump's measured preset and gain taps, and takes the trim from the ring's gain that it counts at the two taps. Bench settle and bench loop then refine the vctrl preset by one short clock-path run. The band, trim and jitter rows below come from `signoff sim` runs of bench model on the circuits of this design (schematic, ring noise at typical only), the vctrl row from the earlier run of the table above.
 
 | Loop run | Typical | Slow | Fast |
 |---|---|---|---|
-| Band, from the controller's search in the model | 4 | 7 | 1 |
-| Trim, from the controller's table | 0 | 1 | 0 |
+| Band, from the controller's search in the model | 3 | 7 | 0 |
+| Trim, from the gain that the controller counts | 4 | 3 | 6 |
 | vctrl preset after the clock-path refinement (V) | 0.749 | 0.659 | 0.822 |
-| Jitter by source: ring, resistor, pump, reference (ps) | 6.7, 3.8, 8.6, 0.9 | 6.2, 4.6, 11.4, 0.9 | 11.0, 2.7, 5.9, 0.9 |
+| Jitter by source: ring, resistor, pump, reference (ps) | 8.0, 4.0, 7.0, 0.9 | not run | not run |
 
 The settling run keeps the kit PFD, the transistor pump and the loop filter, and replaces the ring, divider, buffers and counters by a phase integrator fitted to the ring table of that corner. The in-lock run is the whole transistor loop (circuits/lanepll.spice), started with the feedback edges on the reference, then ten reference cycles with the reference 500 ps late for five and 500 ps early for five. The spur is read over those ten cycles, so the offsets' own pump pulses are in it.
 
@@ -87,20 +87,20 @@ The monitor runs inside the sign-off: bench monitor reads nine injected errors f
 
 ### Reference stop
 
-Bench refstop runs the phase detector, the pump, the filter and the ring (band 1, trim 7) at fast, locked for 200 ns, and then stops the reference. The figures below come from the clean-clone .ci/run of commit e108de2 (schematic of every block but the divider, which this bench does not hold).
+Bench refstop runs the phase detector, the pump, the filter and the ring (band 1, trim 7) at fast, locked for 200 ns, and then stops the reference. The figures below come from `signoff sim signoff/lanepll.toml refstop --corner fast` on the circuits of this design (schematic, the bench holds no divider).
 
 | Figure | Limit | Fast |
 |---|---|---|
-| Ring frequency over the last 50 ns (MHz) | at least 280 (own row) | 310.8 |
-| Final vctrl beyond the window's slow end (mV) | at most 35.5 (own row) | 27.4 |
-| Lowest ring frequency after the stop (MHz) | at least 280 (own row, pending) | 31.3 |
-| Highest vctrl after the stop (V) | | 1.525 |
+| Ring frequency over the last 50 ns (MHz) | at least 280 (own row) | 350.9 |
+| Final vctrl beyond the window's slow end (mV) | at most 35.5 (own row) | 25.4 |
+| Lowest ring frequency after the stop (MHz) | at least 280 (own row) | 322.3 |
+| Highest vctrl after the stop (V) | | 1.188 |
 
-The high clamp takes hold about 150 ns after the stop, so vctrl first overshoots the window by 385 mV and the ring slows to a 31.9 ns period, though it never stops (doc/failures.md, "Clamp after a stopped reference"). In the same CI run the logic bench's case reference_stopped_20us, the controller closed around the loop model, raised lol 0.66 µs into a 20 µs stop of the reference and locked again after it returned.
+A fast path of the high clamp catches vctrl within nanoseconds of passing the tap and hands the current to the slow loop about 80 ns after the stop, so the ring stays above the lowest band's frequency inside the window (doc/attempts/reference_stop.md). In the clean-clone .ci/run of commit e108de2 the logic bench's case reference_stopped_20us, the controller closed around the loop model, raised lol 0.66 µs into a 20 µs stop of the reference and locked again after it returned.
 
 ### Limits still missed
 
-No binding row of the specification is missed at the sign-off corners. At ss, 1.71 V and −40 °C, a crossing of the specification's ranges that the corners never reach, the loop model (with the block runs of bench settle there, `make settle CORNER=slow AT="vdd=1.71 temp=-40"` on commit 46da163) puts the bandwidth after trim at 2.22 to 2.86 MHz and the phase margin at 44.3 to 52.3°, and the same bench settle run (schematic) gives a −31.5 dBc spur and one correction of the wrong sign, because every channel locks on band 7 there at a higher gain than the trim table assumes (doc/crossings.md, pending as cold_crossing_loop). Row reference_stop_slowest of the project's own is missed and pending (above), after one attempt. Two stretch rows, which gate nothing, are missed, each after one attempt at this design. In the clean-clone .ci/run of commit fce0a31, on the extracted divider, the integrated jitter is 11.7 ps at typical against the stretch 10 ps (model estimate; ring 6.8, resistor 3.8, pump 8.6, reference 0.9 ps), because the pump's share grew when its trim came down with the ring's higher gain. In the same run the I/Q error exceeds the stretch 1.5° in 7 of the 60 divider runs, with 1.86° at worst (extracted divider, schematic buffers).
+No binding row of the specification is missed at the sign-off corners. The trim now comes from the ring's gain counted at two taps of the pump, and the pump's unit follows that gain over temperature, so in `signoff sim` runs of bench model and bench drift (schematic) the bandwidth stays within 1.26 to 1.58 MHz with at least 59.7° of margin at the three corners, at ss, 1.71 V, −40 °C and at the crossings of signoff/crossings.toml, and within 1.21 to 1.67 MHz with at least 58.1° after a locked drift either way between −40 and 125 °C at ss, 1.71 V. At ss, 1.71 V, −40 °C bench settle meets the spur (−37.3 dBc) but misses its lock and sign rows, because the loop settles 141 ps from coincidence where the pump's cells carry least current (doc/attempts/cold_crossing_offset.md, pending). Row reference_stop_slowest is met since the high clamp gained a fast path (doc/attempts/reference_stop.md). Two stretch rows, which gate nothing, are missed, each after one attempt at this design. The integrated jitter is 11.4 ps at typical against the stretch 10 ps (`signoff sim` of bench model, schematic, model estimate; ring 8.0, resistor 4.0, pump 7.0, reference 0.9 ps). In the same run the I/Q error exceeds the stretch 1.5° in 7 of the 60 divider runs, with 1.86° at worst (extracted divider, schematic buffers).
 
 ## Getting started
 

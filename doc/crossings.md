@@ -126,6 +126,8 @@ Bench refstop starts band 1 in lock at the pump's preset with trim 7, stops the 
 
 At ss-cold, sf-cold and ss-cold-rclow the ring stops after the reference stops and gives no edge over the last 50 ns, so the bench ends without figures. The vctrl there is the last sample of the run (build/crossing/CROSSING/refstop/refstop.dat), and the CPU is the sum of the bench's ngspice runs. At every 1.71 V crossing the clamp holds vctrl 92 to 99 mV beyond the window's slow end, because its tap follows vdd by ratio while the window's end follows it with a fixed 0.75 V, and at the slow-n cold crossings band 1 does not oscillate there. The first run at sf-cold stopped earlier, in its 90 ns run of the ring alone, which gave only two edges in its last 10 ns at 292 MHz, so that run now reads the last four periods where the last 10 ns hold fewer than three edges (build/crossing/sf-cold/refstop is the run after that change).
 
+These runs were made before the high clamp gained its fast path. With it, the ring at ss, 1.71 V, −40 °C no longer stops after the reference stops, but runs at 30.0 to 44.9 MHz while the clamp holds vctrl at its tap, and the bench still ends without figures there (doc/attempts/reference_stop.md). The other crossings have not been run again.
+
 ### Loop model
 
 Runs of `make crossings BENCHES=model`, schematic blocks with the divider extracted. Bench model measures the ring and the pump at the crossing and runs the loop model (`lanemodel analyse`) at the crossing's own temperature. The limits are those of rows bandwidth_low, bandwidth_high, phase_margin and supply_jitter at the sign-off corners. The jitter row is judged at typical only, so no ring noise is run at a crossing.
@@ -140,7 +142,20 @@ Runs of `make crossings BENCHES=model`, schematic blocks with the divider extrac
 | ss-cold-rclow | 7, 1 | 2.62 | 3.39 (missed) | 44.9 (missed) | 62.1 | 68.2 | 369 |
 | ff-hot-rchigh | 3, 0 | 0.89 (missed) | 1.00 | 64.7 | 43.2 | 47.6 | 275 |
 
-At sf-cold every channel picks band 7 with trim 1, as at ss, 1.71 V, −40 °C (below), and the bandwidth and phase margin miss for the same reason: band 7's gain there is far above the gain that its entry in the controller's trim table was set for. At fs-hot every channel picks band 1, 2 or 3 with trim 0, the lowest, and the bandwidth falls to about 0.7 MHz, because the ring's gain there is only about 805 MHz/V and the pump gives 18.7 µA at trim 0 (`lanemodel search` on that run's model.params at N = 14). At ff-hot the search also ends at trim 0 on bands 1 to 3, and the least bandwidth is 0.91 MHz (0.89 MHz at ff-hot-rchigh). At ss-cold-rclow every channel picks band 7 with trim 1, as at sf-cold, and the bandwidth reaches 3.39 MHz with 44.9° of margin. The trim table cannot follow the gain at both temperature extremes, and a trim chosen from the gain measured during the search is not built. signoff/pending lists this under `cold_crossing_loop` and `crossings`.
+At sf-cold every channel picks band 7 with trim 1, as at ss, 1.71 V, −40 °C (below), and the bandwidth and phase margin miss for the same reason: band 7's gain there is far above the gain that its entry in the controller's trim table was set for. At fs-hot every channel picks band 1, 2 or 3 with trim 0, the lowest, and the bandwidth falls to about 0.7 MHz, because the ring's gain there is only about 805 MHz/V and the pump gives 18.7 µA at trim 0 (`lanemodel search` on that run's model.params at N = 14). At ff-hot the search also ends at trim 0 on bands 1 to 3, and the least bandwidth is 0.91 MHz (0.89 MHz at ff-hot-rchigh). At ss-cold-rclow every channel picks band 7 with trim 1, as at sf-cold, and the bandwidth reaches 3.39 MHz with 44.9° of margin. The trim table could not follow the gain at both temperature extremes. These runs were on the trim table, and the next section gives the same crossings with the trim from the measured gain.
+
+### Loop model after the gain-measured trim
+
+The controller now picks the trim from the ring's gain that it counts at two taps of the pump, and the pump's unit follows that gain over temperature (doc/design_review.rst, R28, R29 and R34). The runs below are `signoff sim` runs of bench model on those circuits (schematic blocks, divider extracted): the crossings with signoff/crossings.toml, and ss, 1.71 V, −40 °C with `signoff sim signoff/lanepll.toml model --corner slow --at vdd=1.71 --at temp=-40`. CI reads the same figures at fs_hot, sf_cold and ff_hot, and reads those of ss, 1.71 V, −40 °C from bench drift, which runs the same blocks there.
+
+| Crossing | Band and trim at N = 14 | Least bandwidth (MHz), at least 1.0 | Greatest bandwidth (MHz), at most 2.0 | Least phase margin (deg), at least 55 | Supply jitter (ps pk-pk) | Ring pushing (MHz/V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| sf_cold | 7, 4 | 1.36 | 1.58 | 59.7 | 83.3 | 91.8 | 963 |
+| fs_hot | 2, 6 | 1.38 | 1.49 | 60.9 | 71.2 | 78.4 | 628 |
+| ff_hot | 2, 5 | 1.30 | 1.53 | 60.7 | 66.1 | 72.8 | 653 |
+| ss, 1.71 V, −40 °C (R and C high) | 7, 4 | 1.29 | 1.48 | 60.7 | 88.7 | 97.7 | 845 |
+
+The bandwidth and phase margin hold at every crossing run. The supply jitter at the cold crossings now exceeds the 80 ps that the sign-off corners must meet, because the ring's pushing with the pump attached rose from about 65 to 92 MHz/V there and the lower bandwidth follows less of it. No row reads the supply jitter at a crossing, and signoff/pending lists it under `crossings`. The CPU figures come from runs that shared the machine with seven others.
 
 ## Cold crossing
 
@@ -177,7 +192,9 @@ Bench settle at the cold crossing, on the circuits of the second column (`make s
 | Corrections of the wrong sign, in lock | 0 | 1 (missed) |
 | Reference spur at the I output (dBc) | at most −32 | −31.5 (missed) |
 
-Both misses come from the loop's gain there. Every channel locks on band 7, whose gain at the cold crossing is about 1700 MHz/V against about 1000 MHz/V at slow, and the controller loads band 7's trim from a table that cannot tell the two apart. The loop model, with the block runs of this settle run (`lanemodel analyse` on its model.params, with the ring's pushing of bench model at slow added), puts the bandwidth after trim at 2.22 to 2.86 MHz and the phase margin at 44.3 to 52.3° over the five channels, against the specification's 1.0 to 2.0 MHz and 55° at the sign-off corners. In the in-lock run one correction moved vctrl by 0.26 mV the wrong way. A trim taken from the gain measured during the search, rather than from a table per band, would hold the bandwidth at both temperature extremes. signoff/pending lists this under `cold_crossing_loop`.
+Both misses come from the loop's gain there. Every channel locks on band 7, whose gain at the cold crossing is about 1700 MHz/V against about 1000 MHz/V at slow, and the controller loads band 7's trim from a table that cannot tell the two apart. The loop model, with the block runs of this settle run (`lanemodel analyse` on its model.params, with the ring's pushing of bench model at slow added), puts the bandwidth after trim at 2.22 to 2.86 MHz and the phase margin at 44.3 to 52.3° over the five channels, against the specification's 1.0 to 2.0 MHz and 55° at the sign-off corners. In the in-lock run one correction moved vctrl by 0.26 mV the wrong way. A trim taken from the gain measured during the search, rather than from a table per band, would hold the bandwidth at both temperature extremes. signoff/pending listed this under `cold_crossing_loop`.
+
+With the gain-measured trim, bench settle at the same crossing (`signoff sim signoff/lanepll.toml settle --corner slow --at vdd=1.71 --at temp=-40`, schematic) picks band 7 and trim 4 on N = 14 and gives a −37.3 dBc spur, no frame of the wrong length, a phase step of 1872 ps and 8.5% between the model and the settling run. The loop now settles 141 ps from coincidence (144.4 ps over the last ten cycles, against 100), and two corrections in the in-lock run have the wrong sign, both from the same static offset (doc/attempts/cold_crossing_offset.md). Rows lock_cold_crossing and lock_sign_cold_crossing stand in signoff/pending.
 
 ## Hot crossing
 

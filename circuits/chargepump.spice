@@ -182,9 +182,9 @@ XCf vrep vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF absorbs the switchin
 
 * Hold vctrl at the preset voltage
 * The amplifier reads vctrl through the tap resistor, so with both taps off it holds vctrl at the preset tap.
-XMs_tail s_tail pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 uA
+XMs_tail s_tail pbias0 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA
 XMs_ten s_src preset_b s_tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs1 s_n1 tap_sense s_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for gm at the tail's 40 uA
+XMs1 s_n1 tap_sense s_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for gm at the tail's 50 uA
 XMs2 s_n2 ref_preset s_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMs3 s_n1 s_n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short, so the mirrors' poles clear the loop's crossover
 XMs4 s_n2 s_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -194,7 +194,7 @@ XMs6 s_p s_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * The output carries 32 times the branch current. After a tap change the filter's C1 charges through R for about
 * 0.7 us, and vctrl lags by that current over the output's transconductance. At eight times the branch vctrl averaged
 * 1.44 mV from its final value over the counting window after tap_low to tap_high at slow.
-XMs_src1 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 times the branch, 0.6 mA only while preset is high
+XMs_src1 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 times the branch, 0.8 mA only while preset is high
 XMs_src2 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs_src3 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs_src4 vctrl s_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -259,10 +259,12 @@ XMs_snk30 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 XMs_snk31 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs_snk32 vctrl s_n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Add capacitance on vctrl while preset is high. With only C2 at high frequency, the output's transconductance put the
-* hold loop's crossover near 200 MHz and vctrl rang for 100 ns after a tap change. The switch's resistance damps it.
-XMs_cap_n vctrl preset s_cap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs_cap_p vctrl preset_b s_cap vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCs_hold s_cap vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, metal3 plate on vdd like the filter's
+* hold loop's crossover near 200 MHz and vctrl rang for 100 ns after a tap change.
+* The switch is wide because a 4/8 um switch left too much resistance in series with the capacitor at ss, 1.71 V,
+* -40 C (R and C low), where the loop oscillated near 145 MHz at tap_high.
+XMs_cap_n vctrl preset s_cap vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMs_cap_p vctrl preset_b s_cap vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XCs_hold s_cap vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, metal3 plate on vdd like the filter's
 XMs_off1 s_n1 preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs_off2 s_n2 preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs_off3 s_p preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

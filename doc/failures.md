@@ -122,7 +122,8 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 ## Pump unit, trim law and gain taps
 
 - **Unit's temperature ratio across process.** The constant-gm loop's 4:1 device was first four copies of the 0.42 µm load device. Its current then rose 1.61, 1.53 and 1.45 times from −40 to 125 °C at ss, tt and ff, falling from ss to ff while the ring's gain ratio rises (1.48, 1.62 and 1.69 times the other way). One device of eight times the width, with part of the loop's resistor in xhigh_po, gives 1.58, 1.61 and 1.64 (doc/attempts/pump_tracking.md).
-- **vctrl lagging after a tap change.** The hold amplifier had to charge the filter's C1 through R for about 0.7 µs, and vctrl lagged by that current over the amplifier's output transconductance, so over reference cycles 16 to 272 it averaged 0.65 mV (preset to tap_low) and 1.40 mV (tap_low to tap_high) from its final value at typical, and 1.44 mV at slow with twice the output. The output now carries 32 times the branch current, which gives 0.20 mV at typical and 0.49 mV at slow (bench pump, schematic).
+- **vctrl lagging after a tap change.** The hold amplifier had to charge the filter's C1 through R for about 0.7 µs, and vctrl lagged by that current over the amplifier's output transconductance, so over reference cycles 16 to 272 it averaged 0.65 mV (preset to tap_low) and 1.40 mV (tap_low to tap_high) from its final value at typical, and 1.44 mV at slow with twice the output. The output now carries 32 times the branch current from a 50 µA tail, which gives 0.18 mV at typical and 0.45 mV at slow (bench pump, schematic).
 - **Hold loop ringing.** At sixteen times the branch current the hold loop crossed over near 200 MHz on C2 alone, and vctrl undershot by 61 mV on a 100 mV tap step and rang near 80 MHz for 100 ns. A 10 pF capacitor now joins vctrl through a transmission gate while preset is high, and the step has no undershoot.
+- **Hold loop oscillation at the cold crossing with R and C low.** With 32 times the branch current and the 10 pF capacitor behind a 4/8 µm transmission gate, bench pump through `make crossings` read 1.18 mV of tap settling at ss, 1.71 V, −40 °C with R and C low, because vctrl oscillated at 145 MHz, 181 mV peak to peak, while tap_high was held. At vctrl near 0.79 V and cold the gate's resistance in series with the capacitor was too high to hold the loop's crossover down. The switch is now 16/32 µm and the capacitor 20 pF, and the crossing reads 0.08 mV.
 - **Tap settling figures missing.** Bench pump read the final tap voltages after two operating points, but each `op` starts a new plot, so the first value was gone and the bench printed no figure. It now prints each value right after its operating point, and reads every value into a variable before use, so that a missing one stops the bench.
 - **Pump trim steps at the window's slow end, hot, open.** At ff, 1.89 V, 125 °C (`make pump CORNER=fast AT="temp=125"`), which is neither a sign-off corner nor a crossing, the trim steps miss 2% at vctrl = 0.45 V only (4.21%, against 2.06% for the previous pump there). The low clamp, whose tap is 40.5 mV below the window there, sources 0.82 µA into vctrl at 0.45 V (operating point of the bench's static deck), which raises the up current and lowers the down current of every code by the same amount, and the smaller unit of 4.3 µA makes that a larger share. The clamp is not changed here.

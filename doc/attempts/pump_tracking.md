@@ -25,17 +25,31 @@ With the previous pump, whose unit was the preset tap over a resistor, the code-
 
 ## Unit current, taps and trim at the corners
 
-Bench pump on the circuits of commit 1fd310b, schematic.
+Bench pump on the circuits of commit 25f92fd, schematic (`make pump CORNER=typical`, `slow`, `fast` and `make pump CORNER=fast AT="temp=125"`). The unit current does not depend on the hold amplifier, so the Iu figures above, from commit 1fd310b, hold for it.
 
 | Run | pump_unit_ua | tap_low_v | tap_high_v | tap_step_v | tap_margin_mv | tap_settle_mv | trim_step_error_pct | preset_v |
 |---|---|---|---|---|---|---|---|---|
-| typical | 2.850 | 0.6459 | 0.8459 | 0.2000 | 195.9 | 0.195 | 0.808 | 0.74623 |
-| slow | 3.155 | 0.5774 | 0.8412 | 0.2638 | 118.8 | 0.491 | 0.862 | 0.70969 |
-| fast | 2.635 | 0.7060 | 0.8610 | 0.1550 | 256.0 | 0.069 | 0.792 | 0.78375 |
-| ss, 1.71 V, −40 °C | 2.003 | 0.6299 | 0.7847 | 0.1548 | 175.4 | 0.180 | 0.848 | 0.70750 |
-| ff, 1.89 V, 125 °C | 4.310 | 0.6488 | 0.9220 | 0.2732 | 198.8 | 0.181 | 4.211 | 0.78599 |
+| typical | 2.850 | 0.6448 | 0.8448 | 0.2000 | 194.8 | 0.177 | 0.808 | 0.74512 |
+| slow | 3.155 | 0.5763 | 0.8398 | 0.2635 | 120.2 | 0.454 | 0.862 | 0.70838 |
+| fast | 2.635 | 0.7051 | 0.8601 | 0.1550 | 255.1 | 0.064 | 0.792 | 0.78285 |
+| ss, 1.71 V, −40 °C | 2.003 | 0.6289 | 0.7838 | 0.1549 | 176.2 | 0.211 | 0.848 | 0.70661 |
+| ff, 1.89 V, 125 °C | 4.310 | 0.6477 | 0.9202 | 0.2725 | 197.7 | 0.172 | 4.211 | 0.78454 |
 
-The preset stays within 0.7 mV of the previous pump's (0.74625, 0.70914, 0.78402 and 0.70813 V at typical, slow, fast and ss, 1.71 V, −40 °C). The trim steps miss 2% at ff, 1.89 V, 125 °C, which is neither a corner nor a crossing of the sign-off, at vctrl = 0.45 V only (doc/failures.md, "Pump trim steps at the window's slow end, hot").
+The previous pump held the preset at 0.74625, 0.70914, 0.78402, 0.70813, 0.70781 and 0.70728 V at typical, slow, fast and ss, tt and ff at 1.71 V, −40 °C (bench pump on commit f8f6409), so the preset moves by 0.76 to 1.52 mV. The trim steps miss 2% at ff, 1.89 V, 125 °C, which is neither a corner nor a crossing of the sign-off, at vctrl = 0.45 V only (doc/failures.md, "Pump trim steps at the window's slow end, hot").
+
+`make crossings BENCHES=pump` on the same circuits (run folders build/crossing/NAME/pump, schematic) gives these figures at the eleven crossings, all at 1.71 V. The previous pump's preset was not run at these crossings, so no shift is given for them.
+
+| ss-cold | 2.003 | 0.1549 | 176.2 | 0.211 | 0.848 | 0.0000 | 0.70661 | 152 |
+| tt-cold | 1.734 | 0.1351 | 185.7 | 0.184 | 0.829 | 0.0000 | 0.70695 | 130 |
+| sf-cold | 1.912 | 0.1489 | 180.1 | 0.195 | 0.823 | 0.0000 | 0.70564 | 156 |
+| fs-cold | 1.678 | 0.1306 | 187.0 | 0.190 | 0.834 | 0.0000 | 0.70801 | 143 |
+| ss-cold-rclow | 3.016 | 0.1745 | 167.4 | 0.082 | 0.881 | 0.0000 | 0.70484 | 131 |
+| ss-hot | 4.778 | 0.2975 | 105.7 | 0.197 | 0.971 | 0.0000 | 0.70574 | 100 |
+| tt-hot | 4.280 | 0.2682 | 119.7 | 0.190 | 0.873 | 0.0000 | 0.70651 | 109 |
+| sf-hot | 4.180 | 0.2627 | 123.3 | 0.163 | 0.824 | 0.0000 | 0.70487 | 90 |
+| fs-hot | 4.734 | 0.2875 | 111.0 | 0.363 | 0.941 | 0.0000 | 0.70532 | 85 |
+| ff-hot | 4.026 | 0.2531 | 126.9 | 0.194 | 0.800 | 0.0000 | 0.70700 | 81 |
+| ff-hot-rchigh | 2.696 | 0.2277 | 137.3 | 0.433 | 0.733 | 0.0000 | 0.70937 | 80 |
 
 The design values are It = Iu (one cell of the same bias) and Rt = 72 kΩ (eight units of the filter's 9 kΩ resistor), which give GAIN_AIM = 726. At typical the measured step gives dV/(Iu·R) = 0.2000/(2.850 µA · 9 kΩ) = 7.80 instead of 8, which gives GAIN_AIM = 707, because the hold amplifier's finite transconductance and the cells' drain voltages add to It·Rt.
 
@@ -50,4 +64,7 @@ Each line is a design that was simulated and rejected, with the run that showed 
 - Hold amplifier at four times the branch current: vctrl averaged 0.65 mV (preset to tap_low) and 1.40 mV (tap_low to tap_high) from its final value over reference cycles 16 to 272 at typical.
 - Eight times the branch and inputs of w = 16 µm: 0.25 and 0.59 mV at typical, 0.62 and 1.44 mV at slow.
 - Sixteen times the branch: 0.12 and 0.32 mV at typical, but vctrl undershot by 61 mV on the 100 mV step and rang near 80 MHz for 100 ns, also with the mirrors at L = 0.5.
-- Sixteen times with the switched 10 pF capacitor: no undershoot, 0.31 and 0.83 mV at slow. Thirty-two times with the capacitor is the design.
+- Sixteen times with a 10 pF capacitor switched onto vctrl by a 4/8 µm transmission gate: no undershoot, 0.31 and 0.83 mV at slow.
+- Thirty-two times with that capacitor and a 40 µA tail (commit 1fd310b): 0.20 mV at typical and 0.49 mV at slow, but at ss, 1.71 V, −40 °C with R and C low vctrl oscillated at 145 MHz, 181 mV peak to peak, while tap_high was held, and overshot 82 to 97 mV on the 0.2 to 0.26 V tap_low to tap_high step.
+- A 16/32 µm switch with 10 pF: no oscillation, but 33 to 56 mV of overshoot. With 20 pF: at most 7 mV, but 0.501 mV at slow. Forty times the branch with 20 pF: 0.44 mV at slow, but 35 mV of overshoot with R and C low at the cold crossing.
+- The design is thirty-two times the branch, a 50 µA tail and 20 pF behind the 16/32 µm switch: 0.46 mV at slow and at most 15 mV of overshoot in the deck copies of typical, slow and the cold crossing with R and C low.

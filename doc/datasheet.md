@@ -21,9 +21,9 @@ The analog part has these ports. Every logic input and output swings between vss
 | ring_en, div_en, cp_en | in | 1 each | Enables of the ring, the divider bias and the charge pump |
 | fb_rstn | in | 1 | Reset of the feedback counters, active low |
 | band0, band1, band2 | in | 3 | Ring band, band0 least significant |
-| trim0, trim1, trim2 | in | 3 | Pump current trim, trim0 least significant. Codes 0 to 7 give 4, 5, 6, 7, 8, 10, 12 and 15 unit cells of about 3 µA at typical |
+| trim0, trim1, trim2 | in | 3 | Pump current trim, trim0 least significant. Codes 0 to 7 give 4, 5, 6, 7, 8, 10, 12 and 15 unit cells of 2.85 µA at typical (bench pump in the clean-clone .ci/run of commit a826d42, schematic) |
 | preset | in | 1 | Holds vctrl at the pump's preset tap (5/12 of vdd, the middle of the control window) |
-| tap_low, tap_high | in | 1 each | While preset is high, hold vctrl one half tap step (It·Rt/2, about 0.1 V at typical) below or above the preset, for the gain measurement. Hold at most one of them high |
+| tap_low, tap_high | in | 1 each | While preset is high, hold vctrl one half tap step (It·Rt/2, 0.100 V at typical in bench pump of the clean-clone .ci/run of commit a826d42, schematic) below or above the preset, for the gain measurement. Hold at most one of them high |
 | dbias0, dbias1, dbias2 | in | 3 | Divider bias current code, dbias0 least significant |
 | qswap | in | 1 | Exchanges the I and Q pairs |
 | qorder | out | 1 | Order detector, 1 when Q leads I at the spine |

@@ -31,18 +31,28 @@ cd "$SIGNOFF_DIR"
 echo "monitor: $mode at $SIGNOFF_CORNER, vdd $vdd V, $SIGNOFF_TEMP C, fclk $fclk Hz" >&2
 
 # Schedule of the host, in ns
-# The reference rises at 20 ns and every 40 ns after. The host releases reset at 160 ns, writes MONITOR at a falling
-# edge first_cycles later, then every slot of 23 cycles. The read starts at the second rising edge after the write
-# and sets done 20 cycles later, so a phase step 50 ns before the next write lands after the last decision. It falls
-# 10 ns from either reference edge: a step on a rising edge, where the controller's outputs also switch, stopped an
-# earlier run with a time step too small.
+# The reference rises at 20 ns and every 40 ns after. The host releases reset at the falling edge after
+# reset_cycles rising edges, writes MONITOR at a falling edge first_cycles later, then every slot of 23 cycles. The
+# read starts at the second rising edge after the write and sets done 20 cycles later, so a phase step 50 ns before
+# the next write lands after the last decision. It falls 10 ns from either reference edge: a step on a rising edge,
+# where the controller's outputs also switch, stopped an earlier run with a time step too small.
+# One reset cycle is enough, because the controller's reset synchroniser releases within the first_cycles that
+# follow. The divider of monitor_path runs in quadrature from about 60 ns, and its differential I/Q phase over 60 to
+# 180 ns was within 0.01 deg of that over the read (slow, 400 MHz, in a run that released reset at 160 ns).
 reference_period=40
+reset_cycles=1
 slot=23
 start_delay=60
 step_lead=50
 decisions=10
 first_cycles=2
-first_write=$((160 + first_cycles * reference_period))
+first_write=$(((reset_cycles + first_cycles) * reference_period))
+
+# Last simulated time after the host reads k results back
+# The host reads each result one cycle before the end of its slot, and the run stops 10 ns later.
+stop_after() {
+  echo $((first_write + ($1 * slot - 1) * reference_period + 10))
+}
 
 # Largest time step
 # Against a 10 ps step, a 50 ps step (a fiftieth of the 400 MHz period) moved the chopped reading of a bare XOR
@@ -54,8 +64,8 @@ maxstep=30
 build_host() {
   local reads=$1
   if ! iverilog -g2012 -s monitor_host -P "monitor_host.READS=$reads" -P "monitor_host.SLOT=$slot" \
-      -P "monitor_host.FIRST=$first_cycles" -o monitor_host.vvp "$host" "$root"/rtl/*.sv \
-      > monitor_host.build.log 2>&1; then
+      -P "monitor_host.RESET=$reset_cycles" -P "monitor_host.FIRST=$first_cycles" -o monitor_host.vvp "$host" \
+      "$root"/rtl/*.sv > monitor_host.build.log 2>&1; then
     echo "monitor: iverilog failed, see $SIGNOFF_DIR/monitor_host.build.log" >&2
     exit 1
   fi
@@ -158,10 +168,12 @@ decisions_of() {
 worst=0
 if [ "$mode" = monitor ]; then
   # Errors in the order read
-  # The jumps of up to 16 deg between reads make each read settle from a distant average.
-  errors=(0 8 -8 6 -6 4 -4 2 -2)
+  # The jump of 16 deg before the last read makes it settle from a distant average. The sign-off run of commit
+  # a826d42 read nine errors (0, 8, -8, 6, -6, 4, -4, 2, -2 deg) at every corner and clock, and in each of its eight
+  # runs the worst reading error of the nine equalled that of these first three.
+  errors=(0 8 -8)
   reads=${#errors[@]}
-  stop=$((first_write + reads * slot * reference_period + 10))
+  stop=$(stop_after "$reads")
   build_host "$reads"
 
   # Step the delay of Q after I between reads
@@ -227,7 +239,7 @@ if [ "$mode" = monitor ]; then
   echo "ladder_step_mv = $settle_step"
 else
   fin=$(awk -v f="$fclk" 'BEGIN { printf "%.6e", 2 * f }')
-  stop=$((first_write + slot * reference_period + 10))
+  stop=$(stop_after 1)
   build_host 1
 
   # Drive the divider as the ring does at this frequency, as bench qdiv does

@@ -3,8 +3,9 @@
 `timescale 1ns / 10ps
 
 module monitor_host #(
-    parameter int READS = 9,
+    parameter int READS = 3,
     parameter int SLOT = 23,
+    parameter int RESET = 1,
     parameter int FIRST = 2
 ) (
     input  wire [1:0] bench_in,
@@ -70,7 +71,7 @@ module monitor_host #(
     reg_wdata = 8'd0;
     reg_we    = 1'b0;
     #1 rst_n = 1'b0;
-    repeat (4) @(posedge clk_ref);
+    repeat (RESET) @(posedge clk_ref);
     @(negedge clk_ref) rst_n = 1'b1;
     repeat (FIRST) @(negedge clk_ref);
     for (int read = 0; read < READS; read++) begin

@@ -528,55 +528,20 @@ measure_ring_pushing() {
   awk -v a="$amplitude" -v r="$ripple" 'BEGIN { printf "ring_pushing_mhz_per_v = %.2f\n", a / r / 1e6 }'
 }
 
-# Ring with the divider on its phases over the plateaus of a schedule, each measured into "band vctrl ring_hz
-# swing_v fundamental_v third_ratio third_phase_deg common_v" rows in NAME.swing and the source that gives its
-# p0 - n0 behind RESISTANCE with CAPACITANCE on the node, as "source_first_v source_third_v source_third_phase_deg"
-# rows in NAME.source
-# BLOCKS are further netlists that the deck includes, for blocks missing from the sign-off's netlist.
+# Swing and source of every plateau of a schedule in a ring run with the divider on its phases (ring_drive's run)
+# Writes "band vctrl ring_hz swing_v fundamental_v third_ratio third_phase_deg common_v" rows to NAME.swing and the
+# source that gives each plateau's p0 - n0 behind RESISTANCE with CAPACITANCE on the node, as "source_first_v
+# source_third_v source_third_phase_deg" rows, to NAME.source.
 ring_divider_plateaus() {
-  local name=$1 schedule=$2 step=$3 resistance=$4 capacitance=$5 stop deck=$SIGNOFF_DIR/$1.sp file band vctrl start from to
-  shift 5
-  stop=$(awk 'END { printf "%.4e", $5 }' "$schedule")
-  ring_alone_elements 0 0 "pwl(0 0 1n 0 1.1n {vdd})" divider > "$SIGNOFF_DIR/${name}_elements.sp"
-  plateau_stimulus "$schedule" "$SIGNOFF_DIR/${name}_stimulus.sp" "$SIGNOFF_DIR/${name}_elements.sp"
-  {
-    echo "* Ring with the divider on its phases at $SIGNOFF_CORNER"
-    echo ".include \"$SIGNOFF_HEADER\""
-    echo ".include \"$SIGNOFF_NETLIST\""
-    for file in "$@"; do
-      echo ".include \"$file\""
-    done
-    echo ".options method=trap klu"
-    echo ".include \"$SIGNOFF_DIR/${name}_stimulus.sp\""
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "set numdgt=12"
-    echo "save v(p0) v(n0) v(p2) v(n2) v(vctrl) i(vsense_p0) i(vsense_n0)"
-    echo "tran $step $stop 0 $step"
-    echo "rusage all"
-    echo "let ring_diff = v(p0) - v(n0)"
-    echo "let quad_diff = v(p2) - v(n2)"
-    echo "let ring_mean = (v(p0) + v(n0)) / 2"
-    echo "let load_current = i(vsense_p0) - i(vsense_n0)"
-    echo "wrdata $SIGNOFF_DIR/$name.dat ring_diff quad_diff ring_mean load_current v(vctrl)"
-    echo ".endc"
-    echo ".end"
-  } > "$deck"
-  run_deck "$deck"
-  ring_cpu "$name"
-
-  # Measure the swing and the source of every plateau
-  "$measure" swing_plateaus "$SIGNOFF_DIR/$name.dat" "$schedule" --ring ring_diff --quad quad_diff --common ring_mean \
+  local name=$1 data=$2 schedule=$3 resistance=$4 capacitance=$5 band vctrl start from to text
+  "$measure" swing_plateaus "$data" "$schedule" --ring ring_diff --quad quad_diff --common ring_mean \
     --vctrl 'v(vctrl)' --out "$SIGNOFF_DIR/$name.swing" > /dev/null || {
     echo "bench: no measurable ring in a plateau of $name" >&2
     exit 1
   }
   : > "$SIGNOFF_DIR/$name.source"
   while read -r band vctrl start from to; do
-    local text
-    text=$("$measure" drive "$SIGNOFF_DIR/$name.dat" ring_diff --current load_current --resistance "$resistance" \
+    text=$("$measure" drive "$data" ring_diff --current load_current --resistance "$resistance" \
       --capacitance "$capacitance" --from "$from" --to "$to") || {
       echo "bench: no source for band $band at $vctrl V in $name" >&2
       exit 1
@@ -584,6 +549,91 @@ ring_divider_plateaus() {
     echo "$(figure source_first_v "$text") $(figure source_third_v "$text") $(figure source_third_phase_deg "$text")" \
       >> "$SIGNOFF_DIR/$name.source"
   done < "$schedule"
+}
+
+# Start, read time and end of climb plateau K of ring_drive's run
+climb_times() {
+  awk -v k="$1" 'BEGIN { end = 36.5e-9 + 11.5e-9 * k; printf "%.4e %.4e %.4e", (k ? end - 11.5e-9 : 0), end - 6.5e-9, end }'
+}
+
+# Control lines that hold BAND on SIDE of the PRESET from the end of climb plateau K
+# A rise in vctrl slews the tail bias, so the first level above the preset settles for 20 ns, while a band change
+# with a fall of 0.1 V settles within 8 ns and a fall alone within 5 ns. The top band at slow meets 800 MHz 88 mV below
+# the preset, so a single level at 0.1 V would leave little room.
+ring_hold() {
+  local band=$1 side=$2 k=$3 preset=$4 first second settle bit value start from end plateau_start plateau_from plateau_end
+  read -r first second settle <<< "$(awk -v v="$preset" -v s="$side" 'BEGIN {
+    if (s > 0) printf "%.4f %.4f 2e-8", v + 0.2, v + 0.1; else printf "%.4f %.4f 8e-9", v - 0.1, v - 0.2 }')"
+  read -r start from end <<< "$(climb_times "$k")"
+  for bit in 0 1 2; do
+    echo "alter vband$bit dc = $(level $(( band & (1 << bit) )))"
+  done
+  plateau_start=$end
+  for value in "$first" "$second"; do
+    read -r plateau_from plateau_end <<< "$(awk -v t="$plateau_start" -v s="$settle" 'BEGIN { printf "%.4e %.4e", t + s, t + s + 6.5e-9 }')"
+    echo "alter vvctrl dc = $value"
+    echo "stop when time > $plateau_end"
+    echo "echo ring_plan lock $band $value $plateau_start $plateau_from $plateau_end"
+    echo "resume"
+    echo "delete all"
+    plateau_start=$plateau_end
+    settle=5e-9
+  done
+  echo "echo ring_plan band $band $side"
+  echo "let picked = $band"
+}
+
+# Control script that climbs the bands at the preset and then holds the picked band on the target's side
+# Each climb plateau is read over one ring period as the run pauses at its end, and the run stops climbing at the
+# first band that reaches TARGET, as the controller's search does (climb_bands in the model). The picked band then
+# holds two levels of vctrl, 0.1 and 0.2 V from the preset on the side of the target, in the same run, so the ring
+# and the divider start once. Every plateau is echoed as "ring_plan pick|lock band vctrl start from to" and the pick
+# as "ring_plan band BAND SIDE".
+ring_climb_script() {
+  local target=$1 preset=$2 k start from end
+
+  # Start on band 0 and pause at the end of each plateau
+  # The ring and the divider start by about 20 ns at slow, and a band change at the preset settles within 5 ns. A
+  # stop when time equals a value can be stepped over by rounding, so each stop waits for a time past its value and
+  # is deleted at the pause, which leaves the run's saved vectors as they are.
+  read -r start from end <<< "$(climb_times 0)"
+  echo "stop when time > $end"
+  echo "tran 40p $(awk 'BEGIN { printf "%.4e", 36.5e-9 + 11.5e-9 * 7 + 38e-9 }') 0 40p"
+  echo "let picked = -1"
+  echo "let below = 0"
+  for k in 0 1 2 3 4 5 6 7; do
+    read -r start from end <<< "$(climb_times "$k")"
+    echo "if picked < 0"
+    echo "delete all"
+    echo "meas tran climb_first_$k when v(p0)=v(n0) rise=1 from=$from"
+    echo "meas tran climb_second_$k when v(p0)=v(n0) rise=2 from=$from"
+    echo "let climb_hz = 1 / (climb_second_$k - climb_first_$k)"
+    echo "echo ring_plan pick $k $preset $start $from $end"
+    echo "if climb_hz >= $target"
+    if [ "$k" -gt 0 ]; then
+      echo "if $target - below < climb_hz - $target"
+      ring_hold $((k - 1)) -1 "$k" "$preset"
+      echo "else"
+      ring_hold "$k" 1 "$k" "$preset"
+      echo "end"
+    else
+      ring_hold 0 1 0 "$preset"
+    fi
+    echo "else"
+    if [ "$k" -lt 7 ]; then
+      for bit in 0 1 2; do
+        echo "alter vband$bit dc = $(level $(( (k + 1) & (1 << bit) )))"
+      done
+      read -r start from end <<< "$(climb_times $((k + 1)))"
+      echo "stop when time > $end"
+      echo "let below = climb_hz"
+      echo "resume"
+    else
+      ring_hold 7 -1 7 "$preset"
+    fi
+    echo "end"
+    echo "end"
+  done
 }
 
 # Drive that the ring gives the divider at the ring frequency TARGET
@@ -596,39 +646,75 @@ ring_divider_plateaus() {
 # whichever is less), drive_common, drive_first, drive_third and drive_third_phase (deg) for a source behind
 # RESISTANCE with CAPACITANCE on the node. BLOCKS are netlists missing from the sign-off's.
 ring_drive() {
-  local target=$1 resistance=$2 capacitance=$3 preset picks lock band
+  local target=$1 resistance=$2 capacitance=$3 preset deck=$SIGNOFF_DIR/ring_drive.sp file plan picks lock band side
   shift 3
   preset=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 5 / 12 }')
   echo "bench: ring drive at $target Hz, preset $preset V" >&2
 
-  # Run every band at the preset, fastest first
-  # The ring and the divider start by about 20 ns at slow. A band change at the preset settles within 5 ns, and a
-  # 6.5 ns window holds two periods of band 0 there (334 MHz at slow).
-  awk -v v="$preset" 'BEGIN { t = 0
-    for (band = 7; band >= 0; band--) {
-      settle = (band == 7) ? 30e-9 : 5e-9
-      printf "%d %s %.4e %.4e %.4e\n", band, v, t, t + settle, t + settle + 6.5e-9; t += settle + 6.5e-9 } }' \
-    > "$SIGNOFF_DIR/ring_pick.schedule"
-  ring_divider_plateaus ring_pick "$SIGNOFF_DIR/ring_pick.schedule" 20p "$resistance" "$capacitance" "$@"
+  # Climb the bands and hold the picked one in one run
+  # A 40 ps step moved the lock point by 2.4 and 3.3 mV and the divider's I/Q error by 0.0012 and 0.0010 deg against
+  # a 20 ps step, and device bypass then moved them by at most 0.2 mV and 0.0006 deg (sample 1 at slow and fast,
+  # 800 MHz, with the band picked and its lock points read in two runs of their own). vctrl sits behind 100 Ohm here.
+  # Against those two runs at 20 ps, this run reads the lock point 3 mV lower at 600 MHz and 9 mV lower at 800 MHz
+  # at slow, because it reads the bands later, after the ring has drifted, and moves the I/Q error by at most
+  # 0.018 deg (ten samples at slow, 600 and 800 MHz, and two at fast, 800 MHz).
+  {
+    echo "* Ring with the divider on its phases at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    for file in "$@"; do
+      echo ".include \"$file\""
+    done
+    echo ".options method=trap klu bypass=1"
+    ring_alone_elements 0 "$preset" "pwl(0 0 1n 0 1.1n {vdd})" divider
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(p0) v(n0) v(p2) v(n2) v(vctrl) i(vsense_p0) i(vsense_n0)"
+    ring_climb_script "$target" "$preset"
+    echo "rusage all"
+    echo "let ring_diff = v(p0) - v(n0)"
+    echo "let quad_diff = v(p2) - v(n2)"
+    echo "let ring_mean = (v(p0) + v(n0)) / 2"
+    echo "let load_current = i(vsense_p0) - i(vsense_n0)"
+    echo "wrdata $SIGNOFF_DIR/ring_drive.dat ring_diff quad_diff ring_mean load_current v(vctrl)"
+    echo ".endc"
+    echo ".end"
+  } > "$deck"
+  run_deck "$deck"
+  ring_cpu ring_drive
 
-  # Pick the band as the controller's search does
+  # Measure the plateaus that the run held
+  plan=${deck%.sp}.log
+  awk '$1 == "ring_plan" && $2 == "pick" { print $3, $4, $5, $6, $7 }' "$plan" > "$SIGNOFF_DIR/ring_pick.schedule"
+  awk '$1 == "ring_plan" && $2 == "lock" { print $3, $4, $5, $6, $7 }' "$plan" > "$SIGNOFF_DIR/ring_lock.schedule"
+  read -r band side <<< "$(awk '$1 == "ring_plan" && $2 == "band" { print $3, $4 }' "$plan")"
+  if [ -z "$band" ] || [ "$(grep -c . "$SIGNOFF_DIR/ring_lock.schedule")" -ne 2 ]; then
+    echo "bench: the ring run picked no band, see $plan" >&2
+    exit 1
+  fi
+  if ! awk -v end="$(awk 'END { print $5 }' "$SIGNOFF_DIR/ring_lock.schedule")" \
+      'END { exit !($1 >= end && $1 < end + 1e-9) }' "$SIGNOFF_DIR/ring_drive.dat"; then
+    echo "bench: the ring run did not pause at the end of its last plateau, see $plan" >&2
+    exit 1
+  fi
+  ring_divider_plateaus ring_pick "$SIGNOFF_DIR/ring_drive.dat" "$SIGNOFF_DIR/ring_pick.schedule" "$resistance" "$capacitance"
+  ring_divider_plateaus ring_lock "$SIGNOFF_DIR/ring_drive.dat" "$SIGNOFF_DIR/ring_lock.schedule" "$resistance" "$capacitance"
+
+  # Check the run's pick against the search over the measured frequencies
   sort -k1,1n "$SIGNOFF_DIR/ring_pick.swing" | awk '{ print $1, $2, $3 }' > "$SIGNOFF_DIR/ring_pick.bands"
   picks=$("$measure" searchband "$SIGNOFF_DIR/ring_pick.bands" --target "$target") || {
     echo "bench: the band search failed at the preset" >&2
     exit 1
   }
-  band=$(figure band "$picks")
-
-  # Run the picked band 0.1 and 0.2 V from the preset on the side of the target, falling, since a rise in vctrl
-  # slews the tail bias
-  # The top band at slow meets 800 MHz 88 mV below the preset, so a single plateau at 0.1 V would leave little room.
-  awk -v b="$band" -v v="$preset" -v side="$(awk -v f="$target" -v b="$band" '$1 == b { print (f > $3) ? -1 : 1 }' \
-      "$SIGNOFF_DIR/ring_pick.swing")" 'BEGIN {
-    high = (side > 0) ? v + 0.2 : v - 0.1
-    printf "%d %.4f 0 3e-8 3.65e-8\n%d %.4f 3.65e-8 4.15e-8 4.8e-8\n", b, high, b, high - 0.1 }' \
-    > "$SIGNOFF_DIR/ring_lock.schedule"
-  ring_divider_plateaus ring_lock "$SIGNOFF_DIR/ring_lock.schedule" 20p "$resistance" "$capacitance" "$@"
-
+  if [ "$(figure band "$picks")" != "$band" ] \
+     || [ "$(awk -v f="$target" -v b="$band" '$1 == b { print (f > $3) ? -1 : 1 }' "$SIGNOFF_DIR/ring_pick.swing")" != "$side" ]; then
+    echo "bench: the ring run held band $band on side $side, but its plateaus give band $(figure band "$picks"):" >&2
+    cat "$SIGNOFF_DIR/ring_pick.swing" >&2
+    exit 1
+  fi
   # Interpolate the lock point between the plateaus that bracket the target
   lock=$({
     paste -d ' ' "$SIGNOFF_DIR/ring_pick.swing" "$SIGNOFF_DIR/ring_pick.source" | awk -v b="$band" '$1 == b'

@@ -47,8 +47,11 @@ ring_drive "$fin" 1e3 105e-15 "${path_blocks[@]}"
 # Schedule each input order as one run holding its two skews
 # The buffered outputs of the extracted divider start near 26 ns at typical and 46 ns at slow (800 MHz), and settle
 # within about 15 ns of that or of a skew step. The detector is read 62 ns into the run and 8 ns after the skew step,
-# and each skew is judged over the four cycles before its end. A 20 ps step with interpolated crossings reads the phase
-# within 0.02 deg of a 5 ps step (typical, 800 MHz).
+# and each skew is judged over the four cycles before its end. The readings stay at fixed times where the outputs
+# start earlier, because at fast a reading 30 ns after the start lies up to 0.07 deg from the one at 74 ns (samples 1
+# to 3, 600 and 800 MHz). A 20 ps step with interpolated crossings reads each phase within 0.011 deg of a 5 ps step at
+# typical, 0.020 deg at slow and 0.025 deg at fast (sample 1, 800 MHz), while 25 ps reads up to 0.034 deg and 30 ps up
+# to 0.14 deg from it at fast, and device bypass moves the I/Q error by up to 0.027 deg (fast, 800 MHz).
 read_first=62e-9
 end_first=74e-9
 read_second=82e-9
@@ -118,6 +121,14 @@ order_swap() {
 } > "$deck"
 rm -f "$SIGNOFF_DIR"/qdiv_*.dat
 run_deck "$deck"
+
+# Check that the run paused at each of its stops
+# ngspice can step over a stop when time equals a value, through rounding, and the run then goes on with the skew
+# and the readings at the wrong times.
+if [ "$(grep -c 'condition met: stop' "${deck%.sp}.log")" -ne 6 ]; then
+  echo "bench: the divider run did not pause at each of its six stops, see ${deck%.sp}.log" >&2
+  exit 1
+fi
 
 # Level of a column at a time, from the last row at or before it
 level_at() {

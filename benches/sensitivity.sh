@@ -13,22 +13,44 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 frequencies="500e6 700e6 900e6"
 echo "bench: window $low to $high V, preset $preset V, divider sensitivity at $frequencies Hz" >&2
 
-# Sweep every band over the window and at the preset, as bench tuning does
+# Run every band at the preset, then the bands that the search picks there over the window, as bench tuning does
+# The band search reads the preset points alone, and a lock point reads only its own band, so a band that no channel
+# picks is not swept over the window. The picked bands keep their preset points, as in bench tuning's table. Against
+# the sweep of every band, the lock points moved by at most 1 mV, the swings by at most 1.6 mV and divider_margin by
+# 0.002 dB (slow and sf_cold).
 probe_table
-sweep_bands sensitivity_sweep "$grid $preset"
-table=$SIGNOFF_DIR/sensitivity_sweep.table
+sweep_bands sensitivity_bands "$preset"
+picks=$("$measure" reach "$SIGNOFF_DIR/sensitivity_bands.table" --low "$low" --high "$high" --preset "$preset" \
+  --pick-only) || {
+  echo "bench: the band search failed on $SIGNOFF_DIR/sensitivity_bands.table" >&2
+  exit 1
+}
+picked=$(printf '%s\n' "$picks" | sed -n 's/^channel_[0-9]*_band = \([0-7]\)$/\1/p' | sort -nu)
+table=$SIGNOFF_DIR/sensitivity.bands
+cp "$SIGNOFF_DIR/sensitivity_bands.table" "$table"
+if [ -n "$picked" ]; then
+  points=()
+  for band in $picked; do
+    for vctrl in $grid; do
+      points+=("$band:$vctrl")
+    done
+  done
+  echo "bench: bands $(echo $picked) picked at the preset, swept over the window" >&2
+  sweep_bands sensitivity_sweep "" "${points[@]}"
+  cat "$SIGNOFF_DIR/sensitivity_sweep.table" >> "$table"
+fi
 
-# Pick each channel's band at the preset and find its lock point
+# Find each channel's lock point
 reach=$("$measure" reach "$table" --low "$low" --high "$high" --preset "$preset") || {
   echo "bench: reach failed on $table" >&2
   exit 1
 }
 
-# Measure the swing of every band at the preset, in the sweep's own plateaus
+# Measure the swing of every band at the preset, in the preset run's own plateaus
 # The sweep runs with device bypass, as bench tuning does. Its swings agree within 1% with runs of the ring and
 # divider without bypass (band 7 at the preset and 800 MHz at slow).
-awk -v p="$preset" '$2 == p' "$SIGNOFF_DIR/sensitivity_sweep.schedule" > "$SIGNOFF_DIR/sensitivity_preset.schedule"
-"$measure" swing_plateaus "$SIGNOFF_DIR/sensitivity_sweep.dat" "$SIGNOFF_DIR/sensitivity_preset.schedule" --ring ring_diff \
+cp "$SIGNOFF_DIR/sensitivity_bands.schedule" "$SIGNOFF_DIR/sensitivity_preset.schedule"
+"$measure" swing_plateaus "$SIGNOFF_DIR/sensitivity_bands.dat" "$SIGNOFF_DIR/sensitivity_preset.schedule" --ring ring_diff \
   --quad quad_diff --common ring_mean --vctrl 'v(vctrl)' --out "$SIGNOFF_DIR/sensitivity_preset.swing" > /dev/null || {
   echo "bench: no measurable ring at a band's preset point" >&2
   exit 1
@@ -74,7 +96,7 @@ shape_file=
 read -r shape_file shape_from shape_to < <(
   for name in preset lock; do
     paste -d ' ' "$SIGNOFF_DIR/sensitivity_$name.swing" "$SIGNOFF_DIR/sensitivity_$name.schedule" |
-      awk -v run="$( [ "$name" = preset ] && echo sweep || echo lock )" '$3 >= 500e6 && $3 <= 900e6 { print $4, run, $12, $13 }'
+      awk -v run="$( [ "$name" = preset ] && echo bands || echo lock )" '$3 >= 500e6 && $3 <= 900e6 { print $4, run, $12, $13 }'
   done | sort -k1,1g | awk 'NR == 1 { print $2, $3, $4 }') || true
 if [ -z "$shape_file" ]; then
   echo "bench: the ring gives no point between 500 and 900 MHz" >&2
@@ -127,35 +149,82 @@ drive_run() {
   run_swing=$swing
 }
 
-# Bisect the source's fundamental at each frequency in six steps below the full drive
-# The full drive is a fundamental of 7/12 of vdd, which swings each phase from the preset up to vdd.
+# Search the source's fundamental at each frequency on a grid of 1/64 of the full drive
+# The full drive is a fundamental of 7/12 of vdd, which swings each phase from the preset up to vdd. The first
+# frequency is bisected in six steps below it. Each further frequency starts from the last one's sensitivity times
+# the rise between the last two frequencies (1.2 after the first), steps away by 1, 1, 2, 4 and so on grid points
+# until one step divides and another does not, then bisects between them. That gives the bisection's grid point
+# wherever the divider divides at every drive above its sensitivity. The sensitivity rose 1.17 to 1.26 times from
+# 500 to 700 MHz and 1.19 to 1.28 times from 700 to 900 MHz at the three corners and the three crossings. The full
+# drive is run only where no step divides, to tell a divider that needs the top step from one that never divides.
+# The search gave the bisection's fundamentals at slow and sf_cold in 10 runs against 21.
 top=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 7 / 12 }')
 : > "$SIGNOFF_DIR/sensitivity.table"
 undivided=()
+start=
+rise=1.2
 for frequency in $frequencies; do
   label=$(awk -v f="$frequency" 'BEGIN { printf "%d", f / 1e6 }')
-  drive_run "sensitivity_${label}_top" "$frequency" "$top"
-  if [ "$run_divides" != 1 ]; then
-    echo "bench: the divider does not divide at $frequency Hz even at the full drive" >&2
-    undivided+=("$label")
-    continue
-  fi
-  least=$run_swing
+  least=
   lower=0
-  upper=$top
-  for count in 1 2 3 4 5 6; do
-    trial=$(awk -v a="$lower" -v b="$upper" 'BEGIN { printf "%.5f", (a + b) / 2 }')
-    drive_run "sensitivity_${label}_$count" "$frequency" "$trial"
+  upper=64
+  count=0
+  if [ -n "$start" ]; then
+    trial=$start
+    distance=1
+  else
+    trial=32
+    distance=0
+  fi
+  while [ $((upper - lower)) -gt 1 ]; do
+    count=$((count + 1))
+    drive_run "sensitivity_${label}_$count" "$frequency" "$(awk -v k="$trial" -v t="$top" 'BEGIN { printf "%.5f", k * t / 64 }')"
     if [ "$run_divides" = 1 ]; then
       upper=$trial
       least=$run_swing
+      direction=-1
     else
       lower=$trial
+      direction=1
     fi
+
+    # Step on while every run has gone the same way, else bisect
+    if [ "$distance" -gt 0 ] && { [ $count -eq 1 ] || [ "$direction" = "$last_direction" ]; }; then
+      trial=$( [ "$direction" = 1 ] && echo $((lower + distance)) || echo $((upper - distance)) )
+      if [ $count -gt 1 ]; then
+        distance=$((distance * 2))
+      fi
+      if [ "$trial" -le "$lower" ] || [ "$trial" -ge "$upper" ]; then
+        distance=0
+      fi
+    else
+      distance=0
+    fi
+    if [ "$distance" = 0 ]; then
+      trial=$(((lower + upper) / 2))
+    fi
+    last_direction=$direction
   done
-  echo "bench: sensitivity at $frequency Hz: $least V on the inputs, fundamental $upper V at the source" >&2
+  if [ -z "$least" ]; then
+    drive_run "sensitivity_${label}_top" "$frequency" "$top"
+    if [ "$run_divides" != 1 ]; then
+      echo "bench: the divider does not divide at $frequency Hz even at the full drive" >&2
+      undivided+=("$label")
+      start=
+      rise=1.2
+      continue
+    fi
+    least=$run_swing
+  fi
+  echo "bench: sensitivity at $frequency Hz: $least V on the inputs, fundamental $(awk -v k="$upper" -v t="$top" \
+    'BEGIN { printf "%.5f", k * t / 64 }') V at the source, after $count runs" >&2
   echo "$frequency $least" >> "$SIGNOFF_DIR/sensitivity.table"
   awk -v l="$label" -v s="$least" 'BEGIN { printf "sensitivity_%d_mv = %.1f\n", l, 1e3 * s }'
+  if [ -n "$start" ]; then
+    rise=$(awk -v a="$previous" -v b="$upper" 'BEGIN { print b / a }')
+  fi
+  previous=$upper
+  start=$(awk -v k="$upper" -v r="$rise" 'BEGIN { k = int(r * k + 0.5); print (k > 63) ? 63 : (k < 1) ? 1 : k }')
 done
 
 # Print the ring's swing at each band's preset point and each channel's lock point

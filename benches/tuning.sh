@@ -83,13 +83,46 @@ anchored() {
       printf "%.4e", exp(log(fa) + (log(fc) - log(fa)) * (v - a) / (c - a)) }' "$table"
 }
 
+# Schedule the picked bands over the window at one temperature extreme, LABEL cold or hot
+# Each point's estimate is divided by the most that the temperature may slow the ring there. In the fitted form,
+# colder runs 1.15 times slower at the window's fast end, rising as the square of the distance into the window to
+# three times at the slow end, and hotter runs 1.3 times slower. At ss, 1.71 V, -40 C against 125 C the picked bands
+# run 1.04, 1.13, 1.26, 1.48, 1.87 and 2.69 times slower at the six window points, and at ff, 1.89 V, 125 C against
+# -40 C at most 1.22 times slower (slow and fast corners). The flat form allows three times slower when colder and
+# 1.5 times when hotter at every point. At typical, slow and ss, 1.71 V, -40 C the fitted form needed no second run,
+# cold_band_misses stayed 0 and each channel's vctrl at the other extremes moved by at most 0.6 mV against the flat
+# form with the old step, which allowed 40% faster when hotter.
+other_schedule() {
+  local label=$1 form=$2 band vctrl frequency points=()
+  for band in $bands; do
+    for vctrl in $grid; do
+      frequency=$(anchored "$band" "$vctrl")
+      points+=("$band:$vctrl:$(awk -v f="$frequency" -v slowest="$slow_high" -v label="$label" -v form="$form" \
+        -v y="$(awk -v v="$vctrl" -v a="$low" -v b="$high" 'BEGIN { print (v - a) / (b - a) }')" 'BEGIN {
+          if (form == "flat") slower = (label == "cold") ? 3 : 1.5
+          else slower = (label == "cold") ? 1.15 * exp(y * y * log(3 / 1.15)) : 1.3
+          printf "%.4e", (f > 0 ? f : slowest) / slower }')")
+    done
+  done
+  tuning_schedule 10e-9 "${points[@]}"
+}
+
+# Check that every plateau of a run held a steady ring for three of its periods, with 50 steps a cycle
+other_held() {
+  local name=$1 step=$2
+  awk -v s="$step" 'NR == FNR { window[$1 " " $2 + 0] = $5 - $4; next }
+    $3 == 0 || window[$1 " " $2 + 0] * $3 < 3 || $3 * s > 1 / 50 { short = 1 } END { exit short }' \
+    "$SIGNOFF_DIR/$name.schedule" "$SIGNOFF_DIR/$name.table"
+}
+
 # Measure the picked bands over the window at the other temperature extremes
 # Each picked band is read at the six window points, as bench tuning reads it at the corner's temperature, and a
 # channel counts as reached where a segment of divided points holds it, as in channel_reach. The levels run from slow
 # to fast, so vctrl only falls between plateaus; each gets 10 ns to settle, twice the 5 periods of the fastest point
-# at the corner's temperature. The estimates allow the ring to run three times slower when colder (ss at -40 C runs
-# band 7 at 0.96 V at 147 MHz against 390 MHz at 125 C) and 50% slower when hotter, and the time step allows it to
-# run 10% faster when colder and 40% faster when hotter.
+# at the corner's temperature. The time step allows the ring to run 10% faster at the fast end, where the picked
+# bands ran at most 4.6% faster at the other extreme (ss, 1.71 V, 125 C against -40 C). A run whose window misses
+# three periods of a point, whose ring is unsteady at a point or whose step misses 50 a cycle runs again with the
+# flat estimates and a step from its own fastest point.
 others=()
 for temp in -40 125; do
   if [ "$(awk -v a="$temp" -v b="$SIGNOFF_TEMP" 'BEGIN { print (a == b) }')" = 1 ]; then
@@ -100,14 +133,8 @@ for temp in -40 125; do
     echo "bench: no channel has a band to take to $temp C" >&2
     exit 1
   fi
-  points=()
   fastest=0
   for band in $bands; do
-    for vctrl in $grid; do
-      frequency=$(anchored "$band" "$vctrl")
-      points+=("$band:$vctrl:$(awk -v f="$frequency" -v slowest="$slow_high" -v slower="$( [ "$label" = cold ] && echo 3 || echo 1.5 )" \
-        'BEGIN { printf "%.4e", (f > 0 ? f : slowest) / slower }')")
-    done
     frequency=$(awk -v b="$band" -v v="$low" '$1 == b && $2 == v + 0 { print $3 }' "$table")
     if ! awk -v f="$frequency" 'BEGIN { exit !(f > 0) }'; then
       echo "bench: band $band has no steady ring at $low V, so the time step at $temp C is unknown" >&2
@@ -115,9 +142,16 @@ for temp in -40 125; do
     fi
     fastest=$(awk -v a="$fastest" -v f="$frequency" 'BEGIN { print (f > a) ? f : a }')
   done
-  tuning_schedule 10e-9 "${points[@]}" > "$SIGNOFF_DIR/tuning_$label.schedule"
-  other_step=$(awk -v f="$fastest" -v faster="$( [ "$label" = cold ] && echo 1.1 || echo 1.4 )" 'BEGIN { printf "%.3e", 1 / (51 * faster * f) }')
+  other_schedule "$label" fitted > "$SIGNOFF_DIR/tuning_$label.schedule"
+  other_step=$(awk -v f="$fastest" 'BEGIN { printf "%.3e", 1 / (51 * 1.1 * f) }')
   tuning_deck "tuning_$label" "$SIGNOFF_DIR/tuning_$label.schedule" "$other_step" "$temp"
+  if ! other_held "tuning_$label" "$other_step"; then
+    echo "bench: tuning_$label left a point short, unsteady or under 50 steps a cycle; it runs again" >&2
+    fastest=$(awk -v f="$fastest" '$3 > f { f = $3 } END { print f }' "$SIGNOFF_DIR/tuning_$label.table")
+    other_schedule "$label" flat > "$SIGNOFF_DIR/tuning_$label.schedule"
+    other_step=$(awk -v f="$fastest" 'BEGIN { printf "%.3e", 1 / (51 * 1.1 * f) }')
+    tuning_deck "tuning_$label" "$SIGNOFF_DIR/tuning_$label.schedule" "$other_step" "$temp"
+  fi
   tuning_steps "tuning_$label" "$other_step"
 
   # Check that the temperature moved the ring, at the fast end that both runs hold

@@ -168,10 +168,10 @@ decisions_of() {
 worst=0
 if [ "$mode" = monitor ]; then
   # Errors in the order read
-  # The jump of 16 deg before the last read makes it settle from a distant average. The sign-off run of commit
-  # a826d42 read nine errors (0, 8, -8, 6, -6, 4, -4, 2, -2 deg) at every corner and clock, and in each of its eight
-  # runs the worst reading error of the nine equalled that of these first three.
-  errors=(0 8 -8)
+  # Five errors span the range in 4 deg steps, and the jumps of up to 16 deg make a read settle from a distant
+  # average. The sign-off run of commit a826d42 read nine errors (0, 8, -8, 6, -6, 4, -4, 2, -2 deg) at every corner
+  # and clock, and in each of its eight runs the worst reading error of the nine equalled that of its first three.
+  errors=(0 8 -8 4 -4)
   reads=${#errors[@]}
   stop=$(stop_after "$reads")
   build_host "$reads"

@@ -83,7 +83,7 @@ The settling run keeps the kit PFD, the transistor pump and the loop filter, and
 
 The plots are made by doc/plots.py from a sign-off run folder: lock_typical.png from the run of commit a1d6f8e, the other four from the run of commit 3aac679 (schematic, same circuits as commit a1d6f8e). doc/qdiv_layout.png is drawn by layout/png.py from the layout of commit 21a0636.
 
-The monitor runs inside the sign-off: bench monitor reads nine injected errors from −8 to +8° through the controller's own successive approximation at 300 and 400 MHz at every corner and at ss and tt at 1.71 V and −40 °C, and bench monitor_path reads the extracted divider path in both input orders at 400 MHz at every corner. In `signoff sim` runs of this design (schematic, run folders build/sim/m4-typical, m4-slow and m4-fast, listed in doc/datasheet.md under Monitor, and the sf and fs runs of doc/crossings.md) every reading is within 0.5° of its error, the quantisation, at every corner and crossing, in 369 to 449 CPU seconds a run. The clean-clone .ci/run of commit 8c0abc1 ran the same decks with the same readings (schematic), in 491 to 548 CPU seconds a run at the corners, and took 56.1 minutes and 371.5 CPU-minutes in all. Figures from the controller's flow are not available yet, and doc/datasheet.md gives the drawn divider's own figures. signoff/pending lists each open item with its reason.
+The monitor runs inside the sign-off: bench monitor reads five injected errors from −8 to +8° in 4° steps through the controller's own successive approximation at 300 and 400 MHz at every corner and at ss and tt at 1.71 V and −40 °C, and bench monitor_path reads the extracted divider path in both input orders at 400 MHz at every corner. In `signoff sim` runs of this design with nine errors in 2° steps (schematic, run folders build/sim/m4-typical, m4-slow and m4-fast, listed in doc/datasheet.md under Monitor, and the sf and fs runs of doc/crossings.md) every reading is within 0.5° of its error, the quantisation, at every corner and crossing, in 369 to 449 CPU seconds a run. The clean-clone .ci/run of commit 8c0abc1 ran the same decks with the same readings (schematic), in 491 to 548 CPU seconds a run at the corners, and took 56.1 minutes and 371.5 CPU-minutes in all. Figures from the controller's flow are not available yet, and doc/datasheet.md gives the drawn divider's own figures. signoff/pending lists each open item with its reason.
 
 ### Reference stop
 

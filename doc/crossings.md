@@ -230,7 +230,7 @@ Bench settle at the hot crossing, on the same circuits (`make settle CORNER=fast
 
 ## Monitor at the crossings
 
-Bench monitor at 400 MHz reads nine injected errors from −8 to +8° through the controller's own successive approximation. The sign-off's corners and `at` settings cannot set the process to sf or fs, so `make monitor-crossings` runs the bench there through benches/crossing.sh, which writes the kit's corner header as the sign-off does and runs the bench's command with the same environment. Cold runs take high R and C, hot runs low R and C, as at the other crossings. The ss and tt runs are `signoff sim` runs (run folders build/sim/m4-slow and m4-typical), the others build/crossing/NAME/monitor-400e6, all on the circuits, controller and bench of commit af8c66c with the bench's largest step cut from 40 to 30 ps, which is the state of the commit after it, schematic. The ff run (build/crossing/ff-hot/monitor-400e6, `bash benches/crossing.sh ff-hot ff low low 1.71 125 monitor fclk=400e6`) is on the circuits of commit 9c9709a, schematic.
+Bench monitor at 400 MHz read nine injected errors from −8 to +8° through the controller's own successive approximation in the runs below (it now reads five, in 4° steps). The sign-off's corners and `at` settings cannot set the process to sf or fs, so `make monitor-crossings` runs the bench there through benches/crossing.sh, which writes the kit's corner header as the sign-off does and runs the bench's command with the same environment. Cold runs take high R and C, hot runs low R and C, as at the other crossings. The ss and tt runs are `signoff sim` runs (run folders build/sim/m4-slow and m4-typical), the others build/crossing/NAME/monitor-400e6, all on the circuits, controller and bench of commit af8c66c with the bench's largest step cut from 40 to 30 ps, which is the state of the commit after it, schematic. The ff run (build/crossing/ff-hot/monitor-400e6, `bash benches/crossing.sh ff-hot ff low low 1.71 125 monitor fclk=400e6`) is on the circuits of commit 9c9709a, schematic.
 
 | Crossing | Reading error (deg) | Pulse-width error cancelled (deg) | Worst analog half difference (deg) | Tap settling at a decision (mV) | CPU (s) |
 |---|---|---|---|---|---|

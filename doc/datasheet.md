@@ -203,7 +203,7 @@ The monitor reads the quadrature error as the average of an XOR of two clocks, w
 | ladder | Taps of 490 Ω res_high_po between two ends of 74 units, each of four long segments. A binary tree of native switches (nfet_03v3_nvt, 1/0.5 µm) selects the tap. The ladder draws about 20 µA. |
 | comparator | Preamplifier with low-threshold inputs, StrongARM latch and set-reset latch, clocked in the low half of clk_ref. |
 
-Bench monitor (benches/monitor.sh) runs xoravg, the ladder and the comparator on transistors, with the controller in Icarus through d_cosim running its own successive approximation and returning the result through its MONITOR register (host benches/monitor_host.sv, one input vector for clk_ref and cmp_out and one output vector for the ladder code, cmp_clk and chop). The four clocks come from sources through 200 Ω, each loaded by its 200 fF spine, and nine errors from −8 to +8° are read in one transient, with jumps of up to 16° between reads. The bench prints the largest reading error, the pulse-width error that the chop cancels (xor_error_deg), the worst analog half difference against the injected error (chopped_error_deg) and the tap's settling at the comparator's decisions (ladder_settle_mv). Bench monitor_path drives the extracted divider, its buffers, the order detector and the pair exchange with the ring's phases in both orders and compares the reading with the differential I/Q error of the same run. Both benches run in the sign-off, and rows monitor_error_cold_crossing and monitor_error_typical_cold read the monitor at ss and tt at 1.71 V and −40 °C.
+Bench monitor (benches/monitor.sh) runs xoravg, the ladder and the comparator on transistors, with the controller in Icarus through d_cosim running its own successive approximation and returning the result through its MONITOR register (host benches/monitor_host.sv, one input vector for clk_ref and cmp_out and one output vector for the ladder code, cmp_clk and chop). The four clocks come from sources through 200 Ω, each loaded by its 200 fF spine, and five errors, 0, +8, −8, +4 and −4°, are read in one transient, with jumps of up to 16° between reads (the runs in the table below read nine errors from −8 to +8° in 2° steps, with the bench of that time). The bench prints the largest reading error, the pulse-width error that the chop cancels (xor_error_deg), the worst analog half difference against the injected error (chopped_error_deg) and the tap's settling at the comparator's decisions (ladder_settle_mv). Bench monitor_path drives the extracted divider, its buffers, the order detector and the pair exchange with the ring's phases in both orders and compares the reading with the differential I/Q error of the same run. Both benches run in the sign-off, and rows monitor_error_cold_crossing and monitor_error_typical_cold read the monitor at ss and tt at 1.71 V and −40 °C.
 
 These runs were made with `signoff sim` one bench at a time (run folders build/sim/m4-typical, m4-slow and m4-fast, bench monitor, and build/sim/p2-typical, p2-slow and p2-fast, bench monitor_path at 400 MHz), on the circuits, controller and benches of commit af8c66c with the bench's largest step cut from 40 to 30 ps, which is the state of the commit after it, schematic except for the extracted divider of monitor_path. The tap's settling is its distance 0.5 ns before each decision from its value 19 ns later, worst over the 90 decisions of a run.
 

@@ -40,6 +40,8 @@ Attempt 2 is the design. Its other runs, all schematic:
 | `make pump CORNER=slow` | trim steps 0.889%, tap margin 118.31 mV, tap settling 0.447 mV, unit start 0.011%, preset 0.71128 V (0.70838 V before), and at ss, 1.71 V, −40 °C 0.859%, 174.46 mV, 0.187 mV, 0.026%, 0.70798 V |
 | `make pump CORNER=fast` | 0.799%, 255.99 mV, 0.052 mV, 0.004% |
 | `make crossings CROSSINGS=ss-cold-rclow BENCHES=pump` | 0.889%, 165.83 mV, 0.068 mV, 0.004%, where the hold loop once oscillated |
+| `make model CORNER=slow` | supply_jitter_pp_ps 45.16 (71.09 before), ring pushing with the pump and filter 49.72 MHz/V (78.28 before), bandwidth 1.383 to 1.476 MHz and phase margin at least 60.37° as before |
+| `make model CORNER=typical` | supply_jitter_pp_ps 48.90 (71.12 before), ring pushing 53.81 MHz/V (78.27 before), jitter 11.38 ps as before, bandwidth 1.261 to 1.414 MHz and phase margin at least 61.73° |
 | `make refstop CORNER=fast` | ring_lowest_mhz 321.13, ring_mhz 351.22, clamp_beyond_mv 25.1 (322.27, 350.89 and 25.36 before) |
 
-The preset and the taps sit up to 3 mV higher at slow, because the sinks' switch lowers their drain voltage against the amplifier's mirror. An operating point of the held pump at slow with only the switch added gives the same shift (0.70846 to 0.71124 V). A DC sweep of the enabled pump at fast, trim 7, with vctrl held by a source (a scratch deck, not kept) gives the same clamp onset as before within about 2 mV: 0.13 µA against 0.04 µA at 1.155 V, 15.3 µA against 10.4 µA at 1.160 V, and within 7% from 1.165 V up, with the tap at 1.1657 V.
+The preset and the taps sit up to 3 mV higher at slow, because the sinks' switch lowers their drain voltage against the amplifier's mirror. An operating point of the held pump at slow with only the switch added gives the same shift (0.70846 to 0.71124 V). At typical the taps sit 1.6 and 2.1 mV higher (bench model's pump runs), a step 0.47 mV larger, and moves the gain count of channel 13 from 80 to 82, across the edge between two trims, so the controller now picks trim 4 instead of 5 there and the loop model gives 1.261 MHz and 62.71° instead of 1.559 MHz and 60.62°, inside the rows' 1.0 to 2.0 MHz. A DC sweep of the enabled pump at fast, trim 7, with vctrl held by a source (a scratch deck, not kept) gives the same clamp onset as before within about 2 mV: 0.13 µA against 0.04 µA at 1.155 V, 15.3 µA against 10.4 µA at 1.160 V, and within 7% from 1.165 V up, with the tap at 1.1657 V.

@@ -162,11 +162,15 @@ measure_ring_table() {
   # Schedule every band at each level, levels from slow to fast, bands down and up in turn
   # A rise in vctrl slews the tail bias for over 10 ns, so the schedule has none. Band changes and falls in vctrl
   # settle within 6.5 periods of the fastest point (8 ns at slow), and never in less than three periods of band 0 at
-  # that level, since a band change at the slow end took 40 ns to settle at ss, 1.71 V and -40 C. Each window holds
-  # two periods of band 0 at its level, read from the line between the two probes of band 0, since the bands now span
-  # over four to one.
+  # that level, since a band change at the slow end took 40 ns to settle at ss, 1.71 V and -40 C. Band 0 at each
+  # level is read from the line between the two probes of band 0, since the bands now span over four to one.
+  # Each window holds two periods of its own band, whose frequency is taken as band 0's times 1 + 0.5 (r - 1) b / 7
+  # for band b, where r is the probes' ratio of band 7 to band 0 at the slow end. In the tables of every corner and
+  # crossing of the clean-clone CI run each band rose by at least 0.64 (r - 1) b / 7 (sf at -40 C). Against windows
+  # of two band 0 periods the run at slow took 7% fewer time points and read every point within 0.08%.
   awk -v low="$low" -v high="$high" -v preset="$preset" -v unit="$(awk -v f="$fastest" 'BEGIN { print 1 / f }')" \
-      -v slow_high="$slow_high" -v slow_low="$slow_low" 'BEGIN {
+      -v slow_high="$slow_high" -v slow_low="$slow_low" \
+      -v ratio="$(awk -v f="$fastest" -v s="$slow_low" 'BEGIN { print f / s }')" 'BEGIN {
     for (k = 0; k < 4; k++) level[k + 1] = sprintf("%.4f", high - (high - low) * k / 3)
     n = 4
     for (k = 1; k <= n && level[k] + 0 > preset + 0; k++) {}
@@ -175,10 +179,10 @@ measure_ring_table() {
     t = 0
     for (k = 1; k <= n; k++) {
       slowest = slow_high + (slow_low - slow_high) * (high - level[k]) / (high - low)
-      window = 2 / slowest
-      if (window < 3.5 * unit) window = 3.5 * unit
       for (i = 0; i < 8; i++) {
         band = (k % 2) ? 7 - i : i
+        window = 2 / (slowest * (1 + 0.5 * (ratio - 1) * band / 7))
+        if (window < 3.5 * unit) window = 3.5 * unit
         settle = (t == 0) ? 90e-9 : 6.5 * unit
         if (t > 0 && settle < 3 / slowest) settle = 3 / slowest
         printf "%d %s %.4e %.4e %.4e\n", band, level[k], t, t + settle, t + settle + window

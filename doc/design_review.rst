@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R4
      - The metal3 plates of the filter add about 0.3 pF from vctrl to substrate, so vctrl stops following vdd at 10 MHz and the ring's supply jitter exceeds 100 ps.
      - high
-     - Both filter capacitors have their metal3 plate on vdd, and 25 fF from vctrl to vss stands in the schematic for the layout's stray capacitance.
-     - The supply_jitter row from the ring's pushing, measured with the pump and the loaded filter at 10 MHz (bench ``model``), and row ripple_run, a transistor run of the clock path with the pump, the filter and the ripple at every corner (bench ``ripple``). The run without the stray capacitor is not built.
+     - Both filter capacitors have their metal3 plate on vdd, and 25 fF from vctrl to vss stands in the schematic for the layout's stray capacitance. The pump's rework (R28, R29) put the fast clamp's gate, the hold amplifier's 32 sinks and the hold capacitor's switch on vctrl, which held it toward vss (4.9% of a 10 MHz ripple unfollowed at slow against 2.2% before, row ripple_run 80.64 ps). The clamp tap's capacitor now returns to vdd, the clamp pairs are smaller at the same W/L, and the sinks join vctrl through one switch that conducts only while preset is high.
+     - The supply_jitter row from the ring's pushing, measured with the pump and the loaded filter at 10 MHz (bench ``model``), and row ripple_run, a transistor run of the clock path with the pump, the filter and the ripple at every corner (bench ``ripple``). The run without the stray capacitor is not built. After the mend of the pump's vctrl loads, ``make ripple`` gives 55.28 ps at slow and 71.38 ps at ss, 1.71 V, −40 °C (schematic, doc/attempts/ripple_after_pump.md).
    * - R5
      - The ring swings from vdd down to vctrl, which puts the divider's transconductors in triode for over half of every cycle.
      - medium
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R21
      - The clean-clone CI runs took 92 to 99 minutes of the 120 allowed, the whole transistor loop started 33 to 44 minutes in, the clock-path sweep ran sixteen times, and the divider bench paid the divider's start twice in the reversed input order.
      - medium
-     - The locked rows start the whole loop first, then the settling runs, the model, tuning, the divider and the feedback divider, and the project's own rows follow longest first. Bench ``temperature`` runs the eight bands at the preset and the window's fast end instead of the whole sweep. Bench ``qdiv`` starts each order with the swap that the detector calls for. Bench ``model`` runs the ring's noise at typical only, where the jitter row is judged, and bench ``pump`` runs only the static sweep that its row reads. Benches ``settle`` and ``loop`` run the ring table, the pump and the filter, and no noise or pushing.
+     - The locked rows start the whole loop first, then the settling runs, the model, tuning, the divider and the feedback divider, and the project's own rows follow longest first. Bench ``temperature`` runs the eight bands at the preset and the window's fast end instead of the whole sweep. Bench ``qdiv`` starts each order with the swap that the detector calls for. Bench ``model`` runs the ring's noise at typical only, where the jitter row is judged, and bench ``pump`` runs only the static sweep that its row reads. Benches ``settle`` and ``loop`` run the ring table, the pump and the filter, and no noise or pushing. After the cold crossing's runs came in, bench ``monitor`` reads five errors in 4° steps, bench ``sensitivity`` sweeps only the bands that the search picks and starts each drive search from the last frequency's result, bench ``temperature`` fits its windows to the ring's measured speed at the other extreme, the divider's drive comes from one ring run that stops at the picked band, the pump's preset and taps run apart from its static currents, and each ring table window holds two periods of its own band.
      - .ci/run prints each bench's wall and CPU seconds and the CPU time of the whole run. Its clean-clone run of commit e108de2 took 31.3 minutes and 194 CPU-minutes (specification rows 25.1 minutes, faults 5.3), with every figure of the specification's rows unchanged against a sign-off run of commit 85a71e6 but the I/Q error, 1.8586° against 1.8603° (doc/failures.md, "Sign-off time, third try"). The 30-minute aim is still missed, because the whole transistor loop (1377 CPU seconds) bounds the specification rows and the faults follow it. The clean-clone .ci/run of commit 8c0abc1, with the monitor's eight runs and the divider path's three inside the sign-off, took 56.1 minutes and 371.5 CPU-minutes (specification rows 48.9 minutes, faults 5.9).
    * - R22
      - At ss, 1.71 V and −40 °C the pump's trim steps are 50.2% off against 2%. pbias sits near 0.395 V, below what the lone PMOS pass can hand to each source segment's gate, so the down current steps about 5% a code.

@@ -104,7 +104,7 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 
 - **Settling oscillator.** The settling run's first behavioural oscillator, XSPICE d_osc behind a dac_bridge, drifted from its own phase by about 0.3% of a cycle per cycle while vctrl moved, so the settling run under-reacted and differed from the model by 13 to 18.6% of the step. The analog square model stays within 1 ps of an exact phase integrator and brings the difference to 6.4 to 6.8%.
 - **In-lock refinement.** At slow the ring runs 0.75% fast 40 ns after enable and settles near 120 ns, so a vctrl preset refined from an early plateau left the in-lock run 250 ps a cycle off lock. The refinement now reads its first plateau after 150 ns.
-- **Ring table windows.** After the band range widened to over four to one, the ring table's windows, set in periods of the fastest point, held less than one period of band 0 at the window's slow end, and bench model stopped with no figure. Two more probe plateaus read band 0 at both window ends, and each level's window now holds two periods of band 0 there.
+- **Ring table windows.** After the band range widened to over four to one, the ring table's windows, set in periods of the fastest point, held less than one period of band 0 at the window's slow end, and bench model stopped with no figure. Two more probe plateaus read band 0 at both window ends, and each level's window then held two periods of band 0 there. Each window now holds two periods of its own band, from an estimate of the band's frequency that takes half the rise above band 0 seen at every corner and crossing (see "Sign-off time, fourth try").
 - **Tuning at the other temperature.** The cold-band run at slow jumped from the window's slow end to its fast end, and the new buffers' coupled inverters took over 10 ns to settle, so the divided output read 2259 ps against the ring's 2278 ps and band 7 at 0.45 V counted as undivided. The other-temperature runs now step through the levels from the slow end to the fast end only, so vctrl only falls between plateaus, and each point settles for 10 ns.
 - **Sign check in lock.** The in-lock run judged each correction against the sign of the reference offset applied in that cycle. With the ring's higher gain the loop took back 68% of the 500 ps offset within five cycles at slow and its last error crossed zero (+24.7 ps against an offset of −500 ps), so a correct 0.08 mV move counted as a wrong sign. Each correction is now judged against the phase error measured at its reference edge, and an error within 5 ps of zero is not judged.
 - **Ripple run drift.** At slow the clock path's edges still drift by 34 ps peak to peak over the ripple run's window as the start settles, which a straight-line fit leaves in the interval error, so the run read 92 ps against the 54 ps that the ring's pushing (58.9 MHz/V) implies. The same run without ripple now serves as the reference, edge by edge, and the figure is 63 ps.
@@ -123,6 +123,8 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Ring-alone period at sf, 1.71 V, −40 °C.** Bench refstop stopped in its 90 ns ring-alone run, because at 292 MHz the last 10 ns held only two edges. It now reads the last four periods, or runs longer.
 - **Clamp at low supply, open.** The clamp tap is 74/120 of vdd while the window's slow end is vdd − 0.75 V, so at 1.71 V the tap sits 94.5 mV past the slow end, and after a reference stop the ring stalls at ss and sf at 1.71 V and −40 °C (both R and C levels at ss). Listed under `crossings` in signoff/pending.
 - **Trim table at the crossings, fixed.** The trim table per band gives 2.2 to 3.4 MHz of bandwidth and 44 to 45° of phase margin at the cold crossings with slow NMOS, and 0.69 to 0.91 MHz at trim 0 at fs and ff at 1.71 V and 125 °C (805 MHz/V of ring gain and 18.7 µA of pump current at fs there). Listed under `crossings` and `cold_crossing_loop` in signoff/pending.
+- **Sign-off time, fourth try.** The clean-clone .ci/run of commit a826d42 took 92.4 minutes and 650.9 CPU-minutes, over the 75 minutes that CI must keep to. The cold crossing's runs, the crossings' model runs, bench drift and the pump's larger decks had added about 250 CPU-minutes since commit 8c0abc1, and the sign-off queued the project's own rows in the order of the file, so the settling run at the cold crossing started 54 minutes in and the monitor path 62 to 65 minutes in, and they ran alone for the last nine minutes. The project's own rows now start longest bench first. Bench monitor reads five errors (0, ±4 and ±8°) instead of nine, after one reset cycle instead of four: in each of the eight runs of that CI the worst of the nine readings equalled the worst of its first three, and the five readings at slow give 0.5° as before. Bench sensitivity runs every band at the preset and sweeps only the bands that the search picks, and starts each frequency's drive search from the last frequency's result (slow and sf_cold gave the bisection's margin within 0.002 dB in about half the time points). Bench temperature fits its windows at the other extreme to the measured speed of the ring there (lock points within 0.6 mV). The divider's drive comes from one ring run that climbs the bands and stops at the band that the search picks (every I/Q error at slow within 0.018° of that CI). The pump's preset, taps and clamps run in a deck apart from its static currents, since gmin stepping on every point of a deck with two pumps cost 0.75 s a point against 0.30 s (63.7 against 23.2 CPU seconds at slow, every record within 2 ppm), and each ring table window holds two periods of its own band (7% fewer time points, every point within 0.07%).
+- **Ring run past a stop.** The ring run that finds the divider's drive pauses at the end of each band's plateau to read its period, and in a trial of it a `stop when time = X` was stepped over by rounding at 131.5 ns, so the run went on without the read. Its stops now wait for `time > X`, and the bench fails where the run did not pause at the end of its last plateau. The divider run of bench qdiv keeps its `time = X` stops, which the same rounding could step over with the skew left unchanged, so the bench now fails unless that run paused at all six of them.
 
 ## Pump unit, trim law and gain taps
 

@@ -157,6 +157,14 @@ The controller now picks the trim from the ring's gain that it counts at two tap
 
 The bandwidth and phase margin hold at every crossing run. The supply jitter at the cold crossings now exceeds the 80 ps that the sign-off corners must meet, because the ring's pushing with the pump attached rose from about 65 to 92 MHz/V there and the lower bandwidth follows less of it. No row reads the supply jitter at a crossing, and signoff/pending lists it under `crossings`. The CPU figures come from runs that shared the machine with seven others.
 
+The pump's rework had put devices on vctrl that held it toward vss, and their mend (doc/failures.md, "Supply ripple after the pump's rework") brought the pushing back down. In the clean-clone .ci/run of commit b2513fc (schematic blocks, divider extracted) bench model gives these figures at the three crossings of signoff/crossings.toml. Bench model did not run at ss, 1.71 V, −40 °C in that run, and bench ripple's transistor run of the clock path there gives 71.4 ps against 80.
+
+| Crossing | Least bandwidth (MHz) | Greatest bandwidth (MHz) | Least phase margin (deg) | Supply jitter (ps pk-pk) | Ring pushing (MHz/V) | CPU (s) |
+|---|---|---|---|---|---|---|
+| sf_cold | 1.36 | 1.58 | 59.7 | 60.5 | 66.7 | 929 |
+| fs_hot | 1.38 | 1.49 | 60.9 | 53.3 | 58.7 | 638 |
+| ff_hot | 1.32 | 1.55 | 60.6 | 47.1 | 51.9 | 541 |
+
 ## Cold crossing
 
 The first column is the circuits of commit 46776a9, the second those of commit 46da163 (doc/failures.md gives each change). The rows of the second column that CI reads agree with its clean-clone run of commit 46da163 within 0.2 MHz.

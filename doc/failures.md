@@ -123,7 +123,7 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Ring-alone period at sf, 1.71 V, −40 °C.** Bench refstop stopped in its 90 ns ring-alone run, because at 292 MHz the last 10 ns held only two edges. It now reads the last four periods, or runs longer.
 - **Clamp at low supply, open.** The clamp tap is 74/120 of vdd while the window's slow end is vdd − 0.75 V, so at 1.71 V the tap sits 94.5 mV past the slow end, and after a reference stop the ring stalls at ss and sf at 1.71 V and −40 °C (both R and C levels at ss). Listed under `crossings` in signoff/pending.
 - **Trim table at the crossings, fixed.** The trim table per band gives 2.2 to 3.4 MHz of bandwidth and 44 to 45° of phase margin at the cold crossings with slow NMOS, and 0.69 to 0.91 MHz at trim 0 at fs and ff at 1.71 V and 125 °C (805 MHz/V of ring gain and 18.7 µA of pump current at fs there). Listed under `crossings` and `cold_crossing_loop` in signoff/pending.
-- **Sign-off time, fourth try.** The clean-clone .ci/run of commit a826d42 took 92.4 minutes and 650.9 CPU-minutes, over the 75 minutes that CI must keep to. The cold crossing's runs, the crossings' model runs, bench drift and the pump's larger decks had added about 250 CPU-minutes since commit 8c0abc1, and the sign-off queued the project's own rows in the order of the file, so the settling run at the cold crossing started 54 minutes in and the monitor path 62 to 65 minutes in, and they ran alone for the last nine minutes. The project's own rows now start longest bench first. Bench monitor reads five errors (0, ±4 and ±8°) instead of nine, after one reset cycle instead of four: in each of the eight runs of that CI the worst of the nine readings equalled the worst of its first three, and the five readings at slow give 0.5° as before. Bench sensitivity runs every band at the preset and sweeps only the bands that the search picks, and starts each frequency's drive search from the last frequency's result (slow and sf_cold gave the bisection's margin within 0.002 dB in about half the time points). Bench temperature fits its windows at the other extreme to the measured speed of the ring there (lock points within 0.6 mV). The divider's drive comes from one ring run that climbs the bands and stops at the band that the search picks (every I/Q error at slow within 0.018° of that CI). The pump's preset, taps and clamps run in a deck apart from its static currents, since gmin stepping on every point of a deck with two pumps cost 0.75 s a point against 0.30 s (63.7 against 23.2 CPU seconds at slow, every record within 2 ppm), and each ring table window holds two periods of its own band (7% fewer time points, every point within 0.07%).
+- **Sign-off time, fourth try.** The clean-clone .ci/run of commit a826d42 took 92.4 minutes and 650.9 CPU-minutes, over the 75 minutes that CI must keep to. The cold crossing's runs, the crossings' model runs, bench drift and the pump's larger decks had added about 250 CPU-minutes since commit 8c0abc1, and the sign-off queued the project's own rows in the order of the file, so the settling run at the cold crossing started 54 minutes in and the monitor path 62 to 65 minutes in, and they ran alone for the last nine minutes. The project's own rows now start longest bench first. Bench monitor reads five errors (0, ±4 and ±8°) instead of nine, after one reset cycle instead of four: in each of the eight runs of that CI the worst of the nine readings equalled the worst of its first three, and the five readings at slow give 0.5° as before. Bench sensitivity runs every band at the preset and sweeps only the bands that the search picks, and starts each frequency's drive search from the last frequency's result (slow and sf_cold gave the bisection's margin within 0.002 dB in about half the time points). Bench temperature fits its windows at the other extreme to the measured speed of the ring there (lock points within 0.6 mV). The divider's drive comes from one ring run that climbs the bands and stops at the band that the search picks (every I/Q error at slow within 0.018° of that CI). The pump's preset, taps and clamps run in a deck apart from its static currents, since gmin stepping on every point of a deck with two pumps cost 0.75 s a point against 0.30 s (63.7 against 23.2 CPU seconds at slow, every record within 2 ppm), and each ring table window holds two periods of its own band (7% fewer time points, every point within 0.07%). Not fixed: the clean-clone .ci/run of commit b2513fc, with these cuts, took 80.8 minutes and 584.8 CPU-minutes. The project's own rows started 38.5 minutes in and kept all eight cores busy until 68 minutes, the settling run at the cold crossing ending last at 70.1, and the faults then took 8.9 minutes on a machine mostly idle, because the trim fault reruns bench model at three corners. Bench settle (6238 CPU seconds over four runs, 619 to 911 of each in the run of ten transistor cycles and 434 to 537 in the block runs) and bench qdiv (3223 over 60 runs) are now the largest parts.
 - **Ring run past a stop.** The ring run that finds the divider's drive pauses at the end of each band's plateau to read its period, and in a trial of it a `stop when time = X` was stepped over by rounding at 131.5 ns, so the run went on without the read. Its stops now wait for `time > X`, and the bench fails where the run did not pause at the end of its last plateau. The divider run of bench qdiv keeps its `time = X` stops, which the same rounding could step over with the skew left unchanged, so the bench now fails unless that run paused at all six of them.
 
 ## Pump unit, trim law and gain taps
@@ -136,4 +136,4 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Pump trim steps at the window's slow end, hot, open.** At ff, 1.89 V, 125 °C (`make pump CORNER=fast AT="temp=125"`), which is neither a sign-off corner nor a crossing, the trim steps miss 2% at vctrl = 0.45 V only (4.21%, against 2.06% for the previous pump there). The low clamp, whose tap is 40.5 mV below the window there, sources 0.82 µA into vctrl at 0.45 V (operating point of the bench's static deck), which raises the up current and lowers the down current of every code by the same amount, and the smaller unit of 4.3 µA makes that a larger share. The clamp is not changed here.
 - **Pump noise from the constant-gm unit.** With the cells' gate on the diode itself, the noise of the diode, its copy and the constant-gm loop's small devices reached the output fifteen times over, and the pump's share of the jitter at typical rose from 8.6 to 18.8 ps (20.8 ps in all, against 15). An RC of about 500 kΩ and 1.8 pF between the diode and the cells' gates cut the pump's output noise at 1 MHz from 53.9 to 19.7 pA/√Hz in the pump noise deck at typical, and bench model at typical gives 11.4 ps (model estimate, schematic).
 - **Static offset at the cold crossing, open.** The detector and pump leave a net charge on vctrl in a cycle of coincident edges that grows with the number of conducting cells, while the unit that follows the ring's gain is lowest at ss, 1.71 V, −40 °C (2.0 µA). There the loop settles 141 ps from coincidence, bench settle reads 144.4 ps against 100 and two corrections of the wrong sign, and the sign-off corners read 49 to 75 ps (64.5 ps at the cold crossing and 32 to 52 ps at the corners with the previous pump). doc/attempts/cold_crossing_offset.md records three attempts, and the rows stand in signoff/pending.
-- **Supply ripple after the pump's rework.** The clean-clone CI run of commit a826d42 missed row ripple_run at slow (80.64 ps against 80) and at ss, 1.71 V, −40 °C (103.68 ps), with 77.69 ps at typical and 71.29 ps at fast, because vctrl missed 4.9% and 4.2% of the 10 MHz ripple at slow and at the cold crossing, against 2.2% and 2.1% with the pump before its rework. An AC run of the bench's own deck, with a sense source in each of the pump's vctrl terminals, found the reworked devices that held vctrl toward vss: the fast clamp's 32 µm vctrl gate, whose source followed a tap filtered to vss, the 32 drains of the hold amplifier's sinks, and the hold capacitor's 16 µm NMOS switch. The tap's 1 pF now returns to vdd, the fast pair is 16/0.25 µm and the slow high clamp's pair 2/0.5 µm (the same W/L each), the sinks join vctrl through one switch that conducts only while preset is high, and the hold switch and the slow clamp's output put vctrl on shared inner drains. Bench ripple now gives 55.28 ps at slow, 71.38 ps at the cold crossing, 55.21 ps at typical and 53.88 ps at fast (schematic). Bench pump at slow, at fast and at the cold crossing meets its rows, with the preset 2.9 and 1.4 mV higher and tap_settle at 0.447 mV at slow (0.434 before), and bench refstop at fast gives 321.13 MHz, 351.22 MHz and 25.1 mV. Bench model gives 45.16 ps of supply jitter at slow and 48.90 ps at typical (71.09 and 71.12 before), and at typical channel 13 moves from trim 5 to trim 4 (1.559 to 1.261 MHz), because its gain count of 80 to 82 sits at the edge between two trims. doc/attempts/ripple_after_pump.md lists the devices and the two attempts.
+- **Supply ripple after the pump's rework.** The clean-clone CI run of commit a826d42 missed row ripple_run at slow (80.64 ps against 80) and at ss, 1.71 V, −40 °C (103.68 ps), with 77.69 ps at typical and 71.29 ps at fast, because vctrl missed 4.9% and 4.2% of the 10 MHz ripple at slow and at the cold crossing, against 2.2% and 2.1% with the pump before its rework. An AC run of the bench's own deck, with a sense source in each of the pump's vctrl terminals, found the reworked devices that held vctrl toward vss: the fast clamp's 32 µm vctrl gate, whose source followed a tap filtered to vss, the 32 drains of the hold amplifier's sinks, and the hold capacitor's 16 µm NMOS switch. The tap's 1 pF now returns to vdd, the fast pair is 16/0.25 µm and the slow high clamp's pair 2/0.5 µm (the same W/L each), the sinks join vctrl through one switch that conducts only while preset is high, and the hold switch and the slow clamp's output put vctrl on shared inner drains. Bench ripple now gives 55.28 ps at slow, 71.38 ps at the cold crossing, 55.21 ps at typical and 53.88 ps at fast (schematic). Bench pump at slow, at fast and at the cold crossing meets its rows, with the preset 2.9 and 1.4 mV higher and tap_settle at 0.447 mV at slow (0.434 before), and bench refstop at fast gives 321.13 MHz, 351.22 MHz and 25.1 mV. Bench model gives 45.16 ps of supply jitter at slow and 48.90 ps at typical (71.09 and 71.12 before), and at typical channel 13 moves from trim 5 to trim 4 (1.559 to 1.261 MHz), because its gain count of 80 to 82 sits at the edge between two trims. doc/attempts/ripple_after_pump.md lists the devices and the two attempts. The clean-clone .ci/run of commit b2513fc gives the same four ripple figures and 48.8, 45.2 and 50.2 ps of supply jitter at typical, slow and fast.

@@ -132,6 +132,8 @@ The run of the controller of commit da4c3b7 (schematic, typical, run folder buil
 | Kick peak at start-up and at the restart | 0.805 V and 0.803 V |
 | First i_p edge and first feedback edge after the restart's div_en and fb_rstn | 21.3 ns and 28.1 ns |
 
+The run of commit 8f827a1 (schematic, typical, same folder), with the pump's tap pins held low through 1 kΩ, as the controller holds them outside its gain count, read the order right again (Q 90.1° after I, read 0, no read error), with the same supply figures, ring and output (492.53 and 246.27 MHz), the first i_p edge 21.1 ns after div_en and the first feedback edge 18.6 ns after fb_rstn, 20.8 and 20.0 ns after the restart, in 1528 CPU seconds.
+
 In the same run the first four i_p edges after div_en come about 2 ns apart, near the ring's period, and the output divides steadily from about 27 ns on. The model's start delay of 100 ns covers this and the 45 to 60 ns that the clock-path tuning runs show with the ring starting at the same time.
 
 ## Band search

@@ -165,6 +165,8 @@ The pump's rework had put devices on vctrl that held it toward vss, and their me
 | fs_hot | 1.38 | 1.49 | 60.9 | 53.3 | 58.7 | 638 |
 | ff_hot | 1.32 | 1.55 | 60.6 | 47.1 | 51.9 | 541 |
 
+The mended pump was also run at the crossings that bear on its hold loop and its vctrl loads, schematic, on the circuits of commit 55e950a (the pump of commit b2513fc). `make crossings CROSSINGS=ss-cold-rclow BENCHES=pump` gives 0.068 mV of tap settling (at most 0.5) and 165.83 mV of tap margin at ss, 1.71 V, −40 °C with R and C low, where the hold loop once oscillated. `make pump CORNER=slow` also runs the ss, 1.71 V, −40 °C rows (0.859% trim steps, 174.46 mV margin, 0.187 mV settling), and `make ripple` at typical and fast also ran tt and ff at 1.71 V, −40 °C (71.57 and 67.99 ps against 80). Bench refstop and bench ripple at sf and fs, and bench pump at the hot crossings, were not run on the mended pump.
+
 ## Cold crossing
 
 The first column is the circuits of commit 46776a9, the second those of commit 46da163 (doc/failures.md gives each change). The rows of the second column that CI reads agree with its clean-clone run of commit 46da163 within 0.2 MHz.

@@ -71,21 +71,37 @@ tuning_steps() {
 # first plateau gets 80 ns for the start, since the divider runs off half the ring until about 45 ns at typical
 # and past 58 ns at slow. A plateau never settles for less than three of its own periods, because at ss, 1.71 V
 # and -40 C the replica amplifier has only about 80 mV of headroom at the slow end, and band 0 there took 40 ns
-# to settle after the band change. Each window
-# holds 3 periods of its point's estimate, so at least one whole output period.
+# to settle after the band change. Each window holds 3 periods of its point's estimate, so at least one whole
+# output period. With --below-slow-end LONGEST the three own periods take at most LONGEST seconds below the
+# window's slow end, and with --first-band B the first level runs from the end nearer band B.
 tuning_schedule() {
-  local settle=$1
+  local longest=-1 first_band=7 settle
+  while [ "${1#--}" != "$1" ]; do
+    case "$1" in
+      --below-slow-end) longest=$2 ;;
+      --first-band) first_band=$2 ;;
+      *)
+        echo "bench: tuning_schedule has no option $1" >&2
+        exit 2
+        ;;
+    esac
+    shift 2
+  done
+  settle=$1
   shift
-  printf '%s\n' "$@" | tr ':' ' ' | sort -k2,2gr -k1,1n | awk -v change="$settle" '
+  printf '%s\n' "$@" | tr ':' ' ' | sort -k2,2gr -k1,1n | awk -v change="$settle" -v longest="$longest" \
+    -v current="$first_band" -v slow_end="$high" '
     { band[NR] = $1; level[NR] = $2; estimate[NR] = $3; points = NR }
     END {
-      t = 0; current = 7; first = 1
+      t = 0; first = 1
       while (first <= points) {
         for (last = first; last < points && level[last + 1] == level[first]; last++) {}
         if (current >= 4) { from = last; to = first; by = -1 } else { from = first; to = last; by = 1 }
         for (i = from; by * i <= by * to; i += by) {
           settle = (t == 0) ? 80e-9 : change
-          if (t > 0 && 3 / estimate[i] > settle) settle = 3 / estimate[i]
+          own = 3 / estimate[i]
+          if (longest >= 0 && level[i] < slow_end - 1e-6 && own > longest) own = longest
+          if (t > 0 && own > settle) settle = own
           window = 3 / estimate[i]
           printf "%d %s %.4e %.4e %.4e\n", band[i], level[i], t, t + settle, t + settle + window
           t += settle + window; current = band[i]
@@ -133,19 +149,91 @@ estimate() {
     printf "%.4e", 0.95 * exp((1 - x) * ((1 - y) * log(a) + y * log(c)) + x * ((1 - y) * log(d) + y * log(e))) }'
 }
 
-# Run every band at each of LEVELS, and any further band:vctrl points, in one run at the corner's temperature
-sweep_bands() {
-  local name=$1 levels=$2 band vctrl point points=()
-  shift 2
+# Print every band at each of LEVELS, and any further band:vctrl points, as "band:vctrl:estimate_hz"
+band_points() {
+  local levels=$1 band vctrl point
+  shift
   for band in 0 1 2 3 4 5 6 7; do
     for vctrl in $levels; do
-      points+=("$band:$vctrl:$(estimate "$band" "$vctrl")")
+      echo "$band:$vctrl:$(estimate "$band" "$vctrl")"
     done
   done
   for point in "$@"; do
-    points+=("$point:$(estimate "${point%%:*}" "${point#*:}")")
+    echo "$point:$(estimate "${point%%:*}" "${point#*:}")"
   done
+}
+
+# Run every band at each of LEVELS, and any further band:vctrl points, in one run at the corner's temperature
+sweep_bands() {
+  local name=$1 levels=$2 points
+  shift 2
+  mapfile -t points < <(band_points "$levels" "$@")
   tuning_schedule "$(awk -v u="$unit" 'BEGIN { print 5 * u }')" "${points[@]}" > "$SIGNOFF_DIR/$name.schedule"
   tuning_deck "$name" "$SIGNOFF_DIR/$name.schedule" "$step" "$SIGNOFF_TEMP"
   tuning_steps "$name" "$step"
+}
+
+# Run every band at each of LEVELS and any further points, with the window's slow end in a run of its own where
+# that saves time points
+# Below the slow end the three own periods of settling take at most 5 ns, which a band change needs at fs and ff,
+# 1.71 V, 125 C (5 periods of the fastest point are only 3.3 ns there). With each window moved to that shorter
+# settling in the waveforms of the clean-clone run of commit b2513fc, every figure of the rows moved by under 0.1%
+# and channel_reach_margin_mv by under 1 mV (typical, slow, fast, ss at 1.71 V and -40 C, sf_cold, fs_hot, ff_hot).
+# A run at slow moved fout_high_mhz by 0.004% and channel_reach_margin_mv by 0.04 mV.
+# The slow end can run at 51 steps a cycle of band 7 there, as the probe measured it, beside the other plateaus at
+# the step of the fastest point. It costs a second start of 80 ns, so the two runs are taken only where their time
+# points, counted from the schedules, are at least a tenth fewer than one run's. At 51 steps a cycle the ring reads
+# a little low, as the fastest point of every run already does. Against one run, the slow end's ring read 0.19%
+# (band 0) to 0.54% (band 7) lower at ss, 1.71 V, -40 C and 0.06% to 0.19% lower at fast, which lowered
+# fout_low_mhz, away from its limit, by 0.35% and 0.13%.
+sweep_window() {
+  local name=$1 levels=$2 points slow_points=() other_points=() point settle slow_step one two slow_pid other_pid failed=0
+  shift 2
+  settle=$(awk -v u="$unit" 'BEGIN { print 5 * u }')
+  mapfile -t points < <(band_points "$levels" "$@")
+  tuning_schedule --below-slow-end 5e-9 "$settle" "${points[@]}" > "$SIGNOFF_DIR/${name}_one.schedule"
+  for point in "${points[@]}"; do
+    if awk -v v="$(echo "$point" | cut -d: -f2)" -v h="$high" 'BEGIN { exit !(v >= h - 1e-6) }'; then
+      slow_points+=("$point")
+    else
+      other_points+=("$point")
+    fi
+  done
+  slow_step=$(awk -v f="$fast_high" 'BEGIN { printf "%.3e", 1 / (51 * f) }')
+
+  # Count the time points of one run and of two
+  if [ ${#slow_points[@]} -gt 0 ] && [ ${#other_points[@]} -gt 0 ]; then
+    tuning_schedule "$settle" "${slow_points[@]}" > "$SIGNOFF_DIR/${name}_slow.schedule"
+    tuning_schedule --below-slow-end 5e-9 --first-band "$(awk 'END { print $1 }' "$SIGNOFF_DIR/${name}_slow.schedule")" \
+      "$settle" "${other_points[@]}" > "$SIGNOFF_DIR/${name}_fast.schedule"
+    one=$(awk -v s="$step" 'END { printf "%d", $5 / s }' "$SIGNOFF_DIR/${name}_one.schedule")
+    two=$(awk -v s="$step" -v slow="$slow_step" 'NR == FNR { end = $5; next } { fast = $5 }
+      END { printf "%d", end / slow + fast / s }' "$SIGNOFF_DIR/${name}_slow.schedule" "$SIGNOFF_DIR/${name}_fast.schedule")
+    echo "bench: $name takes about $one time points in one run and $two in two" >&2
+  else
+    one=0 two=1
+  fi
+  if [ $((10 * two)) -ge $((9 * one)) ]; then
+    mv "$SIGNOFF_DIR/${name}_one.schedule" "$SIGNOFF_DIR/$name.schedule"
+    tuning_deck "$name" "$SIGNOFF_DIR/$name.schedule" "$step" "$SIGNOFF_TEMP"
+    tuning_steps "$name" "$step"
+    echo "${name}_runs = 1"
+    return 0
+  fi
+
+  # Run the slow end and the other plateaus side by side, each as its own ngspice process
+  (tuning_deck "${name}_slow" "$SIGNOFF_DIR/${name}_slow.schedule" "$slow_step" "$SIGNOFF_TEMP"
+    tuning_steps "${name}_slow" "$slow_step") &
+  slow_pid=$!
+  (tuning_deck "${name}_fast" "$SIGNOFF_DIR/${name}_fast.schedule" "$step" "$SIGNOFF_TEMP"
+    tuning_steps "${name}_fast" "$step") &
+  other_pid=$!
+  wait "$slow_pid" || failed=1
+  wait "$other_pid" || failed=1
+  if [ "$failed" -ne 0 ]; then
+    echo "bench: a run of $name failed" >&2
+    exit 1
+  fi
+  sort -k1,1n -k2,2g "$SIGNOFF_DIR/${name}_slow.table" "$SIGNOFF_DIR/${name}_fast.table" > "$SIGNOFF_DIR/$name.table"
+  echo "${name}_runs = 2"
 }

@@ -21,7 +21,7 @@ probe_table
 
 # Sweep every band at the six window points, the preset and band 7 at the top point (bench tuning)
 if [ "$mode" = tuning ]; then
-  sweep_bands tuning "$grid $preset" "7:$top"
+  sweep_window tuning "$grid $preset" "7:$top"
 
   # Split off band 7 at the top point
   table=$SIGNOFF_DIR/tuning.grid

@@ -607,15 +607,28 @@ loop_run() {
 # The ring's noise runs only at typical, the one corner whose jitter row is judged. The pushing feeds the supply
 # jitter row, which every corner judges.
 model_run() {
-  local analysis name jitter=(--noise "$SIGNOFF_DIR/noise.table") figures=(jitter_ps)
+  local analysis name jitter=(--noise "$SIGNOFF_DIR/noise.table") figures=(jitter_ps) noise_job=
+  rm -f "$params.noise" "$params.pushing"
+
+  # Run the noise decks beside the pushing run, since they share nothing but the band and lock point
   if [ "$SIGNOFF_CORNER" = typical ]; then
-    measure_ring_noise "$params" "$band" "$vctrl_lock"
+    measure_ring_noise "$params.noise" "$band" "$vctrl_lock" > "$SIGNOFF_DIR/ring_noise.figures" &
+    noise_job=$!
   else
     echo "bench: no ring noise at $SIGNOFF_CORNER, since the jitter row is judged at typical only" >&2
     jitter=(--no-jitter)
     figures=()
+    : > "$params.noise"
   fi
-  measure_ring_pushing "$params" "$band" "$vctrl_lock"
+  measure_ring_pushing "$params.pushing" "$band" "$vctrl_lock" "$ring_target"
+  if [ -n "$noise_job" ]; then
+    if ! wait "$noise_job"; then
+      echo "bench: the ring noise measurement failed" >&2
+      exit 1
+    fi
+    cat "$SIGNOFF_DIR/ring_noise.figures"
+  fi
+  cat "$params.noise" "$params.pushing" >> "$params"
   mark_cpu noise
   # Give the corner's own temperature, since a crossing runs a named corner at another one
   analysis=$(run_model analyse "$params" --temp "$SIGNOFF_TEMP" "${jitter[@]}")

@@ -472,17 +472,18 @@ idle_pump_elements() {
   echo ".ic v(vctrl)=$start v(xfilter.zero)=$start"
 }
 
-# Supply pushing of the ring at 10 MHz, with the idle pump and the loop filter on vctrl
+# Supply pushing of the ring at 10 MHz, with the idle pump and the loop filter on vctrl, where the clock path runs at
+# RING_HZ
 # Logic-high controls are taken from the rippling vdd through their source resistance, as a gate on the same supply
 # would drive them. Device bypass stays off, because vctrl is a high-impedance node.
 measure_ring_pushing() {
-  local params=$1 band=$2 vctrl=$3 ripple=0.02 frequency=10e6 stimulus=$SIGNOFF_DIR/ring_pushing_stimulus.sp
-  local period step start=80e-9 stop=290e-9 reference amplitude centre samples periods
+  local params=$1 band=$2 vctrl=$3 ring_hz=$4 ripple=0.02 frequency=10e6 stimulus=$SIGNOFF_DIR/ring_pushing_stimulus.sp
+  local step start=80e-9 stop=285e-9 reference amplitude centre samples periods
   echo "bench: ring pushing at band $band, vctrl $vctrl V" >&2
-  period=$(ring_alone_period "$band" "$vctrl" 50e-9) || exit 1
 
-  # Take 52 steps a cycle of the ring alone, which runs a few percent faster than the clock path
-  step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 52 }')
+  # Take 52 steps a cycle of the clock path at the lock point
+  # The fit fails where the ring runs faster than 50 steps a cycle, so a lock point far off RING_HZ stops the bench.
+  step=$(awk -v f="$ring_hz" 'BEGIN { printf "%.4e", 1 / (52 * f) }')
 
   ripple_stimulus "$stimulus" "$band" "$ripple" "$frequency"
 
@@ -512,7 +513,9 @@ measure_ring_pushing() {
   ring_cpu ring_pushing
 
   # Fit the period-by-period frequency from 80 ns to a constant, a drift and the ripple tone
-  # Before 80 ns the ring is still settling from its start, which a fit from 60 ns reads as 3% less pushing.
+  # Before 80 ns vctrl still recovers from the ring's start, which a fit from 60 ns to 270 ns reads as 30, 20 and 11%
+  # less pushing at slow, typical and fast (the clean-clone CI run's decks). The fit needs two periods of the tone,
+  # which the run holds from 80 to 285 ns. Ending at 290 ns read at most 0.2% more pushing on the same decks.
   local fit
   fit=$("$measure" ring_pushing "$SIGNOFF_DIR/ring_pushing.dat" ring_diff --threshold 0 --from "$start" \
     --middle "$(awk -v a="$start" -v b="$stop" 'BEGIN { print (a + b) / 2 }')" --tone "$frequency" --step "$step") || {

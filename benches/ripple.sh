@@ -12,8 +12,25 @@ target=$(awk -v n=$ratio -v f=$fref 'BEGIN { printf "%.6e", 2 * n * f }')
 preset=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v * 5 / 12 }')
 echo "bench: ripple run at $SIGNOFF_CORNER for a $target Hz ring" >&2
 
-# Run every band at the pump's preset, upward from band 0, and apply the controller's search rule
-# Band changes settle within 8 ns at every corner, and each window holds three periods of band 0.
+# Start a clock-path deck with the corner, the netlists, OPTIONS, the STIMULUS file and ELEMENTS, up to the control
+# section's SAVE line
+clock_deck_start() {
+  local title=$1 options=$2 stimulus=$3 elements=$4 save=$5
+  echo "* $title at $SIGNOFF_CORNER"
+  printf '.include "%s"\n' "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/circuits/lanepll.spice"
+  echo ".options $options"
+  echo ".include \"$stimulus\""
+  if [ -n "$elements" ]; then
+    printf '%s\n' "$elements"
+  fi
+  printf '%s\n' .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "save $save"
+}
+
+# Climb the bands at the pump's preset, upward from band 0, and apply the controller's search rule
+# Band changes settle within 8 ns at every corner, and each window holds three periods of band 0. The run pauses at
+# the end of each plateau and ends after the first band whose first period in its window runs 0.5% above the target,
+# since the search never looks past that band. The margin covers the difference between that one period and the
+# window's mean frequency, which the search then uses, and the bench fails where the mean falls short.
 schedule=$SIGNOFF_DIR/search.schedule
 awk -v preset="$preset" 'BEGIN {
   t = 0
@@ -22,9 +39,66 @@ awk -v preset="$preset" 'BEGIN {
     printf "%d %s %.4e %.4e %.4e\n", band, preset, t, t + settle, t + settle + 6e-9
     t += settle + 6e-9
   }
-}' > "$schedule"
-ring_plateau_deck search "$schedule" "$(awk 'END { printf "%.4e", $5 }' "$schedule")" 18p
+}' > "$SIGNOFF_DIR/climb.schedule"
+plateau_stimulus "$SIGNOFF_DIR/climb.schedule" "$SIGNOFF_DIR/search_stimulus.sp"
+{
+  clock_deck_start "Band climb on the clock path" "method=trap klu bypass=1" "$SIGNOFF_DIR/search_stimulus.sp" "" \
+    "v(xdut.p0) v(xdut.n0) v(vctrl)"
+
+  # Pause at the end of every plateau but the last, and go on while the band stays below the target
+  # A stop when time equals a value can be stepped over by rounding, so each stop waits for a time past its value.
+  echo "let climbing = 1"
+  echo "let last = 0"
+  while read -r climb_band climb_vctrl climb_start climb_from climb_end; do
+    if [ "$climb_band" -eq 7 ]; then
+      echo "if climbing"
+      echo "delete all"
+      echo "resume"
+      echo "let last = 7"
+      echo "end"
+      break
+    fi
+    echo "if climbing"
+    echo "delete all"
+    echo "stop when time > $climb_end"
+    if [ "$climb_band" -eq 0 ]; then
+      echo "tran 18p $(awk 'END { printf "%.4e", $5 }' "$SIGNOFF_DIR/climb.schedule") 0 18p"
+    else
+      echo "resume"
+    fi
+    echo "let last = $climb_band"
+    echo "meas tran climb_first_$climb_band when v(xdut.p0)=v(xdut.n0) rise=1 from=$climb_from"
+    echo "meas tran climb_second_$climb_band when v(xdut.p0)=v(xdut.n0) rise=2 from=$climb_from"
+    echo "let climb_hz = 1 / (climb_second_$climb_band - climb_first_$climb_band)"
+    echo "echo climb_plateau $climb_band \$&climb_hz"
+    echo "if climb_hz >= $(awk -v t="$target" 'BEGIN { printf "%.6e", 1.005 * t }')"
+    echo "let climbing = 0"
+    echo "end"
+    echo "end"
+  done < "$SIGNOFF_DIR/climb.schedule"
+  echo "rusage all"
+  echo "echo climb_last \$&last"
+  echo "let ring_diff = v(xdut.p0) - v(xdut.n0)"
+  echo "wrdata $SIGNOFF_DIR/search.dat ring_diff v(vctrl)"
+  echo ".endc"
+  echo ".end"
+} > "$SIGNOFF_DIR/search.sp"
+run_deck "$SIGNOFF_DIR/search.sp"
+ring_cpu search
+
+# Measure the plateaus that the climb ran
+last=$(awk '$1 == "climb_last" { printf "%d", $2 }' "$SIGNOFF_DIR/search.log")
+if [ -z "$last" ]; then
+  echo "bench: search.log does not say where the climb ended" >&2
+  exit 1
+fi
+head -n $((last + 1)) "$SIGNOFF_DIR/climb.schedule" > "$schedule"
 ring_plateau_frequencies "$SIGNOFF_DIR/search.dat" "$schedule" "$SIGNOFF_DIR/search.table"
+if [ "$last" -lt 7 ] && ! awk -v t="$target" 'END { exit !($3 >= t) }' "$SIGNOFF_DIR/search.table"; then
+  echo "bench: the climb ended at band $last, whose plateau runs below $target Hz" >&2
+  exit 1
+fi
+echo "bench: the climb ran bands 0 to $last" >&2
 search=$("$measure" searchband "$SIGNOFF_DIR/search.table" --target "$target") || exit 1
 band=$(figure band "$search")
 band_freq=$(figure band_freq_hz "$search")
@@ -57,19 +131,8 @@ ripple_run() {
   local name=$1 amplitude=$2 stop=$3 stimulus=$SIGNOFF_DIR/$1_stimulus.sp
   ripple_stimulus "$stimulus" "$band" "$amplitude" "$tone"
   {
-    echo "* Clock path with supply ripple at $SIGNOFF_CORNER"
-    echo ".include \"$SIGNOFF_HEADER\""
-    echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".include \"$root/circuits/lanepll.spice\""
-    echo ".options method=trap klu"
-    echo ".include \"$stimulus\""
-    idle_pump_elements "$vctrl"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "set numdgt=12"
-    echo "save v(xdut.p0) v(xdut.n0) v(i_p) v(i_n) v(vctrl) v(vdd)"
+    clock_deck_start "Clock path with supply ripple" "method=trap klu" "$stimulus" "$(idle_pump_elements "$vctrl")" \
+      "v(xdut.p0) v(xdut.n0) v(i_p) v(i_n) v(vctrl) v(vdd)"
     echo "tran $step $stop 0 $step"
     echo "rusage all"
     echo "let ring_diff = v(xdut.p0) - v(xdut.n0)"

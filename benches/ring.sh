@@ -483,6 +483,9 @@ measure_ring_pushing() {
 
   # Take 52 steps a cycle of the clock path at the lock point
   # The fit fails where the ring runs faster than 50 steps a cycle, so a lock point far off RING_HZ stops the bench.
+  # Against 52 steps of the ring alone, which runs 7 to 10% faster there, and an end at 290 ns, this reads 0.6% less
+  # pushing at slow and 0.2% more at typical, takes 7 to 8% fewer time points and 5% less CPU (slow, both decks run
+  # side by side), and needs no run of the ring alone.
   step=$(awk -v f="$ring_hz" 'BEGIN { printf "%.4e", 1 / (52 * f) }')
 
   ripple_stimulus "$stimulus" "$band" "$ripple" "$frequency"

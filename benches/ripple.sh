@@ -30,10 +30,10 @@ clock_deck_start() {
 # Band changes settle within 8 ns at every corner, and each window holds three periods of band 0. The run pauses at
 # the end of each plateau and ends after the first band whose first period in its window runs 0.5% above the target,
 # since the search never looks past that band. The margin covers the difference between that one period and the
-# window's mean frequency, which the search then uses, and the bench fails where the mean falls short. At fast the
-# climb ran bands 0 and 1 and left every figure as it was. At slow the pauses moved band 7's frequency by 0.011%,
-# which moved the lock point by 0.1 mV and the interval error from 55.28 to 55.95 ps, and at ss, 1.71 V and -40 C
-# they left every figure as it was.
+# window's mean frequency, which the search then uses, and the bench fails where the mean falls short. At fast and
+# typical the climb ran bands 0 and 1 and bands 0 to 4 and left every figure as it was. At slow the pauses moved band
+# 7's frequency by 0.011%, which moved the lock point by 0.1 mV and the interval error from 55.28 to 55.95 ps, and at
+# ss, 1.71 V and -40 C they left every figure as it was.
 schedule=$SIGNOFF_DIR/search.schedule
 awk -v preset="$preset" 'BEGIN {
   t = 0

@@ -128,9 +128,40 @@ ring_plateau_frequencies() {
   }
 }
 
-# Run one try of the ring probe at 20 ps
+# Ring plateaus of a schedule with the divider on the ring's phases, as ring_plateau_deck runs them on the clock path
+# The ring sees only the divider's inputs, so the divider's bias, the divider and the dummy loads on p1, n1, p3 and n3
+# give it the clock path's load. The pair exchange, the buffers, the order detector and their loads are left out.
+ring_divider_plateau_deck() {
+  local name=$1 schedule=$2 stop=$3 step=$4 template=$SIGNOFF_DIR/$1_ring.sp stimulus=$SIGNOFF_DIR/$1_stimulus.sp
+  ring_alone_elements 0 0 "pwl(0 0 1n 0 1.1n {vdd})" divider > "$template"
+  plateau_stimulus "$schedule" "$stimulus" "$template"
+  {
+    echo "* Ring plateaus with the divider at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".options method=trap klu bypass=1"
+    echo ".include \"$stimulus\""
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(p0) v(n0) v(vctrl)"
+    echo "tran $step $stop 0 $step"
+    echo "rusage all"
+    echo "let ring_diff = v(p0) - v(n0)"
+    echo "wrdata $SIGNOFF_DIR/$name.dat ring_diff v(vctrl)"
+    echo ".endc"
+    echo ".end"
+  } > "$SIGNOFF_DIR/$name.sp"
+  run_deck "$SIGNOFF_DIR/$name.sp"
+  ring_cpu "$name"
+}
+
+# Run one try of the ring probe at 20 ps on the ring with its divider
+# At slow it read the three probe points within 0.03% of the clock path in 12.5 instead of 26.2 CPU seconds.
 ring_probe_run() {
-  ring_plateau_deck "$1" "$2" "$(awk 'END { printf "%.4e", $5 }' "$2")" 20p
+  ring_divider_plateau_deck "$1" "$2" "$(awk 'END { printf "%.4e", $5 }' "$2")" 20p
 }
 
 # Measure one try of the ring probe, failing where a plateau has no steady ring

@@ -159,8 +159,8 @@ ring_divider_plateau_deck() {
 }
 
 # Run one try of the ring probe at 20 ps on the ring with its divider
-# At slow it read the three probe points within 0.03% of the clock path in 12.5 instead of 26.2 CPU seconds, and at
-# fast within 0.16% (the clock-path probe of the clean-clone CI run).
+# At slow it read the three probe points within 0.02% of the clock path in 11.7 instead of 25.3 CPU seconds, and at
+# fast within 0.15%.
 ring_probe_run() {
   ring_divider_plateau_deck "$1" "$2" "$(awk 'END { printf "%.4e", $5 }' "$2")" 20p
 }
@@ -174,7 +174,7 @@ ring_probe_steady() {
 # Ring frequency table over every band, the control window and the preset
 # The clock path runs once: each band:vctrl point is a plateau measured after it settles, so the start-up is paid once.
 # A short run of the ring with its divider sets the time step to 51 steps of the fastest point's cycle. The table then
-# ran that point at 51.0 steps a cycle at slow and at sf, 1.71 V and -40 C. At fast the probe read it 0.16% below the
+# ran that point at 51.0 steps a cycle at slow and at sf, 1.71 V and -40 C. At fast the probe read it 0.14% below the
 # clock path, and the clean-clone CI run's table read it 0.5% above its probe, so the check of 50 steps a cycle keeps
 # about 1.3% in hand there.
 measure_ring_table() {

@@ -128,9 +128,41 @@ ring_plateau_frequencies() {
   }
 }
 
-# Run one try of the ring probe at 20 ps
+# Ring plateaus of a schedule with the divider on the ring's phases, as ring_plateau_deck runs them on the clock path
+# The ring sees only the divider's inputs, so the divider's bias, the divider and the dummy loads on p1, n1, p3 and n3
+# give it the clock path's load. The pair exchange, the buffers, the order detector and their loads are left out.
+ring_divider_plateau_deck() {
+  local name=$1 schedule=$2 stop=$3 step=$4 template=$SIGNOFF_DIR/$1_ring.sp stimulus=$SIGNOFF_DIR/$1_stimulus.sp
+  ring_alone_elements 0 0 "pwl(0 0 1n 0 1.1n {vdd})" divider > "$template"
+  plateau_stimulus "$schedule" "$stimulus" "$template"
+  {
+    echo "* Ring plateaus with the divider at $SIGNOFF_CORNER"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".options method=trap klu bypass=1"
+    echo ".include \"$stimulus\""
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=12"
+    echo "save v(p0) v(n0) v(vctrl)"
+    echo "tran $step $stop 0 $step"
+    echo "rusage all"
+    echo "let ring_diff = v(p0) - v(n0)"
+    echo "wrdata $SIGNOFF_DIR/$name.dat ring_diff v(vctrl)"
+    echo ".endc"
+    echo ".end"
+  } > "$SIGNOFF_DIR/$name.sp"
+  run_deck "$SIGNOFF_DIR/$name.sp"
+  ring_cpu "$name"
+}
+
+# Run one try of the ring probe at 20 ps on the ring with its divider
+# At slow it read the three probe points within 0.02% of the clock path in 11.7 instead of 25.3 CPU seconds, and at
+# fast within 0.15%.
 ring_probe_run() {
-  ring_plateau_deck "$1" "$2" "$(awk 'END { printf "%.4e", $5 }' "$2")" 20p
+  ring_divider_plateau_deck "$1" "$2" "$(awk 'END { printf "%.4e", $5 }' "$2")" 20p
 }
 
 # Measure one try of the ring probe, failing where a plateau has no steady ring
@@ -141,7 +173,10 @@ ring_probe_steady() {
 
 # Ring frequency table over every band, the control window and the preset
 # The clock path runs once: each band:vctrl point is a plateau measured after it settles, so the start-up is paid once.
-# A short run of the fastest point sets the time step to 51 steps of its cycle, which drifts up by 0.1% later on.
+# A short run of the ring with its divider sets the time step to 51 steps of the fastest point's cycle. The table then
+# ran that point at 51.0 steps a cycle at slow and at sf, 1.71 V and -40 C. At fast the probe read it 0.14% below the
+# clock path, and the clean-clone CI run's table read it 0.5% above its probe, so the check of 50 steps a cycle keeps
+# about 1.3% in hand there.
 measure_ring_table() {
   local params=$1 low=0.45 high preset schedule=$SIGNOFF_DIR/ring_table.schedule fastest step stop
   high=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v - 0.75 }')

@@ -172,7 +172,12 @@ ring_probe_steady() {
 }
 
 # Ring frequency table over every band, the control window and the preset
-# The clock path runs once: each band:vctrl point is a plateau measured after it settles, so the start-up is paid once.
+# The ring runs once with its divider: each band:vctrl point is a plateau measured after it settles, so the start-up
+# is paid once. The ring sees only the divider's inputs, so the clock path's buffers and order detector, which doubled
+# the cost of each time point, are left out. Against the clock-path tables of the clean-clone CI run of commit
+# b2513fc, the 40 points read within 0.04% at slow (52 instead of 110 CPU seconds) and on that run's plateaus at fast,
+# and within 0.14% at sf, 1.71 V and -40 C (band 2 at 0.96 V), where bandwidth and phase margin moved by under 0.03%
+# (0.12% at slow). The same clock-path deck run again moved the points by up to 0.08%.
 # A short run of the ring with its divider sets the time step to 51 steps of the fastest point's cycle. The table then
 # ran that point at 51.0 steps a cycle at slow and at sf, 1.71 V and -40 C. At fast the probe read it 0.14% below the
 # clock path, and the clean-clone CI run's table read it 0.5% above its probe, so the check of 50 steps a cycle keeps
@@ -228,10 +233,10 @@ measure_ring_table() {
   stop=$(awk 'END { printf "%.4e", $5 }' "$schedule")
 
   # Run and measure every plateau
-  ring_plateau_deck ring_table "$schedule" "$stop" "$step"
+  ring_divider_plateau_deck ring_table "$schedule" "$stop" "$step"
   ring_plateau_frequencies "$SIGNOFF_DIR/ring_table.dat" "$schedule" "$SIGNOFF_DIR/ring_table.table" "$step"
   {
-    echo "# ring table: clock-path run ring_table at $SIGNOFF_CORNER, netlist $(basename "$SIGNOFF_NETLIST"), ring frequency at p0"
+    echo "# ring table: run ring_table of the ring with its divider at $SIGNOFF_CORNER, netlist $(basename "$SIGNOFF_NETLIST"), ring frequency at p0"
     sort -k1,1n -k2,2gr "$SIGNOFF_DIR/ring_table.table" | awk '{ print "ring", $1, $2, $3 }'
   } >> "$params"
 }

@@ -630,12 +630,36 @@ model_run() {
   mark_cpu analyse
 }
 
+# Run the settling run and the in-lock run side by side
+# Neither reads the other's results (the in-lock run takes the band, trim and lock point of the search, and refines
+# its own preset), so the in-lock run goes in a second process. It gets a folder of its own, since both processes
+# keep their CPU count in cpu.times, and its figures follow the settling run's as before.
+settle_beside_inlock() {
+  local folder=$SIGNOFF_DIR/inlock inlock_job
+  mkdir -p "$folder"
+  rm -f "$folder/figures"
+  (
+    SIGNOFF_DIR=$folder
+    # Count from zero, since a new process's CPU count starts empty
+    cpu_mark=0
+    inlock_run > "$folder/figures"
+  ) &
+  inlock_job=$!
+  settle_run
+  if ! wait "$inlock_job"; then
+    echo "bench: the in-lock run failed" >&2
+    exit 1
+  fi
+  cat "$folder/figures"
+
+  # Add the in-lock process's CPU, which it reported itself, to the bench's total only
+  read_cpu
+  cpu_mark=$cpu_now
+}
+
 case "$mode" in
   model) model_run ;;
-  settle)
-    settle_run
-    inlock_run
-    ;;
+  settle) settle_beside_inlock ;;
   loop) loop_run ;;
 esac
 cpu_mark=0

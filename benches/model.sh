@@ -266,6 +266,11 @@ reference_pwl() {
 # pump 5 ns later, once that edge has reset the phase detector. It stops again at the second feedback edge, from
 # which the reference edges follow every 40 ns, each shifted by the next of OFFSETS, and it ends LENGTH after that edge.
 # Device bypass stays off: with it the oscillating ring draws a false 0.26 uA from vctrl, which only gates reach.
+# The release stays at 140 ns because the ring's start pulls vctrl below the filter's zero, and vctrl takes about
+# 100 ns to climb back. In bench settle's in-lock runs of commit b2513fc (schematic, extracted divider) vctrl sat
+# 0.59 mV below the zero at 100 ns and 0.10 mV at 140 ns at slow (0.41 and 0.15 mV at ss, 1.71 V, -40 C), against
+# 0.26 mV, the least correction judged at slow. Fifty steps a cycle stay too: in two standalone runs of that in-lock
+# deck at ss, 1.71 V, -40 C, forty steps moved the spur by 1.8 dB and the last error by 110 ps, and saved 4% of the CPU.
 write_loop() {
   local name=$1 length=$2 offsets=$3 step_time count index edges=""
   step_time=$(awk -v n="$ring_target" 'BEGIN { printf "%.4e", 1 / (n * 50) }')

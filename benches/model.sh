@@ -266,6 +266,11 @@ reference_pwl() {
 # pump 5 ns later, once that edge has reset the phase detector. It stops again at the second feedback edge, from
 # which the reference edges follow every 40 ns, each shifted by the next of OFFSETS, and it ends LENGTH after that edge.
 # Device bypass stays off: with it the oscillating ring draws a false 0.26 uA from vctrl, which only gates reach.
+# The release stays at 140 ns because the ring's start pulls vctrl below the filter's zero, and vctrl takes about
+# 100 ns to climb back. In bench settle's in-lock runs of commit b2513fc (schematic, extracted divider) vctrl sat
+# 0.59 mV below the zero at 100 ns and 0.10 mV at 140 ns at slow (0.41 and 0.15 mV at ss, 1.71 V, -40 C), against
+# 0.26 mV, the least correction judged at slow. Fifty steps a cycle stay too: in two standalone runs of that in-lock
+# deck at ss, 1.71 V, -40 C, forty steps moved the spur by 1.8 dB and the last error by 110 ps, and saved 4% of the CPU.
 write_loop() {
   local name=$1 length=$2 offsets=$3 step_time count index edges=""
   step_time=$(awk -v n="$ring_target" 'BEGIN { printf "%.4e", 1 / (n * 50) }')
@@ -643,12 +648,36 @@ model_run() {
   mark_cpu analyse
 }
 
+# Run the settling run and the in-lock run side by side
+# Neither reads the other's results (the in-lock run takes the band, trim and lock point of the search, and refines
+# its own preset), so the in-lock run goes in a second process. It gets a folder of its own, since both processes
+# keep their CPU count in cpu.times, and its figures follow the settling run's as before.
+settle_beside_inlock() {
+  local folder=$SIGNOFF_DIR/inlock inlock_job
+  mkdir -p "$folder"
+  rm -f "$folder/figures"
+  (
+    SIGNOFF_DIR=$folder
+    # Count from zero, since a new process's CPU count starts empty
+    cpu_mark=0
+    inlock_run > "$folder/figures"
+  ) &
+  inlock_job=$!
+  settle_run
+  if ! wait "$inlock_job"; then
+    echo "bench: the in-lock run failed" >&2
+    exit 1
+  fi
+  cat "$folder/figures"
+
+  # Add the in-lock process's CPU, which it reported itself, to the bench's total only
+  read_cpu
+  cpu_mark=$cpu_now
+}
+
 case "$mode" in
   model) model_run ;;
-  settle)
-    settle_run
-    inlock_run
-    ;;
+  settle) settle_beside_inlock ;;
   loop) loop_run ;;
 esac
 cpu_mark=0

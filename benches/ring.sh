@@ -512,42 +512,73 @@ idle_pump_elements() {
   echo ".ic v(vctrl)=$start v(xfilter.zero)=$start"
 }
 
-# Supply pushing of the ring at 10 MHz, with the idle pump and the loop filter on vctrl, where the clock path runs at
+# Ring with its divider, as ring_divider_plateau_deck runs it, with a sine on vdd and no source on vctrl
+# Logic-high controls are taken from the rippling vdd through their source resistance, as ripple_stimulus does on the
+# clock path. Fail if a source is missing, so a renamed source cannot leave a quiet control.
+ring_divider_ripple_elements() {
+  local band=$1 amplitude=$2 frequency=$3 text bit high=0
+  text=$(ring_alone_elements 0 0 "pwl(0 0 1n 0 1.1n {vdd})" divider)
+
+  # Reference the supply and each logic-high control to the rippling vdd
+  for bit in 0 1 2; do
+    if [ $(( band & (1 << bit) )) -ne 0 ]; then
+      text=$(sed "s/^vband$bit band${bit}_source 0 dc 0$/vband$bit band${bit}_source vdd dc 0/" <<< "$text")
+      high=$((high + 1))
+    fi
+  done
+  text=$(sed -e '/^vvctrl \|^rvctrl \|^XCvctrl /d' \
+    -e "s/^vsupply vdd 0 {vdd}$/vsupply vdd 0 dc {vdd} sin({vdd} $amplitude $frequency)/" \
+    -e 's/^venable enable_source 0 pwl(0 0 1n 0 1.1n {vdd})$/venable enable_source vdd pwl(0 {-vdd} 1n {-vdd} 1.1n 0)/' \
+    -e 's/^vdbias2 dbias2_source 0 {vdd}$/vdbias2 dbias2_source vdd dc 0/' <<< "$text")
+  if [ "$(grep -c '^vvctrl \|^rvctrl \|^XCvctrl ' <<< "$text")" -ne 0 ] \
+     || [ "$(grep -c '^vsupply vdd 0 dc {vdd} sin(' <<< "$text")" -ne 1 ] \
+     || [ "$(grep -c '^v[a-z0-9]* [a-z0-9_]* vdd ' <<< "$text")" -ne $((high + 2)) ]; then
+    echo "bench: ring_alone_elements does not have the sources that the ripple run replaces" >&2
+    exit 1
+  fi
+  printf '%s\n' "$text"
+}
+
+# Supply pushing of the ring at 10 MHz, with the idle pump and the loop filter on vctrl, where the ring runs at
 # RING_HZ
-# Logic-high controls are taken from the rippling vdd through their source resistance, as a gate on the same supply
-# would drive them. Device bypass stays off, because vctrl is a high-impedance node.
+# The ring runs with its divider, since it sees only the divider's inputs. The pair exchange, the buffers and the
+# order detector of the clock path are left out, as in ring_divider_plateau_deck. Against the clock-path deck at the
+# same lock point (schematic), this read 49.43 instead of 49.44 MHz/V and a supply jitter of 44.911 instead of
+# 44.914 ps at slow (50.5 instead of 141.6 CPU seconds, both decks run side by side), and 53.94 instead of 53.76 MHz/V
+# and 49.03 instead of 48.86 ps at typical (74.8 instead of 165.6 CPU seconds), 0.17 ps nearer the 80 ps limit.
+# Device bypass stays off, because vctrl is a high-impedance node.
 measure_ring_pushing() {
-  local params=$1 band=$2 vctrl=$3 ring_hz=$4 ripple=0.02 frequency=10e6 stimulus=$SIGNOFF_DIR/ring_pushing_stimulus.sp
+  local params=$1 band=$2 vctrl=$3 ring_hz=$4 ripple=0.02 frequency=10e6 elements
   local step start=80e-9 stop=285e-9 reference amplitude centre samples periods
   echo "bench: ring pushing at band $band, vctrl $vctrl V" >&2
 
-  # Take 52 steps a cycle of the clock path at the lock point
+  # Take 52 steps a cycle of the ring at the lock point
   # The fit fails where the ring runs faster than 50 steps a cycle, so a lock point far off RING_HZ stops the bench.
-  # Against 52 steps of the ring alone, which runs 7 to 10% faster there, and an end at 290 ns, this reads 0.6% less
-  # pushing at slow and 0.2% more at typical, takes 7 to 8% fewer time points and 5% less CPU (slow, both decks run
-  # side by side), and needs no run of the ring alone.
+  # On the clock-path deck, against 52 steps of the ring alone, which runs 7 to 10% faster there, and an end at
+  # 290 ns, this read 0.6% less pushing at slow and 0.2% more at typical, took 7 to 8% fewer time points and 5% less
+  # CPU (slow, both decks run side by side), and needed no run of the ring alone. The ring with its divider runs
+  # within 0.02% of the clock path's frequency there (slow and typical).
   step=$(awk -v f="$ring_hz" 'BEGIN { printf "%.4e", 1 / (52 * f) }')
 
-  ripple_stimulus "$stimulus" "$band" "$ripple" "$frequency"
+  elements=$(ring_divider_ripple_elements "$band" "$ripple" "$frequency") || exit 1
 
   # Attach the idle pump, at trim 4 with up and dn low, and the filter
   {
     echo "* Ring supply pushing at $SIGNOFF_CORNER"
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".include \"$root/circuits/lanepll.spice\""
     echo ".options method=trap klu"
-    echo ".include \"$stimulus\""
+    printf '%s\n' "$elements"
     idle_pump_elements "$vctrl"
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "set numdgt=12"
-    echo "save v(xdut.p0) v(xdut.n0) v(vctrl) v(vdd)"
+    echo "save v(p0) v(n0) v(vctrl) v(vdd)"
     echo "tran $step $stop 0 $step"
     echo "rusage all"
-    echo "let ring_diff = v(xdut.p0) - v(xdut.n0)"
+    echo "let ring_diff = v(p0) - v(n0)"
     echo "wrdata $SIGNOFF_DIR/ring_pushing.dat ring_diff v(vctrl) v(vdd)"
     echo ".endc"
     echo ".end"
@@ -557,8 +588,8 @@ measure_ring_pushing() {
 
   # Fit the period-by-period frequency from 80 ns to a constant, a drift and the ripple tone
   # Before 80 ns vctrl still recovers from the ring's start, which a fit from 60 ns to 270 ns reads as 30, 20 and 11%
-  # less pushing at slow, typical and fast (the clean-clone CI run's decks). The fit needs two periods of the tone,
-  # which the run holds from 80 to 285 ns. Ending at 290 ns read at most 0.2% more pushing on the same decks.
+  # less pushing at slow, typical and fast (the clean-clone CI run's clock-path decks). The fit needs two periods of
+  # the tone, which the run holds from 80 to 285 ns. Ending at 290 ns read at most 0.2% more pushing on the same decks.
   local fit
   fit=$("$measure" ring_pushing "$SIGNOFF_DIR/ring_pushing.dat" ring_diff --threshold 0 --from "$start" \
     --middle "$(awk -v a="$start" -v b="$stop" 'BEGIN { print (a + b) / 2 }')" --tone "$frequency" --step "$step") || {
@@ -572,7 +603,7 @@ measure_ring_pushing() {
   printf 'bench: ring pushing fit over %d periods, %.4g ripple periods: %.6e Hz at %.6e Hz\n' \
     "$samples" "$periods" "$amplitude" "$centre" >&2
   {
-    echo "# ring pushing: clock-path run ring_pushing at $SIGNOFF_CORNER with the idle pump and the loop filter, $ripple V at $frequency Hz on vdd, netlist $(basename "$SIGNOFF_NETLIST")"
+    echo "# ring pushing: run ring_pushing of the ring with its divider at $SIGNOFF_CORNER with the idle pump and the loop filter, $ripple V at $frequency Hz on vdd, netlist $(basename "$SIGNOFF_NETLIST")"
     awk -v a="$amplitude" -v r="$ripple" -v c="$centre" 'BEGIN { printf "pushing %.5e %.6e\n", a / r, c }'
   } >> "$params"
   awk -v a="$amplitude" -v r="$ripple" 'BEGIN { printf "ring_pushing_mhz_per_v = %.2f\n", a / r / 1e6 }'

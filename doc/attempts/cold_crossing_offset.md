@@ -19,3 +19,15 @@ Each attempt was run as the settle bench's own pump charge deck (PFD, pump and a
 | 3 | Diode of two thirds of a cell (w = 5.33 µm), 1.5 times the unit | −2.22 | 103 |
 
 Attempt 2 would meet the 100 ps of row lock_cold_crossing only with 17 ps to spare, and with twice the unit a cell the controller would need about 3.3 cells at the slow corner, below the law's floor of four, so the lowest code would give about 20% too much bandwidth there. Neither attempt removes the charge itself, so the sign row would still see errors inside the offset. The remedy is a pump whose switched nodes do not swing in the reset overlap (a dump node that follows vctrl within millivolts while the switches change, or cells with less drain capacitance at the same noise), which has not been designed. The rows stay pending with the figures of attempt 1.
+
+## Time step of the in-lock run
+
+A correction judged by row lock_sign_cold_crossing moves vctrl by 0.27 to 0.37 mV, so the in-lock run's time step was checked at ss, 1.71 V, −40 °C. Bench settle ran there (`make settle CORNER=slow AT="vdd=1.71 temp=-40"`, schematic, ring table on the ring with its divider) with the whole loop at 75 and at 100 steps a cycle of the 700 MHz target instead of 50; nothing else changed.
+
+| Steps a cycle | Corrections of the wrong sign | Error of the last cycle (ps) | Spur (dBc) | In-lock CPU (s) |
+|---|---|---|---|---|
+| 50 (clean-clone CI of commit b2513fc) | 2 | −76.9 | −37.3 | 700 |
+| 75 | 1 | 71.9 | −39.5 | 818 |
+| 100 | 1 | 118.8 | −40.5 | 1004 |
+
+The error of the last cycle and the spur still move between 75 and 100 steps, so the in-lock run's figures are not settled in the time step at this crossing, and one correction of the wrong sign stays at the finest step tried. Row lock_cold_crossing reads the behavioural settling run, which these runs left unchanged (127.5 ps with this ring table). The bench keeps 50 steps a cycle, since the finer steps cost 17 to 43% more CPU in each of the four settle runs, and the rows stay pending.

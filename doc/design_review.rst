@@ -116,7 +116,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The clean-clone CI runs took 92 to 99 minutes of the 120 allowed, the whole transistor loop started 33 to 44 minutes in, the clock-path sweep ran sixteen times, and the divider bench paid the divider's start twice in the reversed input order.
      - medium
      - The locked rows start the whole loop first, then the settling runs, the model, tuning, the divider and the feedback divider, and the project's own rows follow longest first. Bench ``temperature`` runs the eight bands at the preset and the window's fast end instead of the whole sweep. Bench ``qdiv`` starts each order with the swap that the detector calls for. Bench ``model`` runs the ring's noise at typical only, where the jitter row is judged, and bench ``pump`` runs only the static sweep that its row reads. Benches ``settle`` and ``loop`` run the ring table, the pump and the filter, and no noise or pushing. After the cold crossing's runs came in, bench ``monitor`` reads five errors in 4° steps, bench ``sensitivity`` sweeps only the bands that the search picks and starts each drive search from the last frequency's result, bench ``temperature`` fits its windows to the ring's measured speed at the other extreme, the divider's drive comes from one ring run that stops at the picked band, the pump's preset and taps run apart from its static currents, and each ring table window holds two periods of its own band.
-     - .ci/run prints each bench's wall and CPU seconds and the CPU time of the whole run. Its clean-clone run of commit e108de2 took 31.3 minutes and 194 CPU-minutes (specification rows 25.1 minutes, faults 5.3), with every figure of the specification's rows unchanged against a sign-off run of commit 85a71e6 but the I/Q error, 1.8586° against 1.8603° (doc/failures.md, "Sign-off time, third try"). The 30-minute aim is still missed, because the whole transistor loop (1377 CPU seconds) bounds the specification rows and the faults follow it. The clean-clone .ci/run of commit 8c0abc1, with the monitor's eight runs and the divider path's three inside the sign-off, took 56.1 minutes and 371.5 CPU-minutes (specification rows 48.9 minutes, faults 5.9). With the cold crossing's runs, the clean-clone .ci/run of commit a826d42 took 92.4 minutes and 650.9 CPU-minutes, and after the cuts above that of commit b2513fc took 80.8 minutes and 584.8 CPU-minutes (specification rows 70.5 minutes, faults 8.9), still over the 75 minutes that CI must keep to (doc/failures.md, "Sign-off time, fourth try").
+     - .ci/run prints each bench's wall and CPU seconds and the CPU time of the whole run. Its clean-clone run of commit e108de2 took 31.3 minutes and 194 CPU-minutes (specification rows 25.1 minutes, faults 5.3), with every figure of the specification's rows unchanged against a sign-off run of commit 85a71e6 but the I/Q error, 1.8586° against 1.8603° (doc/failures.md, "Sign-off time, third try"). The 30-minute aim is still missed, because the whole transistor loop (1377 CPU seconds) bounds the specification rows and the faults follow it. The clean-clone .ci/run of commit 8c0abc1, with the monitor's eight runs and the divider path's three inside the sign-off, took 56.1 minutes and 371.5 CPU-minutes (specification rows 48.9 minutes, faults 5.9). With the cold crossing's runs, the clean-clone .ci/run of commit a826d42 took 92.4 minutes and 650.9 CPU-minutes, and after the cuts above that of commit b2513fc took 80.8 minutes and 584.8 CPU-minutes (specification rows 70.5 minutes, faults 8.9), still over the 75 minutes that CI must keep to (doc/failures.md, "Sign-off time, fourth try"). With the ring table and pushing on the ring with its divider and the runs inside benches side by side, that of commit 71dcbb1 took 64.9 minutes and 491.3 CPU-minutes (specification rows 60.4 minutes, faults 3.4), within the 75 minutes (doc/failures.md, "Sign-off time, fifth try").
    * - R22
      - At ss, 1.71 V and −40 °C the pump's trim steps are 50.2% off against 2%. pbias sits near 0.395 V, below what the lone PMOS pass can hand to each source segment's gate, so the down current steps about 5% a code.
      - high

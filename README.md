@@ -132,7 +132,7 @@ The clean-clone .ci/run of commit e108de2, on an eight-core machine with nothing
 | refstop | 1 | 125 (fast) | 127 |
 | logic | 1 | 1 | 1 |
 
-.ci/run prints these figures for every run, and the CPU time of the whole run at its end. Since that run, bench sensitivity has been added, a run of bench qdiv has gained two short ring runs, and signoff/crossings.toml runs tuning, sensitivity and five mismatch samples of qdiv beside the loop's configuration. The clean-clone .ci/run of commit fb341ab took 56.3 minutes and 402 CPU-minutes, with bench sensitivity at 690, 614 and 785 CPU seconds (typical, slow, fast) and 730, 1028 and 652 at fs_hot, sf_cold and ff_hot, and a qdiv run at 48 to 74 CPU seconds. Bench monitor_path gave no figure in that run (doc/failures.md, "Monitor path without a drive"), and its three runs, about 530 to 730 CPU seconds each in `make monitor_path` on the fix, come on top. Since then CI also runs bench drift at slow (block runs at 125 and −40 °C), bench model at fs_hot, sf_cold and ff_hot, and bench settle at ss, 1.71 V, −40 °C, and the pump's block runs grew with its taps and start-up check. The clean-clone .ci/run of commit a826d42 took 92.4 minutes and 650.9 CPU-minutes, and its loop configuration failed on row ripple_run, which the pump's rework had moved (doc/failures.md, "Supply ripple after the pump's rework"). After the mend of the pump's vctrl loads and the cuts of doc/failures.md, "Sign-off time, fourth try", the clean-clone .ci/run of commit b2513fc took 80.8 minutes and 584.8 CPU-minutes, still over the 75 minutes that CI must keep to: the specification rows of the loop's configuration took 70.5 minutes and its faults 8.9 (the trim fault reruns bench model at three corners), and the crossings' rows 65.9 minutes beside them. Its verdicts were SIGNOFF OPEN for the loop's configuration, where only the rows of signoff/pending failed, and SIGNOFF PASS for the crossings and the divider. The CPU seconds of that run, summed over the runs of each bench: settle 6238 (four runs), qdiv 3223 (60), monitor_path 2493 (3), monitor 2266 (8), loop 2087, model 2064 (3) and 2109 at the crossings, ripple 2006 (4), tuning 1798 (4) and 1263 at the crossings, sensitivity 1690 (3) and 1722 at the crossings, temperature 1479 (4), drift 783, and under 600 each for the rest. Bench tuning, which did not change, took 18% more CPU seconds than in the run of commit a826d42, so the CPU seconds of a run depend on how many runs share the machine.
+.ci/run prints these figures for every run, and the CPU time of the whole run at its end. Since that run, bench sensitivity has been added, a run of bench qdiv has gained two short ring runs, and signoff/crossings.toml runs tuning, sensitivity and five mismatch samples of qdiv beside the loop's configuration. The clean-clone .ci/run of commit fb341ab took 56.3 minutes and 402 CPU-minutes, with bench sensitivity at 690, 614 and 785 CPU seconds (typical, slow, fast) and 730, 1028 and 652 at fs_hot, sf_cold and ff_hot, and a qdiv run at 48 to 74 CPU seconds. Bench monitor_path gave no figure in that run (doc/failures.md, "Monitor path without a drive"), and its three runs, about 530 to 730 CPU seconds each in `make monitor_path` on the fix, come on top. Since then CI also runs bench drift at slow (block runs at 125 and −40 °C), bench model at fs_hot, sf_cold and ff_hot, and bench settle at ss, 1.71 V, −40 °C, and the pump's block runs grew with its taps and start-up check. The clean-clone .ci/run of commit a826d42 took 92.4 minutes and 650.9 CPU-minutes, and its loop configuration failed on row ripple_run, which the pump's rework had moved (doc/failures.md, "Supply ripple after the pump's rework"). After the mend of the pump's vctrl loads and the cuts of doc/failures.md, "Sign-off time, fourth try", the clean-clone .ci/run of commit b2513fc took 80.8 minutes and 584.8 CPU-minutes, still over the 75 minutes that CI must keep to: the specification rows of the loop's configuration took 70.5 minutes and its faults 8.9 (the trim fault reruns bench model at three corners), and the crossings' rows 65.9 minutes beside them. Its verdicts were SIGNOFF OPEN for the loop's configuration, where only the rows of signoff/pending failed, and SIGNOFF PASS for the crossings and the divider. The CPU seconds of that run, summed over the runs of each bench: settle 6238 (four runs), qdiv 3223 (60), monitor_path 2493 (3), monitor 2266 (8), loop 2087, model 2064 (3) and 2109 at the crossings, ripple 2006 (4), tuning 1798 (4) and 1263 at the crossings, sensitivity 1690 (3) and 1722 at the crossings, temperature 1479 (4), drift 783, and under 600 each for the rest. Bench tuning, which did not change, took 18% more CPU seconds than in the run of commit a826d42, so the CPU seconds of a run depend on how many runs share the machine. The benches were then cut again (doc/failures.md, "Sign-off time, fifth try"), and the clean-clone .ci/run of commit 71dcbb1 took 64.9 minutes (3895 s) and 491.3 CPU-minutes, within the 75 minutes: the loop configuration's specification rows took 60.4 minutes and its faults 3.4, its verdict was SIGNOFF OPEN with only the rows of signoff/pending failing (62 of 67 rows, faults 3 of 3), and the crossings and the divider gave SIGNOFF PASS.
 
 One bench at one corner runs with `make settle CORNER=slow` (likewise tuning, temperature, fbdiv, ripple, pump, refstop, model and loop, and `make qdiv CORNER=slow` runs its ten mismatch samples), and `make logic` runs the controller's cases against the loop model. `make layout` draws the divider into build/gds/qdiv.gds, and `signoff run signoff/qdiv.toml` checks it alone (DRC, LVS, extraction and its I/Q row). `make monitor CORNER=slow` runs the monitor at both clocks and that corner's crossing rows, `make monitor_path CORNER=slow` the divider path read by the monitor, and `make monitor-crossings` the monitor at sf and fs at 1.71 V and both temperature extremes, which the sign-off's corners cannot hold. A crossing of the specification's supply and temperature ranges runs with AT, for example `make ripple CORNER=slow AT="vdd=1.71 temp=-40"`, and doc/crossings.md records the crossing runs. `make bringup STAGE=0` runs the loop with behavioural stand-ins (stages 0 to 4 swap in one transistor block after another). `make sensitivity CORNER=slow` runs the divider's sensitivity against the ring's own swing (row divider_margin). The process crossings sf and fs need corners of their own, because `--at` cannot set the process: signoff/crossings.toml holds fs_hot (fs, 1.71 V, 125 °C, low R and C), sf_cold (sf, 1.71 V, −40 °C, high R and C) and ff_hot (ff, 1.71 V, 125 °C, low R and C) with the tuning, sensitivity and I/Q rows, and `make check` runs it beside the other two configurations. `make crossings` runs the shortest bench of every block once at each of eleven crossings through benches/crossing.sh, which writes the kit's corner header and takes the drawn divider from its extraction (CROSSINGS and BENCHES pick some of them). `make startup` runs the clock path once from a supply ramp with the controller's own sequence, outside the sign-off.
 

@@ -165,6 +165,16 @@ The pump's rework had put devices on vctrl that held it toward vss, and their me
 | fs_hot | 1.38 | 1.49 | 60.9 | 53.3 | 58.7 | 638 |
 | ff_hot | 1.32 | 1.55 | 60.6 | 47.1 | 51.9 | 541 |
 
+Bench model's ring table and ring pushing then moved from the whole clock path to the ring with its divider (doc/failures.md, "Sign-off time, fifth try"). The clean-clone .ci/run of commit 71dcbb1 (schematic blocks, divider extracted) gives these figures at the same crossings, with every crossing row of signoff/crossings.toml met.
+
+| Crossing | Least bandwidth (MHz) | Greatest bandwidth (MHz) | Least phase margin (deg) | Supply jitter (ps pk-pk) | Ring pushing (MHz/V) | CPU (s) |
+|---|---|---|---|---|---|---|
+| sf_cold | 1.36 | 1.58 | 59.7 | 58.9 | 64.8 | 390 |
+| fs_hot | 1.38 | 1.49 | 60.9 | 53.1 | 58.5 | 247 |
+| ff_hot | 1.32 | 1.55 | 60.6 | 47.3 | 52.1 | 326 |
+
+In that run bench drift at slow picks at −40 °C and runs at 125 °C with 1.47 to 1.67 MHz and 58.1°, the reverse with 1.21 to 1.30 MHz and 62.4°, and bench settle at ss, 1.71 V, −40 °C gives 127.5 ps of lock error, 2 corrections of the wrong sign and −37.3 dBc of spur (rows pending). Bench ripple at the crossings, bench refstop and bench monitor at the crossings were not run on these benches.
+
 The mended pump was also run at the crossings that bear on its hold loop and its vctrl loads, schematic, on the circuits of commit 55e950a (the pump of commit b2513fc). `make crossings CROSSINGS=ss-cold-rclow BENCHES=pump` gives 0.068 mV of tap settling (at most 0.5) and 165.83 mV of tap margin at ss, 1.71 V, −40 °C with R and C low, where the hold loop once oscillated. `make pump CORNER=slow` also runs the ss, 1.71 V, −40 °C rows (0.859% trim steps, 174.46 mV margin, 0.187 mV settling), and `make ripple` at typical and fast also ran tt and ff at 1.71 V, −40 °C (71.57 and 67.99 ps against 80). Bench refstop and bench ripple at sf and fs, and bench pump at the hot crossings, were not run on the mended pump.
 
 ## Cold crossing

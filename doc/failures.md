@@ -125,6 +125,8 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Trim table at the crossings, fixed.** The trim table per band gives 2.2 to 3.4 MHz of bandwidth and 44 to 45° of phase margin at the cold crossings with slow NMOS, and 0.69 to 0.91 MHz at trim 0 at fs and ff at 1.71 V and 125 °C (805 MHz/V of ring gain and 18.7 µA of pump current at fs there). Listed under `crossings` and `cold_crossing_loop` in signoff/pending.
 - **Sign-off time, fourth try.** The clean-clone .ci/run of commit a826d42 took 92.4 minutes and 650.9 CPU-minutes, over the 75 minutes that CI must keep to. The cold crossing's runs, the crossings' model runs, bench drift and the pump's larger decks had added about 250 CPU-minutes since commit 8c0abc1, and the sign-off queued the project's own rows in the order of the file, so the settling run at the cold crossing started 54 minutes in and the monitor path 62 to 65 minutes in, and they ran alone for the last nine minutes. The project's own rows now start longest bench first. Bench monitor reads five errors (0, ±4 and ±8°) instead of nine, after one reset cycle instead of four: in each of the eight runs of that CI the worst of the nine readings equalled the worst of its first three, and the five readings at slow give 0.5° as before. Bench sensitivity runs every band at the preset and sweeps only the bands that the search picks, and starts each frequency's drive search from the last frequency's result (slow and sf_cold gave the bisection's margin within 0.002 dB in about half the time points). Bench temperature fits its windows at the other extreme to the measured speed of the ring there (lock points within 0.6 mV). The divider's drive comes from one ring run that climbs the bands and stops at the band that the search picks (every I/Q error at slow within 0.018° of that CI). The pump's preset, taps and clamps run in a deck apart from its static currents, since gmin stepping on every point of a deck with two pumps cost 0.75 s a point against 0.30 s (63.7 against 23.2 CPU seconds at slow, every record within 2 ppm), and each ring table window holds two periods of its own band (7% fewer time points, every point within 0.07%). Not fixed: the clean-clone .ci/run of commit b2513fc, with these cuts, took 80.8 minutes and 584.8 CPU-minutes. The project's own rows started 38.5 minutes in and kept all eight cores busy until 68 minutes, the settling run at the cold crossing ending last at 70.1, and the faults then took 8.9 minutes on a machine mostly idle, because the trim fault reruns bench model at three corners. Bench settle (6238 CPU seconds over four runs, 619 to 911 of each in the run of ten transistor cycles and 434 to 537 in the block runs) and bench qdiv (3223 over 60 runs) are now the largest parts.
 - **Sign-off time, fifth try.** To take the run of commit b2513fc under 75 minutes, the ring table and the ring pushing of the loop benches run on the ring with its divider instead of the whole clock path, since the ring sees only the divider's inputs (table points within 0.14% and pushing within 0.34% of the clock path at slow, typical and sf, 1.71 V, −40 °C, in under half the CPU), the ring probe runs on the same deck, bench model runs the ring noise beside the pushing, bench settle runs its in-lock transistor run beside its settling run, bench ripple finds its band in one climbing run, and bench tuning caps the settling below the window's slow end at 5 ns and runs the slow end apart where that saves a tenth of the time points. The clean-clone .ci/run of commit 71dcbb1 took 64.9 minutes and 491.3 CPU-minutes, with the faults at 3.4 minutes. A finer time step in the in-lock run was tried at ss, 1.71 V, −40 °C and is recorded in doc/attempts/cold_crossing_offset.md.
+- **In-lock run's time step at the cold crossing, open.** At ss, 1.71 V, −40 °C the in-lock run's last error read −76.9, 71.9 and 118.8 ps and its spur −37.3, −39.5 and −40.5 dBc at 50, 75 and 100 steps a cycle, with 2, 1 and 1 corrections of the wrong sign, so its figures there are not settled in the time step. The bench keeps 50 steps a cycle, which the four settle runs can afford, and the rows stay pending (doc/attempts/cold_crossing_offset.md).
+- **Pushing fit start, open.** Bench model fits the ring's pushing from 80 ns, while vctrl still recovers from an 11 mV dip at the ring's start. Bench ripple's edge-by-edge comparison with its quiet run reads 5.8, 4.6 and 1.7% more pushing at slow, typical and fast, so the model's supply jitter may read about 2.5 ps low, against a margin of about 30 ps. The fit needs two periods of the 10 MHz tone, so a later start needs a longer run, which has not been made.
 - **Ring run past a stop.** The ring run that finds the divider's drive pauses at the end of each band's plateau to read its period, and in a trial of it a `stop when time = X` was stepped over by rounding at 131.5 ns, so the run went on without the read. Its stops now wait for `time > X`, and the bench fails where the run did not pause at the end of its last plateau. The divider run of bench qdiv keeps its `time = X` stops, which the same rounding could step over with the skew left unchanged, so the bench now fails unless that run paused at all six of them.
 
 ## Pump unit, trim law and gain taps

@@ -89,14 +89,26 @@ probe_until_steady() {
   exit 1
 }
 
+# Ring plateaus of a schedule on the clock path, or with PATH divider on the ring with its divider
+# The ring sees only the divider's inputs, so the divider's bias, the divider and the dummy loads on p1, n1, p3 and n3
+# give it the clock path's load. The pair exchange, the buffers, the order detector and their loads are left out.
 ring_plateau_deck() {
-  local name=$1 schedule=$2 stop=$3 step=$4 stimulus=$SIGNOFF_DIR/$1_stimulus.sp
-  plateau_stimulus "$schedule" "$stimulus"
+  local name=$1 schedule=$2 stop=$3 step=$4 path=${5:-clock} stimulus=$SIGNOFF_DIR/$1_stimulus.sp template prefix=xdut.
+  if [ "$path" = divider ]; then
+    template=$SIGNOFF_DIR/$1_ring.sp
+    prefix=
+    ring_alone_elements 0 0 "pwl(0 0 1n 0 1.1n {vdd})" divider > "$template"
+  fi
+  plateau_stimulus "$schedule" "$stimulus" ${template:+"$template"}
   {
-    echo "* Ring plateaus on the clock path at $SIGNOFF_CORNER"
+    if [ "$path" = divider ]; then
+      echo "* Ring plateaus with the divider at $SIGNOFF_CORNER"
+    else
+      echo "* Ring plateaus on the clock path at $SIGNOFF_CORNER"
+    fi
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".include \"$root/circuits/lanepll.spice\""
+    [ "$path" = divider ] || echo ".include \"$root/circuits/lanepll.spice\""
     echo ".options method=trap klu bypass=1"
     echo ".include \"$stimulus\""
     echo ".control"
@@ -104,10 +116,10 @@ ring_plateau_deck() {
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "set numdgt=12"
-    echo "save v(xdut.p0) v(xdut.n0) v(vctrl)"
+    echo "save v(${prefix}p0) v(${prefix}n0) v(vctrl)"
     echo "tran $step $stop 0 $step"
     echo "rusage all"
-    echo "let ring_diff = v(xdut.p0) - v(xdut.n0)"
+    echo "let ring_diff = v(${prefix}p0) - v(${prefix}n0)"
     echo "wrdata $SIGNOFF_DIR/$name.dat ring_diff v(vctrl)"
     echo ".endc"
     echo ".end"
@@ -128,41 +140,11 @@ ring_plateau_frequencies() {
   }
 }
 
-# Ring plateaus of a schedule with the divider on the ring's phases, as ring_plateau_deck runs them on the clock path
-# The ring sees only the divider's inputs, so the divider's bias, the divider and the dummy loads on p1, n1, p3 and n3
-# give it the clock path's load. The pair exchange, the buffers, the order detector and their loads are left out.
-ring_divider_plateau_deck() {
-  local name=$1 schedule=$2 stop=$3 step=$4 template=$SIGNOFF_DIR/$1_ring.sp stimulus=$SIGNOFF_DIR/$1_stimulus.sp
-  ring_alone_elements 0 0 "pwl(0 0 1n 0 1.1n {vdd})" divider > "$template"
-  plateau_stimulus "$schedule" "$stimulus" "$template"
-  {
-    echo "* Ring plateaus with the divider at $SIGNOFF_CORNER"
-    echo ".include \"$SIGNOFF_HEADER\""
-    echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".options method=trap klu bypass=1"
-    echo ".include \"$stimulus\""
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "set numdgt=12"
-    echo "save v(p0) v(n0) v(vctrl)"
-    echo "tran $step $stop 0 $step"
-    echo "rusage all"
-    echo "let ring_diff = v(p0) - v(n0)"
-    echo "wrdata $SIGNOFF_DIR/$name.dat ring_diff v(vctrl)"
-    echo ".endc"
-    echo ".end"
-  } > "$SIGNOFF_DIR/$name.sp"
-  run_deck "$SIGNOFF_DIR/$name.sp"
-  ring_cpu "$name"
-}
-
 # Run one try of the ring probe at 20 ps on the ring with its divider
 # At slow it read the three probe points within 0.02% of the clock path in 11.7 instead of 25.3 CPU seconds, and at
 # fast within 0.15%.
 ring_probe_run() {
-  ring_divider_plateau_deck "$1" "$2" "$(awk 'END { printf "%.4e", $5 }' "$2")" 20p
+  ring_plateau_deck "$1" "$2" "$(awk 'END { printf "%.4e", $5 }' "$2")" 20p divider
 }
 
 # Measure one try of the ring probe, failing where a plateau has no steady ring
@@ -233,7 +215,7 @@ measure_ring_table() {
   stop=$(awk 'END { printf "%.4e", $5 }' "$schedule")
 
   # Run and measure every plateau
-  ring_divider_plateau_deck ring_table "$schedule" "$stop" "$step"
+  ring_plateau_deck ring_table "$schedule" "$stop" "$step" divider
   ring_plateau_frequencies "$SIGNOFF_DIR/ring_table.dat" "$schedule" "$SIGNOFF_DIR/ring_table.table" "$step"
   {
     echo "# ring table: run ring_table of the ring with its divider at $SIGNOFF_CORNER, netlist $(basename "$SIGNOFF_NETLIST"), ring frequency at p0"
@@ -512,7 +494,7 @@ idle_pump_elements() {
   echo ".ic v(vctrl)=$start v(xfilter.zero)=$start"
 }
 
-# Ring with its divider, as ring_divider_plateau_deck runs it, with a sine on vdd and no source on vctrl
+# Ring with its divider, as ring_plateau_deck runs it with PATH divider, with a sine on vdd and no source on vctrl
 # Logic-high controls are taken from the rippling vdd through their source resistance, as ripple_stimulus does on the
 # clock path. Fail if a source is missing, so a renamed source cannot leave a quiet control.
 ring_divider_ripple_elements() {
@@ -542,14 +524,14 @@ ring_divider_ripple_elements() {
 # Supply pushing of the ring at 10 MHz, with the idle pump and the loop filter on vctrl, where the ring runs at
 # RING_HZ
 # The ring runs with its divider, since it sees only the divider's inputs. The pair exchange, the buffers and the
-# order detector of the clock path are left out, as in ring_divider_plateau_deck. Against the clock-path deck at the
-# same lock point (schematic), this read 49.43 instead of 49.44 MHz/V and a supply jitter of 44.911 instead of
+# order detector of the clock path are left out, as in ring_plateau_deck with PATH divider. Against the clock-path
+# deck at the same lock point (schematic), this read 49.43 instead of 49.44 MHz/V and a supply jitter of 44.911 instead of
 # 44.914 ps at slow (50.5 instead of 141.6 CPU seconds, both decks run side by side), and 53.94 instead of 53.76 MHz/V
 # and 49.03 instead of 48.86 ps at typical (74.8 instead of 165.6 CPU seconds), 0.17 ps nearer the 80 ps limit.
 # Device bypass stays off, because vctrl is a high-impedance node.
 measure_ring_pushing() {
   local params=$1 band=$2 vctrl=$3 ring_hz=$4 ripple=0.02 frequency=10e6 elements
-  local step start=80e-9 stop=285e-9 reference amplitude centre samples periods
+  local step start=80e-9 stop=285e-9 amplitude centre samples periods
   echo "bench: ring pushing at band $band, vctrl $vctrl V" >&2
 
   # Take 52 steps a cycle of the ring at the lock point

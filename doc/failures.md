@@ -139,4 +139,4 @@ The loop was closed first with behavioural stand-ins (benches/dev/bringup.sh), a
 - **Pump trim steps at the window's slow end, hot, open.** At ff, 1.89 V, 125 °C (`make pump CORNER=fast AT="temp=125"`), which is neither a sign-off corner nor a crossing, the trim steps miss 2% at vctrl = 0.45 V only (4.21%, against 2.06% for the previous pump there). The low clamp, whose tap is 40.5 mV below the window there, sources 0.82 µA into vctrl at 0.45 V (operating point of the bench's static deck), which raises the up current and lowers the down current of every code by the same amount, and the smaller unit of 4.3 µA makes that a larger share. The clamp is not changed here.
 - **Pump noise from the constant-gm unit.** With the cells' gate on the diode itself, the noise of the diode, its copy and the constant-gm loop's small devices reached the output fifteen times over, and the pump's share of the jitter at typical rose from 8.6 to 18.8 ps (20.8 ps in all, against 15). An RC of about 500 kΩ and 1.8 pF between the diode and the cells' gates cut the pump's output noise at 1 MHz from 53.9 to 19.7 pA/√Hz in the pump noise deck at typical, and bench model at typical gives 11.4 ps (model estimate, schematic).
 - **Static offset at the cold crossing, open.** The detector and pump leave a net charge on vctrl in a cycle of coincident edges that grows with the number of conducting cells, while the unit that follows the ring's gain is lowest at ss, 1.71 V, −40 °C (2.0 µA). There the loop settles 141 ps from coincidence, bench settle reads 144.4 ps against 100 and two corrections of the wrong sign, and the sign-off corners read 49 to 75 ps (64.5 ps at the cold crossing and 32 to 52 ps at the corners with the previous pump). doc/attempts/cold_crossing_offset.md records three attempts, and the rows stand in signoff/pending.
-- **Supply ripple after the pump's rework.** The clean-clone CI run of commit a826d42 missed row ripple_run at slow (80.64 ps against 80) and at ss, 1.71 V, −40 °C (103.68 ps), with 77.69 ps at typical and 71.29 ps at fast, because vctrl missed 4.9% and 4.2% of the 10 MHz ripple at slow and at the cold crossing, against 2.2% and 2.1% with the pump before its rework. An AC run of the bench's own deck, with a sense source in each of the pump's vctrl terminals, found the reworked devices that held vctrl toward vss: the fast clamp's 32 µm vctrl gate, whose source followed a tap filtered to vss, the 32 drains of the hold amplifier's sinks, and the hold capacitor's 16 µm NMOS switch. The tap's 1 pF now returns to vdd, the fast pair is 16/0.25 µm and the slow high clamp's pair 2/0.5 µm (the same W/L each), the sinks join vctrl through one switch that conducts only while preset is high, and the hold switch and the slow clamp's output put vctrl on shared inner drains. Bench ripple now gives 55.28 ps at slow, 71.38 ps at the cold crossing, 55.21 ps at typical and 53.88 ps at fast (schematic). Bench pump at slow, at fast and at the cold crossing meets its rows, with the preset 2.9 and 1.4 mV higher and tap_settle at 0.447 mV at slow (0.434 before), and bench refstop at fast gives 321.13 MHz, 351.22 MHz and 25.1 mV. Bench model gives 45.16 ps of supply jitter at slow and 48.90 ps at typical (71.09 and 71.12 before), and at typical channel 13 moves from trim 5 to trim 4 (1.559 to 1.261 MHz), because its gain count of 80 to 82 sits at the edge between two trims. doc/attempts/ripple_after_pump.md lists the devices and the two attempts. The clean-clone .ci/run of commit b2513fc gives the same four ripple figures and 48.8, 45.2 and 50.2 ps of supply jitter at typical, slow and fast.
+- **Supply ripple after the pump's rework.** The clean-clone CI run of commit a826d42 missed row ripple_run at slow (80.64 ps against 80) and at ss, 1.71 V, −40 °C (103.68 ps), with 77.69 ps at typical and 71.29 ps at fast, because vctrl missed 4.9% and 4.2% of the 10 MHz ripple at slow and at the cold crossing, against 2.2% and 2.1% with the pump before its rework. An AC run of the bench's own deck, with a sense source in each of the pump's vctrl terminals, found the reworked devices that held vctrl toward vss: the fast clamp's 32 µm vctrl gate, whose source followed a tap filtered to vss, the 32 drains of the hold amplifier's sinks, and the hold capacitor's 16 µm NMOS switch. The tap's 1 pF now returns to vdd, the fast pair is 16/0.25 µm and the slow high clamp's pair 2/0.5 µm (the same W/L each), the sinks join vctrl through one switch that conducts only while preset is high, and the hold switch and the slow clamp's output put vctrl on shared inner drains. Bench ripple then gave 55.28 ps at slow, 71.38 ps at the cold crossing, 55.21 ps at typical and 53.88 ps at fast (schematic, clean-clone .ci/run of commit b2513fc), and after its band search became one climbing run 55.95 ps at slow, the rest unchanged (clean-clone .ci/run of commit 71dcbb1), because the lock point rounded 0.1 mV higher. Bench pump at slow, at fast and at the cold crossing meets its rows, with the preset 2.9 and 1.4 mV higher and tap_settle at 0.447 mV at slow (0.434 before), and bench refstop at fast gives 321.13 MHz, 351.22 MHz and 25.1 mV. Bench model gives 45.16 ps of supply jitter at slow and 48.90 ps at typical (71.09 and 71.12 before), and at typical channel 13 moves from trim 5 to trim 4 (1.559 to 1.261 MHz), because its gain count of 80 to 82 sits at the edge between two trims. doc/attempts/ripple_after_pump.md lists the devices and the two attempts. The clean-clone .ci/run of commit b2513fc gives the same four ripple figures and 48.8, 45.2 and 50.2 ps of supply jitter at typical, slow and fast.

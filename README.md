@@ -18,7 +18,7 @@ Every analog block is a hand-written ngspice subcircuit in circuits/, and circui
 
 ## Results
 
-Every figure below comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. The table is that of the schematic divider. The divider is now drawn, and every bench simulates its extraction. The clean-clone run of commit add96bf on the extracted divider gives at most 1.86° of I/Q error over its 60 divider runs and no channel missed by row cold_band, but it lost its model bench to the bench's time limit while monitor runs shared the machine (doc/failures.md, "Sign-off beside the monitor runs"), so this table has not been replaced yet. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature runs the eight bands at the preset and the window's fast end, picks each channel's band there and takes the picked bands to the other temperature extremes (doc/failures.md).
+Every figure below but the three rows of loop bandwidth and phase margin comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). Those three rows come from bench model in the clean-clone .ci/run of commit b2513fc (schematic blocks, divider extracted), which ran the circuits, controller and loop model described here. The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. The table is that of the schematic divider. The divider is now drawn, and every bench simulates its extraction. The clean-clone run of commit add96bf on the extracted divider gives at most 1.86° of I/Q error over its 60 divider runs and no channel missed by row cold_band, but it lost its model bench to the bench's time limit while monitor runs shared the machine (doc/failures.md, "Sign-off beside the monitor runs"), so this table has not been replaced yet. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature runs the eight bands at the preset and the window's fast end, picks each channel's band there and takes the picked bands to the other temperature extremes (doc/failures.md).
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -35,9 +35,9 @@ Every figure below comes from one sign-off run, the `signoff run` of `make check
 | Cases not giving I leading Q | 0 | 0 | 0 | 0 | schematic | qdiv |
 | Order detector readings that disagree with the outputs | | 0 | 0 | 0 | schematic | qdiv |
 | Duty cycle of i_p and q_p at the spine (%) | | 49.0 to 49.8 | 49.5 to 50.5 | 48.7 to 49.7 | schematic | qdiv |
-| Least loop bandwidth after trim (MHz) | at least 1.0 | 1.40 | 1.35 | 1.35 | model | model |
-| Greatest loop bandwidth after trim (MHz) | at most 2.0 | 1.58 | 1.70 | 1.56 | model | model |
-| Least phase margin after trim (°) | at least 55 | 60.4 | 57.8 | 60.3 | model | model |
+| Least loop bandwidth after trim (MHz) | at least 1.0 | 1.26 | 1.38 | 1.31 | model, clean-clone .ci/run of commit b2513fc | model |
+| Greatest loop bandwidth after trim (MHz) | at most 2.0 | 1.41 | 1.48 | 1.52 | model, clean-clone .ci/run of commit b2513fc | model |
+| Least phase margin after trim (°) | at least 55 | 61.7 | 60.4 | 60.5 | model, clean-clone .ci/run of commit b2513fc | model |
 | Integrated jitter, 10 kHz to 12.5 MHz (ps rms) | at most 15 at typical (stretch 10) | 11.6 | 13.8 | 12.8 | model estimate | model |
 | Ring supply pushing at 10 MHz, pump and filter attached (MHz/V) |  | 68 | 55 | 74 | schematic | model |
 | Supply jitter, 20 mV at 10 MHz (ps pk-pk) | at most 80 | 62 | 50 | 67 | model | model |

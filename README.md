@@ -18,7 +18,7 @@ Every analog block is a hand-written ngspice subcircuit in circuits/, and circui
 
 ## Results
 
-Every figure below but the three rows of loop bandwidth and phase margin comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). Those three rows come from bench model in the clean-clone .ci/run of commit b2513fc (schematic blocks, divider extracted), which ran the circuits, controller and loop model described here. The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. The table is that of the schematic divider. The divider is now drawn, and every bench simulates its extraction. The clean-clone run of commit add96bf on the extracted divider gives at most 1.86° of I/Q error over its 60 divider runs and no channel missed by row cold_band, but it lost its model bench to the bench's time limit while monitor runs shared the machine (doc/failures.md, "Sign-off beside the monitor runs"), so this table has not been replaced yet. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature runs the eight bands at the preset and the window's fast end, picks each channel's band there and takes the picked bands to the other temperature extremes (doc/failures.md).
+Every figure below but the three rows of loop bandwidth and phase margin comes from one sign-off run, the `signoff run` of `make check` in a clean clone by .ci/run at commit a1d6f8e (run folder build/signoff/lanepll). Those three rows come from bench model in the run that their Source cell names (schematic blocks, divider extracted), which ran the circuits, controller and loop model described here. The sign-off corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, high R and C) and fast (ff, 1.89 V, −40 °C, low R and C). Model figures come from the loop model with the block runs of the same bench at that corner. Schematic figures come from ngspice runs of the schematic with junction areas and wire estimates. The table is that of the schematic divider. The divider is now drawn, and every bench simulates its extraction. The clean-clone run of commit add96bf on the extracted divider gives at most 1.86° of I/Q error over its 60 divider runs and no channel missed by row cold_band, but it lost its model bench to the bench's time limit while monitor runs shared the machine (doc/failures.md, "Sign-off beside the monitor runs"), so this table has not been replaced yet. Rows marked "own row" are the project's own rows in signoff/lanepll.toml, and the others are the specification's. Bench loop starts from a 1.2 ns step and runs 1.0 µs after it, and bench temperature runs the eight bands at the preset and the window's fast end, picks each channel's band there and takes the picked bands to the other temperature extremes (doc/failures.md).
 
 | Figure | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
